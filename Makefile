@@ -1,0 +1,52 @@
+# lune-synth build and benches
+
+CORNER ?= tt
+CH ?= 2440
+PYTHON_BASE ?= $(firstword $(wildcard /root/.pyenv/versions/3.11.*/bin/python3) python3)
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
+COSIM := build/cosim/synth_cosim.so
+RTL := $(wildcard rtl/*.sv rtl/cosim/*.sv rtl/cosim/*.cpp)
+
+export TMPDIR := /tmp
+
+.PHONY: all venv cosim tables loop loop-full test pytest signoff clean
+
+all: venv cosim
+
+venv: $(VENV)/.installed
+
+$(VENV)/.installed: requirements.txt
+	$(PYTHON_BASE) -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --no-deps -r requirements.txt
+	touch $@
+
+cosim: $(COSIM)
+
+$(COSIM): $(RTL) rtl/cosim/build.sh
+	bash rtl/cosim/build.sh build/cosim
+
+# gm/ID tables for sizing
+tables:
+	mkdir -p build/tables
+	ngspice -b sweeps/gmid.sp > build/tables/gmid.log
+
+# settling run and transistor run at one corner
+loop: all
+	$(PYTHON) -m model.loop --corner $(CORNER) --workdir build/loop/$(CORNER)
+
+# full transistor lock from a 100 ps phase error, outside CI
+loop-full: all
+	$(PYTHON) -m model.loop --corner $(CORNER) --workdir build/loop-full/$(CORNER) --full
+
+pytest: all
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	@echo "open items (signoff/pending):"; cat signoff/pending
+	PATH="$(abspath $(VENV))/bin:$$PATH" signoff run signoff/synth.toml
+
+test: pytest signoff
+
+clean:
+	rm -rf build/loop build/loop-full build/signoff build/cosim

@@ -1,0 +1,194 @@
+* vco bench: band table, tuning gain, vtune load and supply current
+.include header.spice
+.include cells.spice
+
+.option num_threads=1 method=trap
+
+* supplies, vreg as the LDO sets it
+vvdd vdd 0 {vdd}
+vldo ldo_out 0 {2*vbg}
+rldo ldo_out vreg 1
+
+* tuning voltage
+* Each band runs one transient through five levels, 4.2 ns each after a 10 ns start-up at 0.9 V.
+* The band nearest 2440 MHz is run again to 35.2 ns for the 0.7 V and 1.1 V levels.
+* The top level is vdd - 0.4 V at every corner and is printed as v1400.
+vtune_src tune_src 0 pwl(0 0.9 10n 0.9 10.1n 0.8 14.2n 0.8 14.3n 1.0 18.4n 1.0 18.5n 0.4 22.6n 0.4 22.7n {vdd-0.4} 26.8n {vdd-0.4} 26.9n 0.7 31n 0.7 31.1n 1.1)
+vtune_sense tune_src vtune 0
+
+* charge drawn from vtune, 1 V per pC
+* The vtune load is the change in this charge from the 0.8 V level to the 1.0 V level,
+* each averaged over the same six whole cycles that time the frequency.
+fcharge 0 charge vtune_sense 1
+ccharge charge 0 1p
+rcharge charge 0 1e12
+
+* band bits through kit buffers
+vbit0 logic_b0 0 0
+vbit1 logic_b1 0 0
+vbit2 logic_b2 0 0
+vbit3 logic_b3 0 0
+xbuf0 logic_b0 0 0 vdd vdd b0 sky130_fd_sc_hd__buf_2
+xbuf1 logic_b1 0 0 vdd vdd b1 sky130_fd_sc_hd__buf_2
+xbuf2 logic_b2 0 0 vdd vdd b2 sky130_fd_sc_hd__buf_2
+xbuf3 logic_b3 0 0 vdd vdd b3 sky130_fd_sc_hd__buf_2
+
+* oscillator, coil and its buffer with their loads
+xvco vreg 0 vtune b0 b1 b2 b3 outp outn vco
+xcoil outp outn coil
+xlo vdd 0 outp outn lop lon ck lo_buffer
+xload_p lop 0 sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
+xload_n lon 0 sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
+xload_ck ck 0 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+
+* start-up kick, about 40 mV across the tank
+ikick outp outn pulse(0 1m 0.1n 20p 20p 100p 1)
+
+.control
+set num_threads=1
+
+* results plot
+setplot new
+set results = $curplot
+let f400 = vector(16)
+let f900 = vector(16)
+let f1400 = vector(16)
+let ivreg = vector(16)
+let failures = 0
+let lock_band = 0
+let lock_error = 1e9
+let supply = @vvdd[dc]
+
+* band loop
+foreach band 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  let code = $band
+  let bit0 = supply*(code - 2*floor(code/2))
+  let bit1 = supply*(floor(code/2) - 2*floor(code/4))
+  let bit2 = supply*(floor(code/4) - 2*floor(code/8))
+  let bit3 = supply*floor(code/8)
+  alter vbit0 dc = $&bit0
+  alter vbit1 dc = $&bit1
+  alter vbit2 dc = $&bit2
+  alter vbit3 dc = $&bit3
+  save outp outn charge vldo#branch
+  tran 7.4p 26.8n 0 7.4p
+  set run = $curplot
+  let vd = v(outp) - v(outn)
+  let missed = 0
+
+  * six whole cycles at each level
+  compose starts values 6.8n 11n 15.2n 19.4n 23.6n
+  let index = 0
+  foreach level 900 800 1000 400 1400
+    let start = starts[index]
+    let ta = -1
+    let tb = -1
+    meas tran ta when vd=0 rise=1 td=$&start
+    meas tran tb when vd=0 rise=7 td=$&start
+    if ta > 0 & tb > ta
+      let f{$level} = 6/(tb - ta)/1e6
+      meas tran q{$level} avg v(charge) from=$&ta to=$&tb
+    else
+      let f{$level} = 0
+      let q{$level} = 0
+      let missed = missed + 1
+    end
+    let fnow = f{$level}
+    echo "f_b{$band}_v{$level} = $&fnow"
+    if index = 0
+      meas tran iavg avg vldo#branch from=$&ta to=$&tb
+      meas tran peak max vd from=$&ta to=$&tb
+      let ivreg_band = -iavg*1e3
+      let amp_mv = peak*1e3
+    end
+    let index = index + 1
+  end
+
+  * gain and vtune load at 0.9 V
+  let kvco = (f1000 - f800)/0.2
+  let cvtune = (q1000 - q800)/0.2*1e3
+  echo "kvco_b{$band} = $&kvco"
+  echo "cvtune_b{$band}_ff = $&cvtune"
+  echo "amp_b{$band}_mv = $&amp_mv"
+
+  * carry to the results plot
+  set hand_f400 = "$&f400"
+  set hand_f900 = "$&f900"
+  set hand_f1400 = "$&f1400"
+  set hand_ivreg = "$&ivreg_band"
+  set hand_missed = "$&missed"
+  setplot $results
+  let f400[$band] = $hand_f400
+  let f900[$band] = $hand_f900
+  let f1400[$band] = $hand_f1400
+  let ivreg[$band] = $hand_ivreg
+  let failures = failures + $hand_missed
+  if abs($hand_f900 - 2440) < lock_error
+    let lock_error = abs($hand_f900 - 2440)
+    let lock_band = $band
+  end
+  destroy $run
+end
+
+* band set
+setplot $results
+let band_low = vecmin(f400)
+let band_high = vecmax(f1400)
+* A band overlaps the next lower one from its 0.4 V bottom to that band's top.
+let band_overlap = 1e9
+let index = 0
+while index < 15
+  let overlap = f1400[index + 1] - f400[index]
+  if overlap < band_overlap
+    let band_overlap = overlap
+  end
+  let index = index + 1
+end
+let ivreg_max = vecmax(ivreg)
+echo "band_low_mhz = $&band_low"
+echo "band_high_mhz = $&band_high"
+echo "band_overlap_mhz = $&band_overlap"
+echo "ivreg_ma = $&ivreg_max"
+echo "lock_band = $&lock_band"
+
+* lock band at 0.7 V and 1.1 V
+let lock_code = lock_band
+set lock = "$&lock_band"
+let bit0 = supply*(lock_code - 2*floor(lock_code/2))
+let bit1 = supply*(floor(lock_code/2) - 2*floor(lock_code/4))
+let bit2 = supply*(floor(lock_code/4) - 2*floor(lock_code/8))
+let bit3 = supply*floor(lock_code/8)
+alter vbit0 dc = $&bit0
+alter vbit1 dc = $&bit1
+alter vbit2 dc = $&bit2
+alter vbit3 dc = $&bit3
+save outp outn charge vldo#branch
+tran 7.4p 35.2n 0 7.4p
+let vd = v(outp) - v(outn)
+compose starts values 27.8n 32n
+let index = 0
+foreach level 700 1100
+  let start = starts[index]
+  let ta = -1
+  let tb = -1
+  meas tran ta when vd=0 rise=1 td=$&start
+  meas tran tb when vd=0 rise=7 td=$&start
+  if ta > 0 & tb > ta
+    let f{$level} = 6/(tb - ta)/1e6
+  else
+    let f{$level} = 0
+    set lock_missed = 1
+  end
+  let fnow = f{$level}
+  echo "f_b{$lock}_v{$level} = $&fnow"
+  let index = index + 1
+end
+if $?lock_missed
+  setplot $results
+  let failures = failures + 1
+end
+setplot $results
+echo "meas_failures = $&failures"
+.endc
+
+.end

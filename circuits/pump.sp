@@ -1,0 +1,161 @@
+* Current-steering charge pump with replica loop and bleed DAC
+
+* Rail-to-rail transconductor for the replica loop and the dump buffer. Both
+* input pairs fold into the same two diode pairs, so the gain holds from 0.4 V
+* to vdd - 0.4 V at either input. The PMOS pair sits in its own well, tied to
+* its tail, to keep body effect out of the low end.
+.subckt pump_ota vdd vss inp inn out pbias nbias drive=1
+
+* tails, 2 uA each
+* 0.4 of a source unit (8/2 at 5 uA)
+xtailp ptail pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.2 l=2 ad=0.93 as=0.93 pd=6.98 ps=6.98
+* same device as the otabias diode
+xtailn ntail nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* input pairs
+* low-Vt 4/1 at 1 uA sits near weak inversion (gm/ID 22 NMOS, 13 PMOS) with
+* Vgs near 0.5 V, so the NMOS pair works from 0.6 V up and the PMOS pair up
+* to 1.1 V, and both work in the middle
+xpairnp sumpa inp ntail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpairnn sumpb inn ntail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpairpp sumna inp ptail ptail sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpairpn sumnb inn ptail ptail sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* diode loads
+* low-Vt so the pairs keep 0.2 V of drain headroom at the ends of the range
+xloadpa sumpa sumpa vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xloadpb sumpb sumpb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xloadna sumna sumna vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xloadnb sumnb sumnb vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* cross copies, 1:1 with the loads, so each output diode sums one side of each pair
+xcrossp sumna sumpb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcrossn sumpa sumnb vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* output mirrors, 1:1 copies of the loads times drive
+xoutp out sumpa vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 m={drive} ad=0.58 as=0.58 pd=4.58 ps=4.58
+xoutn out sumna vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 m={drive} ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends pump_ota
+
+
+.subckt pump vdd vss up upb dn dnb iref t0 t1 t2 o0 o1 o2 o3 o4 out
+
+* control complements, inv_1 as the controls are static
+xinvt0 t0 vss vss vdd vdd t0b sky130_fd_sc_hd__inv_1
+xinvt1 t1 vss vss vdd vdd t1b sky130_fd_sc_hd__inv_1
+xinvt2 t2 vss vss vdd vdd t2b sky130_fd_sc_hd__inv_1
+xinvo0 o0 vss vss vdd vdd o0b sky130_fd_sc_hd__inv_1
+xinvo1 o1 vss vss vdd vdd o1b sky130_fd_sc_hd__inv_1
+xinvo2 o2 vss vss vdd vdd o2b sky130_fd_sc_hd__inv_1
+xinvo3 o3 vss vss vdd vdd o3b sky130_fd_sc_hd__inv_1
+xinvo4 o4 vss vss vdd vdd o4b sky130_fd_sc_hd__inv_1
+
+* reference diode, 4 units of 5 uA
+* Low-Vt 8/2 units: Vsd(sat) near 0.25 V, so the source holds its current with
+* srcdrain at vdd - 0.35 V, and iref sits near 1.1 V, which leaves headroom for
+* the bias block's sink.
+xrefdiode iref iref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 m=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* up source: 40 fixed units plus trim 3/6/12 units (15 uA, 5.8 % a step)
+xsrcfixed srcdrain iref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 m=40 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xsrctrim0 srcdrain srcgate0 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 m=3 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xsrctrim1 srcdrain srcgate1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 m=6 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xsrctrim2 srcdrain srcgate2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 m=12 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* down sink: same split, gates from the replica loop
+* 2/1 units at 5 uA: Vds(sat) under 0.2 V, so the sink holds with out at 0.4 V
+xsinkfixed sinkdrain nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=40 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsinktrim0 sinkdrain sinkgate0 vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsinktrim1 sinkdrain sinkgate1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=6 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsinktrim2 sinkdrain sinkgate2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=12 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* trim gate steering, bias when the bit is set, rail when clear
+* minimum devices, they only charge segment gates when the code changes
+xpassp0 srcgate0 t0b iref vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xpassn0 srcgate0 t0 iref vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xoffp0 srcgate0 t0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xpassp1 srcgate1 t1b iref vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xpassn1 srcgate1 t1 iref vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xoffp1 srcgate1 t1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xpassp2 srcgate2 t2b iref vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xpassn2 srcgate2 t2 iref vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xoffp2 srcgate2 t2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xsinkpassp0 sinkgate0 t0b nbias vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xsinkpassn0 sinkgate0 t0 nbias vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xsinkoffn0 sinkgate0 t0b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xsinkpassp1 sinkgate1 t1b nbias vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xsinkpassn1 sinkgate1 t1 nbias vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xsinkoffn1 sinkgate1 t1b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xsinkpassp2 sinkgate2 t2b nbias vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xsinkpassn2 sinkgate2 t2 nbias vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xsinkoffn2 sinkgate2 t2b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* steering switches, 13 units of 20 uA at t = 4
+* Core devices at minimum length keep the gate loads near 40 fF (PMOS) and
+* 25 fF (NMOS). With out at 0.4 V the PMOS pair works as a cascode and srcdrain
+* sits near 1.05 V. With out at vdd - 0.4 V it sits 0.33 V below vdd, inside
+* the source's headroom.
+xupout out upb srcdrain vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 m=13 ad=0.44 as=0.44 pd=3.58 ps=3.58
+xupdump dump up srcdrain vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 m=13 ad=0.44 as=0.44 pd=3.58 ps=3.58
+xdnout out dn sinkdrain vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=13 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdndump dump dnb sinkdrain vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=13 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* replica branch, 1/13 of the t = 4 pump with both switches on, so its
+* devices sit at the main pump's current density and drain voltages
+xrepsrc repsrc iref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 m=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xrepup replica vss repsrc vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58
+xrepdn replica vdd repsink vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrepsink repsink nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* replica loop: nbias moves until the replica node equals out
+xrepamp vdd vss replica out nbias iref otabias pump_ota
+* Miller capacitor around the replica sink. nbias carries about 1 pF of sink
+* gates and the replica node is a megohm node, so a shunt capacitor on either
+* one leaves two slow poles and the loop rings. 1.8 pF puts the crossover near
+* 3 MHz with the replica sink's pole (gm 250 uS) near 30 MHz.
+xmiller nbias replica sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+
+* dump buffer at unity gain
+* triple output (7 uA each way at mid range) so it can absorb a few percent of
+* up/down mismatch, and 1.8 pF on dump to carry the pulses
+xdumpamp vdd vss out dump dump iref otabias pump_ota drive=3
+xdumpcap dump vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+
+* amplifier tail bias, 2 uA, same devices as the tails
+xotaref otabias iref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.2 l=2 ad=0.93 as=0.93 pd=6.98 ps=6.98
+xotadiode otabias otabias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* bleed reference, 16 LSB (150 nA) down to the DAC diode
+* 0.42/4.3 low-Vt from iref gives 150 nA (length trimmed for 9.4 nA a unit);
+* the long 0.42/4 core copies run in weak inversion
+xbleedref bleedn iref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4.3 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xbleeddiode bleedn bleedn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xbleedcopy bleedp bleedn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xbleedpdiode bleedp bleedp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 m=16 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* fixed 16 LSB sink on out cancels the DAC at code 16, a copy of the diode
+xbleedsink out bleedn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* binary DAC, 9.4 nA a unit, steered between out and dump
+* Steering keeps each unit flowing, so a code change moves no charge onto out
+* beyond the switch overlap. Minimum switches, as they carry nanoamperes.
+xdac0 dac0 bleedp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 m=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xdac1 dac1 bleedp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 m=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xdac2 dac2 bleedp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 m=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xdac3 dac3 bleedp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 m=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xdac4 dac4 bleedp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 m=16 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xdacout0 out o0b dac0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xdacdump0 dump o0 dac0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xdacout1 out o1b dac1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xdacdump1 dump o1 dac1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xdacout2 out o2b dac2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xdacdump2 dump o2 dac2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xdacout3 out o3b dac3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xdacdump3 dump o3 dac3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xdacout4 out o4b dac4 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xdacdump4 dump o4 dac4 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* wire load, out and dump run across the switch array
+cwireout out vss 5f
+cwiredump dump vss 5f
+.ends pump

@@ -1,0 +1,179 @@
+"""Edge times and loop figures from ngspice waveform tables.
+
+Every function raises MeasureError on input it cannot read or judge, so a
+bench never turns a broken run into a figure.
+"""
+import math
+from pathlib import Path
+
+import numpy as np
+
+
+class MeasureError(Exception):
+    pass
+
+
+def read_table(path, columns):
+    """Read an ngspice wrdata file with the given number of signals.
+
+    wrdata writes a time column before every signal, so a row holds
+    2 * columns numbers. Returns time and an array of shape (columns, rows).
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such table")
+    rows = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        if not line.strip():
+            continue
+        fields = line.split()
+        if len(fields) != 2 * columns:
+            raise MeasureError(f"{path}:{number}: {len(fields)} fields, expected {2 * columns}")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: not a number") from None
+    if len(rows) < 2:
+        raise MeasureError(f"{path}: fewer than two rows")
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: values that are not finite")
+    time = data[:, 0]
+    step = np.diff(time)
+    if np.any(step < 0):
+        raise MeasureError(f"{path}: time goes backwards")
+    # ngspice repeats a time point at some breakpoints; keep the later sample
+    keep = np.append(step > 0, True)
+    return time[keep], data[keep][:, 1::2].T
+
+
+def crossings(time, value, level, rising=True):
+    """Times at which value crosses level in one direction, linearly interpolated."""
+    time = np.asarray(time, float)
+    value = np.asarray(value, float) - level
+    if time.shape != value.shape or time.size < 2:
+        raise MeasureError("time and value differ in length or are too short")
+    before, after = value[:-1], value[1:]
+    if rising:
+        index = np.nonzero((before < 0) & (after >= 0))[0]
+    else:
+        index = np.nonzero((before > 0) & (after <= 0))[0]
+    share = before[index] / (before[index] - after[index])
+    return time[index] + share * (time[index + 1] - time[index])
+
+
+def pair_errors(reference_edges, divider_edges, period):
+    """Time error of each reference edge: the nearest divider edge minus the reference edge.
+
+    A reference edge with no divider edge within half a period is an error,
+    because the loop is then not locked and the pairing means nothing.
+    """
+    reference_edges = np.asarray(reference_edges, float)
+    divider_edges = np.asarray(divider_edges, float)
+    if reference_edges.size == 0 or divider_edges.size == 0:
+        raise MeasureError("no edges to pair")
+    errors = []
+    for edge in reference_edges:
+        nearest = divider_edges[np.argmin(np.abs(divider_edges - edge))]
+        if abs(nearest - edge) > period / 2:
+            raise MeasureError(f"no divider edge within half a period of {edge:.4e} s")
+        errors.append(nearest - edge)
+    return np.array(errors)
+
+
+def settle_khz(errors, reference_period, oscillator_hz, window=16):
+    """Frequency error from the drift of the mean time error over the last two windows.
+
+    A divider that runs fast arrives earlier each cycle, so the drift per
+    cycle over the reference period is the fractional frequency error.
+    """
+    errors = np.asarray(errors, float)
+    if errors.size < 2 * window:
+        raise MeasureError(f"{errors.size} cycles, need {2 * window}")
+    earlier = errors[-2 * window:-window].mean()
+    later = errors[-window:].mean()
+    drift = (later - earlier) / window
+    return abs(drift / reference_period) * oscillator_hz / 1e3
+
+
+def cycle_counts(oscillator_edges, divider_edges):
+    """Oscillator edges in each interval between consecutive divider edges."""
+    oscillator_edges = np.sort(np.asarray(oscillator_edges, float))
+    divider_edges = np.asarray(divider_edges, float)
+    if divider_edges.size < 2:
+        raise MeasureError("fewer than two divider edges")
+    if oscillator_edges.size == 0 or oscillator_edges[0] > divider_edges[0]:
+        raise MeasureError("oscillator edges do not start before the first divider edge")
+    if oscillator_edges[-1] < divider_edges[-1]:
+        raise MeasureError("oscillator edges end before the last divider edge")
+    start = np.searchsorted(oscillator_edges, divider_edges[:-1], side="right")
+    stop = np.searchsorted(oscillator_edges, divider_edges[1:], side="right")
+    return stop - start
+
+
+def count_errors(counts, commanded):
+    """Divider cycles whose oscillator count differs from the commanded ratio."""
+    counts = np.asarray(counts, int)
+    commanded = np.asarray(commanded, int)
+    if counts.shape != commanded.shape or counts.size == 0:
+        raise MeasureError("counts and commanded ratios differ in length")
+    return int(np.sum(counts != commanded))
+
+
+def cycle_charges(time, current, reference_edges, period):
+    """Net charge of a current over each reference cycle, centred on its edge."""
+    time = np.asarray(time, float)
+    current = np.asarray(current, float)
+    charge = np.concatenate(([0.0], np.cumsum(np.diff(time) * (current[1:] + current[:-1]) / 2)))
+    result = []
+    for edge in reference_edges:
+        start, stop = edge - period / 2, edge + period / 2
+        if start < time[0] or stop > time[-1]:
+            raise MeasureError(f"cycle at {edge:.4e} s lies outside the waveform")
+        result.append(np.interp(stop, time, charge) - np.interp(start, time, charge))
+    return np.array(result)
+
+
+def sign_errors(errors, charges, threshold=5e-12):
+    """Cycles with a time error over the threshold whose net charge has the wrong sign.
+
+    A divider edge later than the reference (positive error) must give a
+    positive charge into the filter, which raises vtune and the frequency.
+    """
+    errors = np.asarray(errors, float)
+    charges = np.asarray(charges, float)
+    if errors.shape != charges.shape or errors.size == 0:
+        raise MeasureError("errors and charges differ in length")
+    judged = np.abs(errors) > threshold
+    wrong = judged & (np.sign(charges) != np.sign(errors))
+    return int(np.sum(wrong))
+
+
+def residue_residual(errors, residues, modulus=80):
+    """Time error left in step with the residue after the DTC's correction.
+
+    Fits e(n) = a + b n + c r(n) / modulus and returns c times the largest
+    residue share in use: the error that the residue still leaves at its
+    largest value.
+    """
+    errors = np.asarray(errors, float)
+    residues = np.asarray(residues, float)
+    if errors.shape != residues.shape or errors.size < 4:
+        raise MeasureError("errors and residues differ in length or are too few")
+    if np.ptp(residues) == 0:
+        return 0.0
+    index = np.arange(errors.size)
+    basis = np.column_stack([np.ones_like(index, float), index, residues / modulus])
+    coefficients, *_ = np.linalg.lstsq(basis, errors, rcond=None)
+    return float(coefficients[2] * residues.max() / modulus)
+
+
+def average_power(time, current, supply):
+    """Mean power drawn from a supply whose source current is given (ngspice sign)."""
+    time = np.asarray(time, float)
+    current = np.asarray(current, float)
+    span = time[-1] - time[0]
+    if span <= 0:
+        raise MeasureError("empty time span")
+    energy = np.sum(np.diff(time) * (current[1:] + current[:-1]) / 2)
+    return -energy / span * supply

@@ -1,0 +1,119 @@
+"""Run one ngspice deck at one corner in its own folder.
+
+The deck includes header.spice (models, temperature, vdd, vbg) and cells.spice
+(every block of circuits/ plus the kit's standard cells). Under signoff the
+header and netlist come from $SIGNOFF_HEADER and $SIGNOFF_NETLIST; on a bare
+checkout they are written here from the same kit files.
+"""
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+COMBINED = PDK_ROOT / "sky130A/libs.tech/combined"
+KIT_CELLS = PDK_ROOT / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+
+# corners of the specification table
+CORNERS = {
+    "tt": dict(process="tt", vdd=1.8, temp=27, rescap="typical", vbg=0.6),
+    "ss": dict(process="ss", vdd=1.71, temp=85, rescap="high", vbg=0.588),
+    "ff": dict(process="ff", vdd=1.89, temp=-40, rescap="low", vbg=0.612),
+}
+
+BLOCKS = ["coil", "vco", "lo_buffer", "prescaler", "counters", "dtc", "pfd",
+          "pump", "loop_filter", "bias", "ldo"]
+
+
+def kit_header(corner, temp=None, vdd=None):
+    """Model includes for a corner, as signoff writes them."""
+    c = CORNERS[corner]
+    p, rc = c["process"], c["rescap"]
+    lines = [f"* {corner}",
+             ".param MC_MM_SWITCH=0", ".param MC_PR_SWITCH=0",
+             ".param corner_factor=1", ".param process_mc_factor=1",
+             ".param mismatch_factor=1"]
+    level = "nom" if rc == "typical" else rc
+    for name in (f"parameters_fet_{p}", f"parameters_res_{level}", f"parameters_cap_{level}",
+                 "models_global", "models_fet", "models_bjt", "models_diodes",
+                 "models_resistors", "models_capacitors"):
+        lines.append(f".include {COMBINED}/continuous/{name}.spice")
+    lines.append(f".include {COMBINED}/corners/{p}.spice")
+    lines.append(f".include {COMBINED}/corners/{p}/specialized_cells.spice")
+    lines.append(f".include {COMBINED}/rescap/res_{rc}__cap_{rc}.spice")
+    lines.append(f".include {COMBINED}/rescap/res_{rc}__cap_{rc}__lin.spice")
+    lines.append(".option seed=1")
+    lines.append(f".temp {c['temp'] if temp is None else temp}")
+    lines.append(f".param vdd={c['vdd'] if vdd is None else vdd}")
+    lines.append(f".param vbg={c['vbg']}")
+    return "\n".join(lines) + "\n"
+
+
+def block_netlist():
+    parts = []
+    for block in BLOCKS:
+        path = ROOT / "circuits" / f"{block}.sp"
+        if path.exists():
+            parts.append(path.read_text())
+    return "\n".join(parts)
+
+
+def without_subcircuits(text, names):
+    """Drop the named subcircuit definitions from a netlist."""
+    for name in names:
+        text = re.sub(rf"^\.subckt\s+{name}\s.*?^\.ends\b[^\n]*\n?", "", text,
+                      flags=re.M | re.S | re.I)
+    return text
+
+
+def prepare(rundir, corner=None, behavioural=()):
+    """Write header.spice and cells.spice into rundir.
+
+    Blocks named in behavioural are replaced by their stand-ins from
+    benches/behavioural/blocks.sp, for closing a loop before they exist.
+    """
+    rundir = Path(rundir)
+    rundir.mkdir(parents=True, exist_ok=True)
+    header = os.environ.get("SIGNOFF_HEADER")
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    if header and netlist:
+        text = Path(header).read_text()
+        cells = Path(netlist).read_text()
+    else:
+        text = kit_header(corner or "tt")
+        cells = block_netlist()
+    if behavioural:
+        cells = without_subcircuits(cells, behavioural)
+        stand_ins = (ROOT / "benches/behavioural/blocks.sp").read_text()
+        cells += "\n" + without_subcircuits(stand_ins, [b for b in BLOCKS if b not in behavioural])
+    text += f".include {KIT_CELLS}\n"
+    (rundir / "header.spice").write_text(text)
+    (rundir / "cells.spice").write_text(cells)
+    return rundir
+
+
+def run(deck, rundir, corner=None, core=None, timeout=3600, prepared=False):
+    """Copy deck into rundir, prepare includes unless done, run ngspice in batch mode."""
+    rundir = Path(rundir) if prepared else prepare(rundir, corner)
+    target = rundir / Path(deck).name
+    if Path(deck).resolve() != target.resolve():
+        shutil.copy(deck, target)
+    command = ["ngspice", "-b", target.name]
+    if core is not None:
+        command = ["taskset", "-c", str(core)] + command
+    with open(rundir / (target.stem + ".log"), "w") as log:
+        result = subprocess.run(command, cwd=rundir, stdout=log, stderr=subprocess.STDOUT,
+                                timeout=timeout)
+    return result.returncode, rundir / (target.stem + ".log")
+
+
+if __name__ == "__main__":
+    if len(sys.argv) < 4:
+        sys.exit("usage: rundeck.py CORNER DECK RUNDIR [CORE]")
+    code, log = run(sys.argv[2], sys.argv[3], sys.argv[1],
+                    int(sys.argv[4]) if len(sys.argv) > 4 else None)
+    print(log.read_text())
+    sys.exit(code)

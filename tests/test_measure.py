@@ -1,0 +1,129 @@
+import math
+
+import numpy as np
+import pytest
+
+from model import measure
+from model.measure import MeasureError
+
+PERIOD = 12.5e-9
+
+
+def test_crossings_of_a_sine():
+    time = np.linspace(0, 10e-9, 20001)
+    value = 0.9 + 0.9 * np.sin(2 * math.pi * 1e9 * time)
+    rising = measure.crossings(time, value, 0.9, rising=True)
+    falling = measure.crossings(time, value, 0.9, rising=False)
+    assert rising == pytest.approx(np.arange(1, 10) * 1e-9, abs=1e-15)
+    assert falling == pytest.approx(np.arange(0, 10) * 1e-9 + 0.5e-9, abs=1e-15)
+
+
+def test_pair_errors_sign_and_size():
+    reference = np.arange(5) * PERIOD
+    divider = reference + np.array([100e-12, -50e-12, 0, 3e-12, -3e-12])
+    assert measure.pair_errors(reference, divider, PERIOD) == pytest.approx(
+        [100e-12, -50e-12, 0, 3e-12, -3e-12], abs=1e-18)
+
+
+def test_pair_errors_refuses_an_unlocked_pair():
+    reference = np.arange(3) * PERIOD
+    divider = reference + 7e-9
+    with pytest.raises(MeasureError):
+        measure.pair_errors(reference, divider[:1] + 20e-9, PERIOD)
+
+
+def test_settle_khz_known_drift():
+    # 0.1 ps a cycle at 80 MHz is 8.0e-6 of the frequency: 19.52 kHz at 2.44 GHz
+    errors = 0.1e-12 * np.arange(64)
+    assert measure.settle_khz(errors, PERIOD, 2.44e9) == pytest.approx(19.52, rel=1e-6)
+    assert measure.settle_khz(2 * errors, PERIOD, 2.44e9) == pytest.approx(39.04, rel=1e-6)
+    assert measure.settle_khz(-errors, PERIOD, 2.44e9) == pytest.approx(19.52, rel=1e-6)
+
+
+def test_settle_khz_ignores_a_residue_pattern():
+    errors = np.tile([3e-12, -3e-12], 32)
+    assert measure.settle_khz(errors, PERIOD, 2.44e9) == pytest.approx(0, abs=1e-9)
+
+
+def test_settle_khz_needs_two_windows():
+    with pytest.raises(MeasureError):
+        measure.settle_khz(np.zeros(31), PERIOD, 2.44e9)
+
+
+def test_cycle_counts_and_errors():
+    oscillator = np.arange(400) * 0.41e-9
+    ratios = [30, 31, 30, 31, 31, 30]
+    divider = oscillator[np.cumsum([5] + ratios)] + 0.2e-9
+    counts = measure.cycle_counts(oscillator, divider)
+    assert list(counts) == ratios
+    assert measure.count_errors(counts, ratios) == 0
+    assert measure.count_errors(counts, [31, 30, 30, 31, 31, 30]) == 2
+
+
+def test_cycle_counts_refuses_short_oscillator_record():
+    oscillator = np.arange(50) * 0.41e-9
+    divider = np.array([1e-9, 40e-9])
+    with pytest.raises(MeasureError):
+        measure.cycle_counts(oscillator, divider)
+
+
+def test_cycle_charges_of_known_pulses():
+    time = np.linspace(-PERIOD / 2, 3.5 * PERIOD, 40001)
+    current = np.zeros_like(time)
+    # 260 uA for 100 ps after the first edge, -260 uA for 50 ps after the third
+    current[(time >= 0) & (time < 100e-12)] = 260e-6
+    current[(time >= 2 * PERIOD) & (time < 2 * PERIOD + 50e-12)] = -260e-6
+    charges = measure.cycle_charges(time, current, [0, PERIOD, 2 * PERIOD], PERIOD)
+    assert charges == pytest.approx([26e-15, 0, -13e-15], abs=0.5e-15)
+
+
+def test_sign_errors_both_orders():
+    errors = np.array([100e-12, -100e-12, 2e-12, 20e-12])
+    right = np.array([26e-15, -26e-15, -1e-15, 5e-15])
+    assert measure.sign_errors(errors, right) == 0
+    assert measure.sign_errors(errors, -right) == 3
+    assert measure.sign_errors(-errors, right) == 3
+    assert measure.sign_errors(errors[::-1], right[::-1]) == 0
+
+
+def test_residue_residual_finds_uncorrected_share():
+    residues = np.tile([40, 0], 10)
+    errors = 5e-12 + 0.2e-12 * np.arange(20) - 205e-12 * residues / 40
+    assert measure.residue_residual(errors, residues) == pytest.approx(-205e-12, rel=1e-9)
+    assert measure.residue_residual(errors - errors, residues) == pytest.approx(0, abs=1e-18)
+
+
+def test_average_power():
+    time = np.linspace(0, 1e-6, 1001)
+    current = np.full_like(time, -5e-3)
+    assert measure.average_power(time, current, 1.8) == pytest.approx(9e-3)
+
+
+def test_read_table(tmp_path):
+    table = tmp_path / "edges.txt"
+    table.write_text(" 0 1 0 2\n 1e-9 3 1e-9 4\n")
+    time, values = measure.read_table(table, 2)
+    assert list(time) == [0, 1e-9]
+    assert values[1].tolist() == [2, 4]
+
+
+@pytest.mark.parametrize("text", [" 0 1 0 2\n 1e-9 x 1e-9 4\n", " 0 1 0\n 1e-9 3 1e-9 4\n",
+                                  " 0 1 0 2\n", " 1e-9 1 1e-9 2\n 0 3 0 4\n", ""])
+def test_read_table_refuses_garbled_input(tmp_path, text):
+    table = tmp_path / "edges.txt"
+    table.write_text(text)
+    with pytest.raises(MeasureError):
+        measure.read_table(table, 2)
+
+
+def test_read_table_refuses_a_missing_file(tmp_path):
+    with pytest.raises(MeasureError):
+        measure.read_table(tmp_path / "absent.txt", 2)
+
+
+def test_read_table_keeps_the_later_of_repeated_points(tmp_path):
+    table = tmp_path / "edges.txt"
+    table.write_text(" 0 1\n 1e-9 2\n 1e-9 3\n 2e-9 4\n")
+    time, values = measure.read_table(table, 1)
+    assert list(time) == [0, 1e-9, 2e-9]
+    assert values[0].tolist() == [1, 3, 4]
