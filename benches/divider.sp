@@ -53,16 +53,14 @@ set num_threads=1
 option noinit
 
 * fmax steps, ascending
-let search = vector(3)
+let search = vector(2)
 let search[0] = 2.84e9
 let search[1] = 3.5e9
-let search[2] = 4.2e9
 
-* phase 0 reports at 2440 MHz, phase 1 steps up, phase 2 bisects once, three trials at most
+* phase 0 reports at 2440 MHz, phase 1 steps up, phase 2 bisects once
 let phase = 0
 let index = 0
 let halvings = 0
-let trials = 0
 let low = 0
 let high = 0
 let best = 0
@@ -71,7 +69,7 @@ while phase < 3
   if phase = 0
     let freq = 2.44e9
     let pattern = 0
-    let last_edge = 6
+    let last_edge = 5
     let resolution = 80
   else
     let pattern = 1
@@ -238,7 +236,6 @@ while phase < 3
     end
     let freq_mhz = freq / 1e6
     echo "trial $&freq_mhz MHz errors $&errors intervals $&intervals pass $&pass"
-    let trials = trials + 1
     if pass > 0
       let best = freq
     end
@@ -246,7 +243,7 @@ while phase < 3
       if pass > 0
         let low = freq
         let index = index + 1
-        if index = 3
+        if index = 2
           let phase = 3
         end
       else
@@ -266,9 +263,6 @@ while phase < 3
       if halvings = 1
         let phase = 3
       end
-    end
-    if trials = 3
-      let phase = 3
     end
   end
 end

@@ -189,6 +189,7 @@ if $?lock_missed
 end
 setplot $results
 echo "meas_failures = $&failures"
+echo "step_ps = 7.4"
 .endc
 
 .end

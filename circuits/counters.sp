@@ -6,7 +6,7 @@
 * The div flop gets a buffer of its own so that the data-dependent clock pin load of the
 * counter flops cannot move the div edge.
 xckdiv ck vss vss vdd vdd ck_div sky130_fd_sc_hd__clkbuf_1 $ one clock pin, smallest input on the prescaler output
-xckcount ck vss vss vdd vdd ck_count sky130_fd_sc_hd__clkbuf_2 $ nine clock pins in 160 ps at ss
+xckcount ck vss vss vdd vdd ck_count sky130_fd_sc_hd__clkbuf_2 $ 160 ps at ss into twelve clock pins, nine here
 cwire_ck_count ck_count vss 4f $ estimated wire load, nine flops
 
 * program counter, counts p down to 1
@@ -30,8 +30,8 @@ cwire_load load vss 3f $ estimated wire load, seven flops
 * swallow counter, counts s down to 0 and stops
 xswallow0 ck_count sd0 s0 load vss vss vdd vdd sq0 sq0_n sky130_fd_sc_hd__sdfxbp_1 $ as xbit0
 xswallow1 ck_count sd1 s1 load vss vss vdd vdd sq1 sq1_n sky130_fd_sc_hd__sdfxbp_1 $ as xbit0
-xsnext0 sq1_n sq0 vss vss vdd vdd sd0 sky130_fd_sc_hd__nor2_1 $ 3 to 2 and 2 to 1 only
-xsnext1 sq1_n sq0_n vss vss vdd vdd sd1 sky130_fd_sc_hd__nor2_1 $ 3 to 2 only
+xsnext0 sq1_n sq0 vss vss vdd vdd sd0 sky130_fd_sc_hd__nor2_1 $ minimum size, low bit set only on 2 to 1
+xsnext1 sq1_n sq0_n vss vss vdd vdd sd1 sky130_fd_sc_hd__nor2_1 $ minimum size, high bit kept only on 3 to 2
 
 * modulus control
 * mc is registered straight from the swallow state so that it settles one clock to Q after ck.
@@ -40,8 +40,10 @@ xany s0 s1 vss vss vdd vdd s_any sky130_fd_sc_hd__or2_1 $ static between loads
 xmc ck_count sq1 s_any load vss vss vdd vdd mc sky130_fd_sc_hd__sdfxtp_2 $ drives the prescaler gate pair and its wire
 
 * div retiming, high for the first two prescaler cycles
+* first only holds div up, it never raises it, so a stray first at power-up cannot
+* give a div edge without a load.
 xfirst ck_count load vss vss vdd vdd first sky130_fd_sc_hd__dfxtp_1 $ fanout 1
-xdivnext load first vss vss vdd vdd div_next sky130_fd_sc_hd__or2_1 $ fanout 1
+xdivnext first div load vss vss vdd vdd div_next sky130_fd_sc_hd__a21o_1 $ fanout 1, off the div edge path
 xdiv ck_div div_next vss vss vdd vdd div sky130_fd_sc_hd__dfxtp_2 $ sharp edge into the DTC input and its wire
 
 .ends counters

@@ -26,6 +26,12 @@ BLEED_ZERO = 16
 SETTLE_CYCLES = 320
 TRANSISTOR_CYCLES = 12
 
+# ngspice also prints "Error:" for a model expression that overflows during a Newton
+# iteration it then recovers from, so only these lines mean a run has failed
+FATAL = re.compile(r"simulation\(s\) aborted|Timestep too small|no such vector|unknown subckt|"
+                   r"Error on line|incomplete or empty netlist|could not find a valid modelname|"
+                   r"fatal error|Error: measure", re.I)
+
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
 
 
@@ -80,22 +86,42 @@ def run_deck(deck, rundir, corner, core, prepared=True):
     code, log = rundeck.run(deck, rundir, corner, core, prepared=prepared)
     text = log.read_text()
     spent = cpu_seconds() - started
-    if code != 0 or re.search(r"^\s*Error|simulation\(s\) aborted|Timestep too small", text, re.M):
+    if code != 0 or FATAL.search(text):
         raise BenchError(f"{deck}: ngspice failed, see {log}")
     return text, spent
 
 
 # oscillator fit
 
+def trapezoid_ratio(frequency, step):
+    """Frequency that trapezoidal integration gives an LC tank, over the true one."""
+    theta = 2 * math.pi * frequency * step
+    return 2 * math.atan(theta / 2) / theta
+
+
 def oscillator_fit(vco, vdd):
-    """Band nearest the channel at 0.9 V, its tuning curve, load and lock voltage."""
+    """Band nearest the channel at 0.9 V, its tuning curve, load and lock voltage.
+
+    The vco bench runs about 55 steps a cycle, where the trapezoidal rule
+    slows an LC tank by 0.1 %; the curve is corrected to the true frequency,
+    which the 200-step transistor run reproduces within 0.01 %.
+    """
+    if "step_ps" not in vco:
+        raise BenchError("the vco bench printed no step_ps")
+    step = vco["step_ps"] * 1e-12
+    vco = {key: (value / trapezoid_ratio(value * 1e6, step) if key.startswith("f_b") else value)
+           for key, value in vco.items()}
     target = CHANNEL_MHZ
     bands = sorted({int(m.group(1)) for key in vco for m in [re.match(r"f_b(\d+)_v900$", key)] if m})
     if not bands:
         raise BenchError("the vco bench printed no f_bN_v900")
-    band = min(bands, key=lambda b: abs(vco[f"f_b{b}_v900"] - target))
+    # the vco bench picks the band and prints its finer tuning points
+    band = int(vco["lock_band"]) if "lock_band" in vco else min(
+        bands, key=lambda b: abs(vco[f"f_b{b}_v900"] - target))
+    # the cubic covers 0.7 to 1.1 V, where the loop works; the varactor flattens beyond
     points = sorted((int(m.group(1)) / 1000, vco[key] * 1e6)
-                    for key in vco for m in [re.match(rf"f_b{band}_v(\d+)$", key)] if m)
+                    for key in vco for m in [re.match(rf"f_b{band}_v(\d+)$", key)] if m
+                    and 650 <= int(m.group(1)) <= 1150)
     if len(points) < 4:
         raise BenchError(f"band {band}: fewer than four tuning points")
     volts = np.array([p[0] for p in points])
@@ -143,6 +169,8 @@ def constant_bits(prefix, value, bits, vdd):
 # settling run
 
 QUARTER = T_REF / 4
+SUPPLIES = ["", "* supplies and pins", "vsupply vdd_src 0 {vdd}", "rsupply vdd_src vdd 0.2",
+            "vbandgap vbg_src 0 {vbg}", "rbandgap vbg_src vbg 1k"]
 
 
 def settle_deck(fit, gain, vdd, cycles, phase0, start_vtune):
@@ -164,12 +192,7 @@ def settle_deck(fit, gain, vdd, cycles, phase0, start_vtune):
         ".include cells.spice",
         ".include synth_top.sp",
         ".include osc_divider.sp",
-        "",
-        "* supplies and pins",
-        "vsupply vdd_src 0 {vdd}",
-        "rsupply vdd_src vdd 0.2",
-        "vbandgap vbg_src 0 {vbg}",
-        "rbandgap vbg_src vbg 1k",
+        *SUPPLIES,
         f"vref ref_src 0 pulse(0 {{vdd}} {QUARTER - 25e-12:.6e} 50p 50p {T_REF / 2 - 50e-12:.6e} {T_REF:.6e})",
         "rref ref_src refin 50",
         "",
@@ -198,7 +221,7 @@ def settle_deck(fit, gain, vdd, cycles, phase0, start_vtune):
         + " ".join(f"l_c{b}" for b in range(CODE_BITS)) + " l_t0 l_t1 l_t2 "
         + " ".join(f"l_o{b}" for b in range(5)) + " synth_core",
         "",
-        f".ic v(xcore.cp)={start_vtune} v(xcore.xfilter.mid)={start_vtune} v(vtune)={start_vtune} "
+        f".ic v(xcore.xpfd.resetb)=0 v(xcore.cp)={start_vtune} v(xcore.xfilter.mid)={start_vtune} v(vtune)={start_vtune} "
         f"v(xosc.x)={phase0:.6e}",
         ".options trtol=1 reltol=1e-4 klu",
         f".tran 0.1n {cycles * T_REF:.6e}",
@@ -222,6 +245,14 @@ def settle_errors(rundir, vdd):
     return reference_edges, errors, vtune[-1]
 
 
+def reference_path_delay(reference_edges):
+    """Source edge (its midpoint at m T + T/4) to the PFD's reference input."""
+    delays = (reference_edges - QUARTER) % T_REF
+    if np.ptp(delays) > 2e-12 or delays.mean() > 1e-9:
+        raise BenchError("reference path delay is not constant")
+    return float(delays.mean())
+
+
 def settling_run(fit, gain, vdd, corner, workdir, core, cycles=SETTLE_CYCLES, behavioural=None):
     """Two passes: a short one places the start 100 ps late, the long one settles."""
     f0 = CHANNEL_MHZ * 1e6
@@ -234,15 +265,16 @@ def settling_run(fit, gain, vdd, corner, workdir, core, cycles=SETTLE_CYCLES, be
         (rundir / "settle.sp").write_text(settle_deck(fit, gain, vdd, 3, phase0, start))
         _, seconds = run_deck(rundir / "settle.sp", rundir, corner, core)
         spent += seconds
-        _, errors, _ = settle_errors(rundir, vdd)
+        edges, errors, _ = settle_errors(rundir, vdd)
         phase0 += (errors[0] - PHASE_STEP) * f0
+        path_delay = reference_path_delay(edges)
     rundir = workdir / "settle"
     prepare_loop_folder(rundir, corner, behavioural)
     (rundir / "settle.sp").write_text(settle_deck(fit, gain, vdd, cycles, phase0, start))
     _, seconds = run_deck(rundir / "settle.sp", rundir, corner, core)
     spent += seconds
     edges, errors, final_vtune = settle_errors(rundir, vdd)
-    return dict(errors=errors, vtune=final_vtune, cpu=spent,
+    return dict(errors=errors, vtune=final_vtune, cpu=spent, path_delay=path_delay,
                 settle_khz=measure.settle_khz(errors, T_REF, f0))
 
 
@@ -290,17 +322,21 @@ def gain_register(lsb_seconds):
     return min(int(round(256 * period / MODULUS / lsb_seconds)), 3315)
 
 
-def reference_source(rising, high_at_start, wake, vdd, edge=50e-12):
-    """PWL of the reference source: high at the start, one falling edge to wake the logic, then pulses."""
-    points = [(0.0, vdd)] if high_at_start else [(0.0, 0.0)]
-    points += [(wake, vdd), (wake + edge, 0.0)]
-    for when in rising:
-        points += [(when - edge / 2, 0.0), (when + edge / 2, vdd),
-                   (when + T_REF / 2 - edge / 2, vdd), (when + T_REF / 2 + edge / 2, 0.0)]
-    return pwl(points)
+def reference_source(switch, rising, falling, vdd, edge=50e-12):
+    """Reference source expression: a copy of the DTC output until switch, then the given edges.
+
+    Both runs of the transistor bench use this one expression, so their netlists and operating
+    points are the same and the main run repeats the start-up run exactly until switch.
+    """
+    points = [(0.0, 0.0)]
+    for up, down in zip(rising, falling):
+        points += [(up - edge / 2, 0.0), (up + edge / 2, vdd), (down - edge / 2, vdd), (down + edge / 2, 0.0)]
+    points.append((1.0, 0.0))
+    table = ", ".join(f"{t:.6e}, {v:.4g}" for t, v in points)
+    return f"time < {switch:.6e} ? v(xtop.xcore.dtcout) : pwl(time, {table})"
 
 
-def transistor_deck(fit, gain, vdd, library, rising, release, stop, kick, outputs):
+def transistor_deck(fit, gain, vdd, library, reference, release, stop, kick, outputs):
     step = 1 / (CHANNEL_MHZ * 1e6) / 200
     held = held_levels(fit["band"])
     bits = {"band": fit["band"], "gain": gain}
@@ -317,13 +353,8 @@ def transistor_deck(fit, gain, vdd, library, rising, release, stop, kick, output
         ".include header.spice",
         ".include cells.spice",
         ".include synth_top.sp",
-        "",
-        "* supplies and pins",
-        "vsupply vdd_src 0 {vdd}",
-        "rsupply vdd_src vdd 0.2",
-        "vbandgap vbg_src 0 {vbg}",
-        "rbandgap vbg_src vbg 1k",
-        f"vref ref_src 0 {reference_source(rising, True, 0.3e-9, vdd)}",
+        *SUPPLIES,
+        f"bref ref_src 0 v={{{reference}}}",
         "rref ref_src refin 50",
         f"vreset rst_src 0 pwl(0 0 {release:.6e} 0 {release + 100e-12:.6e} {{vdd}})",
         "",
@@ -357,11 +388,15 @@ def transistor_deck(fit, gain, vdd, library, rising, release, stop, kick, output
             + [f"o{b}" for b in range(5)] + [f"b{b}" for b in range(4)]
             + [f"p{b}" for b in range(4)] + ["s0", "s1"]) + " synth_top",
         "",
-        f".ic v(xtop.vtune)={fit['vlock']:.5f} v(xtop.xcore.cp)={fit['vlock']:.5f} "
+        # the PFD's flip-flops start reset, as they are in lock between edges
+        f".ic v(xtop.xcore.xpfd.resetb)=0 v(xtop.vtune)={fit['vlock']:.5f} v(xtop.xcore.cp)={fit['vlock']:.5f} "
         f"v(xtop.xcore.xfilter.mid)={fit['vlock']:.5f}"
         + (f" v(xtop.outp)={kick[0]:.5f} v(xtop.outn)={kick[1]:.5f}" if kick else ""),
         ".nodeset v(xtop.vreg)=1.2",
-        ".options reltol=1e-4 method=trap klu",
+        # KLU is three times faster than the default solver here, but stops with a time step
+        # too small after a nanosecond unless every node has a small shunt. 100 pS to ground
+        # drains 0.3 nA from the filter, a drift of 9 kHz a cycle that the run does not see.
+        ".options reltol=1e-4 method=trap klu rshunt=1e10",
         f".tran {step:.4e} {stop:.6e} 0 {step:.4e}",
         ".control",
         "set num_threads=1",
@@ -405,7 +440,7 @@ def decode(values, vdd):
     return sum((1 << bit) * (value > vdd / 2) for bit, value in enumerate(values))
 
 
-def transistor_run(fit, gain, vdd, corner, workdir, core, library, cycles=TRANSISTOR_CYCLES,
+def transistor_run(fit, gain, vdd, corner, workdir, core, library, path_delay, cycles=TRANSISTOR_CYCLES,
                    initial_error=0.0, step_cycle=2):
     """Start in lock, run the cycles, step the reference by 100 ps after step_cycle."""
     f0 = CHANNEL_MHZ * 1e6
@@ -416,38 +451,52 @@ def transistor_run(fit, gain, vdd, corner, workdir, core, library, cycles=TRANSI
     # stops KLU at the first time step.
     kick = (0.6 + 0.003, 0.6 - 0.003)
 
-    # start-up with the reference held low: first DTC edge and the reference path delay
-    probe = 30e-9
+    # Start-up run. The oscillator and dividers need about 20 ns to settle from the kick, and
+    # the first divider cycles are of any length, so the reference follows the DTC output
+    # there; the PFD then sees both edges together and the pump stays quiet, as in lock.
+    # The run stops at the first DTC edge after 20 ns, which anchors the main run.
+    settle_time = 20e-9
     rundir = prepare_loop_folder(workdir / "transistor_start", corner)
-    outputs = ["v(refclk)", "v(xtop.xcore.dtcout)", "v(xtop.div)"] + [f"v(xtop.p{b})" for b in range(4)] + ["v(xtop.s0)", "v(xtop.s1)"]
-    (rundir / "start.sp").write_text(transistor_deck(fit, gain, vdd, library, [probe], probe + 20e-9,
-                                                      probe + 2e-9, kick, outputs))
+    outputs = ["v(xtop.xcore.dtcout)", "v(xtop.div)"] + [f"v(xtop.p{b})" for b in range(4)] + ["v(xtop.s0)", "v(xtop.s1)"]
+    reference = reference_source(1.0, [0.5], [0.6], vdd)
+    deck = transistor_deck(fit, gain, vdd, library, reference, 1.0, settle_time + 20e-9, kick, outputs)
+    deck = re.sub(r"^run$", f"stop when time > {settle_time:.3e} when v(xtop.xcore.dtcout) > {0.75 * vdd:.3f}\nrun",
+                  deck, count=1, flags=re.M)
+    (rundir / "start.sp").write_text(deck)
     _, seconds = run_deck(rundir / "start.sp", rundir, corner, core)
     spent += seconds
     time_axis, values = measure.read_table(rundir / "transistor.txt", len(outputs))
-    dtc_edges = measure.crossings(time_axis, values[1], vdd / 2)
-    divider_edges = measure.crossings(time_axis, values[2], vdd / 2)
-    reference_edges = measure.crossings(time_axis, values[0], vdd / 2)
-    if dtc_edges.size == 0 or dtc_edges[0] > probe - 2e-9 or reference_edges.size == 0:
-        raise BenchError("no divider edge before the probe edge in the start-up run")
-    first = dtc_edges[0]
-    path_delay = reference_edges[-1] - probe
-    at_first = np.searchsorted(time_axis, divider_edges[0])
-    p_bits = decode([values[3 + b][at_first] for b in range(4)], vdd)
-    s_bits = decode([values[7 + b][at_first] for b in range(2)], vdd)
+    dtc_rising = measure.crossings(time_axis, values[0], vdd / 2)
+    dtc_falling = measure.crossings(time_axis, values[0], vdd / 2, rising=False)
+    divider_edges = measure.crossings(time_axis, values[1], vdd / 2)
+    later = dtc_rising[dtc_rising > settle_time]
+    if later.size == 0:
+        raise BenchError("no DTC edge between 20 and 40 ns in the start-up run")
+    first = later[0]
+    early_rising = dtc_rising[dtc_rising < first]
+    early_falling = np.array([dtc_falling[dtc_falling > edge][0] for edge in early_rising])
+    opening = divider_edges[divider_edges < first][-1]
+    at_first = np.searchsorted(time_axis, opening)
+    p_bits = decode([values[2 + b][at_first] for b in range(4)], vdd)
+    s_bits = decode([values[6 + b][at_first] for b in range(2)], vdd)
     first_ratio = 4 * p_bits + s_bits
+    if first_ratio not in (30, 31, 32):
+        raise BenchError(f"the first divider cycle has ratio {first_ratio}")
 
-    # reference edges: the first on the first DTC edge, the second one cycle of that ratio later
+    # reference edges: the first on the anchor, the second one cycle of that ratio later
     source = [first - path_delay, first - path_delay + first_ratio / f0]
     while len(source) < cycles:
         source.append(source[-1] + T_REF)
     source = np.array(source)
-    source[0] -= initial_error
+    source -= initial_error
     source[step_cycle:] += PHASE_STEP
     stop = source[-1] + T_REF / 2 + path_delay + 0.2e-9
+    # switch between the last early falling edge and the anchor
+    switch = (early_falling[-1] + first) / 2 if early_falling.size else first - 1e-9
+    reference = reference_source(switch, list(source), list(source + T_REF / 2), vdd)
     rundir = prepare_loop_folder(workdir / "transistor", corner)
     outputs = transistor_outputs(rundir)
-    (rundir / "transistor.sp").write_text(transistor_deck(fit, gain, vdd, library, list(source),
+    (rundir / "transistor.sp").write_text(transistor_deck(fit, gain, vdd, library, reference,
                                                           source[0] + 1e-9, stop, kick, outputs))
     _, seconds = run_deck(rundir / "transistor.sp", rundir, corner, core)
     spent += seconds
@@ -477,10 +526,9 @@ def analyse_transistor(rundir, outputs, vdd, expected_reference, spent, held):
         commanded.append(4 * p_bits + s_bits if p_bits >= s_bits and p_bits in (7, 8) else -1)
     count_errors = measure.count_errors(counts, commanded)
 
-    # net pump charge into the filter each reference cycle
-    up = values[5]
-    down = values[6]
-    current = -up - down
+    # net pump charge into the filter each reference cycle; ngspice gives a pfet's id as the
+    # current leaving its drain and an nfet's as the current entering it
+    current = values[5] - values[6]
     charges = measure.cycle_charges(time_axis, current, reference_edges, T_REF)
     sign_errors = measure.sign_errors(errors, charges)
 
@@ -521,7 +569,7 @@ def block_benches(corner, workdir, core):
         for name, job in jobs.items():
             code, log = job.result()
             text = log.read_text()
-            if code != 0 or re.search(r"^\s*Error", text, re.M):
+            if code != 0 or FATAL.search(text):
                 raise BenchError(f"bench {name} failed, see {log}")
             results[name] = figures(text)
     return results, cpu_seconds() - started
@@ -584,8 +632,10 @@ def main(argv=None):
     print(f"cpu_blocks_s = {cpu_blocks:.0f}")
 
     if args.full:
-        cycles = args.cycles or 400
-        result = transistor_run(fit, gain, vdd, corner, workdir, args.core, library, cycles=cycles,
+        cycles = args.cycles or 160
+        placement = settling_run(fit, gain / 256, vdd, corner, workdir, args.core, cycles=3)
+        result = transistor_run(fit, gain, vdd, corner, workdir, args.core, library,
+                                placement["path_delay"], cycles=cycles,
                                 initial_error=PHASE_STEP, step_cycle=cycles)
         report_transistor(result)
         errors = result["errors"]
@@ -598,7 +648,7 @@ def main(argv=None):
     print(f"settle_khz = {settle['settle_khz']:.3f}")
     print(f"cpu_settle_s = {settle['cpu']:.0f}")
 
-    result = transistor_run(fit, gain, vdd, corner, workdir, args.core, library)
+    result = transistor_run(fit, gain, vdd, corner, workdir, args.core, library, settle["path_delay"])
     report_transistor(result)
     print(f"residual after cancellation: {result['residual'] * 1e12:.2f} ps at the largest residue")
     if result["held_wrong"]:

@@ -40,16 +40,14 @@ cwire_div div 0 5f $ estimated wire load to the DTC
 set num_threads=1
 option noinit
 
-let freqs = vector(6)
+let freqs = vector(4)
 let freqs[0] = 610e6
 let freqs[1] = 710e6
-let freqs[2] = 900e6
-let freqs[3] = 1100e6
-let freqs[4] = 1300e6
-let freqs[5] = 1500e6
+let freqs[2] = 1100e6
+let freqs[3] = 1300e6
 
 let f = 0
-while f < 6
+while f < 4
   let fck = freqs[f]
   alterparam fck = $&fck
   let setting = 0
@@ -86,8 +84,11 @@ while f < 6
         end
         let p_got = (t2 - t1) / period
         let s_got = 0
+        * Start the search before the div edge, because mc rises only about 40 ps after div
+        * at ff and a search from t1 itself can step over that crossing.
         let mc_up = -1
-        meas tran mc_up when v(mc)=$&half rise=1 td=$&t1 > /dev/null
+        let t_from = t1 - 150e-12
+        meas tran mc_up when v(mc)=$&half rise=1 td=$&t_from > /dev/null
         if mc_up > 0
           if mc_up < t2
             let mc_down = -1

@@ -95,11 +95,10 @@ set num_threads=1
 tran 1p 11n
 let half = vdd/2
 
-* clock to Q, worst of rise and fall (ps)
-foreach q q1 q2 q3 q4 q5 q6 cb2 cb4
+* clock to Q, rise and fall (ps)
+foreach q q1 q2 q3 q4 q5 q6
   meas tran tr when v($q)=half rise=2
   meas tran tf when v($q)=half fall=2
-  let tq = 0
   let tq = tr
   meas tran cr when v(clk)=half rise=1 td=tq-1.8n
   let dr = (tr - cr)*1e12
@@ -107,6 +106,17 @@ foreach q q1 q2 q3 q4 q5 q6 cb2 cb4
   meas tran cf when v(clk)=half rise=1 td=tq-1.8n
   let df = (tf - cf)*1e12
   echo "clk_to_$q = $&dr $&df"
+end
+
+* clock buffers, rise and fall (ps)
+meas tran cr when v(clk)=half rise=2
+meas tran cf when v(clk)=half fall=2
+foreach b cb2 cb4
+  meas tran br when v($b)=half rise=1 td=cr
+  meas tran bf when v($b)=half fall=1 td=cf
+  let dr = (br - cr)*1e12
+  let df = (bf - cf)*1e12
+  echo "delay_$b = $&dr $&df"
 end
 
 * gate delays from q1 (ps)

@@ -43,7 +43,7 @@ def test_figures_reads_only_name_value_lines():
 
 
 def test_oscillator_fit_finds_lock_voltage():
-    vco = {}
+    vco = {"step_ps": 1e-6}
     for band, offset in ((7, 25), (8, 0), (9, -25)):
         for mv in (400, 700, 800, 900, 1000, 1100, 1400):
             vco[f"f_b{band}_v{mv}"] = 2436 + offset + 80 * (mv / 1000 - 0.9)
@@ -56,14 +56,15 @@ def test_oscillator_fit_finds_lock_voltage():
 
 
 def test_oscillator_fit_refuses_a_band_that_misses_the_channel():
-    vco = {f"f_b0_v{mv}": 2300 + 80 * (mv / 1000 - 0.9) for mv in (400, 700, 900, 1100, 1400)}
-    vco["cvtune_b0_ff"] = 600
+    vco = {f"f_b0_v{mv}": 2300 + 80 * (mv / 1000 - 0.9) for mv in (400, 700, 800, 900, 1000, 1100, 1400)}
+    vco.update(cvtune_b0_ff=600, step_ps=1e-6)
     with pytest.raises(loop.BenchError):
         loop.oscillator_fit(vco, 1.8)
 
 
 def test_oscillator_fit_refuses_a_missing_load():
-    vco = {f"f_b0_v{mv}": 2440 + 80 * (mv / 1000 - 0.9) for mv in (400, 700, 900, 1100, 1400)}
+    vco = {f"f_b0_v{mv}": 2440 + 80 * (mv / 1000 - 0.9) for mv in (400, 700, 800, 900, 1000, 1100, 1400)}
+    vco["step_ps"] = 1e-6
     with pytest.raises(loop.BenchError):
         loop.oscillator_fit(vco, 1.8)
 
@@ -71,3 +72,17 @@ def test_oscillator_fit_refuses_a_missing_load():
 def test_decode_bits():
     assert loop.decode([1.8, 1.8, 1.8, 0], 1.8) == 7
     assert loop.decode([0, 0, 0, 1.8], 1.8) == 8
+
+
+def test_trapezoid_ratio():
+    # 55 steps a cycle slow a tank by 0.11 %, 200 steps by 0.008 %
+    assert loop.trapezoid_ratio(2.44e9, 7.4e-12) == pytest.approx(0.99893, abs=2e-5)
+    assert loop.trapezoid_ratio(2.44e9, 1 / 2.44e9 / 200) == pytest.approx(0.99992, abs=1e-5)
+
+
+def test_oscillator_fit_corrects_the_bench_step():
+    vco = {f"f_b0_v{mv}": 2436 + 80 * (mv / 1000 - 0.9) for mv in (400, 700, 800, 900, 1000, 1100, 1400)}
+    vco.update(cvtune_b0_ff=600, step_ps=7.4)
+    fit = loop.oscillator_fit(vco, 1.8)
+    # 2436 MHz read at 55 steps a cycle is 2438.6 MHz, so lock moves down by 2.6 / 80 V
+    assert fit["vlock"] == pytest.approx(0.95 - 2.6 / 80, abs=0.002)

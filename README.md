@@ -22,7 +22,45 @@ Every block is a hand-written SPICE subcircuit in `circuits/` on the kit's devic
 
 ## Results
 
-RESULTS_TABLE
+### Loop
+
+The loop figures come from the loop bench (`make loop CORNER=...`, signoff bench `loop`), on schematics with junction areas and estimated wire loads; nothing is extracted yet and the phase-domain model is not written. The settling run uses the behavioural oscillator and dividers fitted to that corner's vco bench, with the DTC, PFD, pump, filter and bias on transistors. The transistor run has every analog block on transistors and the logic in d_cosim.
+
+LOOP_TABLE
+
+### Blocks
+
+Block figures come from each block's own testbench on the schematic (junction areas, estimated wire loads), run by `python3 model/rundeck.py CORNER benches/BENCH.sp RUNDIR` at the three corners of the specification table. None of these benches is a signoff bench yet, except as part of the loop bench.
+
+| Block | Figure | tt | ss | ff | Budget |
+|---|---|---|---|---|---|
+| vco (vco bench) | band low / high (MHz) | 2248 / 2703 | 2210 / 2688 | 2278 / 2709 | 2400 / 2483.5 covered |
+| | smallest band overlap (MHz) | 35.4 | 24.5 | 47.3 | at least 1 |
+| | gain in bands that reach a channel (MHz/V) | 79.8 to 88.5 | 71.1 to 77.6 | 78.8 to 90.3 | 68 to 92 |
+| | vtune load in the lock band (fF) | 637 | 560 | 712 | 500 to 900 |
+| | current from vreg (mA) | 3.02 | 2.57 | 3.46 | at most 3.5 |
+| ldo (ldo bench) | vreg at 4 mA (V) | 1.196 | 1.171 | 1.221 | 1.2 |
+| | dropout at 4 mA (mV) | 278 | 273 | 284 | at most 400 |
+| | rejection at 10 MHz (dB) | 28.5 | 29.2 | 27.1 | at least 20 |
+| | phase margin, worst load (deg) | 54.7 | 59.8 | 47.9 | at least 45 |
+| bias (bias bench) | icp, idtc (uA) | 20.01 | 17.24 | 23.79 | 20 at tt |
+| | Icp R2 / vbg | 0.4668 | 0.4662 | 0.4674 | constant |
+| | power (uW) | 197 | 170 | 231 | at most 300 |
+| lo_buffer, prescaler (prescaler bench) | LO duty (%) | 50.6 | 51.1 | 49.6 | 45 to 55 |
+| | LO buffer power at 2.44 GHz (mW) | 4.76 | 4.40 | 4.93 | at most 5 |
+| | prescaler fmax (MHz) | 4800 | 3700 | over 5600 | 2840 |
+| counters (divider bench, whole chain) | ratio errors | 0 | 0 | 0 | 0 |
+| | latency skew, ratio 30 against 31 (ps) | 0.002 | 0.002 | 0.002 | at most 1 |
+| | counters power (mW) | 0.244 | 0.220 | 0.275 | at most 0.8 |
+| dtc (dtc bench) | range, code 0 to 1023 (ps) | 764.4 | 1078.7 | 525.9 | at least 500 |
+| | bow (ps) | 1.30 | 1.21 | 0.92 | at most 1.5 |
+| | power (uW) | 428 | 349 | 534 | at most 500 |
+| pfd, pump (pump bench) | up / down at out 0.9 V (uA) | 259.6 / 259.6 | 258.6 / 258.6 | 260.1 / 260.2 | 260 |
+| | worst up/down mismatch, 0.4 V to vdd - 0.4 V (%) | 0.16 | 0.12 | 0.23 | at most 1 |
+| | reset pulse (ps) | 219 | 292 | 182 | 150 to 250 |
+| | arbiter offset (ps) | -0.04 | +0.04 | -0.04 | |
+| | pump power (mW) | 0.587 | 0.553 | 0.621 | at most 0.6 |
+
 
 ## Running it
 

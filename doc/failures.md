@@ -21,3 +21,35 @@ ibn stays within 9.8 to 10.0 uA at the three corners but moves from 6.9 to 14.1 
 ## LO buffer power near its budget
 
 The LO buffer takes 4.76 mW at 2.44 GHz and about 5.4 mW at 2.84 GHz against 5 mW, most of it the 150 fF loads (2.4 mW). Above 2.4835 GHz the oscillator runs only during band search. A lighter output driver with two-finger devices would give margin. Open.
+
+## R3 drawn at 1.47 k instead of 1 k
+
+The first loop filter drew R3 as 0.69 by 2 um of high_po, which the kit model gives as 1.47 k because the two contact heads add about 460 ohm at that width. The settling run at tt still settled, with more phase lag from the R3 pole. R3 is now 1.41 by 3.1 um, 0.99 k at tt. R2 (0.35 by 13.1 um) is 14.0 k with its heads.
+
+## PFD flip-flops started set in the transistor run
+
+The first transistor run started with the PFD's down flip-flop set at the operating point, so the pump sank current for the 21 ns before the first reference edge and pulled vtune from 0.91 V to 0.6 V. The loop was then far from lock for all twelve cycles. The decks now hold the PFD's reset low at the operating point, which is the state the PFD is in between edges in lock.
+
+## Pump charge read with the wrong sign of the up current
+
+The bench first took the up switch's drain current as negative into the filter. ngspice gives a pfet's id as the current leaving its drain, so the up charge came out with the wrong sign. A dc check of one pfet and one nfet against a source's current fixed the convention, and the bench now adds the up current and subtracts the down current.
+
+## Loop bench over its CPU budget
+
+The plan gave the loop bench 20 minutes a corner. At tt the three block benches take about 5 minutes of CPU (2 minutes of wall time in parallel), the settling run 15 minutes for 320 cycles, and the transistor run 24 minutes, so a corner takes about 45 minutes of wall time. The settling run was cut from the planned 6 us to 4 us because it settles within 2.5 us at tt. The transistor run costs about 8 ns of simulated time a minute with KLU, three times the default solver. Dropping the start-up run (by starting the oscillator with its steady amplitude) and fewer kit buffers on static controls are the next steps. signoff's limit for the bench is set to 60 minutes.
+
+## DTC runs from vbg/R, not a switched-capacitor reference
+
+The DTC's ramp current is ten times iref (200 uA at tt), so its span scales as R C / vbg: 764 ps at tt, 1079 ps at ss and 526 ps at ff (dtc bench). The span holds above 500 ps everywhere, but the spread costs power and timing. At ff the DTC draws 534 uW against 500 uW, and at ss code 1023 fires 1.96 ns after its input rises, inside the 2 ns that the input is high but with only the reset path as margin. The fix is a reference clocked by the DTC input whose mirror gate is sampled and held during the ramp, so that the span becomes a capacitor ratio. Open.
+
+## DTC bow balanced between two effects
+
+The threshold stage alone bows by 1.7 ps over the code range, and the bit switches' length (0.3 um) offsets it to 0.9 to 1.3 ps. The two effects track the corners differently: at 0.4 um the bow at ss was 4.0 ps. Mismatch or extraction may move the balance, so the bow is to be checked again once the DTC is drawn.
+
+## Pump's zero-skew charge beyond the bleed's reach at low vtune
+
+With out at 0.4 V the pump's net charge at zero skew is -2.5 to -2.7 fC at every corner, and the bleed reaches only 1.5 fC (ss) to 2.2 fC (ff) a cycle (pump bench). The up and down pulses come from different drivers, and the switch thresholds move with out and the corner. The bleed LSB also follows the corner (7.7 nA at ss, 10.8 nA at ff against 9.4 nA). The fix is a bleed LSB of about 20 nA from stacked unit devices, or a drive that sets both pulse edges with matched devices. Open, with the offset loop.
+
+## PFD reset pulse long at ss, pump power over at ff
+
+The PFD's reset pulse is 292 ps at ss against 150 to 250 ps, and the pump draws 0.621 mW at ff against 0.6 mW (pump bench). The reset delay is one kit buffer, which slows with the corner; a shorter delay at ss would go under 150 ps at ff. The dump buffer's output stage can be trimmed for the power. Open.
