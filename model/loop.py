@@ -410,30 +410,19 @@ def transistor_deck(fit, gain, vdd, library, reference, release, stop, kick, out
     return "\n".join(lines) + "\n"
 
 
-PUMP_UP = "@m.xtop.xcore.xpump.xupout.m{model}[id]"
-PUMP_DOWN = "@m.xtop.xcore.xpump.xdnout.m{model}[id]"
-
-
-def device_model(netlist, instance):
-    """Kit model of one device in the pump subcircuit, for its current vector name."""
-    text = Path(netlist).read_text()
-    body = re.search(r"^\.subckt\s+pump\s.*?^\.ends", text, re.M | re.S | re.I)
-    if not body:
-        raise BenchError("no pump subcircuit in the netlist")
-    line = re.search(rf"^{instance}\s+(?:\S+\s+){{4}}(sky130_fd_pr__\w+)", body.group(0), re.M | re.I)
-    if not line:
-        raise BenchError(f"pump has no device {instance}")
-    return line.group(1).lower()
+# The pump's net charge is read where it lands: the currents leaving cp through C1, R2 and R3.
+# A switch transistor's id leaves out part of the charge that its capacitances carry, which
+# read as 11 fC an edge in the first runs.
+FILTER_CURRENTS = ["@c.xtop.xcore.xfilter.xc1.c1[i]", "@r.xtop.xcore.xfilter.xr2.rhead[i]",
+                   "@r.xtop.xcore.xfilter.xr3.rhead[i]"]
 
 
 def transistor_outputs(rundir):
-    up = PUMP_UP.format(model=device_model(rundir / "cells.spice", "xupout"))
-    down = PUMP_DOWN.format(model=device_model(rundir / "cells.spice", "xdnout"))
     ratio_nodes = [f"v(xtop.p{b})" for b in range(4)] + ["v(xtop.s0)", "v(xtop.s1)"]
     residue_nodes = [f"v(logic_r{b})" for b in range(7)]
     held_nodes = [f"v(logic_{name})" for name in HELD]
-    return (["v(refclk)", "v(xtop.xcore.dtcout)", "v(xtop.div)", "v(xtop.outp)", "v(xtop.outn)",
-             up, down, "i(vsupply)", "v(xtop.vtune)"] + ratio_nodes + residue_nodes + held_nodes)
+    return (["v(refclk)", "v(xtop.xcore.dtcout)", "v(xtop.div)", "v(xtop.outp)", "v(xtop.outn)"]
+            + FILTER_CURRENTS + ["i(vsupply)", "v(xtop.vtune)"] + ratio_nodes + residue_nodes + held_nodes)
 
 
 def decode(values, vdd):
@@ -526,9 +515,8 @@ def analyse_transistor(rundir, outputs, vdd, expected_reference, spent, held):
         commanded.append(4 * p_bits + s_bits if p_bits >= s_bits and p_bits in (7, 8) else -1)
     count_errors = measure.count_errors(counts, commanded)
 
-    # net pump charge into the filter each reference cycle; ngspice gives a pfet's id as the
-    # current leaving its drain and an nfet's as the current entering it
-    current = values[5] - values[6]
+    # net pump charge into the filter each reference cycle
+    current = values[5] + values[6] + values[7]
     charges = measure.cycle_charges(time_axis, current, reference_edges, T_REF)
     sign_errors = measure.sign_errors(errors, charges)
 
