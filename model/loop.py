@@ -274,8 +274,8 @@ def settling_run(fit, gain, vdd, corner, workdir, core, cycles=SETTLE_CYCLES, be
     _, seconds = run_deck(rundir / "settle.sp", rundir, corner, core)
     spent += seconds
     edges, errors, final_vtune = settle_errors(rundir, vdd)
-    return dict(errors=errors, vtune=final_vtune, cpu=spent, path_delay=path_delay,
-                settle_khz=measure.settle_khz(errors, T_REF, f0))
+    settled = measure.settle_khz(errors, T_REF, f0) if errors.size >= 32 else None
+    return dict(errors=errors, vtune=final_vtune, cpu=spent, path_delay=path_delay, settle_khz=settled)
 
 
 # blocks replaced by behavioural stand-ins while a loop is first closed; empty in every bench

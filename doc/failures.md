@@ -30,9 +30,17 @@ The first loop filter drew R3 as 0.69 by 2 um of high_po, which the kit model gi
 
 The first transistor run started with the PFD's down flip-flop set at the operating point, so the pump sank current for the 21 ns before the first reference edge and pulled vtune from 0.91 V to 0.6 V. The loop was then far from lock for all twelve cycles. The decks now hold the PFD's reset low at the operating point, which is the state the PFD is in between edges in lock.
 
-## Pump charge read with the wrong sign of the up current
+## Pump charge read from the switch transistors
 
-The bench first took the up switch's drain current as negative into the filter. ngspice gives a pfet's id as the current leaving its drain, so the up charge came out with the wrong sign. A dc check of one pfet and one nfet against a source's current fixed the convention, and the bench now adds the up current and subtracts the down current.
+The transistor run first took the pump's net charge from the drain currents of its two output switches. ngspice gives a pfet's id as the current leaving its drain, which the first version had the wrong way round. Once that was fixed, the charge at zero skew still read +23 fC a cycle (up 68.6 fC, down 45.6 fC for a 219 ps reset pulse), where the pump bench measures -0.3 fC, so cycle 1 of the tt run, 67.5 ps early, read as a positive charge and counted as a sign error. A switch's id leaves out part of the charge that its capacitances carry. The bench now reads the currents leaving cp through C1, R2 and R3, which a pulse of known charge into the filter alone checked to within 0.1 %.
+
+## Transistor run started from a different operating point
+
+The start-up run and the main transistor run first had different reference sources (a copy of the DTC output, then a PWL source). Their operating points then settled the counters' flip-flops in different states, so the main run's divider started 20 ns later than the start-up run had found, and the reference met the wrong edges. Both runs now use one reference expression, a copy of the DTC output up to a switch time and the PWL edges after it, so their netlists and operating points are the same.
+
+## Loop bench stops at ss and ff
+
+At ss and ff the transistor run stops on its held-control check: the logic's band output leaves the preset band after reset is released (band 7 at ss, band 8 at ff), while the bench holds the band at its preset. The logic loads its band and gain presets on a falling reference edge while reset is low. The bench's reference copies the DTC output until the anchor edge, and at ss and ff no DTC edge falls before the anchor, so reset is released with both registers never loaded. With the gain at zero the DTC then cancels nothing: at ff the error alternates by about 230 ps with the residue, and at ss the loop drifts off lock within the twelve cycles. At tt two DTC edges fall before the anchor and the run is right. The fix is a falling reference edge at 0.3 ns in both runs, from a reference that is high at the operating point, with the PFD held in reset there as it already is. A second, smaller error at ss and ff is that the dtc bench feeds the DTC an ideal 20 uA reference, while the bias block gives 17.2 uA at ss and 23.8 uA at ff, so the gain register taken from the bench misses the DTC in the loop by about 16 %. Both are open, on the pending list.
 
 ## Loop bench over its CPU budget
 
