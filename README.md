@@ -31,14 +31,14 @@ All loop figures below come from one CI run (`bash .ci/run` in a fresh clone of 
 | Row | Figure | tt | ss | ff | Limit | Run |
 |---|---|---|---|---|---|---|
 | lock_tt_settled, lock_settled | settle_khz | 0.041 | not judged (bench stopped) | not judged (bench stopped) | at most 20 | settling run |
-| | settle_khz printed before the stop | 0.041 | printed, run discarded | 0.089 | | settling run |
+| | settle_khz printed before the stop | 0.041 | 0.371 | 0.089 | | settling run |
 | lock_tt_count, lock_count | count_errors | 0 | not judged | not judged | 0 | transistor run |
 | lock_tt_sign, lock_sign | sign_errors | 1 (cycle 1, see pending) | not judged | not judged | 0 | transistor run |
 | power | power_mw | 14.80 | | | at most 28 | transistor run |
 | | residual at residue 40 (ps) | -41.1 | | | | transistor run |
 | | CPU: blocks, settling, transistor (s) | about 300, 1050, 1836 | | | | loop bench |
 
-At ss and ff the loop bench stops on its held-band check (see the failure log), so signoff takes no figure from those corners. The settling runs alone, run outside CI with the same code, gave 0.60 kHz at ss and 0.36 kHz at ff. In the tt transistor run the error of each cycle, after the 100 ps step, goes -0.1, -69.2, -193.1, -193.6, -181.8, -165.4, -147.5, -130.2, -114.0, -99.8, -86.9, -76.1 ps: the loop pulls the step back with the right sign in every cycle after the first.
+At ss and ff the loop bench stops on its held-band check (see the failure log), so signoff takes no figure from those corners. In the tt transistor run the error of each cycle, after the 100 ps step, goes -0.1, -69.2, -193.1, -193.6, -181.8, -165.4, -147.5, -130.2, -114.0, -99.8, -86.9, -76.1 ps: the loop pulls the step back with the right sign in every cycle after the first.
 
 
 ### Blocks

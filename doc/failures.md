@@ -61,3 +61,11 @@ With out at 0.4 V the pump's net charge at zero skew is -2.5 to -2.7 fC at every
 ## PFD reset pulse long at ss, pump power over at ff
 
 The PFD's reset pulse is 292 ps at ss against 150 to 250 ps, and the pump draws 0.621 mW at ff against 0.6 mW (pump bench). The reset delay is one kit buffer, which slows with the corner; a shorter delay at ss would go under 150 ps at ff. The dump buffer's output stage can be trimmed for the power. Open.
+
+## First transistor cycle carries extra up charge
+
+In the tt transistor run the first cycle after start-up, with the reference and DTC edges together (-0.1 ps), puts +16.6 fC into the filter, and the next cycle, 69 ps early, still puts +1.6 fC, so it counts as a sign error. The pump bench gives -0.3 fC at zero skew, and every later cycle of the run has the sign of its error. The full-lock trial shows the same, +49.5 fC for a 99.9 ps late edge where 26 fC is due. The charge is read from the currents leaving cp through C1, R2 and R3, so it is the pump's own output. The cause is not found. Suspects are the pump's dump buffer and replica loop still settling from the operating point, and the start-up run's reference, which follows the DTC output 48 ps late and so leaves a short down pulse at every early edge. Open (lock_tt_sign on the pending list).
+
+## Transistor oscillator off its fitted curve
+
+Started at the lock voltage from the vco bench's fit, the transistor run's divider drifts by -67 ps a cycle at tt in the CI run, and by +22 ps a cycle in the full-lock trial from another start. The vco bench runs the oscillator from an ideal 1.2 V with its own start-up, while the loop has the LDO (1.196 V at tt) and the oscillator's amplitude is still settling 27 ns after the kick. Open; a longer start-up or a fit from the LDO-fed oscillator is the next step.
