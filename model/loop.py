@@ -462,8 +462,7 @@ def transistor_run(fit, gain, vdd, corner, workdir, core, library, path_delay, c
     if later.size == 0:
         raise BenchError("no DTC edge between 20 and 40 ns in the start-up run")
     first = later[0]
-    early_rising = dtc_rising[dtc_rising < first]
-    early_falling = np.array([dtc_falling[dtc_falling > edge][0] for edge in early_rising])
+    early_falling = dtc_falling[dtc_falling < first]
     opening = divider_edges[divider_edges < first][-1]
     at_first = np.searchsorted(time_axis, opening)
     p_bits = decode([values[2 + b][at_first] for b in range(4)], vdd)
