@@ -14,7 +14,12 @@ rldo ldo_out vreg 1
 * The band nearest 2440 MHz is run again to 35.2 ns for the 0.7 V and 1.1 V levels.
 * The top level is vdd - 0.4 V at every corner and is printed as v1400.
 vtune_src tune_src 0 pwl(0 0.9 10n 0.9 10.1n 0.8 14.2n 0.8 14.3n 1.0 18.4n 1.0 18.5n 0.4 22.6n 0.4 22.7n {vdd-0.4} 26.8n {vdd-0.4} 26.9n 0.7 31n 0.7 31.1n 1.1)
-vtune_sense tune_src vtune 0
+vtune_sense tune_src filter_out 0
+
+* The loop reaches vtune through the filter's R3, which lets vtune ripple at twice the
+* oscillator frequency. That ripple raises the frequency by about 7 MHz at tt against a
+* stiff source, so the bench drives vtune through the same resistor.
+xr3 filter_out vtune 0 sky130_fd_pr__res_high_po w=1.41 l=3.1
 
 * charge drawn from vtune, 1 V per pC
 * The vtune load is the change in this charge from the 0.8 V level to the 1.0 V level,
@@ -88,13 +93,17 @@ foreach band 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     if ta > 0 & tb > ta
       let f{$level} = 6/(tb - ta)/1e6
       meas tran q{$level} avg v(charge) from=$&ta to=$&tb
+      meas tran ilevel avg vldo#branch from=$&ta to=$&tb
     else
       let f{$level} = 0
       let q{$level} = 0
+      let ilevel = 0
       let missed = missed + 1
     end
     let fnow = f{$level}
+    let inow = -ilevel*1e3
     echo "f_b{$band}_v{$level} = $&fnow"
+    echo "ivreg_b{$band}_v{$level}_ma = $&inow"
     if index = 0
       meas tran iavg avg vldo#branch from=$&ta to=$&tb
       meas tran peak max vd from=$&ta to=$&tb
@@ -110,6 +119,7 @@ foreach band 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   echo "kvco_b{$band} = $&kvco"
   echo "cvtune_b{$band}_ff = $&cvtune"
   echo "amp_b{$band}_mv = $&amp_mv"
+  echo "ivreg_b{$band}_ma = $&ivreg_band"
 
   * carry to the results plot
   set hand_f400 = "$&f400"
@@ -175,14 +185,64 @@ foreach level 700 1100
   meas tran tb when vd=0 rise=7 td=$&start
   if ta > 0 & tb > ta
     let f{$level} = 6/(tb - ta)/1e6
+    meas tran ilevel avg vldo#branch from=$&ta to=$&tb
   else
     let f{$level} = 0
+    let ilevel = 0
     set lock_missed = 1
   end
   let fnow = f{$level}
+  let inow = -ilevel*1e3
   echo "f_b{$lock}_v{$level} = $&fnow"
+  echo "ivreg_b{$lock}_v{$level}_ma = $&inow"
   let index = index + 1
 end
+
+* lock band at 0.9 V with vreg 50 mV either side: static pushing and the current's slope
+setplot $results
+let index = 0
+let vreg_nominal = @vldo[dc]
+let vreg_low = vreg_nominal - 0.05
+let vreg_high = vreg_nominal + 0.05
+set vreg_nominal = "$&vreg_nominal"
+set vreg_low = "$&vreg_low"
+set vreg_high = "$&vreg_high"
+foreach side low high
+  if index = 0
+    alter vldo dc = $vreg_low
+  else
+    alter vldo dc = $vreg_high
+  end
+  save outp outn vldo#branch
+  tran 7.4p 13.2n 0 7.4p
+  let vd = v(outp) - v(outn)
+  let ta = -1
+  let tb = -1
+  meas tran ta when vd=0 rise=1 td=6.8n
+  meas tran tb when vd=0 rise=7 td=6.8n
+  if ta > 0 & tb > ta
+    let f_side = 6/(tb - ta)/1e6
+    meas tran iavg avg vldo#branch from=$&ta to=$&tb
+    let i_side = -iavg*1e3
+  else
+    let f_side = 0
+    let i_side = 0
+    set lock_missed = 1
+  end
+  echo "f_b{$lock}_vreg_{$side} = $&f_side"
+  echo "ivreg_b{$lock}_vreg_{$side}_ma = $&i_side"
+  set hand_f_{$side} = "$&f_side"
+  set hand_i_{$side} = "$&i_side"
+  setplot $results
+  let index = 1
+end
+alter vldo dc = $vreg_nominal
+let pushing = ($hand_f_high - $hand_f_low)/0.1
+let conductance = ($hand_i_high - $hand_i_low)/0.1
+echo "pushing_mhz_per_v = $&pushing"
+echo "ivreg_slope_ma_per_v = $&conductance"
+echo "vreg_v = $vreg_nominal"
+
 if $?lock_missed
   setplot $results
   let failures = failures + 1
