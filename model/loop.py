@@ -1,9 +1,9 @@
 """Loop bench at one corner: block benches, settling run and transistor run."""
 import argparse
+import concurrent.futures
 import math
 import os
 import re
-import resource
 import shutil
 import sys
 import time
@@ -23,14 +23,17 @@ PHASE_STEP = 100e-12
 CODE_BITS = 10
 TRIM_CODE = 4
 BLEED_ZERO = 16
-SETTLE_CYCLES = 320
-TRANSISTOR_CYCLES = 12
+SETTLE_CYCLES = 224
+TRANSISTOR_CYCLES = 10
+STEP_CYCLE = 4
+STEPS_PER_CYCLE = 100
+START_SETTLE = 6e-9
 
 # ngspice also prints "Error:" for a model expression that overflows during a Newton
 # iteration it then recovers from, so only these lines mean a run has failed
 FATAL = re.compile(r"simulation\(s\) aborted|Timestep too small|no such vector|unknown subckt|"
                    r"Error on line|incomplete or empty netlist|could not find a valid modelname|"
-                   r"fatal error|Error: measure", re.I)
+                   r"fatal error|Error: measure|measures failed", re.I)
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
 
@@ -76,16 +79,9 @@ def figures(text):
     return values
 
 
-def cpu_seconds():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
-
-
 def run_deck(deck, rundir, corner, core, prepared=True):
-    started = cpu_seconds()
-    code, log = rundeck.run(deck, rundir, corner, core, prepared=prepared)
+    code, log, spent = rundeck.run(deck, rundir, corner, core, prepared=prepared)
     text = log.read_text()
-    spent = cpu_seconds() - started
     if code != 0 or FATAL.search(text):
         raise BenchError(f"{deck}: ngspice failed, see {log}")
     return text, spent
@@ -95,37 +91,46 @@ def run_deck(deck, rundir, corner, core, prepared=True):
 
 def trapezoid_ratio(frequency, step):
     """Frequency that trapezoidal integration gives an LC tank, over the true one."""
-    theta = 2 * math.pi * frequency * step
-    return 2 * math.atan(theta / 2) / theta
+    theta = 2 * np.pi * np.asarray(frequency, float) * step
+    return 2 * np.arctan(theta / 2) / theta
 
 
-def oscillator_fit(vco, vdd):
+def run_step(frequency=CHANNEL_MHZ * 1e6, steps=STEPS_PER_CYCLE):
+    return 1 / frequency / steps
+
+
+def oscillator_fit(vco, vdd, vreg=None, steps=STEPS_PER_CYCLE):
     """Band nearest the channel at 0.9 V, its tuning curve, load and lock voltage.
 
-    The vco bench runs about 55 steps a cycle, where the trapezoidal rule
-    slows an LC tank by 0.1 %; the curve is corrected to the true frequency,
-    which the 200-step transistor run reproduces within 0.01 %.
+    The vco bench runs about 55 steps a cycle, where the trapezoidal rule slows an LC
+    tank by 0.1 %. The curve is corrected to the true frequency, moved by the bench's
+    static pushing to the supply that the LDO gives (vreg), and slowed again to the
+    transistor run's own step, so that the lock voltage is the one that run locks at.
     """
-    if "step_ps" not in vco:
-        raise BenchError("the vco bench printed no step_ps")
+    for key in ("step_ps", "lock_band"):
+        if key not in vco:
+            raise BenchError(f"the vco bench printed no {key}")
     step = vco["step_ps"] * 1e-12
     vco = {key: (value / trapezoid_ratio(value * 1e6, step) if key.startswith("f_b") else value)
            for key, value in vco.items()}
-    target = CHANNEL_MHZ
-    bands = sorted({int(m.group(1)) for key in vco for m in [re.match(r"f_b(\d+)_v900$", key)] if m})
-    if not bands:
-        raise BenchError("the vco bench printed no f_bN_v900")
-    # the vco bench picks the band and prints its finer tuning points
-    band = int(vco["lock_band"]) if "lock_band" in vco else min(
-        bands, key=lambda b: abs(vco[f"f_b{b}_v900"] - target))
+    band = int(vco["lock_band"])
+    shift = 0.0
+    if vreg is not None:
+        for key in ("pushing_mhz_per_v", "vreg_v", f"ivreg_b{band}_ma"):
+            if key not in vco:
+                raise BenchError(f"the vco bench printed no {key}")
+        shift = vco["pushing_mhz_per_v"] * 1e6 * (vreg - bench_vreg(vco, band))
+
     # the cubic covers 0.7 to 1.1 V, where the loop works; the varactor flattens beyond
-    points = sorted((int(m.group(1)) / 1000, vco[key] * 1e6)
+    points = sorted((int(m.group(1)) / 1000, vco[key] * 1e6 + shift)
                     for key in vco for m in [re.match(rf"f_b{band}_v(\d+)$", key)] if m
                     and 650 <= int(m.group(1)) <= 1150)
     if len(points) < 4:
         raise BenchError(f"band {band}: fewer than four tuning points")
     volts = np.array([p[0] for p in points])
     hertz = np.array([p[1] for p in points])
+    if steps:
+        hertz *= trapezoid_ratio(hertz, run_step(steps=steps))
     degree = min(3, len(points) - 1)
     coefficients = np.polyfit(volts - 0.9, hertz, degree)[::-1]
     coefficients = np.concatenate([coefficients, np.zeros(4 - len(coefficients))])
@@ -133,14 +138,24 @@ def oscillator_fit(vco, vdd):
     curve = np.polyval(coefficients[::-1], grid - 0.9)
     if np.any(np.diff(curve) <= 0):
         raise BenchError(f"band {band}: tuning curve is not monotonic")
-    if not curve[0] <= target * 1e6 <= curve[-1]:
-        raise BenchError(f"band {band} does not reach {target} MHz")
-    lock = float(np.interp(target * 1e6, curve, grid))
+    target = CHANNEL_MHZ * 1e6
+    if not curve[0] <= target <= curve[-1]:
+        raise BenchError(f"band {band} does not reach {CHANNEL_MHZ} MHz")
+    lock = float(np.interp(target, curve, grid))
     capacitance = vco.get(f"cvtune_b{band}_ff")
     if capacitance is None:
         raise BenchError(f"the vco bench printed no cvtune_b{band}_ff")
-    return dict(band=band, coefficients=coefficients, vlock=lock,
-                cvt=capacitance * 1e-15, gain=float(np.polyval(np.polyder(coefficients[::-1]), lock - 0.9)))
+    return dict(band=band, coefficients=coefficients, vlock=lock, cvt=capacitance * 1e-15,
+                gain=float(np.polyval(np.polyder(coefficients[::-1]), lock - 0.9)))
+
+
+# The vco bench feeds vreg from an ideal source through 1 ohm.
+BENCH_SUPPLY_OHMS = 1.0
+
+
+def bench_vreg(vco, band):
+    """vreg in the vco bench while the band oscillates at 0.9 V."""
+    return vco["vreg_v"] - vco[f"ivreg_b{band}_ma"] * 1e-3 * BENCH_SUPPLY_OHMS
 
 
 # stimulus helpers
@@ -307,6 +322,10 @@ TOP_LOGIC_PINS = (["en", "pre"] + [f"c{b}" for b in range(10)] + [f"t{b}" for b 
                   + [f"o{b}" for b in range(5)] + [f"b{b}" for b in range(4)]
                   + [f"p{b}" for b in range(4)] + ["s0", "s1"])
 
+# Current into the tank for 0.8 ns at the start, about 0.1 V of swing. A stronger or shorter
+# kick stops the solver within the first nanoseconds.
+KICK = "pulse(0 2m 50p 200p 200p 600p 1)"
+
 
 def held_levels(band):
     levels = {"en": 1}
@@ -322,45 +341,150 @@ def gain_register(lsb_seconds):
     return min(int(round(256 * period / MODULUS / lsb_seconds)), 3315)
 
 
-def reference_source(switch, rising, falling, vdd, edge=50e-12):
-    """Reference source expression: a copy of the DTC output until switch, then the given edges.
+# LDO start
 
-    Both runs of the transistor bench use this one expression, so their netlists and operating
-    points are the same and the main run repeats the start-up run exactly until switch.
+def ldo_start_deck(current, slope, vreg_bench):
+    """Operating point of the LDO and bias with the oscillator's mean current as their load.
+
+    The load follows vreg with the slope that the vco bench measured, so the operating point
+    is the one the LDO settles to under the running oscillator.
     """
-    points = [(0.0, 0.0)]
-    for up, down in zip(rising, falling):
-        points += [(up - edge / 2, 0.0), (up + edge / 2, vdd), (down - edge / 2, vdd), (down + edge / 2, 0.0)]
-    points.append((1.0, 0.0))
-    table = ", ".join(f"{t:.6e}, {v:.4g}" for t, v in points)
-    return f"time < {switch:.6e} ? v(xtop.xcore.dtcout) : pwl(time, {table})"
+    return "\n".join([
+        "* ldo start: bias and ldo loaded by the oscillator's mean current",
+        ".include header.spice",
+        ".include cells.spice",
+        *SUPPLIES,
+        "ven en 0 {vdd}",
+        "xbias vdd 0 en vbg ibn ibp icp idtc bias",
+        "xldo vdd 0 vbg ibn en vreg ldo",
+        f"bload vreg 0 i={{{current:.6e} + {slope:.6e} * (v(vreg) - {vreg_bench:.6f})}}",
+        "",
+        "* the pump's and DTC's mirror inputs at their running levels",
+        "vicp icp 0 0.9",
+        "vidtc idtc 0 0.9",
+        "vibp ibp 0 {vdd - 0.9}",
+        ".control",
+        "set num_threads=1",
+        "op",
+        "print v(vreg) v(xldo.gate)",
+        ".endc",
+        ".end",
+    ]) + "\n"
 
 
-def transistor_deck(fit, gain, vdd, library, reference, release, stop, kick, outputs):
-    step = 1 / (CHANNEL_MHZ * 1e6) / 200
+def lock_current(vco, band, vtune):
+    """Oscillator current from vreg in the vco bench at a tuning voltage of the lock band (A)."""
+    points = sorted((int(m.group(1)) / 1000, vco[key] * 1e-3)
+                    for key in vco for m in [re.match(rf"ivreg_b{band}_v(\d+)_ma$", key)] if m
+                    and 650 <= int(m.group(1)) <= 1150)
+    if len(points) < 2:
+        raise BenchError(f"the vco bench printed fewer than two currents for band {band}")
+    volts, amperes = zip(*points)
+    if not volts[0] <= vtune <= volts[-1]:
+        raise BenchError(f"lock voltage {vtune:.3f} V lies outside the bench's currents")
+    return float(np.interp(vtune, volts, amperes))
+
+
+def ldo_start(vco, vdd, corner, workdir, core, steps=STEPS_PER_CYCLE):
+    """vreg, the pass device's gate and the lock fit, each consistent with the others.
+
+    The LDO's load is the oscillator's current at the lock voltage, and the lock voltage
+    moves with vreg through the pushing, so the two are found in two passes.
+    """
+    for key in ("ivreg_slope_ma_per_v", "vreg_v", "lock_band"):
+        if key not in vco:
+            raise BenchError(f"the vco bench printed no {key}")
+    band = int(vco["lock_band"])
+    fit = oscillator_fit(vco, vdd, None, steps)
+    spent = 0.0
+    for attempt in range(2):
+        rundir = prepare_loop_folder(workdir / f"ldo_start{attempt}", corner)
+        (rundir / "ldo_start.sp").write_text(ldo_start_deck(
+            lock_current(vco, band, fit["vlock"]), vco["ivreg_slope_ma_per_v"] * 1e-3, bench_vreg(vco, band)))
+        text, seconds = run_deck(rundir / "ldo_start.sp", rundir, corner, core)
+        spent += seconds
+        values = figures(text.replace("v(vreg)", "vreg").replace("v(xldo.gate)", "gate"))
+        if "vreg" not in values or "gate" not in values:
+            raise BenchError("the ldo start printed no vreg or gate")
+        fit = oscillator_fit(vco, vdd, values["vreg"], steps)
+    return values["vreg"], values["gate"], fit, spent
+
+
+# The transistor run is one ngspice session. During a start-up of START_SETTLE and a little
+# more, the logic is held in reset (ratio 30 or 31, code 0) and the reference source copies the
+# DTC output, so the PFD sees both edges together and the pump stays nearly quiet. The run then
+# stops after a DTC edge, times the last two DTC edges and the reference path, places the
+# reference edges on the next DTC edge and on a grid after it, releases reset, and resumes.
+
+def pulse_table(starts, vdd, edge=50e-12):
+    """pwl() arguments of reference pulses, rising at the given times relative to zero."""
+    points = [(-10.0, 0.0)]
+    for start in starts:
+        points += [(start - edge / 2, 0.0), (start + edge / 2, vdd),
+                   (start + T_REF / 2 - edge / 2, vdd), (start + T_REF / 2 + edge / 2, 0.0)]
+    points.append((10.0, 0.0))
+    return ", ".join(f"{t:.6e}, {v:.4g}" for t, v in points)
+
+
+def reference_schedule(cycles, step_cycle, step=PHASE_STEP):
+    """Reference edges after the second one, relative to it: one reference period apart,
+    and late by the step from edge step_cycle on (edges counted from zero)."""
+    edges = []
+    for edge in range(1, cycles):
+        edges.append((edge - 1) * T_REF + (step if edge >= step_cycle else 0.0))
+    return edges
+
+
+def transistor_deck(fit, gain, vdd, library, start, outputs, cycles, step_cycle, initial_error,
+                    steps=STEPS_PER_CYCLE):
+    vreg, gate = start
+    step = run_step(steps=steps)
     held = held_levels(fit["band"])
     bits = {"band": fit["band"], "gain": gain}
     input_nodes = ["d_clock", "d_rst_n", "d_sign"]
-    constants = []
     for name in LOGIC_INPUTS[3:]:
-        field, bit = (name[:4], int(name[4:])) if name.startswith("band") else (name[:4], int(name[4:]))
-        level = (bits[field] >> bit) & 1
-        input_nodes.append("d_one" if level else "d_zero")
+        field, bit = name[:4], int(name[4:])
+        input_nodes.append("d_one" if (bits[field] >> bit) & 1 else "d_zero")
     output_nodes = [f"d_{name}" for name in LOGIC_OUTPUTS]
     bridged = [name for name in LOGIC_OUTPUTS if name not in HELD]
+    first = pulse_table([0.0], vdd)
+    # in reset the logic holds the channel's integer ratio with code 0
+    reset_ratio = CHANNEL_MHZ // MODULUS
+    later = pulse_table(reference_schedule(cycles, step_cycle), vdd)
+    # the last reference edge, relative to the second, and half a period after it
+    last = reference_schedule(cycles, step_cycle)[-1] + T_REF / 2 + 0.3e-9
+    # The run ends at end_time, which the control block computes. Should a measure there
+    # fail, the run still stops at this bound: the start-up, five DTC cycles at ratio 32
+    # with 10 % to spare, and the scheduled edges.
+    limit = START_SETTLE + 5 * 32 * 1.1 / (CHANNEL_MHZ * 1e6) + last + initial_error
+    half = vdd / 2
     lines = [
         "* transistor run: every analog block on transistors, logic in d_cosim, started in lock",
         ".include header.spice",
         ".include cells.spice",
         ".include synth_top.sp",
         *SUPPLIES,
-        f"bref ref_src 0 v={{{reference}}}",
+        "",
+        "* reference: a copy of the DTC output until select is set, then two tables of edges",
+        "vselect select 0 0",
+        "vfirst first_at 0 0",
+        "vsecond second_at 0 0",
+        f"bref ref_src 0 v={{v(select) > 0.5 ? pwl(time - v(first_at), {first}) "
+        f"+ pwl(time - v(second_at), {later}) : v(xtop.xcore.dtcout)}}",
         "rref ref_src refin 50",
-        f"vreset rst_src 0 pwl(0 0 {release:.6e} 0 {release + 100e-12:.6e} {{vdd}})",
+        "vrelease release_at 0 10",
+        "breset rst_src 0 v={pwl(time - v(release_at), -20, 0, 0, 0, 100e-12, vdd, 20, vdd)}",
         "",
         "* mixer load on each LO output",
         "xloadp lop 0 sky130_fd_pr__cap_mim_m3_1 w=8.4 l=8.4",
         "xloadn lon 0 sky130_fd_pr__cap_mim_m3_1 w=8.4 l=8.4",
+        "",
+        "* oscillator start-up kick",
+        f"ikick xtop.outp xtop.outn {KICK}",
+        "",
+        "* vreg held at the LDO's operating point while the oscillator starts, released with select",
+        f"vhold vreg_hold 0 {vreg:.6f}",
+        "rhold vreg_hold xtop.vreg 1",
         "",
         "* controls that the logic holds through the run",
     ]
@@ -383,25 +507,74 @@ def transistor_deck(fit, gain, vdd, library, reference, release, stop, kick, out
         + " ".join(f"logic_{name}" for name in HELD) + "] toanalog",
         ".model toanalog dac_bridge(out_low=0 out_high={vdd} t_rise=100p t_fall=100p)",
         "",
-        "xtop vdd 0 vbg refin refclk sign lop lon " + " ".join(f"l_{name}" for name in
-            ["en", "pre"] + [f"c{b}" for b in range(10)] + [f"t{b}" for b in range(3)]
-            + [f"o{b}" for b in range(5)] + [f"b{b}" for b in range(4)]
-            + [f"p{b}" for b in range(4)] + ["s0", "s1"]) + " synth_top",
+        "xtop vdd 0 vbg refin refclk sign lop lon " + " ".join(f"l_{name}" for name in TOP_LOGIC_PINS) + " synth_top",
         "",
-        # the PFD's flip-flops start reset, as they are in lock between edges
+        "* filter at the lock voltage, PFD reset as between edges in lock, LDO under its load",
         f".ic v(xtop.xcore.xpfd.resetb)=0 v(xtop.vtune)={fit['vlock']:.5f} v(xtop.xcore.cp)={fit['vlock']:.5f} "
-        f"v(xtop.xcore.xfilter.mid)={fit['vlock']:.5f}"
-        + (f" v(xtop.outp)={kick[0]:.5f} v(xtop.outn)={kick[1]:.5f}" if kick else ""),
-        ".nodeset v(xtop.vreg)=1.2",
-        # KLU is three times faster than the default solver here, but stops with a time step
-        # too small after a nanosecond unless every node has a small shunt. 100 pS to ground
-        # drains 0.3 nA from the filter, a drift of 9 kHz a cycle that the run does not see.
-        ".options reltol=1e-4 method=trap klu rshunt=1e10",
-        f".tran {step:.4e} {stop:.6e} 0 {step:.4e}",
+        f"v(xtop.xcore.xfilter.mid)={fit['vlock']:.5f}",
+        f".ic v(xtop.vreg)={vreg:.6f} v(xtop.xldo.gate)={gate:.6f}",
+        # KLU stops with a time step too small within the first few nanoseconds here, and
+        # rshunt, which once kept it going, corrupts the kit varactor's charge (the tank then
+        # runs 3.5 % fast at tt), so the run uses the default solver and no shunts.
+        ".options reltol=1e-4 method=trap",
+        f".tran {step:.4e} {limit:.4e} 0 {step:.4e}",
         ".control",
         "set num_threads=1",
-        "save " + " ".join(outputs),
+        "save v(ref_src) i(vhold) " + " ".join(outputs),
+        "",
+        "* start-up with the reference following the DTC output, up to the fall of the first",
+        f"* DTC edge that rises after {START_SETTLE * 1e9:.0f} ns",
+        f"stop when time > {START_SETTLE:.4e} when v(xtop.xcore.dtcout) < {0.1 * vdd:.4f}",
         "run",
+        "delete all",
+        f"stop when v(xtop.xcore.dtcout) > {0.9 * vdd:.4f}",
+        "resume",
+        "delete all",
+        f"stop when v(xtop.xcore.dtcout) < {0.1 * vdd:.4f}",
+        "resume",
+        "delete all",
+        "",
+        "* last DTC edge, the oscillator period before it and the reference path",
+        "let anchor_last = -1",
+        "let period_from = -1",
+        "let period_to = -1",
+        "let source_edge = -1",
+        "let clock_edge = -1",
+        f"meas tran anchor_last when v(xtop.xcore.dtcout)={half:.4f} rise=last",
+        "let stopped = time[length(time) - 1]",
+        "let window = stopped - 5e-9",
+        "let tank = v(xtop.outp) - v(xtop.outn)",
+        "meas tran period_from when tank=0 rise=1 td=$&window",
+        "meas tran period_to when tank=0 rise=11 td=$&window",
+        "meas tran hold_current avg i(vhold) from=$&window to=$&stopped",
+        f"meas tran source_edge when v(ref_src)={half:.4f} rise=last",
+        f"meas tran clock_edge when v(refclk)={half:.4f} rise=last",
+        "if anchor_last < 0 | period_from < 0 | period_to < 0 | source_edge < 0 | clock_edge < 0",
+        "  echo \"start-up measures failed\"",
+        "  quit",
+        "end",
+        f"let spacing = {reset_ratio} * (period_to - period_from) / 10",
+        "let path_delay = clock_edge - source_edge",
+        f"let first_edge = anchor_last + spacing - path_delay - {initial_error:.6e}",
+        "let second_edge = first_edge + spacing",
+        "let release_edge = first_edge + 1e-9",
+        f"let end_time = second_edge + path_delay + {last:.6e}",
+        "let hold_ua = -hold_current * 1e6",
+        "echo \"anchor_s = $&anchor_last\"",
+        "echo \"spacing_s = $&spacing\"",
+        "echo \"path_delay_s = $&path_delay\"",
+        "echo \"first_edge_s = $&first_edge\"",
+        "echo \"second_edge_s = $&second_edge\"",
+        "echo \"hold_ua = $&hold_ua\"",
+        "",
+        "* reference edges from here on, reset released after the first",
+        "alter vfirst dc = $&first_edge",
+        "alter vsecond dc = $&second_edge",
+        "alter vrelease dc = $&release_edge",
+        "alter vselect dc = 1",
+        "alter rhold = 1e12",
+        "stop when time > $&end_time",
+        "resume",
         "wrdata transistor.txt " + " ".join(outputs),
         "quit",
         ".endc",
@@ -417,87 +590,48 @@ FILTER_CURRENTS = ["@c.xtop.xcore.xfilter.xc1.c1[i]", "@r.xtop.xcore.xfilter.xr2
                    "@r.xtop.xcore.xfilter.xr3.rhead[i]"]
 
 
-def transistor_outputs(rundir):
+def transistor_outputs():
     ratio_nodes = [f"v(xtop.p{b})" for b in range(4)] + ["v(xtop.s0)", "v(xtop.s1)"]
     residue_nodes = [f"v(logic_r{b})" for b in range(7)]
     held_nodes = [f"v(logic_{name})" for name in HELD]
     return (["v(refclk)", "v(xtop.xcore.dtcout)", "v(xtop.div)", "v(xtop.outp)", "v(xtop.outn)"]
-            + FILTER_CURRENTS + ["i(vsupply)", "v(xtop.vtune)"] + ratio_nodes + residue_nodes + held_nodes)
+            + FILTER_CURRENTS + ["i(vsupply)", "v(xtop.vtune)", "v(xtop.vreg)"]
+            + ratio_nodes + residue_nodes + held_nodes)
 
 
 def decode(values, vdd):
     return sum((1 << bit) * (value > vdd / 2) for bit, value in enumerate(values))
 
 
-def transistor_run(fit, gain, vdd, corner, workdir, core, library, path_delay, cycles=TRANSISTOR_CYCLES,
-                   initial_error=0.0, step_cycle=2):
-    """Start in lock, run the cycles, step the reference by 100 ps after step_cycle."""
-    f0 = CHANNEL_MHZ * 1e6
-    spent = 0.0
-
-    # The coil shorts outp to outn at dc, so 3 mV each way at the operating point leaves
-    # 2 mA in the coil at the start, which kicks the tank to about 0.1 V. A larger kick
-    # stops KLU at the first time step.
-    kick = (0.6 + 0.003, 0.6 - 0.003)
-
-    # Start-up run. The oscillator and dividers need about 20 ns to settle from the kick, and
-    # the first divider cycles are of any length, so the reference follows the DTC output
-    # there; the PFD then sees both edges together and the pump stays quiet, as in lock.
-    # The run stops at the first DTC edge after 20 ns, which anchors the main run.
-    settle_time = 20e-9
-    rundir = prepare_loop_folder(workdir / "transistor_start", corner)
-    outputs = ["v(xtop.xcore.dtcout)", "v(xtop.div)"] + [f"v(xtop.p{b})" for b in range(4)] + ["v(xtop.s0)", "v(xtop.s1)"]
-    reference = reference_source(1.0, [0.5], [0.6], vdd)
-    deck = transistor_deck(fit, gain, vdd, library, reference, 1.0, settle_time + 20e-9, kick, outputs)
-    deck = re.sub(r"^run$", f"stop when time > {settle_time:.3e} when v(xtop.xcore.dtcout) > {0.75 * vdd:.3f}\nrun",
-                  deck, count=1, flags=re.M)
-    (rundir / "start.sp").write_text(deck)
-    _, seconds = run_deck(rundir / "start.sp", rundir, corner, core)
-    spent += seconds
-    time_axis, values = measure.read_table(rundir / "transistor.txt", len(outputs))
-    dtc_rising = measure.crossings(time_axis, values[0], vdd / 2)
-    dtc_falling = measure.crossings(time_axis, values[0], vdd / 2, rising=False)
-    divider_edges = measure.crossings(time_axis, values[1], vdd / 2)
-    later = dtc_rising[dtc_rising > settle_time]
-    if later.size == 0:
-        raise BenchError("no DTC edge between 20 and 40 ns in the start-up run")
-    first = later[0]
-    early_falling = dtc_falling[dtc_falling < first]
-    opening = divider_edges[divider_edges < first][-1]
-    at_first = np.searchsorted(time_axis, opening)
-    p_bits = decode([values[2 + b][at_first] for b in range(4)], vdd)
-    s_bits = decode([values[6 + b][at_first] for b in range(2)], vdd)
-    first_ratio = 4 * p_bits + s_bits
-    if first_ratio not in (30, 31, 32):
-        raise BenchError(f"the first divider cycle has ratio {first_ratio}")
-
-    # reference edges: the first on the anchor, the second one cycle of that ratio later
-    source = [first - path_delay, first - path_delay + first_ratio / f0]
-    while len(source) < cycles:
-        source.append(source[-1] + T_REF)
-    source = np.array(source)
-    source -= initial_error
-    source[step_cycle:] += PHASE_STEP
-    stop = source[-1] + T_REF / 2 + path_delay + 0.2e-9
-    # switch between the last early falling edge and the anchor
-    switch = (early_falling[-1] + first) / 2 if early_falling.size else first - 1e-9
-    reference = reference_source(switch, list(source), list(source + T_REF / 2), vdd)
-    rundir = prepare_loop_folder(workdir / "transistor", corner)
-    outputs = transistor_outputs(rundir)
-    (rundir / "transistor.sp").write_text(transistor_deck(fit, gain, vdd, library, reference,
-                                                          source[0] + 1e-9, stop, kick, outputs))
-    _, seconds = run_deck(rundir / "transistor.sp", rundir, corner, core)
-    spent += seconds
-    return analyse_transistor(rundir, outputs, vdd, source + path_delay, spent, held_levels(fit["band"]))
+def transistor_run(fit, gain, vdd, corner, workdir, core, library, start, cycles=TRANSISTOR_CYCLES,
+                   step_cycle=STEP_CYCLE, initial_error=0.0, steps=STEPS_PER_CYCLE, name="transistor"):
+    """Start in lock, run the cycles, step the reference by 100 ps from edge step_cycle on."""
+    rundir = prepare_loop_folder(workdir / name, corner)
+    outputs = transistor_outputs()
+    (rundir / "transistor.sp").write_text(transistor_deck(
+        fit, gain, vdd, library, start, outputs, cycles, step_cycle, initial_error, steps))
+    text, spent = run_deck(rundir / "transistor.sp", rundir, corner, core)
+    schedule = figures(text)
+    for key in ("first_edge_s", "second_edge_s", "path_delay_s", "spacing_s"):
+        if key not in schedule:
+            raise BenchError(f"the transistor run printed no {key}")
+    expected = ([schedule["first_edge_s"]]
+                + [schedule["second_edge_s"] + t for t in reference_schedule(cycles, step_cycle)])
+    expected = np.array(expected) + schedule["path_delay_s"]
+    result = analyse_transistor(rundir, outputs, vdd, expected, held_levels(fit["band"]), step_cycle)
+    result.update(cpu=spent, schedule=schedule)
+    return result
 
 
-def analyse_transistor(rundir, outputs, vdd, expected_reference, spent, held):
+def analyse_transistor(rundir, outputs, vdd, expected_reference, held, step_cycle):
     time_axis, values = measure.read_table(rundir / "transistor.txt", len(outputs))
     column = {name: index for index, name in enumerate(outputs)}
     reference_edges = measure.crossings(time_axis, values[0], vdd / 2)
     reference_edges = reference_edges[reference_edges > expected_reference[0] - T_REF / 4]
     if reference_edges.size != len(expected_reference):
         raise BenchError(f"{reference_edges.size} reference edges, expected {len(expected_reference)}")
+    if np.max(np.abs(reference_edges - expected_reference)) > 5e-12:
+        raise BenchError("reference edges are more than 5 ps off their schedule")
     dtc_edges = measure.crossings(time_axis, values[1], vdd / 2)
     errors = measure.pair_errors(reference_edges, dtc_edges, T_REF)
 
@@ -526,40 +660,41 @@ def analyse_transistor(rundir, outputs, vdd, expected_reference, spent, held):
     residual = measure.residue_residual(errors, residues)
 
     held_wrong = 0
+    judged = time_axis > reference_edges[0]
     for name in HELD:
         logic_copy = values[column[f"v(logic_{name})"]]
-        judged = time_axis > reference_edges[0]
-        expected = bool(held[name])
-        held_wrong += int(np.any((logic_copy[judged] > vdd / 2) != expected))
+        held_wrong += int(np.any((logic_copy[judged] > vdd / 2) != bool(held[name])))
+
+    # frequency offset over the cycles before the step, and vreg over the same cycles
+    offset = measure.frequency_offset(errors[:step_cycle], T_REF, CHANNEL_MHZ * 1e6)
+    vreg = values[column["v(xtop.vreg)"]]
+    vreg_means = [measure.mean_over(time_axis, vreg, a, a + T_REF) for a in reference_edges[:-1]]
 
     window = (time_axis >= reference_edges[0]) & (time_axis <= reference_edges[-1])
     power = measure.average_power(time_axis[window], values[column["i(vsupply)"]][window], vdd)
     return dict(errors=errors, charges=charges, counts=counts, commanded=commanded,
                 residues=residues, count_errors=count_errors, sign_errors=sign_errors,
-                residual=residual, power=power, held_wrong=held_wrong, cpu=spent,
-                vtune=values[column["v(xtop.vtune)"]][-1])
-
+                residual=residual, power=power, held_wrong=held_wrong, offset=offset,
+                vreg_means=np.array(vreg_means), vtune=values[column["v(xtop.vtune)"]][-1])
 
 
 # block benches
 
 def block_benches(corner, workdir, core):
-    """vco, divider and dtc benches at the corner, in parallel, one core each."""
-    import concurrent.futures
-    names = ["vco", "divider", "dtc"]
-    cores = [None] * 3 if core is None else [core] * 3
-    started = cpu_seconds()
-    with concurrent.futures.ThreadPoolExecutor(max_workers=3) as pool:
-        jobs = {name: pool.submit(rundeck.run, ROOT / f"benches/{name}.sp", workdir / name, corner, cores[i])
-                for i, name in enumerate(names)}
-        results = {}
+    """vco and dtc benches at the corner, side by side, one ngspice each."""
+    names = ["vco", "dtc"]
+    with concurrent.futures.ThreadPoolExecutor(max_workers=len(names)) as pool:
+        jobs = {name: pool.submit(rundeck.run, ROOT / f"benches/{name}.sp", workdir / name, corner, core)
+                for name in names}
+        results, spent = {}, 0.0
         for name, job in jobs.items():
-            code, log = job.result()
+            code, log, seconds = job.result()
+            spent += seconds
             text = log.read_text()
             if code != 0 or FATAL.search(text):
                 raise BenchError(f"bench {name} failed, see {log}")
             results[name] = figures(text)
-    return results, cpu_seconds() - started
+    return results, spent
 
 
 def report_settle(result):
@@ -570,10 +705,13 @@ def report_settle(result):
 
 
 def report_transistor(result):
-    print("transistor run: each reference cycle")
-    print("  cycle  error_ps  charge_fC  residue")
+    schedule = result["schedule"]
+    print(f"transistor run: anchor {schedule['anchor_s'] * 1e9:.3f} ns, DTC edges "
+          f"{schedule['spacing_s'] * 1e9:.4f} ns apart in reset, reference path {schedule['path_delay_s'] * 1e12:.1f} ps")
+    print("  cycle  error_ps  charge_fC  residue  vreg_V")
+    vreg = list(result["vreg_means"]) + [float("nan")]
     for n, (error, charge, residue) in enumerate(zip(result["errors"], result["charges"], result["residues"])):
-        print(f"  {n:5d}  {error * 1e12:8.2f}  {charge * 1e15:9.2f}  {residue:7d}")
+        print(f"  {n:5d}  {error * 1e12:8.2f}  {charge * 1e15:9.2f}  {residue:7d}  {vreg[n]:.5f}")
     print("  divider cycle counts: " + " ".join(str(c) for c in result["counts"]))
     print("  commanded ratios:     " + " ".join(str(c) for c in result["commanded"]))
 
@@ -586,6 +724,7 @@ def main(argv=None):
     parser.add_argument("--signoff", action="store_true", help="take corner and folder from signoff")
     parser.add_argument("--full", action="store_true", help="full transistor lock from a 100 ps error")
     parser.add_argument("--cycles", type=int)
+    parser.add_argument("--steps", type=int, default=STEPS_PER_CYCLE, help="transistor run steps a cycle")
     args = parser.parse_args(argv)
 
     if args.signoff:
@@ -605,45 +744,56 @@ def main(argv=None):
 
     started = time.time()
     blocks, cpu_blocks = block_benches(corner, workdir / "blocks", args.core)
-    fit = oscillator_fit(blocks["vco"], vdd)
-    dtc = blocks["dtc"]
+    vco, dtc = blocks["vco"], blocks["dtc"]
     if "lsb_ps" not in dtc:
         raise BenchError("the dtc bench printed no lsb_ps")
+    vreg, gate, fit, cpu_ldo = ldo_start(vco, vdd, corner, workdir, args.core, args.steps)
+    behavioural_fit = oscillator_fit(vco, vdd, vreg, steps=None)
     gain = gain_register(dtc["lsb_ps"] * 1e-12)
-    print(f"corner {corner}: band {fit['band']}, lock at vtune {fit['vlock']:.3f} V, "
+    print(f"corner {corner}: band {fit['band']}, lock at vtune {fit['vlock']:.4f} V, "
           f"gain {fit['gain'] / 1e6:.1f} MHz/V, vtune load {fit['cvt'] * 1e15:.0f} fF, "
+          f"pushing {vco['pushing_mhz_per_v']:.0f} MHz/V, vreg {vreg:.5f} V, LDO gate {gate:.5f} V, "
           f"DTC LSB {dtc['lsb_ps']:.3f} ps, gain register {gain} ({gain / 256:.3f})")
-    for key in ("ratio_errors", "fmax_mhz", "div_latency_skew_ps"):
-        if key in blocks["divider"]:
-            print(f"divider {key}: {blocks['divider'][key]:g}")
-    print(f"cpu_blocks_s = {cpu_blocks:.0f}")
+    print(f"cpu_blocks_s = {cpu_blocks + cpu_ldo:.0f}")
 
     if args.full:
         cycles = args.cycles or 160
-        placement = settling_run(fit, gain / 256, vdd, corner, workdir, args.core, cycles=3)
-        result = transistor_run(fit, gain, vdd, corner, workdir, args.core, library,
-                                placement["path_delay"], cycles=cycles,
-                                initial_error=PHASE_STEP, step_cycle=cycles)
+        result = transistor_run(fit, gain, vdd, corner, workdir, args.core, library, (vreg, gate),
+                                cycles=cycles, step_cycle=cycles, initial_error=PHASE_STEP,
+                                steps=args.steps, name="transistor_full")
         report_transistor(result)
-        errors = result["errors"]
-        print(f"settle_khz = {measure.settle_khz(errors, T_REF, CHANNEL_MHZ * 1e6):.3f}")
+        print(f"settle_khz = {measure.settle_khz(result['errors'], T_REF, CHANNEL_MHZ * 1e6):.3f}")
         print(f"cpu_full_s = {result['cpu']:.0f}")
         return 0
 
-    settle = settling_run(fit, gain / 256, vdd, corner, workdir, args.core, args.cycles or SETTLE_CYCLES)
+    # the settling run and the transistor run side by side
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        settle_job = pool.submit(settling_run, behavioural_fit, gain / 256, vdd, corner, workdir, args.core,
+                                 args.cycles or SETTLE_CYCLES)
+        transistor_job = pool.submit(transistor_run, fit, gain, vdd, corner, workdir, args.core, library,
+                                     (vreg, gate), steps=args.steps)
+        settle = settle_job.result()
+        result = transistor_job.result()
+
     report_settle(settle)
     print(f"settle_khz = {settle['settle_khz']:.3f}")
     print(f"cpu_settle_s = {settle['cpu']:.0f}")
 
-    result = transistor_run(fit, gain, vdd, corner, workdir, args.core, library, settle["path_delay"])
     report_transistor(result)
     print(f"residual after cancellation: {result['residual'] * 1e12:.2f} ps at the largest residue")
     if result["held_wrong"]:
         raise BenchError(f"{result['held_wrong']} held controls differ from the logic's own outputs")
+    drift = (result["vreg_means"][-1] - result["vreg_means"][0]) * 1e3
+    print(f"vreg: {result['vreg_means'][0]:.5f} V in cycle 0, {drift:+.2f} mV by the last cycle "
+          f"(LDO start {vreg:.5f} V)")
+    print(f"start offset: {result['offset'] / 1e3:+.1f} kHz over cycles 0 to {STEP_CYCLE - 1}")
+    print(f"start_offset_khz = {abs(result['offset']) / 1e3:.1f}")
     print(f"count_errors = {result['count_errors']}")
     print(f"sign_errors = {result['sign_errors']}")
     print(f"power_mw = {result['power'] * 1e3:.3f}")
     print(f"cpu_transistor_s = {result['cpu']:.0f}")
+    total = cpu_blocks + cpu_ldo + settle["cpu"] + result["cpu"]
+    print(f"cpu_total_s = {total:.0f}")
     print(f"wall_s = {time.time() - started:.0f}")
     return 0
 

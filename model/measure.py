@@ -177,3 +177,27 @@ def average_power(time, current, supply):
         raise MeasureError("empty time span")
     energy = np.sum(np.diff(time) * (current[1:] + current[:-1]) / 2)
     return -energy / span * supply
+
+
+def frequency_offset(errors, reference_period, oscillator_hz):
+    """Oscillator frequency error from the drift of the time error over consecutive cycles.
+
+    A fast oscillator brings the divider edge earlier each cycle, so the error falls;
+    the result is positive for an oscillator above its channel.
+    """
+    errors = np.asarray(errors, float)
+    if errors.ndim != 1 or errors.size < 2 or not np.all(np.isfinite(errors)):
+        raise MeasureError("need at least two finite time errors")
+    slope = np.polyfit(np.arange(errors.size), errors, 1)[0]
+    return -slope / reference_period * oscillator_hz
+
+
+def mean_over(time, value, start, stop):
+    """Time average of a sampled waveform from start to stop."""
+    time = np.asarray(time, float)
+    value = np.asarray(value, float)
+    if time.shape != value.shape or not time[0] <= start < stop <= time[-1]:
+        raise MeasureError(f"no waveform over {start:.4e} to {stop:.4e} s")
+    grid = np.concatenate(([start], time[(time > start) & (time < stop)], [stop]))
+    samples = np.interp(grid, time, value)
+    return float(np.sum(np.diff(grid) * (samples[1:] + samples[:-1]) / 2) / (stop - start))

@@ -95,8 +95,12 @@ def prepare(rundir, corner=None, behavioural=()):
     return rundir
 
 
-def run(deck, rundir, corner=None, core=None, timeout=3600, prepared=False):
-    """Copy deck into rundir, prepare includes unless done, run ngspice in batch mode."""
+def run(deck, rundir, corner=None, core=None, prepared=False):
+    """Copy deck into rundir, prepare includes unless done, run ngspice in batch mode.
+
+    Returns the exit code, the log and the CPU seconds of that ngspice alone, so runs
+    made side by side are charged separately.
+    """
     rundir = Path(rundir) if prepared else prepare(rundir, corner)
     target = rundir / Path(deck).name
     if Path(deck).resolve() != target.resolve():
@@ -105,15 +109,17 @@ def run(deck, rundir, corner=None, core=None, timeout=3600, prepared=False):
     if core is not None:
         command = ["taskset", "-c", str(core)] + command
     with open(rundir / (target.stem + ".log"), "w") as log:
-        result = subprocess.run(command, cwd=rundir, stdout=log, stderr=subprocess.STDOUT,
-                                timeout=timeout)
-    return result.returncode, rundir / (target.stem + ".log")
+        process = subprocess.Popen(command, cwd=rundir, stdout=log, stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+    return process.returncode, rundir / (target.stem + ".log"), usage.ru_utime + usage.ru_stime
 
 
 if __name__ == "__main__":
     if len(sys.argv) < 4:
         sys.exit("usage: rundeck.py CORNER DECK RUNDIR [CORE]")
-    code, log = run(sys.argv[2], sys.argv[3], sys.argv[1],
-                    int(sys.argv[4]) if len(sys.argv) > 4 else None)
+    code, log, cpu = run(sys.argv[2], sys.argv[3], sys.argv[1],
+                         int(sys.argv[4]) if len(sys.argv) > 4 else None)
     print(log.read_text())
+    print(f"cpu_s = {cpu:.1f}")
     sys.exit(code)

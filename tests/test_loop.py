@@ -42,31 +42,49 @@ def test_figures_reads_only_name_value_lines():
     assert loop.figures(text) == {"band_low_mhz": 2248.5, "f_b8_v900": 2436.6, "x": 1.0}
 
 
+def bench(offset_mhz=0.0, band=8, gain_mhz=80.0, step_ps=1e-6, **extra):
+    """vco bench figures of a straight tuning curve through 2436 MHz + offset at 0.9 V."""
+    vco = {"step_ps": step_ps, "lock_band": band, "vreg_v": 1.2, f"ivreg_b{band}_ma": 3.0,
+           "pushing_mhz_per_v": -400.0, f"cvtune_b{band}_ff": 640}
+    for mv in (400, 700, 800, 900, 1000, 1100, 1400):
+        vco[f"f_b{band}_v{mv}"] = 2436 + offset_mhz + gain_mhz * (mv / 1000 - 0.9)
+    vco.update(extra)
+    return vco
+
+
 def test_oscillator_fit_finds_lock_voltage():
-    vco = {"step_ps": 1e-6}
-    for band, offset in ((7, 25), (8, 0), (9, -25)):
-        for mv in (400, 700, 800, 900, 1000, 1100, 1400):
-            vco[f"f_b{band}_v{mv}"] = 2436 + offset + 80 * (mv / 1000 - 0.9)
-        vco[f"cvtune_b{band}_ff"] = 640
-    fit = loop.oscillator_fit(vco, 1.8)
+    fit = loop.oscillator_fit(bench(), 1.8, steps=None)
     assert fit["band"] == 8
     assert fit["vlock"] == pytest.approx(0.95, abs=1e-4)
     assert fit["gain"] == pytest.approx(80e6, rel=1e-3)
     assert fit["cvt"] == pytest.approx(640e-15)
 
 
+def test_oscillator_fit_moves_with_the_supply():
+    # the bench's 1.2 V source gives 1.197 V through 1 ohm at 3 mA; 4 mV higher at -400 MHz/V
+    # is 1.6 MHz lower, so lock moves up by 1.6 / 80 V, and 4 mV lower moves it down as far
+    assert loop.oscillator_fit(bench(), 1.8, vreg=1.201, steps=None)["vlock"] == pytest.approx(0.97, abs=1e-4)
+    assert loop.oscillator_fit(bench(), 1.8, vreg=1.193, steps=None)["vlock"] == pytest.approx(0.93, abs=1e-4)
+
+
 def test_oscillator_fit_refuses_a_band_that_misses_the_channel():
-    vco = {f"f_b0_v{mv}": 2300 + 80 * (mv / 1000 - 0.9) for mv in (400, 700, 800, 900, 1000, 1100, 1400)}
-    vco.update(cvtune_b0_ff=600, step_ps=1e-6)
     with pytest.raises(loop.BenchError):
-        loop.oscillator_fit(vco, 1.8)
+        loop.oscillator_fit(bench(offset_mhz=-136), 1.8, steps=None)
 
 
 def test_oscillator_fit_refuses_a_missing_load():
-    vco = {f"f_b0_v{mv}": 2440 + 80 * (mv / 1000 - 0.9) for mv in (400, 700, 800, 900, 1000, 1100, 1400)}
-    vco["step_ps"] = 1e-6
+    vco = bench()
+    del vco["cvtune_b8_ff"]
     with pytest.raises(loop.BenchError):
-        loop.oscillator_fit(vco, 1.8)
+        loop.oscillator_fit(vco, 1.8, steps=None)
+
+
+@pytest.mark.parametrize("key", ["lock_band", "pushing_mhz_per_v", "ivreg_b8_ma"])
+def test_oscillator_fit_refuses_a_missing_figure(key):
+    vco = bench()
+    del vco[key]
+    with pytest.raises(loop.BenchError):
+        loop.oscillator_fit(vco, 1.8, vreg=1.197)
 
 
 def test_decode_bits():
@@ -80,9 +98,27 @@ def test_trapezoid_ratio():
     assert loop.trapezoid_ratio(2.44e9, 1 / 2.44e9 / 200) == pytest.approx(0.99992, abs=1e-5)
 
 
-def test_oscillator_fit_corrects_the_bench_step():
-    vco = {f"f_b0_v{mv}": 2436 + 80 * (mv / 1000 - 0.9) for mv in (400, 700, 800, 900, 1000, 1100, 1400)}
-    vco.update(cvtune_b0_ff=600, step_ps=7.4)
-    fit = loop.oscillator_fit(vco, 1.8)
+def test_oscillator_fit_corrects_the_bench_step_and_the_run_step():
     # 2436 MHz read at 55 steps a cycle is 2438.6 MHz, so lock moves down by 2.6 / 80 V
+    fit = loop.oscillator_fit(bench(step_ps=7.4), 1.8, steps=None)
     assert fit["vlock"] == pytest.approx(0.95 - 2.6 / 80, abs=0.002)
+    # at 100 steps a cycle the run slows the tank by 0.8 MHz, which lock makes up in vtune
+    run = loop.oscillator_fit(bench(step_ps=7.4), 1.8, steps=100)
+    assert run["vlock"] - fit["vlock"] == pytest.approx(0.80 / 80, abs=0.001)
+
+
+def test_reference_schedule_steps_from_the_given_edge():
+    edges = loop.reference_schedule(6, 4)
+    assert len(edges) == 5
+    assert edges[:3] == pytest.approx([0, 12.5e-9, 25e-9], abs=1e-18)
+    assert edges[3:] == pytest.approx([37.6e-9, 50.1e-9], abs=1e-18)
+
+
+def test_pulse_table_rises_and_falls_half_a_period_apart():
+    values = [float(v) for v in loop.pulse_table([0.0, 12.5e-9], 1.8).split(",")]
+    times, levels = values[0::2], values[1::2]
+    assert times == sorted(times)
+    rises = [t for t, a, b in zip(times[1:], levels, levels[1:]) if a == 0 and b == 1.8]
+    falls = [t for t, a, b in zip(times[1:], levels, levels[1:]) if a == 1.8 and b == 0]
+    assert rises == pytest.approx([25e-12, 12.525e-9], abs=1e-18)
+    assert falls == pytest.approx([6.275e-9, 18.775e-9], abs=1e-18)

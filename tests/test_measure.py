@@ -127,3 +127,37 @@ def test_read_table_keeps_the_later_of_repeated_points(tmp_path):
     time, values = measure.read_table(table, 1)
     assert list(time) == [0, 1e-9, 2e-9]
     assert values[0].tolist() == [1, 3, 4]
+
+
+def test_frequency_offset_known_drift():
+    # 0.5 ps a cycle earlier at 80 MHz is 4.0e-5 of the frequency: 97.6 kHz fast at 2.44 GHz
+    errors = 3e-12 - 0.5e-12 * np.arange(4)
+    assert measure.frequency_offset(errors, PERIOD, 2.44e9) == pytest.approx(97.6e3, rel=1e-6)
+    assert measure.frequency_offset(-errors, PERIOD, 2.44e9) == pytest.approx(-97.6e3, rel=1e-6)
+    assert measure.frequency_offset(2 * errors, PERIOD, 2.44e9) == pytest.approx(195.2e3, rel=1e-6)
+
+
+def test_frequency_offset_ignores_a_constant_error():
+    assert measure.frequency_offset(np.full(4, 40e-12), PERIOD, 2.44e9) == pytest.approx(0, abs=1e-6)
+
+
+@pytest.mark.parametrize("errors", [[1e-12], [], [1e-12, float("nan"), 0.0]])
+def test_frequency_offset_refuses_too_few_or_broken_errors(errors):
+    with pytest.raises(MeasureError):
+        measure.frequency_offset(errors, PERIOD, 2.44e9)
+
+
+def test_mean_over_a_ramp_and_a_step():
+    time = np.linspace(0, 10e-9, 11)
+    assert measure.mean_over(time, time * 1e9, 2e-9, 4e-9) == pytest.approx(3.0)
+    assert measure.mean_over(time, time * 1e9, 2.5e-9, 3.5e-9) == pytest.approx(3.0)
+    step = np.where(time < 5e-9, 1.0, 3.0)
+    assert measure.mean_over(time, step, 6e-9, 8e-9) == pytest.approx(3.0)
+
+
+def test_mean_over_refuses_a_window_outside_the_record():
+    time = np.linspace(0, 10e-9, 11)
+    with pytest.raises(MeasureError):
+        measure.mean_over(time, time, 8e-9, 12e-9)
+    with pytest.raises(MeasureError):
+        measure.mean_over(time, time, 4e-9, 4e-9)
