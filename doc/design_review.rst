@@ -122,3 +122,112 @@ whether that test exists in the project yet.
        oscillator stuck 100 kHz and 1 MHz off.
      - Rule written in the logic's description; comparators not built.
      - No
+
+First loop on transistors
+-------------------------
+
+The first loop was read by reviewers who had no part in it: its netlists, benches, failure log and CI run,
+with two short runs of their own on the oscillator and its LDO. Ten findings (G1 to G10) changed the
+plan, and a review of that revision added four (H1 to H4). The table gives each with the state of its
+fix in the design as it now stands.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 25 20 8
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Exists
+   * - G1
+     - Supply pushing of -428 MHz/V, nine times the 50 MHz/V that the budgets assumed.
+     - Breaks supply_spur and random_jitter
+     - A budget on pushing times the LDO's ripple gain and output noise; the oscillator or the LDO changes.
+     - The vco bench prints static pushing at the lock band (-425 MHz/V at tt). Pushing at 10 MHz, the
+       products and the circuit change are not done.
+     - Partly
+   * - G2
+     - The transistor run does not start in lock: vreg moves by 0.21 V and the divider drifts 67 ps a cycle.
+     - Breaks model_agreement, weakens every lock row
+     - Start the LDO, the oscillator's slow nodes and the filter at steady values; print start_offset_khz.
+     - The transistor run starts from the vco bench and a loaded LDO operating point and prints
+       start_offset_khz and vreg each cycle. The 100 kHz row and the oscillator's slow nodes are not done.
+     - Partly
+   * - G3
+     - The first transistor cycle carries +17 fC at zero skew, so lock_tt_sign fails.
+     - Breaks lock_tt_sign
+     - Find the cause; keep the row's definition.
+     - The oscillator ran 3.5 % fast under rshunt and the run was a pull-in (failure log). The rebuilt run's
+       cycles carry the pump's own charge. lock_tt_sign and lock_sign.
+     - Yes
+   * - G4
+     - At ss and ff reset is released before any falling reference edge, so the presets never load.
+     - Breaks lock_settled, lock_count, lock_sign
+     - A falling reference edge before reset is released.
+     - Reset is held through the start-up, in which the reference follows the DTC output and falls at
+       least once. The loop bench at ss and ff.
+     - Yes
+   * - G5
+     - The loop bench takes 45 to 50 minutes a corner; a clean-clone CI run timed out.
+     - Breaks CI
+     - CPU minutes printed; whole signoff at most 35 minutes on 8 cores.
+     - Every run of the loop bench prints its CPU time and the bench its total; CI wall time.
+     - Yes
+   * - G6
+     - Mismatch of an m-fold device is one unit's.
+     - Distorts the mismatch rows
+     - mult = m on every multiplied device.
+     - Not done in the DTC, LDO and pump.
+     - No
+   * - G7
+     - The DTC gain preset comes from an ideal 20 uA reference, 16 % off the bias block's at ss and ff.
+     - Breaks the fractional residual at ss and ff
+     - The dtc bench takes its current from the bias block.
+     - Not done; the transistor run prints the residual.
+     - No
+   * - G8
+     - The band table is measured 10 ns after a kick, off steady state.
+     - Shifts band rows by a few MHz
+     - Slow nodes start at steady values; the table is taken on the LDO.
+     - The vco bench now drives vtune through R3 as the loop does (+6.9 MHz at tt). The steady start and
+       the LDO in the bench are not done.
+     - Partly
+   * - G9
+     - No start at ss and -40 C; 4.05 mA at ff, 85 C and 1.71 V.
+     - Breaks the crossings
+     - Start-up gain of at least 2 and at most 3.5 mA everywhere.
+     - Not done.
+     - No
+   * - G10
+     - The loop decks drive enable, band, trim and bleed, which the logic owns.
+     - Hides logic faults
+     - Reset values reach the outputs during reset; the decks drive none of them.
+     - Not done; the run checks the logic's copies against the held values.
+     - No
+   * - H1
+     - vreg 1.4 V does not fit above the LDO's dropout at 1.71 V.
+     - Breaks supply_spur at ss
+     - vreg stays 1.2 V with at most 0.35 V dropout; the start-up margin comes from the core.
+     - Not done.
+     - No
+   * - H2
+     - The logic's reset state is not the locked state the transistor run starts in.
+     - Breaks start_offset, model_agreement, lock_count, lock_sign
+     - A warm start from the registers, driven through the wrapper's input vector.
+     - Not done; the run holds the logic in reset through its start-up and releases it in lock.
+     - No
+   * - H3
+     - A 500 kHz start offset uses up the agreement limit.
+     - Breaks model_agreement
+     - start_offset_khz at most 100 kHz; the model takes the offset as an initial frequency error.
+     - The offset is printed. The row and the model are not done.
+     - Partly
+   * - H4
+     - The transistor run keeps 73,200 steps after the settling run, 37 to 49 minutes a corner.
+     - Breaks the CI budget
+     - The transistor run takes its start from the vco bench and runs beside the settling run; the steps
+       a cycle from one comparison of 100 against 200.
+     - Both runs go side by side; the comparison is in the README.
+     - Yes

@@ -24,34 +24,26 @@ Every block is a hand-written SPICE subcircuit in `circuits/` on the kit's devic
 
 ### Loop
 
-The loop figures come from the loop bench (`make loop CORNER=...`, signoff bench `loop`), on schematics with junction areas and estimated wire loads; nothing is extracted yet and the phase-domain model is not written. The settling run uses the behavioural oscillator and dividers fitted to that corner's vco bench, with the DTC, PFD, pump, filter and bias on transistors. The transistor run has every analog block on transistors and the logic in d_cosim.
+The loop figures come from the loop bench (`make loop CORNER=...`, signoff bench `loop`), on schematics with junction areas and estimated wire loads; nothing is extracted yet and the phase-domain model is not written. The settling run uses the behavioural oscillator and dividers fitted to that corner's vco bench, with the DTC, PFD, pump, filter and bias on transistors. The transistor run has every analog block on transistors and the logic in d_cosim, and starts in lock from the vco bench and the LDO's loaded operating point. The two runs go side by side.
 
-All loop figures below come from one CI run (`bash .ci/run` in a fresh clone of commit cdd00ad, whose signoff report is build/signoff/synth/report.json), on schematics.
+LOOP_TABLE
 
-| Row | Figure | tt | ss | ff | Limit | Run |
-|---|---|---|---|---|---|---|
-| lock_tt_settled, lock_settled | settle_khz | 0.041 | not judged (bench stopped) | not judged (bench stopped) | at most 20 | settling run |
-| | settle_khz printed before the stop | 0.041 | 0.371 | 0.089 | | settling run |
-| lock_tt_count, lock_count | count_errors | 0 | not judged | not judged | 0 | transistor run |
-| lock_tt_sign, lock_sign | sign_errors | 1 (cycle 1, see pending) | not judged | not judged | 0 | transistor run |
-| power | power_mw | 14.80 | | | at most 28 | transistor run |
-| | residual at residue 40 (ps) | -41.1 | | | | transistor run |
-| | CPU: blocks, settling, transistor (s) | about 300, 1050, 1836 | | | | loop bench |
+### Steps per oscillator cycle
 
-At ss and ff the loop bench stops on its held-band check (see the failure log), so signoff takes no figure from those corners. In the tt transistor run the error of each cycle, after the 100 ps step, goes -0.1, -69.2, -193.1, -193.6, -181.8, -165.4, -147.5, -130.2, -114.0, -99.8, -86.9, -76.1 ps: the loop pulls the step back with the right sign in every cycle after the first.
-
+STEPS_TABLE
 
 ### Blocks
 
-Block figures come from each block's own testbench on the schematic (junction areas, estimated wire loads), run by `python3 model/rundeck.py CORNER benches/BENCH.sp RUNDIR` at the three corners of the specification table. None of these benches is a signoff bench yet, except as part of the loop bench.
+Block figures come from each block's own testbench on the schematic (junction areas, estimated wire loads), run by `python3 model/rundeck.py CORNER benches/BENCH.sp RUNDIR` at the three corners of the specification table. None of these benches is a signoff bench yet; the vco and dtc benches also run inside the loop bench. The vco figures are from the bench as it now stands, with vtune driven through R3 as the loop drives it (one run at each corner); the other rows are from the first cut's runs.
 
 | Block | Figure | tt | ss | ff | Budget |
 |---|---|---|---|---|---|
-| vco (vco bench) | band low / high (MHz) | 2248 / 2703 | 2210 / 2688 | 2278 / 2709 | 2400 / 2483.5 covered |
-| | smallest band overlap (MHz) | 35.4 | 24.5 | 47.3 | at least 1 |
-| | gain in bands that reach a channel (MHz/V) | 79.8 to 88.5 | 71.1 to 77.6 | 78.8 to 90.3 | 68 to 92 |
-| | vtune load in the lock band (fF) | 637 | 560 | 712 | 500 to 900 |
-| | current from vreg (mA) | 3.02 | 2.57 | 3.46 | at most 3.5 |
+| vco (vco bench, vtune through R3) | band low / high (MHz) | 2252 / 2705 | 2213 / 2689 | 2280 / 2711 | 2400 / 2483.5 covered |
+| | smallest band overlap (MHz) | 33.4 | 22.6 | 45.4 | at least 1 |
+| | gain in bands that reach a channel (MHz/V) | 72.4 to 80.9 | 62.7 to 68.0 | 78.7 to 87.6 | 68 to 92 |
+| | vtune load in the lock band (fF) | 605 | 525 | 689 | 500 to 900 |
+| | current from vreg (mA) | 3.03 | 2.57 | 3.48 | at most 3.5 |
+| | static pushing in the lock band (MHz/V) | -425 | -369 | -487 | |
 | ldo (ldo bench) | vreg at 4 mA (V) | 1.196 | 1.171 | 1.221 | 1.2 |
 | | dropout at 4 mA (mV) | 278 | 273 | 284 | at most 400 |
 | | rejection at 10 MHz (dB) | 28.5 | 29.2 | 27.1 | at least 20 |

@@ -36,15 +36,11 @@ The transistor run first took the pump's net charge from the drain currents of i
 
 ## Transistor run started from a different operating point
 
-The start-up run and the main transistor run first had different reference sources (a copy of the DTC output, then a PWL source). Their operating points then settled the counters' flip-flops in different states, so the main run's divider started 20 ns later than the start-up run had found, and the reference met the wrong edges. Both runs now use one reference expression, a copy of the DTC output up to a switch time and the PWL edges after it, so their netlists and operating points are the same.
+The start-up run and the main transistor run first had different reference sources (a copy of the DTC output, then a PWL source). Their operating points then settled the counters' flip-flops in different states, so the main run's divider started 20 ns later than the start-up run had found, and the reference met the wrong edges. Both runs then used one reference expression. The transistor run is now a single ngspice session that stops after its start-up and resumes with the reference edges placed, so there is no second operating point.
 
 ## Loop bench stops at ss and ff
 
-At ss and ff the transistor run stops on its held-control check: the logic's band output leaves the preset band after reset is released (band 7 at ss, band 8 at ff), while the bench holds the band at its preset. The logic loads its band and gain presets on a falling reference edge while reset is low. The bench's reference copies the DTC output until the anchor edge, and at ss and ff no DTC edge falls before the anchor, so reset is released with both registers never loaded. With the gain at zero the DTC then cancels nothing: at ff the error alternates by about 230 ps with the residue, and at ss the loop drifts off lock within the twelve cycles. At tt two DTC edges fall before the anchor and the run is right. The fix is a falling reference edge at 0.3 ns in both runs, from a reference that is high at the operating point, with the PFD held in reset there as it already is. A second, smaller error at ss and ff is that the dtc bench feeds the DTC an ideal 20 uA reference, while the bias block gives 17.2 uA at ss and 23.8 uA at ff, so the gain register taken from the bench misses the DTC in the loop by about 16 %. Both are open, on the pending list.
-
-## Loop bench over its CPU budget
-
-The plan gave the loop bench 20 minutes a corner. At tt the three block benches take about 5 minutes of CPU (2 minutes of wall time in parallel), the settling run 15 minutes for 320 cycles, and the transistor run 24 minutes, so a corner takes about 45 minutes of wall time. The settling run was cut from the planned 6 us to 4 us because it settles within 2.5 us at tt. The transistor run costs about 8 ns of simulated time a minute with KLU, three times the default solver. Dropping the start-up run (by starting the oscillator with its steady amplitude) and fewer kit buffers on static controls are the next steps. signoff's limit for the bench is set to 60 minutes.
+At ss and ff the transistor run stops on its held-control check: the logic's band output leaves the preset band after reset is released (band 7 at ss, band 8 at ff), while the bench holds the band at its preset. The logic loads its band and gain presets on a falling reference edge while reset is low. The bench's reference copies the DTC output until the anchor edge, and at ss and ff no DTC edge falls before the anchor, so reset is released with both registers never loaded. With the gain at zero the DTC then cancels nothing: at ff the error alternates by about 230 ps with the residue, and at ss the loop drifts off lock within the twelve cycles. At tt two DTC edges fall before the anchor and the run is right. The transistor run now holds reset through its own start-up, in which the reference follows the DTC output and so falls at least once, and releases it 1 ns after the first placed edge. At ss and ff it then runs all ten cycles with the presets loaded and no count or sign error (one loop bench run at each corner). A second, smaller error at ss and ff is still open: the dtc bench feeds the DTC an ideal 20 uA reference, while the bias block gives 17.2 uA at ss and 23.8 uA at ff, so the gain register taken from the bench misses the DTC in the loop. The transistor run leaves a residual of -17 to -19 ps at the largest residue at every corner, so part of it has another cause.
 
 ## DTC runs from vbg/R, not a switched-capacitor reference
 
@@ -62,10 +58,22 @@ With out at 0.4 V the pump's net charge at zero skew is -2.5 to -2.7 fC at every
 
 The PFD's reset pulse is 292 ps at ss against 150 to 250 ps, and the pump draws 0.621 mW at ff against 0.6 mW (pump bench). The reset delay is one kit buffer, which slows with the corner; a shorter delay at ss would go under 150 ps at ff. The dump buffer's output stage can be trimmed for the power. Open.
 
-## First transistor cycle carries extra up charge
+## Kit varactor corrupted by rshunt
 
-In the tt transistor run the first cycle after start-up, with the reference and DTC edges together (-0.1 ps), puts +16.6 fC into the filter, and the next cycle, 69 ps early, still puts +1.6 fC, so it counts as a sign error. The pump bench gives -0.3 fC at zero skew, and every later cycle of the run has the sign of its error. The full-lock trial shows the same, +49.5 fC for a 99.9 ps late edge where 26 fC is due. The charge is read from the currents leaving cp through C1, R2 and R3, so it is the pump's own output. The cause is not found. Suspects are the pump's dump buffer and replica loop still settling from the operating point, and the start-up run's reference, which follows the DTC output 48 ps late and so leaves a short down pulse at every early edge. Open (lock_tt_sign on the pending list).
+The first transistor runs used `.options klu rshunt=1e10`, because KLU otherwise stopped with a time step too small. rshunt puts 100 pS from every node to ground, and the kit's varactor is a charge-defined capacitor whose charge ngspice then gets wrong. A 2 nH coil ringing against one varactor (w 5, l 0.5, vm 15, 0.5 V) rings at 11.8 GHz without rshunt and at 1.26 GHz with it; at 1e12 the error is 0.3 % and at 1e14 it is gone. In the oscillator the whole tank ran 3.5 % fast: band 8 at tt gave 2525 MHz in the loop against 2441 MHz in the vco bench. The first loop seemed close to lock only because vreg rose towards 1.44 V in the start-up and the pushing pulled the frequency back down. The transistor run now sets no shunts. KLU without them still stops within 1 to 3 ns (time step too small at the PFD's preset net, the reference source or an LO output, with the varactor's cosh overflowing in a Newton step), while the default solver runs through at about the same cost a step, so the run uses the default solver.
 
-## Transistor oscillator off its fitted curve
+## vco bench drove vtune from a stiff source
 
-Started at the lock voltage from the vco bench's fit, the transistor run's divider drifts by -67 ps a cycle at tt in the CI run, and by +22 ps a cycle in the full-lock trial from another start. The vco bench runs the oscillator from an ideal 1.2 V with its own start-up, while the loop has the LDO (1.196 V at tt) and the oscillator's amplitude is still settling 27 ns after the kick. Open; a longer start-up or a fit from the LDO-fed oscillator is the next step.
+The loop reaches vtune through R3 (1 k), so vtune carries a ripple at twice the oscillator frequency, and that ripple raises the frequency. With vtune driven through the same R3, band 8 at tt and 0.91 V moves from 2429.5 to 2436.4 MHz, and the bench's gain at 0.9 V from 83 to 76 MHz/V. The vco bench now drives vtune through a kit resistor equal to R3. With it the gain at 0.9 V in the bands that reach a channel is 72.4 to 80.9 MHz/V at tt, 78.7 to 87.6 at ff and 62.7 to 68.0 at ss, under the 68 MHz/V that the loop filter was sized for (vco bench, once at each corner). The lower gain cuts the bandwidth at ss, which the model will show. The fix belongs to the oscillator's rework for pushing. Open.
+
+## First transistor cycle carried extra up charge
+
+In the first loop's tt transistor run, cycle 0 (error -0.1 ps) put +16.6 fC into the filter and cycle 1 (69 ps early) +1.6 fC, so cycle 1 counted as a sign error. The pump bench gives -0.3 fC at zero skew. That run started from an oscillator 85 MHz fast (rshunt, above) whose vreg was still climbing after the start-up, so its first cycles were a pull-in, not a locked loop. In the rebuilt transistor run at tt, which starts in lock with no shunts, cycle 0 (-4.8 ps) carries -2.2 fC and cycles 1 to 3 (about -10 ps) carry -4.4 fC each, in line with the pump's 260 uA, and no cycle has the wrong sign. The UP and DN widths at the pump's switch gates were not read cycle by cycle, because the charge no longer departs from the pump bench.
+
+## Transistor run not started in lock
+
+The first transistor run started 13 MHz off lock and its vreg moved by up to 0.21 V. Three causes were found: the rshunt error above, a vco bench that drove vtune stiffly (above), and an LDO whose gate started at the operating point of an oscillator at rest, which draws about 1.2 mA more than a running one. The run now takes its start from the vco bench: the band's tuning points corrected to the run's own step and moved to the LDO's vreg by the measured pushing, and an LDO operating point loaded by the oscillator's current at the lock voltage (the current's slope with vreg from the vco bench). vreg is held at that point through 1 ohm while the oscillator starts, because the start-up lifts it by about 9 mV, which then decays over some 40 ns. Start offset and vreg drift after the release are printed by the run.
+
+## Loop bench over its CPU budget
+
+In the first loop a corner took about 45 minutes of wall time: about 5 minutes of CPU in three block benches, 15 for a 320-cycle settling run and 24 for a transistor run that repeated a 40 ns start-up run before its twelve cycles, all in series. A clean-clone CI run of that main timed out at tt after the bench's 60 minutes. The bench now runs only the vco and dtc benches (the divider bench belongs to the blocks bench), settles for 160 cycles (the tt run had settled within 96), runs the transistor run beside the settling run, and makes the transistor run one ngspice session at 100 steps an oscillator cycle that anchors its reference during its own start-up. The CPU of each part is printed, with the total, on every run.

@@ -1,20 +1,35 @@
 # Loop bench
 
-The loop bench (`model/loop.py`, run by `make loop CORNER=...` and by signoff as bench `loop`) closes the synthesizer at one corner in two runs, because a full transistor lock from a phase error takes far longer than a corner's share of CI.
+The loop bench (`model/loop.py`, run by `make loop CORNER=...` and by signoff as bench `loop`) closes the synthesizer at one corner in two runs that go side by side, because a full transistor lock from a phase error takes far longer than a corner's share of CI.
 
 ## Runs
 
-First the vco, divider and dtc benches run at the corner, one ngspice each and in parallel. From the vco bench we take the band nearest 2440 MHz at 0.9 V, fit a cubic to its tuning curve, solve for the lock voltage, and keep the capacitance that the oscillator presents on vtune. The dtc bench gives the LSB, from which the DTC gain register is set to T_vco / 80 / LSB with 8 fractional bits.
+First the vco and dtc benches run at the corner, one ngspice each and in parallel. From the vco bench we take the band nearest 2440 MHz at 0.9 V, its tuning points from 0.7 to 1.1 V, the capacitance it presents on vtune, the static pushing, and the current it draws from vreg at each tuning point and its slope with vreg. The dtc bench gives the LSB, from which the DTC gain register is set to T_vco / 80 / LSB with 8 fractional bits.
 
-The settling run starts at channel 2440 from the preset vtune of 0.9 V and a 100 ps phase error (divider late), and runs 320 reference cycles (4 us). The oscillator and dividers are one behavioural element (`benches/behavioural/osc_divider.sp`). It integrates the oscillator's phase from the fitted tuning curve, loads vtune with the fitted capacitance, and emits only the divider edge, early by r/80 of an oscillator period as the real dividers are. Two kit inverters drive the DTC from it. The DTC, PFD, pump, loop filter and bias are transistors, and the DTC code reaches the DTC through kit buffers, launched on the falling reference edge one cycle after the p and s of its step. Two short runs of three cycles first place the start so that the first edge is 100 ps late. The run prints the mean PFD time error of each 16-cycle window and settle_khz, the frequency error from the drift of the mean error over the last two windows.
+An operating point of the bias block and the LDO, loaded by the oscillator's current at the lock voltage, gives vreg and the pass device's gate. The tuning points are corrected from the vco bench's 55 steps a cycle to the true frequency, moved to that vreg by the pushing, and fitted with a cubic, which gives the lock voltage. The lock voltage and vreg depend on each other, so this takes two passes of a deck that runs in about a second.
 
-The transistor run has every analog block on transistors through `circuits/synth_top.sp`, and the logic in d_cosim. It starts in lock: the filter is initialised at the lock voltage, the oscillator is kicked, and a short start-up run finds the first DTC edge. The main run places the first reference edge on it and the second one cycle of the first ratio later, runs twelve reference cycles at 200 steps per oscillator cycle, and delays the reference by 100 ps after the second cycle. It prints, for each reference cycle, the PFD time error, the pump's net charge and the residue, then count_errors (divider cycles whose oscillator count differs from the ratio loaded at their opening edge), sign_errors (cycles with an error over 5 ps whose net charge has the wrong sign), the residual that the residue leaves after cancellation, and power_mw from the supply over the twelve cycles.
+The settling run starts at channel 2440 from the preset vtune of 0.9 V and a 100 ps phase error (divider late), and runs 224 reference cycles (2.8 us). The oscillator and dividers are one behavioural element (`benches/behavioural/osc_divider.sp`). It integrates the oscillator's phase from the fitted tuning curve, loads vtune with the fitted capacitance, and emits only the divider edge, early by r/80 of an oscillator period as the real dividers are. Two kit inverters drive the DTC from it. The DTC, PFD, pump, loop filter and bias are transistors, and the DTC code reaches the DTC through kit buffers, launched on the falling reference edge one cycle after the p and s of its step. Two short runs of three cycles first place the start so that the first edge is 100 ps late. The run prints the mean PFD time error of each 16-cycle window and settle_khz, the frequency error from the drift of the mean error over the last two windows.
+
+The transistor run has every analog block on transistors through `circuits/synth_top.sp`, and the logic in d_cosim. It is one ngspice session:
+
+1. The filter starts at the lock voltage, the LDO at its loaded operating point, and a 2 mA current pulse of 0.8 ns starts the tank. vreg is held at the operating point through 1 ohm, and the logic is held in reset (the channel's integer ratio, code 0).
+2. Until the first DTC edge that rises after 6 ns has fallen again, the reference source copies the DTC output, so the PFD sees both its edges together.
+3. The run then stops. The control block times that last DTC edge, the oscillator's period over the last 5 ns, and the reference path from the source to the PFD. The next DTC edge is expected one reset ratio of periods later, and so is the one after it; the reference edges are placed there, and then one reference period apart, with every edge from the fifth on 100 ps late.
+4. vreg is released, reset is released 1 ns after the first placed edge, and the run resumes for ten reference cycles.
+
+It prints, for each reference cycle, the PFD time error, the pump's net charge, the residue and the mean of vreg; then count_errors (divider cycles whose oscillator count differs from the ratio loaded at their opening edge), sign_errors (cycles with an error over 5 ps whose net charge has the wrong sign), the residual that the residue leaves after cancellation, start_offset_khz (the frequency error from the drift of the time error over the four cycles before the step), the current that held vreg just before its release, and power_mw from the supply over the ten cycles. The bench checks that the reference reached the PFD within 5 ps of its schedule.
+
+Every run prints its CPU time, and the bench prints the total.
+
+## Steps per cycle
+
+The transistor run takes 100 steps an oscillator cycle. The choice comes from one comparison at tt of 100 against 200 steps, which is recorded in the results of the README. The fit includes the trapezoidal rule's slowing of the tank at the run's own step (0.8 MHz at 100 steps), so the run starts at lock with either.
 
 ## Simulator notes
 
 - d_cosim's outputs are zero at the operating point, which would start the bias, LDO and oscillator from off. The transistor run therefore drives the controls that the logic holds through a run (enable, band, trim and bleed) from the bench at their running values, and checks the logic's own copies of them against those values in every cycle. p, s, the DTC code and the preset come from the logic.
-- KLU is three times faster than the default solver on the transistor run, but stops with a time step too small about a nanosecond in unless every node has a 100 pS shunt (rshunt). The shunt drains about 0.3 nA from the filter, a drift of 9 kHz a cycle.
-- A differential initial condition of more than a few millivolts across the coil also stops KLU at the first step, so the kick is 3 mV each way.
-- The vco bench runs about 55 steps per cycle, where the trapezoidal rule slows an LC tank by 0.11 %. The fit corrects the tuning curve to the true frequency before the lock voltage is solved, because the transistor run at 200 steps per cycle is within 0.01 % of it.
+- rshunt corrupts the charge of the kit's varactor (the tank ran 3.5 % fast with 1e10), and KLU stops early without it, so the transistor run uses the default solver with no shunts. The settling run, which has no varactor, keeps KLU.
+- A larger or shorter kick stops the default solver within the first nanoseconds too.
 - The behavioural element's edge passes through an RC of 20 ps before the inverters, so that the time-step control resolves it whatever the step. Without it the edge times moved by up to 20 ps with the maximum step.
-- ngspice prints "Error: ... out of range for cosh" when the kit varactor's expression overflows during a Newton iteration that it then recovers from. The bench treats only aborted runs, a time step too small, missing vectors and netlist errors as failures.
+- ngspice prints "Error: ... out of range for cosh" when the kit varactor's expression overflows during a Newton iteration that it then recovers from. The bench treats only aborted runs, a time step too small, missing vectors, failed measures and netlist errors as failures.
+- The transistor run's time is bounded by its deck (the start-up, five DTC cycles at ratio 32 with 10 % to spare, and the scheduled edges), so a failed measure in the control block cannot leave it running.
