@@ -57,21 +57,22 @@ def test_prepare_refuses_a_missing_signoff_file(tmp_path, monkeypatch):
         rundeck.prepare(tmp_path / "run", "tt")
 
 
-def test_run_reports_the_exit_code_log_and_cpu(tmp_path):
-    deck = tmp_path / "divider.sp"
-    deck.write_text("* resistor divider\nv1 a 0 1\nr1 a b 1k\nr2 b 0 1k\n.control\nop\nprint v(b)\n.endc\n.end\n")
+def run_text(tmp_path, text):
+    deck = tmp_path / "deck.sp"
+    deck.write_text(text)
     rundir = tmp_path / "run"
     rundir.mkdir()
-    code, log, cpu = rundeck.run(deck, rundir, prepared=True)
+    return rundeck.run(deck, rundir, prepared=True)
+
+
+def test_run_reports_the_exit_code_log_and_cpu(tmp_path):
+    code, log, cpu = run_text(tmp_path, "* resistor divider\nv1 a 0 1\nr1 a b 1k\nr2 b 0 1k\n"
+                                        ".control\nop\nprint v(b)\n.endc\n.end\n")
     assert code == 0
     assert "v(b) = 5.000000e-01" in log.read_text()
     assert 0 <= cpu < 60
 
 
 def test_run_reports_a_failing_deck(tmp_path):
-    deck = tmp_path / "broken.sp"
-    deck.write_text("* unknown subcircuit\nx1 a b nosuchcell\n.tran 1n 10n\n.end\n")
-    rundir = tmp_path / "run"
-    rundir.mkdir()
-    code, log, _ = rundeck.run(deck, rundir, prepared=True)
+    code, log, _ = run_text(tmp_path, "* unknown subcircuit\nx1 a b nosuchcell\n.tran 1n 10n\n.end\n")
     assert code != 0 or "unknown subckt" in log.read_text().lower()
