@@ -413,8 +413,9 @@ def ldo_start(vco, vdd, corner, workdir, core, steps=STEPS_PER_CYCLE):
 # The transistor run is one ngspice session. During a start-up of START_SETTLE and a little
 # more, the logic is held in reset (ratio 30 or 31, code 0) and the reference source copies the
 # DTC output, so the PFD sees both edges together and the pump stays nearly quiet. The run then
-# stops after a DTC edge, times the last two DTC edges and the reference path, places the
-# reference edges on the next DTC edge and on a grid after it, releases reset, and resumes.
+# stops after a DTC edge, times that edge, the oscillator's period and the reference path, places
+# the reference edges on the next two DTC edges and on a grid after them, releases vreg and
+# reset, and resumes.
 
 def pulse_table(starts, vdd, edge=50e-12):
     """pwl() arguments of reference pulses, rising at the given times relative to zero."""
