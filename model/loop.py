@@ -515,9 +515,12 @@ def transistor_deck(fit, gain, vdd, library, start, outputs, cycles, step_cycle,
         f"v(xtop.xcore.xfilter.mid)={fit['vlock']:.5f}",
         f".ic v(xtop.vreg)={vreg:.6f} v(xtop.xldo.gate)={gate:.6f}",
         # KLU stops with a time step too small within the first few nanoseconds here, and
-        # rshunt, which once kept it going, corrupts the kit varactor's charge (the tank then
-        # runs 3.5 % fast at tt), so the run uses the default solver and no shunts.
-        ".options reltol=1e-4 method=trap",
+        # rshunt=1e10, which once kept it going, corrupts the kit varactor's charge (the tank
+        # then runs 3.5 % fast at tt), so the run uses the default solver. Without any shunt
+        # the operating point at ff finds a singular matrix at a varactor's inner node and
+        # falls back to a transient operating point that does not end; 10 fS to ground moves
+        # the tank by under 10 kHz and lets gmin stepping finish.
+        ".options reltol=1e-4 method=trap rshunt=1e14",
         f".tran {step:.4e} {limit:.4e} 0 {step:.4e}",
         ".control",
         "set num_threads=1",
