@@ -28,7 +28,7 @@ The transistor run takes 100 steps an oscillator cycle. The choice comes from on
 ## Simulator notes
 
 - d_cosim's outputs are zero at the operating point, which would start the bias, LDO and oscillator from off. The transistor run therefore drives the controls that the logic holds through a run (enable, band, trim and bleed) from the bench at their running values, and checks the logic's own copies of them against those values in every cycle. p, s, the DTC code and the preset come from the logic.
-- rshunt corrupts the charge of the kit's varactor (the tank ran 3.5 % fast with 1e10), and KLU stops early without it, so the transistor run uses the default solver with no shunts. The settling run, which has no varactor, keeps KLU.
+- rshunt corrupts the charge of the kit's varactor (the tank ran 3.5 % fast with 1e10), and KLU stops early without it, so the transistor run uses the default solver. It keeps a shunt of 1e14 ohm, because without one the operating point at ff meets a singular matrix at a varactor's inner node and falls back to a transient operating point that had not ended after 40 minutes. At 1e14 the oscillator bench moves by 0.01 MHz. The settling run, which has no varactor, keeps KLU.
 - A larger or shorter kick stops the default solver within the first nanoseconds too.
 - The behavioural element's edge passes through an RC of 20 ps before the inverters, so that the time-step control resolves it whatever the step. Without it the edge times moved by up to 20 ps with the maximum step.
 - ngspice prints "Error: ... out of range for cosh" when the kit varactor's expression overflows during a Newton iteration that it then recovers from. The bench treats only aborted runs, a time step too small, missing vectors, failed measures and netlist errors as failures.
