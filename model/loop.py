@@ -436,8 +436,27 @@ def reference_schedule(cycles, step_cycle, step=PHASE_STEP):
     return edges
 
 
+START_NODES = ("xtop.xcore.xpfd.resetb", "xtop.vtune", "xtop.xcore.cp", "xtop.xcore.xfilter.mid",
+               "xtop.vreg", "xtop.xldo.gate")
+
+
+def operating_point(text, skip=START_NODES):
+    """Node voltages printed by 'print all' after an op, less the nodes the deck sets itself.
+
+    The inner nodes of the kit varactor's charge (cg_int) are left to the solver, because the
+    shunts of the first pass change them.
+    """
+    nodes = {}
+    for line in text.splitlines():
+        match = re.match(r"^([A-Za-z0-9_.\[\]:]+) = ([-+0-9.eE]+)$", line.strip())
+        if match and "#" not in match.group(1) and "cg_int" not in match.group(1) \
+                and match.group(1) not in skip and match.group(1) != "time":
+            nodes[match.group(1)] = float(match.group(2))
+    return nodes
+
+
 def transistor_deck(fit, gain, vdd, library, start, outputs, cycles, step_cycle, initial_error,
-                    steps=STEPS_PER_CYCLE):
+                    steps=STEPS_PER_CYCLE, nodes=None, first_pass=False):
     vreg, gate = start
     step = run_step(steps=steps)
     held = held_levels(fit["band"])
@@ -514,16 +533,21 @@ def transistor_deck(fit, gain, vdd, library, start, outputs, cycles, step_cycle,
         f".ic v(xtop.xcore.xpfd.resetb)=0 v(xtop.vtune)={fit['vlock']:.5f} v(xtop.xcore.cp)={fit['vlock']:.5f} "
         f"v(xtop.xcore.xfilter.mid)={fit['vlock']:.5f}",
         f".ic v(xtop.vreg)={vreg:.6f} v(xtop.xldo.gate)={gate:.6f}",
+        *[".ic " + " ".join(f"v({name})={value:.6e}" for name, value in list((nodes or {}).items())[i:i + 8])
+          for i in range(0, len(nodes or {}), 8)],
         # KLU stops with a time step too small within the first few nanoseconds here, and
         # rshunt=1e10, which once kept it going, corrupts the kit varactor's charge (the tank
         # then runs 3.5 % fast at tt), so the run uses the default solver. Without any shunt
         # the operating point at ff finds a singular matrix at a varactor's inner node and
         # falls back to a transient operating point that does not end; 10 fS to ground moves
         # the tank by under 10 kHz and lets gmin stepping finish.
-        ".options reltol=1e-4 method=trap rshunt=1e14",
+        f".options reltol=1e-4 method=trap rshunt={'1e10' if first_pass else '1e14'}",
         f".tran {step:.4e} {limit:.4e} 0 {step:.4e}",
         ".control",
         "set num_threads=1",
+        *(["op", "print all", "quit"] if first_pass else []),
+        # should the operating point fail after all, a transient one of 2 ns stands in
+        "optran 1 1 1 10p 2n 0",
         "save v(ref_src) i(vhold) " + " ".join(outputs),
         "",
         "* start-up with the reference following the DTC output, up to the fall of the first",
@@ -612,9 +636,21 @@ def transistor_run(fit, gain, vdd, corner, workdir, core, library, start, cycles
     """Start in lock, run the cycles, step the reference by 100 ps from edge step_cycle on."""
     rundir = prepare_loop_folder(workdir / name, corner)
     outputs = transistor_outputs()
+
+    # The operating point of this deck is hard to find, and at ff gmin stepping has failed
+    # with the run's own shunts, then fallen back to a transient that did not end. A first
+    # pass with 1e10 shunts finds it, and the run starts with every node set to it.
+    (rundir / "first_pass.sp").write_text(transistor_deck(
+        fit, gain, vdd, library, start, outputs, cycles, step_cycle, initial_error, steps, first_pass=True))
+    text, spent = run_deck(rundir / "first_pass.sp", rundir, corner, core)
+    nodes = operating_point(text)
+    if len(nodes) < 100:
+        raise BenchError(f"the first pass printed only {len(nodes)} node voltages")
+
     (rundir / "transistor.sp").write_text(transistor_deck(
-        fit, gain, vdd, library, start, outputs, cycles, step_cycle, initial_error, steps))
-    text, spent = run_deck(rundir / "transistor.sp", rundir, corner, core)
+        fit, gain, vdd, library, start, outputs, cycles, step_cycle, initial_error, steps, nodes))
+    text, seconds = run_deck(rundir / "transistor.sp", rundir, corner, core)
+    spent += seconds
     schedule = figures(text)
     for key in ("first_edge_s", "second_edge_s", "path_delay_s", "spacing_s"):
         if key not in schedule:

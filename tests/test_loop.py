@@ -122,3 +122,10 @@ def test_pulse_table_rises_and_falls_half_a_period_apart():
     falls = [t for t, a, b in zip(times[1:], levels, levels[1:]) if a == 1.8 and b == 0]
     assert rises == pytest.approx([25e-12, 12.525e-9], abs=1e-18)
     assert falls == pytest.approx([6.275e-9, 18.775e-9], abs=1e-18)
+
+
+def test_operating_point_keeps_node_voltages_only():
+    text = ("Doing analysis at TEMP = 27\nxtop.outp = 6.95e-01\nvsupply#branch = -7.2e-03\n"
+            "xtop.xvco.xvar_ap.cg_int1 = 1.2e-13\nxtop.vreg = 1.1967e+00\nrefin = 0.000000e+00\n"
+            "m.xtop.x1.msky130#body = 2e-11\ntime = 0\n")
+    assert loop.operating_point(text) == {"xtop.outp": 0.695, "refin": 0.0}
