@@ -129,3 +129,15 @@ def test_operating_point_keeps_node_voltages_only():
             "xtop.xvco.xvar_ap.cg_int1 = 1.2e-13\nxtop.vreg = 1.1967e+00\nrefin = 0.000000e+00\n"
             "m.xtop.x1.msky130#body = 2e-11\ntime = 0\n")
     assert loop.operating_point(text) == {"xtop.outp": 0.695, "refin": 0.0}
+
+
+def test_first_pass_holds_the_filter_at_lock_and_the_pfd_in_reset():
+    fit = loop.oscillator_fit(bench(), 1.8, steps=None)
+    args = (fit, 1753, 1.8, "lib.so", (1.197, 0.64), loop.transistor_outputs(), 10, 4, 0.0)
+    first = loop.transistor_deck(*args, first_pass=True).splitlines()
+    run = loop.transistor_deck(*args, nodes={"xtop.outp": 0.7}).splitlines()
+    for node in ("xtop.xcore.cp", "xtop.xcore.xfilter.mid", "xtop.vtune"):
+        assert any(line.split()[1:4] == [node, "0", f"{fit['vlock']:.5f}"] for line in first), node
+    assert any(line.split()[1:4] == ["xtop.xcore.xpfd.resetb", "0", "0"] for line in first)
+    assert "op" in first and not any(line.startswith("vpin") for line in run)
+    assert "op" not in run and any("v(xtop.outp)=7.000000e-01" in line for line in run)

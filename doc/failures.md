@@ -60,7 +60,7 @@ The PFD's reset pulse is 292 ps at ss against 150 to 250 ps, and the pump draws 
 
 ## Kit varactor corrupted by rshunt
 
-The first transistor runs used `.options klu rshunt=1e10`, because KLU otherwise stopped with a time step too small. rshunt puts 100 pS from every node to ground, and the kit's varactor is a charge-defined capacitor whose charge ngspice then gets wrong. A 2 nH coil ringing against one varactor (w 5, l 0.5, vm 15, 0.5 V) rings at 11.8 GHz without rshunt and at 1.26 GHz with it; at 1e12 the error is 0.3 % and at 1e14 it is gone. In the oscillator the whole tank ran 3.5 % fast: band 8 at tt gave 2525 MHz in the loop against 2441 MHz in the vco bench. The first loop seemed close to lock only because vreg rose towards 1.44 V in the start-up and the pushing pulled the frequency back down. The transistor run now sets no shunts. KLU without them still stops within 1 to 3 ns (time step too small at the PFD's preset net, the reference source or an LO output, with the varactor's cosh overflowing in a Newton step), while the default solver runs through at about the same cost a step, so the run uses the default solver. With no shunt at all, the operating point at ff in a CI run met a singular matrix at a varactor's inner node and fell back to a transient operating point that had not ended when the bench timed out after 45 minutes. A shunt of 1e14 ohm lets gmin stepping finish at every corner and moves the oscillator bench by 0.01 MHz (2429.56 against 2429.55 MHz), so the run keeps that.
+The first transistor runs used `.options klu rshunt=1e10`, because KLU otherwise stopped with a time step too small. rshunt puts 100 pS from every node to ground, and the kit's varactor is a charge-defined capacitor whose charge ngspice then gets wrong. A 2 nH coil ringing against one varactor (w 5, l 0.5, vm 15, 0.5 V) rings at 11.8 GHz without rshunt and at 1.26 GHz with it; at 1e12 the error is 0.3 % and at 1e14 it is gone. In the oscillator the whole tank ran 3.5 % fast: band 8 at tt gave 2525 MHz in the loop against 2441 MHz in the vco bench. The first loop seemed close to lock only because vreg rose towards 1.44 V in the start-up and the pushing pulled the frequency back down. The transistor run now sets no shunts. KLU without them still stops within 1 to 3 ns (time step too small at the PFD's preset net, the reference source or an LO output, with the varactor's cosh overflowing in a Newton step), while the default solver runs through at about the same cost a step, so the run uses the default solver. KLU with a 1e14 ohm shunt stopped the same way at 1.86 ns of a tt run (time step too small at the tank node outp), so the run keeps the default solver. With no shunt at all, the operating point at ff in a CI run met a singular matrix at a varactor's inner node and fell back to a transient operating point that had not ended when the bench timed out after 45 minutes. A shunt of 1e14 ohm lets gmin stepping finish at every corner and moves the oscillator bench by 0.01 MHz (2429.56 against 2429.55 MHz), so the run keeps that.
 
 ## vco bench drove vtune from a stiff source
 
@@ -77,3 +77,7 @@ The first transistor run started 13 MHz off lock and its vreg moved by up to 0.2
 ## Loop bench over its CPU budget
 
 In the first loop a corner took about 45 minutes of wall time: about 5 minutes of CPU in three block benches, 15 for a 320-cycle settling run and 24 for a transistor run that repeated a 40 ns start-up run before its twelve cycles, all in series. A clean-clone CI run of that main timed out at tt after the bench's 60 minutes. The bench now runs only the vco and dtc benches (the divider bench belongs to the blocks bench), settles for 160 cycles (the tt run had settled within 96), runs the transistor run beside the settling run, and makes the transistor run one ngspice session at 100 steps an oscillator cycle that anchors its reference during its own start-up. The CPU of each part is printed, with the total, on every run. On a quiet machine a corner now takes 27 CPU-minutes at tt, 30 at ss and 43 at ff, and at most 30 minutes of wall time, against about 52 CPU-minutes before; the 20 CPU-minutes of the plan are not met. At ff the transistor run needs 60,000 time points where tt needs 42,000, because the fast corner's edges hold the truncation-error control at reltol 1e-4. reltol 1e-3 halves the ff run, but in one comparison at tt it moved the response to the reference step by up to 5 ps, where 200 steps a cycle against 100 moved it by at most 0.4 ps, so the run keeps 1e-4. Open.
+
+## Transistor run's first pass found the PFD with DN set
+
+The transistor run finds its operating point in a first pass with 1e10 ohm shunts and starts the run from it. In the clean-clone CI run of 14a56f1 at tt the first pass settled with the PFD's DN flop set, so the pump had pulled cp, vtune and the varactors' inner nodes to ground. The run set cp and vtune back to the lock voltage but kept the varactors' inner nodes at 0 V, and in the first 100 ps vtune fell from 0.833 to 0.14 V. The oscillator ran at 2402 MHz in reset, the reference was placed for that period, the start offset read 24.3 MHz, and eight cycles had the wrong sign (SIGNOFF FAIL). At ss and ff the flops had settled clear and the runs started near lock. The first pass now holds cp, the zero's node and vtune at the lock voltage with sources and the PFD's reset net low, so every node it passes on agrees with the lock. A loop bench run at tt with the fix (dev run, not CI) gives count 0, sign 0, a start offset of -127 kHz and vreg 1.19643 V in cycle 0.
