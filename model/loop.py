@@ -551,13 +551,20 @@ def transistor_deck(fit, gain, vdd, library, start, outputs, cycles, step_cycle,
         # the operating point at ff finds a singular matrix at a varactor's inner node and
         # falls back to a transient operating point that does not end; 10 fS to ground moves
         # the tank by under 10 kHz and lets gmin stepping finish.
-        f".options reltol=1e-4 method=trap rshunt={'1e10' if first_pass else '1e14'}",
+        # chgtol 1e-13 (default 1e-14): the charge truncation test of the devices' small
+        # capacitances held the step under the run's maximum, with a quarter of the steps
+        # rejected; at 1e-13 the step stays near the maximum, which bounds the tank's error.
+        # The first pass, an operating point only, keeps the default chgtol and takes 1 nS
+        # shunts: with 0.1 nS, gmin stepping at ff failed for a lock voltage 20 uV lower.
+        ".options reltol=1e-4 method=trap rshunt=1e9" if first_pass else
+        ".options reltol=1e-4 chgtol=1e-13 method=trap rshunt=1e14",
         f".tran {step:.4e} {limit:.4e} 0 {step:.4e}",
         ".control",
         "set num_threads=1",
-        *(["op", "print all", "quit"] if first_pass else []),
-        # should the operating point fail after all, a transient one of 2 ns stands in
+        # should the operating point fail after all, a transient one of 2 ns stands in (the
+        # default is 10 us in steps of 100 ns, which at ff ran for 7 minutes before it was stopped)
         "optran 1 1 1 10p 2n 0",
+        *(["op", "print all", "quit"] if first_pass else []),
         "save v(ref_src) i(vhold) " + " ".join(outputs),
         "",
         "* start-up with the reference following the DTC output, up to the fall of the first",
@@ -649,10 +656,13 @@ def transistor_run(fit, gain, vdd, corner, workdir, core, library, start, cycles
 
     # The operating point of this deck is hard to find, and at ff gmin stepping has failed
     # with the run's own shunts, then fallen back to a transient that did not end. A first
-    # pass with 1e10 shunts finds it, and the run starts with every node set to it.
+    # pass with 1e9 shunts finds it, and the run starts with every node set to it.
     (rundir / "first_pass.sp").write_text(transistor_deck(
         fit, gain, vdd, library, start, outputs, cycles, step_cycle, initial_error, steps, first_pass=True))
     text, spent = run_deck(rundir / "first_pass.sp", rundir, corner, core)
+    if "Transient op started" in text:
+        # a 2 ns transient leaves the oscillator's 2.4 us bias nodes far from their point
+        raise BenchError("the first pass found no operating point and fell back to a transient one")
     nodes = operating_point(text)
     if len(nodes) < 100:
         raise BenchError(f"the first pass printed only {len(nodes)} node voltages")

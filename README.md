@@ -30,7 +30,15 @@ LOOP_TABLE
 
 ### Steps per oscillator cycle
 
-STEPS_TABLE
+The transistor run takes 100 steps an oscillator cycle, chosen from one comparison at tt of 100 against 200 steps on the code of commit 4c89613 (before the shunt and first-pass changes): the 100-step figures from that commit's clean-clone CI run, the 200-step figures from one run of the transistor run alone. The error after the step less the mean error of the four cycles before it agrees within 0.4 ps in every cycle, and counts and signs are the same, so 200 steps buy nothing for their extra time steps. The two CPU figures are not comparable: the 100-step run shared the machine with the other corners' runs.
+
+| Figure (tt) | 100 steps | 200 steps |
+|---|---|---|
+| error, cycles 0 to 3 (ps) | -1.90, -1.47, -1.22, -1.86 | 1.70, 2.95, 3.59, 3.12 |
+| error less its pre-step mean, cycles 4 to 9 (ps) | -99.96, -96.07, -87.99, -78.41, -67.03, -55.94 | -99.56, -95.82, -87.95, -78.47, -67.21, -56.10 |
+| count_errors, sign_errors | 0, 0 | 0, 0 |
+| residual after cancellation (ps) | -17.33 | -17.12 |
+| transistor run CPU (s) | 1869, beside the other two corners | 1646, alone on the machine |
 
 ### Blocks
 

@@ -81,3 +81,7 @@ In the first loop a corner took about 45 minutes of wall time: about 5 minutes o
 ## Transistor run's first pass found the PFD with DN set
 
 The transistor run finds its operating point in a first pass with 1e10 ohm shunts and starts the run from it. In the clean-clone CI run of 14a56f1 at tt the first pass settled with the PFD's DN flop set, so the pump had pulled cp, vtune and the varactors' inner nodes to ground. The run set cp and vtune back to the lock voltage but kept the varactors' inner nodes at 0 V, and in the first 100 ps vtune fell from 0.833 to 0.14 V. The oscillator ran at 2402 MHz in reset, the reference was placed for that period, the start offset read 24.3 MHz, and eight cycles had the wrong sign (SIGNOFF FAIL). At ss and ff the flops had settled clear and the runs started near lock. The first pass now holds cp, the zero's node and vtune at the lock voltage with sources and the PFD's reset net low, so every node it passes on agrees with the lock. A loop bench run at tt with the fix (dev run, not CI) gives count 0, sign 0, a start offset of -127 kHz and vreg 1.19643 V in cycle 0.
+
+## First pass at ff without an operating point
+
+With 0.1 nS shunts the first pass at ff found its operating point in the CI run of e8f2e2f (lock voltage 0.93740 V), but in a later run whose vco bench put the lock voltage 20 uV lower, gmin and source stepping both failed. ngspice then fell back to its default transient operating point (10 us in steps of 100 ns), which ran for 7 minutes before it was stopped. With a 2 ns transient in its place the first pass ended, but the oscillator's bias node, which settles through 600 kohm and 4 pF, stood at 0.30 V instead of 1.02 V, and the run stopped at its first time point (time step too small at the varactors' well diode). With 1 nS shunts true gmin stepping completes at all three corners and at both lock voltages at ff, and the two points agree within 1.5 mV at every node except the prescaler's latches (up to 0.14 V), the LO buffer (up to 59 mV), the LDO's boost tail (49 mV) and the flops, which may settle in either state; all of these move within the start-up. The first pass now uses 1 nS shunts, and the bench fails when the first pass falls back to a transient operating point.

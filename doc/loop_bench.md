@@ -12,7 +12,7 @@ The settling run starts at channel 2440 from the preset vtune of 0.9 V and a 100
 
 The transistor run has every analog block on transistors through `circuits/synth_top.sp`, and the logic in d_cosim. It is one ngspice session:
 
-1. A first pass finds the deck's operating point with 1e10 ohm shunts, the filter held at the lock voltage by sources on cp, the zero's node and vtune, and the PFD held in reset. The run then starts with every node set to that point, except the varactors' inner charge nodes, which the solver finds. The filter starts at the lock voltage, the LDO at its loaded operating point, and a 2 mA current pulse of 0.8 ns starts the tank. vreg is held at the operating point through 1 ohm, and the logic is held in reset (the channel's integer ratio, code 0).
+1. A first pass finds the deck's operating point with 1e9 ohm shunts (the bench fails if ngspice falls back to a transient operating point), the filter held at the lock voltage by sources on cp, the zero's node and vtune, and the PFD held in reset. The run then starts with every node set to that point, except the varactors' inner charge nodes, which the solver finds. The filter starts at the lock voltage, the LDO at its loaded operating point, and a 2 mA current pulse of 0.8 ns starts the tank. vreg is held at the operating point through 1 ohm, and the logic is held in reset (the channel's integer ratio, code 0).
 2. Until the first DTC edge that rises after 6 ns has fallen again, the reference source copies the DTC output, so the PFD sees both its edges together.
 3. The run then stops. The control block times that last DTC edge, the oscillator's period over the last 5 ns, and the reference path from the source to the PFD. The next DTC edge is expected one reset ratio of periods later, and so is the one after it; the reference edges are placed there, and then one reference period apart, with every edge from the fifth on 100 ps late.
 4. vreg is released, reset is released 1 ns after the first placed edge, and the run resumes for ten reference cycles.
@@ -30,6 +30,7 @@ The transistor run takes 100 steps an oscillator cycle. The choice comes from on
 - d_cosim's outputs are zero at the operating point, which would start the bias, LDO and oscillator from off. The transistor run therefore drives the controls that the logic holds through a run (enable, band, trim and bleed) from the bench at their running values, and checks the logic's own copies of them against those values in every cycle. p, s, the DTC code and the preset come from the logic.
 - rshunt corrupts the charge of the kit's varactor (the tank ran 3.5 % fast with 1e10), and KLU stops early without it and with a 1e14 ohm one, so the transistor run uses the default solver. It keeps a shunt of 1e14 ohm, because without one the operating point at ff meets a singular matrix at a varactor's inner node and falls back to a transient operating point that had not ended after 40 minutes. At 1e14 the oscillator bench moves by 0.01 MHz. The settling run, which has no varactor, keeps KLU.
 - A larger or shorter kick stops the default solver within the first nanoseconds too.
+- The transistor run sets chgtol to 1e-13 C. At the default 1e-14 C the charge truncation test of the devices' small capacitances held the step below the run's maximum: in the first 10 ns at ff, 3771 steps were kept and 1364 rejected, against 2539 kept and 176 rejected at 1e-13, with 57 % of the Newton iterations. The maximum step of 100 a cycle still bounds the tank's error, and the fit corrects for it.
 - The behavioural element's edge passes through an RC of 20 ps before the inverters, so that the time-step control resolves it whatever the step. Without it the edge times moved by up to 20 ps with the maximum step.
 - ngspice prints "Error: ... out of range for cosh" when the kit varactor's expression overflows during a Newton iteration that it then recovers from. The bench treats only aborted runs, a time step too small, missing vectors, failed measures and netlist errors as failures.
 - The transistor run's time is bounded by its deck (the start-up, five DTC cycles at ratio 32 with 10 % to spare, and the scheduled edges), so a failed measure in the control block cannot leave it running.
