@@ -152,8 +152,11 @@ fix in the design as it now stands.
      - The transistor run does not start in lock: vreg moves by 0.21 V and the divider drifts 67 ps a cycle.
      - Breaks model_agreement, weakens every lock row
      - Start the LDO, the oscillator's slow nodes and the filter at steady values; print start_offset_khz.
-     - The transistor run starts from the vco bench and a loaded LDO operating point and prints
-       start_offset_khz and vreg each cycle. The 100 kHz row and the oscillator's slow nodes are not done.
+     - The transistor run starts from the vco bench and a loaded LDO operating point, with every node
+       at the operating point of a first pass that holds the filter at the lock voltage, and prints
+       start_offset_khz and vreg each cycle (-77, -15 and +326 kHz in the CI run of ffefc00). The 100 kHz
+       row is not written, and whether the oscillator's slow nodes start at their running values (the
+       first pass gives their values at rest) was not checked.
      - Partly
    * - G3
      - The first transistor cycle carries +17 fC at zero skew, so lock_tt_sign fails.
@@ -173,8 +176,10 @@ fix in the design as it now stands.
      - The loop bench takes 45 to 50 minutes a corner; a clean-clone CI run timed out.
      - Breaks CI
      - CPU minutes printed; whole signoff at most 35 minutes on 8 cores.
-     - Every run of the loop bench prints its CPU time and the bench its total; CI wall time.
-     - Yes
+     - Every run of the loop bench prints its CPU time and the bench its total. The clean-clone CI run
+       of ffefc00 took 28 minutes on 8 cores (within 35); a corner took 42 to 46 CPU-minutes under
+       load, against 20, which is not met (failure log).
+     - Partly
    * - G6
      - Mismatch of an m-fold device is one unit's.
      - Distorts the mismatch rows
@@ -229,5 +234,7 @@ fix in the design as it now stands.
      - Breaks the CI budget
      - The transistor run takes its start from the vco bench and runs beside the settling run; the steps
        a cycle from one comparison of 100 against 200.
-     - Both runs go side by side; the comparison is in the README.
-     - Yes
+     - Both runs go side by side; the comparison of 100 against 200 steps is in the README. The
+       clean-clone CI run of ffefc00 took 132 CPU-minutes in all (within 200). No run on 2 cores has
+       been recorded.
+     - Partly

@@ -26,7 +26,23 @@ Every block is a hand-written SPICE subcircuit in `circuits/` on the kit's devic
 
 The loop figures come from the loop bench (`make loop CORNER=...`, signoff bench `loop`), on schematics with junction areas and estimated wire loads; nothing is extracted yet and the phase-domain model is not written. The settling run uses the behavioural oscillator and dividers fitted to that corner's vco bench, with the DTC, PFD, pump, filter and bias on transistors. The transistor run has every analog block on transistors and the logic in d_cosim, and starts in lock from the vco bench and the LDO's loaded operating point. The two runs go side by side.
 
-LOOP_TABLE
+Figures from the clean-clone CI run of commit ffefc00 here (8 cores, the three corners at once; `signoff run` judged lock_tt_settled, lock_tt_count, lock_tt_sign, lock_settled, lock_count, lock_sign and power passed, 7 of 32 rows, and its last line was SIGNOFF OPEN, every failure being on the pending list). All are schematic figures.
+
+| Figure | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| settle_khz, settling run (kHz) | 0.040 | 6.221 | 0.112 | at most 20 |
+| count_errors, transistor run | 0 | 0 | 0 | 0 |
+| sign_errors, transistor run | 0 | 0 | 0 | 0 |
+| phase error, cycles 0 to 3 (ps) | -1.11, -0.07, 0.37, 0.06 | 0.01, 0.87, -1.28, 0.98 | -3.62, -3.58, -4.83, -8.76 | |
+| phase error, cycles 4 to 9, reference 100 ps late (ps) | -99.39, -95.15, -86.80, -76.83, -65.14, -53.62 | -100.96, -95.00, -90.51, -79.28, -71.34, -57.93 | -110.09, -108.46, -100.38, -92.39, -81.18, -72.73 | |
+| start offset over cycles 0 to 3 (kHz) | -76.8 | -15.0 | +325.7 | at most 100 (planned row, not written) |
+| vreg in cycle 0 (V), drift to the last cycle (mV) | 1.19634, -1.08 | 1.17242, -0.14 | 1.21991, -1.78 | |
+| residual after cancellation at the largest residue (ps) | -17.37 | -19.51 | -16.72 | |
+| power_mw, transistor run | 11.682 | 10.042 | 13.288 | at most 28 at tt |
+| CPU: block benches and LDO / settling run / transistor run (s) | 222 / 1040 / 1239 | 201 / 1073 / 1323 | 218 / 1074 / 1496 | |
+| CPU total (s), wall time (s) | 2501, 1383 | 2598, 1456 | 2788, 1641 | 20 CPU-minutes a corner (plan, not met) |
+
+The whole CI run took 28 minutes of wall time and 132 CPU-minutes on 8 cores; signoff's spec check took 1641 s. The CPU figures are taken with six simulations sharing the machine; in a loop bench run at ff on commit ffefc00's code, with only its own settling run beside it, the ff transistor run took 1095 s.
 
 ### Steps per oscillator cycle
 
@@ -39,6 +55,8 @@ The transistor run takes 100 steps an oscillator cycle, chosen from one comparis
 | count_errors, sign_errors | 0, 0 | 0, 0 |
 | residual after cancellation (ps) | -17.33 | -17.12 |
 | transistor run CPU (s) | 1869, beside the other two corners | 1646, alone on the machine |
+
+The run also sets chgtol to 1e-13 C, from one comparison at ff on commit ffefc00's code with the same first pass (a loop bench run with 1e-13, the transistor run alone with the default): the time step stays near its maximum, 39,700 time points against 60,700, the same counts and signs, but a simulated oscillator about 0.01 % slower, which moved the start offset from +552 to +327 kHz and the step response, less its pre-step mean, by 3.7 ps in the first cycle after the step and 8.2 ps in the sixth (details in `doc/loop_bench.md`).
 
 ### Blocks
 

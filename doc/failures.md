@@ -76,7 +76,9 @@ The first transistor run started 13 MHz off lock and its vreg moved by up to 0.2
 
 ## Loop bench over its CPU budget
 
-In the first loop a corner took about 45 minutes of wall time: about 5 minutes of CPU in three block benches, 15 for a 320-cycle settling run and 24 for a transistor run that repeated a 40 ns start-up run before its twelve cycles, all in series. A clean-clone CI run of that main timed out at tt after the bench's 60 minutes. The bench now runs only the vco and dtc benches (the divider bench belongs to the blocks bench), settles for 160 cycles (the tt run had settled within 96), runs the transistor run beside the settling run, and makes the transistor run one ngspice session at 100 steps an oscillator cycle that anchors its reference during its own start-up. The CPU of each part is printed, with the total, on every run. On a quiet machine a corner now takes 27 CPU-minutes at tt, 30 at ss and 43 at ff, and at most 30 minutes of wall time, against about 52 CPU-minutes before; the 20 CPU-minutes of the plan are not met. At ff the transistor run needs 60,000 time points where tt needs 42,000, because the fast corner's edges hold the truncation-error control at reltol 1e-4. reltol 1e-3 halves the ff run, but in one comparison at tt it moved the response to the reference step by up to 5 ps, where 200 steps a cycle against 100 moved it by at most 0.4 ps, so the run keeps 1e-4. Open.
+In the first loop a corner took about 45 minutes of wall time: about 5 minutes of CPU in three block benches, 15 for a 320-cycle settling run and 24 for a transistor run that repeated a 40 ns start-up run before its twelve cycles, all in series. A clean-clone CI run of that main timed out at tt after the bench's 60 minutes. The bench now runs only the vco and dtc benches (the divider bench belongs to the blocks bench), settles for 224 cycles (160 left 59 kHz at ss in one trial), runs the transistor run beside the settling run, and makes the transistor run one ngspice session at 100 steps an oscillator cycle that anchors its reference during its own start-up. The CPU of each part is printed, with the total, on every run.
+
+The clean-clone CI run of e8f2e2f here still took 47 minutes on 8 cores, over the 35 of the plan: the ff transistor run needed 2667 CPU-seconds for 60,700 time points, against 42,000 at tt, with a quarter of its steps rejected by the charge truncation test of the devices' small capacitances. reltol 1e-3 halves the ff run, but in one comparison at tt it moved the response to the reference step by up to 5 ps, where 200 steps a cycle against 100 moved it by at most 0.4 ps, so the run keeps reltol 1e-4 and sets chgtol to 1e-13 instead. In one comparison at ff that cut the transistor run from 60,700 to 39,700 time points with the same counts and signs, but slowed the simulated oscillator by about 0.01 % (start offset +327 against +552 kHz, and up to 8.2 ps in the step response over six cycles, mostly that drift; loop bench notes). In the clean-clone CI run of ffefc00 the whole CI took 28 minutes on 8 cores and 132 CPU-minutes, and a corner took 2501 (tt), 2598 (ss) and 2788 (ff) CPU-seconds, with six simulations sharing the machine. The 20 CPU-minutes a corner of the plan are not met, and cannot be with this run: the transistor run alone is 150 ns at 100 steps an oscillator cycle, which is about 40,000 time points at 25 to 30 ms each on this deck, about 18 CPU-minutes, and the settling run, held at trtol 1 because 1 kHz of settle_khz is a drift of 5 fs a cycle, took about 17 CPU-minutes under load; looser settings for it were not tried. Open.
 
 ## Transistor run's first pass found the PFD with DN set
 

@@ -30,7 +30,7 @@ The transistor run takes 100 steps an oscillator cycle. The choice comes from on
 - d_cosim's outputs are zero at the operating point, which would start the bias, LDO and oscillator from off. The transistor run therefore drives the controls that the logic holds through a run (enable, band, trim and bleed) from the bench at their running values, and checks the logic's own copies of them against those values in every cycle. p, s, the DTC code and the preset come from the logic.
 - rshunt corrupts the charge of the kit's varactor (the tank ran 3.5 % fast with 1e10), and KLU stops early without it and with a 1e14 ohm one, so the transistor run uses the default solver. It keeps a shunt of 1e14 ohm, because without one the operating point at ff meets a singular matrix at a varactor's inner node and falls back to a transient operating point that had not ended after 40 minutes. At 1e14 the oscillator bench moves by 0.01 MHz. The settling run, which has no varactor, keeps KLU.
 - A larger or shorter kick stops the default solver within the first nanoseconds too.
-- The transistor run sets chgtol to 1e-13 C. At the default 1e-14 C the charge truncation test of the devices' small capacitances held the step below the run's maximum: in the first 10 ns at ff, 3771 steps were kept and 1364 rejected, against 2539 kept and 176 rejected at 1e-13, with 57 % of the Newton iterations. The maximum step of 100 a cycle still bounds the tank's error, and the fit corrects for it.
+- The transistor run sets chgtol to 1e-13 C. At the default 1e-14 C the charge truncation test of the devices' small capacitances held the step below the run's maximum: in the first 10 ns at ff, 3771 steps were kept and 1364 rejected, against 2539 kept and 176 rejected at 1e-13, with 57 % of the Newton iterations. The maximum step of 100 a cycle still bounds the tank's error, and the fit corrects for it. In one comparison at ff with the same first pass (a loop bench run with 1e-13 and the transistor run alone with the default, both on commit ffefc00's code), 1e-13 kept 39,700 time points against 60,700 and took 1095 CPU-seconds against 1930 (the default run shared the machine with a CI run, so its CPU reads high), with the same counts (0) and signs (0) and a residual of -16.70 against -16.92 ps. It also made the simulated oscillator slower by about 0.01 %: the start offset read +327 kHz against +552 kHz, and the error after the reference step, less the mean of the four cycles before it, differed by 3.7 ps in the first cycle and by 8.2 ps in the sixth, mostly the drift of that 225 kHz (1.15 ps a cycle). That is more than the 0.4 ps that 200 steps a cycle against 100 moved it; the run keeps 1e-13 for the time, and the model, which takes the start offset as an initial frequency error, is to judge it.
 - The behavioural element's edge passes through an RC of 20 ps before the inverters, so that the time-step control resolves it whatever the step. Without it the edge times moved by up to 20 ps with the maximum step.
 - ngspice prints "Error: ... out of range for cosh" when the kit varactor's expression overflows during a Newton iteration that it then recovers from. The bench treats only aborted runs, a time step too small, missing vectors, failed measures and netlist errors as failures.
 - The transistor run's time is bounded by its deck (the start-up, five DTC cycles at ratio 32 with 10 % to spare, and the scheduled edges), so a failed measure in the control block cannot leave it running.
