@@ -141,3 +141,14 @@ def test_first_pass_holds_the_filter_at_lock_and_the_pfd_in_reset():
     assert any(line.split()[1:4] == ["xtop.xcore.xpfd.resetb", "0", "0"] for line in first)
     assert "op" in first and not any(line.startswith("vpin") for line in run)
     assert "op" not in run and any("v(xtop.outp)=7.000000e-01" in line for line in run)
+
+
+def test_transistor_run_fails_when_the_first_pass_falls_back_to_a_transient(tmp_path, monkeypatch):
+    fit = loop.oscillator_fit(bench(), 1.8, steps=None)
+    decks = []
+    monkeypatch.setattr(loop, "prepare_loop_folder", lambda rundir, corner: tmp_path)
+    monkeypatch.setattr(loop, "run_deck", lambda deck, *rest: (decks.append(deck.name) or
+                        "Note: Transient op started\nxtop.outp = 7.2e-01\n", 40.0))
+    with pytest.raises(loop.BenchError, match="transient"):
+        loop.transistor_run(fit, 1753, 1.8, "tt", tmp_path, None, "lib.so", (1.197, 0.64))
+    assert decks == ["first_pass.sp"]
