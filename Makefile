@@ -33,11 +33,11 @@ tables:
 
 # settling run and transistor run at one corner
 loop: all
-	$(PYTHON) -m model.loop --corner $(CORNER) --workdir build/loop/$(CORNER)
+	$(PYTHON) -m benches.loop --corner $(CORNER) --workdir build/loop/$(CORNER)
 
 # full transistor lock from a 100 ps phase error, outside CI
 loop-full: all
-	$(PYTHON) -m model.loop --corner $(CORNER) --workdir build/loop-full/$(CORNER) --full
+	$(PYTHON) -m benches.loop --corner $(CORNER) --workdir build/loop-full/$(CORNER) --full
 
 pytest: all
 	$(PYTHON) -m pytest -q tests

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from model import loop
+from benches import loop
 
 
 def test_accumulator_at_2440():

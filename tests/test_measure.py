@@ -3,8 +3,8 @@ import math
 import numpy as np
 import pytest
 
-from model import measure
-from model.measure import MeasureError
+from benches import measure
+from benches.measure import MeasureError
 
 PERIOD = 12.5e-9
 

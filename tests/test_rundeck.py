@@ -1,6 +1,6 @@
 import pytest
 
-from model import rundeck
+from benches import rundeck
 
 
 NETLIST = """* two blocks

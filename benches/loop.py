@@ -11,8 +11,8 @@ from pathlib import Path
 
 import numpy as np
 
-from model import measure, rundeck
-from model.measure import MeasureError
+from benches import measure, rundeck
+from benches.measure import MeasureError
 
 ROOT = Path(__file__).resolve().parent.parent
 F_REF = 80e6

@@ -60,7 +60,7 @@ The run also sets chgtol to 1e-13 C, from one comparison at ff on commit ffefc00
 
 ### Blocks
 
-Block figures come from each block's own testbench on the schematic (junction areas, estimated wire loads), run by `python3 model/rundeck.py CORNER benches/BENCH.sp RUNDIR` at the three corners of the specification table. None of these benches is a signoff bench yet; the vco and dtc benches also run inside the loop bench. The vco figures are from the bench as it now stands, with vtune driven through R3 as the loop drives it (one run at each corner); the other rows are from the first cut's runs.
+Block figures come from each block's own testbench on the schematic (junction areas, estimated wire loads), run by `python3 benches/rundeck.py CORNER benches/BENCH.sp RUNDIR` at the three corners of the specification table. None of these benches is a signoff bench yet; the vco and dtc benches also run inside the loop bench. The vco figures are from the bench as it now stands, with vtune driven through R3 as the loop drives it (one run at each corner); the other rows are from the first cut's runs.
 
 | Block | Figure | tt | ss | ff | Budget |
 |---|---|---|---|---|---|

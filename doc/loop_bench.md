@@ -1,6 +1,6 @@
 # Loop bench
 
-The loop bench (`model/loop.py`, run by `make loop CORNER=...` and by signoff as bench `loop`) closes the synthesizer at one corner in two runs that go side by side, because a full transistor lock from a phase error takes far longer than a corner's share of CI.
+The loop bench (`benches/loop.py`, run by `make loop CORNER=...` and by signoff as bench `loop`) closes the synthesizer at one corner in two runs that go side by side, because a full transistor lock from a phase error takes far longer than a corner's share of CI.
 
 ## Runs
 

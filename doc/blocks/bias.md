@@ -34,7 +34,7 @@ With en low, switches hold the core's PMOS gate and the pass gate at vdd and the
 The testbench is `benches/bias.sp`. vdd arrives through 2 ohm, vbg through 1 k, and en through a kit buffer. Each output drives a load like its consumer's: the LDO's ib diode (1 um by 2 um, eight units), the pump's iref diode (lvt 8 um by 2 um, four units) for both icp and idtc, and the top level's spare diode (pfet_01v8, 2 um by 1 um) for ibp. A 0 V source in series reads each current. en rises at 0.2 us, falls at 5 us and rises again at 6 us. A second copy of the block, on its own supply, has its ports held by ideal sources and swept over the consumer ranges (ibn 0.5 to 0.9 V, the others vdd - 1.0 to vdd - 0.5 V) for the span figures. Run it with, for example:
 
 ```
-python3 model/rundeck.py tt benches/bias.sp build/work/bias/tt 3
+python3 benches/rundeck.py tt benches/bias.sp build/work/bias/tt 3
 ```
 
 | Figure | tt | ss | ff |
@@ -71,7 +71,7 @@ vbg is 0.588 V in the ss columns and 0.612 V in the ff columns. The "low R" and 
 
 ### Sweeps
 
-`sweeps/bias_loop.sp` applies a 10 mV step and an AC source on vbg and reports the closed-loop response at the sense node. Run it through `model/rundeck.py` like the testbench.
+`sweeps/bias_loop.sp` applies a 10 mV step and an AC source on vbg and reports the closed-loop response at the sense node. Run it through `benches/rundeck.py` like the testbench.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|

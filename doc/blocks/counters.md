@@ -63,7 +63,7 @@ With a clock source (`sweeps/counters_clock.sp`, a pulse through a kit inverter)
 The first run is channel 2440 at 2440 MHz (ratios 30 and 31 alternating). For every div edge the bench compares the input periods since the previous edge with 4p + s read from the buffered inputs. The latency is taken from the rising zero crossing of the source that ends the cycle. It is found by walking back from div to the prescaler output edge, from there to the lo_buffer ck edge, and then to the last source crossing before it. The fmax search runs 30, 31 and 32 in turn at 2840 and 3500 MHz, with one bisection after the first failure.
 
 ```
-python3 model/rundeck.py tt benches/divider.sp build/work/counters/divider_tt 5
+python3 benches/rundeck.py tt benches/divider.sp build/work/counters/divider_tt 5
 ```
 
 | Figure | tt | ss | ff |

@@ -40,7 +40,7 @@ The span scales as C · Vtrip / I with I = 10 vbg / R, that is as R · C / vbg. 
 The testbench is `benches/dtc.sp`. in comes from a pulse source through two kit inverters, high for 2 ns, which is the shortest the counters give. The codes come from PWL sources through kit buffers and change 6 ns before each edge. iref is a copy of vbg through a res_high_po resistor (20 uA at tt), so it follows the resistor corner. out drives a kit dfrtp_1 clock pin and 5 fF of wire. The run steps through a code-0 warm-up edge, an even grid of 33 codes from 0 to 1023, the ten single bits, and then 0, 1023, 0, 1023 again. It prints the figures below, the single-bit increments (bit_ps_0 to bit_ps_9), the grid delays for the model (delay_ps_at_code_N) and failed_meas, which must be 0. One corner takes about 45 s of CPU.
 
 ```
-python3 model/rundeck.py tt benches/dtc.sp build/work/dtc/tt 6
+python3 benches/rundeck.py tt benches/dtc.sp build/work/dtc/tt 6
 ```
 
 | Figure | tt | ss | ff | ff, 85 C, 1.71 V |

@@ -33,7 +33,7 @@ With en low, a PMOS ties the gate to vdd and the amplifier and both helpers lose
 The testbench is `benches/ldo.sp` with a 300 ohm load (4 mA), vdd behind 0.1 ohm, vbg behind 1 k and ib from an ideal 10 uA source. Run it with, for example:
 
 ```
-python3 model/rundeck.py tt benches/ldo.sp build/work/ldo/tt 2
+python3 benches/rundeck.py tt benches/ldo.sp build/work/ldo/tt 2
 ```
 
 | Figure | tt | ss | ff |

@@ -44,8 +44,8 @@ The peak-to-peak swing includes a little overshoot past the rails from the outpu
 ## Simulation
 
 ```
-python3 model/rundeck.py tt benches/prescaler.sp build/work/rfdiv/tt 4
+python3 benches/rundeck.py tt benches/prescaler.sp build/work/rfdiv/tt 4
 taskset -c 4 ngspice -b sweeps/rfdiv_input.sp
 ```
 
-The first command prints the figures above together with the prescaler's. The second writes the input capacitance against frequency to build/tables/rfdiv_input.txt. The crossings were run with the same deck and a header from kit_header in model/rundeck.py, with the temperature and supply changed.
+The first command prints the figures above together with the prescaler's. The second writes the input capacitance against frequency to build/tables/rfdiv_input.txt. The crossings were run with the same deck and a header from kit_header in benches/rundeck.py, with the temperature and supply changed.

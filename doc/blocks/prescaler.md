@@ -57,8 +57,8 @@ The specification asks for correct division 5 % above the highest oscillator fre
 ## Simulation
 
 ```
-python3 model/rundeck.py tt benches/prescaler.sp build/work/rfdiv/tt 4
+python3 benches/rundeck.py tt benches/prescaler.sp build/work/rfdiv/tt 4
 taskset -c 4 ngspice -b sweeps/rfdiv_tspc.sp
 ```
 
-The first command prints div4_ok, div5_ok, toggle_ok, prescaler_mw and fmax_mhz (about 2.5 minutes a corner). The second writes the delay table to build/tables/rfdiv_tspc.txt. The crossings were run with the same deck and a header from kit_header in model/rundeck.py, with the temperature and supply changed.
+The first command prints div4_ok, div5_ok, toggle_ok, prescaler_mw and fmax_mhz (about 2.5 minutes a corner). The second writes the delay table to build/tables/rfdiv_tspc.txt. The crossings were run with the same deck and a header from kit_header in benches/rundeck.py, with the temperature and supply changed.

@@ -59,7 +59,7 @@ Testbench `benches/pump.sp`. The reference and the divider edge come from pulse 
 A second pump, with its controls on kit buffers from DC sources and out held by a voltage source, gives the static figures: the up current (up on), the down current (dn on) and the bleed (both off) at out = 0.4 V, 0.9 V and vdd - 0.4 V. Then the skew between the divider and the reference edge is set to -100, -10, 0, +10 and +100 ps. Each run covers two reference cycles, and the second one gives the net charge into the filter (the integral of the current in a 0 V source in series with out) and the sign. The arbiter offset comes from an eight-step bisection on a 5 ns period.
 
 ```
-python3 model/rundeck.py tt benches/pump.sp build/work/pump/tt 7
+python3 benches/rundeck.py tt benches/pump.sp build/work/pump/tt 7
 ```
 
 A corner takes about 2.5 minutes on one core.

@@ -47,7 +47,7 @@ Each bit is a MIM on each side with an nfet_01v8 switch in series between them. 
 
 ## Testbench
 
-`benches/vco.sp` runs with `python3 model/rundeck.py CORNER benches/vco.sp RUNDIR CORE` and takes about one minute of CPU per corner. vreg comes from 2 vbg through 1 ohm, the band bits come through sky130_fd_sc_hd__buf_2, and outp and outn drive the lo_buffer with a 150 fF MIM on lop and lon and 10 fF on ck. A 100 fC differential kick (about 40 mV) starts the oscillator.
+`benches/vco.sp` runs with `python3 benches/rundeck.py CORNER benches/vco.sp RUNDIR CORE` and takes about one minute of CPU per corner. vreg comes from 2 vbg through 1 ohm, the band bits come through sky130_fd_sc_hd__buf_2, and outp and outn drive the lo_buffer with a 150 fF MIM on lop and lon and 10 fF on ck. A 100 fC differential kick (about 40 mV) starts the oscillator.
 
 Each band is one transient with trap at 7.4 ps steps (50 a cycle at 2.7 GHz). vtune starts at 0.9 V for 10 ns and then steps through 0.8, 1.0, 0.4 V and vdd - 0.4 V, 4.2 ns each. The frequency at each level is timed over six whole cycles. The vtune load is the charge drawn from vtune between the 0.8 V and 1.0 V levels, each averaged over those same six cycles, divided by 0.2 V. The band nearest 2440 MHz at 0.9 V is run again with 0.7 V and 1.1 V levels.
 
