@@ -4,7 +4,7 @@
 * zero and poles
 xc1 cp vss sky130_fd_pr__cap_mim_m3_1 w=19.8 l=19.8   $ C1 0.8 pF shunt, F1 value
 xr2 cp mid vss sky130_fd_pr__res_high_po w=0.35 l=13.1  $ R2 14 k, same type as the pump's vbg/R branch
-xc2 mid vss sky130_fd_pr__cap_mim_m3_1 w=27.2 l=27.2 m=20   $ C2 30 pF in 20 units of 1.5 pF
+xc2 mid vss sky130_fd_pr__cap_mim_m3_1 w=27.2 l=27.2 m=20 mult=20   $ C2 30 pF in 20 units of 1.5 pF
 xr3 cp vtune vss sky130_fd_pr__res_high_po w=1.41 l=3.1  $ R3 1 k with its two heads; varactors and wiring are C3
 
 * preset divider, on only while pre is high

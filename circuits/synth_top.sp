@@ -37,7 +37,7 @@ xpump vdd vss up upb dn dnb icp t0 t1 t2 o0 o1 o2 o3 o4 cp pump
 xfilter cp vtune vss vdd pre loop_filter
 
 * spare bias output, held in a diode as its consumer would
-xibp ibp ibp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 m=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xibp ibp ibp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 m=2 mult=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 .ends synth_core
 
 .subckt synth_top vdd vss vbg refin refclk sign lop lon l_en l_pre l_c0 l_c1 l_c2 l_c3 l_c4 l_c5 l_c6 l_c7 l_c8 l_c9 l_t0 l_t1 l_t2 l_o0 l_o1 l_o2 l_o3 l_o4 l_b0 l_b1 l_b2 l_b3 l_p0 l_p1 l_p2 l_p3 l_s0 l_s1
