@@ -1,16 +1,16 @@
-// Synthesizer logic at the 80 MHz reference: registers, start-up sequencer and
-// the fractional accumulator. After reset, with CTRL.enable set, the sequencer
-// asserts en, holds the loop-filter preset for PRESET_CYCLES and then releases
-// pre and starts the accumulator. Every register is clocked on the falling
-// reference edge and every output comes straight from a register, so the
-// outputs settle half a period away from the divider edge and never glitch.
+// Synthesizer logic at the 80 MHz reference. The sequencer waits for the bias,
+// LDO and oscillator to settle, finds the band by counting divider edges at a
+// fixed ratio N, then releases the loop filter and runs the accumulator until
+// lock, which it declares from exact divider counts. A warm start skips all of
+// that and tracks at once from the band, gain and bleed in the registers.
 
 module synth_logic #(
-  parameter logic [4:0]  CTRL_RESET     = 5'd0,
-  parameter logic [6:0]  CHANNEL_RESET  = 7'd40,
-  parameter logic [15:0] LMS_STEP_RESET = 16'h0408,
-  parameter logic [2:0]  ICP_RESET      = 3'd4,
-  parameter int unsigned PRESET_CYCLES  = 256
+  parameter logic [6:0]  CHANNEL_RESET      = 7'd40,
+  parameter logic [15:0] LMS_STEP_RESET     = 16'h0204,
+  parameter logic [2:0]  ICP_RESET          = 3'd4,
+  parameter int unsigned SETTLE_CYCLES      = 320,
+  parameter int unsigned BAND_SETTLE_CYCLES = 64,
+  parameter int unsigned LOCK_WAIT_CYCLES   = 2048
 ) (
   input  logic        clk,
   input  logic        rst_n,
@@ -22,7 +22,13 @@ module synth_logic #(
 
   input  logic [3:0]  band_preset,
   input  logic [13:0] gain_preset,
+  input  logic [4:0]  bleed_preset,
+  input  logic [7:0]  ctrl_preset,
+
   input  logic        sign,
+  input  logic        div,
+  input  logic        vtune_low,
+  input  logic        vtune_high,
 
   output logic        en,
   output logic        pre,
@@ -36,92 +42,302 @@ module synth_logic #(
   output logic [15:0] status
 );
 
-  typedef enum logic [1:0] {
-    IDLE   = 2'd0,
-    PRESET = 2'd1,
-    RUN    = 2'd2
+  typedef enum logic [2:0] {
+    IDLE    = 3'd0,
+    SETTLE  = 3'd1,
+    SEARCH  = 3'd2,
+    ACQUIRE = 3'd3,
+    TRACK   = 3'd4,
+    FAILED  = 3'd5
   } state_t;
 
-  // With enable preset and no preset hold we reset straight into RUN, so a
-  // bench that starts in lock never sees en low or pre high.
-  localparam state_t START_STATE =
-      (CTRL_RESET[0] && PRESET_CYCLES == 0) ? RUN : IDLE;
+  localparam int unsigned TIMER_LAST = SETTLE_CYCLES > LOCK_WAIT_CYCLES ?
+      (SETTLE_CYCLES > BAND_SETTLE_CYCLES ? SETTLE_CYCLES : BAND_SETTLE_CYCLES) :
+      (LOCK_WAIT_CYCLES > BAND_SETTLE_CYCLES ? LOCK_WAIT_CYCLES : BAND_SETTLE_CYCLES);
+  localparam int unsigned TIMER_WIDTH = $clog2(TIMER_LAST + 1);
 
-  localparam int unsigned COUNT_WIDTH = PRESET_CYCLES > 1 ? $clog2(PRESET_CYCLES) : 1;
-  localparam logic [COUNT_WIDTH-1:0] COUNT_LAST = COUNT_WIDTH'(PRESET_CYCLES > 0 ? PRESET_CYCLES - 1 : 0);
+  localparam logic [TIMER_WIDTH-1:0] SETTLE_LAST      = TIMER_WIDTH'(SETTLE_CYCLES > 0 ? SETTLE_CYCLES - 1 : 0);
+  localparam logic [TIMER_WIDTH-1:0] BAND_SETTLE_LAST = TIMER_WIDTH'(BAND_SETTLE_CYCLES > 0 ? BAND_SETTLE_CYCLES - 1 : 0);
+  localparam logic [TIMER_WIDTH-1:0] LOCK_WAIT_LAST   = TIMER_WIDTH'(LOCK_WAIT_CYCLES > 0 ? LOCK_WAIT_CYCLES - 1 : 0);
 
+  // Until the first falling edge after reset every preset-loaded register is
+  // replaced by its preset, so the outputs carry their reset values before
+  // any clock edge and a warm start tracks from the first edge.
+  logic primed;
+  logic use_preset;
+
+  always_ff @(negedge clk or negedge rst_n) begin
+    if (!rst_n) primed <= 1'b0;
+    else        primed <= 1'b1;
+  end
+
+  assign use_preset = !rst_n || !primed;
+
+  // registers
   logic        enable;
+  logic        start;
+  logic        warm_start;
+  logic        lms_enable;
+  logic        band_hold;
+  logic        gain_hold;
   logic [6:0]  channel;
-  logic [13:0] gain;
-  logic        gain_at_limit;
+  logic        channel_write;
+  logic        gain_write;
+  logic [13:0] gain_value;
+  logic [3:0]  gain_shift;
+  logic [3:0]  offset_shift;
   logic        band_override;
   logic [3:0]  band_code;
   logic [2:0]  icp;
-  logic        sign_sample;
+  logic        clear_loss;
+  logic        write_refused;
+  logic        band_load;
+  logic [3:0]  band_load_value;
+  logic        result_load;
+  logic [9:0]  search_count;
+  logic [13:0] gain;
   state_t      state;
 
-  // registers
   synth_registers #(
-    .CTRL_RESET    (CTRL_RESET),
     .CHANNEL_RESET (CHANNEL_RESET),
     .LMS_STEP_RESET(LMS_STEP_RESET),
     .ICP_RESET     (ICP_RESET)
   ) registers (
     .clk,
     .rst_n,
+    .use_preset,
     .we,
     .addr,
     .wdata,
     .rdata,
+    .ctrl_preset,
     .band_preset,
-    .gain_preset,
-    .status,
-    .band_applied (band),
-    .search_count (10'd0),
-    .bleed,
-    .enable,
-    .start        (),
-    .lms_enable   (),
-    .band_hold    (),
-    .gain_hold    (),
-    .channel,
+    .searching (state == SEARCH),
+    .band_load,
+    .band_load_value,
+    .result_load,
+    .search_count,
     .gain,
-    .gain_at_limit,
-    .gain_shift   (),
-    .offset_shift (),
+    .bleed,
+    .status,
+    .enable,
+    .start,
+    .warm_start,
+    .lms_enable,
+    .band_hold,
+    .gain_hold,
+    .channel,
+    .channel_write,
+    .gain_write,
+    .gain_value,
+    .gain_shift,
+    .offset_shift,
     .band_override,
     .band_code,
-    .icp
+    .icp,
+    .clear_loss,
+    .write_refused
   );
 
+  // divider count and lock
+  logic       lock_restart;
+  logic       lock_active;
+  logic       window_done;
+  logic [9:0] window_count;
+  logic       lock;
+  logic       loss;
+  logic       lost;
+  logic       low_seen;
+  logic       high_seen;
+
+  synth_lock lock_detect (
+    .clk,
+    .rst_n,
+    .div,
+    .restart     (lock_restart),
+    .active      (lock_active),
+    .clear_loss  (clear_loss || start || state == IDLE),
+    .vtune_low,
+    .vtune_high,
+    .window_done,
+    .window_count,
+    .lock,
+    .loss,
+    .lost,
+    .low_seen,
+    .high_seen
+  );
+
+  // search error: count x 80 N against 256 f, in units of 1/256 MHz
+  logic [11:0]        frequency;
+  logic [11:0]        count_scale;
+  logic [21:0]        scaled_count;
+  logic signed [23:0] search_error;
+  logic [23:0]        error_size;
+
+  assign frequency    = 12'd2400 + 12'(channel);
+  assign count_scale  = channel >= 7'd80 ? 12'd2480 : 12'd2400;
+  assign scaled_count = 22'(window_count) * 22'(count_scale);
+  assign search_error = $signed({2'b00, scaled_count}) - $signed({4'b0000, frequency, 8'd0});
+  assign error_size   = search_error[23] ? 24'(-search_error) : search_error;
+
   // sequencer
+  state_t                 preset_state;
+  state_t                 state_register;
   state_t                 state_next;
-  logic [COUNT_WIDTH-1:0] preset_count;
+  logic [TIMER_WIDTH-1:0] timer;
+  logic                   skip_search;
+  logic                   tracking_next;
+
+  logic [2:0]  trial;
+  logic        counting;
+  logic [3:0]  trial_band;
+  logic [3:0]  found;
+  logic [23:0] held_size;
+  logic [3:0]  held_band;
+
+  logic        search_begin;
+  logic        trial_window;
+  logic        trial_end;
+  logic        search_finish;
+  logic [3:0]  found_next;
+  logic [3:0]  chosen_band;
+  logic        kept;
 
   always_comb begin
+    if (!ctrl_preset[0])    preset_state = IDLE;
+    else if (ctrl_preset[2]) preset_state = TRACK;
+    else                    preset_state = SETTLE;
+    if (use_preset) state = preset_state;
+    else            state = state_register;
+  end
+  assign skip_search  = band_override || band_hold;
+
+  // search steps
+  assign kept         = !search_error[23] && search_error != '0;
+  assign found_next   = kept ? trial_band : found;
+  assign trial_window = state == SEARCH && !counting && timer == BAND_SETTLE_LAST;
+  assign trial_end    = state == SEARCH && counting && window_done;
+
+  always_comb begin
+    search_finish = 1'b0;
+    chosen_band   = trial_band;
+    if (trial_end) begin
+      if (trial == 3'd3 && kept && trial_band == 4'd15) begin
+        search_finish = 1'b1;
+      end else if (trial == 3'd4) begin
+        search_finish = 1'b1;
+        chosen_band   = error_size < held_size ? trial_band : held_band;
+      end
+    end
+  end
+
+  state_t begin_state;
+
+  always_comb begin
+    if (warm_start)       begin_state = TRACK;
+    else if (skip_search) begin_state = ACQUIRE;
+    else                  begin_state = SEARCH;
+
     state_next = state;
     case (state)
-      IDLE:    if (enable) state_next = PRESET_CYCLES == 0 ? RUN : PRESET;
-      PRESET:  if (!enable) state_next = IDLE;
-               else if (preset_count == COUNT_LAST) state_next = RUN;
-      RUN:     if (!enable) state_next = IDLE;
-      default: state_next = IDLE;
+      IDLE:    if (enable && warm_start) state_next = TRACK;
+               else if (enable) state_next = SETTLE;
+      SETTLE:  if (timer == SETTLE_LAST) state_next = begin_state;
+      SEARCH:  if (search_finish) state_next = ACQUIRE;
+      ACQUIRE: if (lock) state_next = TRACK;
+               else if (timer == LOCK_WAIT_LAST) state_next = FAILED;
+      default: ;
     endcase
+    if (start && state != IDLE) state_next = begin_state;
+    if (!enable) state_next = IDLE;
+  end
+
+  assign search_begin  = state_next == SEARCH && (state != SEARCH || start);
+  assign tracking_next = state_next == ACQUIRE || state_next == TRACK;
+  assign lock_active   = state == ACQUIRE || state == TRACK;
+  assign lock_restart  = trial_window || channel_write || (tracking_next && (!lock_active || start));
+
+  always_ff @(negedge clk) begin
+    if (!rst_n) state_register <= preset_state;
+    else        state_register <= state_next;
   end
 
   always_ff @(negedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      state        <= START_STATE;
-      preset_count <= '0;
-      en           <= START_STATE != IDLE;
-      pre          <= START_STATE != RUN;
+      timer        <= '0;
+      trial        <= '0;
+      counting     <= 1'b0;
+      trial_band   <= '0;
+      found        <= '0;
+      held_size    <= '0;
+      held_band    <= '0;
+      search_count <= '0;
     end else begin
-      state        <= state_next;
-      preset_count <= state == PRESET ? preset_count + 1'b1 : '0;
-      en           <= state_next != IDLE;
-      pre          <= state_next != RUN;
+      if (state_next != state || search_begin || trial_window || trial_end) timer <= '0;
+      else if (timer != '1) timer <= timer + 1'b1;
+
+      if (search_begin) begin
+        trial      <= '0;
+        counting   <= 1'b0;
+        trial_band <= 4'b1000;
+        found      <= '0;
+      end else if (trial_window) begin
+        counting <= 1'b1;
+      end else if (trial_end) begin
+        search_count <= window_count;
+        counting     <= 1'b0;
+        trial        <= trial + 1'b1;
+        found        <= found_next;
+        if (trial < 3'd3) begin
+          trial_band <= found_next | (4'b0100 >> trial);
+        end else if (trial == 3'd3) begin
+          held_size  <= error_size;
+          held_band  <= trial_band;
+          trial_band <= kept ? trial_band + 1'b1 : trial_band - 1'b1;
+        end
+      end
     end
   end
+
+  // The band register carries every trial band, so the band output needs no
+  // mux of its own during the search.
+  always_comb begin
+    band_load       = 1'b0;
+    band_load_value = chosen_band;
+    result_load     = search_finish;
+    if (search_begin) begin
+      band_load       = 1'b1;
+      band_load_value = 4'b1000;
+    end else if (search_finish) begin
+      band_load       = 1'b1;
+    end else if (trial_end && trial < 3'd3) begin
+      band_load       = 1'b1;
+      band_load_value = found_next | (4'b0100 >> trial);
+    end else if (trial_end && trial == 3'd3) begin
+      band_load       = 1'b1;
+      band_load_value = kept ? trial_band + 1'b1 : trial_band - 1'b1;
+    end
+  end
+
+  // enable and preset outputs
+  logic en_register;
+  logic pre_register;
+
+  always_ff @(negedge clk) begin
+    if (!rst_n) begin
+      en_register  <= ctrl_preset[0];
+      pre_register <= !(ctrl_preset[0] && ctrl_preset[2]);
+    end else begin
+      en_register  <= state_next != IDLE;
+      pre_register <= !tracking_next;
+    end
+  end
+
+  assign en   = use_preset ? ctrl_preset[0] : en_register;
+  assign pre  = use_preset ? !(ctrl_preset[0] && ctrl_preset[2]) : pre_register;
+  assign band = band_code;
+  assign trim = icp;
 
   // accumulator and DTC code
   synth_accumulator #(
@@ -129,7 +345,7 @@ module synth_logic #(
   ) fractional (
     .clk,
     .rst_n,
-    .run     (state_next == RUN),
+    .run     (tracking_next),
     .channel,
     .gain,
     .p,
@@ -138,19 +354,39 @@ module synth_logic #(
     .residue
   );
 
-  // The arbiter holds sign from 2 ns after the later PFD edge to the next
-  // reference edge, so the falling edge samples it without a synchroniser.
-  always_ff @(negedge clk or negedge rst_n) begin
-    if (!rst_n) sign_sample <= 1'b0;
-    else        sign_sample <= sign;
-  end
+  // gain LMS and offset loop
+  logic integer_channel;
+  logic loops_run;
+  logic sign_sample;
+  logic gain_at_limit;
+  logic offset_at_limit;
 
-  // fixed outputs until the band search and offset loop land
-  assign band  = band_code;
-  assign trim  = icp;
-  assign bleed = 5'd16;
+  assign integer_channel = channel == 7'd0 || channel == 7'd80;
+  assign loops_run       = state == TRACK && lms_enable && !lost;
 
-  // status: lock, loss of lock, search failed, gain limit, offset limit, state, sign
-  assign status = {3'd0, sign_sample, 2'd0, state, 3'd0, 1'b0, gain_at_limit, 1'b0, 1'b0, 1'b0};
+  synth_calibration calibration (
+    .clk,
+    .rst_n,
+    .use_preset,
+    .gain_preset,
+    .bleed_preset,
+    .gain_write,
+    .gain_value,
+    .gain_shift,
+    .offset_shift,
+    .gain_run       (loops_run && !gain_hold && !integer_channel),
+    .offset_run     (loops_run),
+    .sign,
+    .residue,
+    .sign_sample,
+    .gain,
+    .gain_at_limit,
+    .bleed,
+    .offset_at_limit
+  );
+
+  // status
+  assign status = {4'd0, sign_sample, state, write_refused, high_seen, low_seen,
+                   offset_at_limit, gain_at_limit, state == FAILED, loss, lock};
 
 endmodule

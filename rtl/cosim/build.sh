@@ -31,7 +31,7 @@ verilator --cc --no-timing -Wno-fatal \
   --Mdir "$obj" --prefix Vlng --top-module synth_cosim \
   -CFLAGS -fPIC -CFLAGS "-I$ngspice_src" \
   "$@" \
-  "$rtl/synth_accumulator.sv" "$rtl/synth_registers.sv" "$rtl/synth_logic.sv" \
+  "$rtl"/synth_*.sv \
   "$here/synth_cosim.sv" "$here/cosim_shim.cpp"
 
 # vector widths for the shim

@@ -1,0 +1,158 @@
+// Gain LMS of the DTC and offset loop of the pump bleed. The LMS pairs each
+// sign with the residue whose code delayed that divider edge and moves g by
+// the sign times the residue less its mean over the last 16 cycles. The offset
+// loop moves the bleed code by the surplus of high signs over each 256 cycles.
+
+module synth_calibration #(
+  parameter logic [13:0] GAIN_LIMIT = 14'd3315
+) (
+  input  logic        clk,
+  input  logic        rst_n,
+  input  logic        use_preset,
+
+  input  logic [13:0] gain_preset,
+  input  logic [4:0]  bleed_preset,
+  input  logic        gain_write,
+  input  logic [13:0] gain_value,
+  input  logic [3:0]  gain_shift,
+  input  logic [3:0]  offset_shift,
+  input  logic        gain_run,
+  input  logic        offset_run,
+
+  input  logic        sign,
+  input  logic [6:0]  residue,
+
+  output logic        sign_sample,
+  output logic [13:0] gain,
+  output logic        gain_at_limit,
+  output logic [4:0]  bleed,
+  output logic        offset_at_limit
+);
+
+  localparam int unsigned GAIN_FRACTION  = 8;
+  localparam int unsigned BLEED_FRACTION = 4;
+  localparam int unsigned HISTORY        = 16;
+
+  localparam logic [21:0] GAIN_TOP = {GAIN_LIMIT, 8'hff};
+
+  function automatic logic [13:0] capped(input logic [13:0] value);
+    return value > GAIN_LIMIT ? GAIN_LIMIT : value;
+  endfunction
+
+  // sign and residue of the same divider edge
+  logic [6:0]  paired;
+  logic [6:0]  history [HISTORY];
+  logic [10:0] history_sum;
+
+  always_ff @(negedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      sign_sample <= 1'b0;
+      paired      <= '0;
+      history_sum <= '0;
+      for (int i = 0; i < HISTORY; i++) history[i] <= '0;
+    end else begin
+      sign_sample <= sign;
+      paired      <= residue;
+      history_sum <= history_sum + 11'(paired) - 11'(history[HISTORY - 1]);
+      history[0]  <= paired;
+      for (int i = 1; i < HISTORY; i++) history[i] <= history[i - 1];
+    end
+  end
+
+  // centred residue in sixteenths: 16 r - sum of the last 16 r, r included
+  logic [10:0] window_sum;
+  logic signed [12:0] centred;
+  logic [11:0] centred_size;
+  logic [11:0] gain_step;
+  logic        gain_up;
+
+  assign window_sum   = history_sum + 11'(paired) - 11'(history[HISTORY - 1]);
+  assign centred      = $signed({2'b0, paired, 4'b0}) - $signed({2'b0, window_sum});
+  assign centred_size = centred[12] ? 12'(-centred) : centred[11:0];
+  assign gain_step    = centred_size >> gain_shift;
+  // A high sign means the divider edge came late, so the code was too large
+  // for a positive centred residue.
+  assign gain_up      = sign_sample == centred[12];
+
+  // gain with eight more fractional bits
+  logic [21:0] gain_register;
+  logic [21:0] gain_word;
+  logic [22:0] gain_raised;
+  logic [21:0] gain_next;
+
+  assign gain_word   = use_preset ? {capped(gain_preset), 8'h80} : gain_register;
+  assign gain_raised = {1'b0, gain_word} + 23'(gain_step);
+
+  always_comb begin
+    gain_next = gain_word;
+    if (gain_run) begin
+      if (gain_up) gain_next = gain_raised > {1'b0, GAIN_TOP} ? GAIN_TOP : gain_raised[21:0];
+      else         gain_next = gain_word > 22'(gain_step) ? gain_word - 22'(gain_step) : '0;
+    end
+  end
+
+  always_ff @(negedge clk) begin
+    if (!rst_n)          gain_register <= {capped(gain_preset), 8'h80};
+    else if (gain_write) gain_register <= {capped(gain_value), 8'h80};
+    else                 gain_register <= gain_next;
+  end
+
+  assign gain          = gain_word[21:GAIN_FRACTION];
+  assign gain_at_limit = gain == GAIN_LIMIT || gain == '0;
+
+  // offset loop, one step a window
+  logic [7:0] offset_phase;
+  logic [8:0] high_signs;
+  logic [8:0] high_total;
+  logic       offset_end;
+
+  assign high_total = high_signs + 9'(sign_sample);
+  assign offset_end = offset_run && offset_phase == 8'd255;
+
+  always_ff @(negedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      offset_phase <= '0;
+      high_signs   <= '0;
+    end else if (!offset_run || offset_end) begin
+      offset_phase <= '0;
+      high_signs   <= '0;
+    end else begin
+      offset_phase <= offset_phase + 1'b1;
+      high_signs   <= high_total;
+    end
+  end
+
+  logic       bleed_up;
+  logic [7:0] surplus;
+  logic [7:0] bleed_step;
+  logic [8:0] bleed_register;
+  logic [8:0] bleed_word;
+  logic [9:0] bleed_raised;
+  logic [8:0] bleed_next;
+
+  // Surplus high signs raise the code, which sources current into the
+  // filter and pulls the divider edge earlier.
+  assign bleed_up   = high_total >= 9'd128;
+  assign surplus    = bleed_up ? 8'(high_total - 9'd128) : 8'(9'd128 - high_total);
+  assign bleed_step = surplus >> offset_shift;
+
+  assign bleed_word   = use_preset ? {bleed_preset, 4'b1000} : bleed_register;
+  assign bleed_raised = {1'b0, bleed_word} + 10'(bleed_step);
+
+  always_comb begin
+    bleed_next = bleed_word;
+    if (offset_end) begin
+      if (bleed_up) bleed_next = bleed_raised[9] ? '1 : bleed_raised[8:0];
+      else          bleed_next = bleed_word > 9'(bleed_step) ? bleed_word - 9'(bleed_step) : '0;
+    end
+  end
+
+  always_ff @(negedge clk) begin
+    if (!rst_n) bleed_register <= {bleed_preset, 4'b1000};
+    else        bleed_register <= bleed_next;
+  end
+
+  assign bleed           = bleed_word[8:BLEED_FRACTION];
+  assign offset_at_limit = bleed == 5'd0 || bleed == 5'd31;
+
+endmodule

@@ -1,0 +1,158 @@
+// Divider-edge count and lock detection. A Gray counter runs on the divider's
+// rising edge and is brought into the reference domain by two flops on the
+// falling reference edge, which in lock is half a period away from the divider
+// edge. Each 256-cycle window gives the number of divider edges, which is
+// exactly 256 in lock because every commanded ratio yields one divider edge.
+
+module synth_lock (
+  input  logic       clk,
+  input  logic       rst_n,
+  input  logic       div,
+
+  input  logic       restart,
+  input  logic       active,
+  input  logic       clear_loss,
+  input  logic       vtune_low,
+  input  logic       vtune_high,
+
+  output logic       window_done,
+  output logic [9:0] window_count,
+  output logic       lock,
+  output logic       loss,
+  output logic       lost,
+  output logic       low_seen,
+  output logic       high_seen
+);
+
+  localparam logic [9:0] LOCK_COUNT = 10'd256;
+
+  // divider domain
+  logic [9:0] div_binary;
+  logic [9:0] div_gray;
+  logic [9:0] div_binary_next;
+
+  assign div_binary_next = div_binary + 1'b1;
+
+  always_ff @(posedge div or negedge rst_n) begin
+    if (!rst_n) begin
+      div_binary <= '0;
+      div_gray   <= '0;
+    end else begin
+      div_binary <= div_binary_next;
+      div_gray   <= div_binary_next ^ (div_binary_next >> 1);
+    end
+  end
+
+  // The first stage must stay on the falling edge. On the rising edge the
+  // divider edge moves within the DTC's 411 ps of it and the Gray code can be
+  // caught mid-change.
+  logic [9:0] gray_meta;
+  logic [9:0] gray_sync;
+  logic       low_meta;
+  logic       high_meta;
+
+  always_ff @(negedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      gray_meta <= '0;
+      gray_sync <= '0;
+      low_meta  <= 1'b0;
+      high_meta <= 1'b0;
+      low_seen  <= 1'b0;
+      high_seen <= 1'b0;
+    end else begin
+      gray_meta <= div_gray;
+      gray_sync <= gray_meta;
+      low_meta  <= vtune_low;
+      high_meta <= vtune_high;
+      low_seen  <= low_meta;
+      high_seen <= high_meta;
+    end
+  end
+
+  // Gray to binary
+  logic [9:0] count_now;
+
+  always_comb begin
+    for (int i = 0; i < 10; i++) count_now[i] = ^(gray_sync >> i);
+  end
+
+  // Hold the window at its start for three edges after reset, until the
+  // synchroniser carries counts taken after the divider counter left reset.
+  logic [1:0] startup;
+  logic       restarting;
+
+  always_ff @(negedge clk or negedge rst_n) begin
+    if (!rst_n)             startup <= '0;
+    else if (startup != 2'd3) startup <= startup + 1'b1;
+  end
+
+  assign restarting = restart || startup != 2'd3;
+
+  // windows
+  logic [7:0] phase;
+  logic [9:0] mark;
+  logic [9:0] count;
+  logic       window_end;
+  logic       out_of_range;
+  logic       range_fault;
+  logic       window_good;
+
+  assign count        = count_now - mark;
+  assign window_end   = !restarting && phase == 8'd255;
+  assign out_of_range = low_seen || high_seen;
+  assign window_good  = count == LOCK_COUNT && !range_fault && !out_of_range;
+
+  always_ff @(negedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      phase        <= '0;
+      mark         <= '0;
+      range_fault  <= 1'b0;
+      window_done  <= 1'b0;
+      window_count <= '0;
+    end else begin
+      window_done <= window_end;
+      if (restarting || window_end) begin
+        phase       <= '0;
+        mark        <= count_now;
+        range_fault <= 1'b0;
+      end else begin
+        phase       <= phase + 1'b1;
+        range_fault <= range_fault || out_of_range;
+      end
+      if (window_end) window_count <= count;
+    end
+  end
+
+  // lock, loss of lock
+  logic [1:0] good_windows;
+
+  always_ff @(negedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      good_windows <= '0;
+      lock    <= 1'b0;
+      loss    <= 1'b0;
+      lost    <= 1'b0;
+    end else begin
+      if (!active || restarting) begin
+        good_windows <= '0;
+        lock    <= 1'b0;
+        lost    <= 1'b0;
+      end else if (lock && (out_of_range || (window_end && !window_good))) begin
+        good_windows <= '0;
+        lock    <= 1'b0;
+        lost    <= 1'b1;
+      end else if (window_end) begin
+        if (!window_good)           good_windows <= '0;
+        else if (good_windows != 2'd2)   good_windows <= good_windows + 1'b1;
+        if (window_good && good_windows != 2'd0) begin
+          lock <= 1'b1;
+          lost <= 1'b0;
+        end
+      end
+
+      if (lock && active && !restarting && (out_of_range || (window_end && !window_good))) loss <= 1'b1;
+      else if (clear_loss) loss <= 1'b0;
+    end
+  end
+
+endmodule
