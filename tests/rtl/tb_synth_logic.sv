@@ -334,9 +334,9 @@ module tb_synth_logic;
       if (mode == "loss") begin
         wait (status[0]);
         repeat (300) @(posedge clk);
-        force vtune_high = 1'b1;
+        rail = 1'b1;
         repeat (20) @(posedge clk);
-        release vtune_high;
+        rail = 1'b0;
         report();
       end
 
