@@ -76,6 +76,7 @@ module synth_logic #(
   // registers
   logic        enable;
   logic        start;
+  logic        restart;
   logic        warm_start;
   logic        lms_enable;
   logic        band_hold;
@@ -156,7 +157,7 @@ module synth_logic #(
     .div,
     .restart     (lock_restart),
     .active      (lock_active),
-    .clear_loss  (clear_loss || start || state == IDLE),
+    .clear_loss  (clear_loss || restart || state == IDLE),
     .vtune_low,
     .vtune_high,
     .window_done,
@@ -170,14 +171,12 @@ module synth_logic #(
 
   // search error: count x 80 N against 256 f, in units of 1/256 MHz
   logic [11:0]        frequency;
-  logic [11:0]        count_scale;
   logic [21:0]        scaled_count;
   logic signed [23:0] search_error;
   logic [23:0]        error_size;
 
   assign frequency    = 12'd2400 + 12'(channel);
-  assign count_scale  = channel >= 7'd80 ? 12'd2480 : 12'd2400;
-  assign scaled_count = 22'(window_count) * 22'(count_scale);
+  assign scaled_count = 22'(window_count) * 22'd2400 + (channel >= 7'd80 ? 22'(window_count) * 22'd80 : '0);
   assign search_error = $signed({2'b00, scaled_count}) - $signed({4'b0000, frequency, 8'd0});
   assign error_size   = search_error[23] ? 24'(-search_error) : search_error;
 
@@ -234,6 +233,8 @@ module synth_logic #(
 
   state_t begin_state;
 
+  assign restart = start && enable && state != IDLE && state != SETTLE;
+
   always_comb begin
     if (warm_start)       begin_state = TRACK;
     else if (skip_search) begin_state = ACQUIRE;
@@ -249,14 +250,14 @@ module synth_logic #(
                else if (timer == LOCK_WAIT_LAST) state_next = FAILED;
       default: ;
     endcase
-    if (start && state != IDLE) state_next = begin_state;
+    if (restart) state_next = begin_state;
     if (!enable) state_next = IDLE;
   end
 
-  assign search_begin  = state_next == SEARCH && (state != SEARCH || start);
+  assign search_begin  = state_next == SEARCH && (state != SEARCH || restart);
   assign tracking_next = state_next == ACQUIRE || state_next == TRACK;
   assign lock_active   = state == ACQUIRE || state == TRACK;
-  assign lock_restart  = trial_window || channel_write || (tracking_next && (!lock_active || start));
+  assign lock_restart  = trial_window || channel_write || (tracking_next && (!lock_active || restart));
 
   always_ff @(negedge clk) begin
     if (!rst_n) state_register <= preset_state;
@@ -274,7 +275,7 @@ module synth_logic #(
       held_band    <= '0;
       search_count <= '0;
     end else begin
-      if (state_next != state || search_begin || trial_window || trial_end) timer <= '0;
+      if (state_next != state || restart || trial_window || trial_end) timer <= '0;
       else if (timer != '1) timer <= timer + 1'b1;
 
       if (search_begin) begin
@@ -362,7 +363,7 @@ module synth_logic #(
   logic offset_at_limit;
 
   assign integer_channel = channel == 7'd0 || channel == 7'd80;
-  assign loops_run       = state == TRACK && lms_enable && !lost;
+  assign loops_run       = state == TRACK && !lost;
 
   synth_calibration calibration (
     .clk,
@@ -374,7 +375,7 @@ module synth_logic #(
     .gain_value,
     .gain_shift,
     .offset_shift,
-    .gain_run       (loops_run && !gain_hold && !integer_channel),
+    .gain_run       (loops_run && lms_enable && !gain_hold && !integer_channel),
     .offset_run     (loops_run),
     .sign,
     .residue,

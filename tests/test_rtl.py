@@ -266,6 +266,17 @@ def test_warm_start_locks_after_two_windows(simulator, delay):
     assert figures["loss_cycle"] == -1
 
 
+@pytest.mark.parametrize("delay", [6.3, 6.45])
+def test_lock_holds_with_divider_near_rising_edge(simulator, delay):
+    # At 2401 MHz the undelayed divider edge walks over 411 ps across the rising
+    # reference edge; a synchroniser clocked there misses windows.
+    text = simulator("warm", channel=1, ctrl_preset=WARM, band_preset=12, gain=2666, cycles=8000,
+                     delay=delay, undelayed=True)
+    figures = parse(text)[2]
+    assert 514 <= figures["lock_cycle"] <= 520
+    assert figures["loss_cycle"] == -1
+
+
 @pytest.mark.parametrize("offset", [100, 1000])
 def test_no_lock_with_vtune_railed(simulator, offset):
     text = simulator("warm", channel=40, ctrl_preset=WARM, band_preset=11, offset_khz=offset, rail=True, cycles=4000)

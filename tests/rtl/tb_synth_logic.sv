@@ -104,7 +104,9 @@ module tb_synth_logic;
   // Open loop the divider counts the band's own frequency at 4p + s. In lock
   // its edge comes div_delay_ns after the falling reference edge, drifting by
   // offset_khz from the channel.
-  bit closed = 1'b0;
+  bit  closed = 1'b0;
+  bit  undelayed = 1'b0;
+  real nominal_ns;
 
   initial begin
     div = 1'b0;
@@ -113,15 +115,17 @@ module tb_synth_logic;
         closed = 1'b0;
         @(posedge clk);
       end else if (locked_plant) begin
-        real period_ns;
-        period_ns = PERIOD * (1.0 - offset_khz / (channel_mhz * 1000.0));
+        real shift_ns;
         if (!closed) begin
           @(negedge clk);
-          #(div_delay_ns);
+          nominal_ns = $realtime + div_delay_ns;
           closed = 1'b1;
         end else begin
-          #(period_ns - 1.0);
+          nominal_ns += PERIOD * (1.0 - offset_khz / (channel_mhz * 1000.0));
         end
+        // before the DTC the divider edge is early by r/80 of a period
+        shift_ns = undelayed ? real'(residue) * 1.0e3 / channel_mhz / 80.0 : 0.0;
+        #(nominal_ns - shift_ns - $realtime);
         div = 1'b1;
         #1.0;
         div = 1'b0;
@@ -241,6 +245,7 @@ module tb_synth_logic;
     void'($value$plusargs("lms_step=%h", step_word));
     void'($value$plusargs("trace=%d", trace));
     rail = $test$plusargs("rail");
+    undelayed = $test$plusargs("undelayed");
     noise_state = seed;
 
     rst_n = 1'b0;

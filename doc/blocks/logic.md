@@ -1,6 +1,6 @@
 # Logic
 
-The logic runs from the 80 MHz reference after the two kit inverters. It holds the register block, the sequencer with its band search, the modulus-80 accumulator that sets the divide ratio and the DTC code, the gain LMS, the offset loop that drives the pump's bleed, and lock detection. Every register of the reference domain is clocked on the falling reference edge, and every output to the analog blocks comes from a register or, during reset, from a preset input. The outputs therefore move once a cycle, about 6 ns ahead of the divider edge that uses them.
+The logic runs from the 80 MHz reference after the two kit inverters. It holds the register block, the sequencer with its band search, the modulus-80 accumulator that sets the divide ratio and the DTC code, the gain LMS, the offset loop that drives the pump's bleed, and lock detection. Every register of the reference domain is clocked on the falling reference edge, and every output to the analog blocks comes from a register or, during reset, from a preset input. The outputs therefore move once a cycle, about 6 ns ahead of the divider edge that uses them. The only other clock is the divider output, which runs a Gray counter for lock detection and the band search.
 
 The sources are `rtl/synth_logic.sv` (top level, sequencer and band search), `rtl/synth_registers.sv`, `rtl/synth_accumulator.sv`, `rtl/synth_calibration.sv` (gain LMS and offset loop) and `rtl/synth_lock.sv` (divider count and lock detection).
 
@@ -29,7 +29,7 @@ The sources are `rtl/synth_logic.sv` (top level, sequencer and band search), `rt
 | residue | out | 7 | residue r that belongs to the code beside it, for benches |
 | status | out | 16 | the STATUS register |
 
-The presets are sampled continuously while rst_n is low, and during reset the outputs show the values that follow from them without any clock edge. At the chip top level the presets are tied to constants (band 8, the gain of the DTC at tt, bleed 16, CTRL 0).
+The module parameters are CHANNEL_RESET (40), LMS_STEP_RESET (0x0202), ICP_RESET (4), SETTLE_CYCLES (320), BAND_SETTLE_CYCLES (64) and LOCK_WAIT_CYCLES (2048). At the chip top level the presets are tied to constants (CTRL 0, so the chip waits for software).
 
 ## Registers
 
@@ -38,27 +38,27 @@ Writes and reads are sampled on the falling edge, so a master drives the port fr
 | Address | Register | Write | Read | Reset |
 |---|---|---|---|---|
 | 0 | CTRL | [0] enable, [1] start (a pulse, reads 0), [2] warm start, [3] LMS enable, [4] band hold, [5] gain hold | as written | ctrl_preset |
-| 1 | CHANNEL | [6:0] MHz above 2400, 0 to 83 | as written | CHANNEL_RESET = 40 |
+| 1 | CHANNEL | [6:0] MHz above 2400, 0 to 83 | as written | CHANNEL_RESET |
 | 2 | DTC_GAIN | [13:0] g, unsigned with 8 fractional bits, capped at 3315 | g in use, live | gain_preset |
-| 3 | LMS_STEP | [3:0] gain shift, [11:8] offset shift | as written | LMS_STEP_RESET = 0x0408 |
+| 3 | LMS_STEP | [3:0] gain shift, [11:8] offset shift | as written | LMS_STEP_RESET |
 | 4 | BAND | [4:0] band code, 0 to 15, [7] override enable | [3:0] band in use, [7] override, [11:8] band found by the last search | band_preset, override clear |
-| 5 | ICP | [2:0] pump trim | as written | ICP_RESET = 4 |
+| 5 | ICP | [2:0] pump trim | as written | ICP_RESET |
 | 6 | STATUS | writing 1 clears [1] and [7] | see below | 0, state from ctrl_preset |
-| 7 | COUNT | none | [9:0] count of the last band-search trial, [15:11] bleed code | 0, bleed_preset |
+| 7 | COUNT | none | [9:0] divider count of the last band-search trial, [15:11] bleed code | 0, bleed_preset |
 
-STATUS bits:
+LMS enable runs the gain LMS. The offset loop runs whenever the sequencer tracks, because the sign is only balanced with it. Gain hold freezes g even with LMS enable set. Band hold and BAND's override both skip the band search. Override uses the code written with it, while band hold keeps whatever band is in use, so a start after a channel hop inside the same band goes straight to acquisition.
 
-| Bit | Name | Meaning |
+| STATUS bit | Name | Meaning |
 |---|---|---|
 | 0 | lock | two consecutive windows counted exactly 256 divider edges with vtune inside the window |
-| 1 | loss of lock | set when lock drops, held until cleared by a write or a new start |
-| 2 | band search failed | no lock within the bounded wait after the search, loop left open |
+| 1 | loss of lock | set when lock drops, held until cleared by a write, a start or disable |
+| 2 | band search failed | no lock within the bounded wait after the search (state FAILED) |
 | 3 | gain at limit | g is 0 or 3315 |
 | 4 | offset at limit | bleed code is 0 or 31 |
 | 5 | vtune low | synchronised vtune_low |
 | 6 | vtune high | synchronised vtune_high |
 | 7 | write refused | a bad write was refused, held until cleared |
-| 10:8 | state | sequencer state, see below |
+| 10:8 | state | sequencer state |
 | 11 | sign | last sampled sign |
 
 ## Bad writes
@@ -72,17 +72,174 @@ A bad write changes no register and no running state. It sets STATUS[7], which s
 | any register except CTRL and STATUS while the band search runs (state 2) | refused, the search goes on |
 | COUNT | refused |
 
-CTRL is always accepted, so enable can be cleared or a start given during a search. Bits [7:6] of CTRL are ignored and read 0.
+CTRL is always accepted, so enable can be cleared or a start given during a search. Bits [7:6] of CTRL are ignored and read 0. A write to CHANNEL outside the search is taken at once (the accumulator uses it from the next edge) and restarts lock qualification without setting loss of lock.
 
 ## Sequencer
 
 | State | Code | en | pre | Accumulator | Leaves when |
 |---|---|---|---|---|---|
 | IDLE | 0 | low | high | stopped | enable is set: to TRACK with warm start, else to SETTLE |
-| SETTLE | 1 | high | high | stopped | SETTLE_CYCLES (320, 4 µs) have passed: to SEARCH, or to ACQUIRE when the search is skipped |
+| SETTLE | 1 | high | high | stopped | SETTLE_CYCLES have passed: to SEARCH, or to ACQUIRE when the search is skipped, or to TRACK with warm start |
 | SEARCH | 2 | high | high | stopped, ratio N, code 0 | five trials are done: to ACQUIRE |
-| ACQUIRE | 3 | high | low | running | lock: to TRACK; LOCK_WAIT_CYCLES (2048) without lock: to FAILED |
-| TRACK | 4 | high | low | running, LMS and offset loop on | never by itself |
-| FAILED | 5 | high | high | stopped | start or enable cleared |
+| ACQUIRE | 3 | high | low | running | lock: to TRACK; LOCK_WAIT_CYCLES without lock: to FAILED |
+| TRACK | 4 | high | low | running, LMS and offset loop on | enable cleared or start |
+| FAILED | 5 | high | high | stopped, ratio N, code 0 | enable cleared or start |
 
-Clearing enable returns every state to IDLE. A start (CTRL[1] written as 1 while enable is set) restarts from SEARCH, or from ACQUIRE when the search is skipped, or from TRACK with warm start, without the settling wait. The search is skipped when BAND's override or CTRL's band hold is set.
+Clearing enable returns every state to IDLE, and the gain and bleed are kept for a later warm start. A start (CTRL[1] written as 1) acts one edge after the write, with the CTRL bits of that same write. In SEARCH, ACQUIRE, TRACK and FAILED it restarts at SEARCH, or at ACQUIRE when the search is skipped, or at TRACK with warm start, without the settling wait. In IDLE and SETTLE it is ignored.
+
+With the defaults a cold start takes 320 cycles of settling (4 µs for the bias, LDO and oscillator), then 5 × 321 cycles of search (20.1 µs), then the acquisition. Lock needs two full windows after pre is released, so TRACK comes at least 513 cycles (6.4 µs) after ACQUIRE. The bounded wait of 2048 cycles is 25.6 µs. For example, `test_cold_start_timing` at 2440 MHz with the testbench's plant reached TRACK 2438 cycles (30.5 µs) after enable, 513 of them in ACQUIRE because the plant locks as soon as pre is released.
+
+A warm start goes to TRACK at once. With ctrl_preset = 0x0d (enable, warm start, LMS enable) the logic leaves reset in TRACK with pre low, en high, the band, gain and bleed from the presets, and the accumulator, DTC code and offset loop running from the first falling edge. This is how the loop decks start in lock, and how a stored calibration relocks after a channel hop.
+
+## Band search
+
+During the search the counters hold the channel's integer ratio N (30, or 31 from 2480 MHz), the accumulator is stopped, the code is 0 and pre holds vtune at 0.9 V. Each trial sets the band, waits BAND_SETTLE_CYCLES (64, 0.8 µs) and then counts divider edges over 256 reference cycles. One count is 80 MHz × N / 256, which is 9.4 MHz of oscillator frequency at N = 30. The count c is compared with the channel f (MHz) as
+
+e = c × 80 N − 256 f
+
+so a positive e means the band is above the channel. Band 0 is the highest band and a higher code lowers the frequency, so the four binary steps start at code 8 and keep each bit whose trial gives e > 0. The pair that brackets the channel is then the result b and b + 1, and one of them was measured in the fourth step. The fifth trial counts the other, and the band with the smaller |e| is kept (a tie keeps the fourth trial's band). If the fourth step kept band 15, the channel is below every band and band 15 is taken without a fifth trial.
+
+Here is the search at 2440 MHz on the testbench's plant, whose bands lie 24 MHz apart from 2700 MHz. The trials are 8 (2508 MHz), 12 (2412), 10 (2460) and 11 (2436), so b = 10 after the fourth step, which measured band 11. The fifth trial counts band 10, and band 11 is kept because it is 4 MHz from the channel against 20 MHz. With a count's resolution of 9.4 MHz, the band kept is at most half a band step plus one count from the channel (22 MHz at a 24 MHz step).
+
+The band register carries every trial band, so the band output is that register in every state. At the end of the search the chosen band is written to it and to BAND[11:8], and COUNT[9:0] keeps the last trial's count.
+
+The search has succeeded only if the loop locks within LOCK_WAIT_CYCLES of releasing pre. Otherwise the sequencer enters FAILED, STATUS[2] is set, pre is raised again and the accumulator stops, so the loop stays open until software gives a start or clears enable.
+
+## Accumulator and DTC code
+
+For channel f = 2400 + CHANNEL MHz we use N = floor(f / 80) and k = f − 80 N. Each running cycle the accumulator adds k modulo 80, and the carry c gives the ratio N + c, sent as p and s.
+
+| Ratio | p | s |
+|---|---|---|
+| 30 | 7 | 2 |
+| 31 | 7 | 3 |
+| 32 | 8 | 0 |
+
+The residue r of a step is the accumulator after the add. The counters load p and s at the divider edge that opens the N + c cycle, and the edge that closes it is early by r/80 of an oscillator period. That edge comes one reference cycle later, so the code round(g · r) goes out on the falling edge after the p and s of its step. The code saturates at 1023, and every load of g is capped at 3315 (12.949), which is 1023/79 rounded down to the gain's resolution. At an integer channel (k = 0) r stays at 0 and so does the code.
+
+Here is the start at 2440 MHz (k = 40) with g = 2577/256 = 10.066. Each row is one falling edge.
+
+| Edge | Ratio | p | s | code | residue output |
+|---|---|---|---|---|---|
+| first running edge | 30 | 7 | 2 | 0 | 0 |
+| 2 | 31 | 7 | 3 | 403 | 40 |
+| 3 | 30 | 7 | 2 | 0 | 0 |
+| 4 | 31 | 7 | 3 | 403 | 40 |
+
+The residue output always belongs to the code beside it. While the accumulator is stopped the counters hold N, the code is 0 and the accumulator is cleared.
+
+## Lock detection
+
+A 10-bit Gray counter counts rising divider edges in the divider domain. Two flops on the falling reference edge carry it into the reference domain. The first stage must stay on the falling edge, because in lock the divider edge comes about 6 ns after the falling edge and near the rising one, where the DTC moves it over 411 ps and the Gray code could be caught mid-change. The count over a 256-cycle window is the difference of two converted samples 256 edges apart. Because every commanded ratio gives one divider edge, the count is exactly 256 whenever the loop is locked, whatever the channel. After reset the windows start three edges late, so that both samples of the first window come through the full synchroniser.
+
+vtune_low and vtune_high pass through their own two-flop synchronisers on the falling edge (STATUS[5] and [6]). A window is good if it counted 256 and vtune stayed inside the window for the whole of it. Lock is declared at the end of the second consecutive good window. It is lost at the first window that misses by a count or on the first cycle with vtune outside, which also sets loss of lock. Lock detection runs in ACQUIRE and TRACK and restarts on entry, on a start and on a CHANNEL write.
+
+A loop railed near the channel shows why the vtune flags are needed. At 100 kHz off, a window slips a divider edge only once in about 95 windows, so the count alone would declare lock. At 1 MHz off it slips about once in ten windows.
+
+## Gain LMS
+
+The LMS pairs each sign with the residue that delayed that divider edge. The sign sampled at a falling edge belongs to the divider edge near the rising edge before it, which used the code and residue launched one falling edge earlier. Both are taken into flops at the same edge. With r_m that residue and s_m the sign (+1 when the divider edge came late, that is UP first), each tracking cycle does
+
+g ← g − s_m · (16 r_m − Σ r over the last 16 pairs, r_m included) / 2^(16 + gain shift)
+
+with g held with 16 fractional bits, of which the register shows the top 8. The centred residue matters because the offset loop balances the sign's mean for the residue pattern itself, so a fixed centre would drive g the wrong way near an integer channel. g saturates at 0 and 3315. The LMS runs in TRACK with LMS enable set and gain hold clear, not at integer channels (CHANNEL 0 or 80), and not after a loss of lock until lock returns. A DTC_GAIN write presets g and clears the extra fraction to one half.
+
+With the default gain shift of 2 the plant of `tests/rtl` converged from ±20 % to within 0.3 % in 25,000 cycles (313 µs) at 2401, 2440, 2479 and 2481 MHz. Channels next to an integer channel are the slowest, because their centred residue is small except at the wrap of the ramp.
+
+## Offset loop
+
+The offset loop counts high signs over 256 tracking cycles and moves the bleed code by the surplus at the end of each window:
+
+bleed ← bleed + (high signs − 128) / 2^(4 + offset shift)
+
+with the bleed held with 4 fractional bits and saturating at 0 and 31 (STATUS[4]). A surplus of high signs means the divider edge comes late, and a higher code sources more current, which pulls the lock point earlier. With the default offset shift of 2 a full-scale surplus moves the code by 2 a window, about ten times faster than the gain LMS settles. The loop runs in TRACK, from the first edge of a warm start, and pauses after a loss of lock until lock returns.
+
+## Reset
+
+rst_n clears every flop that has a constant reset value. The CTRL, band, gain and bleed registers have no asynchronous reset. They load their presets on every falling edge while rst_n is low, and until the first falling edge after reset a multiplexer shows the presets in their place. Every output therefore takes its reset value as soon as rst_n is low, without any clock edge, and a warm start tracks from the first edge after reset. The reset values are:
+
+| Output | Value in reset |
+|---|---|
+| en | ctrl_preset[0] |
+| pre | low if ctrl_preset[0] and ctrl_preset[2] are set, else high |
+| band, bleed | band_preset, bleed_preset |
+| p, s | N of CHANNEL_RESET (7 and 2 for 2440 MHz) |
+| code, residue, rdata | 0 |
+| trim | ICP_RESET |
+| status | state 0, 1 or 4 from ctrl_preset, gain at limit from gain_preset, offset at limit from bleed_preset, other bits 0 |
+
+## Co-simulation
+
+The loop decks run the logic in Verilator through d_cosim. `rtl/cosim/synth_cosim.sv` wraps synth_logic with the register port tied off, and takes the clock, reset, PFD and divider signals and the four presets from one input vector. The sequencer timing and CHANNEL are wrapper parameters. Build the library from the repository root:
+
+```
+rtl/cosim/build.sh build/cosim
+```
+
+This writes `build/cosim/synth_cosim.so`. Extra arguments go to Verilator, for example `rtl/cosim/build.sh build/cosim -GCHANNEL=1` for 2401 MHz. The script runs Verilator and links our own shim `rtl/cosim/cosim_shim.cpp` instead of calling `ngspice vlnggen`, because the stock shim shifts a 32-bit `int` and would scramble the upper bits of vectors over 32 bits. Nothing is compiled with `-march=native`.
+
+The first net of each d_cosim list is the MSB of the vector.
+
+| d_cosim index | in_vec bit | Signal |
+|---|---|---|
+| 0 | 36 | clock |
+| 1 | 35 | rst_n |
+| 2 | 34 | sign |
+| 3 | 33 | div |
+| 4 | 32 | vtune_low |
+| 5 | 31 | vtune_high |
+| 6 to 9 | 30 to 27 | band_preset[3] to [0] |
+| 10 to 23 | 26 to 13 | gain_preset[13] to [0] |
+| 24 to 28 | 12 to 8 | bleed_preset[4] to [0] |
+| 29 to 36 | 7 to 0 | ctrl_preset[7] to [0] |
+
+| d_cosim index | out_vec bit | Signal |
+|---|---|---|
+| 0 | 37 | en |
+| 1 | 36 | pre |
+| 2 to 5 | 35 to 32 | band[3] to [0] |
+| 6 to 9 | 31 to 28 | p[3] to [0] |
+| 10 to 11 | 27 to 26 | s[1] to [0] |
+| 12 to 21 | 25 to 16 | code[9] to [0] |
+| 22 to 24 | 15 to 13 | trim[2] to [0] |
+| 25 to 29 | 12 to 8 | bleed[4] to [0] |
+| 30 to 36 | 7 to 1 | residue[6] to [0] |
+| 37 | 0 | lock (STATUS[0]) |
+
+For a deck that starts in lock, ctrl_preset is 0x0d (enable, warm start, LMS enable) or 0x05 without the gain LMS, with band, gain and bleed from the block benches. Verilator only evaluates when an input changes, so the outputs read zero at the operating point and take their reset values one d_cosim delay after the first input event. Where that matters, the deck sets the analog nets behind the kit buffers with `.ic` and checks that the logic agrees from the first event. Verilator is two-state, so an unknown input keeps its last value.
+
+## Verification
+
+`tests/test_rtl.py` builds `tests/rtl/tb_synth_logic.sv` with Icarus (`iverilog -g2012`) twice, with short timing (SETTLE 32, BAND_SETTLE 16, LOCK_WAIT 1024 cycles) and with the defaults. The testbench holds a small plant: 16 bands 24 MHz apart from 2700 MHz, a divider that counts the band's frequency at 4p + s while the loop is open, a divider edge a set delay after the falling reference edge once the band can pull to the channel (30 MHz), vtune flags that rail when it cannot, and a sign from the divider edge's timing error (−r/80 of a period, plus the DTC's 0.5 ps a code, a static offset, the bleed's 0.45 ps a code and 0.3 ps rms of fixed-seed noise). The cases are:
+
+| Case | Checks |
+|---|---|
+| reset with the clock stopped, three CTRL presets | every output known and equal to its reset value 3 ns into reset |
+| accumulator at channels 0, 1, 40, 79, 80, 81, 83 | p, s, code and residue over 200 steps against a Python model, the one-cycle lag, the gain cap, no unknown output, no output change off the falling edge |
+| register writes | readback, every bad write refused and flagged, the flag cleared by a write |
+| writes during the search | CHANNEL and ICP refused, the search goes on |
+| cold start at 2401, 2440, 2479, 2480, 2483 MHz | five trials from code 8, the band kept within half a step plus a count, lock and TRACK |
+| cold-start timing, defaults | 320 cycles of settling, 5 × 321 of search, lock within 800 cycles, all under 40 µs |
+| no band reaches the channel | FAILED after exactly LOCK_WAIT_CYCLES, pre high, lock never set |
+| start after lock | a second search and a second lock |
+| warm start, divider 1, 6 and 12 ns after the falling edge | TRACK from the first edge, lock after 514 to 520 cycles |
+| divider before the DTC (early by r/80 of a period) 6.3 and 6.45 ns after the falling edge, 2401 MHz, 8000 cycles | lock after 514 to 520 cycles and never lost; with the first synchroniser stage moved to the rising edge (a scratch copy of the RTL) lock came a window late at 6.3 ns and was lost at 6.45 ns |
+| 100 kHz and 1 MHz off with vtune railed | lock never declared |
+| 1 MHz off with vtune inside | lock declared, then lost on a window that misses a count |
+| vtune_high pulse after lock | loss of lock, sticky in STATUS, relock |
+| channel change 2479 to 2480 MHz | relock without loss of lock |
+| gain LMS from ±20 % at 2401, 2440, 2479, 2481 MHz | within 0.3 % of the plant's gain after 25,000 cycles |
+| integer channel and gain hold | g unchanged |
+| offset of +5 and −5 ps | bleed within 2 codes of 27 and 5, not at its limit |
+| offset of +12 ps | bleed at 31 and STATUS[4] set |
+
+The same file lints the wrapper with `verilator --lint-only -Wall` and synthesises the logic with `yosys -p "read_slang rtl/synth_*.sv; synth -top synth_logic"`, failing on any latch. A missing tool fails its test.
+
+| Run | Result |
+|---|---|
+| `pytest tests/test_rtl.py` | 48 passed |
+| yosys synth | no latches, 3125 generic cells |
+| `rtl/cosim/build.sh` | in_vec 37 bits, out_vec 38 bits |
+| d_cosim run of the wrapper, 40 cycles at 2440 MHz, ctrl_preset 0x05 | 0 mismatches of p, s, code and residue against the accumulator; en 1, pre 0, band 5 from 1 ns |
+
+The d_cosim run was a copy of `benches/cosim_smoke.sp` with the new vectors, made in a scratch folder. The loop decks and `benches/cosim_smoke.sp` still use the previous vectors of 21 and 37 bits and must follow the tables above. The cocotb bench around the model is a separate bench and was not run here.
