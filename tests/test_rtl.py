@@ -225,7 +225,9 @@ def test_cold_start_finds_band_and_locks(simulator, channel):
     assert abs(TOP_MHZ - BAND_STEP_MHZ * result["band"] - 2400 - channel) <= BAND_STEP_MHZ / 2 + COUNT_MHZ
     assert result["band"] in trials[3:]
     assert result["lock"] and result["state"] == TRACK and result["pre"] == 0
-    assert parse(text)[1][4][0] >> 8 & 15 == result["band"]
+    _, reads, figures = parse(text)
+    assert reads[4][0] >> 8 & 15 == result["band"]
+    assert figures["unknown_outputs"] == 0 and figures["off_edge_changes"] == 0
 
 
 def test_cold_start_timing(simulator_default):

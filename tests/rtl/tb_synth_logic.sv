@@ -1,4 +1,4 @@
-// Icarus testbench for synth_logic with a small plant; pytest picks the case.
+// Icarus testbench for synth_logic around a small plant, one case a run
 `timescale 1ns / 1ps
 
 module tb_synth_logic;

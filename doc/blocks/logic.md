@@ -29,7 +29,7 @@ The sources are `rtl/synth_logic.sv` (top level, sequencer and band search), `rt
 | residue | out | 7 | residue r that belongs to the code beside it, for benches |
 | status | out | 16 | the STATUS register |
 
-The module parameters are CHANNEL_RESET (40), LMS_STEP_RESET (0x0202), ICP_RESET (4), SETTLE_CYCLES (320), BAND_SETTLE_CYCLES (64) and LOCK_WAIT_CYCLES (2048). At the chip top level the presets are tied to constants (CTRL 0, so the chip waits for software).
+The module parameters are CHANNEL_RESET (40), LMS_STEP_RESET (0x0202), ICP_RESET (4), SETTLE_CYCLES (320), BAND_SETTLE_CYCLES (64) and LOCK_WAIT_CYCLES (2048). On silicon the presets are meant to be tied off, with CTRL at 0 so that the logic waits for software.
 
 ## Registers
 
@@ -206,7 +206,7 @@ The first net of each d_cosim list is the MSB of the vector.
 | 30 to 36 | 7 to 1 | residue[6] to [0] |
 | 37 | 0 | lock (STATUS[0]) |
 
-For a deck that starts in lock, ctrl_preset is 0x0d (enable, warm start, LMS enable) or 0x05 without the gain LMS, with band, gain and bleed from the block benches. Verilator only evaluates when an input changes, so the outputs read zero at the operating point and take their reset values one d_cosim delay after the first input event. Where that matters, the deck sets the analog nets behind the kit buffers with `.ic` and checks that the logic agrees from the first event. Verilator is two-state, so an unknown input keeps its last value.
+For a deck that starts in lock, ctrl_preset is 0x0d (enable, warm start, LMS enable) or 0x05 without the gain LMS, with band, gain and bleed from the block benches. The presets reach the outputs without a clock edge, so the deck may release reset before the first falling reference edge. Verilator only evaluates when an input changes, so the outputs read zero at the operating point and take their reset values one d_cosim delay after the first input event. Where that matters, the deck sets the analog nets behind the kit buffers with `.ic` and checks that the logic agrees from the first event. Verilator is two-state, so an unknown input keeps its last value.
 
 ## Verification
 
@@ -241,5 +241,6 @@ The same file lints the wrapper with `verilator --lint-only -Wall` and synthesis
 | yosys synth | no latches, 3125 generic cells |
 | `rtl/cosim/build.sh` | in_vec 37 bits, out_vec 38 bits |
 | d_cosim run of the wrapper, 40 cycles at 2440 MHz, ctrl_preset 0x05 | 0 mismatches of p, s, code and residue against the accumulator; en 1, pre 0, band 5 from 1 ns |
+| the same with reset released at 2 ns, before the first falling edge | the accumulator stepped on the first falling edge (6.25 ns), code 403 from the second |
 
-The d_cosim run was a copy of `benches/cosim_smoke.sp` with the new vectors, made in a scratch folder. The loop decks and `benches/cosim_smoke.sp` still use the previous vectors of 21 and 37 bits and must follow the tables above. The cocotb bench around the model is a separate bench and was not run here.
+The d_cosim runs were copies of `benches/cosim_smoke.sp` with the new vectors, made in a scratch folder. The loop decks and `benches/cosim_smoke.sp` still use the previous vectors of 21 and 37 bits and must follow the tables above. The cocotb bench around the model is a separate bench and was not run here.
