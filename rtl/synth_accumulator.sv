@@ -1,9 +1,9 @@
 // Modulus-80 first-order accumulator and DTC code. Every reference cycle we
-// add k to the accumulator and send the ratio N + carry to the counters as p
-// and s. The residue of the same step goes to the DTC one cycle later, because
-// the counters load p and s at the divider edge that opens the N + carry cycle
-// while the residue must delay the edge that closes it. Every register is
-// clocked on the falling reference edge.
+// send the ratio N + carry to the counters as p and s, and the code of the
+// same step goes out one cycle later, because the counters load p and s at the
+// divider edge that opens the N + carry cycle while the residue must delay the
+// edge that closes it. The accumulator runs one step ahead of p and s so that
+// the product g x r has a cycle of its own before it is rounded.
 
 module synth_accumulator #(
   parameter logic [6:0] CHANNEL_RESET = 7'd40
@@ -26,22 +26,24 @@ module synth_accumulator #(
   assign upper = channel >= 7'd80;
   assign k = upper ? channel - 7'd80 : channel;
 
-  // accumulator step
-  logic [6:0] accumulator;
+  // The lead register holds the residue of the step whose p and s go out at
+  // the next edge, and lead_carry its carry.
+  logic [6:0] lead;
+  logic       lead_carry;
   logic [7:0] sum;
   logic       carry;
-  logic [6:0] accumulator_next;
+  logic [6:0] lead_next;
 
-  assign sum = {1'b0, accumulator} + {1'b0, k};
+  assign sum = {1'b0, lead} + {1'b0, k};
   assign carry = sum >= 8'd80;
-  assign accumulator_next = carry ? 7'(sum - 8'd80) : sum[6:0];
+  assign lead_next = carry ? 7'(sum - 8'd80) : sum[6:0];
 
   // ratio 4p + s: 30 = 4*7+2, 31 = 4*7+3, 32 = 4*8+0
   logic [1:0] extra;
   logic [3:0] p_next;
   logic [1:0] s_next;
 
-  assign extra = {1'b0, upper} + {1'b0, carry};
+  assign extra = {1'b0, upper} + {1'b0, lead_carry};
 
   always_comb begin
     case (extra)
@@ -53,37 +55,47 @@ module synth_accumulator #(
 
   // code = round(g * r), g with 8 fractional bits
   logic [20:0] product;
+  logic [6:0]  product_residue;
   logic [12:0] rounded;
   logic [9:0]  code_next;
 
-  assign product = gain * 21'(accumulator);
   assign rounded = 13'((product + 21'd128) >> 8);
   assign code_next = rounded > 13'd1023 ? 10'd1023 : rounded[9:0];
 
   // launch registers, integer ratio at reset
   localparam logic       RESET_UPPER = CHANNEL_RESET >= 7'd80;
+  localparam logic [6:0] RESET_K = RESET_UPPER ? CHANNEL_RESET - 7'd80 : CHANNEL_RESET;
   localparam logic [3:0] P_RESET = 4'd7;
   localparam logic [1:0] S_RESET = RESET_UPPER ? 2'd3 : 2'd2;
 
   always_ff @(negedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      accumulator <= '0;
-      p           <= P_RESET;
-      s           <= S_RESET;
-      code        <= '0;
-      residue     <= '0;
+      lead            <= RESET_K;
+      lead_carry      <= 1'b0;
+      product         <= '0;
+      product_residue <= '0;
+      p               <= P_RESET;
+      s               <= S_RESET;
+      code            <= '0;
+      residue         <= '0;
     end else if (!run) begin
-      accumulator <= '0;
-      p           <= 4'd7;
-      s           <= upper ? 2'd3 : 2'd2;
-      code        <= '0;
-      residue     <= '0;
+      lead            <= k;
+      lead_carry      <= 1'b0;
+      product         <= '0;
+      product_residue <= '0;
+      p               <= 4'd7;
+      s               <= upper ? 2'd3 : 2'd2;
+      code            <= '0;
+      residue         <= '0;
     end else begin
-      accumulator <= accumulator_next;
-      p           <= p_next;
-      s           <= s_next;
-      code        <= code_next;
-      residue     <= accumulator;
+      lead            <= lead_next;
+      lead_carry      <= carry;
+      product         <= gain * 21'(lead);
+      product_residue <= lead;
+      p               <= p_next;
+      s               <= s_next;
+      code            <= code_next;
+      residue         <= product_residue;
     end
   end
 

@@ -59,20 +59,37 @@ module synth_calibration #(
     end
   end
 
-  // centred residue in sixteenths: 16 r - sum of the last 16 r, r included
-  logic [10:0] window_sum;
+  // Centred residue in sixteenths: 16 r less the sum of the last 16 r, r
+  // included. Its size and the step are registered in turn to keep the adders
+  // apart, which delays the LMS by two cycles and costs nothing at its rate.
+  logic [10:0]        window_sum;
   logic signed [12:0] centred;
-  logic [11:0] centred_size;
-  logic [11:0] gain_step;
-  logic        gain_up;
+  logic [11:0]        centred_size;
+  logic               centred_negative;
+  logic               sign_paired;
+  logic [11:0]        gain_step;
+  logic               gain_up;
 
-  assign window_sum   = history_sum + 11'(paired) - 11'(history[HISTORY - 1]);
-  assign centred      = $signed({2'b0, paired, 4'b0}) - $signed({2'b0, window_sum});
-  assign centred_size = centred[12] ? 12'(-centred) : centred[11:0];
-  assign gain_step    = centred_size >> gain_shift;
-  // A high sign means the divider edge came late, so the code was too large
-  // for a positive centred residue.
-  assign gain_up      = sign_sample == centred[12];
+  assign window_sum = history_sum + 11'(paired) - 11'(history[HISTORY - 1]);
+  assign centred    = $signed({2'b0, paired, 4'b0}) - $signed({2'b0, window_sum});
+
+  always_ff @(negedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      centred_size     <= '0;
+      centred_negative <= 1'b0;
+      sign_paired      <= 1'b0;
+      gain_step        <= '0;
+      gain_up          <= 1'b0;
+    end else begin
+      centred_size     <= centred[12] ? 12'(-centred) : centred[11:0];
+      centred_negative <= centred[12];
+      sign_paired      <= sign_sample;
+      gain_step        <= centred_size >> gain_shift;
+      // A high sign means the divider edge came late, so the code was too
+      // large for a positive centred residue.
+      gain_up          <= sign_paired == centred_negative;
+    end
+  end
 
   // gain with eight more fractional bits
   logic [21:0] gain_register;
@@ -122,26 +139,42 @@ module synth_calibration #(
     end
   end
 
-  logic       bleed_up;
+  // The step is registered at the end of a window and applied at the next
+  // edge, to keep the count, the shift and the add in separate cycles.
+  logic       surplus_high;
   logic [7:0] surplus;
+  logic       bleed_apply;
+  logic       bleed_up;
   logic [7:0] bleed_step;
+
+  // Surplus high signs raise the code, which sources current into the
+  // filter and pulls the divider edge earlier.
+  assign surplus_high = high_total >= 9'd128;
+  assign surplus      = surplus_high ? 8'(high_total - 9'd128) : 8'(9'd128 - high_total);
+
+  always_ff @(negedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      bleed_apply <= 1'b0;
+      bleed_up    <= 1'b0;
+      bleed_step  <= '0;
+    end else begin
+      bleed_apply <= offset_end;
+      bleed_up    <= surplus_high;
+      bleed_step  <= surplus >> offset_shift;
+    end
+  end
+
   logic [8:0] bleed_register;
   logic [8:0] bleed_word;
   logic [9:0] bleed_raised;
   logic [8:0] bleed_next;
-
-  // Surplus high signs raise the code, which sources current into the
-  // filter and pulls the divider edge earlier.
-  assign bleed_up   = high_total >= 9'd128;
-  assign surplus    = bleed_up ? 8'(high_total - 9'd128) : 8'(9'd128 - high_total);
-  assign bleed_step = surplus >> offset_shift;
 
   assign bleed_word   = use_preset ? {bleed_preset, 4'b1000} : bleed_register;
   assign bleed_raised = {1'b0, bleed_word} + 10'(bleed_step);
 
   always_comb begin
     bleed_next = bleed_word;
-    if (offset_end) begin
+    if (bleed_apply && offset_run) begin
       if (bleed_up) bleed_next = bleed_raised[9] ? '1 : bleed_raised[8:0];
       else          bleed_next = bleed_word > 9'(bleed_step) ? bleed_word - 9'(bleed_step) : '0;
     end

@@ -69,24 +69,38 @@ module synth_lock (
     end
   end
 
-  // Gray to binary
+  // Gray to binary, registered
+  logic [9:0] count_binary;
   logic [9:0] count_now;
 
   always_comb begin
-    for (int i = 0; i < 10; i++) count_now[i] = ^(gray_sync >> i);
+    for (int i = 0; i < 10; i++) count_binary[i] = ^(gray_sync >> i);
   end
 
-  // Hold the window at its start for three edges after reset, until the
-  // synchroniser carries counts taken after the divider counter left reset.
-  logic [1:0] startup;
+  always_ff @(negedge clk or negedge rst_n) begin
+    if (!rst_n) count_now <= '0;
+    else        count_now <= count_binary;
+  end
+
+  // Hold the window at its start for four edges after reset, until the
+  // pipeline carries counts taken after the divider counter left reset. A
+  // restart takes effect one edge late, which keeps the sequencer's decode
+  // out of the window logic.
+  logic [2:0] startup;
+  logic       restart_late;
   logic       restarting;
 
   always_ff @(negedge clk or negedge rst_n) begin
-    if (!rst_n)             startup <= '0;
-    else if (startup != 2'd3) startup <= startup + 1'b1;
+    if (!rst_n) begin
+      startup      <= '0;
+      restart_late <= 1'b0;
+    end else begin
+      if (startup != 3'd4) startup <= startup + 1'b1;
+      restart_late <= restart;
+    end
   end
 
-  assign restarting = restart || startup != 2'd3;
+  assign restarting = restart_late || startup != 3'd4;
 
   // windows
   logic [7:0] phase;

@@ -169,17 +169,6 @@ module synth_logic #(
     .high_seen
   );
 
-  // search error: count x 80 N against 256 f, in units of 1/256 MHz
-  logic [11:0]        frequency;
-  logic [21:0]        scaled_count;
-  logic signed [23:0] search_error;
-  logic [23:0]        error_size;
-
-  assign frequency    = 12'd2400 + 12'(channel);
-  assign scaled_count = 22'(window_count) * 22'd2400 + (channel >= 7'd80 ? 22'(window_count) * 22'd80 : '0);
-  assign search_error = $signed({2'b00, scaled_count}) - $signed({4'b0000, frequency, 8'd0});
-  assign error_size   = search_error[23] ? 24'(-search_error) : search_error;
-
   // sequencer
   state_t                 preset_state;
   state_t                 state_register;
@@ -192,7 +181,7 @@ module synth_logic #(
   logic        counting;
   logic [3:0]  trial_band;
   logic [3:0]  found;
-  logic [23:0] held_size;
+  logic [17:0] held_size;
   logic [3:0]  held_band;
 
   logic        search_begin;
@@ -212,11 +201,39 @@ module synth_logic #(
   end
   assign skip_search  = band_override || band_hold;
 
+  // The search error e = 5 N c - 16 f is c x 80 N - 256 f over 16, so a
+  // positive e means the band is above the channel. Two register stages keep
+  // its adders out of the sequencer's path.
+  logic [15:0] frequency;
+  logic [17:0] scaled_count;
+  logic        scaled_valid;
+  logic [17:0] error_size;
+  logic        error_high;
+  logic        error_valid;
+
+  assign frequency = {12'd2400 + 12'(channel), 4'd0};
+
+  always_ff @(negedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      scaled_count <= '0;
+      scaled_valid <= 1'b0;
+      error_size   <= '0;
+      error_high   <= 1'b0;
+      error_valid  <= 1'b0;
+    end else begin
+      scaled_valid <= state == SEARCH && counting && window_done;
+      scaled_count <= 18'(window_count) * 18'd150 + (channel >= 7'd80 ? 18'(window_count) * 18'd5 : '0);
+      error_valid  <= state == SEARCH && counting && scaled_valid;
+      error_high   <= scaled_count > 18'(frequency);
+      error_size   <= scaled_count > 18'(frequency) ? scaled_count - 18'(frequency) : 18'(frequency) - scaled_count;
+    end
+  end
+
   // search steps
-  assign kept         = !search_error[23] && search_error != '0;
+  assign kept         = error_high;
   assign found_next   = kept ? trial_band : found;
   assign trial_window = state == SEARCH && !counting && timer == BAND_SETTLE_LAST;
-  assign trial_end    = state == SEARCH && counting && window_done;
+  assign trial_end    = state == SEARCH && counting && error_valid;
 
   always_comb begin
     search_finish = 1'b0;

@@ -231,11 +231,11 @@ def test_cold_start_finds_band_and_locks(simulator, channel):
 
 
 def test_cold_start_timing(simulator_default):
-    text = simulator_default("search", channel=40, cycles=2500)
+    text = simulator_default("search", channel=40, cycles=3000)
     steps = transitions(text)
     start = dict((state, cycle) for state, cycle in reversed(steps))
     assert start[SEARCH] - start[SETTLE] == 320
-    assert start[ACQUIRE] - start[SEARCH] == 5 * (64 + 257)
+    assert start[ACQUIRE] - start[SEARCH] == 5 * (64 + 260)
     assert 512 <= start[TRACK] - start[ACQUIRE] <= 800
     # whole cold start within the 40 us of the specification at 12.5 ns a cycle
     assert (start[TRACK] - start[SETTLE]) * 12.5e-3 < 40

@@ -87,13 +87,13 @@ CTRL is always accepted, so enable can be cleared or a start given during a sear
 
 Clearing enable returns every state to IDLE, and the gain and bleed are kept for a later warm start. A start (CTRL[1] written as 1) acts one edge after the write, with the CTRL bits of that same write. In SEARCH, ACQUIRE, TRACK and FAILED it restarts at SEARCH, or at ACQUIRE when the search is skipped, or at TRACK with warm start, without the settling wait. In IDLE and SETTLE it is ignored.
 
-With the defaults a cold start takes 320 cycles of settling (4 µs for the bias, LDO and oscillator), then 5 × 321 cycles of search (20.1 µs), then the acquisition. Lock needs two full windows after pre is released, so TRACK comes at least 513 cycles (6.4 µs) after ACQUIRE. The bounded wait of 2048 cycles is 25.6 µs. For example, `test_cold_start_timing` at 2440 MHz with the testbench's plant reached TRACK 2438 cycles (30.5 µs) after enable, 513 of them in ACQUIRE because the plant locks as soon as pre is released.
+With the defaults a cold start takes 320 cycles of settling (4 µs for the bias, LDO and oscillator), then 5 × 324 cycles of search (20.25 µs), then the acquisition. Lock needs two full windows after pre is released, so TRACK comes at least 514 cycles (6.4 µs) after ACQUIRE. The bounded wait of 2048 cycles is 25.6 µs. For example, `test_cold_start_timing` at 2440 MHz reached TRACK 2710 cycles (33.9 µs) after enable. Of these, 770 were in ACQUIRE, because in the testbench's plant the first window after pre is released still holds divider edges of the open loop.
 
 A warm start goes to TRACK at once. With ctrl_preset = 0x0d (enable, warm start, LMS enable) the logic leaves reset in TRACK with pre low, en high, the band, gain and bleed from the presets, and the accumulator, DTC code and offset loop running from the first falling edge. This is how the loop decks start in lock, and how a stored calibration relocks after a channel hop.
 
 ## Band search
 
-During the search the counters hold the channel's integer ratio N (30, or 31 from 2480 MHz), the accumulator is stopped, the code is 0 and pre holds vtune at 0.9 V. Each trial sets the band, waits BAND_SETTLE_CYCLES (64, 0.8 µs) and then counts divider edges over 256 reference cycles. One count is 80 MHz × N / 256, which is 9.4 MHz of oscillator frequency at N = 30. The count c is compared with the channel f (MHz) as
+During the search the counters hold the channel's integer ratio N (30, or 31 from 2480 MHz), the accumulator is stopped, the code is 0 and pre holds vtune at 0.9 V. Each trial sets the band, waits BAND_SETTLE_CYCLES (64, 0.8 µs) and then counts divider edges over 256 reference cycles. The count reaches the sequencer through the window register and two stages that compute the error, so a trial takes 324 cycles. One count is 80 MHz × N / 256, which is 9.4 MHz of oscillator frequency at N = 30. The count c is compared with the channel f (MHz) as
 
 e = c × 80 N − 256 f
 
@@ -126,11 +126,11 @@ Here is the start at 2440 MHz (k = 40) with g = 2577/256 = 10.066. Each row is o
 | 3 | 30 | 7 | 2 | 0 | 0 |
 | 4 | 31 | 7 | 3 | 403 | 40 |
 
-The residue output always belongs to the code beside it. While the accumulator is stopped the counters hold N, the code is 0 and the accumulator is cleared.
+The residue output always belongs to the code beside it. The accumulator itself runs one step ahead of p and s, so that the product g · r is registered before it is rounded and saturated. While the accumulator is stopped the counters hold N, the code is 0 and the accumulator is cleared.
 
 ## Lock detection
 
-A 10-bit Gray counter counts rising divider edges in the divider domain. Two flops on the falling reference edge carry it into the reference domain. The first stage must stay on the falling edge, because in lock the divider edge comes about 6 ns after the falling edge and near the rising one, where the DTC moves it over 411 ps and the Gray code could be caught mid-change. The count over a 256-cycle window is the difference of two converted samples 256 edges apart. Because every commanded ratio gives one divider edge, the count is exactly 256 whenever the loop is locked, whatever the channel. After reset the windows start three edges late, so that both samples of the first window come through the full synchroniser.
+A 10-bit Gray counter counts rising divider edges in the divider domain. Two flops on the falling reference edge carry it into the reference domain, and a third register holds it converted to binary. The first stage must stay on the falling edge, because in lock the divider edge comes about 6 ns after the falling edge and near the rising one, where the DTC moves it over 411 ps and the Gray code could be caught mid-change. The count over a 256-cycle window is the difference of two converted samples 256 edges apart. Because every commanded ratio gives one divider edge, the count is exactly 256 whenever the loop is locked, whatever the channel. After reset the windows start four edges late, so that both samples of the first window come through the full pipeline. A restart takes effect one edge after it is asked for, which keeps the sequencer's decode out of the window logic.
 
 vtune_low and vtune_high pass through their own two-flop synchronisers on the falling edge (STATUS[5] and [6]). A window is good if it counted 256 and vtune stayed inside the window for the whole of it. Lock is declared at the end of the second consecutive good window. It is lost at the first window that misses by a count or on the first cycle with vtune outside, which also sets loss of lock. Lock detection runs in ACQUIRE and TRACK and restarts on entry, on a start and on a CHANNEL write.
 
@@ -142,7 +142,7 @@ The LMS pairs each sign with the residue that delayed that divider edge. The sig
 
 g ← g − s_m · (16 r_m − Σ r over the last 16 pairs, r_m included) / 2^(16 + gain shift)
 
-with g held with 16 fractional bits, of which the register shows the top 8. The centred residue matters because the offset loop balances the sign's mean for the residue pattern itself, so a fixed centre would drive g the wrong way near an integer channel. g saturates at 0 and 3315. The LMS runs in TRACK with LMS enable set and gain hold clear, not at integer channels (CHANNEL 0 or 80), and not after a loss of lock until lock returns. A DTC_GAIN write presets g and clears the extra fraction to one half.
+with g held with 16 fractional bits, of which the register shows the top 8. The centred residue and the step are registered in turn, so a sign changes g three edges after it is sampled, which is nothing at the LMS rate. The centred residue matters because the offset loop balances the sign's mean for the residue pattern itself, so a fixed centre would drive g the wrong way near an integer channel. g saturates at 0 and 3315. The LMS runs in TRACK with LMS enable set and gain hold clear, not at integer channels (CHANNEL 0 or 80), and not after a loss of lock until lock returns. A DTC_GAIN write presets g and clears the extra fraction to one half.
 
 With the default gain shift of 2 the plant of `tests/rtl` converged from ±20 % to within 0.3 % in 25,000 cycles (313 µs) at 2401, 2440, 2479 and 2481 MHz. Channels next to an integer channel are the slowest, because their centred residue is small except at the wrap of the ramp.
 
@@ -152,7 +152,7 @@ The offset loop counts high signs over 256 tracking cycles and moves the bleed c
 
 bleed ← bleed + (high signs − 128) / 2^(4 + offset shift)
 
-with the bleed held with 4 fractional bits and saturating at 0 and 31 (STATUS[4]). A surplus of high signs means the divider edge comes late, and a higher code sources more current, which pulls the lock point earlier. With the default offset shift of 2 a full-scale surplus moves the code by 2 a window, about ten times faster than the gain LMS settles. The loop runs in TRACK, from the first edge of a warm start, and pauses after a loss of lock until lock returns.
+with the bleed held with 4 fractional bits and saturating at 0 and 31 (STATUS[4]). The step is registered at the end of the window and applied at the next edge. A surplus of high signs means the divider edge comes late, and a higher code sources more current, which pulls the lock point earlier. With the default offset shift of 2 a full-scale surplus moves the code by 2 a window, about ten times faster than the gain LMS settles. The loop runs in TRACK, from the first edge of a warm start, and pauses after a loss of lock until lock returns.
 
 ## Reset
 
@@ -219,7 +219,7 @@ For a deck that starts in lock, ctrl_preset is 0x0d (enable, warm start, LMS ena
 | register writes | readback, every bad write refused and flagged, the flag cleared by a write |
 | writes during the search | CHANNEL and ICP refused, the search goes on |
 | cold start at 2401, 2440, 2479, 2480, 2483 MHz | five trials from code 8, the band kept within half a step plus a count, lock and TRACK |
-| cold-start timing, defaults | 320 cycles of settling, 5 × 321 of search, lock within 800 cycles, all under 40 µs |
+| cold-start timing, defaults | 320 cycles of settling, 5 × 324 of search, lock within 800 cycles, all under 40 µs |
 | no band reaches the channel | FAILED after exactly LOCK_WAIT_CYCLES, pre high, lock never set |
 | start after lock | a second search and a second lock |
 | warm start, divider 1, 6 and 12 ns after the falling edge | TRACK from the first edge, lock after 514 to 520 cycles |
