@@ -168,6 +168,12 @@ rst_n clears every flop that has a constant reset value. The CTRL, band, gain an
 | trim | ICP_RESET |
 | status | state 0, 1 or 4 from ctrl_preset, gain at limit from gain_preset, offset at limit from bleed_preset, other bits 0 |
 
+## Timing
+
+Every path of the reference domain has a full period, from falling edge to falling edge. The exceptions are the outputs, which must settle before the divider edge about 6 ns later, and the register port, which a master drives from the rising edge. The divider domain holds only the Gray counter, and rst_n and the presets are static. The adders that would have chained into the sequencer or the calibration registers are split by register stages, as described above.
+
+A quick check was made outside the project's flow, at commit 41b86f6: yosys with abc on the sky130_fd_sc_hd library at ss, 100 °C, 1.60 V, then OpenROAD placement, repair_design and repair_timing with ideal clocks and a 5 % derate. Inputs and outputs were constrained to the rising edge, and rst_n and the presets were false paths. Every path met, with a worst register-to-register slack of +0.11 ns and 26,842 µm² of cells. Before repair_timing the worst path was −1.18 ns, on the 22-bit add that updates the gain. The flow bench, with clock trees and both corners, has not been run on this logic.
+
 ## Co-simulation
 
 The loop decks run the logic in Verilator through d_cosim. `rtl/cosim/synth_cosim.sv` wraps synth_logic with the register port tied off, and takes the clock, reset, PFD and divider signals and the four presets from one input vector. The sequencer timing and CHANNEL are wrapper parameters. Build the library from the repository root:
