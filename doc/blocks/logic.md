@@ -1,8 +1,8 @@
 # Logic
 
-The logic runs from the 80 MHz reference after the two kit inverters. It holds the register block, a start-up sequencer and the modulus-80 accumulator that sets the divide ratio and the DTC code. Every register is clocked on the falling reference edge and every output to the analog blocks comes straight from a register. The outputs therefore move once per cycle, about 6 ns ahead of the divider edge that uses them, and never glitch. The band search, the gain LMS, the offset loop and lock detection are not built yet, and the rules they must follow are given at the end.
+The logic runs from the 80 MHz reference after the two kit inverters. It holds the register block, the sequencer with its band search, the modulus-80 accumulator that sets the divide ratio and the DTC code, the gain LMS, the offset loop that drives the pump's bleed, and lock detection. Every register of the reference domain is clocked on the falling reference edge, and every output to the analog blocks comes from a register or, during reset, from a preset input. The outputs therefore move once a cycle, about 6 ns ahead of the divider edge that uses them. The only other clock is the divider output, which runs a Gray counter for lock detection and the band search.
 
-The sources are `rtl/synth_logic.sv` (top level and sequencer), `rtl/synth_registers.sv` and `rtl/synth_accumulator.sv`.
+The sources are `rtl/synth_logic.sv` (top level, sequencer and band search), `rtl/synth_registers.sv`, `rtl/synth_accumulator.sv`, `rtl/synth_calibration.sv` (gain LMS and offset loop) and `rtl/synth_lock.sv` (divider count and lock detection).
 
 ## Ports
 
@@ -11,38 +11,99 @@ The sources are `rtl/synth_logic.sv` (top level and sequencer), `rtl/synth_regis
 | clk | in | 1 | reference after two kit inverters |
 | rst_n | in | 1 | asynchronous reset, active low |
 | we, addr, wdata | in | 1, 3, 16 | register write, sampled on the falling edge |
-| rdata | out | 16 | register read, one cycle after addr |
-| band_preset | in | 4 | loaded into BAND while rst_n is low |
-| gain_preset | in | 14 | loaded into DTC_GAIN while rst_n is low |
-| sign | in | 1 | PFD arbiter, sampled on the falling edge |
-| en | out | 1 | bias and LDO enable |
-| pre | out | 1 | loop-filter preset |
-| band | out | 4 | oscillator band, b3 is the MSB |
+| rdata | out | 16 | register read, valid from the falling edge after addr is set |
+| band_preset | in | 4 | band register while rst_n is low |
+| gain_preset | in | 14 | DTC_GAIN while rst_n is low (capped like a write) |
+| bleed_preset | in | 5 | bleed code while rst_n is low |
+| ctrl_preset | in | 8 | CTRL while rst_n is low |
+| sign | in | 1 | PFD arbiter, high when UP rose first |
+| div | in | 1 | divider output, counted on its rising edge |
+| vtune_low, vtune_high | in | 1, 1 | vtune_window comparators, asynchronous |
+| en | out | 1 | bias, LDO and oscillator enable |
+| pre | out | 1 | loop-filter preset, high holds vtune at 0.9 V |
+| band | out | 4 | oscillator band, b3 the MSB, band 0 the highest |
 | p, s | out | 4, 2 | program and swallow counts, ratio 4p + s |
-| code | out | 10 | DTC code, c9 is the MSB |
-| trim | out | 3 | pump current trim |
-| bleed | out | 5 | pump bleed, held at 16 (zero current) |
-| residue | out | 7 | residue of the present code, for benches |
+| code | out | 10 | DTC code, c9 the MSB |
+| trim | out | 3 | pump current trim (ICP) |
+| bleed | out | 5 | pump bleed, offset binary, 16 is zero current |
+| residue | out | 7 | residue r that belongs to the code beside it, for benches |
 | status | out | 16 | the STATUS register |
 
-The sign from the arbiter is valid from 2 ns after the later PFD edge until the next reference edge, so we sample it on the falling edge without a synchroniser. At the chip top level band_preset and gain_preset are tied to constants.
+The module parameters are CHANNEL_RESET (40), LMS_STEP_RESET (0x0202), ICP_RESET (4), SETTLE_CYCLES (320), BAND_SETTLE_CYCLES (64) and LOCK_WAIT_CYCLES (2048). On silicon the presets are meant to be tied off, with CTRL at 0 so that the logic waits for software.
 
 ## Registers
 
-Writes and reads use the falling edge, so a master should drive the port from the rising edge. The reset values of CTRL, CHANNEL, LMS_STEP and ICP are module parameters.
+Writes and reads are sampled on the falling edge, so a master drives the port from the rising edge. The reset values of CHANNEL, LMS_STEP and ICP are module parameters, and CTRL, the band, DTC_GAIN and the bleed come from the preset inputs.
 
-| Address | Register | Bits | Reset |
-|---|---|---|---|
-| 0 | CTRL | [0] enable, [1] start, [2] LMS enable, [3] band hold, [4] gain hold | CTRL_RESET = 0 |
-| 1 | CHANNEL | [6:0] MHz above 2400, 0 to 83 | CHANNEL_RESET = 40 |
-| 2 | DTC_GAIN | [13:0] g, unsigned with 8 fractional bits, capped at 3315 | gain_preset |
-| 3 | LMS_STEP | [3:0] gain step, [11:8] offset step, both right shifts | 0x0408 |
-| 4 | BAND | [3:0] override code, [4] override enable, read [11:8] band applied | band_preset, override set |
-| 5 | ICP | [2:0] pump trim | 4 |
-| 6 | STATUS | [0] lock, [1] loss of lock, [2] band search failed, [3] gain at limit, [4] offset at limit, [9:8] sequencer state, [12] last sign | read only |
-| 7 | COUNT | [9:0] last band-search count, [15:11] bleed code | read only |
+| Address | Register | Write | Read | Reset |
+|---|---|---|---|---|
+| 0 | CTRL | [0] enable, [1] start (a pulse, reads 0), [2] warm start, [3] LMS enable, [4] band hold, [5] gain hold | as written | ctrl_preset |
+| 1 | CHANNEL | [6:0] MHz above 2400, 0 to 83 | as written | CHANNEL_RESET |
+| 2 | DTC_GAIN | [13:0] g, unsigned with 8 fractional bits, capped at 3315 | g in use, live | gain_preset |
+| 3 | LMS_STEP | [3:0] gain shift, [11:8] offset shift | as written | LMS_STEP_RESET |
+| 4 | BAND | [4:0] band code, 0 to 15, [7] override enable | [3:0] band in use, [7] override, [11:8] band found by the last search | band_preset, override clear |
+| 5 | ICP | [2:0] pump trim | as written | ICP_RESET |
+| 6 | STATUS | writing 1 clears [1] and [7] | see below | 0, state from ctrl_preset |
+| 7 | COUNT | none | [9:0] divider count of the last band-search trial, [15:11] bleed code | 0, bleed_preset |
 
-Only CTRL.enable, CHANNEL, DTC_GAIN, BAND[3:0] and ICP act in this version. STATUS bits 0, 1, 2 and 4 and the search count read as zero. Every load of DTC_GAIN is capped at 3315 (12.949), which is 1023/79 rounded down to the gain's resolution, so the largest residue (79) never asks for more than full scale.
+LMS enable runs the gain LMS. The offset loop runs whenever the sequencer tracks, because the sign is only balanced with it. Gain hold freezes g even with LMS enable set. Band hold and BAND's override both skip the band search. Override uses the code written with it, while band hold keeps whatever band is in use, so a start after a channel hop inside the same band goes straight to acquisition.
+
+| STATUS bit | Name | Meaning |
+|---|---|---|
+| 0 | lock | two consecutive windows counted exactly 256 divider edges with vtune inside the window |
+| 1 | loss of lock | set when lock drops, held until cleared by a write, a start or disable |
+| 2 | band search failed | no lock within the bounded wait after the search (state FAILED) |
+| 3 | gain at limit | g is 0 or 3315 |
+| 4 | offset at limit | bleed code is 0 or 31 |
+| 5 | vtune low | synchronised vtune_low |
+| 6 | vtune high | synchronised vtune_high |
+| 7 | write refused | a bad write was refused, held until cleared |
+| 10:8 | state | sequencer state |
+| 11 | sign | last sampled sign |
+
+## Bad writes
+
+A bad write changes no register and no running state. It sets STATUS[7], which stays set until a write of 1 to that bit.
+
+| Write | Answer |
+|---|---|
+| CHANNEL above 83 (wdata as a whole) | refused, the channel in use is kept |
+| BAND code above 15 (wdata[4:0]) | refused, band and override are kept |
+| any register except CTRL and STATUS while the band search runs (state 2) | refused, the search goes on |
+| COUNT | refused |
+
+CTRL is always accepted, so enable can be cleared or a start given during a search. Bits [7:6] of CTRL are ignored and read 0. A write to CHANNEL outside the search is taken at once (the accumulator uses it from the next edge) and restarts lock qualification without setting loss of lock.
+
+## Sequencer
+
+| State | Code | en | pre | Accumulator | Leaves when |
+|---|---|---|---|---|---|
+| IDLE | 0 | low | high | stopped | enable is set: to TRACK with warm start, else to SETTLE |
+| SETTLE | 1 | high | high | stopped | SETTLE_CYCLES have passed: to SEARCH, or to ACQUIRE when the search is skipped, or to TRACK with warm start |
+| SEARCH | 2 | high | high | stopped, ratio N, code 0 | five trials are done: to ACQUIRE |
+| ACQUIRE | 3 | high | low | running | lock: to TRACK; LOCK_WAIT_CYCLES without lock: to FAILED |
+| TRACK | 4 | high | low | running, LMS and offset loop on | enable cleared or start |
+| FAILED | 5 | high | high | stopped, ratio N, code 0 | enable cleared or start |
+
+Clearing enable returns every state to IDLE, and the gain and bleed are kept for a later warm start. A start (CTRL[1] written as 1) acts one edge after the write, with the CTRL bits of that same write. In SEARCH, ACQUIRE, TRACK and FAILED it restarts at SEARCH, or at ACQUIRE when the search is skipped, or at TRACK with warm start, without the settling wait. In IDLE and SETTLE it is ignored.
+
+With the defaults a cold start takes 320 cycles of settling (4 µs for the bias, LDO and oscillator), then 5 × 324 cycles of search (20.25 µs), then the acquisition. Lock needs two full windows after pre is released, so TRACK comes at least 514 cycles (6.4 µs) after ACQUIRE. The bounded wait of 2048 cycles is 25.6 µs. For example, `test_cold_start_timing` at 2440 MHz reached TRACK 2710 cycles (33.9 µs) after enable. Of these, 770 were in ACQUIRE, because in the testbench's plant the first window after pre is released still holds divider edges of the open loop.
+
+A warm start goes to TRACK at once. With ctrl_preset = 0x0d (enable, warm start, LMS enable) the logic leaves reset in TRACK with pre low, en high, the band, gain and bleed from the presets, and the accumulator, DTC code and offset loop running from the first falling edge. This is how the loop decks start in lock, and how a stored calibration relocks after a channel hop.
+
+## Band search
+
+During the search the counters hold the channel's integer ratio N (30, or 31 from 2480 MHz), the accumulator is stopped, the code is 0 and pre holds vtune at 0.9 V. Each trial sets the band, waits BAND_SETTLE_CYCLES (64, 0.8 µs) and then counts divider edges over 256 reference cycles. The count reaches the sequencer through the window register and two stages that compute the error, so a trial takes 324 cycles. One count is 80 MHz × N / 256, which is 9.4 MHz of oscillator frequency at N = 30. The count c is compared with the channel f (MHz) as
+
+e = c × 80 N − 256 f
+
+so a positive e means the band is above the channel. Band 0 is the highest band and a higher code lowers the frequency, so the four binary steps start at code 8 and keep each bit whose trial gives e > 0. The pair that brackets the channel is then the result b and b + 1, and one of them was measured in the fourth step. The fifth trial counts the other, and the band with the smaller |e| is kept (a tie keeps the fourth trial's band). If the fourth step kept band 15, the channel is below every band and band 15 is taken without a fifth trial.
+
+Here is the search at 2440 MHz on the testbench's plant, whose bands lie 24 MHz apart from 2700 MHz. The trials are 8 (2508 MHz), 12 (2412), 10 (2460) and 11 (2436), so b = 10 after the fourth step, which measured band 11. The fifth trial counts band 10, and band 11 is kept because it is 4 MHz from the channel against 20 MHz. With a count's resolution of 9.4 MHz, the band kept is at most half a band step plus one count from the channel (22 MHz at a 24 MHz step).
+
+The band register carries every trial band, so the band output is that register in every state. At the end of the search the chosen band is written to it and to BAND[11:8], and COUNT[9:0] keeps the last trial's count.
+
+The search has succeeded only if the loop locks within LOCK_WAIT_CYCLES of releasing pre. Otherwise the sequencer enters FAILED, STATUS[2] is set, pre is raised again and the accumulator stops, so the loop stays open until software gives a start or clears enable.
 
 ## Accumulator and DTC code
 
@@ -54,7 +115,7 @@ For channel f = 2400 + CHANNEL MHz we use N = floor(f / 80) and k = f − 80 N. 
 | 31 | 7 | 3 |
 | 32 | 8 | 0 |
 
-The residue r of a step is the accumulator after the add. The counters load p and s at the divider edge that opens the N + c cycle, and the edge that closes it is early by r/80 of an oscillator period. That edge comes one reference cycle later, so the code round(g · r) goes out on the falling edge after the p and s of its step. The code saturates at 1023. At an integer channel (k = 0) r stays at 0 and so does the code.
+The residue r of a step is the accumulator after the add. The counters load p and s at the divider edge that opens the N + c cycle, and the edge that closes it is early by r/80 of an oscillator period. That edge comes one reference cycle later, so the code round(g · r) goes out on the falling edge after the p and s of its step. The code saturates at 1023, and every load of g is capped at 3315 (12.949), which is 1023/79 rounded down to the gain's resolution. At an integer channel (k = 0) r stays at 0 and so does the code.
 
 Here is the start at 2440 MHz (k = 40) with g = 2577/256 = 10.066. Each row is one falling edge.
 
@@ -65,90 +126,127 @@ Here is the start at 2440 MHz (k = 40) with g = 2577/256 = 10.066. Each row is o
 | 3 | 30 | 7 | 2 | 0 | 0 |
 | 4 | 31 | 7 | 3 | 403 | 40 |
 
-The residue output always belongs to the code beside it, so a bench can compare the DTC delay with r/80 of a period at the same divider edge. While the accumulator is stopped the counters hold N (p = 7, s = 2 below 2480 and s = 3 above), the code is 0 and the accumulator is cleared.
+The residue output always belongs to the code beside it. The accumulator itself runs one step ahead of p and s, so that the product g · r is registered before it is rounded and saturated. While the accumulator is stopped the counters hold N, the code is 0 and the accumulator is cleared.
 
-## Sequencer
+## Lock detection
 
-| State | en | pre | Accumulator | Leaves when |
-|---|---|---|---|---|
-| IDLE (0) | low | high | stopped | CTRL.enable is set |
-| PRESET (1) | high | high | stopped | PRESET_CYCLES cycles have passed |
-| RUN (2) | high | low | running | CTRL.enable is cleared (back to IDLE) |
+A 10-bit Gray counter counts rising divider edges in the divider domain. Two flops on the falling reference edge carry it into the reference domain, and a third register holds it converted to binary. The first stage must stay on the falling edge, because in lock the divider edge comes about 6 ns after the falling edge and near the rising one, where the DTC moves it over 411 ps and the Gray code could be caught mid-change. The count over a 256-cycle window is the difference of two converted samples 256 edges apart. Because every commanded ratio gives one divider edge, the count is exactly 256 whenever the loop is locked, whatever the channel. After reset the windows start four edges late, so that both samples of the first window come through the full pipeline. A restart takes effect one edge after it is asked for, which keeps the sequencer's decode out of the window logic.
 
-PRESET_CYCLES defaults to 256 (3.2 µs). With PRESET_CYCLES at 0 IDLE goes straight to RUN. If CTRL_RESET has enable set and PRESET_CYCLES is 0, the sequencer resets straight into RUN, so a bench that starts in lock never sees en low or pre high. The band output follows BAND[3:0] until the band search lands.
+vtune_low and vtune_high pass through their own two-flop synchronisers on the falling edge (STATUS[5] and [6]). A window is good if it counted 256 and vtune stayed inside the window for the whole of it. Lock is declared at the end of the second consecutive good window. It is lost at the first window that misses by a count or on the first cycle with vtune outside, which also sets loss of lock. Lock detection runs in ACQUIRE and TRACK and restarts on entry, on a start and on a CHANNEL write.
+
+A loop railed near the channel shows why the vtune flags are needed. At 100 kHz off, a window slips a divider edge only once in about 95 windows, so the count alone would declare lock. At 1 MHz off it slips about once in ten windows.
+
+## Gain LMS
+
+The LMS pairs each sign with the residue that delayed that divider edge. The sign sampled at a falling edge belongs to the divider edge near the rising edge before it, which used the code and residue launched one falling edge earlier. Both are taken into flops at the same edge. With r_m that residue and s_m the sign (+1 when the divider edge came late, that is UP first), each tracking cycle does
+
+g ← g − s_m · (16 r_m − Σ r over the last 16 pairs, r_m included) / 2^(16 + gain shift)
+
+with g held with 16 fractional bits, of which the register shows the top 8. The centred residue and the step are registered in turn, so a sign changes g three edges after it is sampled, which is nothing at the LMS rate. The centred residue matters because the offset loop balances the sign's mean for the residue pattern itself, so a fixed centre would drive g the wrong way near an integer channel. g saturates at 0 and 3315. The LMS runs in TRACK with LMS enable set and gain hold clear, not at integer channels (CHANNEL 0 or 80), and not after a loss of lock until lock returns. A DTC_GAIN write presets g and clears the extra fraction to one half.
+
+With the default gain shift of 2 the plant of `tests/rtl` converged from ±20 % to within 0.3 % in 25,000 cycles (313 µs) at 2401, 2440, 2479 and 2481 MHz. Channels next to an integer channel are the slowest, because their centred residue is small except at the wrap of the ramp.
+
+## Offset loop
+
+The offset loop counts high signs over 256 tracking cycles and moves the bleed code by the surplus at the end of each window:
+
+bleed ← bleed + (high signs − 128) / 2^(4 + offset shift)
+
+with the bleed held with 4 fractional bits and saturating at 0 and 31 (STATUS[4]). The step is registered at the end of the window and applied at the next edge. A surplus of high signs means the divider edge comes late, and a higher code sources more current, which pulls the lock point earlier. With the default offset shift of 2 a full-scale surplus moves the code by 2 a window, about ten times faster than the gain LMS settles. The loop runs in TRACK, from the first edge of a warm start, and pauses after a loss of lock until lock returns.
+
+## Reset
+
+rst_n clears every flop that has a constant reset value. The CTRL, band, gain and bleed registers have no asynchronous reset. They load their presets on every falling edge while rst_n is low, and until the first falling edge after reset a multiplexer shows the presets in their place. Every output therefore takes its reset value as soon as rst_n is low, without any clock edge, and a warm start tracks from the first edge after reset. The reset values are:
+
+| Output | Value in reset |
+|---|---|
+| en | ctrl_preset[0] |
+| pre | low if ctrl_preset[0] and ctrl_preset[2] are set, else high |
+| band, bleed | band_preset, bleed_preset |
+| p, s | N of CHANNEL_RESET (7 and 2 for 2440 MHz) |
+| code, residue, rdata | 0 |
+| trim | ICP_RESET |
+| status | state 0, 1 or 4 from ctrl_preset, gain at limit from gain_preset, offset at limit from bleed_preset, other bits 0 |
+
+## Timing
+
+Every path of the reference domain has a full period, from falling edge to falling edge. The exceptions are the outputs, which must settle before the divider edge about 6 ns later, and the register port, which a master drives from the rising edge. The divider domain holds only the Gray counter, and rst_n and the presets are static. The adders that would have chained into the sequencer or the calibration registers are split by register stages, as described above.
+
+A quick check was made outside the project's flow, at commit 41b86f6: yosys with abc on the sky130_fd_sc_hd library at ss, 100 °C, 1.60 V, then OpenROAD placement, repair_design and repair_timing with ideal clocks and a 5 % derate. Inputs and outputs were constrained to the rising edge, and rst_n and the presets were false paths. Every path met, with a worst register-to-register slack of +0.11 ns and 26,842 µm² of cells. Before repair_timing the worst path was −1.18 ns, on the 22-bit add that updates the gain. The flow bench, with clock trees and both corners, has not been run on this logic.
 
 ## Co-simulation
 
-The loop decks run the logic in Verilator through d_cosim. `rtl/cosim/synth_cosim.sv` wraps synth_logic with CTRL.enable set, CHANNEL 40 and PRESET_CYCLES 0, and takes the band and gain presets from its input vector while rst_n is low. During reset it also passes the band field straight to the band output, so the oscillator sees its band before the first clock edge. The register port is tied off.
-
-Build the library from the repository root:
+The loop decks run the logic in Verilator through d_cosim. `rtl/cosim/synth_cosim.sv` wraps synth_logic with the register port tied off, and takes the clock, reset, PFD and divider signals and the four presets from one input vector. The sequencer timing and CHANNEL are wrapper parameters. Build the library from the repository root:
 
 ```
 rtl/cosim/build.sh build/cosim
 ```
 
-This writes `build/cosim/synth_cosim.so`. Extra arguments go to Verilator, for example `rtl/cosim/build.sh build/cosim -GCHANNEL=1` for 2401 MHz. The script runs Verilator and links our own shim `rtl/cosim/cosim_shim.cpp` instead of calling `ngspice vlnggen`, because the stock shim shifts a 32-bit `int` and would scramble the upper bits of the 37-bit output vector. Nothing is compiled with `-march=native`.
+This writes `build/cosim/synth_cosim.so`. Extra arguments go to Verilator, for example `rtl/cosim/build.sh build/cosim -GCHANNEL=1` for 2401 MHz. The script runs Verilator and links our own shim `rtl/cosim/cosim_shim.cpp` instead of calling `ngspice vlnggen`, because the stock shim shifts a 32-bit `int` and would scramble the upper bits of vectors over 32 bits. Nothing is compiled with `-march=native`.
 
-d_cosim opens the library relative to the folder that ngspice runs in. A deck run from `build/work/rtl` therefore uses
-
-```
-acore [clock rst_n sign bi3 bi2 bi1 bi0 g13 g12 g11 g10 g9 g8 g7 g6 g5 g4 g3 g2 g1 g0]
-+ [en pre b3 b2 b1 b0 p3 p2 p1 p0 s1 s0 c9 c8 c7 c6 c5 c4 c3 c2 c1 c0
-+ t2 t1 t0 o4 o3 o2 o1 o0 r6 r5 r4 r3 r2 r1 r0] logic
-.model logic d_cosim simulation="../../cosim/synth_cosim.so" delay=300p
-```
-
-with digital nets from adc_bridge on the inputs and dac_bridge on the outputs. The first net of each list is the MSB of the vector. The delay of 300 ps stands for the clock-to-output time of the flops, and the kit buffers at the top level follow the bridges. Set the bridge delays and edges explicitly, because they default to 1 ns.
-
-Input vector (21 bits):
+The first net of each d_cosim list is the MSB of the vector.
 
 | d_cosim index | in_vec bit | Signal |
 |---|---|---|
-| 0 | 20 | clock |
-| 1 | 19 | rst_n |
-| 2 | 18 | sign |
-| 3 to 6 | 17 to 14 | band[3] to band[0] |
-| 7 to 20 | 13 to 0 | gain[13] to gain[0] |
-
-Output vector (37 bits):
+| 0 | 36 | clock |
+| 1 | 35 | rst_n |
+| 2 | 34 | sign |
+| 3 | 33 | div |
+| 4 | 32 | vtune_low |
+| 5 | 31 | vtune_high |
+| 6 to 9 | 30 to 27 | band_preset[3] to [0] |
+| 10 to 23 | 26 to 13 | gain_preset[13] to [0] |
+| 24 to 28 | 12 to 8 | bleed_preset[4] to [0] |
+| 29 to 36 | 7 to 0 | ctrl_preset[7] to [0] |
 
 | d_cosim index | out_vec bit | Signal |
 |---|---|---|
-| 0 | 36 | en |
-| 1 | 35 | pre |
-| 2 to 5 | 34 to 31 | band[3] to band[0] |
-| 6 to 9 | 30 to 27 | p[3] to p[0] |
-| 10 to 11 | 26 to 25 | s[1] to s[0] |
-| 12 to 21 | 24 to 15 | code[9] to code[0] |
-| 22 to 24 | 14 to 12 | trim[2] to trim[0] |
-| 25 to 29 | 11 to 7 | bleed[4] to bleed[0] |
-| 30 to 36 | 6 to 0 | r[6] to r[0] |
+| 0 | 37 | en |
+| 1 | 36 | pre |
+| 2 to 5 | 35 to 32 | band[3] to [0] |
+| 6 to 9 | 31 to 28 | p[3] to [0] |
+| 10 to 11 | 27 to 26 | s[1] to [0] |
+| 12 to 21 | 25 to 16 | code[9] to [0] |
+| 22 to 24 | 15 to 13 | trim[2] to [0] |
+| 25 to 29 | 12 to 8 | bleed[4] to [0] |
+| 30 to 36 | 7 to 1 | residue[6] to [0] |
+| 37 | 0 | lock (STATUS[0]) |
 
-Note that Verilator only evaluates when an input changes. The outputs read zero at the operating point and take their reset values one d_cosim delay after the first input event. In the smoke deck that event is the first reference edge, and the outputs are valid from 0.375 ns. Verilator is two-state, so an unknown input keeps its last value. The gain preset is loaded on a falling clock edge while rst_n is low, so the deck must hold rst_n low across at least one falling edge.
+For a deck that starts in lock, ctrl_preset is 0x0d (enable, warm start, LMS enable) or 0x05 without the gain LMS, with band, gain and bleed from the block benches. The presets reach the outputs without a clock edge, so the deck may release reset before the first falling reference edge. Verilator only evaluates when an input changes, so the outputs read zero at the operating point and take their reset values one d_cosim delay after the first input event. Where that matters, the deck sets the analog nets behind the kit buffers with `.ic` and checks that the logic agrees from the first event. Verilator is two-state, so an unknown input keeps its last value.
 
 ## Verification
 
-`tests/test_rtl.py` builds `tests/rtl/tb_synth_logic.sv` with Icarus (`iverilog -g2012`) and compares p, s, code and residue over 200 steps with a Python model of the accumulator at channels 0, 1, 40, 79, 80, 81 and 83. It also checks the one-cycle lag (the same data fails against a lag of 0 or 2), the gain cap with g = 16, the register readback, that no output is unknown from one cycle after reset, and that no output moves except on a falling edge. A missing iverilog or vvp fails the test.
+`tests/test_rtl.py` builds `tests/rtl/tb_synth_logic.sv` with Icarus (`iverilog -g2012`) twice, with short timing (SETTLE 32, BAND_SETTLE 16, LOCK_WAIT 1024 cycles) and with the defaults. The testbench holds a small plant: 16 bands 24 MHz apart from 2700 MHz, a divider that counts the band's frequency at 4p + s while the loop is open, a divider edge a set delay after the falling reference edge once the band can pull to the channel (30 MHz), vtune flags that rail when it cannot, and a sign from the divider edge's timing error (−r/80 of a period, plus the DTC's 0.5 ps a code, a static offset, the bleed's 0.45 ps a code and 0.3 ps rms of fixed-seed noise). The cases are:
 
-`benches/cosim_smoke.sp` drives the wrapper with an 80 MHz pulse through adc_bridge, releases reset at 30 ns and prints p, s, the ratio, the code and the residue just before each of 40 rising edges. It checks them against the accumulator at 2440 MHz with g = 2577/256 and prints the count of mismatches.
-
-```
-rtl/cosim/build.sh build/cosim
-cd build/work/rtl && taskset -c 0 ngspice -b ../../../benches/cosim_smoke.sp
-/work/venv/bin/python -m pytest tests/test_rtl.py
-```
-
-| Check | Result |
+| Case | Checks |
 |---|---|
-| test_rtl.py | 11 passed |
-| cosim_smoke mismatches | 0 of 40 cycles |
-| cosim_smoke code at r = 40 | 403 |
-| cosim_smoke en, pre, band, trim, bleed | 1, 0, 5, 4, 16 |
+| reset with the clock stopped, three CTRL presets | every output known and equal to its reset value 3 ns into reset |
+| accumulator at channels 0, 1, 40, 79, 80, 81, 83 | p, s, code and residue over 200 steps against a Python model, the one-cycle lag, the gain cap, no unknown output, no output change off the falling edge |
+| register writes | readback, every bad write refused and flagged, the flag cleared by a write |
+| writes during the search | CHANNEL and ICP refused, the search goes on |
+| cold start at 2401, 2440, 2479, 2480, 2483 MHz | five trials from code 8, the band kept within half a step plus a count, lock and TRACK |
+| cold-start timing, defaults | 320 cycles of settling, 5 × 324 of search, lock within 800 cycles, all under 40 µs |
+| no band reaches the channel | FAILED after exactly LOCK_WAIT_CYCLES, pre high, lock never set |
+| start after lock | a second search and a second lock |
+| warm start, divider 1, 6 and 12 ns after the falling edge | TRACK from the first edge, lock after 514 to 520 cycles |
+| divider before the DTC (early by r/80 of a period) 6.3 and 6.45 ns after the falling edge, 2401 MHz, 8000 cycles | lock after 514 to 520 cycles and never lost; with the first synchroniser stage moved to the rising edge (a scratch copy of the RTL) lock came a window late at 6.3 ns and was lost at 6.45 ns |
+| 100 kHz and 1 MHz off with vtune railed | lock never declared |
+| 1 MHz off with vtune inside | lock declared, then lost on a window that misses a count |
+| vtune_high pulse after lock | loss of lock, sticky in STATUS, relock |
+| channel change 2479 to 2480 MHz | relock without loss of lock |
+| gain LMS from ±20 % at 2401, 2440, 2479, 2481 MHz | within 0.3 % of the plant's gain after 25,000 cycles |
+| integer channel and gain hold | g unchanged |
+| offset of +5 and −5 ps | bleed within 2 codes of 27 and 5, not at its limit |
+| offset of +12 ps | bleed at 31 and STATUS[4] set |
 
-## Rules for the parts still to come
+The same file lints the wrapper with `verilator --lint-only -Wall` and synthesises the logic with `yosys -p "read_slang rtl/synth_*.sv; synth -top synth_logic"`, failing on any latch. A missing tool fails its test.
 
-The gain LMS must correlate the sign with the residue minus its mean over the last 16 cycles, not with a fixed centred residue. Once the offset loop has balanced the sign, its threshold moves with the residue pattern, and a fixed centre makes the LMS run the wrong way 1 MHz from an integer channel.
+| Run | Result |
+|---|---|
+| `pytest tests/test_rtl.py` | 48 passed |
+| yosys synth | no latches, 3125 generic cells |
+| `rtl/cosim/build.sh` | in_vec 37 bits, out_vec 38 bits |
+| d_cosim run of the wrapper, 40 cycles at 2440 MHz, ctrl_preset 0x05 | 0 mismatches of p, s, code and residue against the accumulator; en 1, pre 0, band 5 from 1 ns |
+| the same with reset released at 2 ns, before the first falling edge | the accumulator stepped on the first falling edge (6.25 ns), code 403 from the second |
 
-The first stage of the lock counter's synchroniser must be clocked on the falling reference edge, which is about 6 ns from the divider edge in lock. At the rising edge the Gray count in the divider domain changes within the 411 ps range of the DTC and can be read as either count.
-
-Lock must be denied, or cleared, while vtune is outside the usable range of the pump, judged by two comparators on vtune. A loop railed 1 MHz or 100 kHz from the channel still counts exactly in most 256-cycle windows, so the count alone cannot tell.
+The d_cosim runs were copies of `benches/cosim_smoke.sp` with the new vectors, made in a scratch folder. The loop decks and `benches/cosim_smoke.sp` still use the previous vectors of 21 and 37 bits and must follow the tables above. The cocotb bench around the model is a separate bench and was not run here.
