@@ -1,0 +1,146 @@
+"""Known answers of the reference-cycle plant."""
+import statistics
+
+import pytest
+
+from model.plant import Controls, Plant, PlantParameters, channel_frequency
+
+PERIOD = 1 / 80e6
+
+
+def ratio_controls(ratio, **fields):
+    p, s = divmod(ratio, 4)
+    if s > 0 and ratio < 32:
+        p, s = 7, ratio - 28
+    return Controls(p=p, s=s, **fields)
+
+
+def run_fixed(plant, controls, cycles, first=0):
+    for k in range(first, first + cycles):
+        plant.window((k - 0.5) * PERIOD, controls)
+    return first + cycles
+
+
+def run_fractional(plant, gain, cycles, band, first=0):
+    """Accumulator of the logic: code lags p and s by one step, as the counters need."""
+    frequency = 2400 + plant.channel
+    n, k = divmod(frequency, 80)
+    accumulator = 0
+    previous = 0
+    for step in range(first, first + cycles):
+        accumulator += k
+        carry = accumulator >= 80
+        accumulator -= 80 * carry
+        controls = ratio_controls(n + carry, band=band, code=min(1023, round(gain * previous)))
+        previous = accumulator
+        plant.window((step - 0.5) * PERIOD, controls)
+    return first + cycles
+
+
+def divider_count(plant, first, cycles):
+    return sum(record.edges for record in plant.records[first:first + cycles])
+
+
+# locked loop, integer channel
+def test_integer_lock_holds_skew_at_pump_offset():
+    parameters = PlantParameters()
+    plant = Plant(parameters, channel=80)
+    band = parameters.nearest_band(channel_frequency(80))
+    run_fixed(plant, ratio_controls(31, band=band), 3000)
+
+    expected = -parameters.zero_skew_charge_c / parameters.pump_current(4)
+    skew = statistics.mean(plant.skews(1000))
+    assert skew == pytest.approx(expected, abs=0.15e-12)
+    assert abs(plant.frequency_error(1000)) < 2e3
+    assert plant.filter.vtune == pytest.approx(0.9 + (2480e6 - parameters.band_frequency(band)) / 80e6, abs=2e-3)
+
+
+def test_bleed_moves_lock_point_by_its_charge():
+    parameters = PlantParameters(jitter_s=0.0)
+    skews = {}
+    for bleed in (16, 26):
+        plant = Plant(parameters, channel=0)
+        run_fixed(plant, ratio_controls(30, band=parameters.nearest_band(2400e6), bleed=bleed), 3000)
+        skews[bleed] = statistics.mean(plant.skews(500))
+    shift = 10 * parameters.bleed_lsb_a * PERIOD / parameters.pump_current(4)
+    assert skews[26] - skews[16] == pytest.approx(-shift, rel=0.05)
+
+
+def test_sign_follows_skew_against_arbiter_offset():
+    for offset, sign in ((-5e-12, 1), (5e-12, 0)):
+        plant = Plant(PlantParameters(arbiter_offset_s=offset, jitter_s=0.0), channel=0)
+        run_fixed(plant, ratio_controls(30, band=plant.parameters.nearest_band(2400e6)), 2000)
+        assert plant.sign_mean(200) == sign
+
+
+# counts at the preset
+def test_count_over_256_cycles_at_known_offset():
+    cases = {2428.2e6: 259, 2400.1e6: 256, 2371.0e6: 252}
+    for frequency, expected in cases.items():
+        plant = Plant(PlantParameters(stuck_hz=frequency), channel=0)
+        run_fixed(plant, ratio_controls(30, pre=1), 256)
+        assert divider_count(plant, 0, 256) == expected
+
+
+def test_band_table_count_at_preset():
+    parameters = PlantParameters()
+    plant = Plant(parameters, channel=40)
+    start = run_fixed(plant, ratio_controls(30, pre=1, band=10), 300)
+    run_fixed(plant, ratio_controls(30, pre=1, band=12), 300, start)
+    assert divider_count(plant, 10, 256) == 262          # 2460 MHz
+    assert divider_count(plant, start + 10, 256) == 257  # 2412 MHz
+
+
+# DTC and fractional lock
+def test_dtc_delay_per_code():
+    parameters = PlantParameters()
+    skews = []
+    for code in (0, 400):
+        plant = Plant(PlantParameters(jitter_s=0.0, stuck_hz=2400e6), channel=0)
+        run_fixed(plant, ratio_controls(30, pre=1, code=code), 40)
+        skews.append(plant.records[-1].skew)
+    assert skews[1] - skews[0] == pytest.approx(400 / (parameters.dtc_true_gain * 80 * 2400e6), rel=1e-3)
+
+
+def test_fractional_lock_at_true_gain_only():
+    parameters = PlantParameters()
+    spread = {}
+    for scale in (1.0, 1.2):
+        plant = Plant(parameters, channel=1)
+        run_fractional(plant, parameters.dtc_true_gain * scale, 3000, parameters.nearest_band(2401e6))
+        spread[scale] = statistics.pstdev(plant.skews(800))
+        assert abs(plant.frequency_error(800)) < 20e3
+    assert spread[1.0] < 1e-12
+    assert spread[1.2] > 5 * spread[1.0]
+
+
+# vtune window
+def test_stuck_oscillator_rails_vtune_and_sets_flag():
+    for offset, flag in ((1e6, "low"), (-1e6, "high"), (-100e3, "high")):
+        plant = Plant(PlantParameters(stuck_hz=2480e6 + offset), channel=80)
+        run_fixed(plant, ratio_controls(31, band=9), 4000)
+        assert getattr(plant, flag) == 1
+        assert plant.low + plant.high == 1
+
+
+def test_flags_follow_hysteresis():
+    plant = Plant(PlantParameters(), channel=0)
+    steps = ((0.397, 1, 0), (0.4015, 1, 0), (0.403, 0, 0), (0.3985, 0, 0), (0.397, 1, 0),
+             (1.4015, 0, 0), (1.403, 0, 1), (1.3985, 0, 1), (1.397, 0, 0))
+    for vtune, low, high in steps:
+        plant.filter.hold(vtune)
+        events = []
+        plant.compare(0.0, 0, events)
+        assert (plant.low, plant.high) == (low, high)
+    plant.filter.hold(0.2)
+    plant.compare(0.0, 1, [])
+    assert plant.low == 0
+
+
+# bad inputs
+@pytest.mark.parametrize("fields", [dict(band=16), dict(code=-1), dict(code=1024), dict(p=None),
+                                    dict(bleed=32), dict(p=1, s=0)])
+def test_garbled_controls_fail(fields):
+    plant = Plant(PlantParameters(), channel=0)
+    with pytest.raises(ValueError):
+        plant.window(0.0, Controls(**fields))
