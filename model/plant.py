@@ -21,7 +21,7 @@ class PlantParameters:
     # dividers and DTC
     divider_high_s: float = 3.3e-9       # div is high for two prescaler cycles
     dtc_base_s: float = 681e-12          # code 0
-    dtc_true_gain: float = 10.066        # codes per residue step that cancel r/80 of a period
+    dtc_lsb_s: float = 0.748e-12         # dtc bench, tt
     clock_tree_s: float = 0.4e-9         # PFD reference to the logic's clock pin
     divider_wire_s: float = 0.1e-9       # counters to the logic's div pin
 
@@ -47,6 +47,10 @@ class PlantParameters:
     window_low_v: float = 0.4
     window_high_v: float = 1.4
     window_hysteresis_v: float = 0.005
+
+    def true_gain(self, frequency):
+        """DTC codes per residue step that cancel r/80 of an oscillator period."""
+        return 1 / (80 * frequency * self.dtc_lsb_s)
 
     def pump_current(self, trim):
         return self.pump_unit_a * (40 + 3 * trim)
@@ -133,7 +137,9 @@ class LoopFilter:
             integral += self.modes[2][mode] * (h * one * modal + h * h * phi2(x) * forced)
         self.v = [min(max(sum(row[mode] * next_modal[mode] for mode in range(3)), 0.0), self.vdd)
                   for row in self.modes]
-        return integral
+
+        # The pump saturates at the rails, which the linear network does not know.
+        return min(max(integral, 0.0), self.vdd * h)
 
     def inject(self, charge):
         self.v[0] = min(max(self.v[0] + charge / self.c1, 0.0), self.vdd)
@@ -169,6 +175,7 @@ class Plant:
         self.filter = LoopFilter(self.parameters, self.parameters.vtune_preset)
         self.phase = 0.0                 # oscillator cycles
         self.next_edge_phase = 30.0      # phase of the next divider edge
+        self.last_ratio = 30
         self.pending = []                # DTC output edges still to reach the PFD
         self.pfd_state = 0
         self.up_time = None
@@ -276,13 +283,13 @@ class Plant:
                 if controls.pre:
                     self.filter.hold(parameters.vtune_preset)
                 self.phase = self.next_edge_phase
-                self.next_edge_phase += 4 * controls.p + controls.s
+                self.last_ratio = 4 * controls.p + controls.s
+                self.next_edge_phase += self.last_ratio
                 edges += 1
                 arrival = time + parameters.divider_wire_s
                 events.append((arrival, "div", 1))
                 events.append((arrival + parameters.divider_high_s, "div", 0))
-                delay = parameters.dtc_base_s + controls.code / (
-                    parameters.dtc_true_gain * 80 * self.frequency(controls.band, self.filter.vtune))
+                delay = parameters.dtc_base_s + controls.code * parameters.dtc_lsb_s
                 self.pending.append(time + delay + parameters.jitter_s * self.random.gauss(0.0, 1.0))
                 continue
 
@@ -324,6 +331,10 @@ class Plant:
         if high != self.high:
             self.high = high
             events.append((time, "vtune_high", high))
+
+    def drop_edge(self):
+        """Lose the next divider edge, as a glitch in the counters would."""
+        self.next_edge_phase += self.last_ratio
 
     # observations for the checks
     def mean_frequency(self, cycles):

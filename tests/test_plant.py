@@ -99,7 +99,8 @@ def test_dtc_delay_per_code():
         plant = Plant(PlantParameters(jitter_s=0.0, stuck_hz=2400e6), channel=0)
         run_fixed(plant, ratio_controls(30, pre=1, code=code), 40)
         skews.append(plant.records[-1].skew)
-    assert skews[1] - skews[0] == pytest.approx(400 / (parameters.dtc_true_gain * 80 * 2400e6), rel=1e-3)
+    assert skews[1] - skews[0] == pytest.approx(400 * 0.748e-12, rel=1e-3)
+    assert parameters.true_gain(2400e6) == pytest.approx(6.963, abs=1e-3)
 
 
 def test_fractional_lock_at_true_gain_only():
@@ -107,7 +108,7 @@ def test_fractional_lock_at_true_gain_only():
     spread = {}
     for scale in (1.0, 1.2):
         plant = Plant(parameters, channel=1)
-        run_fractional(plant, parameters.dtc_true_gain * scale, 3000, parameters.nearest_band(2401e6))
+        run_fractional(plant, parameters.true_gain(2401e6) * scale, 3000, parameters.nearest_band(2401e6))
         spread[scale] = statistics.pstdev(plant.skews(800))
         assert abs(plant.frequency_error(800)) < 20e3
     assert spread[1.0] < 1e-12

@@ -1,0 +1,347 @@
+"""Cases of the logic bench, each a cocotb test around the plant."""
+import statistics
+
+import cocotb
+
+from benches.logic.harness import (
+    BAND, CHANNEL, COUNT, CTRL, DTC_GAIN, ENABLE, FAILED, GAIN_CAP, GAIN_LIMIT, Harness, LMS, LOCK, LOSS,
+    OFFSET_LIMIT, OVERRIDE, REFUSED, SEARCH, SEARCH_FAILED, STATUS, TRACK, VTUNE_HIGH, VTUNE_LOW, WARM,
+    state_of)
+from model.plant import PlantParameters, channel_frequency
+
+COLD_LIMIT = 3200          # 40 us, the cold-start budget
+WINDOW = 256
+SETTLED_HZ = 20e3
+
+
+def locked(status):
+    return status & LOCK and state_of(status) == TRACK
+
+
+def nearest_band(bench):
+    return bench.parameters.nearest_band(channel_frequency(bench.channel))
+
+
+def true_gain(bench):
+    return 256 * bench.parameters.true_gain(channel_frequency(bench.channel))
+
+
+async def warm(bench, lms=False, gain=None, bleed=16, band=None):
+    """Warm start at the case's channel from a stored band, gain and bleed."""
+    await bench.reset(band=nearest_band(bench) if band is None else band,
+                      gain=round(true_gain(bench)) if gain is None else gain, bleed=bleed)
+    await bench.write(CHANNEL, bench.channel)
+    await bench.write(CTRL, ENABLE | WARM | (LMS if lms else 0))
+
+
+async def settle_check(bench, limit, loss_allowed=False):
+    """Lock within limit cycles, then frequency, vtune and lock held over two more windows."""
+    waited = await bench.wait_for(locked, limit)
+    bench.check("lock", waited is not None, f"after {waited} cycles")
+    held = await bench.hold(lambda status: status & LOCK and (loss_allowed or not status & LOSS), 2 * WINDOW)
+    bench.check("lock held", held, f"status {bench.status():#06x}")
+    error = bench.plant.frequency_error(WINDOW)
+    bench.check("frequency", abs(error) < SETTLED_HZ, f"{error / 1e3:+.2f} kHz")
+    vtune = bench.plant.filter.vtune
+    bench.check("vtune in window", 0.4 < vtune < 1.4, f"{vtune:.3f} V")
+    return waited
+
+
+# cold start
+async def cold_start(dut, channel):
+    bench = Harness(dut, f"cold_{2400 + channel}", channel)
+    await bench.reset()
+    await bench.write(CHANNEL, channel)
+    await bench.write(CTRL, ENABLE | LMS)
+    waited = await settle_check(bench, COLD_LIMIT)
+    band = (await bench.read(BAND)) >> 8 & 15
+    distance = bench.parameters.band_frequency(band) - channel_frequency(channel)
+    bench.check("band found", abs(distance) <= 22e6, f"band {band}, {distance / 1e6:+.1f} MHz at the preset")
+    bench.check("cold start time", waited is not None and waited <= COLD_LIMIT, f"lock after {waited} cycles")
+    bench.finish()
+
+
+@cocotb.test()
+async def cold_2401(dut):
+    await cold_start(dut, 1)
+
+
+@cocotb.test()
+async def cold_2440(dut):
+    await cold_start(dut, 40)
+
+
+@cocotb.test()
+async def cold_2479(dut):
+    await cold_start(dut, 79)
+
+
+@cocotb.test()
+async def cold_2480(dut):
+    await cold_start(dut, 80)
+
+
+@cocotb.test()
+async def cold_2483(dut):
+    await cold_start(dut, 83)
+
+
+@cocotb.test()
+async def calibration_fails(dut):
+    """Every band lies below the channel, so the search cannot succeed."""
+    bench = Harness(dut, "calibration_fails", 40, PlantParameters(band_top_hz=2350e6))
+    await bench.reset()
+    await bench.write(CTRL, ENABLE | LMS)
+    ever_locked = False
+    for _ in range(0, 5000, 64):
+        await bench.run(64)
+        ever_locked |= bool(bench.status() & LOCK)
+        if state_of(bench.status()) == FAILED:
+            break
+    status = bench.status()
+    bench.check("failed state", state_of(status) == FAILED, f"state {state_of(status)}")
+    bench.check("search failed flag", status & SEARCH_FAILED, f"status {status:#06x}")
+    bench.check("never locked", not ever_locked)
+    await bench.run(WINDOW)
+    bench.check("loop open", int(dut.pre.value) == 1 and abs(bench.plant.filter.vtune - 0.9) < 1e-6,
+                f"pre {int(dut.pre.value)}, vtune {bench.plant.filter.vtune:.3f} V")
+    bench.finish()
+
+
+# gain LMS from a 20 % error
+async def lms_case(dut, channel, scale):
+    bench = Harness(dut, f"lms_{2400 + channel}_{'high' if scale > 1 else 'low'}", channel)
+    target = true_gain(bench)
+    await warm(bench, lms=True, gain=round(target * scale))
+    errors = []
+    for _ in range(48):
+        await bench.run(1024)
+        gain = await bench.read(DTC_GAIN)
+        errors.append(gain / target - 1)
+        dut._log.info("%s gain error %+.3f %%", bench.name, 100 * errors[-1])
+        if len(errors) >= 4 and all(abs(error) < 0.003 for error in errors[-4:]):
+            break
+    bench.check("gain converged", len(errors) >= 4 and all(abs(error) < 0.003 for error in errors[-4:]),
+                f"error {100 * errors[-1]:+.2f} % after {1024 * len(errors)} cycles")
+    residual = statistics.pstdev(bench.plant.skews(WINDOW))
+    bench.check("residual", residual < 1e-12, f"{residual * 1e12:.2f} ps rms")
+    bench.check("lock", locked(bench.status()), f"status {bench.status():#06x}")
+    bench.finish()
+
+
+@cocotb.test()
+async def lms_2401_high(dut):
+    await lms_case(dut, 1, 1.2)
+
+
+@cocotb.test()
+async def lms_2401_low(dut):
+    await lms_case(dut, 1, 0.8)
+
+
+@cocotb.test()
+async def lms_2479_high(dut):
+    await lms_case(dut, 79, 1.2)
+
+
+@cocotb.test()
+async def lms_2479_low(dut):
+    await lms_case(dut, 79, 0.8)
+
+
+@cocotb.test()
+async def lms_2481_high(dut):
+    await lms_case(dut, 81, 1.2)
+
+
+@cocotb.test()
+async def lms_2481_low(dut):
+    await lms_case(dut, 81, 0.8)
+
+
+# offset loop against the arbiter's offset
+async def offset_case(dut, channel, offset):
+    parameters = PlantParameters(arbiter_offset_s=offset)
+    bench = Harness(dut, f"offset_{2400 + channel}_{'plus' if offset > 0 else 'minus'}5ps", channel, parameters)
+    await warm(bench, lms=True)
+    await bench.run(16 * WINDOW)
+    mean = bench.plant.sign_mean(4 * WINDOW)
+    bench.check("sign balanced", 0.3 <= mean <= 0.7, f"mean {mean:.2f} over 1024 cycles")
+    charge = parameters.zero_skew_charge_c + parameters.pump_current(4) * offset
+    expected = 16 - charge / (parameters.bleed_lsb_a / parameters.reference_hz)
+    bleed = int(dut.bleed.value)
+    bench.check("bleed", abs(bleed - expected) <= 2.5, f"code {bleed}, balance at {expected:.1f}")
+    skew = statistics.mean(bench.plant.skews(4 * WINDOW))
+    bench.check("lock point", abs(skew - offset) < 1.5e-12, f"mean skew {skew * 1e12:+.2f} ps")
+    status = bench.status()
+    bench.check("no offset limit", not status & OFFSET_LIMIT, f"status {status:#06x}")
+    bench.check("lock", locked(status) and not status & LOSS, f"status {status:#06x}")
+    bench.finish()
+
+
+@cocotb.test()
+async def offset_2401_plus5ps(dut):
+    await offset_case(dut, 1, 5e-12)
+
+
+@cocotb.test()
+async def offset_2440_minus5ps(dut):
+    await offset_case(dut, 40, -5e-12)
+
+
+@cocotb.test()
+async def offset_2479_plus5ps(dut):
+    await offset_case(dut, 79, 5e-12)
+
+
+# lock detection with the divider edge near the clock's rising edge
+async def timing_case(dut, name, straddle):
+    parameters = PlantParameters()
+    if straddle:
+        # div reaches the logic within the DTC's range of the rising clock edge
+        parameters.divider_wire_s = parameters.clock_tree_s + parameters.dtc_base_s + 0.5 / 2401e6
+    bench = Harness(dut, name, 1, parameters)
+    await warm(bench, lms=True)
+    waited = await bench.wait_for(locked, 4 * WINDOW)
+    bench.check("lock", waited is not None, f"after {waited} cycles")
+    held = await bench.hold(lambda status: status & LOCK and not status & LOSS, 16 * WINDOW)
+    bench.check("no loss of lock", held, f"status {bench.status():#06x}")
+    bench.finish()
+
+
+@cocotb.test()
+async def lock_detect_delays(dut):
+    await timing_case(dut, "lock_detect_delays", straddle=False)
+
+
+@cocotb.test()
+async def lock_detect_straddle(dut):
+    await timing_case(dut, "lock_detect_straddle", straddle=True)
+
+
+# oscillator stuck off the channel
+async def stuck_case(dut, name, offset):
+    parameters = PlantParameters(stuck_hz=channel_frequency(80) + offset)
+    bench = Harness(dut, name, 80, parameters)
+    await warm(bench)
+    ever_locked = False
+    for _ in range(0, 16 * WINDOW, 64):
+        await bench.run(64)
+        ever_locked |= bool(bench.status() & LOCK)
+    status = bench.status()
+    bench.check("never locked", not ever_locked)
+    bench.check("vtune flag", status & (VTUNE_LOW | VTUNE_HIGH), f"status {status:#06x}")
+    bench.finish()
+
+
+@cocotb.test()
+async def stuck_100khz(dut):
+    await stuck_case(dut, "stuck_100khz", 100e3)
+
+
+@cocotb.test()
+async def stuck_1mhz(dut):
+    await stuck_case(dut, "stuck_1mhz", -1e6)
+
+
+# warm start, channel change, loss of lock
+@cocotb.test()
+async def warm_start(dut):
+    bench = Harness(dut, "warm_start", 40)
+    await warm(bench, lms=True, band=nearest_band(bench))
+    states = set()
+    for _ in range(8):
+        await bench.run(16)
+        states.add(state_of(bench.status()))
+    bench.check("no search", SEARCH not in states, f"states {sorted(states)}")
+    await settle_check(bench, 4 * WINDOW)
+    bench.check("band kept", int(dut.band.value) == nearest_band(bench), f"band {int(dut.band.value)}")
+    bench.finish()
+
+
+@cocotb.test()
+async def channel_2479_to_2480(dut):
+    bench = Harness(dut, "channel_2479_to_2480", 79)
+    await warm(bench, lms=True)
+    await settle_check(bench, 4 * WINDOW)
+    await bench.write(CHANNEL, 80)
+    bench.channel = bench.plant.channel = 80
+    await bench.run(WINDOW)
+    await settle_check(bench, 8 * WINDOW)
+    bench.check("channel", await bench.read(CHANNEL) == 80)
+    bench.finish()
+
+
+@cocotb.test()
+async def loss_and_relock(dut):
+    bench = Harness(dut, "loss_and_relock", 40)
+    await warm(bench, lms=True)
+    await settle_check(bench, 4 * WINDOW)
+
+    # one divider edge lost, as from a glitch in the counters
+    bench.plant.drop_edge()
+    lost = await bench.wait_for(lambda status: status & LOSS and not status & LOCK, 4 * WINDOW, step=16)
+    bench.check("loss of lock", lost is not None, f"after {lost} cycles")
+    await settle_check(bench, 16 * WINDOW, loss_allowed=True)
+    status = bench.status()
+    bench.check("loss held", status & LOSS, f"status {status:#06x}")
+    await bench.write(STATUS, LOSS)
+    await bench.run(2)
+    bench.check("loss cleared", not bench.status() & LOSS, f"status {bench.status():#06x}")
+    bench.finish()
+
+
+# refused writes
+async def refused(bench, address, data, expected_readback, readback_mask=0xFFFF):
+    before = await bench.read(address)
+    await bench.write(address, data)
+    await bench.run(2)
+    status = bench.status()
+    after = await bench.read(address)
+    bench.check("refused flag", status & REFUSED, f"status {status:#06x}")
+    bench.check("register kept", after & readback_mask == expected_readback & readback_mask,
+                f"read {after:#06x}, before {before:#06x}")
+    await bench.write(STATUS, REFUSED)
+    await bench.run(2)
+    bench.check("flag cleared", not bench.status() & REFUSED, f"status {bench.status():#06x}")
+
+
+@cocotb.test()
+async def bad_channel(dut):
+    bench = Harness(dut, "bad_channel", 40)
+    await warm(bench, lms=True)
+    await settle_check(bench, 4 * WINDOW)
+    await refused(bench, CHANNEL, 84, 40)
+    bench.check("lock kept", locked(bench.status()) and not bench.status() & LOSS, f"status {bench.status():#06x}")
+    bench.finish()
+
+
+@cocotb.test()
+async def bad_band(dut):
+    bench = Harness(dut, "bad_band", 40)
+    await warm(bench, lms=True)
+    await settle_check(bench, 4 * WINDOW)
+    band = nearest_band(bench)
+    await refused(bench, BAND, OVERRIDE | 16, band, 0xFF)
+    bench.check("band kept", int(dut.band.value) == band, f"band {int(dut.band.value)}")
+    bench.check("lock kept", locked(bench.status()) and not bench.status() & LOSS, f"status {bench.status():#06x}")
+    bench.finish()
+
+
+@cocotb.test()
+async def write_during_search(dut):
+    bench = Harness(dut, "write_during_search", 40)
+    await bench.reset()
+    await bench.write(CTRL, ENABLE | LMS)
+    reached = await bench.wait_for(lambda status: state_of(status) == SEARCH, 1000, step=16)
+    bench.check("search reached", reached is not None)
+    gain = await bench.read(DTC_GAIN)
+    await bench.write(CHANNEL, 1)
+    await bench.write(DTC_GAIN, gain // 2)
+    status = bench.status()
+    bench.check("refused flag", status & REFUSED, f"status {status:#06x}")
+    bench.check("still searching", state_of(status) == SEARCH, f"state {state_of(status)}")
+    bench.check("channel kept", await bench.read(CHANNEL) == 40)
+    bench.check("gain kept", await bench.read(DTC_GAIN) == gain)
+    await settle_check(bench, COLD_LIMIT)
+    bench.finish()

@@ -1,0 +1,142 @@
+"""Logic bench: the cocotb cases around the plant, then the Icarus reset test."""
+import argparse
+import json
+import os
+import re
+import resource
+import shutil
+import subprocess
+import sys
+import xml.etree.ElementTree as ElementTree
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[2]
+HERE = Path(__file__).resolve().parent
+TOP = "synth_logic"
+
+
+class BenchError(Exception):
+    pass
+
+
+def copy_rtl(source, target, fault):
+    """Copy the RTL, and patch the copy for a planted fault; the source is never touched."""
+    sources = sorted(source.glob("*.sv"))
+    if not sources:
+        raise BenchError(f"no SystemVerilog in {source}")
+    if target.exists():
+        shutil.rmtree(target)
+    target.mkdir(parents=True)
+    for path in sources:
+        shutil.copy2(path, target / path.name)
+    if fault:
+        patch = HERE / "faults" / f"{fault}.patch"
+        if not patch.is_file():
+            raise BenchError(f"no fault named {fault}")
+        result = subprocess.run(["patch", "-p1", "--batch", "--forward", "-d", str(target), "-i", str(patch)],
+                                capture_output=True, text=True)
+        if result.returncode != 0:
+            raise BenchError(f"fault {fault} does not apply:\n{result.stdout}{result.stderr}")
+    return sorted(target.glob("*.sv"))
+
+
+def run_cases(sources, work, case):
+    from cocotb_tools.runner import get_runner
+
+    results = work / "cases.jsonl"
+    results.unlink(missing_ok=True)
+    xml = work / "results.xml"
+    xml.unlink(missing_ok=True)
+    runner = get_runner("icarus")
+    runner.build(sources=sources, hdl_toplevel=TOP, build_dir=work / "sim", timescale=("1ps", "1ps"),
+                 always=True, log_file=work / "build.log")
+    environment = {"LOGIC_BENCH_RESULTS": str(results),
+                   "PYTHONPATH": os.pathsep.join([str(ROOT), os.environ.get("PYTHONPATH", "")])}
+    runner.test(test_module="benches.logic.cases", hdl_toplevel=TOP, build_dir=work / "sim", test_dir=work,
+                results_xml=str(xml), extra_env=environment, testcase=case, seed=1,
+                log_file=work / "cases.log")
+
+    # every case in the results file, with its checks if it finished
+    if not xml.is_file():
+        raise BenchError(f"no results from the simulation, see {work / 'cases.log'}")
+    try:
+        tests = ElementTree.parse(xml).getroot().iter("testcase")
+        names = [test.get("name") for test in tests]
+    except ElementTree.ParseError as error:
+        raise BenchError(f"unreadable results: {error}")
+    if not names:
+        raise BenchError(f"the simulation ran no case, see {work / 'cases.log'}")
+    records = {}
+    if results.is_file():
+        for line in results.read_text().splitlines():
+            record = json.loads(line)
+            records[record["case"]] = record
+    outcome = []
+    for name in names:
+        record = records.get(name)
+        if record is None:
+            outcome.append((name, [("finished", False, "the case stopped before its checks")], 0))
+        else:
+            outcome.append((name, record["checks"], record["cycles"]))
+    return outcome
+
+
+def run_reset_test(sources, work):
+    image = work / "reset_test.vvp"
+    build = subprocess.run(["iverilog", "-g2012", "-o", str(image), *map(str, sources), str(HERE / "reset_test.sv")],
+                           capture_output=True, text=True)
+    if build.returncode != 0:
+        raise BenchError(f"reset test does not build:\n{build.stderr}")
+    run = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, timeout=600)
+    (work / "reset_test.log").write_text(run.stdout + run.stderr)
+    found = re.search(r"^unknown_outputs = (\d+)$", run.stdout, re.MULTILINE)
+    if run.returncode != 0 or not found:
+        raise BenchError(f"reset test did not finish, see {work / 'reset_test.log'}")
+    for line in run.stdout.splitlines():
+        if line.startswith("output bit"):
+            print(line)
+    return int(found.group(1))
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--fault", help="planted fault, a patch in benches/logic/faults")
+    parser.add_argument("--work", type=Path, default=ROOT / "build" / "logic")
+    parser.add_argument("--case", help="run only these cases (comma-separated)")
+    arguments = parser.parse_args(argv)
+
+    rtl = Path(os.environ.get("LOGIC_RTL", ROOT / "rtl")).resolve()
+    work = arguments.work.resolve()
+    work.mkdir(parents=True, exist_ok=True)
+    for tool in ("iverilog", "vvp", "patch"):
+        if not shutil.which(tool):
+            print(f"{tool} is not on PATH", file=sys.stderr)
+            return 2
+
+    try:
+        sources = copy_rtl(rtl, work / "rtl", arguments.fault)
+        outcome = run_cases(sources, work, arguments.case)
+        unknown = run_reset_test(sources, work)
+    except (BenchError, subprocess.SubprocessError, OSError) as error:
+        print(f"logic bench cannot run: {error}", file=sys.stderr)
+        return 2
+
+    failures = 0
+    for name, checks, cycles in outcome:
+        failed = [(label, detail) for label, passed, detail in checks if not passed]
+        failures += len(failed)
+        for label, detail in failed:
+            print(f"FAIL {name}: {label} ({detail})")
+    print(f"rtl: {rtl}{' with fault ' + arguments.fault if arguments.fault else ''}")
+    print(f"cases = {len(outcome)}")
+    print(f"failures = {failures}")
+    print(f"unknown_outputs = {unknown}")
+    usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+    print(f"cpu_s = {sum(item.ru_utime + item.ru_stime for item in usage):.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    if str(ROOT) not in sys.path:
+        sys.path.insert(0, str(ROOT))
+    sys.exit(main())
