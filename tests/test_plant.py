@@ -1,8 +1,10 @@
-"""Known answers of the reference-cycle plant."""
+"""Known answers of the reference-cycle plant and of the logic bench's results."""
 import statistics
+from pathlib import Path
 
 import pytest
 
+from benches.logic.run import BenchError, collect, failed_checks, unknown_outputs
 from model.plant import Controls, Plant, PlantParameters, channel_frequency
 
 PERIOD = 1 / 80e6
@@ -145,3 +147,44 @@ def test_garbled_controls_fail(fields):
     plant = Plant(PlantParameters(), channel=0)
     with pytest.raises(ValueError):
         plant.window(0.0, Controls(**fields))
+
+
+# logic bench results
+CASES = Path(__file__).resolve().parent / "cases" / "logic"
+
+
+def test_bench_counts_failed_checks_and_stopped_cases():
+    outcome = collect(CASES / "results.xml", CASES / "cases.jsonl")
+    assert [name for name, _, _ in outcome] == ["cold_2401", "calibration_fails", "warm_start"]
+    failed = failed_checks(outcome)
+    assert [(name, label) for name, label, _ in failed] == [
+        ("calibration_fails", "never locked"), ("calibration_fails", "loop open"), ("warm_start", "finished")]
+
+
+def test_bench_results_missing_or_garbled(tmp_path):
+    with pytest.raises(BenchError):
+        collect(tmp_path / "results.xml", CASES / "cases.jsonl")
+    garbled = tmp_path / "garbled.xml"
+    garbled.write_text((CASES / "results.xml").read_text()[:300])
+    with pytest.raises(BenchError):
+        collect(garbled, CASES / "cases.jsonl")
+    empty = tmp_path / "empty.xml"
+    empty.write_text("<testsuites><testsuite name='all'/></testsuites>")
+    with pytest.raises(BenchError):
+        collect(empty, CASES / "cases.jsonl")
+    record = tmp_path / "cases.jsonl"
+    record.write_text('{"case": "cold_2401", "cycles": 3014, "checks": [["lock", tr\n')
+    with pytest.raises(BenchError):
+        collect(CASES / "results.xml", record)
+
+
+def test_reset_test_figure():
+    text = (CASES / "reset_test.log").read_text()
+    assert unknown_outputs(text) == 1
+    assert unknown_outputs(text.replace("= 1", "= 0")) == 0
+    for broken in (text.replace("unknown_outputs", "unknown"), text.replace("samples", "sample"),
+                   text + "unknown_outputs = 0\n"):
+        with pytest.raises(BenchError):
+            unknown_outputs(broken)
+    with pytest.raises(BenchError):
+        unknown_outputs(text, returncode=1)

@@ -110,16 +110,21 @@ async def calibration_fails(dut):
 
 # gain LMS from a 20 % error
 async def lms_case(dut, channel, scale):
-    bench = Harness(dut, f"lms_{2400 + channel}_{'high' if scale > 1 else 'low'}", channel)
+    # The high cases take the fast corner's loop (92 MHz/V, 0.5 pF on vtune, about 1.8 MHz) and a
+    # +5 ps arbiter, where the offset loop moves the sign's threshold with the residue pattern.
+    parameters = PlantParameters()
+    if scale > 1:
+        parameters = PlantParameters(gain_hz_per_v=92e6, c3=0.5e-12, arbiter_offset_s=5e-12)
+    bench = Harness(dut, f"lms_{2400 + channel}_{'high' if scale > 1 else 'low'}", channel, parameters)
     target = true_gain(bench)
     await warm(bench, lms=True, gain=round(target * scale))
     errors = []
-    for _ in range(48):
+    for _ in range(32):
         await bench.run(1024)
         gain = await bench.read(DTC_GAIN)
         errors.append(gain / target - 1)
         dut._log.info("%s gain error %+.3f %%", bench.name, 100 * errors[-1])
-        if len(errors) >= 4 and all(abs(error) < 0.003 for error in errors[-4:]):
+        if len(errors) >= 4 and all(abs(error) < 0.003 for error in errors[-4:]) or abs(errors[-1]) > 0.4:
             break
     bench.check("gain converged", len(errors) >= 4 and all(abs(error) < 0.003 for error in errors[-4:]),
                 f"error {100 * errors[-1]:+.2f} % after {1024 * len(errors)} cycles")

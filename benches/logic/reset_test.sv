@@ -4,7 +4,7 @@
 module reset_test;
 
   logic        clk = 1'b0;
-  logic        rst_n = 1'b0;
+  logic        rst_n;
   logic        we = 1'b0;
   logic [2:0]  addr = 3'd0;
   logic [15:0] wdata = 16'd0;
@@ -57,8 +57,9 @@ module reset_test;
   endtask
 
   initial begin
-    // asserted from time zero, no clock edge yet
-    #1000 sample("in reset before a clock edge");
+    // unknown at power-up, then asserted before any clock edge
+    #500 rst_n = 1'b0;
+    #500 sample("in reset before a clock edge");
     repeat (4) @(negedge clk);
     #100 sample("in reset");
 

@@ -56,29 +56,42 @@ def run_cases(sources, work, case):
                 results_xml=str(xml), extra_env=environment, testcase=case, seed=1,
                 log_file=work / "cases.log")
 
-    # every case in the results file, with its checks if it finished
+    outcome = collect(xml, results, work / "cases.log")
+    missing = sorted(set(case.split(",") if case else expected_cases()) - {name for name, _, _ in outcome})
+    if missing:
+        raise BenchError(f"the simulation stopped before {', '.join(missing)}, see {work / 'cases.log'}")
+    return outcome
+
+
+def expected_cases():
+    source = (HERE / "cases.py").read_text()
+    return re.findall(r"^@cocotb\.test\(\)\nasync def (\w+)\(", source, re.MULTILINE)
+
+
+def collect(xml, results, log="the simulator's log"):
+    """Every case in cocotb's results file, with its checks, or one failed check if it stopped early."""
     if not xml.is_file():
-        raise BenchError(f"no results from the simulation, see {work / 'cases.log'}")
+        raise BenchError(f"no results from the simulation, see {log}")
     try:
-        tests = ElementTree.parse(xml).getroot().iter("testcase")
-        names = [test.get("name") for test in tests]
+        names = [test.get("name") for test in ElementTree.parse(xml).getroot().iter("testcase")]
     except ElementTree.ParseError as error:
-        raise BenchError(f"unreadable results: {error}")
+        raise BenchError(f"unreadable results {xml}: {error}")
     if not names:
-        raise BenchError(f"the simulation ran no case, see {work / 'cases.log'}")
+        raise BenchError(f"the simulation ran no case, see {log}")
     records = {}
     if results.is_file():
         for line in results.read_text().splitlines():
-            record = json.loads(line)
-            records[record["case"]] = record
-    outcome = []
-    for name in names:
-        record = records.get(name)
-        if record is None:
-            outcome.append((name, [("finished", False, "the case stopped before its checks")], 0))
-        else:
-            outcome.append((name, record["checks"], record["cycles"]))
-    return outcome
+            try:
+                record = json.loads(line)
+                records[record["case"]] = (record["checks"], record["cycles"])
+            except (ValueError, KeyError, TypeError) as error:
+                raise BenchError(f"unreadable case record in {results}: {error}")
+    stopped = ([("finished", False, "the case stopped before its checks")], 0)
+    return [(name, *records.get(name, stopped)) for name in names]
+
+
+def failed_checks(outcome):
+    return [(name, label, detail) for name, checks, _ in outcome for label, passed, detail in checks if not passed]
 
 
 def run_reset_test(sources, work):
@@ -89,13 +102,17 @@ def run_reset_test(sources, work):
         raise BenchError(f"reset test does not build:\n{build.stderr}")
     run = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, timeout=600)
     (work / "reset_test.log").write_text(run.stdout + run.stderr)
-    found = re.search(r"^unknown_outputs = (\d+)$", run.stdout, re.MULTILINE)
-    if run.returncode != 0 or not found:
-        raise BenchError(f"reset test did not finish, see {work / 'reset_test.log'}")
     for line in run.stdout.splitlines():
         if line.startswith("output bit"):
             print(line)
-    return int(found.group(1))
+    return unknown_outputs(run.stdout, run.returncode)
+
+
+def unknown_outputs(text, returncode=0):
+    found = re.findall(r"^unknown_outputs = (\d+)$", text, re.MULTILINE)
+    if returncode != 0 or len(found) != 1 or "samples = " not in text:
+        raise BenchError("the reset test did not finish")
+    return int(found[0])
 
 
 def main(argv=None):
@@ -121,15 +138,12 @@ def main(argv=None):
         print(f"logic bench cannot run: {error}", file=sys.stderr)
         return 2
 
-    failures = 0
-    for name, checks, cycles in outcome:
-        failed = [(label, detail) for label, passed, detail in checks if not passed]
-        failures += len(failed)
-        for label, detail in failed:
-            print(f"FAIL {name}: {label} ({detail})")
+    failed = failed_checks(outcome)
+    for name, label, detail in failed:
+        print(f"FAIL {name}: {label} ({detail})")
     print(f"rtl: {rtl}{' with fault ' + arguments.fault if arguments.fault else ''}")
     print(f"cases = {len(outcome)}")
-    print(f"failures = {failures}")
+    print(f"failures = {len(failed)}")
     print(f"unknown_outputs = {unknown}")
     usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
     print(f"cpu_s = {sum(item.ru_utime + item.ru_stime for item in usage):.1f}")
