@@ -41,7 +41,10 @@ def copy_rtl(source, target, fault):
 
 
 def run_cases(sources, work, case):
-    from cocotb_tools.runner import get_runner
+    try:
+        from cocotb_tools.runner import get_runner
+    except ImportError as error:
+        raise BenchError(f"cocotb is not installed: {error}")
 
     results = work / "cases.jsonl"
     results.unlink(missing_ok=True)

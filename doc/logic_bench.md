@@ -1,0 +1,97 @@
+# Logic bench
+
+The logic bench runs `synth_logic` in Icarus through cocotb and closes its loops around a reference-cycle model of the analog loop (`model/plant.py`). The logic drives the plant's band, ratio, DTC code, trim, bleed, enable and preset, and the plant drives the logic's `div` as a real clock, its `sign` and the two vtune_window flags. Every case starts from a reset, so the cases do not depend on each other. After the cases an Icarus reset test looks for unknown outputs.
+
+## Plant
+
+The plant steps from one falling reference edge to the next, which is the interval over which the logic's outputs stand still. Inside it, time runs from event to event (the reference edge at the PFD, the DTC's output edges, and the divider edges), and between events the pump current is constant. The loop filter is stepped exactly in its modes, so a step can be as long as a cycle. The oscillator phase is the integral of
+
+f = f_band + K (vtune − 0.9 V), with f_band = 2700 MHz − 24 MHz × band,
+
+and a divider edge falls where the phase reaches the previous edge's phase plus 4p + s, taken from the logic at that edge. That edge, delayed by d0 + code × LSB, is the DTC output that meets the reference at a tri-state PFD. The pump puts Icp × (PFD state) into C1 plus a static bleed of (bleed − 16) × 9.3 nA, and each completed pair adds the pump's zero-skew charge. The arbiter reports sign = 1 when the DTC edge follows the reference by more than its offset, 2 ns after the later edge. The comparators flag vtune below 0.4 V or above 1.4 V with 5 mV of hysteresis. While pre is high the filter is held at 0.9 V, and while en is low the oscillator is stopped. The pump and filter saturate at 0 V and vdd.
+
+| Parameter | Value | Source |
+|---|---|---|
+| Reference | 80 MHz | architecture |
+| Band table | 2700 MHz at band 0, 24 MHz a band, at 0.9 V | vco block description, tt |
+| Oscillator gain K | 80 MHz/V (92 MHz/V in the fast LMS cases) | vco block description |
+| Icp | 5 µA × (40 + 3 × trim), 260 µA at trim 4 | pump block description |
+| Bleed | 9.3 nA a code, code 16 is zero | pump bench, tt |
+| Zero-skew charge | +0.3 fC a cycle | pump bench, tt |
+| Filter | C1 0.8 pF, R2 14 kΩ, C2 30 pF, R3 1 kΩ, C3 0.6 pF (0.5 pF fast) | architecture |
+| DTC | d0 681 ps, LSB 0.748 ps | dtc bench, tt |
+| Jitter on each DTC edge | 0.3 ps rms, seed 1 | assumed |
+| PFD reference to the logic's clock pin | 0.4 ns | estimate (two kit inverters and the clock tree) |
+| Counters to the logic's div pin | 0.1 ns | estimate |
+| div high time | 3.3 ns | counters block description |
+
+The true DTC gain at a frequency f is 1 / (80 f LSB) codes a residue step, which is 6.96 at 2401 MHz (1782 in DTC_GAIN's units). The cases preset DTC_GAIN to the true gain of their channel unless they test the LMS.
+
+In lock the DTC edge meets the reference at the PFD, so the divider edge reaches the logic d0 + code × LSB + 0.4 ns − 0.1 ns before the logic's rising clock edge, that is 1.0 to 1.4 ns before it at tt. The falling edge, which launches p, s and the code and clocks the lock counter's first stage, is then more than 4.8 ns away from every divider edge.
+
+`tests/test_plant.py` checks the plant against known answers: a locked integer channel holds its skew at −(zero-skew charge) / Icp and its frequency within 2 kHz, ten bleed codes move the lock point by 10 × 9.3 nA × 12.5 ns / Icp, the counts over 256 cycles at the preset for fixed frequencies (259 at 2428.2 MHz, 252 at 2371 MHz) and for bands 10 and 12, the DTC delay of 400 codes, the fractional lock at 2401 MHz that leaves under 1 ps rms only at the true gain, the comparators' hysteresis, and that a garbled control (band 16, code −1, a ratio under 12) is refused. It also checks the runner's parsing on the inputs in `tests/cases/logic/`.
+
+## Running
+
+```
+python3 -m benches.logic.run [--fault NAME] [--case NAME,NAME] [--work build/logic]
+```
+
+from the project root, with cocotb 2.1 and Icarus 13 on the path. The RTL comes from the folder in `LOGIC_RTL`, `rtl/` of the checkout by default. The runner copies it into the work folder, applies a planted fault to the copy when asked, builds it with `iverilog -g2012`, runs the cases and then the reset test, and prints:
+
+| Figure | Meaning |
+|---|---|
+| cases | cases run |
+| failures | failed checks over all cases; a case that stops before its checks counts one |
+| unknown_outputs | output bits seen as x or z in the reset test |
+| cpu_s | CPU seconds of the runner and its simulators |
+
+Each failed check is listed above the figures as `FAIL case: check (detail)`, and a failing case never stops the run. The runner exits non-zero only when the bench cannot run: a missing tool, RTL that does not build, a fault patch that does not apply, a simulator that stops before every case has reported, or a reset test without its figure. `LOGIC_BENCH_TRACE=folder` writes one line per cycle and case (controls, vtune, frequency, skew, sign, status), which is how the failures below were read.
+
+## Cases
+
+Lock below means STATUS lock with the sequencer in TRACK, and "lock held" means lock with no loss of lock over the next two 256-cycle windows. The frequency check compares the plant's mean frequency over the last window with the channel (20 kHz), and the vtune check asks for 0.4 to 1.4 V.
+
+| Case | What it does | Checks |
+|---|---|---|
+| cold_2401, cold_2440, cold_2479, cold_2480, cold_2483 | reset, CHANNEL written, CTRL enable and LMS enable; settling, band search and acquisition | lock within 3200 cycles (40 µs) of enable, lock held, frequency, vtune, the band found within 22 MHz of the channel at 0.9 V |
+| calibration_fails | as a cold start at 2440 MHz with band 0 at 2350 MHz, so no band reaches the channel even with vtune at vdd (2422 MHz) | state FAILED, STATUS band search failed, lock never set, pre high and vtune held at 0.9 V a window later |
+| lms_2401, lms_2479, lms_2481 (high, low) | warm start with DTC_GAIN 20 % above or below the true gain, LMS on; the high cases use the fast loop (92 MHz/V, 0.5 pF) and a +5 ps arbiter | DTC_GAIN read every 1024 cycles, the last four within 0.3 % of the true gain (at most 32 reads), skew under 1 ps rms over the last window, lock |
+| offset_2401_plus5ps, offset_2440_minus5ps, offset_2479_plus5ps | warm start with the arbiter offset at ±5 ps, 16 windows | sign mean 0.3 to 0.7 over 1024 cycles, bleed within 2.5 codes of the code that balances the pump at that offset, mean skew within 1.5 ps of the offset, offset limit clear, lock without loss |
+| lock_detect_delays | warm start at 2401 MHz with the delays above | lock within four windows, then no loss of lock over 16 windows |
+| lock_detect_straddle | as lock_detect_delays with 1.29 ns on the div path, so the divider edge reaches the logic within ±0.21 ns of the rising clock edge as the code moves | as lock_detect_delays |
+| stuck_100khz, stuck_1mhz | warm start at 2480 MHz with the oscillator stuck 100 kHz above or 1 MHz below the channel, 16 windows | lock never set, a vtune flag set in STATUS |
+| warm_start | warm start at 2440 MHz from the stored band, gain and bleed | the sequencer never in SEARCH, lock within four windows, lock held, frequency, vtune, band kept |
+| channel_2479_to_2480 | warm start at 2479 MHz, lock, then CHANNEL written to 80 | relock within eight windows, lock held, frequency, vtune, CHANNEL reads 80 |
+| loss_and_relock | warm start at 2440 MHz, lock, then one divider edge lost | STATUS loss of lock with lock clear within four windows, relock within 16, loss still set, loss cleared by writing 1 |
+| bad_channel | in lock at 2440 MHz, CHANNEL written with 84 | refused flag set, CHANNEL still 40, flag cleared by writing 1, lock kept |
+| bad_band | in lock, BAND written with override and code 16 | refused flag, BAND unchanged, band output unchanged, flag cleared, lock kept |
+| write_during_search | cold start at 2440 MHz, CHANNEL and DTC_GAIN written during the search | refused flag, still searching, CHANNEL and DTC_GAIN unchanged, then a normal lock |
+
+A warm start resets with the band, gain and bleed presets, writes CHANNEL and then CTRL with enable and warm start, because the channel has no preset input.
+
+The straddle case is the placement that finding R2 of the design review warns about. It passes only because the lock counter's first synchroniser stage is on the falling edge, and it is the case that catches the planted fault below. The delays case shows that at the estimated delays the divider edge sits clear of both clock edges.
+
+## Reset test
+
+`benches/logic/reset_test.sv` leaves rst_n unknown for 500 ps, asserts it before any clock edge, and samples every output bit 500 ps later, again after four falling edges in reset, on every falling edge for 64 cycles after release, through a read of every register, for 512 cycles after an enable, and after a second reset with the warm-start CTRL preset. A free-running div and defined inputs are applied throughout. The figure is the number of output bits that were x or z at any sample.
+
+## Planted fault
+
+`--fault sync_rising` applies `benches/logic/faults/sync_rising.patch` to the copy of the RTL. It moves the lock counter's synchroniser (both stages) to the rising reference edge, which is a slip the R2 rule warns against. The patch begins with a note that it is a deliberate test bug. rtl/ itself is never changed.
+
+A second slip, the gain LMS correlating the sign with a fixed centre (39.5) instead of the mean of the last 16 residues, was tried by hand on a copy and is not kept as a patch: the three LMS cases it was run on all failed, with the gain running away to +70 % (2401 and 2481 MHz, high) and −29 % (2479 MHz, low).
+
+## Results
+
+| Run | RTL | cases | failures | unknown_outputs | cpu_s |
+|---|---|---|---|---|---|
+| bench | logic worktree at 72f996f with edits not yet committed | 25 | 0 | 0 | 52.4 |
+| bench with sync_rising | same | 25 | 2 (lock_detect_straddle: lock, no loss of lock) | 0 | 43.3 |
+
+These runs were made on the logic while it was still being written, on one core shared with other work, and are to be repeated on the merged rtl/. No run was made at any corner other than the plant's tt values, since the RTL has none.
+
+## Open items
+
+- The clock-tree and div path delays are estimates. They should be replaced by the routed logic's clock insertion delay from the flow and by the counters' and DTC's delays from the transistor run.
+- The plant takes the pump's mismatch as one fixed charge a cycle and does not follow its dependence on vtune that the pump bench shows (−2.6 fC at 0.4 V, +0.7 fC at vdd − 0.4 V at tt).
