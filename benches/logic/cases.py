@@ -200,8 +200,8 @@ async def offset_2479_plus5ps(dut):
 
 
 # lock detection with the divider edge near the clock's rising edge
-async def timing_case(dut, name, straddle):
-    parameters = PlantParameters()
+async def timing_case(dut, name, straddle, parameters=None):
+    parameters = parameters or PlantParameters()
     if straddle:
         # div reaches the logic within the DTC's range of the rising clock edge
         parameters.divider_wire_s = parameters.clock_tree_s + parameters.dtc_base_s + 0.5 / 2401e6
@@ -217,6 +217,12 @@ async def timing_case(dut, name, straddle):
 @cocotb.test()
 async def lock_detect_delays(dut):
     await timing_case(dut, "lock_detect_delays", straddle=False)
+
+
+@cocotb.test()
+async def lock_detect_ss(dut):
+    await timing_case(dut, "lock_detect_ss", straddle=False,
+                      parameters=PlantParameters(dtc_base_s=882e-12, dtc_lsb_s=1.057e-12))
 
 
 @cocotb.test()
