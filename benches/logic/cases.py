@@ -323,7 +323,24 @@ async def bad_channel(dut):
     await warm(bench, lms=True)
     await settle_check(bench, 4 * WINDOW)
     await refused(bench, CHANNEL, 84, 40)
+    await refused(bench, COUNT, 0x1234, await bench.read(COUNT), 0x03FF)
     bench.check("lock kept", locked(bench.status()) and not bench.status() & LOSS, f"status {bench.status():#06x}")
+    bench.finish()
+
+
+@cocotb.test()
+async def gain_limit(dut):
+    """A DTC_GAIN write of 16 is capped so that residue 79 asks for no more than full scale."""
+    bench = Harness(dut, "gain_limit", 1)
+    await warm(bench)
+    await bench.run(WINDOW)
+    await bench.write(DTC_GAIN, 16 * 256)
+    await bench.run(2 * 80)
+    gain = await bench.read(DTC_GAIN)
+    bench.check("gain capped", gain == GAIN_CAP, f"read {gain}")
+    bench.check("gain limit flag", bench.status() & GAIN_LIMIT, f"status {bench.status():#06x}")
+    largest = max(bench.codes)
+    bench.check("largest code", largest == 1023, f"{largest}")
     bench.finish()
 
 

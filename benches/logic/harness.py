@@ -1,5 +1,6 @@
 """The logic in Icarus with the plant around it, and the checks each case records."""
 import heapq
+from collections import deque
 import json
 import os
 
@@ -37,6 +38,7 @@ class Harness:
         self.checks = []
         self.events = []
         self.cycles = 0
+        self.codes = deque(maxlen=256)
 
     # checks
     def check(self, label, passed, detail=""):
@@ -93,6 +95,7 @@ class Harness:
             await ReadOnly()
             now = get_sim_time("ps")
             controls = self.controls()
+            self.codes.append(controls.code)
             for time, pin, value in self.plant.window(now * 1e-12, controls):
                 heapq.heappush(self.events, (round(time * 1e12), pin, value))
             self.cycles += 1

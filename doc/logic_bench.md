@@ -65,7 +65,8 @@ Lock below means STATUS lock with the sequencer in TRACK, and "lock held" means 
 | warm_start | warm start at 2440 MHz from the stored band, gain and bleed | the sequencer never in SEARCH, lock within four windows, lock held, frequency, vtune, band kept |
 | channel_2479_to_2480 | warm start at 2479 MHz, lock, then CHANNEL written to 80 | relock within eight windows, lock held, frequency, vtune, CHANNEL reads 80 |
 | loss_and_relock | warm start at 2440 MHz, lock, then one divider edge lost | STATUS loss of lock with lock clear within four windows, relock within 16, loss still set, loss cleared by writing 1 |
-| bad_channel | in lock at 2440 MHz, CHANNEL written with 84 | refused flag set, CHANNEL still 40, flag cleared by writing 1, lock kept |
+| gain_limit | warm start at 2401 MHz with the LMS off, DTC_GAIN written with 16.0 | DTC_GAIN reads 3315 (1023/79), STATUS gain at limit, the largest code over the next 160 cycles is 1023 |
+| bad_channel | in lock at 2440 MHz, CHANNEL written with 84, then COUNT written | refused flag set each time, CHANNEL still 40, the search count unchanged, flag cleared by writing 1, lock kept |
 | bad_band | in lock, BAND written with override and code 16 | refused flag, BAND unchanged, band output unchanged, flag cleared, lock kept |
 | write_during_search | cold start at 2440 MHz, CHANNEL and DTC_GAIN written during the search | refused flag, still searching, CHANNEL and DTC_GAIN unchanged, then a normal lock |
 
