@@ -84,6 +84,13 @@ def test_count_over_256_cycles_at_known_offset():
         assert divider_count(plant, 0, 256) == expected
 
 
+def test_frequency_error_sign_and_size():
+    for offset in (0.5e6, -2e6):
+        plant = Plant(PlantParameters(stuck_hz=2401e6 + offset), channel=1)
+        run_fixed(plant, ratio_controls(30, pre=1), 300)
+        assert plant.frequency_error(256) == pytest.approx(offset, abs=1.0)
+
+
 def test_band_table_count_at_preset():
     parameters = PlantParameters()
     plant = Plant(parameters, channel=40)
