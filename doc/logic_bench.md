@@ -57,7 +57,7 @@ Lock below means STATUS lock with the sequencer in TRACK, and "lock held" means 
 | cold_2401, cold_2440, cold_2479, cold_2480, cold_2483 | reset, CHANNEL written, CTRL enable and LMS enable; settling, band search and acquisition | lock within 3200 cycles (40 µs) of enable, lock held, frequency, vtune, the band found within 22 MHz of the channel at 0.9 V |
 | calibration_fails | as a cold start at 2440 MHz with band 0 at 2350 MHz, so no band reaches the channel even with vtune at vdd (2422 MHz) | state FAILED, STATUS band search failed, lock never set, pre high and vtune held at 0.9 V a window later |
 | lms_2401, lms_2479, lms_2481 (high, low) | warm start with DTC_GAIN 20 % above or below the true gain, LMS on; the high cases use the fast loop (92 MHz/V, 0.5 pF) and a +5 ps arbiter | DTC_GAIN read every 1024 cycles, the last four within 0.3 % of the true gain (at most 32 reads), skew under 1 ps rms over the last window, lock |
-| offset_2401_plus5ps, offset_2440_minus5ps, offset_2479_plus5ps | warm start with the arbiter offset at ±5 ps, 16 windows | sign mean 0.3 to 0.7 over 1024 cycles, bleed within 2.5 codes of the code that balances the pump at that offset, mean skew within 1.5 ps of the offset, offset limit clear, lock without loss |
+| offset_2401_plus5ps, offset_2440_minus5ps, offset_2479_plus5ps | warm start with the arbiter offset at ±5 ps, 16 windows | sign mean 0.3 to 0.7 over 1024 cycles, bleed within 2.5 codes of the code that balances the pump at that offset, mean skew within 1.5 ps of the offset, skew under 1 ps rms (the residual after the DTC), offset limit clear, lock without loss |
 | lock_detect_delays | warm start at 2401 MHz with the delays above | lock within four windows, then no loss of lock over 16 windows |
 | lock_detect_ss | as lock_detect_delays with the DTC at ss (d0 882 ps, LSB 1.057 ps from the dtc bench) | as lock_detect_delays |
 | lock_detect_straddle | as lock_detect_delays with 1.29 ns on the div path, so the divider edge reaches the logic within ±0.21 ns of the rising clock edge as the code moves | as lock_detect_delays |
