@@ -137,7 +137,7 @@ def main(argv=None):
         sources = copy_rtl(rtl, work / "rtl", arguments.fault)
         outcome = run_cases(sources, work, arguments.case)
         unknown = run_reset_test(sources, work)
-    except (BenchError, subprocess.SubprocessError, OSError) as error:
+    except (BenchError, RuntimeError, subprocess.SubprocessError, OSError) as error:
         print(f"logic bench cannot run: {error}", file=sys.stderr)
         return 2
 
