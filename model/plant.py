@@ -165,7 +165,8 @@ class CycleRecord:
 class Plant:
     """Steps the loop between falling reference edges and gives the events the logic sees.
 
-    Times are seconds of the logic's clock, whose rising edges are at k/reference_hz.
+    Times are in seconds at the logic's clock pin. Each window starts at a falling edge, and the
+    reference reaches the PFD clock_tree_s before the rising edge half a period later.
     """
 
     def __init__(self, parameters=None, channel=40):
