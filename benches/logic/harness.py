@@ -1,8 +1,8 @@
 """The logic in Icarus with the plant around it, and the checks each case records."""
 import heapq
-from collections import deque
 import json
 import os
+from collections import deque
 
 from cocotb import start_soon
 from cocotb.clock import Clock
