@@ -86,14 +86,14 @@ A second slip, the gain LMS correlating the sign with a fixed centre (39.5) inst
 
 ## Results
 
-Both runs below used the bench at commit 62bcfd9 and the logic at commit 9bf8b93 of the logic's own branch, taken through `LOGIC_RTL`, on one core shared with other work.
+Both runs below used the bench at commit c66eba6 and the logic at commit 9bf8b93 of the logic's own branch, taken through `LOGIC_RTL`, on one core shared with other work.
 
 | Run | cases | failures | unknown_outputs | cpu_s |
 |---|---|---|---|---|
-| bench | 27 | 0 | 0 | 46.1 |
-| bench with sync_rising | 27 | 2 (lock_detect_straddle: lock, no loss of lock) | 0 | 35.0 |
+| bench | 27 | 0 | 0 | 46.0 |
+| bench with sync_rising | 27 | 2 (lock_detect_straddle: lock, no loss of lock) | 0 | 47.3 |
 
-Some figures from the clean run: the cold starts locked 2496 cycles (2401 and 2440 MHz) and 2752 cycles (2479, 2480 and 2483 MHz) after enable, 34.4 µs at most, with the band found 1 to 11 MHz from the channel at 0.9 V and the frequency within 0.5 kHz. The LMS came within 0.3 % after 6144 to 8192 cycles from ±20 %, leaving 0.40 to 0.48 ps rms at the PFD. The offset loop settled the bleed at codes 2, 25 and 2 against balance points of 2.2, 24.6 and 2.2, with the mean skew within 0.11 ps of the arbiter's offset. These figures come from the plant at its tt values. The bench has not yet been run on the merged rtl/ of main.
+Some figures from the clean run: the cold starts locked 2496 cycles (2401 and 2440 MHz) and 2752 cycles (2479, 2480 and 2483 MHz) after enable, 34.4 µs at most, with the band found 1 to 11 MHz from the channel at 0.9 V and the frequency within 0.5 kHz. The LMS came within 0.3 % after 6144 to 8192 cycles from ±20 %, leaving 0.40 to 0.48 ps rms at the PFD. The offset loop settled the bleed at codes 2, 25 and 2 against balance points of 2.2, 24.6 and 2.2, with the mean skew within 0.11 ps of the arbiter's offset. These figures come from the plant at its tt values, and a rerun gave the same case records, because every seed is fixed. The bench has not yet been run on the merged rtl/ of main.
 
 ## Open items
 
