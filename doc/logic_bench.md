@@ -46,7 +46,7 @@ from the project root, with cocotb 2.1 and Icarus 13 on the path. The RTL comes 
 | unknown_outputs | output bits seen as x or z in the reset test |
 | cpu_s | CPU seconds of the runner and its simulators |
 
-Each failed check is listed above the figures as `FAIL case: check (detail)`, and a failing case never stops the run. The runner exits non-zero only when the bench cannot run: a missing tool, RTL that does not build, a fault patch that does not apply, a simulator that stops before every case has reported, or a reset test without its figure. `LOGIC_BENCH_TRACE=folder` writes one line per cycle and case (controls, vtune, frequency, skew, sign, status), which is how the failures below were read.
+Each failed check is listed above the figures as `FAIL case: check (detail)`, and a failing case never stops the run. The runner exits non-zero only when the bench cannot run: a missing tool, RTL that does not build, a fault patch that does not apply, a simulator that stops before every case has reported, or a reset test without its figure. `LOGIC_BENCH_TRACE=folder` writes one line per cycle and case (controls, vtune, frequency, skew, sign, status), which is the quickest way into a failing case.
 
 ## Cases
 
