@@ -1,0 +1,197 @@
+"""Known answers of the reference-cycle plant and of the logic bench's results."""
+import statistics
+from pathlib import Path
+
+import pytest
+
+from benches.logic.run import BenchError, collect, failed_checks, unknown_outputs
+from model.plant import Controls, Plant, PlantParameters, channel_frequency
+
+PERIOD = 1 / 80e6
+
+
+def ratio_controls(ratio, **fields):
+    p, s = divmod(ratio, 4)
+    if s > 0 and ratio < 32:
+        p, s = 7, ratio - 28
+    return Controls(p=p, s=s, **fields)
+
+
+def run_fixed(plant, controls, cycles, first=0):
+    for k in range(first, first + cycles):
+        plant.window((k - 0.5) * PERIOD, controls)
+    return first + cycles
+
+
+def run_fractional(plant, gain, cycles, band, first=0):
+    """Accumulator of the logic: code lags p and s by one step, as the counters need."""
+    frequency = 2400 + plant.channel
+    n, k = divmod(frequency, 80)
+    accumulator = 0
+    previous = 0
+    for step in range(first, first + cycles):
+        accumulator += k
+        carry = accumulator >= 80
+        accumulator -= 80 * carry
+        controls = ratio_controls(n + carry, band=band, code=min(1023, round(gain * previous)))
+        previous = accumulator
+        plant.window((step - 0.5) * PERIOD, controls)
+    return first + cycles
+
+
+def divider_count(plant, first, cycles):
+    return sum(record.edges for record in plant.records[first:first + cycles])
+
+
+# locked loop, integer channel
+def test_integer_lock_holds_skew_at_pump_offset():
+    parameters = PlantParameters()
+    plant = Plant(parameters, channel=80)
+    band = parameters.nearest_band(channel_frequency(80))
+    run_fixed(plant, ratio_controls(31, band=band), 3000)
+
+    expected = -parameters.zero_skew_charge_c / parameters.pump_current(4)
+    skew = statistics.mean(plant.skews(1000))
+    assert skew == pytest.approx(expected, abs=0.15e-12)
+    assert abs(plant.frequency_error(1000)) < 2e3
+    assert plant.filter.vtune == pytest.approx(0.9 + (2480e6 - parameters.band_frequency(band)) / 80e6, abs=2e-3)
+
+
+def test_bleed_moves_lock_point_by_its_charge():
+    parameters = PlantParameters(jitter_s=0.0)
+    skews = {}
+    for bleed in (16, 26):
+        plant = Plant(parameters, channel=0)
+        run_fixed(plant, ratio_controls(30, band=parameters.nearest_band(2400e6), bleed=bleed), 3000)
+        skews[bleed] = statistics.mean(plant.skews(500))
+    shift = 10 * parameters.bleed_lsb_a * PERIOD / parameters.pump_current(4)
+    assert skews[26] - skews[16] == pytest.approx(-shift, rel=0.05)
+
+
+def test_sign_follows_skew_against_arbiter_offset():
+    for offset, sign in ((-5e-12, 1), (5e-12, 0)):
+        plant = Plant(PlantParameters(arbiter_offset_s=offset, jitter_s=0.0), channel=0)
+        run_fixed(plant, ratio_controls(30, band=plant.parameters.nearest_band(2400e6)), 2000)
+        assert plant.sign_mean(200) == sign
+
+
+# counts at the preset
+def test_count_over_256_cycles_at_known_offset():
+    cases = {2428.2e6: 259, 2400.1e6: 256, 2371.0e6: 252}
+    for frequency, expected in cases.items():
+        plant = Plant(PlantParameters(stuck_hz=frequency), channel=0)
+        run_fixed(plant, ratio_controls(30, pre=1), 256)
+        assert divider_count(plant, 0, 256) == expected
+
+
+def test_frequency_error_sign_and_size():
+    for offset in (0.5e6, -2e6):
+        plant = Plant(PlantParameters(stuck_hz=2401e6 + offset), channel=1)
+        run_fixed(plant, ratio_controls(30, pre=1), 300)
+        assert plant.frequency_error(256) == pytest.approx(offset, abs=1.0)
+
+
+def test_band_table_count_at_preset():
+    parameters = PlantParameters()
+    plant = Plant(parameters, channel=40)
+    start = run_fixed(plant, ratio_controls(30, pre=1, band=10), 300)
+    run_fixed(plant, ratio_controls(30, pre=1, band=12), 300, start)
+    assert divider_count(plant, 10, 256) == 262          # 2460 MHz
+    assert divider_count(plant, start + 10, 256) == 257  # 2412 MHz
+
+
+# DTC and fractional lock
+def test_dtc_delay_per_code():
+    parameters = PlantParameters()
+    skews = []
+    for code in (0, 400):
+        plant = Plant(PlantParameters(jitter_s=0.0, stuck_hz=2400e6), channel=0)
+        run_fixed(plant, ratio_controls(30, pre=1, code=code), 40)
+        skews.append(plant.records[-1].skew)
+    assert skews[1] - skews[0] == pytest.approx(400 * 0.748e-12, rel=1e-3)
+    assert parameters.true_gain(2400e6) == pytest.approx(6.963, abs=1e-3)
+
+
+def test_fractional_lock_at_true_gain_only():
+    parameters = PlantParameters()
+    spread = {}
+    for scale in (1.0, 1.2):
+        plant = Plant(parameters, channel=1)
+        run_fractional(plant, parameters.true_gain(2401e6) * scale, 3000, parameters.nearest_band(2401e6))
+        spread[scale] = statistics.pstdev(plant.skews(800))
+        assert abs(plant.frequency_error(800)) < 20e3
+    assert spread[1.0] < 1e-12
+    assert spread[1.2] > 5 * spread[1.0]
+
+
+# vtune window
+def test_stuck_oscillator_rails_vtune_and_sets_flag():
+    for offset, flag in ((1e6, "low"), (-1e6, "high"), (-100e3, "high")):
+        plant = Plant(PlantParameters(stuck_hz=2480e6 + offset), channel=80)
+        run_fixed(plant, ratio_controls(31, band=9), 4000)
+        assert getattr(plant, flag) == 1
+        assert plant.low + plant.high == 1
+
+
+def test_flags_follow_hysteresis():
+    plant = Plant(PlantParameters(), channel=0)
+    steps = ((0.397, 1, 0), (0.4015, 1, 0), (0.403, 0, 0), (0.3985, 0, 0), (0.397, 1, 0),
+             (1.4015, 0, 0), (1.403, 0, 1), (1.3985, 0, 1), (1.397, 0, 0))
+    for vtune, low, high in steps:
+        plant.filter.hold(vtune)
+        events = []
+        plant.compare(0.0, 0, events)
+        assert (plant.low, plant.high) == (low, high)
+    plant.filter.hold(0.2)
+    plant.compare(0.0, 1, [])
+    assert plant.low == 0
+
+
+# bad inputs
+@pytest.mark.parametrize("fields", [dict(band=16), dict(code=-1), dict(code=1024), dict(p=None),
+                                    dict(bleed=32), dict(p=1, s=0)])
+def test_garbled_controls_fail(fields):
+    plant = Plant(PlantParameters(), channel=0)
+    with pytest.raises(ValueError):
+        plant.window(0.0, Controls(**fields))
+
+
+# logic bench results
+CASES = Path(__file__).resolve().parent / "cases" / "logic"
+
+
+def test_bench_counts_failed_checks_and_stopped_cases():
+    outcome = collect(CASES / "results.xml", CASES / "cases.jsonl")
+    assert [name for name, _, _ in outcome] == ["cold_2401", "calibration_fails", "warm_start"]
+    failed = failed_checks(outcome)
+    assert [(name, label) for name, label, _ in failed] == [
+        ("calibration_fails", "never locked"), ("calibration_fails", "loop open"), ("warm_start", "finished")]
+
+
+def test_bench_results_missing_or_garbled(tmp_path):
+    with pytest.raises(BenchError):
+        collect(tmp_path / "results.xml", CASES / "cases.jsonl")
+    garbled = tmp_path / "garbled.xml"
+    garbled.write_text((CASES / "results.xml").read_text()[:300])
+    with pytest.raises(BenchError):
+        collect(garbled, CASES / "cases.jsonl")
+    empty = tmp_path / "empty.xml"
+    empty.write_text("<testsuites><testsuite name='all'/></testsuites>")
+    with pytest.raises(BenchError):
+        collect(empty, CASES / "cases.jsonl")
+    record = tmp_path / "cases.jsonl"
+    record.write_text('{"case": "cold_2401", "cycles": 3014, "checks": [["lock", tr\n')
+    with pytest.raises(BenchError):
+        collect(CASES / "results.xml", record)
+
+
+def test_reset_test_figure():
+    text = (CASES / "reset_test.log").read_text()
+    assert unknown_outputs(text) == 1
+    assert unknown_outputs(text.replace("= 1", "= 0")) == 0
+    for broken in (text.replace("unknown_outputs", "unknown"), text.replace("samples", "sample"),
+                   text + "unknown_outputs = 0\n"):
+        with pytest.raises(BenchError):
+            unknown_outputs(broken)
+    with pytest.raises(BenchError):
+        unknown_outputs(text, returncode=1)
