@@ -33,7 +33,7 @@ def copy_rtl(source, target, fault):
         patch = HERE / "faults" / f"{fault}.patch"
         if not patch.is_file():
             raise BenchError(f"no fault named {fault}")
-        result = subprocess.run(["patch", "-p1", "--batch", "--forward", "-d", str(target), "-i", str(patch)],
+        result = subprocess.run(["patch", "-p2", "--batch", "--forward", "-d", str(target), "-i", str(patch)],
                                 capture_output=True, text=True)
         if result.returncode != 0:
             raise BenchError(f"fault {fault} does not apply:\n{result.stdout}{result.stderr}")
