@@ -6,24 +6,27 @@ vrst rstn 0 pwl(0 0 30n 0 30.05n 1.8)
 vsign sign 0 0
 vhi hi 0 1.8
 
-* input vector: clock rst_n sign band[3:0] gain[13:0]
-* band 5 (0101), gain 2577 (10.066, 00 1010 0001 0001)
-aref [ref rstn sign
+* input vector: clock rst_n sign div low high band[3:0] gain[13:0] bleed[4:0] ctrl[7:0]
+aref [ref rstn sign 0 0 0
 + 0 hi 0 hi
-+ 0 0 hi 0 hi 0 0 0 0 hi 0 0 0 hi]
-+ [d_ref d_rstn d_sign
++ 0 0 hi 0 hi 0 0 0 0 hi 0 0 0 hi
++ hi 0 0 0 0
++ 0 0 0 0 0 hi 0 hi]
++ [d_ref d_rstn d_sign d_div d_low d_high
 + d_bi3 d_bi2 d_bi1 d_bi0
-+ d_g13 d_g12 d_g11 d_g10 d_g9 d_g8 d_g7 d_g6 d_g5 d_g4 d_g3 d_g2 d_g1 d_g0] tobit
++ d_g13 d_g12 d_g11 d_g10 d_g9 d_g8 d_g7 d_g6 d_g5 d_g4 d_g3 d_g2 d_g1 d_g0
++ d_l4 d_l3 d_l2 d_l1 d_l0 d_k7 d_k6 d_k5 d_k4 d_k3 d_k2 d_k1 d_k0] tobit
 .model tobit adc_bridge(in_low=0.9 in_high=0.9 rise_delay=10p fall_delay=10p)
 
 * The library path is relative to the run folder build/work/rtl.
-acore [d_ref d_rstn d_sign
+acore [d_ref d_rstn d_sign d_div d_low d_high
 + d_bi3 d_bi2 d_bi1 d_bi0
-+ d_g13 d_g12 d_g11 d_g10 d_g9 d_g8 d_g7 d_g6 d_g5 d_g4 d_g3 d_g2 d_g1 d_g0]
++ d_g13 d_g12 d_g11 d_g10 d_g9 d_g8 d_g7 d_g6 d_g5 d_g4 d_g3 d_g2 d_g1 d_g0
++ d_l4 d_l3 d_l2 d_l1 d_l0 d_k7 d_k6 d_k5 d_k4 d_k3 d_k2 d_k1 d_k0]
 + [d_en d_pre d_b3 d_b2 d_b1 d_b0 d_p3 d_p2 d_p1 d_p0 d_s1 d_s0
 + d_c9 d_c8 d_c7 d_c6 d_c5 d_c4 d_c3 d_c2 d_c1 d_c0
 + d_t2 d_t1 d_t0 d_o4 d_o3 d_o2 d_o1 d_o0
-+ d_r6 d_r5 d_r4 d_r3 d_r2 d_r1 d_r0] logic
++ d_r6 d_r5 d_r4 d_r3 d_r2 d_r1 d_r0 d_lock] logic
 .model logic d_cosim simulation="../../cosim/synth_cosim.so" delay=300p
 
 * output vector: en pre band[3:0] p[3:0] s[1:0] code[9:0] trim[2:0] bleed[4:0] r[6:0]

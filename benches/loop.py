@@ -310,13 +310,18 @@ def prepare_loop_folder(rundir, corner, behavioural=None):
 
 # transistor run
 
-LOGIC_INPUTS = ["clock", "rst_n", "sign"] + [f"band{b}" for b in (3, 2, 1, 0)] + [f"gain{b}" for b in range(13, -1, -1)]
+# the wrapper's vectors, MSB first
+LOGIC_INPUTS = (["clock", "rst_n", "sign", "div", "vtune_low", "vtune_high"]
+                + [f"band{b}" for b in (3, 2, 1, 0)] + [f"gain{b}" for b in range(13, -1, -1)]
+                + [f"blee{b}" for b in range(4, -1, -1)] + [f"ctrl{b}" for b in range(7, -1, -1)])
 LOGIC_OUTPUTS = (["en", "pre"] + [f"b{b}" for b in (3, 2, 1, 0)] + [f"p{b}" for b in (3, 2, 1, 0)]
                  + ["s1", "s0"] + [f"c{b}" for b in range(9, -1, -1)] + ["t2", "t1", "t0"]
-                 + [f"o{b}" for b in range(4, -1, -1)] + [f"r{b}" for b in range(6, -1, -1)])
+                 + [f"o{b}" for b in range(4, -1, -1)] + [f"r{b}" for b in range(6, -1, -1)] + ["lock"])
+# CTRL: enable, warm start and the gain LMS, so the logic tracks from the first event
+WARM_START = 0x0D
 # The logic holds these at one value through the run. d_cosim's outputs are zero at the
-# operating point, which would start the bias, LDO and oscillator from off, so the bench
-# drives them at their running values and checks the logic's own copies against them.
+# operating point and reach their reset values only after its first event, so the first pass
+# pins them at those values and the run starts every net behind the kit buffers there.
 HELD = ["en"] + [f"b{b}" for b in range(4)] + [f"t{b}" for b in range(3)] + [f"o{b}" for b in range(5)]
 TOP_LOGIC_PINS = (["en", "pre"] + [f"c{b}" for b in range(10)] + [f"t{b}" for b in range(3)]
                   + [f"o{b}" for b in range(5)] + [f"b{b}" for b in range(4)]
@@ -455,18 +460,26 @@ def operating_point(text, skip=START_NODES):
     return nodes
 
 
+def unknown_nodes(outputs, nodes):
+    """Voltages among outputs whose node the operating point does not know."""
+    known = {name.lower() for name in nodes}
+    return [name for name in outputs
+            if name.startswith("v(") and name[2:-1].lower() not in known and "xvar_" not in name]
+
+
 def transistor_deck(fit, gain, vdd, library, start, outputs, cycles, step_cycle, initial_error,
                     steps=STEPS_PER_CYCLE, nodes=None, first_pass=False):
     vreg, gate = start
     step = run_step(steps=steps)
     held = held_levels(fit["band"])
-    bits = {"band": fit["band"], "gain": gain}
-    input_nodes = ["d_clock", "d_rst_n", "d_sign"]
-    for name in LOGIC_INPUTS[3:]:
+    bits = {"band": fit["band"], "gain": gain, "blee": BLEED_ZERO, "ctrl": WARM_START}
+    # vtune_window is not in the top level yet, so both flags report vtune inside its range
+    input_nodes = ["d_clock", "d_rst_n", "d_sign", "d_div", "d_zero", "d_zero"]
+    for name in LOGIC_INPUTS[6:]:
         field, bit = name[:4], int(name[4:])
         input_nodes.append("d_one" if (bits[field] >> bit) & 1 else "d_zero")
     output_nodes = [f"d_{name}" for name in LOGIC_OUTPUTS]
-    bridged = [name for name in LOGIC_OUTPUTS if name not in HELD]
+    bridged = [name for name in LOGIC_OUTPUTS if name not in HELD or not first_pass]
     first = pulse_table([0.0], vdd)
     # in reset the logic holds the channel's integer ratio with code 0
     reset_ratio = CHANNEL_MHZ // MODULUS
@@ -506,10 +519,11 @@ def transistor_deck(fit, gain, vdd, library, start, outputs, cycles, step_cycle,
         f"vhold vreg_hold 0 {vreg:.6f}",
         "rhold vreg_hold xtop.vreg 1",
         "",
-        "* controls that the logic holds through the run",
     ]
-    for name in HELD:
-        lines.append(f"vheld_{name} l_{name} 0 {held[name] * vdd}")
+    if first_pass:
+        lines.append("* controls that the logic holds through the run, pinned for the operating point")
+        for name in HELD:
+            lines.append(f"vheld_{name} l_{name} 0 {held[name] * vdd}")
     lines += [
         "",
         "* logic",
@@ -517,10 +531,12 @@ def transistor_deck(fit, gain, vdd, library, start, outputs, cycles, step_cycle,
         "azero [zero_analog] [d_zero] tobit",
         "vzero zero_analog 0 0",
         "aone [one] [d_one] tobit",
-        "ain [refclk rst_src sign] [d_clock d_rst_n d_sign] tobit",
+        "ain [refclk rst_src sign xtop.div] [d_clock d_rst_n d_sign d_div] tobit",
         ".model tobit adc_bridge(in_low=0.9 in_high=0.9 rise_delay=10p fall_delay=10p)",
         "alogic [" + " ".join(input_nodes) + "] [" + " ".join(output_nodes) + "] logic",
-        f'.model logic d_cosim simulation="{library}" delay=300p',
+        # The outputs take their reset values one delay after the first event at t = 0; a short
+        # delay keeps the kit buffers, started at those values, from following the bridges' zero.
+        f'.model logic d_cosim simulation="{library}" delay=1p',
         "aout [" + " ".join(f"d_{name}" for name in bridged) + "] ["
         + " ".join(f"l_{name}" if name in TOP_LOGIC_PINS else f"logic_{name}" for name in bridged) + "] toanalog",
         "acheck [" + " ".join(f"d_{name}" for name in HELD) + "] ["
@@ -635,13 +651,37 @@ FILTER_CURRENTS = ["@c.xtop.xcore.xfilter.xc1.c1[i]", "@r.xtop.xcore.xfilter.xr2
                    "@r.xtop.xcore.xfilter.xr3.rhead[i]"]
 
 
+def buffered(name):
+    """The net behind a control's kit buffer."""
+    return f"xtop.{name}" if name[0] in "bps" or name == "en" else f"xtop.xcore.{name}"
+
+
 def transistor_outputs():
     ratio_nodes = [f"v(xtop.p{b})" for b in range(4)] + ["v(xtop.s0)", "v(xtop.s1)"]
     residue_nodes = [f"v(logic_r{b})" for b in range(7)]
     held_nodes = [f"v(logic_{name})" for name in HELD]
+    control_nodes = [f"v(l_{name})" for name in TOP_LOGIC_PINS]
+    control_nodes += [f"v({buffered(name)})" for name in TOP_LOGIC_PINS if name[0] not in "ps"]
     return (["v(refclk)", "v(xtop.xcore.dtcout)", "v(xtop.div)", "v(xtop.outp)", "v(xtop.outn)"]
             + FILTER_CURRENTS + ["i(vsupply)", "v(xtop.vtune)", "v(xtop.vreg)"]
-            + ratio_nodes + residue_nodes + held_nodes)
+            + ratio_nodes + residue_nodes + held_nodes + control_nodes)
+
+
+FIRST_EVENT = 0.5e-9
+
+
+def control_table(time_axis, values, column, vdd):
+    """Each control as the logic drives it and behind its kit buffer, at t = 0 and after the
+    logic's first event, with the largest move of the buffered net in between."""
+    later = np.searchsorted(time_axis, FIRST_EVENT)
+    rows = []
+    for name in TOP_LOGIC_PINS:
+        logic = values[column[f"v(l_{name})"]]
+        net = values[column[f"v({buffered(name)})"]]
+        start = net[0]
+        rows.append(dict(name=name, logic_start=logic[0], logic_after=logic[later], net_start=start,
+                         net_after=net[later], excursion=float(np.max(np.abs(net[:later + 1] - start)))))
+    return rows
 
 
 def decode(values, vdd):
@@ -666,6 +706,10 @@ def transistor_run(fit, gain, vdd, corner, workdir, core, library, start, cycles
     nodes = operating_point(text)
     if len(nodes) < 100:
         raise BenchError(f"the first pass printed only {len(nodes)} node voltages")
+    missing = unknown_nodes(outputs, operating_point(text, skip=()))
+    if missing:
+        # ngspice saves an unknown node without a word and fails only at the run's last line
+        raise BenchError("the run would save unknown nodes: " + " ".join(missing))
 
     (rundir / "transistor.sp").write_text(transistor_deck(
         fit, gain, vdd, library, start, outputs, cycles, step_cycle, initial_error, steps, nodes))
@@ -730,11 +774,13 @@ def analyse_transistor(rundir, outputs, vdd, expected_reference, held, step_cycl
     vreg = values[column["v(xtop.vreg)"]]
     vreg_means = [measure.mean_over(time_axis, vreg, a, a + T_REF) for a in reference_edges[:-1]]
 
+    controls = control_table(time_axis, values, column, vdd)
+
     window = (time_axis >= reference_edges[0]) & (time_axis <= reference_edges[-1])
     power = measure.average_power(time_axis[window], values[column["i(vsupply)"]][window], vdd)
     return dict(errors=errors, charges=charges, counts=counts, commanded=commanded,
                 residues=residues, count_errors=count_errors, sign_errors=sign_errors,
-                residual=residual, power=power, held_wrong=held_wrong, offset=offset,
+                residual=residual, power=power, held_wrong=held_wrong, offset=offset, controls=controls,
                 vreg_means=np.array(vreg_means), vtune=values[column["v(xtop.vtune)"]][-1])
 
 
@@ -762,6 +808,21 @@ def report_settle(result):
     print("settling run: mean PFD time error of each 16-cycle window (ps)")
     for start in range(0, len(errors) - 15, 16):
         print(f"  cycles {start:3d}-{start + 15:3d}  {np.mean(errors[start:start + 16]) * 1e12:9.2f}")
+
+
+def report_controls(controls, vdd):
+    print(f"logic controls (V): driven by the logic and behind the kit buffer, at t = 0 and at "
+          f"{FIRST_EVENT * 1e9:.1f} ns, after the logic's first event")
+    print("  control  logic_0  logic_1  net_0  net_1  largest_move")
+    for row in controls:
+        print(f"  {row['name']:7s}  {row['logic_start']:7.3f}  {row['logic_after']:7.3f}  {row['net_start']:5.3f}  "
+              f"{row['net_after']:5.3f}  {row['excursion']:12.3f}")
+    # p and s are zero at the operating point and take the channel's ratio at the first event,
+    # before the counters first load them
+    flipped = [row["name"] for row in controls if row["name"][0] not in "ps" and (
+               (row["net_start"] > vdd / 2) != (row["net_after"] > vdd / 2)
+               or (row["logic_after"] > vdd / 2) != (row["net_after"] > vdd / 2))]
+    return flipped
 
 
 def report_transistor(result):
@@ -839,10 +900,13 @@ def main(argv=None):
     print(f"settle_khz = {settle['settle_khz']:.3f}")
     print(f"cpu_settle_s = {settle['cpu']:.0f}")
 
+    flipped = report_controls(result["controls"], vdd)
     report_transistor(result)
     print(f"residual after cancellation: {result['residual'] * 1e12:.2f} ps at the largest residue")
     if result["held_wrong"]:
         raise BenchError(f"{result['held_wrong']} held controls differ from the logic's own outputs")
+    if flipped:
+        raise BenchError("controls changed at the logic's first event: " + " ".join(flipped))
     drift = (result["vreg_means"][-1] - result["vreg_means"][0]) * 1e3
     print(f"vreg: {result['vreg_means'][0]:.5f} V in cycle 0, {drift:+.2f} mV by the last cycle "
           f"(LDO start {vreg:.5f} V)")

@@ -152,3 +152,43 @@ def test_transistor_run_fails_when_the_first_pass_falls_back_to_a_transient(tmp_
     with pytest.raises(loop.BenchError, match="transient"):
         loop.transistor_run(fit, 1753, 1.8, "tt", tmp_path, None, "lib.so", (1.197, 0.64))
     assert decks == ["first_pass.sp"]
+
+
+def test_only_the_first_pass_drives_a_control_that_the_logic_owns():
+    fit = loop.oscillator_fit(bench(), 1.8, steps=None)
+    args = (fit, 1753, 1.8, "lib.so", (1.197, 0.64), loop.transistor_outputs(), 10, 4, 0.0)
+    first = loop.transistor_deck(*args, first_pass=True).splitlines()
+    run = loop.transistor_deck(*args, nodes={"xtop.outp": 0.7}).splitlines()
+    pins = {f"l_{name}" for name in loop.TOP_LOGIC_PINS}
+    driven = [line for line in run if line[:1] in "vVbBeE" and len(line.split()) > 2 and line.split()[1] in pins]
+    assert driven == []
+    held = [line for line in first if line.startswith("vheld_")]
+    assert len(held) == len(loop.HELD)
+    bridge = next(line for line in run if line.startswith("aout"))
+    assert all(f"l_{name}" in bridge for name in loop.HELD)
+
+
+def control_rows(**change):
+    names = loop.TOP_LOGIC_PINS
+    rows = [dict(name=name, logic_start=0.0, logic_after=1.8, net_start=1.8 if name == "en" else 0.0,
+                 net_after=1.8 if name == "en" else 0.0, excursion=0.0) for name in names]
+    for row in rows:
+        if row["name"] != "en":
+            row["logic_after"] = 0.0
+    for row in rows:
+        row.update(change.get(row["name"], {}))
+    return rows
+
+
+def test_report_controls_flags_a_control_that_flips_at_the_first_event(capsys):
+    assert loop.report_controls(control_rows(), 1.8) == []
+    assert loop.report_controls(control_rows(en={"net_after": 0.1}), 1.8) == ["en"]
+    assert loop.report_controls(control_rows(b2={"logic_after": 1.8}), 1.8) == ["b2"]
+    # the ratio bits are zero at the operating point and are not judged
+    assert loop.report_controls(control_rows(p1={"logic_after": 1.8, "net_after": 1.8}), 1.8) == []
+
+
+def test_unknown_nodes_names_a_saved_node_that_the_operating_point_lacks():
+    outputs = ["v(xtop.en)", "v(xtop.xcore.en)", "i(vsupply)", "@c.xtop.c1[i]"]
+    assert loop.unknown_nodes(outputs, {"xtop.en": 1.8, "XTOP.VTUNE": 0.9}) == ["v(xtop.xcore.en)"]
+    assert loop.unknown_nodes(outputs[:1], {"XTOP.EN": 1.8}) == []
