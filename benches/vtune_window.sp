@@ -160,7 +160,11 @@ meas tran restart_low_v find v(low_step) at=240u
 meas tran restart_wrong_high max v(high_step) from=220u to=240u
 meas tran restart_wrong_low max v(low_step) from=160u to=195u
 let restart_wrong_v = (restart_wrong_high + restart_wrong_low + abs(restart_wrong_high - restart_wrong_low))/2
+meas tran enable_high_s trig v(en_step) val=$&half rise=2 targ v(high_step) val=$&half rise=2
+meas tran enable_low_s trig v(en_step) val=$&half rise=3 targ v(low_step) val=$&half rise=2
+let enable_us = 1e6*(enable_high_s + enable_low_s + abs(enable_high_s - enable_low_s))/2
 print start_pulse_v
+print enable_us
 print restart_low_v
 print restart_high_v
 print restart_wrong_v

@@ -42,45 +42,67 @@ xpbias_feed pbias nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad={1*0.29} as={
 xpbias pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}  $ lvt keeps the tails in saturation at 1.71 V and -40 C
 xpbias_off pbias en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}  $ minimum, static when off
 
+* ready delay
+* The outputs are held clear for about 2 us after the bias starts, because
+* the second stages wake before the first and pulsed low or high at enable.
+xready_source ready_ramp pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}  $ a fifth of a bias unit, 0.1 uA
+xready_clear ready_ramp en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}  $ minimum
+xready_cap ready_ramp vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10  $ 0.2 pF, 2 us to the inverter threshold
+xready_inv1_p ready_b ready_ramp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}  $ long, limits crowbar on the 2 us ramp
+xready_inv1_n ready_b ready_ramp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}  $ as xready_inv1_p
+xready_inv2_p ready ready_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}  $ minimum
+xready_inv2_n ready ready_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}  $ minimum
+
 * low comparator
 * vtune drives the device whose drain is the mirror diode, so the swinging
 * drain sits on the reference side and hardly couples back into vtune.
 xlow_tail low_tail pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 m=2 mult=2 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}  $ 1 uA, speed on a slow ramp
-xlow_in low_diode vtune low_tail low_tail sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}  $ own well at the tail, 2 um2 keeps the vtune load near 5 fF
-xlow_ref low_first low_ref low_tail low_tail sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}  $ as xlow_in
-xlow_load1 low_diode low_diode vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}  $ about 0.65 V, leaves the pair 0.3 V at ff and 85 C
-xlow_load2 low_first low_diode vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}  $ as xlow_load1
+xlow_in low_diode vtune low_tail low_tail sky130_fd_pr__pfet_01v8 w=2 l=2 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}  $ regular pfet, a third of the lvt mismatch; 4 um2 keeps the vtune load near 10 fF
+xlow_ref low_first low_ref low_tail low_tail sky130_fd_pr__pfet_01v8 w=2 l=2 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}  $ as xlow_in
+xlow_load1 low_diode low_diode vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}  $ about 0.65 V, leaves the pair 0.3 V at ff and 85 C, 8 um2 for matching
+xlow_load2 low_first low_diode vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}  $ as xlow_load1
 xlow_gain low_second low_first vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}  $ as the load, balanced at 0.5 uA
 xlow_source low_second pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}  $ 0.5 uA
-xlow_off low_second en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}  $ holds low at vss when off
-xlow_inv1_p low_b low_second vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}  $ long, limits crowbar on the slow edge
-xlow_inv1_n low_b low_second vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}  $ as xlow_inv1_p
+xlow_off low_second ready_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}  $ holds low at vss until ready
+* The first stage after the amplifier is a Schmitt trigger. A plain inverter
+* chattered on the slow ramp at ss -40 C, because its own output edge kicked
+* the slow input back through the gate-drain capacitance.
+xlow_schmitt_p1 low_schmitt_p low_second vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}  $ long, limits crowbar on the slow edge
+xlow_schmitt_p2 low_b low_second low_schmitt_p vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}  $ as xlow_schmitt_p1
+xlow_schmitt_n1 low_schmitt_n low_second vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}  $ as xlow_schmitt_p1
+xlow_schmitt_n2 low_b low_second low_schmitt_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}  $ as xlow_schmitt_p1
+xlow_schmitt_pf low_schmitt_p low_b vss vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}  $ minimum, sets the trigger's own hysteresis
+xlow_schmitt_nf low_schmitt_n low_b vdd vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}  $ minimum, as xlow_schmitt_pf
 xlow_inv2_p low_set low_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}  $ minimum
 xlow_inv2_n low_set low_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}  $ minimum
 xlow_out_p low low_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad={0.84*0.29} as={0.84*0.29} pd={2*(0.84+0.29)} ps={2*(0.84+0.29)}  $ drives a kit gate and its wire
 xlow_out_n low low_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}  $ minimum
 xlow_up low_ref low_set tap_low_up vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}  $ upper tap while low is set, no DC current
 xlow_down low_ref low_b tap_low_down vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}  $ lower tap while clear
-xlow_filter low_ref vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8  $ 0.13 pF, 80 ns with the tap
+xlow_filter low_ref vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11  $ 0.25 pF, 40 ns with the tap, swamps the pair's gate-drain kick
 
 * high comparator
 xhigh_tail high_tail nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=2 mult=2 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}  $ 1 uA, speed on a slow ramp
-xhigh_in high_diode vtune high_tail vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}  $ 2 um2 keeps the vtune load near 5 fF
+xhigh_in high_diode vtune high_tail vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}  $ 2 um2, 3.4 mV of offset sigma
 xhigh_ref high_first high_ref high_tail vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}  $ as xhigh_in
-xhigh_load1 high_diode high_diode vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}  $ lvt leaves the pair 0.3 V at ss and -40 C
-xhigh_load2 high_first high_diode vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}  $ as xhigh_load1
+xhigh_load1 high_diode high_diode vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)}  $ lvt leaves the pair 0.3 V at ss and -40 C, 32 um2 for matching
+xhigh_load2 high_first high_diode vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)}  $ as xhigh_load1
 xhigh_gain high_second high_first vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}  $ as the load, balanced at 0.5 uA
 xhigh_sink high_second nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}  $ 0.5 uA
-xhigh_off high_second en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}  $ holds high at vss when off
-xhigh_inv1_p high_set high_second vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}  $ long, limits crowbar on the slow edge
-xhigh_inv1_n high_set high_second vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}  $ as xhigh_inv1_p
+xhigh_off high_second ready vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}  $ holds high at vss until ready
+xhigh_schmitt_p1 high_schmitt_p high_second vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}  $ as xlow_schmitt_p1
+xhigh_schmitt_p2 high_set high_second high_schmitt_p vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}  $ as xlow_schmitt_p1
+xhigh_schmitt_n1 high_schmitt_n high_second vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}  $ as xlow_schmitt_p1
+xhigh_schmitt_n2 high_set high_second high_schmitt_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}  $ as xlow_schmitt_p1
+xhigh_schmitt_pf high_schmitt_p high_set vss vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}  $ as xlow_schmitt_pf
+xhigh_schmitt_nf high_schmitt_n high_set vdd vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}  $ as xlow_schmitt_pf
 xhigh_inv2_p high_b high_set vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}  $ minimum
 xhigh_inv2_n high_b high_set vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}  $ minimum
 xhigh_out_p high high_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad={0.84*0.29} as={0.84*0.29} pd={2*(0.84+0.29)} ps={2*(0.84+0.29)}  $ drives a kit gate and its wire
 xhigh_out_n high high_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}  $ minimum
 xhigh_up high_ref high_set tap_high_up vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}  $ upper tap while high is clear, no DC current
 xhigh_down high_ref high_b tap_high_down vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}  $ lower tap while set
-xhigh_filter high_ref vdd sky130_fd_pr__cap_mim_m3_1 w=8 l=8  $ to vdd, as the tap follows vdd
+xhigh_filter high_ref vdd sky130_fd_pr__cap_mim_m3_1 w=11 l=11  $ to vdd, as the tap follows vdd
 
 * estimated wire loads
 cwire_vtune vtune vss 2f
