@@ -39,15 +39,15 @@ xbias_r3 bias_r_mid2 nbias vss sky130_fd_pr__res_xhigh_po_0p35 l=54  $ 1.2 M in 
 xnbias nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=2 mult=2 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}  $ two mirror units, 0.5 uA each
 xnbias_off nbias en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}  $ minimum, static when off
 xpbias_feed pbias nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}  $ one unit, 0.5 uA
-xpbias pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}  $ lvt keeps the tails in saturation at 1.71 V and -40 C
+xpbias pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)}  $ lvt and wide, so the low tail keeps 0.15 V at 1.71 V and -40 C
 xpbias_off pbias en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}  $ minimum, static when off
 
 * ready delay
 * The outputs are held clear for about 2 us after the bias starts, because
 * the second stages wake before the first and pulsed low or high at enable.
-xready_source ready_ramp pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}  $ a fifth of a bias unit, 0.1 uA
+xready_source ready_ramp pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}  $ a quarter of a bias unit, 0.12 uA
 xready_clear ready_ramp en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}  $ minimum
-xready_cap ready_ramp vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10  $ 0.2 pF, 2 us to the inverter threshold
+xready_cap ready_ramp vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11  $ 0.25 pF, 2 us to the inverter threshold
 xready_inv1_p ready_b ready_ramp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}  $ long, limits crowbar on the 2 us ramp
 xready_inv1_n ready_b ready_ramp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}  $ as xready_inv1_p
 xready_inv2_p ready ready_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}  $ minimum
@@ -56,13 +56,13 @@ xready_inv2_n ready ready_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad={0.
 * low comparator
 * vtune drives the device whose drain is the mirror diode, so the swinging
 * drain sits on the reference side and hardly couples back into vtune.
-xlow_tail low_tail pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 m=2 mult=2 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}  $ 1 uA, speed on a slow ramp
-xlow_in low_diode vtune low_tail low_tail sky130_fd_pr__pfet_01v8 w=2 l=2 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}  $ regular pfet, a third of the lvt mismatch; 4 um2 keeps the vtune load near 10 fF
-xlow_ref low_first low_ref low_tail low_tail sky130_fd_pr__pfet_01v8 w=2 l=2 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}  $ as xlow_in
+xlow_tail low_tail pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 m=2 mult=2 ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)}  $ 1 uA, speed on a slow ramp
+xlow_in low_diode vtune low_tail low_tail sky130_fd_pr__pfet_01v8 w=4 l=1 ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)}  $ regular pfet, half the lvt mismatch; wide for a low vsg, 4 um2 for the vtune load
+xlow_ref low_first low_ref low_tail low_tail sky130_fd_pr__pfet_01v8 w=4 l=1 ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)}  $ as xlow_in
 xlow_load1 low_diode low_diode vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}  $ about 0.65 V, leaves the pair 0.3 V at ff and 85 C, 8 um2 for matching
 xlow_load2 low_first low_diode vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}  $ as xlow_load1
 xlow_gain low_second low_first vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}  $ as the load, balanced at 0.5 uA
-xlow_source low_second pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}  $ 0.5 uA
+xlow_source low_second pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)}  $ 0.5 uA
 xlow_off low_second ready_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}  $ holds low at vss until ready
 * The first stage after the amplifier is a Schmitt trigger. A plain inverter
 * chattered on the slow ramp at ss -40 C, because its own output edge kicked
