@@ -6,11 +6,11 @@ vsupply supply 0 {vdd}
 
 * low pair, its mirror and tail bias
 i_low_in low_in 0 0.5u
-xlow_in low_in low_in supply supply sky130_fd_pr__pfet_01v8 w=2 l=2
+xlow_in low_in low_in supply supply sky130_fd_pr__pfet_01v8 w=4 l=1
 i_low_load 0 low_load 0.5u
 xlow_load low_load low_load 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4
 i_pbias pbias 0 0.5u
-xpbias pbias pbias supply supply sky130_fd_pr__pfet_01v8_lvt w=1 l=2
+xpbias pbias pbias supply supply sky130_fd_pr__pfet_01v8_lvt w=4 l=2
 
 * high pair and its mirror
 i_high_in 0 high_in 0.5u
