@@ -232,7 +232,7 @@ def settle_deck(fit, gain, vdd, cycles, phase0, start_vtune):
         "xdiva rawdiv 0 0 vdd vdd divb sky130_fd_sc_hd__inv_2",
         "xdivb divb 0 0 vdd vdd div sky130_fd_sc_hd__inv_2",
         "",
-        "xcore vdd 0 vbg refin div vtune refclk sign ibn en l_en l_pre "
+        "xcore vdd 0 vbg refin div vtune refclk sign ibn en low high l_en l_pre "
         + " ".join(f"l_c{b}" for b in range(CODE_BITS)) + " l_t0 l_t1 l_t2 "
         + " ".join(f"l_o{b}" for b in range(5)) + " synth_core",
         "",
@@ -473,8 +473,7 @@ def transistor_deck(fit, gain, vdd, library, start, outputs, cycles, step_cycle,
     step = run_step(steps=steps)
     held = held_levels(fit["band"])
     bits = {"band": fit["band"], "gain": gain, "blee": BLEED_ZERO, "ctrl": WARM_START}
-    # vtune_window is not in the top level yet, so both flags report vtune inside its range
-    input_nodes = ["d_clock", "d_rst_n", "d_sign", "d_div", "d_zero", "d_zero"]
+    input_nodes = ["d_clock", "d_rst_n", "d_sign", "d_div", "d_low", "d_high"]
     for name in LOGIC_INPUTS[6:]:
         field, bit = name[:4], int(name[4:])
         input_nodes.append("d_one" if (bits[field] >> bit) & 1 else "d_zero")
@@ -531,7 +530,7 @@ def transistor_deck(fit, gain, vdd, library, start, outputs, cycles, step_cycle,
         "azero [zero_analog] [d_zero] tobit",
         "vzero zero_analog 0 0",
         "aone [one] [d_one] tobit",
-        "ain [refclk rst_src sign xtop.div] [d_clock d_rst_n d_sign d_div] tobit",
+        "ain [refclk rst_src sign xtop.div low high] [d_clock d_rst_n d_sign d_div d_low d_high] tobit",
         ".model tobit adc_bridge(in_low=0.9 in_high=0.9 rise_delay=10p fall_delay=10p)",
         "alogic [" + " ".join(input_nodes) + "] [" + " ".join(output_nodes) + "] logic",
         # The outputs take their reset values one delay after the first event at t = 0; a short
@@ -543,7 +542,8 @@ def transistor_deck(fit, gain, vdd, library, start, outputs, cycles, step_cycle,
         + " ".join(f"logic_{name}" for name in HELD) + "] toanalog",
         ".model toanalog dac_bridge(out_low=0 out_high={vdd} t_rise=100p t_fall=100p)",
         "",
-        "xtop vdd 0 vbg refin refclk sign lop lon " + " ".join(f"l_{name}" for name in TOP_LOGIC_PINS) + " synth_top",
+        "xtop vdd 0 vbg refin refclk sign lop lon low high " + " ".join(f"l_{name}" for name in TOP_LOGIC_PINS)
+        + " synth_top",
         "",
         *([
             "* first pass: the operating point is found with the filter held at the lock voltage and",

@@ -25,7 +25,7 @@ CORNERS = {
 }
 
 BLOCKS = ["coil", "vco", "lo_buffer", "prescaler", "counters", "dtc", "pfd",
-          "pump", "loop_filter", "bias", "ldo"]
+          "pump", "loop_filter", "bias", "ldo", "vtune_window"]
 
 
 def kit_header(corner, temp=None, vdd=None):

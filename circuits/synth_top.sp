@@ -2,7 +2,7 @@
 
 * pfd, dtc, pump, filter and bias with the reference path; the settling run drives div from the
 * behavioural oscillator and dividers, synth_top from the transistor counters
-.subckt synth_core vdd vss vbg refin div vtune refclk sign ibn en l_en l_pre l_c0 l_c1 l_c2 l_c3 l_c4 l_c5 l_c6 l_c7 l_c8 l_c9 l_t0 l_t1 l_t2 l_o0 l_o1 l_o2 l_o3 l_o4
+.subckt synth_core vdd vss vbg refin div vtune refclk sign ibn en l_low l_high l_en l_pre l_c0 l_c1 l_c2 l_c3 l_c4 l_c5 l_c6 l_c7 l_c8 l_c9 l_t0 l_t1 l_t2 l_o0 l_o1 l_o2 l_o3 l_o4
 
 * reference path, two kit inverters
 xrefa refin vss vss vdd vdd refb sky130_fd_sc_hd__inv_2
@@ -36,13 +36,18 @@ xpfd vdd vss refclk dtcout up upb dn dnb sign pfd
 xpump vdd vss up upb dn dnb icp t0 t1 t2 o0 o1 o2 o3 o4 cp pump
 xfilter cp vtune vss vdd pre loop_filter
 
+* vtune inside the pump's range, to the logic through kit buffers
+xwindow vdd vss en vtune low high vtune_window
+xbuf_low low vss vss vdd vdd l_low sky130_fd_sc_hd__buf_2
+xbuf_high high vss vss vdd vdd l_high sky130_fd_sc_hd__buf_2
+
 * spare bias output, held in a diode as its consumer would
 xibp ibp ibp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 m=2 mult=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 .ends synth_core
 
-.subckt synth_top vdd vss vbg refin refclk sign lop lon l_en l_pre l_c0 l_c1 l_c2 l_c3 l_c4 l_c5 l_c6 l_c7 l_c8 l_c9 l_t0 l_t1 l_t2 l_o0 l_o1 l_o2 l_o3 l_o4 l_b0 l_b1 l_b2 l_b3 l_p0 l_p1 l_p2 l_p3 l_s0 l_s1
+.subckt synth_top vdd vss vbg refin refclk sign lop lon l_low l_high l_en l_pre l_c0 l_c1 l_c2 l_c3 l_c4 l_c5 l_c6 l_c7 l_c8 l_c9 l_t0 l_t1 l_t2 l_o0 l_o1 l_o2 l_o3 l_o4 l_b0 l_b1 l_b2 l_b3 l_p0 l_p1 l_p2 l_p3 l_s0 l_s1
 
-xcore vdd vss vbg refin div vtune refclk sign ibn en l_en l_pre l_c0 l_c1 l_c2 l_c3 l_c4 l_c5 l_c6 l_c7 l_c8 l_c9 l_t0 l_t1 l_t2 l_o0 l_o1 l_o2 l_o3 l_o4 synth_core
+xcore vdd vss vbg refin div vtune refclk sign ibn en l_low l_high l_en l_pre l_c0 l_c1 l_c2 l_c3 l_c4 l_c5 l_c6 l_c7 l_c8 l_c9 l_t0 l_t1 l_t2 l_o0 l_o1 l_o2 l_o3 l_o4 synth_core
 
 * band and ratio controls through kit buffers
 xbuf_b0 l_b0 vss vss vdd vdd b0 sky130_fd_sc_hd__buf_2
