@@ -1,0 +1,187 @@
+"""Cold start at reference-cycle resolution: settling wait, band search and acquisition."""
+import math
+from dataclasses import dataclass
+
+import numpy as np
+from scipy.linalg import expm
+
+from model import bands, loop_gain
+from model.figures import ModelInputError, need
+
+F_REF = loop_gain.F_REF
+T_REF = loop_gain.T_REF
+RAIL_MARGIN = 0.1
+
+
+class ColdStartError(Exception):
+    """The sequence does not reach the channel: a design failure, not an input fault."""
+
+
+@dataclass(frozen=True)
+class Sequence:
+    """The sequencer's cycle counts (reference cycles)."""
+    settle_cycles: int = 320
+    count_cycles: int = 256
+    counts: int = 5
+    # band change to the start of the next count, through the two-stage synchroniser
+    gap_cycles: int = 2
+    tolerance_hz: float = 20e3
+    # the frequency must stay inside the tolerance this long to count as settled
+    hold_cycles: int = 512
+    limit_cycles: int = 8000
+    start_phases: tuple = (0.0, 0.25, 0.5, 0.75)
+
+    def search_cycles(self):
+        return self.counts * (self.count_cycles + self.gap_cycles)
+
+
+def divider_count(f_mhz, ratio, cycles):
+    """Divider edges counted over cycles reference periods at a fixed integer ratio."""
+    return math.floor(cycles * f_mhz / (F_REF / 1e6 * ratio))
+
+
+def band_search(table, vdd, channel_mhz, sequence=Sequence()):
+    """Binary search on the band code at the preset vtune, then one count on the neighbour.
+
+    Band 0 is the highest band, so a count above the target keeps the trial bit.
+    Returns the band and the (band, count) pairs in the order counted.
+    """
+    ratio, _ = bands.ratio(channel_mhz)
+    target = sequence.count_cycles * channel_mhz / (F_REF / 1e6 * ratio)
+    preset = vdd / 2
+    top = max(table)
+    if top != 15:
+        raise ModelInputError(f"band search needs 16 bands, the table has {top + 1}")
+
+    def count(band):
+        return divider_count(float(bands.tuning_curve(table, band, vdd)(preset)), ratio, sequence.count_cycles)
+
+    counted = []
+    code = 0
+    for bit in (8, 4, 2, 1):
+        trial = code | bit
+        result = count(trial)
+        counted.append((trial, result))
+        if result > target:
+            code = trial
+    known = dict(counted)
+
+    # fifth count on whichever side of the bracket is still uncounted
+    lower, upper = (code, code + 1) if code < top else (top - 1, top)
+    missing = [band for band in (lower, upper) if band not in known]
+    fifth = missing[0] if missing else upper
+    counted.append((fifth, count(fifth)))
+    known[fifth] = counted[-1][1]
+    choice = min((lower, upper), key=lambda band: (abs(known[band] - target), band))
+    return choice, counted
+
+
+class Acquisition:
+    """Loop filter, pump and oscillator from the preset vtune, with a tri-state PFD.
+
+    Each reference period the divider edges come from the oscillator frequency at the
+    period's mean vtune, the PFD state (-1, 0, +1) is stepped through the reference
+    edge and those divider edges, and its charge lands on C1 at the period's start.
+    The DTC is taken as ideal here, so the divider runs at the channel's mean ratio.
+    """
+
+    def __init__(self, figures, table, band, channel_mhz):
+        self.vdd = loop_gain.supply(figures)
+        self.figures = figures
+        self.curve = bands.tuning_curve(table, band, self.vdd)
+        self.channel_hz = channel_mhz * 1e6
+        self.ratio = channel_mhz / (F_REF / 1e6)
+        f = loop_gain.loop_filter(figures, loop_gain.vtune_load(figures, band))
+        a = np.zeros((4, 4))
+        a[0, :3] = [-(1 / f.r2 + 1 / f.r3) / f.c1, 1 / (f.r2 * f.c1), 1 / (f.r3 * f.c1)]
+        a[1, :2] = [1 / (f.r2 * f.c2), -1 / (f.r2 * f.c2)]
+        a[2, [0, 2]] = [1 / (f.r3 * f.c3), -1 / (f.r3 * f.c3)]
+        a[3, 2] = 1.0
+        self.transition = expm(a * T_REF)
+        self.charge_input = np.array([1 / f.c1, 0.0, 0.0])
+
+    def frequency_hz(self, vtune):
+        """Band curve, continued outside the table along its end segments."""
+        volts, low, high = self.curve.x, self.curve.x[0], self.curve.x[-1]
+        if vtune < low:
+            slope = (self.curve(volts[1]) - self.curve(low)) / (volts[1] - low)
+            return float(self.curve(low) + slope * (vtune - low)) * 1e6
+        if vtune > high:
+            slope = (self.curve(high) - self.curve(volts[-2])) / (high - volts[-2])
+            return float(self.curve(high) + slope * (vtune - high)) * 1e6
+        return float(self.curve(vtune)) * 1e6
+
+    def run(self, sequence, phase):
+        """Cycles until the frequency stays within the tolerance, and the final vtune."""
+        preset = self.vdd / 2
+        state = np.full(3, preset)
+        divider = -phase
+        pfd = 0
+        inside = 0
+        for cycle in range(sequence.limit_cycles):
+            free = self.transition @ np.append(state, 0.0)
+            rate = self.frequency_hz(free[3] / T_REF) / self.ratio
+
+            # PFD over one period: reference edge at 0, divider edges where the phase crosses integers
+            edges = np.arange(math.floor(divider) + 1, math.floor(divider + rate * T_REF) + 1)
+            times = (edges - divider) / rate
+            divider += rate * T_REF
+            pfd = min(pfd + 1, 1)
+            on_time, last = 0.0, 0.0
+            for time in times:
+                on_time += pfd * (time - last)
+                pfd = max(pfd - 1, -1)
+                last = time
+            on_time += pfd * (T_REF - last)
+
+            # The pump loses its output range near the rails, so C1 is held inside them.
+            icp = loop_gain.pump_current(self.figures, state[2], self.vdd)
+            kicked = state + self.charge_input * icp * on_time
+            kicked[0] = min(max(kicked[0], RAIL_MARGIN), self.vdd - RAIL_MARGIN)
+            after = self.transition @ np.append(kicked, 0.0)
+            state = after[:3]
+            error = self.frequency_hz(after[3] / T_REF) - self.channel_hz
+            inside = inside + 1 if abs(error) < sequence.tolerance_hz else 0
+            if inside >= sequence.hold_cycles:
+                return cycle + 1 - sequence.hold_cycles + 1, float(state[2])
+        return None, float(state[2])
+
+
+def channel_start(figures, table, channel_mhz, sequence=Sequence()):
+    """Cold start of one channel in microseconds, with the band and offset it started from."""
+    vdd = loop_gain.supply(figures)
+    band, counted = band_search(table, vdd, channel_mhz, sequence)
+    acquisition = Acquisition(figures, table, band, channel_mhz)
+    offset_mhz = float(acquisition.curve(vdd / 2)) - channel_mhz
+    worst = 0
+    for phase in sequence.start_phases:
+        cycles, vtune = acquisition.run(sequence, phase)
+        if cycles is None:
+            raise ColdStartError(f"{channel_mhz} MHz in band {band} ({offset_mhz:+.1f} MHz at the preset) "
+                                 f"not within {sequence.tolerance_hz / 1e3:.0f} kHz after "
+                                 f"{sequence.limit_cycles} cycles, vtune {vtune:.3f} V")
+        if not 0.4 <= vtune <= vdd - 0.4:
+            raise ColdStartError(f"{channel_mhz} MHz in band {band} settles at vtune {vtune:.3f} V, "
+                                 f"outside the pump's range")
+        worst = max(worst, cycles)
+    total = sequence.settle_cycles + sequence.search_cycles() + worst
+    return dict(channel=channel_mhz, band=band, offset_mhz=offset_mhz, counts=counted,
+                acquisition_us=worst * T_REF * 1e6, cold_start_us=total * T_REF * 1e6)
+
+
+def check_settling(figures, sequence):
+    """The settling wait must cover the LDO's measured start-up."""
+    if "startup_us" in figures:
+        startup = need(figures, "startup_us", "the settling wait")
+        if startup * 1e-6 > sequence.settle_cycles * T_REF:
+            raise ColdStartError(f"LDO start-up {startup:.2f} us is longer than the settling wait "
+                                 f"of {sequence.settle_cycles} cycles")
+
+
+def cold_start(figures, table=None, sequence=Sequence(), channels=bands.CHANNELS_MHZ):
+    """Worst cold start over the channels, and every channel's row."""
+    table = bands.tuning_table(figures) if table is None else table
+    check_settling(figures, sequence)
+    rows = [channel_start(figures, table, int(channel), sequence) for channel in channels]
+    worst = max(rows, key=lambda row: row["cold_start_us"])
+    return dict(cold_start_us=worst["cold_start_us"], worst=worst, rows=rows)

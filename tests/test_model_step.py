@@ -1,0 +1,82 @@
+import numpy as np
+import pytest
+
+from model import step
+from model.figures import ModelInputError
+from model.loop_gain import Loop, LoopFilter
+
+LOOP = Loop(icp=260e-6, kvco_hz_per_v=80e6, ratio=30.5,
+            loop_filter=LoopFilter(c1=0.8e-12, r2=14e3, c2=30e-12, r3=1e3, c3=0.6e-12))
+
+
+def run_of(loop, offset_hz, cycles=11):
+    sampled = step.SampledLoop(loop)
+    return sampled.errors(cycles, offset_hz=offset_hz, error=-0.3e-12, reference=step.reference_step(cycles))
+
+
+def test_first_cycles_after_a_step_by_hand():
+    # one 10.02 pF capacitor in effect: 100 uA for 100 ps is -1 mV, -100 kHz at 100 MHz/V,
+    # which brings the 2.4 GHz divider 0.5208 ps later each 12.5 ns
+    tiny = dict(r2=10.0, c2=10e-15, r3=10.0, c3=10e-15)
+    loop = Loop(icp=100e-6, kvco_hz_per_v=100e6, ratio=30, loop_filter=LoopFilter(c1=10e-12, **tiny))
+    errors = step.SampledLoop(loop).errors(5, reference=step.reference_step(5, step_cycle=2))
+    per_volt = 100e6 / 2.4e9 * 12.5e-9
+    first = -100e-12 + 100e-6 * 100e-12 / 10.02e-12 * per_volt
+    second = first + 100e-6 * (100e-12 - first) / 10.02e-12 * per_volt
+    assert errors[:2] == pytest.approx([0, 0], abs=1e-18)
+    assert errors[2] == pytest.approx(-100e-12, rel=1e-9)
+    assert errors[3] == pytest.approx(first, rel=1e-6)
+    assert errors[4] == pytest.approx(second, rel=1e-6)
+
+
+def test_offset_drifts_the_divider_earlier():
+    errors = step.SampledLoop(LOOP).errors(3, offset_hz=500e3)
+    # 500 kHz above 2.44 GHz: 2.56 ps earlier in the first cycle
+    assert errors[1] == pytest.approx(-500e3 / 2.44e9 * 12.5e-9, rel=1e-3)
+
+
+def test_model_against_itself_with_a_start_offset():
+    run = run_of(LOOP, 500e3)
+    assert step.model_error_pct(LOOP, run, offset_hz=500e3) < 2
+
+
+def test_offset_left_out_shows():
+    run = run_of(LOOP, 500e3)
+    assert step.model_error_pct(LOOP, run, offset_hz=0.0) > 5
+
+
+def test_sign_flipped_run_fails_the_comparison():
+    run = run_of(LOOP, 500e3)
+    assert step.model_error_pct(LOOP, -run, offset_hz=500e3) > 100
+
+
+def test_doubled_gain_shows():
+    doubled = Loop(LOOP.icp, 2 * LOOP.kvco_hz_per_v, LOOP.ratio, LOOP.loop_filter)
+    run = run_of(doubled, 0.0)
+    assert step.model_error_pct(LOOP, run) > 20
+
+
+def test_garbled_errors_fail():
+    run = run_of(LOOP, 0.0)
+    with pytest.raises(ModelInputError):
+        step.model_error_pct(LOOP, np.where(np.arange(run.size) == 6, np.nan, run))
+    with pytest.raises(ModelInputError, match="seconds"):
+        step.model_error_pct(LOOP, run * 1e12)
+    with pytest.raises(ModelInputError, match="too few"):
+        step.model_error_pct(LOOP, run[:6])
+    with pytest.raises(ModelInputError):
+        step.model_error_pct(LOOP, ["a"] * 11)
+
+
+def test_run_without_a_step_fails():
+    sampled = step.SampledLoop(LOOP)
+    with pytest.raises(ModelInputError, match="no correction"):
+        step.model_error_pct(LOOP, sampled.errors(11, offset_hz=20e3))
+
+
+def test_model_against_itself_with_the_offset_measured_before_the_step():
+    from benches import measure
+    run = run_of(LOOP, 500e3)
+    measured = measure.frequency_offset(run[:step.STEP_CYCLE], 12.5e-9, 2.44e9)
+    assert measured == pytest.approx(500e3, rel=0.1)
+    assert step.model_error_pct(LOOP, run, offset_hz=measured) < 2
