@@ -29,7 +29,7 @@ class Sequence:
     # the frequency must stay inside the tolerance this long to count as settled
     hold_cycles: int = 512
     limit_cycles: int = 8000
-    start_phases: tuple = (0.0, 0.25, 0.5, 0.75)
+    start_phases: tuple = tuple(index / 8 for index in range(8))
 
     def search_cycles(self):
         return self.counts * (self.count_cycles + self.gap_cycles)
@@ -87,7 +87,6 @@ class Acquisition:
 
     def __init__(self, figures, table, band, channel_mhz):
         self.vdd = loop_gain.supply(figures)
-        self.figures = figures
         self.curve = bands.tuning_curve(table, band, self.vdd)
         self.channel_hz = channel_mhz * 1e6
         self.ratio = channel_mhz / (F_REF / 1e6)
@@ -99,6 +98,8 @@ class Acquisition:
         a[3, 2] = 1.0
         self.transition = expm(a * T_REF)
         self.charge_input = np.array([1 / f.c1, 0.0, 0.0])
+        self.pump_levels = np.linspace(0.0, self.vdd, 19)
+        self.pump_currents = np.array([loop_gain.pump_current(figures, level, self.vdd) for level in self.pump_levels])
 
     def frequency_hz(self, vtune):
         """Band curve, continued outside the table along its end segments."""
@@ -135,7 +136,7 @@ class Acquisition:
             on_time += pfd * (T_REF - last)
 
             # The pump loses its output range near the rails, so C1 is held inside them.
-            icp = loop_gain.pump_current(self.figures, state[2], self.vdd)
+            icp = np.interp(state[2], self.pump_levels, self.pump_currents)
             kicked = state + self.charge_input * icp * on_time
             kicked[0] = min(max(kicked[0], RAIL_MARGIN), self.vdd - RAIL_MARGIN)
             after = self.transition @ np.append(kicked, 0.0)

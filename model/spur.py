@@ -122,22 +122,36 @@ def spur_dbc(tau_seconds, oscillator_hz):
 
 
 class Pump:
-    """Charge for a time error: up current for a late divider edge, down current for an early one."""
+    """Net charge against the PFD time error, through the pump bench's skew points.
+
+    The bench's charge is taken at mid-range vtune and scaled by the static current at
+    the lock point. A positive error (divider late) gives a positive charge.
+    """
+
+    SKEWS_PS = (-100, -10, 0, 10, 100)
 
     def __init__(self, figures, vtune, vdd):
-        scale = loop_gain.pump_current(figures, vtune, vdd) / (
-            (need(figures, "icp_up_ua_mid", "the pump") + need(figures, "icp_dn_ua_mid", "the pump")) / 2 * 1e-6)
-        self.up = need(figures, "icp_up_ua_mid", "the pump") * 1e-6 * scale
-        self.down = need(figures, "icp_dn_ua_mid", "the pump") * 1e-6 * scale
+        names = [f"charge_fc_{'m' if skew < 0 else 'p' if skew > 0 else ''}{abs(skew)}" for skew in self.SKEWS_PS]
+        self.skews = np.array(self.SKEWS_PS) * 1e-12
+        self.charges = np.array([need(figures, name, "the pump's charge curve") for name in names]) * 1e-15
+        if np.any(np.diff(self.charges) <= 0):
+            raise ModelInputError(f"pump charge does not rise with the divider's lag: {self.charges}")
+        middle = (need(figures, "icp_up_ua_mid", "the pump") + need(figures, "icp_dn_ua_mid", "the pump")) / 2
+        self.charges *= loop_gain.pump_current(figures, vtune, vdd) / (middle * 1e-6)
         self.lock_offset = need(figures, "arbiter_offset_ps", "the lock point") * 1e-12
 
     def __call__(self, error):
-        return np.where(error > 0, self.up, self.down) * error
+        inner = np.interp(error, self.skews, self.charges)
+        # beyond the bench's skews the charge grows at the outer segments' slope
+        low = (self.charges[1] - self.charges[0]) / (self.skews[1] - self.skews[0])
+        high = (self.charges[-1] - self.charges[-2]) / (self.skews[-1] - self.skews[-2])
+        return np.where(error < self.skews[0], self.charges[0] + low * (error - self.skews[0]),
+                        np.where(error > self.skews[-1], self.charges[-1] + high * (error - self.skews[-1]), inner))
 
 
 def channel_spur(figures, table, delays, channel_mhz, band, gain_error):
     """Spur of one channel with the loop closed around the DTC's residual and the pump."""
-    n, k = bands.ratio(channel_mhz)
+    _, k = bands.ratio(channel_mhz)
     if k == 0:
         return -math.inf, 0.0
     vdd = loop_gain.supply(figures)

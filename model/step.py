@@ -114,3 +114,8 @@ def model_error_pct(loop, errors, step_cycle=STEP_CYCLE, step=STEP, offset_hz=0.
     if largest < 0.1 * abs(step):
         raise ModelInputError("the run shows no correction after the step")
     return float(100 * np.max(np.abs(model - run)) / largest)
+
+
+def compare(figures, errors, step_cycle=STEP_CYCLE, step=STEP, offset_hz=0.0, channel_mhz=CHANNEL_MHZ):
+    """model_error_pct of a transistor run, with the loop taken from the corner's bench figures."""
+    return model_error_pct(lock_loop(figures, channel_mhz), errors, step_cycle, step, offset_hz)

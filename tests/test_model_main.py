@@ -51,3 +51,18 @@ def test_garbled_input_fails(tmp_path, capsys):
 def test_missing_file_fails(tmp_path, capsys):
     assert main([str(tmp_path / "absent")]) == 2
     assert "no such file" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
+def test_case_file_of_each_corner(corner, capsys):
+    from pathlib import Path
+    path = Path(__file__).parent / "cases" / "model" / f"{corner}.txt"
+    if not path.is_file():
+        pytest.fail(f"{path} is missing")
+    assert main([str(path), "--only", "bands"]) == 0
+    figures = printed(capsys.readouterr().out)
+    typed = printed("\n".join(line for line in path.read_text().splitlines()
+                              if line.startswith("band_")))
+    # the model's band figures agree with the ones the vco bench printed itself
+    for name in ("band_low_mhz", "band_high_mhz", "band_overlap_mhz"):
+        assert figures[name] == pytest.approx(typed[name], abs=0.01)

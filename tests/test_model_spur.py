@@ -9,6 +9,7 @@ from model.figures import ModelInputError, parse
 PERIOD_PS = 1e6 / 2440
 SUPPORT = ("vdd = 1.8\nfilter_c1_pf = 0.8\nfilter_r2_kohm = 14\nfilter_c2_pf = 30\nfilter_r3_kohm = 1\n"
            + "".join(f"icp_up_ua_{side} = 260\nicp_dn_ua_{side} = 260\n" for side in ("lo", "mid", "hi")))
+LINEAR_PUMP = "charge_fc_m100 = -26\ncharge_fc_m10 = -2.6\ncharge_fc_0 = 0\ncharge_fc_p10 = 2.6\ncharge_fc_p100 = 26\n"
 # 16 straight bands of 80 MHz/V, band b centred at 2560 - 24 b MHz at 0.9 V
 LADDER = "".join(f"f_b{band}_v{level} = {2560 - 24 * band + 80 * (volts - 0.9)}\n"
                  for band in range(16) for level, volts in ((400, 0.4), (900, 0.9), (1400, 1.4))) \
@@ -118,7 +119,7 @@ def test_residues_of_a_channel():
 
 
 def test_closed_loop_shapes_the_residual():
-    figures = parse(linear_dtc() + LADDER + SUPPORT + "arbiter_offset_ps = 30\n")
+    figures = parse(linear_dtc() + LADDER + SUPPORT + LINEAR_PUMP + "arbiter_offset_ps = 30\n")
     table = bands.tuning_table(figures)
     delays = spur.DelayTable(figures)
     level, offset = spur.channel_spur(figures, table, delays, 2401, 7, 0.01)
@@ -139,3 +140,29 @@ def test_closed_loop_shapes_the_residual():
         levels.append(20 * np.log10(np.pi * 2401e6 * abs(harmonics[index] * shaped)))
     assert level == pytest.approx(max(levels), abs=0.05)
     assert offset == pytest.approx((int(np.argmax(levels)) + 1) / 80)
+
+
+def test_pump_charge_curve():
+    text = SUPPORT.replace("icp_up_ua_hi = 260", "icp_up_ua_hi = 240").replace("icp_dn_ua_hi = 260", "icp_dn_ua_hi = 240") \
+        + "charge_fc_m100 = -28\ncharge_fc_m10 = -2.8\ncharge_fc_0 = -0.3\ncharge_fc_p10 = 2.2\ncharge_fc_p100 = 27\n" \
+        + "arbiter_offset_ps = -0.5\n"
+    pump = spur.Pump(parse(text), 0.9, 1.8)
+    assert pump(np.array([0.0, 5e-12, -5e-12])) == pytest.approx([-0.3e-15, 0.95e-15, -1.55e-15])
+    assert pump(200e-12) == pytest.approx(27e-15 + 100 * 24.8 / 90 * 1e-15)
+    assert pump.lock_offset == pytest.approx(-0.5e-12)
+    # at vdd - 0.4 V the static current is 240 uA against 260 uA at mid-range
+    assert spur.Pump(parse(text), 1.4, 1.8)(5e-12) == pytest.approx(0.95e-15 * 240 / 260)
+
+
+def test_pump_charge_falling_with_lag_fails():
+    text = SUPPORT + "charge_fc_m100 = 28\ncharge_fc_m10 = 2.8\ncharge_fc_0 = 0\ncharge_fc_p10 = -2.8\n" \
+        + "charge_fc_p100 = -28\narbiter_offset_ps = 0\n"
+    with pytest.raises(ModelInputError, match="rise"):
+        spur.Pump(parse(text), 0.9, 1.8)
+
+
+def test_pump_charge_missing_fails():
+    text = SUPPORT + "charge_fc_m100 = -28\ncharge_fc_m10 = -2.8\ncharge_fc_p10 = 2.8\n" \
+        + "charge_fc_p100 = 28\narbiter_offset_ps = 0\n"
+    with pytest.raises(ModelInputError, match="charge_fc_0"):
+        spur.Pump(parse(text), 0.9, 1.8)

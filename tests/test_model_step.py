@@ -80,3 +80,15 @@ def test_model_against_itself_with_the_offset_measured_before_the_step():
     measured = measure.frequency_offset(run[:step.STEP_CYCLE], 12.5e-9, 2.44e9)
     assert measured == pytest.approx(500e3, rel=0.1)
     assert step.model_error_pct(LOOP, run, offset_hz=measured) < 2
+
+
+def test_compare_takes_the_loop_from_bench_figures():
+    from model.figures import parse
+    text = ("vdd = 1.8\nlock_band = 0\ncvtune_b0_ff = 600\nfilter_c1_pf = 0.8\nfilter_r2_kohm = 14\n"
+            "filter_c2_pf = 30\nfilter_r3_kohm = 1\nf_b0_v400 = 2400\nf_b0_v900 = 2440\nf_b0_v1400 = 2480\n"
+            + "".join(f"icp_up_ua_{side} = 260\nicp_dn_ua_{side} = 260\n" for side in ("lo", "mid", "hi")))
+    loop = Loop(260e-6, 80e6, 30.5, LoopFilter(0.8e-12, 14e3, 30e-12, 1e3, 0.6e-12))
+    run = run_of(loop, 200e3)
+    assert step.compare(parse(text), run, offset_hz=200e3) < 1e-6
+    with pytest.raises(ModelInputError, match="filter_r2_kohm"):
+        step.compare(parse(text.replace("filter_r2_kohm = 14", "")), run, offset_hz=200e3)
