@@ -11,6 +11,8 @@ from model.figures import ModelInputError, need
 F_REF = loop_gain.F_REF
 T_REF = loop_gain.T_REF
 RAIL_MARGIN = 0.1
+# four binary steps and one on the neighbour
+COUNTS = 5
 
 
 class ColdStartError(Exception):
@@ -22,7 +24,6 @@ class Sequence:
     """The sequencer's cycle counts (reference cycles)."""
     settle_cycles: int = 320
     count_cycles: int = 256
-    counts: int = 5
     # band change to the start of the next count, through the two-stage synchroniser
     gap_cycles: int = 2
     tolerance_hz: float = 20e3
@@ -32,7 +33,7 @@ class Sequence:
     start_phases: tuple = tuple(index / 8 for index in range(8))
 
     def search_cycles(self):
-        return self.counts * (self.count_cycles + self.gap_cycles)
+        return COUNTS * (self.count_cycles + self.gap_cycles)
 
 
 def divider_count(f_mhz, ratio, cycles):
@@ -144,7 +145,8 @@ class Acquisition:
             error = self.frequency_hz(after[3] / T_REF) - self.channel_hz
             inside = inside + 1 if abs(error) < sequence.tolerance_hz else 0
             if inside >= sequence.hold_cycles:
-                return cycle + 1 - sequence.hold_cycles + 1, float(state[2])
+                # settled at the end of the first period of the run inside the tolerance
+                return cycle + 2 - sequence.hold_cycles, float(state[2])
         return None, float(state[2])
 
 
