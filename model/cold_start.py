@@ -77,6 +77,27 @@ def band_search(table, vdd, channel_mhz, sequence=Sequence()):
     return choice, counted
 
 
+def pfd_period(level, divider, rate):
+    """Tri-state PFD over one reference period with its reference edge at the start.
+
+    level is the state before the edge (-1, 0, +1), divider the divider's phase in
+    cycles at the edge, and rate its edges per second. Returns the net on-time (up
+    positive) in the first and in the second half of the period, and the state at
+    the period's end.
+    """
+    edges = np.arange(math.floor(divider) + 1, math.floor(divider + rate * T_REF) + 1)
+    times = np.concatenate(([0.0], (edges - divider) / rate, [T_REF]))
+    levels = [min(level + 1, 1)]
+    for _ in edges:
+        levels.append(max(levels[-1] - 1, -1))
+    halves = [0.0, 0.0]
+    for start, stop, state in zip(times[:-1], times[1:], levels):
+        middle = T_REF / 2
+        halves[0] += state * max(0.0, min(stop, middle) - start)
+        halves[1] += state * max(0.0, stop - max(start, middle))
+    return halves[0], halves[1], levels[-1]
+
+
 class Acquisition:
     """Loop filter, pump and oscillator from the preset vtune, with a tri-state PFD.
 
@@ -102,6 +123,15 @@ class Acquisition:
         self.pump_levels = np.linspace(0.0, self.vdd, 19)
         self.pump_currents = np.array([loop_gain.pump_current(figures, level, self.vdd) for level in self.pump_levels])
 
+    def propagate(self, state, charge):
+        """Filter state one period on, with charge on C1 at its start, and the period's vtune integral.
+
+        The pump loses its output range near the rails, so C1 is held inside them.
+        """
+        kicked = state + self.charge_input * charge
+        kicked[0] = min(max(kicked[0], RAIL_MARGIN), self.vdd - RAIL_MARGIN)
+        return self.transition @ np.append(kicked, 0.0)
+
     def frequency_hz(self, vtune):
         """Band curve, continued outside the table along its end segments."""
         volts, low, high = self.curve.x, self.curve.x[0], self.curve.x[-1]
@@ -120,27 +150,22 @@ class Acquisition:
         divider = -phase
         pfd = 0
         inside = 0
+        carried = 0.0
         for cycle in range(sequence.limit_cycles):
-            free = self.transition @ np.append(state, 0.0)
-            rate = self.frequency_hz(free[3] / T_REF) / self.ratio
-
-            # PFD over one period: reference edge at 0, divider edges where the phase crosses integers
-            edges = np.arange(math.floor(divider) + 1, math.floor(divider + rate * T_REF) + 1)
-            times = (edges - divider) / rate
-            divider += rate * T_REF
-            pfd = min(pfd + 1, 1)
-            on_time, last = 0.0, 0.0
-            for time in times:
-                on_time += pfd * (time - last)
-                pfd = max(pfd - 1, -1)
-                last = time
-            on_time += pfd * (T_REF - last)
-
-            # The pump loses its output range near the rails, so C1 is held inside them.
             icp = np.interp(state[2], self.pump_levels, self.pump_currents)
-            kicked = state + self.charge_input * icp * on_time
-            kicked[0] = min(max(kicked[0], RAIL_MARGIN), self.vdd - RAIL_MARGIN)
-            after = self.transition @ np.append(kicked, 0.0)
+
+            # Charge from the first half of a period lands at its reference edge, and charge
+            # from the second half at the next one, which keeps the small-error limit equal
+            # to the sampled loop. The edges depend on that charge, so the period is taken
+            # twice, first without this period's own charge and then with it.
+            rate = self.frequency_hz(self.propagate(state, carried)[3] / T_REF) / self.ratio
+            early, _, _ = pfd_period(pfd, divider, rate)
+            rate = self.frequency_hz(self.propagate(state, carried + icp * early)[3] / T_REF) / self.ratio
+            early, late, level = pfd_period(pfd, divider, rate)
+            after = self.propagate(state, carried + icp * early)
+            carried = icp * late
+            divider += rate * T_REF
+            pfd = level
             state = after[:3]
             error = self.frequency_hz(after[3] / T_REF) - self.channel_hz
             inside = inside + 1 if abs(error) < sequence.tolerance_hz else 0

@@ -60,14 +60,16 @@ def test_worst_channel_in_either_order(channels):
     assert result["worst"]["channel"] == max(times, key=times.get)
 
 
-def test_larger_offset_takes_longer():
+def test_acquisition_in_phase_and_on_frequency_is_immediate():
     figures = parse(ladder() + SUPPORT)
     table = bands.tuning_table(figures)
-    sequence = cold_start.Sequence(start_phases=(0.0,))
-    near = cold_start.channel_start(figures, table, 2440, sequence)
-    far = cold_start.channel_start(figures, table, 2451, sequence)
-    assert abs(near["offset_mhz"]) < 0.5 and abs(far["offset_mhz"]) > 10
-    assert far["acquisition_us"] > near["acquisition_us"]
+    # band 5 runs at 2440 MHz at the 0.9 V preset
+    cycles, vtune = cold_start.Acquisition(figures, table, 5, 2440).run(cold_start.Sequence(), 1e-9)
+    assert cycles == 1
+    assert vtune == pytest.approx(0.9, abs=1e-4)
+    cycles, vtune = cold_start.Acquisition(figures, table, 5, 2450).run(cold_start.Sequence(), 1e-9)
+    assert cycles > 80
+    assert vtune == pytest.approx(0.9 + 10 / 80, abs=1e-3)
 
 
 def test_band_too_narrow_to_reach_fails():
@@ -86,3 +88,48 @@ def test_missing_vtune_load_fails():
     figures = parse(ladder().replace("cvtune_b5_ff = 600", "") + SUPPORT)
     with pytest.raises(ModelInputError, match="cvtune_b5_ff"):
         cold_start.channel_start(figures, bands.tuning_table(figures), 2440)
+
+
+T = 12.5e-9
+
+
+@pytest.mark.parametrize("level, divider, rate, expected", [
+    # divider edge 2.5 ns after the reference edge: up for 2.5 ns
+    (0, -0.2, 1 / T, (2.5e-9, 0.0, 0)),
+    # a fast divider puts a second edge 1 ns before the next reference edge: down for 1 ns
+    (0, -1e-9, 1 / (T - 1e-9), (0.0, -1e-9, -1)),
+    # a slow divider has no edge in the period: up throughout
+    (0, 0.05, 0.9 / T, (T / 2, T / 2, 1)),
+    # down from the last period ends at the reference edge, and the next down starts at 6.25 ns
+    (-1, -0.5, 1 / T, (0.0, -T / 2, -1)),
+    # up held from the last period stays up until the edge at 10 ns
+    (1, -0.8, 1 / T, (T / 2, 3.75e-9, 0)),
+])
+def test_pfd_over_one_period(level, divider, rate, expected):
+    early, late, final = cold_start.pfd_period(level, divider, rate)
+    assert (early, late) == pytest.approx(expected[:2], abs=1e-15)
+    assert final == expected[2]
+
+
+def test_acquisition_follows_the_sampled_loop_for_small_errors():
+    from model import loop_gain, step
+    figures = parse(ladder() + SUPPORT)
+    table = bands.tuning_table(figures)
+    for offset in (0.2, -0.2):
+        channel = 2440 - offset
+        acquisition = cold_start.Acquisition(figures, table, 5, channel)
+        errors = []
+        original = cold_start.pfd_period
+
+        def recorded(level, divider, rate):
+            errors.append((round(divider) - divider) / rate)
+            return original(level, divider, rate)
+
+        cold_start.pfd_period = recorded
+        try:
+            acquisition.run(cold_start.Sequence(limit_cycles=20), 1e-9)
+        finally:
+            cold_start.pfd_period = original
+        loop, _ = loop_gain.loop_at(figures, table, 5, channel)
+        expected = step.SampledLoop(loop).errors(20, offset_hz=offset * 1e6)
+        assert errors[0::2] == pytest.approx(expected, abs=0.005e-12)
