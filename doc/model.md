@@ -83,7 +83,7 @@ The logic in its present form has the settling state (PRESET_CYCLES, 256) but no
 
 During the search vtune is held at the preset, which is vdd/2 from the resistor divider in the loop filter. Each count is floor(256 f / (80 N)) at the channel's integer ratio N, against the target 256 f_ch / (80 N). Band 0 is the highest band, so a count above the target keeps the trial bit. After four trials the two bands that bracket the channel have been counted, or are counted with the fifth count, and the band whose count lies nearer the target is kept.
 
-Acquisition starts with every filter capacitor at the preset. Each reference period the oscillator runs at the frequency of the band's tuning curve at the period's mean vtune, continued along the end segments outside the table. The divider edges in that period follow from its phase, the tri-state PFD (state -1, 0 or +1) is stepped through the reference edge and those divider edges, and its net on-time times the pump current lands on C1. C1 is held 0.1 V inside the rails, because the pump runs out of range there. The DTC is taken as ideal during acquisition, so the divider runs at the channel's mean ratio f_ch / 80 MHz. The starting phase of the divider against the reference is not known, so we run eight phases, an eighth of a period apart, and keep the slowest. A channel fails if it does not stay within 20 kHz within 8000 cycles or settles with vtune outside 0.4 V to vdd - 0.4 V.
+Acquisition starts with every filter capacitor at the preset. Each reference period the oscillator runs at the frequency of the band's tuning curve at the period's mean vtune, continued along the end segments outside the table. The divider edges in that period follow from its phase, the tri-state PFD (state -1, 0 or +1) is stepped through the reference edge and those divider edges, and its on-time times the pump current lands on C1. Charge from the first half of a period lands at that period's reference edge and charge from the second half at the next one. For small errors the acquisition then follows the sampled loop above (a test holds the two within 5 fs over 20 cycles). C1 is held 0.1 V inside the rails, because the pump runs out of range there. The DTC is taken as ideal during acquisition, so the divider runs at the channel's mean ratio f_ch / 80 MHz. The starting phase of the divider against the reference is not known, so we run eight phases, an eighth of a period apart, and keep the slowest. A channel fails if it does not stay within 20 kHz within 8000 cycles or settles with vtune outside 0.4 V to vdd - 0.4 V.
 
 cold_start_us is the settling wait, the five counts and the slowest acquisition, for the worst channel.
 
@@ -112,7 +112,7 @@ The files in `tests/cases/model/` hold the inputs of each corner, typed from our
 
 ## Results
 
-The inputs are our own runs of the vco, pump, dtc and ldo benches at each corner, with the circuits and decks of commit 1b79ea9, and the filter values from the kit at the same corner (the case files in `tests/cases/model/`). The DTC is the schematic, not an extracted layout, and the pump and DTC figures are nominal, without mismatch samples. The figures below were printed by `python -m model` on those files with the model of commit 0efc466.
+The inputs are our own runs of the vco, pump, dtc and ldo benches at each corner, with the circuits and decks of commit 1b79ea9, and the filter values from the kit at the same corner (the case files in `tests/cases/model/`). The DTC is the schematic, not an extracted layout, and the pump and DTC figures are nominal, without mismatch samples. The figures below were printed by `python -m model` on those files with the model of commit e9753cc.
 
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
@@ -122,7 +122,7 @@ The inputs are our own runs of the vco, pump, dtc and ldo benches at each corner
 | bw_min_mhz | at least 1.0 | 0.548 | 0.429 | 0.674 |
 | bw_max_mhz | at most 2.0 | 1.540 | 1.580 | 1.500 |
 | pm_min_deg | at least 50 | 50.2 | 50.8 | 47.9 |
-| cold_start_us | at most 40 | 25.8 | 26.5 | 26.4 |
+| cold_start_us | at most 40 | 23.7 | 24.6 | 23.2 |
 | frac_spur_dbc | at most -40 | -46.8 | -42.4 | -45.5 |
 
 The bandwidth rows fail at every corner and the phase margin fails at ff. In each case the worst point is a channel that a band reaches only near the top of its vtune range, where the oscillator gain has fallen far below its mid-range value:
@@ -135,7 +135,7 @@ The bandwidth rows fail at every corner and the phase margin fails at ff. In eac
 
 For comparison, taking only the band that the band search picks for each channel gives 1.07 to 1.54 MHz and 60.7° at tt, 0.92 to 1.54 MHz and 62.6° at ss, and 1.12 to 1.50 MHz and 56.8° at ff. At ss even the searched band leaves 2483 MHz at 45.6 MHz/V (vtune 1.07 V in band 6), so the slow corner misses the bandwidth row on either reading. The printed figures keep every band that reaches a channel, as the limit is written.
 
-The cold start is set by the wait and the search (20.1 µs) plus 5.7 to 6.4 µs of acquisition. The slowest channels start about 11 to 18 MHz from the channel after the search (2479 MHz at tt, 2483 MHz at ss, 2400 MHz at ff). The LDO's start-up (1.7, 2.5 and 1.1 µs at tt, ss and ff) fits inside the 4 µs wait.
+The cold start is set by the wait and the search (20.1 µs) plus 3.0 to 4.5 µs of acquisition. The slowest channels start 8 to 11 MHz from the channel after the search (2479 MHz at tt, 2451 MHz at ss, 2470 MHz at ff), and the divider's starting phase matters about as much as the offset. The LDO's start-up (1.7, 2.5 and 1.1 µs at tt, ss and ff) fits inside the 4 µs wait.
 
 The worst fractional spur is always a 1 MHz spur (2481 MHz at tt, 2401 MHz at ss, 2479 MHz at ff) with the LMS gain 0.3 % high. The other sign of the gain error is 5 to 10 dB lower at the same channels.
 
