@@ -137,7 +137,7 @@ For comparison, taking only the band that the band search picks for each channel
 
 The cold start is set by the wait and the search (20.1 µs) plus 3.0 to 4.5 µs of acquisition. The slowest channels start 8 to 11 MHz from the channel after the search (2479 MHz at tt, 2451 MHz at ss, 2470 MHz at ff), and the divider's starting phase matters about as much as the offset. The LDO's start-up (1.7, 2.5 and 1.1 µs at tt, ss and ff) fits inside the 4 µs wait.
 
-The worst fractional spur is always a 1 MHz spur (2481 MHz at tt, 2401 MHz at ss, 2479 MHz at ff) with the LMS gain 0.3 % high. The other sign of the gain error is 5 to 10 dB lower at the same channels.
+The worst fractional spur is always a 1 MHz spur (2481 MHz at tt, 2401 MHz at ss, 2479 MHz at ff) with the LMS gain 0.3 % high. With the gain 0.3 % low the same channels are 2 to 6 dB lower.
 
 The model's own step response at 2440 MHz in the bench's lock band, which a transistor run is compared with, is:
 
@@ -147,4 +147,4 @@ The model's own step response at 2440 MHz in the bench's lock band, which a tran
 | ss | 7 | 73.0 MHz/V | 258.7 µA | 524 fF | -100.0, -94.9, -87.0, -77.7, -68.1, -58.7, -49.8 |
 | ff | 9 | 81.3 MHz/V | 259.3 µA | 689 fF | -100.0, -94.6, -86.8, -78.1, -69.2, -60.6, -52.4 |
 
-No transistor run was compared here, so no model_error_pct is given. The vco bench at ff stopped once after 4 CPU-seconds of its first transient and printed no figures; a second run of the same deck completed, and its log is the one in the ff case file.
+No transistor run was compared here, so no model_error_pct is given. The vco bench at ff stopped once after 4 CPU-seconds of its first transient and printed no figures. A second run of the same deck completed, and its log is the one in the ff case file.
