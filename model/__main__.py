@@ -28,7 +28,7 @@ def given(values, group):
 def sequence_of(values):
     """The sequencer's cycle counts, where an input file overrides them."""
     counts = {}
-    for field in ("settle_cycles", "count_cycles", "gap_cycles"):
+    for field in ("settle_cycles", "band_settle_cycles", "count_cycles", "pipeline_cycles"):
         if field in values:
             number = figures.need(values, field, "the sequencer")
             if number < 0 or number != int(number):

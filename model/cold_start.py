@@ -11,8 +11,6 @@ from model.figures import ModelInputError, need
 F_REF = loop_gain.F_REF
 T_REF = loop_gain.T_REF
 RAIL_MARGIN = 0.1
-# four binary steps and one on the neighbour
-COUNTS = 5
 
 
 class ColdStartError(Exception):
@@ -21,19 +19,20 @@ class ColdStartError(Exception):
 
 @dataclass(frozen=True)
 class Sequence:
-    """The sequencer's cycle counts (reference cycles)."""
+    """The sequencer's cycle counts (reference cycles), as the logic's parameters set them."""
     settle_cycles: int = 320
+    band_settle_cycles: int = 64
     count_cycles: int = 256
-    # band change to the start of the next count, through the two-stage synchroniser
-    gap_cycles: int = 2
+    # window register and the two stages that form the search error
+    pipeline_cycles: int = 4
     tolerance_hz: float = 20e3
     # the frequency must stay inside the tolerance this long to count as settled
     hold_cycles: int = 512
     limit_cycles: int = 8000
     start_phases: tuple = tuple(index / 8 for index in range(8))
 
-    def search_cycles(self):
-        return COUNTS * (self.count_cycles + self.gap_cycles)
+    def trial_cycles(self):
+        return self.band_settle_cycles + self.count_cycles + self.pipeline_cycles
 
 
 def divider_count(f_mhz, ratio, cycles):
@@ -44,8 +43,11 @@ def divider_count(f_mhz, ratio, cycles):
 def band_search(table, vdd, channel_mhz, sequence=Sequence()):
     """Binary search on the band code at the preset vtune, then one count on the neighbour.
 
-    Band 0 is the highest band, so a count above the target keeps the trial bit.
-    Returns the band and the (band, count) pairs in the order counted.
+    Band 0 is the highest band, so a count above the target keeps the trial bit. The
+    fifth trial counts the other side of the bracket and is kept only if it lies
+    strictly nearer the target than the fourth. A kept fourth trial at band 15 has
+    no neighbour and ends the search. Returns the band and the (band, count) pairs
+    in the order counted.
     """
     ratio, _ = bands.ratio(channel_mhz)
     target = sequence.count_cycles * channel_mhz / (F_REF / 1e6 * ratio)
@@ -58,22 +60,19 @@ def band_search(table, vdd, channel_mhz, sequence=Sequence()):
         return divider_count(float(bands.tuning_curve(table, band, vdd)(preset)), ratio, sequence.count_cycles)
 
     counted = []
-    code = 0
+    found = 0
     for bit in (8, 4, 2, 1):
-        trial = code | bit
-        result = count(trial)
-        counted.append((trial, result))
-        if result > target:
-            code = trial
-    known = dict(counted)
-
-    # fifth count on whichever side of the bracket is still uncounted
-    lower, upper = (code, code + 1) if code < top else (top - 1, top)
-    missing = [band for band in (lower, upper) if band not in known]
-    fifth = missing[0] if missing else upper
+        trial = found | bit
+        counted.append((trial, count(trial)))
+        if counted[-1][1] > target:
+            found = trial
+    fourth, fourth_count = counted[-1]
+    kept = fourth_count > target
+    if kept and fourth == top:
+        return fourth, counted
+    fifth = fourth + 1 if kept else fourth - 1
     counted.append((fifth, count(fifth)))
-    known[fifth] = counted[-1][1]
-    choice = min((lower, upper), key=lambda band: (abs(known[band] - target), band))
+    choice = fifth if abs(counted[-1][1] - target) < abs(fourth_count - target) else fourth
     return choice, counted
 
 
@@ -192,7 +191,7 @@ def channel_start(figures, table, channel_mhz, sequence=Sequence()):
             raise ColdStartError(f"{channel_mhz} MHz in band {band} settles at vtune {vtune:.3f} V, "
                                  f"outside the pump's range")
         worst = max(worst, cycles)
-    total = sequence.settle_cycles + sequence.search_cycles() + worst
+    total = sequence.settle_cycles + len(counted) * sequence.trial_cycles() + worst
     return dict(channel=channel_mhz, band=band, offset_mhz=offset_mhz, counts=counted,
                 acquisition_us=worst * T_REF * 1e6, cold_start_us=total * T_REF * 1e6)
 

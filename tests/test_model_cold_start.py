@@ -7,11 +7,11 @@ SUPPORT = ("vdd = 1.8\nfilter_c1_pf = 0.8\nfilter_r2_kohm = 14\nfilter_c2_pf = 3
            + "".join(f"icp_up_ua_{side} = 260\nicp_dn_ua_{side} = 260\n" for side in ("lo", "mid", "hi")))
 
 
-def ladder(gain=80.0, spacing=24.0):
-    """16 straight bands, band b centred at 2560 - spacing b MHz at 0.9 V."""
+def ladder(gain=80.0, spacing=24.0, top=2560.0):
+    """16 straight bands, band b centred at top - spacing b MHz at 0.9 V."""
     lines = []
     for band in range(16):
-        middle = 2560 - spacing * band
+        middle = top - spacing * band
         for level, volts in ((400, 0.4), (900, 0.9), (1400, 1.4)):
             lines.append(f"f_b{band}_v{level} = {middle + gain * (volts - 0.9)}")
         lines.append(f"cvtune_b{band}_ff = 600")
@@ -29,13 +29,22 @@ def test_band_search_counts_and_choice():
     figures = parse(ladder() + SUPPORT)
     table = bands.tuning_table(figures)
     band, counted = cold_start.band_search(table, 1.8, 2440)
-    assert counted == [(8, 252), (4, 262), (6, 257), (5, 260), (5, 260)]
+    assert counted == [(8, 252), (4, 262), (6, 257), (5, 260), (4, 262)]
     assert band == 5
+
+
+def test_band_search_ends_at_the_lowest_band():
+    # every band above the channel: each trial is kept and band 15 has no neighbour
+    table = bands.tuning_table(parse(ladder(top=2900) + SUPPORT))
+    band, counted = cold_start.band_search(table, 1.8, 2440)
+    assert band == 15
+    assert [trial for trial, _ in counted] == [8, 12, 14, 15]
 
 
 def test_band_search_keeps_the_nearer_neighbour():
     table = bands.tuning_table(parse(ladder() + SUPPORT))
     # 2450 MHz: band 5 counts 260 and band 4 counts 262 against a target of 261.3
+    # 2443 MHz: the same counts against 260.6
     band, counted = cold_start.band_search(table, 1.8, 2450)
     assert band == 4
     band, counted = cold_start.band_search(table, 1.8, 2443)
@@ -46,8 +55,8 @@ def test_band_search_keeps_the_nearer_neighbour():
 def test_time_is_wait_search_and_acquisition():
     figures = parse(ladder() + SUPPORT)
     row = cold_start.channel_start(figures, bands.tuning_table(figures), 2452)
-    # 320 cycles of settling and five counts of 258 cycles: 20.125 us
-    assert row["cold_start_us"] - row["acquisition_us"] == pytest.approx(20.125)
+    # 320 cycles of settling and five trials of 64 + 256 + 4 cycles: 24.25 us
+    assert row["cold_start_us"] - row["acquisition_us"] == pytest.approx(24.25)
     assert 0.5 < row["acquisition_us"] < 15
 
 

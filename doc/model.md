@@ -69,23 +69,24 @@ How sensitive the figure is, from the tests on the typical loop (260 µA, 80 MHz
 
 ## Cold start
 
-The cold start follows the sequencer cycle by cycle: the settling wait for the bias, the LDO and the oscillator, then four binary band-search counts and a fifth on the neighbour, then acquisition with the loop closed. The cycle counts are parameters (`cold_start.Sequence`).
+The cold start follows the sequencer cycle by cycle: the settling wait for the bias, the LDO and the oscillator, then four binary band-search trials and a fifth on the neighbour, then acquisition with the loop closed. The cycle counts are parameters (`cold_start.Sequence`) with the values of the logic's own parameters, as the logic document's Band search section gives them.
 
 | Parameter | Value | Note |
 |---|---|---|
 | settle_cycles | 320 (4 µs) | must cover the LDO's startup_us |
-| count_cycles | 256 | per band-search count |
-| gap_cycles | 2 | band change to the next count, through the synchroniser |
+| band_settle_cycles | 64 | wait after each band change |
+| count_cycles | 256 | divider edges counted per trial |
+| pipeline_cycles | 4 | window register and the two stages that form the search error |
 | tolerance | 20 kHz | |
 | hold | 512 cycles | the frequency must stay inside the tolerance this long |
 
-The logic in its present form has the settling state (PRESET_CYCLES, 256) but no band search yet, so these are the planned values. An input file may override settle_cycles, count_cycles and gap_cycles.
+A trial therefore takes 324 cycles, and the wait and five trials take 24.25 µs. An input file may override the four cycle counts with figures of the same names.
 
-During the search vtune is held at the preset, which is vdd/2 from the resistor divider in the loop filter. Each count is floor(256 f / (80 N)) at the channel's integer ratio N, against the target 256 f_ch / (80 N). Band 0 is the highest band, so a count above the target keeps the trial bit. After four trials the two bands that bracket the channel have been counted, or are counted with the fifth count, and the band whose count lies nearer the target is kept.
+During the search vtune is held at the preset, which is vdd/2 from the resistor divider in the loop filter. Each count is floor(256 f / (80 N)) at the channel's integer ratio N, against the target 256 f_ch / (80 N). Band 0 is the highest band, so a count above the target keeps the trial bit. The fifth trial counts the neighbour of the fourth on the other side of the target, and it is kept only if its count lies strictly nearer the target than the fourth's. When the fourth trial is band 15 and is kept, there is no neighbour and the search ends after four trials.
 
 Acquisition starts with every filter capacitor at the preset. Each reference period the oscillator runs at the frequency of the band's tuning curve at the period's mean vtune, continued along the end segments outside the table. The divider edges in that period follow from its phase, the tri-state PFD (state -1, 0 or +1) is stepped through the reference edge and those divider edges, and its on-time times the pump current lands on C1. Charge from the first half of a period lands at that period's reference edge and charge from the second half at the next one. For small errors the acquisition then follows the sampled loop above (a test holds the two within 5 fs over 20 cycles). C1 is held 0.1 V inside the rails, because the pump runs out of range there. The DTC is taken as ideal during acquisition, so the divider runs at the channel's mean ratio f_ch / 80 MHz. The starting phase of the divider against the reference is not known, so we run eight phases, an eighth of a period apart, and keep the slowest. A channel fails if it does not stay within 20 kHz within 8000 cycles or settles with vtune outside 0.4 V to vdd - 0.4 V.
 
-cold_start_us is the settling wait, the five counts and the slowest acquisition, for the worst channel.
+cold_start_us is the settling wait, the trials and the slowest acquisition, for the worst channel.
 
 ## Fractional spur
 
@@ -135,7 +136,7 @@ The bandwidth rows fail at every corner and the phase margin fails at ff. In eac
 
 For comparison, taking only the band that the band search picks for each channel gives 1.07 to 1.54 MHz and 60.7° at tt, 0.92 to 1.54 MHz and 62.6° at ss, and 1.12 to 1.50 MHz and 56.8° at ff. At ss even the searched band leaves 2483 MHz at 45.6 MHz/V (vtune 1.07 V in band 6), so the slow corner misses the bandwidth row on either reading. The printed figures keep every band that reaches a channel, as the limit is written.
 
-The cold start is set by the wait and the search (20.1 µs) plus 3.0 to 4.5 µs of acquisition. The slowest channels start 8 to 11 MHz from the channel after the search (2479 MHz at tt, 2451 MHz at ss, 2470 MHz at ff), and the divider's starting phase matters about as much as the offset. The LDO's start-up (1.7, 2.5 and 1.1 µs at tt, ss and ff) fits inside the 4 µs wait.
+The cold start is set by the wait and the search (24.25 µs) plus 3.0 to 4.5 µs of acquisition. The slowest channels start 8 to 11 MHz from the channel after the search (2479 MHz at tt, 2451 MHz at ss, 2470 MHz at ff), and the divider's starting phase matters about as much as the offset. The LDO's start-up (1.7, 2.5 and 1.1 µs at tt, ss and ff) fits inside the 4 µs wait.
 
 The worst fractional spur is always a 1 MHz spur (2481 MHz at tt, 2401 MHz at ss, 2479 MHz at ff) with the LMS gain 0.3 % high. With the gain 0.3 % low the same channels are 2 to 6 dB lower.
 
