@@ -113,7 +113,7 @@ The files in `tests/cases/model/` hold the inputs of each corner, typed from our
 
 ## Results
 
-The inputs are our own runs of the vco, pump, dtc and ldo benches at each corner, with the circuits and decks of commit 1b79ea9, and the filter values from the kit at the same corner (the case files in `tests/cases/model/`). The DTC is the schematic, not an extracted layout, and the pump and DTC figures are nominal, without mismatch samples. The figures below were printed by `python -m model` on those files with the model of commit e9753cc.
+The inputs are our own runs of the vco, pump, dtc and ldo benches at each corner, with the circuits and decks of commit 1b79ea9, and the filter values from the kit at the same corner (the case files in `tests/cases/model/`). The DTC is the schematic, not an extracted layout, and the pump and DTC figures are nominal, without mismatch samples. The figures below were printed by `python -m model` on those files with the model of commit 4b4ce8a.
 
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
@@ -123,7 +123,7 @@ The inputs are our own runs of the vco, pump, dtc and ldo benches at each corner
 | bw_min_mhz | at least 1.0 | 0.548 | 0.429 | 0.674 |
 | bw_max_mhz | at most 2.0 | 1.540 | 1.580 | 1.500 |
 | pm_min_deg | at least 50 | 50.2 | 50.8 | 47.9 |
-| cold_start_us | at most 40 | 23.7 | 24.6 | 23.2 |
+| cold_start_us | at most 40 | 27.9 | 28.8 | 27.3 |
 | frac_spur_dbc | at most -40 | -46.8 | -42.4 | -45.5 |
 
 The bandwidth rows fail at every corner and the phase margin fails at ff. In each case the worst point is a channel that a band reaches only near the top of its vtune range, where the oscillator gain has fallen far below its mid-range value:
@@ -134,7 +134,7 @@ The bandwidth rows fail at every corner and the phase margin fails at ff. In eac
 | ss | 2434 MHz in band 8 | 1.29 V | 18.6 MHz/V | 0.429 MHz | 50.8° |
 | ff | 2472 MHz in band 9 | 1.47 V | 37.9 MHz/V | 0.674 MHz | 47.9° |
 
-For comparison, taking only the band that the band search picks for each channel gives 1.07 to 1.54 MHz and 60.7° at tt, 0.92 to 1.54 MHz and 62.6° at ss, and 1.12 to 1.50 MHz and 56.8° at ff. At ss even the searched band leaves 2483 MHz at 45.6 MHz/V (vtune 1.07 V in band 6), so the slow corner misses the bandwidth row on either reading. The printed figures keep every band that reaches a channel, as the limit is written.
+For comparison, taking only the band that the band search picks for each channel gives 1.07 to 1.54 MHz and 60.7° at tt, 0.92 to 1.54 MHz and 62.6° at ss, and 1.09 to 1.50 MHz and 56.5° at ff. At ss even the searched band leaves 2483 MHz at 45.6 MHz/V (vtune 1.07 V in band 6), so the slow corner misses the bandwidth row on either reading. The printed figures keep every band that reaches a channel, as the limit is written.
 
 The cold start is set by the wait and the search (24.25 µs) plus 3.0 to 4.5 µs of acquisition. The slowest channels start 8 to 11 MHz from the channel after the search (2479 MHz at tt, 2451 MHz at ss, 2470 MHz at ff), and the divider's starting phase matters about as much as the offset. The LDO's start-up (1.7, 2.5 and 1.1 µs at tt, ss and ff) fits inside the 4 µs wait.
 
