@@ -1,4 +1,4 @@
-* ldo: regulation, load step, supply rejection, ripple, loop margin, start-up
+* ldo: regulation, dropout, supply rejection, noise, loop margin, start-up
 .include header.spice
 .include cells.spice
 
@@ -53,27 +53,46 @@ let vreg_drop_mv = ($vreg_light - v(vreg)) * 1e3
 print vreg_drop_mv
 
 * dropout at 4 mA, taken where vreg sits 1 % under its regulated value
+* The stack is 1.700 V (1.71 V less the ripple trough) over 1.224 V (vreg with vbg 2 % high),
+* and it must exceed the dropout by 0.1 V.
 alterparam rload = 300
 reset
 dc vsup 1.9 1.2 -0.002
 let vlimit = $vreg_nominal * 0.99
 let vreg_dc = v(vreg)
 let vdd_min = -1
-let dropout_mv = -1
 meas dc vdd_min when vreg_dc=vlimit fall=1
 if vdd_min > 0
-  let dropout_mv = (vdd_min - vlimit) * 1e3
+  let dropout_v = vdd_min - vlimit
+  let stack_margin_v = 1.700 - 1.224 - 0.1 - dropout_v
+  print dropout_v stack_margin_v
 else
   set failed = 1
 end
-print dropout_mv
 
-* supply rejection at 10 MHz and 4 mA
+* ripple gain at 10 MHz and 4 mA
 ac dec 20 1k 1g
-let psrr = -db(v(vreg)/v(vdd))
-let psrr_10mhz_db = -1
-meas ac psrr_10mhz_db find psrr at=10meg
-print psrr_10mhz_db
+let ripple = mag(v(vreg)/v(vdd))
+let ripple_gain_10mhz = -1
+meas ac ripple_gain_10mhz find ripple at=10meg
+if ripple_gain_10mhz > 0
+  let ripple_gain_10mhz_db = db(ripple_gain_10mhz)
+  print ripple_gain_10mhz ripple_gain_10mhz_db
+else
+  set failed = 1
+end
+
+* output noise at 4 mA, worst from 1 to 10 MHz
+* The 1 k in series with vbg is part of the bench and is counted.
+noise v(vreg) vbgs dec 20 100k 100meg
+setplot previous
+let band = (real(frequency) ge 0.9999e6) * (real(frequency) le 1.0001e7)
+let noise_nv_rthz = vecmax(onoise_spectrum * band) * 1e9
+if noise_nv_rthz > 0
+  print noise_nv_rthz
+else
+  set failed = 1
+end
 
 * loop gain from the closed-loop response, T = H / (1 - H) with H = fb / vbg
 set pm_min = 1000
@@ -106,7 +125,7 @@ end
 let phase_margin_deg = $pm_min
 print phase_margin_deg
 
-* start-up from en, settled within 1 % of the regulated value
+* start-up from en, within 1 % of the regulated value and within 1 mV of the final value
 alterparam rload = 300
 alterparam en_start = 0
 reset
@@ -129,10 +148,30 @@ if t_high > t_low
 end
 if t_en > 0 & t_low > t_en
   let startup_us = (t_last - t_en) * 1e6
+  print startup_us vreg_peak
 else
   set failed = 1
 end
-print startup_us vreg_peak
+
+meas tran vreg_final avg v(vreg) from=11.5u to=12u
+let settle_low = vreg_final - 1m
+let settle_high = vreg_final + 1m
+let t_below = -1
+let t_above = 0
+meas tran t_below when v(vreg)=settle_low cross=last
+if vreg_peak > settle_high
+  meas tran t_above when v(vreg)=settle_high cross=last
+end
+let t_settled = t_below
+if t_above > t_below
+  let t_settled = t_above
+end
+if t_en > 0 & t_below > t_en & t_settled < 11u
+  let ldo_settle_ns = (t_settled - t_en) * 1e9
+  print ldo_settle_ns
+else
+  set failed = 1
+end
 
 * ripple, 20 mV peak-to-peak at 10 MHz
 alterparam en_start = 1
