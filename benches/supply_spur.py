@@ -95,11 +95,14 @@ def main(argv=None):
     parser.add_argument("core", nargs="?", type=int)
     parser.add_argument("--temp", type=float, help="temperature of a crossing")
     parser.add_argument("--vdd", type=float, help="supply of a crossing")
+    parser.add_argument("--vbg", type=float, help="reference other than the corner's")
     args = parser.parse_args(argv)
 
     rundir = rundeck.prepare(args.rundir, args.corner)
-    if args.temp is not None or args.vdd is not None:
+    if args.temp is not None or args.vdd is not None or args.vbg is not None:
         header = rundeck.kit_header(args.corner, temp=args.temp, vdd=args.vdd)
+        if args.vbg is not None:
+            header = re.sub(r"^\.param vbg=.*$", f".param vbg={args.vbg}", header, flags=re.M)
         (rundir / "header.spice").write_text(header + f".include {rundeck.KIT_CELLS}\n")
     wave = rundir / "spur_wave.txt"
     if wave.exists():
