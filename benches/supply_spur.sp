@@ -67,12 +67,26 @@ op
 let vreg_rest = v(vreg)
 set vreg_rest = "$&vreg_rest"
 
-* running current, vreg held at rest
+* running current over 20 whole cycles, vreg held at rest
+* Part of a cycle in the average moves the current by several microamperes, which the LDO
+* would then correct only over microseconds.
 alterparam vpin = $vreg_rest
 reset
 save vreg vpin#branch outp outn
-tran 8p 12n 0 8p
-meas tran pin_current avg vpin#branch from=6n to=12n
+tran 8p 14n 0 8p
+let vd = v(outp) - v(outn)
+let cycle_start = -1
+let cycle_end = -1
+meas tran cycle_start when vd=0 rise=1 td=4n
+meas tran cycle_end when vd=0 rise=21 td=4n
+if cycle_start > 0 & cycle_end > cycle_start
+  meas tran pin_current avg vpin#branch from=$&cycle_start to=$&cycle_end
+  set cycle_start = "$&cycle_start"
+  set cycle_end = "$&cycle_end"
+else
+  set failed = 1
+  let pin_current = 0
+end
 let iextra_a = -pin_current
 let iextra_ma = iextra_a * 1e3
 set iextra = "$&iextra_a"
@@ -92,16 +106,18 @@ alterparam trelease = 30n
 reset
 save vreg outp outn vpin#branch
 tran 8p 240n 0 8p
-meas tran pin_residual avg vpin#branch from=6n to=12n
+meas tran pin_residual avg vpin#branch from=$cycle_start to=$cycle_end
 meas tran vreg_first avg v(vreg) from=40n to=140n
 meas tran vreg_last avg v(vreg) from=140n to=240n
-meas tran vreg_max max v(vreg) from=40n to=240n
-meas tran vreg_min min v(vreg) from=40n to=240n
+let vreg_sin = v(vreg) * sin(2 * pi * 10meg * time)
+let vreg_cos = v(vreg) * cos(2 * pi * 10meg * time)
+meas tran ripple_sin integ vreg_sin from=140n to=240n
+meas tran ripple_cos integ vreg_cos from=140n to=240n
 let pin_residual_ua = -pin_residual * 1e6
 let vreg_drift_mv = (vreg_last - vreg_first) * 1e3
 let vreg_offset_mv = (vreg_first - $vreg_start) * 1e3
-let vreg_ripple_mv_pp = (vreg_max - vreg_min) * 1e3
-print pin_residual_ua vreg_offset_mv vreg_drift_mv vreg_ripple_mv_pp
+let vreg_ripple_10mhz_mv_pp = 4 * sqrt(ripple_sin^2 + ripple_cos^2) / 100n * 1e3
+print pin_residual_ua vreg_offset_mv vreg_drift_mv vreg_ripple_10mhz_mv_pp
 let vd = v(outp) - v(outn)
 wrdata spur_wave.txt vd
 echo "failed_measures = $failed"
