@@ -118,7 +118,11 @@ def main(argv=None):
         print(f"cpu_s = {cpu:.1f}")
         sys.exit(f"supply spur deck failed (exit {code}), see {log}")
 
-    deviation, dbc, mean = spur_from_wave(*read_wave(wave))
+    try:
+        deviation, dbc, mean = spur_from_wave(*read_wave(wave))
+    except SpurError as error:
+        print(f"cpu_s = {cpu:.1f}")
+        sys.exit(f"supply spur not measured: {error}")
     print(f"spur_deviation_khz = {deviation / 1e3:.3f}")
     print(f"spur_f_mhz = {mean / 1e6:.3f}")
     print(f"supply_spur_dbc = {dbc:.2f}")

@@ -81,6 +81,11 @@ meas tran cycle_start when vd=0 rise=1 td=4n
 meas tran cycle_end when vd=0 rise=21 td=4n
 if cycle_start > 0 & cycle_end > cycle_start
   meas tran pin_current avg vpin#branch from=$&cycle_start to=$&cycle_end
+  meas tran swing max vd from=$&cycle_start to=$&cycle_end
+  if swing < 0.3
+    echo "oscillator not running by 4 ns"
+    set failed = 1
+  end
   set cycle_start = "$&cycle_start"
   set cycle_end = "$&cycle_end"
 else
