@@ -1,0 +1,163 @@
+"""Blocks bench at one corner: the block decks in their steady state, then the model."""
+import argparse
+import concurrent.futures
+import os
+import sys
+import time
+from pathlib import Path
+
+from benches import rundeck, supply_spur
+from benches.loop import FATAL, BenchError, figures
+from model import bands, cold_start, loop_gain
+from model.figures import ModelInputError
+
+ROOT = Path(__file__).resolve().parent.parent
+
+# The divider deck's fmax search, cut to its trials at 3.5 GHz and below: the 2440 MHz report
+# and the 2.84 GHz step are left out to keep the bench inside its share of CPU.
+DIVIDER_TRIALS = [
+    ("let phase = 0\n", "let phase = 1\n"),
+    ("let search = vector(2)\nlet search[0] = 2.84e9\nlet search[1] = 3.5e9\n",
+     "let search = vector(2)\nlet search[0] = 3.5e9\nlet search[1] = 3.5e9\n"),
+    ("        if index = 2\n", "        if index = 1\n"),
+]
+
+
+def divider_deck(rundir):
+    text = (ROOT / "benches/divider.sp").read_text()
+    for old, new in DIVIDER_TRIALS:
+        if text.count(old) != 1:
+            raise BenchError(f"the divider deck has changed: {old.strip()!r} not found once")
+        text = text.replace(old, new)
+    rundir.mkdir(parents=True, exist_ok=True)
+    (rundir / "divider.sp").write_text(text)
+    return rundir / "divider.sp"
+
+
+def run_decks(decks, corner, workdir, core):
+    """Each deck in its own folder, side by side; figures and CPU seconds of each."""
+    results, spent = {}, {}
+    with concurrent.futures.ThreadPoolExecutor(max_workers=len(decks)) as pool:
+        jobs = {name: pool.submit(rundeck.run, deck, workdir / name, corner, core) for name, deck in decks.items()}
+        for name, job in jobs.items():
+            code, log, seconds = job.result()
+            text = log.read_text()
+            if code != 0 or FATAL.search(text):
+                raise BenchError(f"deck {name} failed, see {log}")
+            results[name] = figures(text)
+            spent[name] = seconds
+    return results, spent
+
+
+def need(values, name, deck):
+    if name not in values:
+        raise BenchError(f"the {deck} deck printed no {name}")
+    return values[name]
+
+
+def divider_margin_pct(fmax_mhz, highest_mhz):
+    """Margin of the divider's highest passing trial over the oscillator's highest frequency."""
+    if fmax_mhz <= 0 or highest_mhz <= 0:
+        raise BenchError("the divider passed no trial")
+    return (fmax_mhz / highest_mhz - 1) * 100
+
+
+# figures each deck hands on, printed under these names
+PRINTED = {
+    "vco": ["lock_band", "pushing_mhz_per_v", "ivreg_ma"],
+    "ldo": ["dropout_v", "stack_margin_v", "ripple_gain_10mhz", "noise_nv_rthz", "startup_us", "ldo_settle_ns"],
+    "vtune_window": ["low_rise_v", "low_fall_v", "high_rise_v", "high_fall_v", "window_ua", "window_delay_ns"],
+    "loop_filter": ["filter_c1_pf", "filter_r2_kohm", "filter_c2_pf", "filter_r3_kohm"],
+}
+
+
+def spur_figures(rundir, log_figures):
+    """The supply spur from the tank voltage that the supply spur deck wrote."""
+    if log_figures.get("failed_measures") != 0:
+        raise BenchError(f"the supply spur deck failed {log_figures.get('failed_measures')} measures")
+    try:
+        deviation, dbc, mean = supply_spur.spur_from_wave(*supply_spur.read_wave(rundir / "spur_wave.txt"))
+    except (OSError, ValueError, supply_spur.SpurError) as error:
+        raise BenchError(f"supply spur not measured: {error}") from None
+    return dict(spur_deviation_khz=deviation / 1e3, spur_f_mhz=mean / 1e6, supply_spur_dbc=dbc)
+
+
+def model_figures(values):
+    """Band, loop and cold-start rows of the model from this corner's deck figures."""
+    table = bands.tuning_table(values)
+    result = dict(band_low_mhz=bands.band_low_mhz(table), band_high_mhz=bands.band_high_mhz(table),
+                  band_overlap_mhz=bands.band_overlap_mhz(table))
+    result.update({key: value for key, value in loop_gain.dynamics(values, table).items() if key != "rows"})
+    try:
+        start = cold_start.cold_start(values, table)
+    except cold_start.ColdStartError as error:
+        # a design failure, so the row stays without a figure and fails
+        print(f"cold start not reached: {error}")
+    else:
+        result["cold_start_us"] = start["cold_start_us"]
+        worst = start["worst"]
+        print(f"cold start: worst channel {worst['channel']} MHz in band {worst['band']}, "
+              f"{worst['offset_mhz']:+.1f} MHz at the preset, acquisition {worst['acquisition_us']:.1f} us")
+    return result
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
+    parser.add_argument("--workdir")
+    parser.add_argument("--core", type=int)
+    parser.add_argument("--signoff", action="store_true", help="take corner and folder from signoff")
+    args = parser.parse_args(argv)
+    if args.signoff:
+        if "SIGNOFF_DIR" not in os.environ or "SIGNOFF_HEADER" not in os.environ:
+            raise SystemExit("--signoff needs SIGNOFF_DIR and SIGNOFF_HEADER")
+        workdir, corner = Path(os.environ["SIGNOFF_DIR"]), os.environ["SIGNOFF_CORNER"]
+    else:
+        corner = args.corner
+        workdir = Path(args.workdir or ROOT / "build/blocks" / corner)
+    workdir = workdir.resolve()
+    workdir.mkdir(parents=True, exist_ok=True)
+    vdd = float(os.environ.get("SIGNOFF_VDD", rundeck.CORNERS[corner]["vdd"]))
+    started = time.time()
+
+    decks = {name: ROOT / f"benches/{name}.sp"
+             for name in ("vco", "ldo", "loop_filter", "pump_current", "supply_spur", "vtune_window")}
+    decks["divider"] = divider_deck(workdir / "divider_deck")
+    results, spent = run_decks(decks, corner, workdir, args.core)
+
+    for deck, names in PRINTED.items():
+        for name in names:
+            print(f"{name} = {need(results[deck], name, deck):.6g}")
+    vco, divider = results["vco"], results["divider"]
+    highest = max(value for key, value in vco.items() if key.startswith("f_b"))
+    print(f"divider_fmax_mhz = {need(divider, 'fmax_mhz', 'divider'):.0f}")
+    print(f"divider_margin_pct = {divider_margin_pct(divider['fmax_mhz'], highest):.2f}")
+    for name, value in spur_figures(workdir / "supply_spur", results["supply_spur"]).items():
+        print(f"{name} = {value:.3f}")
+
+    values = dict(vco, vdd=vdd)
+    for deck in ("loop_filter", "pump_current"):
+        values.update(results[deck])
+    values["startup_us"] = need(results["ldo"], "startup_us", "ldo")
+    model_started = time.process_time()
+    try:
+        rows = model_figures(values)
+    except ModelInputError as error:
+        raise BenchError(f"the model cannot run: {error}") from None
+    for name, value in rows.items():
+        print(f"{name} = {value:.3f}")
+
+    for name, seconds in spent.items():
+        print(f"cpu_{name}_s = {seconds:.0f}")
+    print(f"cpu_model_s = {time.process_time() - model_started:.0f}")
+    print(f"cpu_s = {sum(spent.values()) + time.process_time():.0f}")
+    print(f"wall_s = {time.time() - started:.0f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except BenchError as error:
+        print(f"blocks bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

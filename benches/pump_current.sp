@@ -1,0 +1,87 @@
+* pump current: up and down currents from the bias block's icp, out held at three levels
+.include header.spice
+.include cells.spice
+
+vsupply vdd 0 {vdd}
+
+* bias block with its consumers' loads
+vbgsource vbgideal 0 {vbg}
+rbg vbgideal vbgpin 1k
+venable enable 0 {vdd}
+xenbuf enable 0 0 vdd vdd en sky130_fd_sc_hd__buf_2
+xbias vdd 0 en vbgpin ibn ibp icp idtc bias
+xloadibn ibn ibn 0 0 sky130_fd_pr__nfet_01v8 w=1 l=2 m=8 mult=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xloadibp ibp ibp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xloadidtc idtc idtc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 m=4 mult=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* switches held through kit gates, trim 4 and bleed 16
+vup upsource 0 0
+vdn dnsource 0 0
+vlow low 0 0
+vhigh high 0 {vdd}
+xbufup upsource 0 0 vdd vdd up sky130_fd_sc_hd__buf_2
+xinvup upsource 0 0 vdd vdd upb sky130_fd_sc_hd__inv_2
+xbufdn dnsource 0 0 vdd vdd dn sky130_fd_sc_hd__buf_2
+xinvdn dnsource 0 0 vdd vdd dnb sky130_fd_sc_hd__inv_2
+xbuft0 low 0 0 vdd vdd t0 sky130_fd_sc_hd__buf_2
+xbuft1 low 0 0 vdd vdd t1 sky130_fd_sc_hd__buf_2
+xbuft2 high 0 0 vdd vdd t2 sky130_fd_sc_hd__buf_2
+xbufo0 low 0 0 vdd vdd o0 sky130_fd_sc_hd__buf_2
+xbufo1 low 0 0 vdd vdd o1 sky130_fd_sc_hd__buf_2
+xbufo2 low 0 0 vdd vdd o2 sky130_fd_sc_hd__buf_2
+xbufo3 low 0 0 vdd vdd o3 sky130_fd_sc_hd__buf_2
+xbufo4 high 0 0 vdd vdd o4 sky130_fd_sc_hd__buf_2
+
+* out held by vforce
+xpump vdd 0 up upb dn dnb icp t0 t1 t2 o0 o1 o2 o3 o4 out pump
+vsense force out 0
+vforce force 0 0.9
+
+.control
+set num_threads=1
+op
+let supply = v(vdd)
+set vddval = "$&supply"
+let top = supply - 0.4
+set top = "$&top"
+
+alter vforce dc = 0.4
+alter vdn dc = 0
+alter vup dc = $vddval
+op
+let up = -i(vsense) * 1e6
+set up = "$&up"
+alter vup dc = 0
+alter vdn dc = $vddval
+op
+let down = i(vsense) * 1e6
+echo "icp_up_ua_lo = $up"
+echo "icp_dn_ua_lo = $&down"
+
+alter vforce dc = 0.9
+alter vdn dc = 0
+alter vup dc = $vddval
+op
+let up = -i(vsense) * 1e6
+set up = "$&up"
+alter vup dc = 0
+alter vdn dc = $vddval
+op
+let down = i(vsense) * 1e6
+echo "icp_up_ua_mid = $up"
+echo "icp_dn_ua_mid = $&down"
+
+alter vforce dc = $top
+alter vdn dc = 0
+alter vup dc = $vddval
+op
+let up = -i(vsense) * 1e6
+set up = "$&up"
+alter vup dc = 0
+alter vdn dc = $vddval
+op
+let down = i(vsense) * 1e6
+echo "icp_up_ua_hi = $up"
+echo "icp_dn_ua_hi = $&down"
+.endc
+.end

@@ -1,0 +1,53 @@
+import numpy as np
+import pytest
+
+from benches import blocks
+from benches.loop import BenchError
+
+
+def test_divider_margin_over_the_highest_band():
+    assert blocks.divider_margin_pct(3500, 2700) == pytest.approx(29.63, abs=0.01)
+    assert blocks.divider_margin_pct(2700, 3500) == pytest.approx(-22.86, abs=0.01)
+    with pytest.raises(BenchError):
+        blocks.divider_margin_pct(0, 2700)
+
+
+def test_divider_deck_keeps_only_the_trials(tmp_path):
+    text = blocks.divider_deck(tmp_path).read_text()
+    assert "let phase = 1\n" in text and "let phase = 0\n" not in text
+    assert "let search[0] = 3.5e9" in text and "2.84e9" not in text
+
+
+def test_divider_deck_fails_when_the_deck_has_changed(tmp_path, monkeypatch):
+    (tmp_path / "benches").mkdir()
+    (tmp_path / "benches/divider.sp").write_text("* divider\nlet phase = 2\n")
+    monkeypatch.setattr(blocks, "ROOT", tmp_path)
+    with pytest.raises(BenchError):
+        blocks.divider_deck(tmp_path / "run")
+
+
+def fm_wave(path, deviation=100e3, carrier=2.44e9, tone=10e6):
+    time = np.arange(0, 250e-9, 1 / (carrier * 40))
+    phase = 2 * np.pi * carrier * time + deviation / tone * np.sin(2 * np.pi * tone * time)
+    np.savetxt(path, np.column_stack([time, np.sin(phase)]))
+
+
+def test_spur_figures_of_a_known_tone(tmp_path):
+    fm_wave(tmp_path / "spur_wave.txt")
+    figures = blocks.spur_figures(tmp_path, {"failed_measures": 0})
+    assert figures["spur_deviation_khz"] == pytest.approx(100, rel=0.05)
+    # 20 log10(100 kHz / 20 MHz)
+    assert figures["supply_spur_dbc"] == pytest.approx(-46.02, abs=0.5)
+
+
+def test_spur_figures_fail_without_the_deck_or_its_measures(tmp_path):
+    with pytest.raises(BenchError):
+        blocks.spur_figures(tmp_path, {"failed_measures": 0})
+    fm_wave(tmp_path / "spur_wave.txt")
+    with pytest.raises(BenchError):
+        blocks.spur_figures(tmp_path, {})
+    with pytest.raises(BenchError):
+        blocks.spur_figures(tmp_path, {"failed_measures": 2})
+    (tmp_path / "spur_wave.txt").write_text("0 garbled\n")
+    with pytest.raises(BenchError):
+        blocks.spur_figures(tmp_path, {"failed_measures": 0})
