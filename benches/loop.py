@@ -537,7 +537,12 @@ def transistor_deck(fit, gain, vdd, library, start, outputs, cycles, step_cycle,
         # delay keeps the kit buffers, started at those values, from following the bridges' zero.
         f'.model logic d_cosim simulation="{library}" delay=1p',
         "aout [" + " ".join(f"d_{name}" for name in bridged) + "] ["
-        + " ".join(f"l_{name}" if name in TOP_LOGIC_PINS else f"logic_{name}" for name in bridged) + "] toanalog",
+        + " ".join(f"drive_{name}" if name in TOP_LOGIC_PINS else f"logic_{name}" for name in bridged) + "] toanalog",
+        # Each output reaches its kit buffer through 200 ohm and 1 pF. The bridges start at zero
+        # and take the reset values 50 ps into the run; the RC keeps the buffer inputs, started
+        # at those values, from following them down.
+        *[f"rdrive_{name} drive_{name} l_{name} 200" for name in bridged if name in TOP_LOGIC_PINS],
+        *[f"cdrive_{name} l_{name} 0 1p" for name in bridged if name in TOP_LOGIC_PINS],
         "acheck [" + " ".join(f"d_{name}" for name in HELD) + "] ["
         + " ".join(f"logic_{name}" for name in HELD) + "] toanalog",
         ".model toanalog dac_bridge(out_low=0 out_high={vdd} t_rise=100p t_fall=100p)",
@@ -653,7 +658,8 @@ FILTER_CURRENTS = ["@c.xtop.xcore.xfilter.xc1.c1[i]", "@r.xtop.xcore.xfilter.xr2
 
 def buffered(name):
     """The net behind a control's kit buffer."""
-    return f"xtop.{name}" if name[0] in "bps" or name == "en" else f"xtop.xcore.{name}"
+    top_level = name == "en" or (name[0] in "bps" and name[1:].isdigit())
+    return f"xtop.{name}" if top_level else f"xtop.xcore.{name}"
 
 
 def transistor_outputs():
@@ -819,8 +825,8 @@ def report_controls(controls, vdd):
               f"{row['net_after']:5.3f}  {row['excursion']:12.3f}")
     # p and s are zero at the operating point and take the channel's ratio at the first event,
     # before the counters first load them
-    flipped = [row["name"] for row in controls if row["name"][0] not in "ps" and (
-               (row["net_start"] > vdd / 2) != (row["net_after"] > vdd / 2)
+    flipped = [row["name"] for row in controls if not (row["name"][0] in "ps" and row["name"][1:].isdigit()) and (
+               (row["net_start"] > vdd / 2) != (row["net_after"] > vdd / 2) or row["excursion"] > vdd / 4
                or (row["logic_after"] > vdd / 2) != (row["net_after"] > vdd / 2))]
     return flipped
 

@@ -165,7 +165,8 @@ def test_only_the_first_pass_drives_a_control_that_the_logic_owns():
     held = [line for line in first if line.startswith("vheld_")]
     assert len(held) == len(loop.HELD)
     bridge = next(line for line in run if line.startswith("aout"))
-    assert all(f"l_{name}" in bridge for name in loop.HELD)
+    assert all(f"drive_{name}" in bridge for name in loop.HELD)
+    assert all(f"rdrive_{name} drive_{name} l_{name} 200" in run for name in loop.HELD)
 
 
 def control_rows(**change):
@@ -184,6 +185,8 @@ def test_report_controls_flags_a_control_that_flips_at_the_first_event(capsys):
     assert loop.report_controls(control_rows(), 1.8) == []
     assert loop.report_controls(control_rows(en={"net_after": 0.1}), 1.8) == ["en"]
     assert loop.report_controls(control_rows(b2={"logic_after": 1.8}), 1.8) == ["b2"]
+    # a glitch that has recovered by the first event still counts
+    assert loop.report_controls(control_rows(t2={"excursion": 1.6}), 1.8) == ["t2"]
     # the ratio bits are zero at the operating point and are not judged
     assert loop.report_controls(control_rows(p1={"logic_after": 1.8, "net_after": 1.8}), 1.8) == []
 
@@ -192,3 +195,10 @@ def test_unknown_nodes_names_a_saved_node_that_the_operating_point_lacks():
     outputs = ["v(xtop.en)", "v(xtop.xcore.en)", "i(vsupply)", "@c.xtop.c1[i]"]
     assert loop.unknown_nodes(outputs, {"xtop.en": 1.8, "XTOP.VTUNE": 0.9}) == ["v(xtop.xcore.en)"]
     assert loop.unknown_nodes(outputs[:1], {"XTOP.EN": 1.8}) == []
+
+
+def test_buffered_nets_of_the_top_level_and_the_core():
+    assert loop.buffered("b3") == "xtop.b3" and loop.buffered("s1") == "xtop.s1"
+    assert loop.buffered("en") == "xtop.en"
+    assert loop.buffered("pre") == "xtop.xcore.pre" and loop.buffered("c9") == "xtop.xcore.c9"
+    assert loop.buffered("o4") == "xtop.xcore.o4" and loop.buffered("p2") == "xtop.p2"
