@@ -13,6 +13,8 @@ import numpy as np
 
 from benches import measure, rundeck
 from benches.measure import MeasureError
+from model import step
+from model.figures import ModelInputError
 
 ROOT = Path(__file__).resolve().parent.parent
 F_REF = 80e6
@@ -793,8 +795,8 @@ def analyse_transistor(rundir, outputs, vdd, expected_reference, held, step_cycl
 # block benches
 
 def block_benches(corner, workdir, core):
-    """vco and dtc benches at the corner, side by side, one ngspice each."""
-    names = ["vco", "dtc"]
+    """vco, dtc, filter and pump current at the corner, side by side, one ngspice each."""
+    names = ["vco", "dtc", "loop_filter", "pump_current"]
     with concurrent.futures.ThreadPoolExecutor(max_workers=len(names)) as pool:
         jobs = {name: pool.submit(rundeck.run, ROOT / f"benches/{name}.sp", workdir / name, corner, core)
                 for name in names}
@@ -918,6 +920,14 @@ def main(argv=None):
           f"(LDO start {vreg:.5f} V)")
     print(f"start offset: {result['offset'] / 1e3:+.1f} kHz over cycles 0 to {STEP_CYCLE - 1}")
     print(f"start_offset_khz = {abs(result['offset']) / 1e3:.1f}")
+    values = dict(vco, vdd=vdd, lock_band=fit["band"])
+    for name in ("loop_filter", "pump_current"):
+        values.update(blocks[name])
+    try:
+        error_pct = step.compare(values, result["errors"], STEP_CYCLE, PHASE_STEP, result["offset"], CHANNEL_MHZ)
+    except ModelInputError as error:
+        raise BenchError(f"the model cannot judge the run: {error}") from None
+    print(f"model_error_pct = {error_pct:.2f}")
     print(f"count_errors = {result['count_errors']}")
     print(f"sign_errors = {result['sign_errors']}")
     print(f"power_mw = {result['power'] * 1e3:.3f}")
