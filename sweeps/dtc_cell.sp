@@ -5,17 +5,17 @@
 * cell with its bit switch off and on, top plate at 0.5 V
 vtop_off top_off 0 dc 0.5 ac 1
 xm_off top_off plate_off sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6
-xs_off plate_off 0 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xs_off plate_off 0 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.2 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xr_off plate_off 0 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 vgate gate 0 1.8
 vtop_on top_on 0 dc 0.5 ac 1
 xm_on top_on plate_on sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6
-xs_on plate_on gate 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xs_on plate_on gate 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.2 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xr_on plate_on 0 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * on-resistance of the bit switch and the hold switch at 10 mV
 vbit bit 0 0.01
-xbit bit gate 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.3
+xbit bit gate 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.2
 vhold hold 0 0.01
 xhold hold gate 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15
 
