@@ -1,6 +1,6 @@
 * dtc: variable-slope digital-to-time converter, 10-bit binary MIM bank on a current-charged ramp
 
-.subckt dtc vdd vss in c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 iref out
+.subckt dtc vdd vss in c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 iref out lbit=0.2
 
 * ramp current, 10 x iref
 xpref iref iref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=1 m=2 mult=2 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ lvt at l = 1 stays saturated with 0.48 V across the mirror at ss
@@ -42,26 +42,26 @@ xnhold ramp hold vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8
 
 * unit cell
 * Every bit is built from one cell: a 1.6 x 1.6 um MIM (6.1 fF at tt), a bit switch and a plate
-* clear switch. A cell adds 5.4 fF when its bit is set. The bit switch length sets the bow. Its
-* 17 ps plate time constant at l = 0.2 (2.7 kohm) makes the on cells lag the ramp, which bends
-* the curve upwards, most at low codes, while the threshold stage bends it downwards. Over the
-* codes in use l = 0.3 left 1.7 ps of bow at ss and l = 0.15 left 0.6 ps at tt.
+* clear switch. A cell adds 5.4 fF when its bit is set. The bit switch length (lbit) sets the
+* bow. Its 17 ps plate time constant at 0.2 um (2.7 kohm) makes the on cells lag the ramp, which
+* bends the curve upwards, most at low codes, while the threshold stage bends it downwards.
+* sweeps/dtc_switch_length.sp compares lengths over the codes in use.
 
 * c5 to c9, 1 to 16 cells with their top plates on the ramp
 xm5 ramp plate5 sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6 m=1  $ unit cell, smallest MIM with a usable ratio to its edges
-xs5 plate5 c5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.2 m=1 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ bit switch, l sets the bow
+xs5 plate5 c5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l={lbit} m=1 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ bit switch, its length lbit sets the bow
 xr5 plate5 clear vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ plate clear, minimum
 xm6 ramp plate6 sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6 m=2 mult=2  $ two unit cells
-xs6 plate6 c6 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.2 m=2 mult=2 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ one bit switch a cell
+xs6 plate6 c6 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l={lbit} m=2 mult=2 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ one bit switch a cell
 xr6 plate6 clear vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=2 mult=2 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ one clear switch a cell
 xm7 ramp plate7 sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6 m=4 mult=4  $ four unit cells
-xs7 plate7 c7 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.2 m=4 mult=4 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ one bit switch a cell
+xs7 plate7 c7 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l={lbit} m=4 mult=4 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ one bit switch a cell
 xr7 plate7 clear vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 mult=4 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ one clear switch a cell
 xm8 ramp plate8 sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6 m=8 mult=8  $ eight unit cells
-xs8 plate8 c8 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.2 m=8 mult=8 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ one bit switch a cell
+xs8 plate8 c8 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l={lbit} m=8 mult=8 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ one bit switch a cell
 xr8 plate8 clear vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=8 mult=8 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ one clear switch a cell
 xm9 ramp plate9 sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6 m=16 mult=16  $ sixteen unit cells
-xs9 plate9 c9 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.2 m=16 mult=16 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ one bit switch a cell
+xs9 plate9 c9 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l={lbit} m=16 mult=16 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ one bit switch a cell
 xr9 plate9 clear vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=16 mult=16 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ one clear switch a cell
 
 * c0 to c4, groups of n = 32 to 2 cells with shared plates
@@ -69,23 +69,23 @@ xr9 plate9 clear vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=16 mult=16 ad=0
 * of a cell, including the switch parasitics, at every corner.
 xm0 ramp plate0 sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6 m=1  $ the group's cell on the ramp
 xg0 vss plate0 sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6 m=31 mult=31  $ n - 1 = 31 cells to vss, weight 1/32
-xs0 plate0 c0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.2 m=32 mult=32 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ n switches keep the parasitics in ratio
+xs0 plate0 c0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l={lbit} m=32 mult=32 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ n switches keep the parasitics in ratio
 xr0 plate0 clear vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=32 mult=32 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ n clear switches, same reason
 xm1 ramp plate1 sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6 m=1  $ the group's cell on the ramp
 xg1 vss plate1 sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6 m=15 mult=15  $ 15 cells to vss, weight 1/16
-xs1 plate1 c1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.2 m=16 mult=16 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ n switches keep the parasitics in ratio
+xs1 plate1 c1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l={lbit} m=16 mult=16 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ n switches keep the parasitics in ratio
 xr1 plate1 clear vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=16 mult=16 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ n clear switches, same reason
 xm2 ramp plate2 sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6 m=1  $ the group's cell on the ramp
 xg2 vss plate2 sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6 m=7 mult=7  $ 7 cells to vss, weight 1/8
-xs2 plate2 c2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.2 m=8 mult=8 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ n switches keep the parasitics in ratio
+xs2 plate2 c2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l={lbit} m=8 mult=8 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ n switches keep the parasitics in ratio
 xr2 plate2 clear vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=8 mult=8 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ n clear switches, same reason
 xm3 ramp plate3 sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6 m=1  $ the group's cell on the ramp
 xg3 vss plate3 sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6 m=3 mult=3  $ 3 cells to vss, weight 1/4
-xs3 plate3 c3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.2 m=4 mult=4 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ n switches keep the parasitics in ratio
+xs3 plate3 c3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l={lbit} m=4 mult=4 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ n switches keep the parasitics in ratio
 xr3 plate3 clear vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 mult=4 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ n clear switches, same reason
 xm4 ramp plate4 sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6 m=1  $ the group's cell on the ramp
 xg4 vss plate4 sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6 m=1  $ 1 cell to vss, weight 1/2
-xs4 plate4 c4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.2 m=2 mult=2 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ n switches keep the parasitics in ratio
+xs4 plate4 c4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l={lbit} m=2 mult=2 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ n switches keep the parasitics in ratio
 xr4 plate4 clear vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=2 mult=2 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ n clear switches, same reason
 
 * threshold stage
