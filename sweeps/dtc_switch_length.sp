@@ -12,36 +12,43 @@ xdrv1 div_src 0 0 vdd vdd div_b sky130_fd_sc_hd__inv_2
 xdrv2 div_b 0 0 vdd vdd div sky130_fd_sc_hd__inv_2
 
 * code sequence
-* A code-0 warm-up edge, then codes 0 to 558 in steps of 31, then 1023 for the span.
+* A code-0 warm-up edge, then codes 0 to 806 in steps of 31, then 1023 for the span.
 vc0 code0 0 pwl(
 + 0 0 21n 0 21.1n {vdd} 33.5n {vdd} 33.6n 0 46n 0 46.1n {vdd} 58.5n {vdd} 58.6n 0 71n 0 71.1n
 + {vdd} 83.5n {vdd} 83.6n 0 96n 0 96.1n {vdd} 108.5n {vdd} 108.6n 0 121n 0 121.1n {vdd} 133.5n
 + {vdd} 133.6n 0 146n 0 146.1n {vdd} 158.5n {vdd} 158.6n 0 171n 0 171.1n {vdd} 183.5n {vdd}
 + 183.6n 0 196n 0 196.1n {vdd} 208.5n {vdd} 208.6n 0 221n 0 221.1n {vdd} 233.5n {vdd} 233.6n 0
-+ 246n 0 246.1n {vdd})
++ 246n 0 246.1n {vdd} 258.5n {vdd} 258.6n 0 271n 0 271.1n {vdd} 283.5n {vdd} 283.6n 0 296n 0
++ 296.1n {vdd} 308.5n {vdd} 308.6n 0 321n 0 321.1n {vdd} 333.5n {vdd} 333.6n 0 346n 0 346.1n
++ {vdd})
 vc1 code1 0 pwl(
 + 0 0 21n 0 21.1n {vdd} 46n {vdd} 46.1n 0 71n 0 71.1n {vdd} 96n {vdd} 96.1n 0 121n 0 121.1n
-+ {vdd} 146n {vdd} 146.1n 0 171n 0 171.1n {vdd} 196n {vdd} 196.1n 0 221n 0 221.1n {vdd})
++ {vdd} 146n {vdd} 146.1n 0 171n 0 171.1n {vdd} 196n {vdd} 196.1n 0 221n 0 221.1n {vdd} 246n
++ {vdd} 246.1n 0 271n 0 271.1n {vdd} 296n {vdd} 296.1n 0 321n 0 321.1n {vdd})
 vc2 code2 0 pwl(
 + 0 0 21n 0 21.1n {vdd} 71n {vdd} 71.1n 0 121n 0 121.1n {vdd} 171n {vdd} 171.1n 0 221n 0 221.1n
-+ {vdd})
++ {vdd} 271n {vdd} 271.1n 0 321n 0 321.1n {vdd})
 vc3 code3 0 pwl(
-+ 0 0 21n 0 21.1n {vdd} 121n {vdd} 121.1n 0 221n 0 221.1n {vdd})
++ 0 0 21n 0 21.1n {vdd} 121n {vdd} 121.1n 0 221n 0 221.1n {vdd} 321n {vdd} 321.1n 0 346n 0
++ 346.1n {vdd})
 vc4 code4 0 pwl(
-+ 0 0 21n 0 21.1n {vdd} 221n {vdd} 221.1n 0 246n 0 246.1n {vdd})
++ 0 0 21n 0 21.1n {vdd} 221n {vdd} 221.1n 0 346n 0 346.1n {vdd})
 vc5 code5 0 pwl(
 + 0 0 33.5n 0 33.6n {vdd} 46n {vdd} 46.1n 0 58.5n 0 58.6n {vdd} 71n {vdd} 71.1n 0 83.5n 0 83.6n
 + {vdd} 96n {vdd} 96.1n 0 108.5n 0 108.6n {vdd} 121n {vdd} 121.1n 0 133.5n 0 133.6n {vdd} 146n
 + {vdd} 146.1n 0 158.5n 0 158.6n {vdd} 171n {vdd} 171.1n 0 183.5n 0 183.6n {vdd} 196n {vdd}
-+ 196.1n 0 208.5n 0 208.6n {vdd} 221n {vdd} 221.1n 0 233.5n 0 233.6n {vdd})
++ 196.1n 0 208.5n 0 208.6n {vdd} 221n {vdd} 221.1n 0 233.5n 0 233.6n {vdd} 246n {vdd} 246.1n 0
++ 258.5n 0 258.6n {vdd} 271n {vdd} 271.1n 0 283.5n 0 283.6n {vdd} 296n {vdd} 296.1n 0 308.5n 0
++ 308.6n {vdd} 321n {vdd} 321.1n 0 333.5n 0 333.6n {vdd})
 vc6 code6 0 pwl(
 + 0 0 46n 0 46.1n {vdd} 71n {vdd} 71.1n 0 96n 0 96.1n {vdd} 121n {vdd} 121.1n 0 146n 0 146.1n
-+ {vdd} 171n {vdd} 171.1n 0 196n 0 196.1n {vdd} 221n {vdd} 221.1n 0 246n 0 246.1n {vdd})
++ {vdd} 171n {vdd} 171.1n 0 196n 0 196.1n {vdd} 221n {vdd} 221.1n 0 246n 0 246.1n {vdd} 271n
++ {vdd} 271.1n 0 296n 0 296.1n {vdd} 321n {vdd} 321.1n 0 346n 0 346.1n {vdd})
 vc7 code7 0 pwl(
-+ 0 0 71n 0 71.1n {vdd} 121n {vdd} 121.1n 0 171n 0 171.1n {vdd} 221n {vdd} 221.1n 0 246n 0
-+ 246.1n {vdd})
++ 0 0 71n 0 71.1n {vdd} 121n {vdd} 121.1n 0 171n 0 171.1n {vdd} 221n {vdd} 221.1n 0 271n 0
++ 271.1n {vdd} 321n {vdd} 321.1n 0 346n 0 346.1n {vdd})
 vc8 code8 0 pwl(
-+ 0 0 121n 0 121.1n {vdd} 221n {vdd} 221.1n 0 246n 0 246.1n {vdd})
++ 0 0 121n 0 121.1n {vdd} 221n {vdd} 221.1n 0 321n 0 321.1n {vdd})
 vc9 code9 0 pwl(
 + 0 0 221n 0 221.1n {vdd})
 
@@ -80,8 +87,8 @@ cwire out 0 5f $ estimated wire load
 .control
 set num_threads=1
 let half = 0
-let edges = 21
-let grid = 19
+let edges = 29
+let grid = 27
 let lengths = vector(4)
 let lengths[0] = 0.15
 let lengths[1] = 0.2
@@ -93,7 +100,7 @@ while run < 4
   let lbit = lengths[run]
   alterparam dtc lbit=$&lbit
   reset
-  tran 10p 258n
+  tran 10p 358n
   let half = v(vdd)[0] / 2
 
   * delay of every edge
@@ -115,7 +122,7 @@ while run < 4
   end
 
   * codes in use from the span, then the bow as in the dtc testbench
-  let range_ps = delay[20] - delay[1]
+  let range_ps = delay[28] - delay[1]
   let top_code = 411.46 * 1023 / range_ps
   let used = 1
   while used < grid
