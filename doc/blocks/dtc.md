@@ -1,6 +1,6 @@
 # DTC
 
-The DTC delays each divider edge by d0 + code · LSB. A rising edge on in lets a constant current charge a node (ramp) whose capacitance is a fixed part plus a binary bank of MIM cells selected by c0 to c9. A four-inverter threshold stage fires out when the ramp crosses about 0.85 V, so the delay grows with the capacitance switched in. The ramp current is 10 × iref (200 uA at tt), mirrored from the bias block's vbg/R current. For example, at tt code 0 gives 681 ps, code 512 about 1066 ps and code 1023 1446 ps.
+The DTC delays each divider edge by d0 + code · LSB. A rising edge on in lets a constant current charge a node (ramp) whose capacitance is a fixed part plus a binary bank of MIM cells selected by c0 to c9. A four-inverter threshold stage fires out when the ramp crosses about 0.85 V, so the delay grows with the capacitance switched in. The ramp current is ten times iref, which the bias block's vbg/R branch sinks from our diode (20 uA at tt, so 200 uA on the ramp). For example, at tt code 0 gives 681 ps, code 527 gives 1080 ps and code 1023 gives 1450 ps.
 
 ## Ports
 
@@ -10,7 +10,7 @@ The DTC delays each divider edge by d0 + code · LSB. A rising edge on in lets a
 | vss | supply | ground |
 | in | in | divider output, high 2 to 6 ns every 12.5 ns |
 | c0 to c9 | in | code, c9 is the MSB, from kit buffers, stable from 6 ns before to 6 ns after the rising edge of in |
-| iref | in | 20 uA sunk by the bias block from our diode-connected lvt PMOS, port at vdd - 0.73 V (tt) and vdd - 0.70 V (ss) |
+| iref | in | the bias block's idtc output sinks its current from our diode-connected lvt PMOS (17.2 to 23.8 uA over the corners), port at vdd - 0.73 V (tt) and vdd - 0.70 V (ss) in the operating points of the runs below |
 | out | out | rises d0 + code · LSB after in rises, falls after in falls, drives the PFD's div input |
 
 ## Operation
@@ -23,41 +23,97 @@ The current feeds the ramp at all times except between out rising and in falling
 
 ### Capacitor bank
 
-Every bit is built from the same unit cell: a 1.6 um by 1.6 um MIM (6.1 fF at tt), a bit switch (0.42 um by 0.3 um) from its bottom plate to vss, and a minimum plate-clear switch. A cell adds 5.4 fF to the ramp when its bit is set. The five upper bits use 1, 2, 4, 8 and 16 cells with their top plates on the ramp. The five lower bits would need cells smaller than the smallest useful MIM, so each is a group of n = 2, 4, 8, 16 or 32 cells with one shared bottom plate. One cell of the group faces the ramp and the other n - 1 face vss, which makes the group weigh 1/n of a cell. Because the group also carries n switches, the switch parasitics scale the same way and the weights stay binary at every corner. The bank holds 93 cells in all.
+Every bit is built from the same unit cell: a 1.6 um by 1.6 um MIM (6.1 fF at tt), a bit switch (0.42 um by 0.2 um) from its bottom plate to vss, and a minimum plate-clear switch. A cell adds 5.4 fF to the ramp when its bit is set (6.12 fF on against 0.71 fF off in `sweeps/dtc_cell.sp` at tt). The five upper bits use 1, 2, 4, 8 and 16 cells with their top plates on the ramp. The five lower bits would need cells smaller than the smallest useful MIM, so each is a group of n = 2, 4, 8, 16 or 32 cells with one shared bottom plate. One cell of the group faces the ramp and the other n - 1 face vss, which makes the group weigh 1/n of a cell. Because the group also carries n switches, the switch parasitics scale the same way. The bank holds 93 cells in all, and every multiplied cell and switch carries mult equal to its m, so a mismatch run draws each array's spread from its whole area.
 
 The bottom plate of a cell whose bit is off floats. Charge injected when a bit turns off would stay on that plate and shift the next delays by about 1 ps, so the clear switches ground every plate while in is low. They open as in rises, and that kicks the ramp by up to 40 mV through the off cells. The hold switch (190 ohm) opens 140 ps after the clear switches, once the ramp has settled back, because otherwise the start voltage would depend on the code.
 
 ### Threshold and bow
 
-The first stage (3 um over 6 um) trips at 0.85 V and drives a minimum inverter, so it stays fast. An inverter fires later on a slow ramp than on a fast one, which bends the delay curve downwards at high codes. Alone it would bow by 1.7 ps over the ramp capacitance range (see `sweeps/dtc_threshold.sp`). The bit switch resistance bends the curve the other way, because the on cells lag the ramp by about 22 ps. The switch length sets the balance. At l = 0.3 um the two effects cancel to within 1.3 ps at every corner, while l = 0.4 um gives 0.8 ps at tt but 4.0 ps at ss.
+The first stage (3 um over 6 um) trips at 0.85 V and drives a minimum inverter, so it stays fast. It fires relatively earlier on a slow ramp, which bends the delay curve downwards at high codes (1.69 ps alone over 90 to 270 fF at 200 uA, `sweeps/dtc_threshold.sp` at tt). The bit switches bend it the other way. An on cell lags the ramp by its plate time constant (17 ps at tt, from the 2.7 kohm that `sweeps/dtc_cell.sp` gives at tt), so it takes less charge than its capacitance suggests, and the loss is largest on the fast ramps of low codes.
 
-### Current setting and span
+The switch length (the subcircuit parameter lbit, 0.2 um) sets the balance, and we set it over the codes in use rather than the whole range. The largest residue delays an edge by 79/80 of the longest period (411 ps at 2400 MHz), which is code 386 at ss and code 798 at ff in the results below. `sweeps/dtc_switch_length.sp` runs a short code sequence at four lengths, and its results are in the table below. Codes above those in use bend more (up to 3.2 ps at ss over the whole range), which the LMS never reaches unless the gain saturates.
 
-The span scales as C · Vtrip / I with I = 10 vbg / R, that is as R · C / vbg. The MIM (a 1.6 um cell loses 20 % at ff through edge shrink) and the high_po resistor move the same way at a corner, so the span runs from 526 ps at ff to 1079 ps at ss. A switched-capacitor current reference, which would make the span a capacitor ratio, is not built yet, so the block takes its current from iref. The tt span is set to 764 ps so that at least 500 ps remains at ff and at the fast, hot, low-supply crossing.
+| lbit, um | 0.15 | 0.2 | 0.25 | 0.3 |
+|---|---|---|---|---|
+| bow over codes in use, tt, ps | 0.64 | 0.44 | 0.33 | 0.50 |
+| bow over codes in use, ss, ps | 0.47 | 0.84 | 1.17 | 1.74 |
+| bow over codes in use, ff, ps | 0.88 | 0.73 | 0.57 | 0.51 |
+| span at ff, ps | 528.5 | 527.6 | 526.6 | 525.3 |
+
+These are one run of the sweep at each corner, at commit 43bc034. A longer switch helps ff, whose codes in use reach far into the bend of the threshold stage, and hurts ss, whose codes in use are all low. 0.2 um gives the smallest worst case (0.84 ps at ss), and the earlier 0.3 um missed the 1.5 ps budget at ss.
+
+The five lower bits come out 0.7 to 2.2 % lighter than their share of the cells (0.24 ps at ss to 0.37 ps at ff for code 31, against bit 5's slope). The likely cause is that the grouped plates hardly move, so their switch junctions stay at zero bias, where the junction capacitance is largest. That leaves a small sawtooth every 32 codes, which the 31-step grid samples.
+
+### Current and span
+
+The span scales as C · Vtrip / I with I = 10 vbg / R, that is as R · C / vbg. The MIM (a 1.6 um cell loses 20 % at ff through edge shrink) and the high_po resistor move the same way at a corner, so the span runs from 528 ps at ff to 1087 ps at ss (results below). A switched-capacitor current reference, which would make the span a capacitor ratio, is not built yet. The tt span is set to 768 ps so that at least 500 ps remains at ff and at the fast, hot, low-supply crossing.
+
+## Testbench
+
+The testbench is `benches/dtc.sp`. The DTC takes its current from the bias block itself, wired as in the top level: vbg from the corner's vbg parameter, en high through a kit buffer, and the bias block's other outputs into diodes like their consumers'. A 0 V source between idtc and iref reads the current. in comes from a pulse source through two kit inverters, high for 2 ns, which is the shortest the counters give. The codes come from PWL sources through kit buffers and change 6 ns before each edge. out drives a kit dfrtp_1 clock pin and 5 fF of wire.
+
+The run steps through a code-0 warm-up edge, a grid of 34 codes 31 apart (0, 31, 62 and so on up to 1023), the ten single bits, and then 0, 1023, 0, 1023 again. A step of 31 sends the five lower bits through every pattern, which a step of 32 would leave at zero. A missing or out-of-range edge makes the run exit with code 1 before any figure is printed. Run it with, for example:
+
+```
+python3 benches/rundeck.py tt benches/dtc.sp build/work/dtc/tt
+```
+
+rundeck.py prints the log and then cpu_s, the CPU time of the ngspice run.
+
+| Figure | Meaning |
+|---|---|
+| range_ps | delay of code 1023 minus code 0 |
+| lsb_ps | least-squares slope over the whole grid, which the loop bench turns into the DTC gain preset |
+| d0_ps | delay of code 0 |
+| bow_ps | largest distance from the least-squares line over the codes in use (the grid up to its first code at or above 411.46 ps / lsb_ps) |
+| bow_full_ps | the same over the whole grid |
+| top_code_in_use, bow_top_code | 411.46 ps / lsb_ps, and the last grid code in the bow fit |
+| idtc_ua | mean current from the bias block over 27 periods |
+| bit_ps_0 to bit_ps_9 | each single bit's delay over code 0 |
+| delay_codeN_ps | the delay table for the model, N = 0, 31, ..., 1023 |
+| delay_code0_repeat1_ps and so on | code 0 and code 1023 again, later in the run |
+| power_uw | mean DTC supply power over 27 periods |
 
 ## Results
 
-The testbench is `benches/dtc.sp`. in comes from a pulse source through two kit inverters, high for 2 ns, which is the shortest the counters give. The codes come from PWL sources through kit buffers and change 6 ns before each edge. iref is a copy of vbg through a res_high_po resistor (20 uA at tt), so it follows the resistor corner. out drives a kit dfrtp_1 clock pin and 5 fF of wire. The run steps through a code-0 warm-up edge, an even grid of 33 codes from 0 to 1023, the ten single bits, and then 0, 1023, 0, 1023 again. It prints the figures below, the single-bit increments (bit_ps_0 to bit_ps_9), the grid delays for the model (delay_ps_at_code_N) and failed_meas, which must be 0. One corner takes about 45 s of CPU.
-
-```
-python3 benches/rundeck.py tt benches/dtc.sp build/work/dtc/tt 6
-```
+Every figure below comes from one run of `benches/dtc.sp` at commit df51cdb, one run a column. The tt, ss and ff columns are the corners of rundeck.py. The crossing was run with the ff models at 85 C and 1.71 V, from a header that rundeck.py's kit_header wrote with those arguments and passed in as SIGNOFF_HEADER.
 
 | Figure | tt | ss | ff | ff, 85 C, 1.71 V |
 |---|---|---|---|---|
-| range_ps (code 0 to 1023) | 764.4 | 1078.7 | 525.9 | 523.4 |
-| lsb_ps | 0.748 | 1.057 | 0.514 | |
-| d0_ps | 681.5 | 882.3 | 523.8 | 589.4 |
-| bow_ps | 1.30 | 1.21 | 0.92 | 0.86 |
-| code 1023 delay, ps | 1445.9 | 1960.9 | 1049.7 | |
-| code 0 repeats, ps | 681.48 / 681.47 | 882.25 / 882.25 | 523.78 / 523.78 | |
-| code 1023 repeats, ps | 1445.92 / 1445.92 | 1961.02 / 1961.02 | 1049.72 / 1049.72 | |
-| power_uw | 428 | 349 | 534 | 466 |
+| idtc_ua | 20.01 | 17.23 | 23.79 | 22.42 |
+| range_ps (at least 500) | 768.5 | 1087.5 | 527.6 | 527.0 |
+| lsb_ps | 0.7522 | 1.0658 | 0.5157 | 0.5159 |
+| d0_ps | 681.0 | 881.7 | 523.5 | 588.7 |
+| code 1023 delay, ps | 1449.5 | 1969.2 | 1051.2 | 1115.7 |
+| top_code_in_use | 547 | 386 | 798 | 798 |
+| bow_ps, codes in use (at most 1.5) | 0.44 | 0.84 | 0.73 | 0.87 |
+| bow_full_ps | 2.26 | 3.19 | 1.17 | 1.80 |
+| bit_ps_9 | 387.45 | 547.57 | 266.03 | 266.02 |
+| code 0 repeats, ps | 681.04 / 681.04 | 881.75 / 881.74 | 523.55 / 523.55 | 588.66 / 588.65 |
+| code 1023 repeats, ps | 1449.55 / 1449.55 | 1969.25 / 1969.25 | 1051.16 / 1051.16 | 1115.69 / 1115.69 |
+| power_uw (at most 500) | 428 | 349 | 535 | 467 |
+| cpu_s | 113 | 77 | 91 | 88 |
 
-The crossing was run once from a header written with the ff models at 85 C and 1.71 V. With in high for 6 ns instead of 2 ns the tt delays move by less than 0.05 ps, so the block is ready for the next edge. Random jitter has not been estimated yet.
+These currents agree with the bias block's own testbench to within 0.02 uA, so the gain preset that the loop bench takes from lsb_ps belongs to the DTC as the loop runs it.
+
+### Mismatch
+
+Under signoff each mismatch sample is one run of the testbench with mismatch switched on in the header. We mimicked that by setting MC_MM_SWITCH=1 and `.option seed=N` in the header that kit_header writes, passed in as SIGNOFF_HEADER. Each row is one run of `benches/dtc.sp` at commit df51cdb.
+
+| Corner, seed | idtc_ua | range_ps | lsb_ps | bow_ps | power_uw |
+|---|---|---|---|---|---|
+| tt, 1 | 20.27 | 747.9 | 0.7323 | 0.24 | 438 |
+| tt, 2 | 20.12 | 768.5 | 0.7518 | 0.65 | 429 |
+| tt, 3 | 19.95 | 766.7 | 0.7503 | 0.66 | 429 |
+| ss, 1 | 17.44 | 1059.3 | 1.0384 | 0.89 | 357 |
+| ff, 1 | 24.14 | 512.7 | 0.5014 | 0.63 | 547 |
+
+Seed 1 shortens the span by 2.7 % at tt and at ff, about half of it through the bias current and half through the DTC's own two-unit mirror reference and the bank. At ff that leaves 512.7 ps, so the 5.5 % margin of the nominal ff span is only about twice the shift of this one sample. Only one seed was run at ss and ff.
 
 ## Limits
 
-- At ss, code 1023 fires 1.96 ns after in rises, so the 2 ns minimum high time of in leaves only the 140 ps of the reset path as margin. A shorter d0 or a switched-capacitor reference, which would cut the ss span to about the tt span, is the fix.
-- At ff the block draws 534 uW, above the 0.5 mW budget, because iref rises by 19 % there. The budget is met at tt (428 uW).
-- The bow cancellation depends on two different device effects. It holds at the three corners and the crossing, but a mismatch or extraction run may move it.
+- At ss, code 1023 fires 1.97 ns after in rises, so the 2 ns minimum high time of in leaves 31 ps. Codes in use end at 386 there (1.29 ns). A shorter d0 or a switched-capacitor reference, which would cut the ss span to about the tt span, is the fix.
+- At ff the block draws 535 uW, above the 0.5 mW budget, because iref rises by 19 % there. The budget is met at tt (428 uW) and at the crossing (467 uW).
+- Random jitter has not been estimated. The budget is 0.3 ps rms, and the estimate needs .noise of the mirror, the ramp and the threshold stage at the ramp's bias points.
+- The ff span is 27.6 ps above its 500 ps limit, and one mismatch sample (ff, seed 1) took 14.9 ps of that. More samples at ff are needed before the margin can be called safe.
+- The bow is a balance of two device effects and must be checked again on the extracted netlist once the DTC is drawn.
