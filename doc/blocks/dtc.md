@@ -98,7 +98,7 @@ These currents agree with the bias block's own testbench to within 0.02 uA, so t
 
 ### Mismatch
 
-Under signoff each mismatch sample is one run of the testbench with mismatch switched on in the header. We mimicked that by setting MC_MM_SWITCH=1 and `.option seed=N` in the header that kit_header writes, passed in as SIGNOFF_HEADER. Each row is one run of `benches/dtc.sp` at commit df51cdb.
+Under signoff each mismatch sample is one run of the testbench with mismatch switched on in the header. We mimicked that by setting MC_MM_SWITCH=1 and `.option seed=N` in the header that kit_header writes, passed in as SIGNOFF_HEADER. Each row is one run of `benches/dtc.sp`, at commit df51cdb for the first five rows and at 90c0f0c (the same netlist) for ff seeds 2 to 5.
 
 | Corner, seed | idtc_ua | range_ps | lsb_ps | bow_ps | power_uw |
 |---|---|---|---|---|---|
@@ -107,13 +107,17 @@ Under signoff each mismatch sample is one run of the testbench with mismatch swi
 | tt, 3 | 19.95 | 766.7 | 0.7503 | 0.66 | 429 |
 | ss, 1 | 17.44 | 1059.3 | 1.0384 | 0.89 | 357 |
 | ff, 1 | 24.14 | 512.7 | 0.5014 | 0.63 | 547 |
+| ff, 2 | 23.94 | 526.7 | 0.5146 | 0.97 | 536 |
+| ff, 3 | 23.71 | 525.4 | 0.5139 | 0.81 | 537 |
+| ff, 4 | 23.82 | 547.5 | 0.5351 | 0.92 | 522 |
+| ff, 5 | 23.77 | 528.9 | 0.5170 | 0.84 | 531 |
 
-Seed 1 shortens the span by 2.7 % at tt and at ff, about half of it through the bias current and half through the DTC's own two-unit mirror reference and the bank. At ff that leaves 512.7 ps, so the 5.5 % margin of the nominal ff span is only about twice the shift of this one sample. Only one seed was run at ss and ff.
+Seed 1 shortens the span by 2.7 % at tt and at ff, about half of it through the bias current and half through the DTC's own two-unit mirror reference and the bank. At ff that leaves 512.7 ps, the shortest span of the five ff samples, and every ff sample keeps its bow under 1 ps. Only one seed was run at ss.
 
 ## Limits
 
 - At ss, code 1023 fires 1.97 ns after in rises, so the 2 ns minimum high time of in leaves 31 ps. Codes in use end at 386 there (1.29 ns). A shorter d0 or a switched-capacitor reference, which would cut the ss span to about the tt span, is the fix.
 - At ff the block draws 535 uW, above the 0.5 mW budget, because iref rises by 19 % there. The budget is met at tt (428 uW) and at the crossing (467 uW).
 - Random jitter has not been estimated. The budget is 0.3 ps rms, and the estimate needs .noise of the mirror, the ramp and the threshold stage at the ramp's bias points.
-- The ff span is 27.6 ps above its 500 ps limit, and one mismatch sample (ff, seed 1) took 14.9 ps of that. More samples at ff are needed before the margin can be called safe.
+- The ff span is 27.6 ps above its 500 ps limit, and the worst of five mismatch samples at ff (seed 1) took 14.9 ps of that.
 - The bow is a balance of two device effects and must be checked again on the extracted netlist once the DTC is drawn.
