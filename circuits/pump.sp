@@ -33,8 +33,8 @@ xcrossp sumna sumpb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 
 xcrossn sumpa sumnb vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * output mirrors, 1:1 copies of the loads times drive
-xoutp out sumpa vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 m={drive} ad=0.58 as=0.58 pd=4.58 ps=4.58
-xoutn out sumna vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 m={drive} ad=0.29 as=0.29 pd=2.58 ps=2.58
+xoutp out sumpa vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 m={drive} mult={drive} ad=0.58 as=0.58 pd=4.58 ps=4.58
+xoutn out sumna vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 m={drive} mult={drive} ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends pump_ota
 
 
@@ -54,20 +54,20 @@ xinvo4 o4 vss vss vdd vdd o4b sky130_fd_sc_hd__inv_1
 * Low-Vt 8/2 units: Vsd(sat) near 0.25 V, so the source holds its current with
 * srcdrain at vdd - 0.35 V, and iref sits near 1.1 V, which leaves headroom for
 * the bias block's sink.
-xrefdiode iref iref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 m=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xrefdiode iref iref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 m=4 mult=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * up source: 40 fixed units plus trim 3/6/12 units (15 uA, 5.8 % a step)
-xsrcfixed srcdrain iref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 m=40 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xsrctrim0 srcdrain srcgate0 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 m=3 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xsrctrim1 srcdrain srcgate1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 m=6 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xsrctrim2 srcdrain srcgate2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 m=12 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xsrcfixed srcdrain iref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 m=40 mult=40 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xsrctrim0 srcdrain srcgate0 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 m=3 mult=3 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xsrctrim1 srcdrain srcgate1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 m=6 mult=6 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xsrctrim2 srcdrain srcgate2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 m=12 mult=12 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * down sink: same split, gates from the replica loop
 * 2/1 units at 5 uA: Vds(sat) under 0.2 V, so the sink holds with out at 0.4 V
-xsinkfixed sinkdrain nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=40 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsinktrim0 sinkdrain sinkgate0 vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsinktrim1 sinkdrain sinkgate1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=6 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsinktrim2 sinkdrain sinkgate2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=12 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsinkfixed sinkdrain nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=40 mult=40 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsinktrim0 sinkdrain sinkgate0 vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=3 mult=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsinktrim1 sinkdrain sinkgate1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=6 mult=6 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsinktrim2 sinkdrain sinkgate2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=12 mult=12 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * trim gate steering, bias when the bit is set, rail when clear
 * minimum devices, they only charge segment gates when the code changes
@@ -95,17 +95,17 @@ xsinkoffn2 sinkgate2 t2b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 a
 * 25 fF (NMOS). With out at 0.4 V the PMOS pair works as a cascode and srcdrain
 * sits near 1.05 V. With out at vdd - 0.4 V it sits 0.33 V below vdd, inside
 * the source's headroom.
-xupout out upb srcdrain vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 m=13 ad=0.44 as=0.44 pd=3.58 ps=3.58
-xupdump dump up srcdrain vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 m=13 ad=0.44 as=0.44 pd=3.58 ps=3.58
-xdnout out dn sinkdrain vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=13 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdndump dump dnb sinkdrain vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=13 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xupout out upb srcdrain vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 m=13 mult=13 ad=0.44 as=0.44 pd=3.58 ps=3.58
+xupdump dump up srcdrain vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 m=13 mult=13 ad=0.44 as=0.44 pd=3.58 ps=3.58
+xdnout out dn sinkdrain vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=13 mult=13 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdndump dump dnb sinkdrain vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=13 mult=13 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * replica branch, 1/13 of the t = 4 pump with both switches on, so its
 * devices sit at the main pump's current density and drain voltages
-xrepsrc repsrc iref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 m=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xrepsrc repsrc iref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 m=4 mult=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xrepup replica vss repsrc vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58
 xrepdn replica vdd repsink vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrepsink repsink nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrepsink repsink nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=4 mult=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * replica loop: nbias moves until the replica node equals out
 xrepamp vdd vss replica out nbias iref otabias pump_ota
@@ -125,25 +125,37 @@ xdumpcap dump vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xotaref otabias iref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.2 l=2 ad=0.93 as=0.93 pd=6.98 ps=6.98
 xotadiode otabias otabias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* bleed reference, 16 LSB (150 nA) down to the DAC diode
-* 0.42/4.3 low-Vt from iref gives 150 nA (length trimmed for 9.4 nA a unit);
-* the long 0.42/4 core copies run in weak inversion
-xbleedref bleedn iref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4.3 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xbleeddiode bleedn bleedn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xbleedcopy bleedp bleedn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xbleedpdiode bleedp bleedp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 m=16 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* bleed reference, 16 LSB (410 nA) down to the DAC diode
+* Ten source units in series on iref give about 1/12 of a unit (body effect
+* costs the rest). Built from the same 8/2 units as the source, the ratio holds
+* within 2 % over the corners, where one narrow long device moved by 17 %.
+xbleedref1 bleedstack1 iref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xbleedref2 bleedstack2 iref bleedstack1 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xbleedref3 bleedstack3 iref bleedstack2 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xbleedref4 bleedstack4 iref bleedstack3 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xbleedref5 bleedstack5 iref bleedstack4 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xbleedref6 bleedstack6 iref bleedstack5 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xbleedref7 bleedstack7 iref bleedstack6 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xbleedref8 bleedstack8 iref bleedstack7 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xbleedref9 bleedstack9 iref bleedstack8 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xbleedref10 bleedn iref bleedstack9 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* 16 units of 0.42/4 at one LSB each, so the diode, the fixed sink and the copy
+* match the DAC unit for unit
+xbleeddiode bleedn bleedn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 m=16 mult=16 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xbleedcopy bleedp bleedn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 m=16 mult=16 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xbleedpdiode bleedp bleedp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 m=16 mult=16 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* fixed 16 LSB sink on out cancels the DAC at code 16, a copy of the diode
-xbleedsink out bleedn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* fixed 16 LSB sink on out cancels the DAC at code 16
+xbleedsink out bleedn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 m=16 mult=16 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* binary DAC, 9.4 nA a unit, steered between out and dump
+* binary DAC, 25 nA a unit, steered between out and dump
 * Steering keeps each unit flowing, so a code change moves no charge onto out
 * beyond the switch overlap. Minimum switches, as they carry nanoamperes.
-xdac0 dac0 bleedp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 m=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xdac1 dac1 bleedp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 m=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xdac2 dac2 bleedp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 m=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xdac3 dac3 bleedp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 m=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xdac4 dac4 bleedp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 m=16 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xdac0 dac0 bleedp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xdac1 dac1 bleedp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 m=2 mult=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xdac2 dac2 bleedp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 m=4 mult=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xdac3 dac3 bleedp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 m=8 mult=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xdac4 dac4 bleedp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 m=16 mult=16 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xdacout0 out o0b dac0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xdacdump0 dump o0 dac0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xdacout1 out o1b dac1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -154,6 +166,27 @@ xdacout3 out o3b dac3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 
 xdacdump3 dump o3 dac3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xdacout4 out o4b dac4 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xdacdump4 dump o4 dac4 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* dump-side complement, NMOS units of the same weights that sink from dump
+* while their bit is clear and from vdd while it is set
+* Without them dump takes (31 - code) LSB from the DAC, which moves the dump
+* buffer's offset by 1 mV per 100 nA and the pulse charge by 0.45 fC per mV, so
+* each code step lost a third of its charge.
+xdacn0 dacn0 bleedn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xdacn1 dacn1 bleedn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 m=2 mult=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xdacn2 dacn2 bleedn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 m=4 mult=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xdacn3 dacn3 bleedn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 m=8 mult=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xdacn4 dacn4 bleedn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 m=16 mult=16 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xdacndump0 dump o0b dacn0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xdacnvdd0 vdd o0 dacn0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xdacndump1 dump o1b dacn1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xdacnvdd1 vdd o1 dacn1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xdacndump2 dump o2b dacn2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xdacnvdd2 vdd o2 dacn2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xdacndump3 dump o3b dacn3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xdacnvdd3 vdd o3 dacn3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xdacndump4 dump o4b dacn4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xdacnvdd4 vdd o4 dacn4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * wire load, out and dump run across the switch array
 cwireout out vss 5f
