@@ -83,21 +83,25 @@ def spur_dbc(gain, amplitude, frequency=F_REF):
     return 20 * math.log10(gain * amplitude / (2 * frequency))
 
 
-def bleed_margin_fc(figures):
-    """Worst charge left in the bleed's reach after it cancels the zero-skew charge.
+def bleed_margin_fc(figures, skew_ps=0.0):
+    """Worst charge left in the bleed's reach after it cancels the pump's charge.
 
-    A negative charge needs the bleed to source, so it is held against the
-    upward reach, and a positive one against the downward reach.
+    The charge at each out level is taken at zero skew and moved by Icp times
+    skew_ps, so skew_ps = arbiter_offset_ps gives the charge that the offset
+    loop must cancel in lock. A negative charge needs the bleed to source, so
+    it is held against the upward reach, and a positive one against the
+    downward reach.
     """
     margins = []
-    for level in LEVELS:
-        try:
-            charge = figures[f"charge_fc_{level}"]
+    try:
+        shift = figures["icp_ua"] * skew_ps * 1e-3 if skew_ps else 0.0
+        for level in LEVELS:
+            charge = figures[f"charge_fc_{level}"] + shift
             up = figures[f"bleed_reach_up_fc_{level}"]
             down = figures[f"bleed_reach_down_fc_{level}"]
-        except KeyError as missing:
-            raise measure.MeasureError(f"no figure {missing}") from None
-        margins.append(up + charge if charge < 0 else down - charge)
+            margins.append(up + charge if charge < 0 else down - charge)
+    except KeyError as missing:
+        raise measure.MeasureError(f"no figure {missing}") from None
     return min(margins)
 
 
@@ -136,6 +140,7 @@ def main(argv=None):
     for name in DECK_FIGURES:
         print(f"{name} = {figures[name]:.6g}")
     print(f"bleed_margin_fc = {bleed_margin_fc(figures):.4f}")
+    print(f"bleed_margin_lock_fc = {bleed_margin_fc(figures, figures['arbiter_offset_ps']):.4f}")
     print(f"vtune_80mhz_uv = {ripple * 1e6:.3f}")
     print(f"kvco_mhz_per_v = {KVCO_HZ_PER_V / 1e6:.1f}")
     print(f"ref_spur_dbc = {spur_dbc(KVCO_HZ_PER_V, ripple):.2f}")

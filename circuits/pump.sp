@@ -1,10 +1,10 @@
-* Current-steering charge pump with replica loop and bleed DAC
+* Current-steering charge pump with a matching loop on the dump node and a bleed DAC
 
-* Rail-to-rail transconductor for the replica loop and the dump buffer. Both
+* Rail-to-rail transconductor for the matching loop. Both
 * input pairs fold into the same two diode pairs, so the gain holds from 0.4 V
 * to vdd - 0.4 V at either input. The PMOS pair sits in its own well, tied to
 * its tail, to keep body effect out of the low end.
-.subckt pump_ota vdd vss inp inn out pbias nbias drive=1
+.subckt pump_ota vdd vss inp inn out pbias nbias drive=1 pairscale=1 mirrorscale=1
 
 * tails, 2 uA each
 * 0.4 of a source unit (8/2 at 5 uA)
@@ -16,25 +16,25 @@ xtailn ntail nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.
 * low-Vt 4/1 at 1 uA sits near weak inversion (gm/ID 22 NMOS, 13 PMOS) with
 * Vgs near 0.5 V, so the NMOS pair works from 0.6 V up and the PMOS pair up
 * to 1.1 V, and both work in the middle
-xpairnp sumpa inp ntail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpairnn sumpb inn ntail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpairpp sumna inp ptail ptail sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpairpn sumnb inn ptail ptail sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpairnp sumpa inp ntail vss sky130_fd_pr__nfet_01v8_lvt w={4*pairscale} l={pairscale} ad={4*pairscale*0.29} as={4*pairscale*0.29} pd={2*(4*pairscale+0.29)} ps={2*(4*pairscale+0.29)}
+xpairnn sumpb inn ntail vss sky130_fd_pr__nfet_01v8_lvt w={4*pairscale} l={pairscale} ad={4*pairscale*0.29} as={4*pairscale*0.29} pd={2*(4*pairscale+0.29)} ps={2*(4*pairscale+0.29)}
+xpairpp sumna inp ptail ptail sky130_fd_pr__pfet_01v8_lvt w={4*pairscale} l={pairscale} ad={4*pairscale*0.29} as={4*pairscale*0.29} pd={2*(4*pairscale+0.29)} ps={2*(4*pairscale+0.29)}
+xpairpn sumnb inn ptail ptail sky130_fd_pr__pfet_01v8_lvt w={4*pairscale} l={pairscale} ad={4*pairscale*0.29} as={4*pairscale*0.29} pd={2*(4*pairscale+0.29)} ps={2*(4*pairscale+0.29)}
 
 * diode loads
 * low-Vt so the pairs keep 0.2 V of drain headroom at the ends of the range
-xloadpa sumpa sumpa vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xloadpb sumpb sumpb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xloadna sumna sumna vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xloadnb sumnb sumnb vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xloadpa sumpa sumpa vdd vdd sky130_fd_pr__pfet_01v8_lvt w={2*mirrorscale} l={mirrorscale} ad={2*mirrorscale*0.29} as={2*mirrorscale*0.29} pd={2*(2*mirrorscale+0.29)} ps={2*(2*mirrorscale+0.29)}
+xloadpb sumpb sumpb vdd vdd sky130_fd_pr__pfet_01v8_lvt w={2*mirrorscale} l={mirrorscale} ad={2*mirrorscale*0.29} as={2*mirrorscale*0.29} pd={2*(2*mirrorscale+0.29)} ps={2*(2*mirrorscale+0.29)}
+xloadna sumna sumna vss vss sky130_fd_pr__nfet_01v8_lvt w={mirrorscale} l={mirrorscale} ad={mirrorscale*0.29} as={mirrorscale*0.29} pd={2*(mirrorscale+0.29)} ps={2*(mirrorscale+0.29)}
+xloadnb sumnb sumnb vss vss sky130_fd_pr__nfet_01v8_lvt w={mirrorscale} l={mirrorscale} ad={mirrorscale*0.29} as={mirrorscale*0.29} pd={2*(mirrorscale+0.29)} ps={2*(mirrorscale+0.29)}
 
 * cross copies, 1:1 with the loads, so each output diode sums one side of each pair
-xcrossp sumna sumpb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xcrossn sumpa sumnb vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcrossp sumna sumpb vdd vdd sky130_fd_pr__pfet_01v8_lvt w={2*mirrorscale} l={mirrorscale} ad={2*mirrorscale*0.29} as={2*mirrorscale*0.29} pd={2*(2*mirrorscale+0.29)} ps={2*(2*mirrorscale+0.29)}
+xcrossn sumpa sumnb vss vss sky130_fd_pr__nfet_01v8_lvt w={mirrorscale} l={mirrorscale} ad={mirrorscale*0.29} as={mirrorscale*0.29} pd={2*(mirrorscale+0.29)} ps={2*(mirrorscale+0.29)}
 
 * output mirrors, 1:1 copies of the loads times drive
-xoutp out sumpa vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 m={drive} mult={drive} ad=0.58 as=0.58 pd=4.58 ps=4.58
-xoutn out sumna vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 m={drive} mult={drive} ad=0.29 as=0.29 pd=2.58 ps=2.58
+xoutp out sumpa vdd vdd sky130_fd_pr__pfet_01v8_lvt w={2*mirrorscale} l={mirrorscale} m={drive} mult={drive} ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
+xoutn out sumna vss vss sky130_fd_pr__nfet_01v8_lvt w={mirrorscale} l={mirrorscale} m={drive} mult={drive} ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
 .ends pump_ota
 
 
@@ -62,7 +62,7 @@ xsrctrim0 srcdrain srcgate0 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 m=3 mult
 xsrctrim1 srcdrain srcgate1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 m=6 mult=6 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xsrctrim2 srcdrain srcgate2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 m=12 mult=12 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* down sink: same split, gates from the replica loop
+* down sink: same split, gates from the matching loop
 * 2/1 units at 5 uA: Vds(sat) under 0.2 V, so the sink holds with out at 0.4 V
 xsinkfixed sinkdrain nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=40 mult=40 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsinktrim0 sinkdrain sinkgate0 vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=3 mult=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -100,32 +100,31 @@ xupdump dump up srcdrain vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 m=13 mult=13 a
 xdnout out dn sinkdrain vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=13 mult=13 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xdndump dump dnb sinkdrain vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=13 mult=13 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* replica branch, 1/13 of the t = 4 pump with both switches on, so its
-* devices sit at the main pump's current density and drain voltages
-xrepsrc repsrc iref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 m=4 mult=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xrepup replica vss repsrc vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58
-xrepdn replica vdd repsink vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrepsink repsink nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=4 mult=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-
-* replica loop: nbias moves until the replica node equals out
-xrepamp vdd vss replica out nbias iref otabias pump_ota
-* Miller capacitor around the replica sink. nbias carries about 1 pF of sink
-* gates and the replica node is a megohm node, so a shunt capacitor on either
-* one leaves two slow poles and the loop rings. 1.8 pF puts the crossover near
-* 3 MHz with the replica sink's pole (gm 250 uS) near 30 MHz.
-xmiller nbias replica sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-
-* dump buffer at unity gain
-* triple output (7 uA each way at mid range) so it can absorb a few percent of
-* up/down mismatch, and 1.8 pF on dump to carry the pulses
-xdumpamp vdd vss out dump dump iref otabias pump_ota drive=3
-xdumpcap dump vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+* matching loop: nbias moves until dump equals out
+* Both switches sit on dump for all but a few hundred picoseconds of a cycle,
+* so holding dump at out through the sink current makes the sink equal the
+* source at the out voltage, with no replica to mismatch and no DC current
+* through an amplifier output. The amplifier's own offset is then the only
+* step between dump and out, which matters because the source and sink drain
+* nodes move by it at every changeover (about 0.45 fC a cycle per mV).
+* Pairs and mirrors at twice the unit's width and length (four times the
+* area) bring the amplifier's offset to a few millivolts over the mismatch
+* samples, and the loop still settles a 20 mV step on out without overshoot.
+xmatchamp vdd vss dump out nbias iref otabias pump_ota pairscale=2 mirrorscale=2
+* Miller capacitor around the sink, as nbias carries about 1 pF of sink gates
+* and dump is a high-impedance node once the loop has matched the currents
+xmiller nbias dump sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+* 14.5 pF on dump. The switches put about 16 fC onto dump at each
+* changeover, and the Miller capacitor passes part of that step to nbias for
+* the length of the pulse. With 1.8 pF the sink moved by 4 % at 0.9 V,
+* with 14.5 pF by 0.6 %.
+xdumpcap dump vss sky130_fd_pr__cap_mim_m3_1 w=85 l=85
 
 * amplifier tail bias, 2 uA, same devices as the tails
 xotaref otabias iref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.2 l=2 ad=0.93 as=0.93 pd=6.98 ps=6.98
 xotadiode otabias otabias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* bleed reference, 16 LSB (410 nA) down to the DAC diode
+* bleed reference, 16 LSB (430 nA) down to the DAC diode
 * Ten source units in series on iref give about 1/12 of a unit (body effect
 * costs the rest). Built from the same 8/2 units as the source, the ratio holds
 * within 2 % over the corners, where one narrow long device moved by 17 %.

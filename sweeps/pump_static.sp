@@ -1,4 +1,4 @@
-pump static currents, trim and bleed with out held
+pump currents, matching, trim and bleed with out held
 .include header.spice
 .include cells.spice
 .option num_threads=1
@@ -6,8 +6,9 @@ pump static currents, trim and bleed with out held
 vsupply vdd 0 {vdd}
 
 * controls through kit buffers, trim 4 and bleed 16
-vstaticup staticup 0 0
-vstaticdn staticdn 0 0
+* both switches on from 1 to 3 ns, then up alone from 3.5 ns
+vstaticup staticup 0 pwl(0 0 1n 0 1.05n {vdd} 5n {vdd})
+vstaticdn staticdn 0 pwl(0 0 1n 0 1.05n {vdd} 3n {vdd} 3.05n 0)
 vtrimt0 trimt0 0 0
 vtrimt1 trimt1 0 0
 vtrimt2 trimt2 0 {vdd}
@@ -43,53 +44,51 @@ set vddval = $&vddnow
 let highnow = vddnow - 0.4
 set vhigh = $&highnow
 
-* up and down currents at three out levels
+* up current and mismatch at three out levels
+* The matching loop sets the sink while both switches sit on dump, and holds
+* nbias through a pulse, so the mismatch is read with both switches on out
+* (source less sink) and the source with up alone.
 set levelnames = ( lo mid hi )
 set index = 1
 foreach vout 0.4 0.9 $vhigh
   set level = $levelnames[$index]
+  alter vforce dc = $vout
+  tran 5p 5n 0 5p
+  meas tran both avg i(vsense) from=1.5n to=2n
+  meas tran uponly avg i(vsense) from=4.5n to=4.95n
+  let iup = -uponly * 1e6
+  let idn = (both - uponly) * 1e6
+  let mismatch = 200 * (iup - idn) / (iup + idn)
+  echo "icp_up_ua_{$level} = $&iup"
+  echo "icp_dn_ua_{$level} = $&idn"
+  echo "mismatch_pct_{$level} = $&mismatch"
   let index = $index + 1
   set index = $&index
-  alter vforce dc = $vout
-  alter vstaticdn dc = 0
-  alter vstaticup dc = $vddval
-  op
-  let current = -i(vsense) * 1e6
-  set iup = $&current
-  alter vstaticup dc = 0
-  alter vstaticdn dc = $vddval
-  op
-  let current = i(vsense) * 1e6
-  set idn = $&current
-  alter vstaticdn dc = 0
-  let mismatch = 200 * ($iup - $idn) / ($iup + $idn)
-  echo "icp_up_ua_{$level} = $iup"
-  echo "icp_dn_ua_{$level} = $idn"
-  echo "mismatch_pct_{$level} = $&mismatch"
 end
 
-* trim ends, up on at 0.9 V
+* trim ends, up alone at 0.9 V
 alter vforce dc = 0.9
-alter vstaticup dc = $vddval
 alter vtrimt2 dc = 0
-op
-let icp_ua_t0 = -i(vsense) * 1e6
+tran 5p 5n 0 5p
+meas tran uponly avg i(vsense) from=4.5n to=4.95n
+let icp_ua_t0 = -uponly * 1e6
 set icpt0 = $&icp_ua_t0
 alter vtrimt0 dc = $vddval
 alter vtrimt1 dc = $vddval
 alter vtrimt2 dc = $vddval
-op
-let icp_ua_t7 = -i(vsense) * 1e6
+tran 5p 5n 0 5p
+meas tran uponly avg i(vsense) from=4.5n to=4.95n
+let icp_ua_t7 = -uponly * 1e6
 set icpt7 = $&icp_ua_t7
 echo "icp_ua_t0 = $icpt0"
 echo "icp_ua_t7 = $icpt7"
 alter vtrimt0 dc = 0
 alter vtrimt1 dc = 0
-alter vtrimt2 dc = 0
 alter vtrimt2 dc = $vddval
-alter vstaticup dc = 0
 
 * bleed at codes 0, 16 and 31 and three out levels, both switches off
+alter @vstaticup[pwl] = [ 0 0 1 0 ]
+alter @vstaticdn[pwl] = [ 0 0 1 0 ]
 set levelnames = ( lo mid hi )
 set index = 1
 foreach vout 0.4 0.9 $vhigh

@@ -95,3 +95,16 @@ def test_read_figures_keeps_only_whole_figure_lines():
         "icp_ua = 26o.1",
     ])
     assert pump_spur.read_figures(text) == {"charge_fc_lo": -1.25, "arbiter_offset_ps": -0.15625}
+
+
+def test_bleed_margin_at_the_arbiter_offset_moves_the_charge_by_icp_times_skew():
+    # 250 uA for 10 ps is 2.5 fC, which takes -3 fC to -0.5 fC and +1 fC to +3.5 fC
+    levels = figures((-3.0, 1.0, 0.0))
+    levels["icp_ua"] = 250.0
+    assert pump_spur.bleed_margin_fc(levels, 10.0) == pytest.approx(1.5)
+    assert pump_spur.bleed_margin_fc(levels, -10.0) == pytest.approx(-0.5)
+
+
+def test_bleed_margin_at_a_skew_needs_the_pump_current():
+    with pytest.raises(measure.MeasureError):
+        pump_spur.bleed_margin_fc(figures((0.0, 0.0, 0.0)), 5.0)
