@@ -4,7 +4,7 @@
 * input pairs fold into the same two diode pairs, so the gain holds from 0.4 V
 * to vdd - 0.4 V at either input. The PMOS pair sits in its own well, tied to
 * its tail, to keep body effect out of the low end.
-.subckt pump_ota vdd vss inp inn out pbias nbias drive=1 pairscale=1 mirrorscale=1
+.subckt pump_ota vdd vss inp inn out pbias nbias drive=1 pairscale=1 mirrorscale=1 mirrorlength=1
 
 * tails, 2 uA each
 * 0.4 of a source unit (8/2 at 5 uA)
@@ -23,18 +23,18 @@ xpairpn sumnb inn ptail ptail sky130_fd_pr__pfet_01v8_lvt w={4*pairscale} l={pai
 
 * diode loads
 * low-Vt so the pairs keep 0.2 V of drain headroom at the ends of the range
-xloadpa sumpa sumpa vdd vdd sky130_fd_pr__pfet_01v8_lvt w={2*mirrorscale} l={mirrorscale} ad={2*mirrorscale*0.29} as={2*mirrorscale*0.29} pd={2*(2*mirrorscale+0.29)} ps={2*(2*mirrorscale+0.29)}
-xloadpb sumpb sumpb vdd vdd sky130_fd_pr__pfet_01v8_lvt w={2*mirrorscale} l={mirrorscale} ad={2*mirrorscale*0.29} as={2*mirrorscale*0.29} pd={2*(2*mirrorscale+0.29)} ps={2*(2*mirrorscale+0.29)}
-xloadna sumna sumna vss vss sky130_fd_pr__nfet_01v8_lvt w={mirrorscale} l={mirrorscale} ad={mirrorscale*0.29} as={mirrorscale*0.29} pd={2*(mirrorscale+0.29)} ps={2*(mirrorscale+0.29)}
-xloadnb sumnb sumnb vss vss sky130_fd_pr__nfet_01v8_lvt w={mirrorscale} l={mirrorscale} ad={mirrorscale*0.29} as={mirrorscale*0.29} pd={2*(mirrorscale+0.29)} ps={2*(mirrorscale+0.29)}
+xloadpa sumpa sumpa vdd vdd sky130_fd_pr__pfet_01v8_lvt w={2*mirrorscale} l={mirrorlength} ad={2*mirrorscale*0.29} as={2*mirrorscale*0.29} pd={2*(2*mirrorscale+0.29)} ps={2*(2*mirrorscale+0.29)}
+xloadpb sumpb sumpb vdd vdd sky130_fd_pr__pfet_01v8_lvt w={2*mirrorscale} l={mirrorlength} ad={2*mirrorscale*0.29} as={2*mirrorscale*0.29} pd={2*(2*mirrorscale+0.29)} ps={2*(2*mirrorscale+0.29)}
+xloadna sumna sumna vss vss sky130_fd_pr__nfet_01v8_lvt w={mirrorscale} l={mirrorlength} ad={mirrorscale*0.29} as={mirrorscale*0.29} pd={2*(mirrorscale+0.29)} ps={2*(mirrorscale+0.29)}
+xloadnb sumnb sumnb vss vss sky130_fd_pr__nfet_01v8_lvt w={mirrorscale} l={mirrorlength} ad={mirrorscale*0.29} as={mirrorscale*0.29} pd={2*(mirrorscale+0.29)} ps={2*(mirrorscale+0.29)}
 
 * cross copies, 1:1 with the loads, so each output diode sums one side of each pair
-xcrossp sumna sumpb vdd vdd sky130_fd_pr__pfet_01v8_lvt w={2*mirrorscale} l={mirrorscale} ad={2*mirrorscale*0.29} as={2*mirrorscale*0.29} pd={2*(2*mirrorscale+0.29)} ps={2*(2*mirrorscale+0.29)}
-xcrossn sumpa sumnb vss vss sky130_fd_pr__nfet_01v8_lvt w={mirrorscale} l={mirrorscale} ad={mirrorscale*0.29} as={mirrorscale*0.29} pd={2*(mirrorscale+0.29)} ps={2*(mirrorscale+0.29)}
+xcrossp sumna sumpb vdd vdd sky130_fd_pr__pfet_01v8_lvt w={2*mirrorscale} l={mirrorlength} ad={2*mirrorscale*0.29} as={2*mirrorscale*0.29} pd={2*(2*mirrorscale+0.29)} ps={2*(2*mirrorscale+0.29)}
+xcrossn sumpa sumnb vss vss sky130_fd_pr__nfet_01v8_lvt w={mirrorscale} l={mirrorlength} ad={mirrorscale*0.29} as={mirrorscale*0.29} pd={2*(mirrorscale+0.29)} ps={2*(mirrorscale+0.29)}
 
 * output mirrors, 1:1 copies of the loads times drive
-xoutp out sumpa vdd vdd sky130_fd_pr__pfet_01v8_lvt w={2*mirrorscale} l={mirrorscale} m={drive} mult={drive} ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
-xoutn out sumna vss vss sky130_fd_pr__nfet_01v8_lvt w={mirrorscale} l={mirrorscale} m={drive} mult={drive} ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
+xoutp out sumpa vdd vdd sky130_fd_pr__pfet_01v8_lvt w={2*mirrorscale} l={mirrorlength} m={drive} mult={drive} ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
+xoutn out sumna vss vss sky130_fd_pr__nfet_01v8_lvt w={mirrorscale} l={mirrorlength} m={drive} mult={drive} ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
 .ends pump_ota
 
 
@@ -107,10 +107,13 @@ xdndump dump dnb sinkdrain vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=13 mult=13 a
 * through an amplifier output. The amplifier's own offset is then the only
 * step between dump and out, which matters because the source and sink drain
 * nodes move by it at every changeover (about 0.45 fC a cycle per mV).
-* Pairs and mirrors at twice the unit's width and length (four times the
-* area) bring the amplifier's offset to a few millivolts over the mismatch
-* samples, and the loop still settles a 20 mV step on out without overshoot.
-xmatchamp vdd vss dump out nbias iref otabias pump_ota pairscale=2 mirrorscale=2
+* Pairs at twice the unit's width and length, and mirrors at twice its width
+* and four times its length, bring the amplifier's offset within 2.5 mV over
+* the corners and mismatch samples. The long mirrors also keep the diodes and
+* their copies alike at the different drain voltages, which at a length of
+* 2 um left 5 mV of systematic offset with out at 0.4 V (ff). The loop still
+* settles a 20 mV step on out with about 1 mV of overshoot.
+xmatchamp vdd vss dump out nbias iref otabias pump_ota pairscale=2 mirrorscale=2 mirrorlength=4
 * Miller capacitor around the sink, as nbias carries about 1 pF of sink gates
 * and dump is a high-impedance node once the loop has matched the currents
 xmiller nbias dump sky130_fd_pr__cap_mim_m3_1 w=30 l=30
