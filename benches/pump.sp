@@ -123,7 +123,7 @@ foreach vout 0.4 0.9 $vhigh
   set index = $&index
 end
 
-* zero-skew charge at three out levels, code 16
+* zero-skew charge at three out levels, code 16, and the pfd's reset pulse
 * One cycle from the idle operating point. The pulses are over by 2 ns, so the
 * run stops at 4 ns and the rest of the period is charged at the current left
 * then. A maximum step of 5 ps moved this charge by 0.2 fC, 2 ps by 2 aF.
@@ -144,6 +144,30 @@ foreach vout 0.4 0.9 $vhigh
   echo "charge_fc_{$level} = $&charge"
   if $index = 2
     set chargemid = $&charge
+    let half = $vddval / 2
+    set halfval = $&half
+    let upset = 1e99
+    let dnset = 1e99
+    let upclear = 1e99
+    let dnclear = 1e99
+    meas tran upset when v(xpfd.upinv)=$halfval fall=1
+    meas tran dnset when v(xpfd.dninv)=$halfval fall=1
+    meas tran upclear when v(xpfd.upinv)=$halfval rise=1
+    meas tran dnclear when v(xpfd.dninv)=$halfval rise=1
+    if upset gt 1 or dnset gt 1 or upclear gt 1 or dnclear gt 1
+      echo "reset pulse: measure failed"
+      quit 1
+    end
+    let firstclear = upclear
+    if dnclear lt upclear
+      let firstclear = dnclear
+    end
+    let lastset = upset
+    if dnset gt upset
+      let lastset = dnset
+    end
+    let reset_pulse_ps = (firstclear - lastset) * 1e12
+    print reset_pulse_ps
   end
   let index = $index + 1
   set index = $&index

@@ -20,7 +20,7 @@ LEVELS = ("lo", "mid", "hi")
 WINDOW_CYCLES = 1
 
 DECK_FIGURES = (
-    ["icp_ua", "arbiter_offset_ps", "bleed_code", "lock_skew_ps", "vtune_v", "vtune_drift_mv",
+    ["icp_ua", "arbiter_offset_ps", "reset_pulse_ps", "bleed_code", "lock_skew_ps", "vtune_v", "vtune_drift_mv",
      "pump_power_mw", "pfd_power_mw"]
     + [f"charge_fc_{level}" for level in LEVELS]
     + [f"bleed_reach_up_fc_{level}" for level in LEVELS]
