@@ -1,6 +1,6 @@
 # Charge pump
 
-The pump is a current-steering design. A PMOS source and an NMOS sink of 260 uA (trim code 4) run all the time. Each one is steered either to out or to a dump node that a unity-gain buffer holds at the out voltage, so the source and sink drain nodes barely move when the PFD switches them. A replica branch and an amplifier set the sink's gate so that the sink matches the source at the present out voltage. A small bleed DAC adds a static current of up to about ±0.15 uA for the offset loop in the logic.
+The pump is a current-steering design. A PMOS source and an NMOS sink of 260 uA (trim code 4) run all the time, and each one is steered either to out or to a dump node. While both sit on dump, a matching loop moves the sink's gate until dump equals out, so the sink matches the source at the out voltage and the drain nodes barely move when the PFD switches them. A bleed DAC adds a static current of up to about ±0.4 uA for the offset loop in the logic.
 
 ## Ports
 
@@ -9,84 +9,129 @@ The pump is a current-steering design. A PMOS source and an NMOS sink of 260 uA 
 | vdd, vss | supply | 1.8 V and ground |
 | up, upb | in | from the PFD; upb low sends the source to out, up high takes it off dump |
 | dn, dnb | in | from the PFD; dn high connects the sink to out, dnb low takes it off dump |
-| iref | in | diode-connected PMOS; the bias block sinks 20 uA (node near vdd - 0.7 V) |
+| iref | in | diode-connected PMOS; the bias block's icp sinks 20 uA (node near vdd - 0.7 V) |
 | t2, t1, t0 | in | current trim, t2 the MSB, from kit buffers |
-| o4 ... o0 | in | bleed code, offset binary, o4 the MSB, from kit buffers |
+| o4 ... o0 | in | bleed code, offset binary, o4 the MSB, 16 is zero current, from kit buffers |
 | out | out | the loop filter's cp node |
 
-The two switches to out are named xupout (PMOS) and xdnout (NMOS), one device each (m = 13), so that a loop deck can integrate their drain currents for the pump's charge in each cycle.
+The two switches to out are named xupout (PMOS) and xdnout (NMOS), one device each (m = 13), so that a loop deck can integrate their drain currents.
 
 ## Operation
 
 ### Source, sink and switches
 
-Everything is built from units of 5 uA. A source unit is a low-Vt PMOS of 8 um by 2 um and a sink unit a core NMOS of 2 um by 1 um, both sized for about 0.2 V of saturation voltage, so the pump keeps its current with out anywhere from 0.4 V to vdd - 0.4 V. The iref diode has 4 units, so the 20 uA from the bias block sets 5 uA a unit and puts iref near 1.1 V.
+Everything is built from units of 5 uA. A source unit is a low-Vt PMOS of 8 um by 2 um and a sink unit a core NMOS of 2 um by 1 um, both sized for about 0.2 V of saturation voltage, so the pump keeps its current with out anywhere from 0.4 V to vdd - 0.4 V. The iref diode has 4 units, so the 20 uA from the bias block sets 5 uA a unit and puts iref near 1.1 V. Every multiplied device carries mult equal to m, so the kit gives an array the mismatch of its whole area.
 
 The switches are core devices at minimum length, 13 units of 1.5 um (PMOS) and 1 um (NMOS). Near the bottom of the range the PMOS pair runs as a cascode, and with out at 0.4 V the source's drain node sits near 1.05 V. With out at vdd - 0.4 V that node is 0.33 V below vdd, which the source unit just tolerates (the current falls by 3 % there). The PFD drives the pairs with skewed edges, so that both switches of a pair conduct during a transition.
 
-### Replica loop
+### Matching loop
 
-The replica is 4 source units, one switch unit of each kind (both held on) and 4 sink units, which is 1/13 of the pump at code 4 with the same current densities. An amplifier compares the replica's middle node with out and drives the common sink gate (nbias) until they are equal. The source and sink currents then match at whatever voltage out has, to within the systematic offset of the amplifier (3 mV at mid range and 9 mV at 0.4 V, worth a few hundredths of a percent at mid range).
+Both switches of the pump sit on dump for all of a cycle except the few hundred picoseconds of the PFD pulses. An amplifier compares dump with out and drives the common sink gate (nbias), so in steady state dump equals out and the sink carries exactly the source's current at that voltage. There is no replica to mismatch, and no amplifier has to carry the source-sink difference as a DC output current.
 
-The amplifier is a rail-to-rail transconductor. A low-Vt NMOS pair and a low-Vt PMOS pair fold their currents into the same two diode pairs, and the output is a mirror of those diodes. The NMOS pair works from about 0.6 V up and the PMOS pair up to about 1.1 V. In the middle both work and the gain doubles, which the loop tolerates.
+We used to hold dump with a unity-gain buffer and match the currents with a separate replica branch of 1/13 of the pump. Once every device carried mult, the replica's four sink units let the up and down currents differ by up to 2.4 % (static sweep of mismatch sample 2), and the buffer had to carry that difference as an output current. In the first four mismatch samples of the lock bench on commit 5446a07, dump stood 8 to 47 mV from out, and the zero-skew charge at 0.4 V reached 16 and 27 fC in two of them, far beyond any bleed. Each millivolt between dump and out moves the pump's charge by about 0.45 fC a cycle, because the source and sink drain nodes (about 0.45 pF together) jump by that much at every changeover.
 
-The loop is compensated with 1.8 pF of MIM from nbias to the replica node (a Miller capacitor around the replica sink). nbias carries about 1 pF of sink gates and the replica node is a megohm node, so a shunt capacitor on either node leaves two slow poles. The crossover is near 3 MHz. After a 20 mV step on out the replica node settles in about 200 ns without overshoot.
-
-### Dump buffer
-
-The dump buffer is the same amplifier at unity gain with its output mirror tripled, which gives about 7 uA of drive each way. It carries the difference between the source and sink while both sit on dump, which is only the mismatch, plus the short imbalances when the up and down pulses differ. 1.8 pF of MIM on dump carries the pulse charge. Note that the replica loop and the dump are coupled: a 1 mV move of nbias is 2.3 uA of sink current. During the 20 mV step above, dump overshot out by 45 mV and settled in the same 200 ns. In lock, out moves by a few millivolts a cycle and dump stays within about 10 mV of it.
+The amplifier is a rail-to-rail transconductor. A low-Vt NMOS pair and a low-Vt PMOS pair fold their currents into the same two diode pairs, and the output is a mirror of those diodes. In the matching amplifier the pairs are 8 um by 2 um and the mirrors 2 um (NMOS) and 4 um (PMOS) by 4 um, so its offset, which is now the only step between dump and out, stays within about 2.5 mV. The loop is compensated with 1.8 pF of MIM from nbias to dump (a Miller capacitor around the sink), and dump carries 14.5 pF. The switches put about 16 fC onto dump at each changeover, and the Miller capacitor passes part of that step to nbias for the length of the pulse. In development runs of the static sweep the sink moved by 3.9 % at 0.9 V with 1.8 pF on dump. With 14.5 pF it moves by 0.6 % there (table below). After a 20 mV step on out, dump follows within 1 mV in about 100 ns with about 1 mV of overshoot.
 
 ### Trim
 
-The source and the sink each have 40 fixed units plus segments of 3, 6 and 12 units switched by t0, t1 and t2. A segment's gate goes to the bias (iref for the source, nbias for the sink) through a transmission gate when its bit is set and to the rail when it is clear. The replica does not change with the trim, so matching holds at every code.
+The source and the sink each have 40 fixed units plus segments of 3, 6 and 12 units switched by t0, t1 and t2. A segment's gate goes to the bias (iref for the source, nbias for the sink) through a transmission gate when its bit is set and to the rail when it is clear. Each step is 3 units, 5.7 % of the code 4 current.
 
-| Code t | Units | Icp at tt, out 0.9 V (uA) |
+| Code t | Units | Icp at tt, out 0.9 V (uA, static sweep of d091f90) |
 |---|---|---|
-| 0 | 40 | 200 |
-| 4 | 52 | 260 |
-| 7 | 61 | 304 |
-
-Each step is 3 units, 5.7 % of the code 4 current.
+| 0 | 40 | 199.5 |
+| 4 | 52 | 258.9 |
+| 7 | 61 | 303.4 |
 
 ### Bleed
 
-A long low-Vt PMOS (0.42 um by 4.3 um) on iref gives 150 nA, which is 16 LSB. It feeds an NMOS diode, and an NMOS copy of that diode sinks 16 LSB from out all the time. A second NMOS copy feeds a PMOS diode of 16 units, from which a binary DAC of 1, 2, 4, 8 and 16 units is steered between out and dump by o0 to o4. The net current into out is therefore (code - 16) LSB. For example, code 20 sources 4 LSB (about 37 nA at tt) and code 12 sinks the same. The units keep flowing when their bit changes, so a code change puts no extra charge on out.
+The bleed's reference is a stack of ten source units in series with their gates on iref, which gives 430 nA (16 LSB) at 20 uA of iref. Because the stack is built from the source's own 8/2 units, the ratio to iref holds within 2 % over the corners. The LSB therefore follows Icp, and the step is the same fraction of a pump pulse at every corner. The reference feeds an NMOS diode of 16 units of 0.42 um by 4 um. A copy of 16 units sinks 16 LSB from out all the time, and a second copy feeds a PMOS diode of 16 units, from which a binary DAC of 1, 2, 4, 8 and 16 units is steered between out and dump by o0 to o4. The net current into out is (code - 16) LSB. NMOS units of the same weights sink from dump while their bit is clear and from vdd while it is set, so the DAC puts no net current into dump at any code.
+
+One LSB is 27 nA at tt, which is 0.34 fC a cycle, or 1.3 ps of equivalent time error at 260 uA. The reach is +15 LSB (code 31) and -16 LSB (code 0), about +5.1 and -5.4 fC at tt. For example, a pump that leaves -1 fC a cycle at the lock point settles on code 19. If the offset loop dithers between two neighbouring codes, the lock point moves by about ±0.65 ps. We widened the LSB from 9.4 nA because the old range (1.5 to 2.2 fC) did not cover the zero-skew charge at 0.4 V, and the mismatch samples below carry up to 5.6 fC of it.
+
+## Testbench
+
+`benches/pump_spur.py` runs `benches/pump.sp` at one corner, reads the figures it prints and the lock waveform it writes, and prints the results. The deck contains the PFD, the pump, the loop filter (circuits/loop_filter.sp with the preset gate off, so its leakage is in) and the bias block, which supplies iref. The reference and divider edges come from pulse sources through the same pair of kit inverters as the top level's reference path (inv_2, then inv_4), and the controls come through kit buffers. vtune is loaded by 0.56 pF of MIM, the smallest varactor load of the lock band over the corners (vco bench), because the smallest load gives the largest ripple.
+
+The deck first holds out through 1 ohm at 0.4 V, 0.9 V and vdd - 0.4 V. At each level it reads the bleed current at codes 0, 16 and 31 from operating points, and the zero-skew charge at code 16 from one cycle that starts at the idle operating point. The charge is integrated over the pulses and the rest of the 12.5 ns period is charged at the current left after them. On commit 5446a07 one such cycle read 0.16 fC above the third of three consecutive cycles at 0.4 V. The run at 0.9 V also gives the PFD's reset pulse. The arbiter offset comes from a bisection of the divider skew on the sign, one cycle a step, to 0.3 ps. The deck then puts the pump in lock at 0.9 V the way the offset loop would: the divider edge at the arbiter offset, the bleed code that cancels the charge there, and the edge moved by the remaining fraction of an LSB so that the net charge a cycle is zero. The filter is then released and runs three cycles, and the 80 MHz component of vtune is taken from the last one, with the line through its ends removed. vtune_drift_mv, the change of vtune over that cycle, shows that the lock holds. The spur is
+
+spur_dbc = 20 log10(Kvco × V80 / (2 × 80 MHz))
+
+with Kvco = 92 MHz/V, the highest gain at lock in the budget. That is a bound at every corner, 1.5 to 2.2 dB above the ss gains that the vco bench gives in the bands that reach a channel.
+
+bleed_margin_fc is the least reach left over the three levels once the bleed has cancelled the zero-skew charge, and bleed_margin_lock_fc the same for the charge at the arbiter offset, which is what the offset loop has to cancel. A run takes about one CPU-minute.
+
+```
+python3 -m benches.pump_spur --corner tt --workdir build/pump/tt
+```
+
+Under signoff the command is `python3 -m benches.pump_spur --signoff`, which takes the corner, folder, header and netlist from the signoff environment. A mismatch sample here is the same command with a header whose MC_MM_SWITCH is 1 and whose `.option seed` is the sample's number, passed as SIGNOFF_HEADER with the matching netlist.
+
+`sweeps/pump_static.sp` holds out with a source and reads the source current with up alone, the mismatch with both switches on out (0.5 to 1 ns after the changeover, with the bias block replaced by an ideal 20 uA), the trim ends and the bleed. `sweeps/pump_dump.sp` reads the step between dump and out at the three levels and the 20 mV step response.
 
 ## Results
 
-Testbench `benches/pump.sp`. The reference and the divider edge come from pulse sources through two kit inverters each and drive the PFD, whose outputs drive the pump. The bias block is replaced by an ideal 20 uA sink at iref. The controls (trim 4, bleed 16) come through kit buffers. out drives the loop filter: C1 0.8 pF, R2 14 k with C2 30 pF, R3 1 k to vtune with 0.7 pF, all of kit MIM and res_high_po parts. The filter starts at 0.9 V.
+Every figure below comes from one run of the schematic. The lock bench ran at each corner on commit d72d3f3, which differs from d091f90 only by the reset pulse figure. The sweeps ran at each corner, with the bias block replaced by an ideal 20 uA, and the mismatch samples at tt, both on d091f90. Icp in the lock bench follows the bias block's vbg/R (224 uA at ss, 309 uA at ff), and the bleed LSB follows it.
 
-A second pump, with its controls on kit buffers from DC sources and out held by a voltage source, gives the static figures: the up current (up on), the down current (dn on) and the bleed (both off) at out = 0.4 V, 0.9 V and vdd - 0.4 V. Then the skew between the divider and the reference edge is set to -100, -10, 0, +10 and +100 ps. Each run covers two reference cycles, and the second one gives the net charge into the filter (the integral of the current in a 0 V source in series with out) and the sign. The arbiter offset comes from an eight-step bisection on a 5 ns period.
+Lock bench, `python3 -m benches.pump_spur --corner C` (d72d3f3):
 
-```
-python3 benches/rundeck.py tt benches/pump.sp build/work/pump/tt 7
-```
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| icp_ua | 260.1 | 224.1 | 309.3 |
+| arbiter_offset_ps | -0.16 | -0.16 | -0.16 |
+| reset_pulse_ps | 220 | 294 | 183 |
+| charge_fc_lo / mid / hi | -1.86 / 0.27 / 1.03 | -0.91 / 1.47 / 1.37 | -3.16 / -0.58 / 1.14 |
+| bleed_reach_up_fc / down_fc (0.9 V) | 5.06 / 5.40 | 4.37 / 4.66 | 5.91 / 6.30 |
+| bleed_lsb_na_mid | 27.0 | 23.3 | 31.5 |
+| bleed_margin_fc | 3.21 | 3.18 | 2.75 |
+| bleed_margin_lock_fc | 3.17 | 3.22 | 2.70 |
+| bleed_code | 15 | 11 | 18 |
+| lock_skew_ps | 0.26 | -0.08 | -0.68 |
+| vtune_80mhz_uv | 172 | 264 | 348 |
+| ref_spur_dbc | -80.1 | -76.4 | -74.0 |
+| pump_power_mw | 0.528 | 0.431 | 0.659 |
+| pfd_power_mw | 0.053 | 0.047 | 0.058 |
+| cpu_s | 58 | 59 | 64 |
 
-A corner takes about 2.5 minutes on one core.
+The arbiter offset is the bisection's last interval (-0.31 to 0 ps) at every corner, as the nominal PFD is symmetric. reset_pulse_ps is the time that both gated states of the PFD (upinv and dninv low) overlap at zero skew with out at 0.9 V. The LSB is 1.30 ps of equivalent time error at tt and ss and 1.27 ps at ff, because it scales with Icp.
 
-| Figure | tt | ss | ff | Limit |
-|---|---|---|---|---|
-| icp_up_ua_lo / icp_dn_ua_lo (out 0.4 V) | 260.7 / 261.1 | 259.7 / 260.0 | 261.4 / 262.0 | |
-| icp_up_ua_mid / icp_dn_ua_mid (0.9 V) | 259.6 / 259.6 | 258.6 / 258.6 | 260.1 / 260.2 | 260 at code 4 |
-| icp_up_ua_hi / icp_dn_ua_hi (vdd - 0.4 V) | 251.0 / 251.0 | 249.5 / 249.5 | 251.5 / 251.5 | |
-| mismatch_pct_max | 0.16 | 0.12 | 0.23 | 1 |
-| trim_step_pct | 5.73 | 5.72 | 5.73 | about 6 |
-| bleed_lsb_na | 9.27 | 7.72 | 10.81 | 9.4 |
-| bleed_na_code0 / bleed_na_code31 | -148 / 139 | -123 / 116 | -173 / 162 | about ±150 |
-| bleed_na_code16 | 0.30 | 0.25 | 0.21 | 0 |
-| charge_fc_m100 | -27.5 | -25.7 | -28.8 | |
-| charge_fc_m10 | -2.83 | -1.40 | -4.21 | |
-| charge_fc_0 | -0.30 | 1.04 | -1.60 | |
-| charge_fc_p10 | 2.24 | 3.50 | 1.11 | |
-| charge_fc_p100 | 27.4 | 27.8 | 26.3 | |
-| pump_power_mw | 0.587 | 0.553 | 0.621 | 0.6 at tt |
+Sweeps, `sweeps/pump_static.sp` and `sweeps/pump_dump.sp` through `benches/rundeck.py` (d091f90):
 
-The currents are those of an ideal 20 uA at iref. In the real loop Icp follows the bias block's vbg/R, for example about 224 uA at ss. pump_power_mw is the pump's whole supply current in lock at zero skew, the 20 uA that leaves through iref included.
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| icp_up_ua / icp_dn_ua / mismatch_pct, lo | 260.2 / 260.9 / -0.24 | 259.3 / 260.1 / -0.31 | 261.0 / 261.1 / -0.03 |
+| icp_up_ua / icp_dn_ua / mismatch_pct, mid | 258.9 / 260.5 / -0.62 | 257.9 / 258.9 / -0.38 | 259.4 / 261.2 / -0.70 |
+| icp_up_ua / icp_dn_ua / mismatch_pct, hi | 250.5 / 253.3 / -1.09 | 249.0 / 251.1 / -0.81 | 251.0 / 254.1 / -1.21 |
+| icp_ua_t0 | 199.5 | 198.8 | 199.9 |
+| icp_ua_t7 | 303.4 | 302.1 | 304.0 |
+| bleed_lsb_na_mid | 27.0 | 26.8 | 26.6 |
+| bleed_na_code16_lo / mid / hi | 28.7 / -3.4 / -38.0 | 25.1 / -4.7 / -31.8 | 33.2 / -2.8 / -47.9 |
+| dump_offset_mv_lo / mid / hi | -1.46 / -0.33 / 0.26 | -0.85 / -0.13 / 0.21 | -2.42 / -0.51 / 0.47 |
+| overshoot_mv | 0.69 | 0.30 | 1.17 |
+| settle_ns | 89 | 117 | 110 |
+
+The mismatch is read 0.5 to 1 ns after both switches reach out, so it includes the step that the changeover puts on nbias. The bleed current at code 16 moves with out by about 65 nA/V (output conductance of the bleed and leakage of the off switches). It is part of the zero-skew charge, which the bleed cancels.
+
+Mismatch samples, the lock bench and the static sweep at tt with MC_MM_SWITCH = 1 and `.option seed` 1 to 8 in the header (d091f90):
+
+| Seed | arbiter_offset_ps | charge_fc_lo / mid / hi | bleed_code | bleed_margin_fc | bleed_margin_lock_fc | mismatch_pct_hi | ref_spur_dbc | cpu_s |
+|---|---|---|---|---|---|---|---|---|
+| 1 | 15.78 | -5.22 / -5.63 / -3.59 | 21 | -0.65 | 3.39 | -1.27 | -76.8 | 46 |
+| 2 | 17.34 | -4.08 / -4.59 / -3.15 | 16 | 0.22 | 3.76 | -0.90 | -75.9 | 47 |
+| 3 | -7.66 | 2.58 / 5.25 / 4.81 | 6 | 0.06 | 2.09 | -0.87 | -71.2 | 48 |
+| 4 | 4.22 | -2.96 / -0.85 / -0.79 | 15 | 2.25 | 3.36 | -1.05 | -82.1 | 49 |
+| 5 | 1.09 | 0.28 / -0.81 / -1.90 | 18 | 3.10 | 3.39 | -0.63 | -76.9 | 50 |
+| 6 | 1.09 | -4.71 / -0.34 / -0.52 | 16 | 0.23 | 0.52 | -1.41 | -83.5 | 50 |
+| 7 | -3.91 | 1.30 / 3.22 / 4.45 | 10 | 1.06 | 2.05 | -1.06 | -74.2 | 48 |
+| 8 | -2.34 | 0.62 / 1.65 / 4.03 | 13 | 1.17 | 1.79 | -1.05 | -81.3 | 66 |
+
+Every sample locks with the bleed inside its range, and the worst spur is -71.2 dBc against the -42 dBc of the specification. The zero-skew charge is out of reach in sample 1 (by 0.65 fC at 0.9 V). 4.0 fC of it there matches that sample's arbiter offset of 15.8 ps, a skew of the PFD's own up and down paths, which the arbiter sees as well. At the arbiter offset the charge left for the bleed is within reach in every sample, with 0.52 fC to spare at the least (sample 6, out 0.4 V).
 
 ## Limits of this cut
 
-The charge at zero skew is not zero, and the bleed must absorb it together with the arbiter offset. The bleed range is ±1.9 fC a cycle at tt (±148 nA over 12.5 ns), ±1.5 fC at ss and ±2.2 fC at ff, and charge_fc_0 takes 16 %, 68 % and 74 % of it at 0.9 V. The balance also moves with the out voltage. With out at 0.4 V it was -2.6, -2.5 and -2.7 fC (tt, ss, ff), and at vdd - 0.4 V it was +0.7, +1.0 and +0.7 fC. A lock point near the bottom of the tuning range therefore falls outside what the bleed can cancel. The cause is that the up and down pulses are shaped by different switch types and skewed drivers, and the switch thresholds move with out and with the corner. Faster or slower driver edges only traded the out dependence against the corner spread. A bleed LSB of about 20 nA, or a drive that sets both pulse edges with matched devices, would remove the problem.
-
-The bleed LSB follows the ratio of a narrow long device to the wide source units and moves by -17 % at ss and +16 % at ff.
-
-The pump draws 0.62 mW at ff against the 0.6 mW that the budget sets at tt.
+- The up and down currents differ by 1.09 % at tt and 1.21 % at ff with out at vdd - 0.4 V, and by up to 1.41 % in the samples, against 1 %. The step that the switches put onto dump at each changeover reaches nbias through the Miller capacitor. A compensation that keeps nbias away from dump (a shunt capacitor on nbias with a series resistor for the zero) or dump switches whose charges cancel would remove it. The pump's charge, which is what the loop sees, is measured directly by the lock bench.
+- The bleed covers the zero-skew charge with 2.7 fC to spare at every corner, but not in one of the eight samples. The arbiter offset of the PFD spreads from -7.7 to +17.3 ps over the samples, and the zero-skew charge carries the same flop skew.
+- The lock is placed at 0.9 V only. The ends of the tuning range are covered by the zero-skew charge and the reach at 0.4 V and vdd - 0.4 V, not by a lock run.
+- The spur uses 92 MHz/V at every corner rather than the corner's own gain, and vtune is loaded by a MIM of the smallest varactor load rather than by the varactors.
+- The PFD's reset pulse is 294 ps at ss against 150 to 250 ps.
+- The pump draws 0.66 mW at ff with the bias block's 23.8 uA of icp. The budget of 0.6 mW is set at tt, where it draws 0.53 mW.
+- The crossings of the corners were not run.
