@@ -111,16 +111,17 @@ xdndump dump dnb sinkdrain vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=13 mult=13 a
 * and four times its length, bring the amplifier's offset within 2.5 mV over
 * the corners and mismatch samples. The long mirrors also keep the diodes and
 * their copies alike at the different drain voltages, which at a length of
-* 2 um left 5 mV of systematic offset with out at 0.4 V (ff). The loop still
-* settles a 20 mV step on out with about 1 mV of overshoot.
+* 2 um left 5 mV of systematic offset with out at 0.4 V (ff).
 xmatchamp vdd vss dump out nbias iref otabias pump_ota pairscale=2 mirrorscale=2 mirrorlength=4
 * Miller capacitor around the sink, as nbias carries about 1 pF of sink gates
 * and dump is a high-impedance node once the loop has matched the currents
 xmiller nbias dump sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-* 14.5 pF on dump. The switches put about 16 fC onto dump at each
-* changeover, and the Miller capacitor passes part of that step to nbias for
-* the length of the pulse. With 1.8 pF the sink moved by 4 % at 0.9 V,
-* with 14.5 pF by 0.6 %.
+* 14.5 pF on dump and 3.6 pF from nbias to ground. The switches put about
+* 16 fC onto dump at each changeover, and the Miller capacitor passes part of
+* that step to nbias for the length of the pulse. With 1.8 pF on dump and
+* nothing on nbias the sink moved by 4 % at 0.9 V, with both capacitors by
+* 0.6 % at vdd - 0.4 V. The loop keeps about 3 mV of overshoot on a 20 mV step.
+xnbiascap nbias vss sky130_fd_pr__cap_mim_m3_1 w=42 l=42
 xdumpcap dump vss sky130_fd_pr__cap_mim_m3_1 w=85 l=85
 
 * amplifier tail bias, 2 uA, same devices as the tails
