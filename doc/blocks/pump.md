@@ -28,25 +28,25 @@ The switches are core devices at minimum length, 13 units of 1.5 um (PMOS) and 1
 
 Both switches of the pump sit on dump for all of a cycle except the few hundred picoseconds of the PFD pulses. An amplifier compares dump with out and drives the common sink gate (nbias), so in steady state dump equals out and the sink carries exactly the source's current at that voltage. There is no replica to mismatch, and no amplifier has to carry the source-sink difference as a DC output current.
 
-We used to hold dump with a unity-gain buffer and match the currents with a separate replica branch of 1/13 of the pump. Once every device carried mult, the replica's four sink units let the up and down currents differ by up to 2.4 % (static sweep of mismatch sample 2), and the buffer had to carry that difference as an output current. In the first four mismatch samples of the lock bench on commit 5446a07, dump stood 8 to 47 mV from out, and the zero-skew charge at 0.4 V reached 16 and 27 fC in two of them, far beyond any bleed. Each millivolt between dump and out moves the pump's charge by about 0.45 fC a cycle, because the source and sink drain nodes (about 0.45 pF together) jump by that much at every changeover.
+We used to hold dump with a unity-gain buffer and match the currents with a separate replica branch of 1/13 of the pump. Once every device carried mult, the replica's four sink units let the up and down currents differ by up to 2.4 % (static sweep of mismatch sample 2 with the replica of commit 5446a07), and the buffer had to carry that difference as an output current. In the first four mismatch samples of the lock bench on commit 5446a07, dump stood 8 to 47 mV from out, and the zero-skew charge at 0.4 V reached 16 and 27 fC in two of them, far beyond any bleed. Each millivolt between dump and out moves the pump's charge by about 0.45 fC a cycle, because the source and sink drain nodes (about 0.45 pF together) jump by that much at every changeover.
 
-The amplifier is a rail-to-rail transconductor. A low-Vt NMOS pair and a low-Vt PMOS pair fold their currents into the same two diode pairs, and the output is a mirror of those diodes. In the matching amplifier the pairs are 8 um by 2 um and the mirrors 2 um (NMOS) and 4 um (PMOS) by 4 um, so its offset, which is now the only step between dump and out, stays within about 2.5 mV. The loop is compensated with 1.8 pF of MIM from nbias to dump (a Miller capacitor around the sink), and dump carries 14.5 pF. The switches put about 16 fC onto dump at each changeover, and the Miller capacitor passes part of that step to nbias for the length of the pulse. In development runs of the static sweep the sink moved by 3.9 % at 0.9 V with 1.8 pF on dump. With 14.5 pF it moves by 0.6 % there (table below). After a 20 mV step on out, dump follows within 1 mV in about 100 ns with about 1 mV of overshoot.
+The amplifier is a rail-to-rail transconductor. A low-Vt NMOS pair and a low-Vt PMOS pair fold their currents into the same two diode pairs, and the output is a mirror of those diodes. In the matching amplifier the pairs are 8 um by 2 um and the mirrors 2 um (NMOS) and 4 um (PMOS) by 4 um, so its offset, which is now the only step between dump and out, stays within about 2.5 mV. The loop is compensated with 1.8 pF of MIM from nbias to dump (a Miller capacitor around the sink). Dump carries 14.5 pF and nbias 3.6 pF to ground. The switches put about 16 fC onto dump at each changeover, and the Miller capacitor passes part of that step to nbias for the length of the pulse. With 1.8 pF on dump and nothing on nbias, a development run of the static sweep showed the sink moving by 3.9 % at 0.9 V. With both capacitors it moves by 0.82 % at most over the corners and samples (tables below). After a 20 mV step on out, dump comes within 1 mV of it in 145 to 225 ns, with 2 to 3 mV of overshoot.
 
 ### Trim
 
 The source and the sink each have 40 fixed units plus segments of 3, 6 and 12 units switched by t0, t1 and t2. A segment's gate goes to the bias (iref for the source, nbias for the sink) through a transmission gate when its bit is set and to the rail when it is clear. Each step is 3 units, 5.7 % of the code 4 current.
 
-| Code t | Units | Icp at tt, out 0.9 V (uA, static sweep of d091f90) |
+| Code t | Units | Icp at tt, out 0.9 V (uA, static sweep) |
 |---|---|---|
 | 0 | 40 | 199.5 |
 | 4 | 52 | 258.9 |
-| 7 | 61 | 303.4 |
+| 7 | 61 | 303.3 |
 
 ### Bleed
 
 The bleed's reference is a stack of ten source units in series with their gates on iref, which gives 430 nA (16 LSB) at 20 uA of iref. Because the stack is built from the source's own 8/2 units, the ratio to iref holds within 2 % over the corners. The LSB therefore follows Icp, and the step is the same fraction of a pump pulse at every corner. The reference feeds an NMOS diode of 16 units of 0.42 um by 4 um. A copy of 16 units sinks 16 LSB from out all the time, and a second copy feeds a PMOS diode of 16 units, from which a binary DAC of 1, 2, 4, 8 and 16 units is steered between out and dump by o0 to o4. The net current into out is (code - 16) LSB. NMOS units of the same weights sink from dump while their bit is clear and from vdd while it is set, so the DAC puts no net current into dump at any code.
 
-One LSB is 27 nA at tt, which is 0.34 fC a cycle, or 1.3 ps of equivalent time error at 260 uA. The reach is +15 LSB (code 31) and -16 LSB (code 0), about +5.1 and -5.4 fC at tt. For example, a pump that leaves -1 fC a cycle at the lock point settles on code 19. If the offset loop dithers between two neighbouring codes, the lock point moves by about ±0.65 ps. We widened the LSB from 9.4 nA because the old range (1.5 to 2.2 fC) did not cover the zero-skew charge at 0.4 V, and the mismatch samples below carry up to 5.6 fC of it.
+One LSB is 27 nA at tt, which is 0.34 fC a cycle, or 1.3 ps of equivalent time error at 260 uA. The reach is +15 LSB (code 31) and -16 LSB (code 0), about +5.1 and -5.4 fC at tt. For example, a pump that leaves -1 fC a cycle at the lock point settles on code 19. If the offset loop dithers between two neighbouring codes, the lock point moves by about ±0.65 ps. We widened the LSB from 9.4 nA because the old range (1.5 to 2.2 fC) did not cover the zero-skew charge at 0.4 V, and the mismatch samples below carry up to 6.1 fC of it.
 
 ## Testbench
 
@@ -70,66 +70,65 @@ Under signoff the command is `python3 -m benches.pump_spur --signoff`, which tak
 
 ## Results
 
-Every figure below comes from one run of the schematic. The lock bench ran at each corner on commit d72d3f3, which differs from d091f90 only by the reset pulse figure. The sweeps ran at each corner, with the bias block replaced by an ideal 20 uA, and the mismatch samples at tt, both on d091f90. Icp in the lock bench follows the bias block's vbg/R (224 uA at ss, 309 uA at ff), and the bleed LSB follows it.
+Every figure below comes from one run of the schematic on commit cb7d7a7. The lock bench and the sweeps ran at each corner, the sweeps with the bias block replaced by an ideal 20 uA, and the mismatch samples at tt. Icp in the lock bench follows the bias block's vbg/R (224 uA at ss, 309 uA at ff), and the bleed LSB follows it.
 
-Lock bench, `python3 -m benches.pump_spur --corner C` (d72d3f3):
+Lock bench, `python3 -m benches.pump_spur --corner C`:
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
 | icp_ua | 260.1 | 224.1 | 309.3 |
 | arbiter_offset_ps | -0.16 | -0.16 | -0.16 |
 | reset_pulse_ps | 220 | 294 | 183 |
-| charge_fc_lo / mid / hi | -1.86 / 0.27 / 1.03 | -0.91 / 1.47 / 1.37 | -3.16 / -0.58 / 1.14 |
+| charge_fc_lo / mid / hi | -1.99 / 0.20 / 1.09 | -1.06 / 1.39 / 1.42 | -3.31 / -0.66 / 1.23 |
 | bleed_reach_up_fc / down_fc (0.9 V) | 5.06 / 5.40 | 4.37 / 4.66 | 5.91 / 6.30 |
 | bleed_lsb_na_mid | 27.0 | 23.3 | 31.5 |
-| bleed_margin_fc | 3.21 | 3.18 | 2.75 |
-| bleed_margin_lock_fc | 3.17 | 3.22 | 2.70 |
-| bleed_code | 15 | 11 | 18 |
-| lock_skew_ps | 0.26 | -0.08 | -0.68 |
-| vtune_80mhz_uv | 172 | 264 | 348 |
-| ref_spur_dbc | -80.1 | -76.4 | -74.0 |
+| bleed_margin_fc | 3.08 | 3.20 | 2.60 |
+| bleed_margin_lock_fc | 3.04 | 3.23 | 2.56 |
+| bleed_code | 16 | 11 | 18 |
+| lock_skew_ps | -0.77 | 0.29 | -0.42 |
+| vtune_80mhz_uv | 147 | 267 | 182 |
+| ref_spur_dbc | -81.5 | -76.3 | -79.6 |
 | pump_power_mw | 0.528 | 0.431 | 0.659 |
-| pfd_power_mw | 0.053 | 0.047 | 0.058 |
-| cpu_s | 58 | 59 | 64 |
+| pfd_power_mw | 0.052 | 0.047 | 0.058 |
+| cpu_s | 63 | 58 | 61 |
 
 The arbiter offset is the bisection's last interval (-0.31 to 0 ps) at every corner, as the nominal PFD is symmetric. reset_pulse_ps is the time that both gated states of the PFD (upinv and dninv low) overlap at zero skew with out at 0.9 V. The LSB is 1.30 ps of equivalent time error at tt and ss and 1.27 ps at ff, because it scales with Icp.
 
-Sweeps, `sweeps/pump_static.sp` and `sweeps/pump_dump.sp` through `benches/rundeck.py` (d091f90):
+Sweeps, `sweeps/pump_static.sp` and `sweeps/pump_dump.sp` through `benches/rundeck.py`:
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| icp_up_ua / icp_dn_ua / mismatch_pct, lo | 260.2 / 260.9 / -0.24 | 259.3 / 260.1 / -0.31 | 261.0 / 261.1 / -0.03 |
-| icp_up_ua / icp_dn_ua / mismatch_pct, mid | 258.9 / 260.5 / -0.62 | 257.9 / 258.9 / -0.38 | 259.4 / 261.2 / -0.70 |
-| icp_up_ua / icp_dn_ua / mismatch_pct, hi | 250.5 / 253.3 / -1.09 | 249.0 / 251.1 / -0.81 | 251.0 / 254.1 / -1.21 |
-| icp_ua_t0 | 199.5 | 198.8 | 199.9 |
-| icp_ua_t7 | 303.4 | 302.1 | 304.0 |
+| icp_up_ua / icp_dn_ua / mismatch_pct, lo | 260.2 / 260.6 / -0.16 | 259.3 / 259.4 / -0.06 | 260.9 / 261.3 / -0.15 |
+| icp_up_ua / icp_dn_ua / mismatch_pct, mid | 258.9 / 259.7 / -0.33 | 257.9 / 257.9 / 0.02 | 259.3 / 260.5 / -0.47 |
+| icp_up_ua / icp_dn_ua / mismatch_pct, hi | 250.5 / 251.9 / -0.57 | 249.0 / 249.6 / -0.21 | 251.0 / 252.7 / -0.68 |
+| icp_ua_t0 | 199.5 | 198.8 | 199.8 |
+| icp_ua_t7 | 303.3 | 302.1 | 303.9 |
 | bleed_lsb_na_mid | 27.0 | 26.8 | 26.6 |
 | bleed_na_code16_lo / mid / hi | 28.7 / -3.4 / -38.0 | 25.1 / -4.7 / -31.8 | 33.2 / -2.8 / -47.9 |
 | dump_offset_mv_lo / mid / hi | -1.46 / -0.33 / 0.26 | -0.85 / -0.13 / 0.21 | -2.42 / -0.51 / 0.47 |
-| overshoot_mv | 0.69 | 0.30 | 1.17 |
-| settle_ns | 89 | 117 | 110 |
+| overshoot_mv | 2.61 | 2.07 | 3.10 |
+| settle_ns | 185 | 223 | 145 |
 
 The mismatch is read 0.5 to 1 ns after both switches reach out, so it includes the step that the changeover puts on nbias. The bleed current at code 16 moves with out by about 65 nA/V (output conductance of the bleed and leakage of the off switches). It is part of the zero-skew charge, which the bleed cancels.
 
-Mismatch samples, the lock bench and the static sweep at tt with MC_MM_SWITCH = 1 and `.option seed` 1 to 8 in the header (d091f90):
+Mismatch samples, the lock bench and the static sweep at tt with MC_MM_SWITCH = 1 and `.option seed` 1 to 8 in the header:
 
 | Seed | arbiter_offset_ps | charge_fc_lo / mid / hi | bleed_code | bleed_margin_fc | bleed_margin_lock_fc | mismatch_pct_hi | ref_spur_dbc | cpu_s |
 |---|---|---|---|---|---|---|---|---|
-| 1 | 15.78 | -5.22 / -5.63 / -3.59 | 21 | -0.65 | 3.39 | -1.27 | -76.8 | 46 |
-| 2 | 17.34 | -4.08 / -4.59 / -3.15 | 16 | 0.22 | 3.76 | -0.90 | -75.9 | 47 |
-| 3 | -7.66 | 2.58 / 5.25 / 4.81 | 6 | 0.06 | 2.09 | -0.87 | -71.2 | 48 |
-| 4 | 4.22 | -2.96 / -0.85 / -0.79 | 15 | 2.25 | 3.36 | -1.05 | -82.1 | 49 |
-| 5 | 1.09 | 0.28 / -0.81 / -1.90 | 18 | 3.10 | 3.39 | -0.63 | -76.9 | 50 |
-| 6 | 1.09 | -4.71 / -0.34 / -0.52 | 16 | 0.23 | 0.52 | -1.41 | -83.5 | 50 |
-| 7 | -3.91 | 1.30 / 3.22 / 4.45 | 10 | 1.06 | 2.05 | -1.06 | -74.2 | 48 |
-| 8 | -2.34 | 0.62 / 1.65 / 4.03 | 13 | 1.17 | 1.79 | -1.05 | -81.3 | 66 |
+| 1 | 15.78 | -5.73 / -6.05 / -3.95 | 22 | -0.92 | 3.11 | -0.73 | -75.9 | 61 |
+| 2 | 17.34 | -4.21 / -4.62 / -3.05 | 16 | 0.09 | 3.34 | -0.45 | -76.3 | 56 |
+| 3 | -7.66 | 2.30 / 5.02 / 4.71 | 7 | 0.60 | 2.63 | -0.37 | -69.6 | 47 |
+| 4 | 4.22 | -3.31 / -1.17 / -1.00 | 16 | 1.86 | 2.98 | -0.52 | -80.3 | 55 |
+| 5 | 1.09 | 0.33 / -0.67 / -1.62 | 17 | 3.50 | 3.78 | -0.21 | -74.6 | 45 |
+| 6 | 1.09 | -4.80 / -0.40 / -0.45 | 16 | 0.24 | 0.52 | -0.82 | -80.7 | 40 |
+| 7 | -3.91 | 1.20 / 3.18 / 4.55 | 10 | 1.01 | 2.01 | -0.57 | -73.9 | 63 |
+| 8 | -2.34 | 0.79 / 1.91 / 4.46 | 12 | 0.76 | 1.38 | -0.54 | -81.7 | 62 |
 
-Every sample locks with the bleed inside its range, and the worst spur is -71.2 dBc against the -42 dBc of the specification. The zero-skew charge is out of reach in sample 1 (by 0.65 fC at 0.9 V). 4.0 fC of it there matches that sample's arbiter offset of 15.8 ps, a skew of the PFD's own up and down paths, which the arbiter sees as well. At the arbiter offset the charge left for the bleed is within reach in every sample, with 0.52 fC to spare at the least (sample 6, out 0.4 V).
+Every sample locks with the bleed inside its range, and the worst spur is -69.6 dBc against the -42 dBc of the specification. The zero-skew charge is out of reach in sample 1 (by 0.92 fC at 0.9 V). 4.0 fC of it there matches that sample's arbiter offset of 15.8 ps, a skew of the PFD's own up and down paths, which the arbiter sees as well. At the arbiter offset the charge left for the bleed is within reach in every sample, with 0.52 fC to spare at the least (sample 6, out 0.4 V).
 
 ## Limits of this cut
 
-- The up and down currents differ by 1.09 % at tt and 1.21 % at ff with out at vdd - 0.4 V, and by up to 1.41 % in the samples, against 1 %. The step that the switches put onto dump at each changeover reaches nbias through the Miller capacitor. A compensation that keeps nbias away from dump (a shunt capacitor on nbias with a series resistor for the zero) or dump switches whose charges cancel would remove it. The pump's charge, which is what the loop sees, is measured directly by the lock bench.
-- The bleed covers the zero-skew charge with 2.7 fC to spare at every corner, but not in one of the eight samples. The arbiter offset of the PFD spreads from -7.7 to +17.3 ps over the samples, and the zero-skew charge carries the same flop skew.
+- The bleed covers the zero-skew charge with 2.6 fC to spare at every corner, but not in one of the eight samples. The arbiter offset of the PFD spreads from -7.7 to +17.3 ps over the samples, and the zero-skew charge carries the same skew.
 - The lock is placed at 0.9 V only. The ends of the tuning range are covered by the zero-skew charge and the reach at 0.4 V and vdd - 0.4 V, not by a lock run.
 - The spur uses 92 MHz/V at every corner rather than the corner's own gain, and vtune is loaded by a MIM of the smallest varactor load rather than by the varactors.
 - The PFD's reset pulse is 294 ps at ss against 150 to 250 ps.
