@@ -669,7 +669,8 @@ def transistor_outputs():
     residue_nodes = [f"v(logic_r{b})" for b in range(7)]
     held_nodes = [f"v(logic_{name})" for name in HELD]
     control_nodes = [f"v(l_{name})" for name in TOP_LOGIC_PINS]
-    control_nodes += [f"v({buffered(name)})" for name in TOP_LOGIC_PINS if name[0] not in "ps"]
+    control_nodes += [f"v({buffered(name)})" for name in TOP_LOGIC_PINS
+                      if f"v({buffered(name)})" not in ratio_nodes]
     return (["v(refclk)", "v(xtop.xcore.dtcout)", "v(xtop.div)", "v(xtop.outp)", "v(xtop.outn)"]
             + FILTER_CURRENTS + ["i(vsupply)", "v(xtop.vtune)", "v(xtop.vreg)"]
             + ratio_nodes + residue_nodes + held_nodes + control_nodes)

@@ -202,3 +202,10 @@ def test_buffered_nets_of_the_top_level_and_the_core():
     assert loop.buffered("en") == "xtop.en"
     assert loop.buffered("pre") == "xtop.xcore.pre" and loop.buffered("c9") == "xtop.xcore.c9"
     assert loop.buffered("o4") == "xtop.xcore.o4" and loop.buffered("p2") == "xtop.p2"
+
+
+def test_every_control_is_saved_on_both_sides_of_its_buffer():
+    outputs = loop.transistor_outputs()
+    for name in loop.TOP_LOGIC_PINS:
+        assert f"v(l_{name})" in outputs and f"v({loop.buffered(name)})" in outputs, name
+    assert len(outputs) == len(set(outputs))
