@@ -87,3 +87,63 @@ The transistor run finds its operating point in a first pass with 1e10 ohm shunt
 ## First pass at ff without an operating point
 
 With 0.1 nS shunts the first pass at ff found its operating point in the CI run of e8f2e2f (lock voltage 0.93740 V), but in a later run whose vco bench put the lock voltage 20 uV lower, gmin and source stepping both failed. ngspice then fell back to its default transient operating point (10 us in steps of 100 ns), which ran for 7 minutes before it was stopped. With a 2 ns transient in its place the first pass ended, but the oscillator's bias node, which settles through 600 kohm and 4 pF, stood at 0.30 V instead of 1.02 V, and the run stopped at its first time point (time step too small at the varactors' well diode). With 1 nS shunts true gmin stepping completes at all three corners and at both lock voltages at ff, and the two points agree within 1.5 mV at every node except the prescaler's latches (up to 0.14 V), the LO buffer (up to 59 mV), the LDO's boost tail (49 mV) and the flops, which may settle in either state; all of these move within the start-up. The first pass now uses 1 nS shunts, and the bench fails when the first pass falls back to a transient operating point.
+
+## Logic outputs zero for the first step of the transistor run
+
+With the logic driving every control (en, band, trim and bleed included), d_cosim's outputs are zero at the operating point and take their reset values only one delay after the first event. In a tt run (development, with the bridges straight on the kit buffers and a 1 ps delay) en, t2, o4 and b3 fell behind their buffers by 0.28 to 1.88 V for a few tens of picoseconds, vreg started 1.1 mV low and drifted 2.3 mV, and the start offset read +509 kHz. Each output now reaches its buffer through 200 ohm and 1 pF in the bench, the first pass pins the buffer inputs at the reset values, and the run fails when a control moves by more than a quarter of vdd before the logic's first event. The next tt run showed no control moving by more than 4 mV.
+
+## A saved node that does not exist
+
+ngspice accepts a `save` of a node that the netlist does not have and fails only at the `wrdata` after the whole run. Two development runs of 25 minutes each were lost this way (en is a top-level net, and pre's buffer output was left out of the saved list). The bench now checks every saved node against the first pass's operating point before the run starts.
+
+## Settling run at trtol 7
+
+The settling run has no XSPICE devices, so ngspice would honour a looser trtol. At ss, with the same oscillator fit, trtol 7 cut its CPU from 805 to 709 seconds but moved the 16-cycle window means by up to 0.96 ps and single cycles by 3.1 ps, and settle_khz from 8.5 to 1.4 kHz. A 0.4 ns maximum step at trtol 1 stayed within 0.39 ps of the 0.1 ns run in every cycle (8.7 against 8.5 kHz) but did not cost less CPU in that comparison, whose runs shared the machine differently. The run keeps trtol 1 and 0.1 ns.
+
+## LMS slow near an integer channel
+
+At 2479 MHz the gain LMS took about 48,000 cycles to converge from -20 % at the first gain shift, while the offset loop sat at its limit, because a nearly constant sign carries little gradient. The default gain shift is now 2 (LMS_STEP resets to 0x0202), and the LMS converges inside 0.3 % within 25,000 cycles at 2401, 2440, 2479 and 2481 MHz (RTL tests).
+
+## Search and LMS paths over the clock period at ss
+
+The search error and the LMS add first chained into the sequencer and calibration registers in one cycle (-10.6 ns of slack at ss in a check outside the project's flow). Register stages now break them, and the accumulator runs one step ahead of p and s so that the DTC product has a cycle of its own. The same check then gave +0.11 ns at ss, 100 °C, 1.60 V. The project's own flow bench has not been run on this logic.
+
+## Lock window compared a count taken in reset
+
+The first lock window after reset compared a count sample taken while the divider's counter was still in reset. Windows now start four divider edges late.
+
+## vtune_window: operating point hundreds of volts off
+
+The xhigh_po model's voltage coefficient turns negative at tens of volts, and a divider half left floating with en low settled hundreds of volts from the rails. The divider is now res_high_po with both ends of each half tied, and the xhigh_po bias string always has both ends driven.
+
+## vtune_window: threshold offset and chatter
+
+The first pair was pfet_01v8_lvt at 2 um2, and the kit gives lvt about twice the threshold mismatch, so the offset sigma was 11 to 14 mV. A regular pfet pair and larger mirrors give 4.8 and 4.5 mV (20 copies at tt, one seed). high chattered on the slow ramp at both 1.71 V crossings, because the first inverter's edge kicked its slow input back through Cgd; a Schmitt trigger now sits there. The outputs also pulsed at enable while the references rose from 0 V, which the divider, held at the rails when off, and a ready delay of 0.75 to 1.7 us now prevent.
+
+## LDO over the pushing budget
+
+With the first oscillator's -428 MHz/V, the first LDO's 28.5 dB of rejection at 10 MHz gave 16 MHz/V against 10, and its 30 nV/rtHz at 1 MHz was over the noise product. The ripple had two paths of about equal size into the 152 pF output, the pass device's output conductance and its 0.33 pF gate-drain capacitance. The output MIM is now 304 pF, the gate MIM 80 pF and a 2 pF capacitor sits across the top half of the divider: -36.0 dB at tt and 16.9 nV/rtHz (ldo bench). Its start-up to 1 % now takes 5.0 us at ss against 2.6 us, longer than the logic's 4 us settling wait, so the model's cold start refuses ss (below). Open with the oscillator's rework, after which the gate capacitor can shrink.
+
+## Supply spur bench drifted after release
+
+The first supply spur deck averaged the oscillator's running current over a fixed 6 ns window of partial cycles. The few microamperes of error loaded the LDO, which corrects over microseconds, so vreg drifted 1.5 mV after release at tt. The deck now averages over 20 whole cycles and vreg moves less than 0.5 mV.
+
+## Band switches carry supply ripple
+
+With vreg held ideal the supply spur at ss is still -49.5 dBc, because the kit buffers drive the band switch gates from vdd. Buffers on a quiet supply would give -75 dBc (supply spur bench, development). The row is met, so this is noted for the oscillator's rework.
+
+## Pump: widened bleed shifted the charge
+
+Widening the bleed first put the DAC's unused 400 nA into dump and raised the dump buffer's offset from 6.3 to 8.7 mV at 0.4 V, adding 1.1 fC to the zero-skew charge. NMOS units of the same weights on dump now cancel it. With mult in place the replica's four sink units then gave up to 2.4 % of up and down mismatch in one sample, which the dump buffer turned into 16 and 27 fC of zero-skew charge in two samples. A matching loop on dump replaced the replica and the buffer, with 14.5 pF on dump and 3.6 pF on nbias to keep the changeover step off the sink (under 0.82 % at every sample). The bleed now reaches +5.1 and -5.4 fC at tt, 0.34 fC a code, and covers the zero-skew charge at the three corners, but in one of eight mismatch samples at tt it falls 0.92 fC short of the raw charge at 0.4 V (it covers the charge at that sample's arbiter offset, which is what the offset loop cancels). Open for that sample.
+
+## DTC bow over the codes in use
+
+Taken over the codes a channel uses (0 to 411 ps of delay), the DTC with 0.3 um bit switches bowed 1.74 ps at ss against 1.5 ps; the old figure fitted the whole range and read 1.2 ps. The on cells' plates lag the ramp, which bends the curve most at low codes, where ss works. The bit switches are now 0.2 um long: 0.44 to 0.87 ps at tt, ss, ff and ff 85 °C 1.71 V (dtc bench). The grid also stepped by 32 codes, which left bits c0 to c4 unseen; it now steps by 31.
+
+## DTC current from the bias block
+
+The loop's DTC gain preset was suspected (review G7) of missing by 16 % because the dtc bench fed an ideal 20 uA. The old bench's source was in fact a copy of vbg over a res_high_po resistor, so it already followed the corner: rerun with a meter it gave 17.22 and 23.77 uA against 17.23 and 23.79 uA from the bias block, and lsb_ps within 0.1 %. The dtc bench now takes its current from the bias block. The -17 to -19 ps residual of the transistor run has another cause, still open.
+
+## Loop bandwidth under 1 MHz in bands that reach a channel at high vtune
+
+The model gives a smallest bandwidth of 0.548 MHz at tt (0.429 at ss, 0.674 at ff) and 47.9° of phase margin at ff, because the oscillator's gain collapses near vdd - 0.4 V (27 MHz/V in band 8 at 1.38 V at tt) and a band that reaches a channel only there counts. Counting only the band that the search picks gives 1.07 to 1.54 MHz at tt. The fix is a flatter gain up to vdd - 0.4 V in the oscillator. Open.
