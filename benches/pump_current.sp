@@ -14,9 +14,11 @@ xloadibn ibn ibn 0 0 sky130_fd_pr__nfet_01v8 w=1 l=2 m=8 mult=8 ad=0.29 as=0.29 
 xloadibp ibp ibp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xloadidtc idtc idtc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 m=4 mult=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* switches held through kit gates, trim 4 and bleed 16
-vup upsource 0 0
-vdn dnsource 0 0
+* both switches on from 1 to 3 ns, then up alone from 3.05 ns; trim 4 and bleed 16
+* The matching loop sets the sink while both switches sit on dump and holds nbias
+* through a pulse, so a static down switch is not a state the pump works in.
+vup upsource 0 pwl(0 0 1n 0 1.05n {vdd} 5n {vdd})
+vdn dnsource 0 pwl(0 0 1n 0 1.05n {vdd} 3n {vdd} 3.05n 0)
 vlow low 0 0
 vhigh high 0 {vdd}
 xbufup upsource 0 0 vdd vdd up sky130_fd_sc_hd__buf_2
@@ -41,47 +43,34 @@ vforce force 0 0.9
 set num_threads=1
 op
 let supply = v(vdd)
-set vddval = "$&supply"
 let top = supply - 0.4
 set top = "$&top"
 
 alter vforce dc = 0.4
-alter vdn dc = 0
-alter vup dc = $vddval
-op
-let up = -i(vsense) * 1e6
-set up = "$&up"
-alter vup dc = 0
-alter vdn dc = $vddval
-op
-let down = i(vsense) * 1e6
-echo "icp_up_ua_lo = $up"
+tran 5p 5n 0 5p
+meas tran both avg i(vsense) from=1.5n to=2n
+meas tran uponly avg i(vsense) from=4.5n to=4.95n
+let up = -uponly * 1e6
+let down = (both - uponly) * 1e6
+echo "icp_up_ua_lo = $&up"
 echo "icp_dn_ua_lo = $&down"
 
 alter vforce dc = 0.9
-alter vdn dc = 0
-alter vup dc = $vddval
-op
-let up = -i(vsense) * 1e6
-set up = "$&up"
-alter vup dc = 0
-alter vdn dc = $vddval
-op
-let down = i(vsense) * 1e6
-echo "icp_up_ua_mid = $up"
+tran 5p 5n 0 5p
+meas tran both avg i(vsense) from=1.5n to=2n
+meas tran uponly avg i(vsense) from=4.5n to=4.95n
+let up = -uponly * 1e6
+let down = (both - uponly) * 1e6
+echo "icp_up_ua_mid = $&up"
 echo "icp_dn_ua_mid = $&down"
 
 alter vforce dc = $top
-alter vdn dc = 0
-alter vup dc = $vddval
-op
-let up = -i(vsense) * 1e6
-set up = "$&up"
-alter vup dc = 0
-alter vdn dc = $vddval
-op
-let down = i(vsense) * 1e6
-echo "icp_up_ua_hi = $up"
+tran 5p 5n 0 5p
+meas tran both avg i(vsense) from=1.5n to=2n
+meas tran uponly avg i(vsense) from=4.5n to=4.95n
+let up = -uponly * 1e6
+let down = (both - uponly) * 1e6
+echo "icp_up_ua_hi = $&up"
 echo "icp_dn_ua_hi = $&down"
 .endc
 .end
