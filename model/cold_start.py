@@ -20,7 +20,7 @@ class ColdStartError(Exception):
 @dataclass(frozen=True)
 class Sequence:
     """The sequencer's cycle counts (reference cycles), as the logic's parameters set them."""
-    settle_cycles: int = 320
+    settle_cycles: int = 480
     band_settle_cycles: int = 64
     count_cycles: int = 256
     # window register and the two stages that form the search error

@@ -8,7 +8,7 @@ module synth_logic #(
   parameter logic [6:0]  CHANNEL_RESET      = 7'd40,
   parameter logic [15:0] LMS_STEP_RESET     = 16'h0202,
   parameter logic [2:0]  ICP_RESET          = 3'd4,
-  parameter int unsigned SETTLE_CYCLES      = 320,
+  parameter int unsigned SETTLE_CYCLES      = 480,
   parameter int unsigned BAND_SETTLE_CYCLES = 64,
   parameter int unsigned LOCK_WAIT_CYCLES   = 2048
 ) (

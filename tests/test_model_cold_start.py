@@ -55,8 +55,8 @@ def test_band_search_keeps_the_nearer_neighbour():
 def test_time_is_wait_search_and_acquisition():
     figures = parse(ladder() + SUPPORT)
     row = cold_start.channel_start(figures, bands.tuning_table(figures), 2452)
-    # 320 cycles of settling and five trials of 64 + 256 + 4 cycles: 24.25 us
-    assert row["cold_start_us"] - row["acquisition_us"] == pytest.approx(24.25)
+    # 480 cycles of settling and five trials of 64 + 256 + 4 cycles: 26.25 us
+    assert row["cold_start_us"] - row["acquisition_us"] == pytest.approx(26.25)
     assert 0.5 < row["acquisition_us"] < 15
 
 
@@ -88,7 +88,7 @@ def test_band_too_narrow_to_reach_fails():
 
 
 def test_settling_wait_shorter_than_the_ldo_fails():
-    figures = parse(ladder() + SUPPORT + "startup_us = 4.5\n")
+    figures = parse(ladder() + SUPPORT + "startup_us = 6.5\n")
     with pytest.raises(cold_start.ColdStartError, match="start-up"):
         cold_start.cold_start(figures, channels=(2440,))
 

@@ -24,7 +24,7 @@ FINAL = re.compile(r"^state (\d+) status (\d+) band (\d+) bleed (\d+) gain (\d+)
 
 # timing of the short image, and the module defaults
 SHORT = {"SETTLE_CYCLES": 32, "BAND_SETTLE_CYCLES": 16, "LOCK_WAIT_CYCLES": 1024}
-DEFAULT = {"SETTLE_CYCLES": 320, "BAND_SETTLE_CYCLES": 64, "LOCK_WAIT_CYCLES": 2048}
+DEFAULT = {"SETTLE_CYCLES": 480, "BAND_SETTLE_CYCLES": 64, "LOCK_WAIT_CYCLES": 2048}
 
 # plant of the testbench
 TOP_MHZ = 2700.0
@@ -234,7 +234,7 @@ def test_cold_start_timing(simulator_default):
     text = simulator_default("search", channel=40, cycles=3000)
     steps = transitions(text)
     start = dict((state, cycle) for state, cycle in reversed(steps))
-    assert start[SEARCH] - start[SETTLE] == 320
+    assert start[SEARCH] - start[SETTLE] == 480
     assert start[ACQUIRE] - start[SEARCH] == 5 * (64 + 260)
     assert 512 <= start[TRACK] - start[ACQUIRE] <= 800
     # whole cold start within the 40 us of the specification at 12.5 ns a cycle

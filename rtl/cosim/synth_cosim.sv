@@ -13,7 +13,7 @@
 
 module synth_cosim #(
   parameter logic [6:0]  CHANNEL            = 7'd40,
-  parameter int unsigned SETTLE_CYCLES      = 320,
+  parameter int unsigned SETTLE_CYCLES      = 480,
   parameter int unsigned BAND_SETTLE_CYCLES = 64,
   parameter int unsigned LOCK_WAIT_CYCLES   = 2048
 ) (

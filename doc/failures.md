@@ -122,7 +122,7 @@ The first pair was pfet_01v8_lvt at 2 um2, and the kit gives lvt about twice the
 
 ## LDO over the pushing budget
 
-With the first oscillator's -428 MHz/V, the first LDO's 28.5 dB of rejection at 10 MHz gave 16 MHz/V against 10, and its 30 nV/rtHz at 1 MHz was over the noise product. The ripple had two paths of about equal size into the 152 pF output, the pass device's output conductance and its 0.33 pF gate-drain capacitance. The output MIM is now 304 pF, the gate MIM 80 pF and a 2 pF capacitor sits across the top half of the divider: -36.0 dB at tt and 16.9 nV/rtHz (ldo bench). Its start-up to 1 % now takes 5.0 us at ss against 2.6 us, longer than the logic's 4 us settling wait, so the model's cold start refuses ss (below). Open with the oscillator's rework, after which the gate capacitor can shrink.
+With the first oscillator's -428 MHz/V, the first LDO's 28.5 dB of rejection at 10 MHz gave 16 MHz/V against 10, and its 30 nV/rtHz at 1 MHz was over the noise product. The ripple had two paths of about equal size into the 152 pF output, the pass device's output conductance and its 0.33 pF gate-drain capacitance. The output MIM is now 304 pF, the gate MIM 80 pF and a 2 pF capacitor sits across the top half of the divider: -36.0 dB at tt and 16.9 nV/rtHz (ldo bench). Its start-up to 1 % now takes 5.0 us at ss against 2.6 us, longer than the logic's 4 us settling wait, and the logic's wait is now 480 cycles (6 us), which the model's cold start checks against the LDO's start-up. Open with the oscillator's rework, after which the gate capacitor can shrink.
 
 ## Supply spur bench drifted after release
 

@@ -29,7 +29,7 @@ The sources are `rtl/synth_logic.sv` (top level, sequencer and band search), `rt
 | residue | out | 7 | residue r that belongs to the code beside it, for benches |
 | status | out | 16 | the STATUS register |
 
-The module parameters are CHANNEL_RESET (40), LMS_STEP_RESET (0x0202), ICP_RESET (4), SETTLE_CYCLES (320), BAND_SETTLE_CYCLES (64) and LOCK_WAIT_CYCLES (2048). On silicon the presets are meant to be tied off, with CTRL at 0 so that the logic waits for software.
+The module parameters are CHANNEL_RESET (40), LMS_STEP_RESET (0x0202), ICP_RESET (4), SETTLE_CYCLES (480), BAND_SETTLE_CYCLES (64) and LOCK_WAIT_CYCLES (2048). On silicon the presets are meant to be tied off, with CTRL at 0 so that the logic waits for software.
 
 ## Registers
 
@@ -87,7 +87,7 @@ CTRL is always accepted, so enable can be cleared or a start given during a sear
 
 Clearing enable returns every state to IDLE, and the gain and bleed are kept for a later warm start. A start (CTRL[1] written as 1) acts one edge after the write, with the CTRL bits of that same write. In SEARCH, ACQUIRE, TRACK and FAILED it restarts at SEARCH, or at ACQUIRE when the search is skipped, or at TRACK with warm start, without the settling wait. In IDLE and SETTLE it is ignored.
 
-With the defaults a cold start takes 320 cycles of settling (4 µs for the bias, LDO and oscillator), then 5 × 324 cycles of search (20.25 µs), then the acquisition. Lock needs two full windows after pre is released, so TRACK comes at least 514 cycles (6.4 µs) after ACQUIRE. The bounded wait of 2048 cycles is 25.6 µs. For example, `test_cold_start_timing` at 2440 MHz reached TRACK 2710 cycles (33.9 µs) after enable. Of these, 770 were in ACQUIRE, because in the testbench's plant the first window after pre is released still holds divider edges of the open loop.
+With the defaults a cold start takes 480 cycles of settling (6 µs for the bias, LDO and oscillator, because the LDO takes 5.0 µs to come within 1 % at ss), then 5 × 324 cycles of search (20.25 µs), then the acquisition. Lock needs two full windows after pre is released, so TRACK comes at least 514 cycles (6.4 µs) after ACQUIRE. The bounded wait of 2048 cycles is 25.6 µs. For example, with the earlier wait of 320 cycles `test_cold_start_timing` at 2440 MHz reached TRACK 2710 cycles (33.9 µs) after enable; the wait is now 160 cycles longer. Of these, 770 were in ACQUIRE, because in the testbench's plant the first window after pre is released still holds divider edges of the open loop.
 
 A warm start goes to TRACK at once. With ctrl_preset = 0x0d (enable, warm start, LMS enable) the logic leaves reset in TRACK with pre low, en high, the band, gain and bleed from the presets, and the accumulator, DTC code and offset loop running from the first falling edge. This is how the loop decks start in lock, and how a stored calibration relocks after a channel hop.
 
@@ -225,7 +225,7 @@ For a deck that starts in lock, ctrl_preset is 0x0d (enable, warm start, LMS ena
 | register writes | readback, every bad write refused and flagged, the flag cleared by a write |
 | writes during the search | CHANNEL and ICP refused, the search goes on |
 | cold start at 2401, 2440, 2479, 2480, 2483 MHz | five trials from code 8, the band kept within half a step plus a count, lock and TRACK |
-| cold-start timing, defaults | 320 cycles of settling, 5 × 324 of search, lock within 800 cycles, all under 40 µs |
+| cold-start timing, defaults | 480 cycles of settling, 5 × 324 of search, lock within 800 cycles, all under 40 µs |
 | no band reaches the channel | FAILED after exactly LOCK_WAIT_CYCLES, pre high, lock never set |
 | start after lock | a second search and a second lock |
 | warm start, divider 1, 6 and 12 ns after the falling edge | TRACK from the first edge, lock after 514 to 520 cycles |
