@@ -4,7 +4,7 @@ The loop bench (`benches/loop.py`, run by `make loop CORNER=...` and by signoff 
 
 ## Runs
 
-First the vco and dtc benches run at the corner, one ngspice each and in parallel. From the vco bench we take the band nearest 2440 MHz at 0.9 V, its tuning points from 0.7 to 1.1 V, the capacitance it presents on vtune, the static pushing, and the current it draws from vreg at each tuning point and its slope with vreg. The dtc bench gives the LSB, from which the DTC gain register is set to T_vco / 80 / LSB with 8 fractional bits.
+First the vco and dtc benches, the loop filter deck and the pump current deck run at the corner, one ngspice each and in parallel. From the vco bench we take the band nearest 2440 MHz at 0.9 V, its tuning points from 0.7 to 1.1 V, the capacitance it presents on vtune, the static pushing, and the current it draws from vreg at each tuning point and its slope with vreg. The dtc bench gives the LSB, from which the DTC gain register is set to T_vco / 80 / LSB with 8 fractional bits.
 
 An operating point of the bias block and the LDO, loaded by the oscillator's current at the lock voltage, gives vreg and the pass device's gate. The tuning points are corrected from the vco bench's 55 steps a cycle to the true frequency, moved to that vreg by the pushing, and fitted with a cubic, which gives the lock voltage. The lock voltage and vreg depend on each other, so this takes two passes of a deck that runs in about a second.
 
@@ -12,12 +12,12 @@ The settling run starts at channel 2440 from the preset vtune of 0.9 V and a 100
 
 The transistor run has every analog block on transistors through `circuits/synth_top.sp`, and the logic in d_cosim. It is one ngspice session:
 
-1. A first pass finds the deck's operating point with 1e9 ohm shunts (the bench fails if ngspice falls back to a transient operating point), the filter held at the lock voltage by sources on cp, the zero's node and vtune, and the PFD held in reset. The run then starts with every node set to that point, except the varactors' inner charge nodes, which the solver finds. The filter starts at the lock voltage, the LDO at its loaded operating point, and a 2 mA current pulse of 0.8 ns starts the tank. vreg is held at the operating point through 1 ohm, and the logic is held in reset (the channel's integer ratio, code 0).
+1. A first pass finds the deck's operating point with 1e9 ohm shunts (the bench fails if ngspice falls back to a transient operating point), the filter held at the lock voltage by sources on cp, the zero's node and vtune, and the PFD held in reset. The run then starts with every node set to that point, except the varactors' inner charge nodes, which the solver finds. The filter starts at the lock voltage, the LDO at its loaded operating point, and a 2 mA current pulse of 0.8 ns starts the tank. vreg is held at the operating point through 1 ohm, and the logic is held in reset (the channel's integer ratio, code 0). The logic starts in warm start: its input vector presets CTRL to enable, warm start and the gain LMS, and the band, gain and bleed registers to the run's values, so it tracks from its first event. It drives every control itself, through 200 ohm and 1 pF into each kit buffer. d_cosim's outputs are zero at the operating point, so the first pass pins the buffer inputs at the logic's reset values; the run starts from that point, and the RC holds each buffer input for the 50 ps before the bridges take the logic's values.
 2. Until the first DTC edge that rises after 6 ns has fallen again, the reference source copies the DTC output, so the PFD sees both its edges together.
 3. The run then stops. The control block times that last DTC edge, the oscillator's period over the last 5 ns, and the reference path from the source to the PFD. The next DTC edge is expected one reset ratio of periods later, and so is the one after it; the reference edges are placed there, and then one reference period apart, with every edge from the fifth on 100 ps late.
 4. vreg is released, reset is released 1 ns after the first placed edge, and the run resumes for ten reference cycles.
 
-It prints, for each reference cycle, the PFD time error, the pump's net charge, the residue and the mean of vreg; then count_errors (divider cycles whose oscillator count differs from the ratio loaded at their opening edge), sign_errors (cycles with an error over 5 ps whose net charge has the wrong sign), the residual that the residue leaves after cancellation, start_offset_khz (the frequency error from the drift of the time error over the four cycles before the step), the current that held vreg just before its release, and power_mw from the supply over the ten cycles. The bench checks that the reference reached the PFD within 5 ps of its schedule.
+It prints, for each reference cycle, the PFD time error, the pump's net charge, the residue and the mean of vreg; then count_errors (divider cycles whose oscillator count differs from the ratio loaded at their opening edge), sign_errors (cycles with an error over 5 ps whose net charge has the wrong sign), the residual that the residue leaves after cancellation, start_offset_khz (the frequency error from the drift of the time error over the four cycles before the step), the current that held vreg just before its release, and power_mw from the supply over the ten cycles. It prints every control at t = 0 and 0.5 ns, on both sides of its kit buffer, and fails when one moves by more than a quarter of vdd in between. The model then runs the same loop at reference-cycle resolution, with this corner's tuning table, filter values and pump current and the measured start offset as an initial frequency error, and prints model_error_pct, the largest difference between its correction after the step and the run's, as a share of the run's largest. The bench checks that the reference reached the PFD within 5 ps of its schedule.
 
 Every run prints its CPU time, and the bench prints the total.
 
@@ -27,7 +27,7 @@ The transistor run takes 100 steps an oscillator cycle. The choice comes from on
 
 ## Simulator notes
 
-- d_cosim's outputs are zero at the operating point, which would start the bias, LDO and oscillator from off. The transistor run therefore drives the controls that the logic holds through a run (enable, band, trim and bleed) from the bench at their running values, and checks the logic's own copies of them against those values in every cycle. p, s, the DTC code and the preset come from the logic.
+- The settling run keeps trtol 1 and a 0.1 ns maximum step. In one comparison at ss with the same oscillator fit, trtol 7 cut its CPU from 805 to 709 seconds but moved settle_khz from 8.5 to 1.4 kHz and single cycles by up to 3.1 ps; a 0.4 ns maximum step stayed within 0.39 ps of the 0.1 ns run and did not cost less in that comparison.
 - rshunt corrupts the charge of the kit's varactor (the tank ran 3.5 % fast with 1e10), and KLU stops early without it and with a 1e14 ohm one, so the transistor run uses the default solver. It keeps a shunt of 1e14 ohm, because without one the operating point at ff meets a singular matrix at a varactor's inner node and falls back to a transient operating point that had not ended after 40 minutes. At 1e14 the oscillator bench moves by 0.01 MHz. The settling run, which has no varactor, keeps KLU.
 - A larger or shorter kick stops the default solver within the first nanoseconds too.
 - The transistor run sets chgtol to 1e-13 C. At the default 1e-14 C the charge truncation test of the devices' small capacitances held the step below the run's maximum: in the first 10 ns at ff, 3771 steps were kept and 1364 rejected, against 2539 kept and 176 rejected at 1e-13, with 57 % of the Newton iterations. The maximum step of 100 a cycle still bounds the tank's error, and the fit corrects for it. In one comparison at ff with the same first pass (a loop bench run with 1e-13 and the transistor run alone with the default, both on commit ffefc00's code), 1e-13 kept 39,700 time points against 60,700 and took 1095 CPU-seconds against 1930 (the default run shared the machine with a CI run, so its CPU reads high), with the same counts (0) and signs (0) and a residual of -16.70 against -16.92 ps. It also made the simulated oscillator slower by about 0.01 %: the start offset read +327 kHz against +552 kHz, and the error after the reference step, less the mean of the four cycles before it, differed by 3.7 ps in the first cycle and by 8.2 ps in the sixth, mostly the drift of that 225 kHz (1.15 ps a cycle). That is more than the 0.4 ps that 200 steps a cycle against 100 moved it; the run keeps 1e-13 for the time, and the model, which takes the start offset as an initial frequency error, is to judge it.
