@@ -40,12 +40,13 @@ vrefill_shape refill_shape 0 pwl(0 0 0.1n 1 1n 1 1.1n 0)
 bbalance ldo_out 0 i = v(balance_level)*v(balance_shape) + v(refill_level)*v(refill_shape)
 
 * tuning voltage
-* Each band runs one transient at 0.9 V for 8 ns and then at 0.8 V, 1.0 V, 0.4 V and
-* vdd - 0.4 V for 4.2 ns each. The band nearest 2440 MHz is run again at 0.9 V, 0.7 V and
+* Each band runs one transient at 0.9 V for 7.2 ns and then at 0.8 V, 1.0 V, 0.4 V and
+* vdd - 0.4 V for 4.2 ns each. Every level is timed over four whole cycles from 1.8 ns after
+* its step, when vtune is within 4 percent of the step behind R3. The band nearest 2440 MHz is run again at 0.9 V, 0.7 V and
 * 1.1 V. The top level is printed as v1400 at every corner. The pushing runs hold 0.9 V.
-vtune_steps tune_steps 0 pwl(0 0 8n 0 8.1n -0.1 12.2n -0.1 12.3n 0.1 16.4n 0.1 16.5n -0.5 20.6n -0.5 20.7n {vdd-1.3})
+vtune_steps tune_steps 0 pwl(0 0 7.2n 0 7.3n -0.1 11.4n -0.1 11.5n 0.1 15.6n 0.1 15.7n -0.5 19.8n -0.5 19.9n {vdd-1.3})
 vtune_on tune_on 0 1
-vlock_steps lock_steps 0 pwl(0 0 8n 0 8.1n -0.2 12.2n -0.2 12.3n 0.2)
+vlock_steps lock_steps 0 pwl(0 0 7.2n 0 7.3n -0.2 11.4n -0.2 11.5n 0.2)
 vlock_on lock_on 0 0
 btune tune_src 0 v = 0.9 + v(tune_steps)*v(tune_on) + v(lock_steps)*v(lock_on)
 vtune_sense tune_src filter_out 0
@@ -57,7 +58,7 @@ xr3 filter_out vtune 0 sky130_fd_pr__res_high_po w=1.41 l=3.1
 
 * charge drawn from vtune, 1 V per pC
 * The vtune load is the change in this charge from the 0.8 V level to the 1.0 V level,
-* each averaged over the same six whole cycles that time the frequency.
+* each averaged over the same four whole cycles that time the frequency.
 fcharge 0 charge vtune_sense 1
 ccharge charge 0 1p
 rcharge charge 0 1e12
@@ -123,13 +124,13 @@ set hand_refill = 0
 foreach pass 1 2
   alter vbit3 dc = $&supply
   alter vbalance_level dc = $hand_balance
-  tran 7.4p 8n 0 7.4p
+  tran 7.4p 7.2n 0 7.4p
   set run = $curplot
   let vd = v(outp) - v(outn)
   let ta = -1
   let tb = -1
   meas tran ta when vd=0 rise=1 td=4.6n
-  meas tran tb when vd=0 rise=7 td=4.6n
+  meas tran tb when vd=0 rise=5 td=4.6n
   if ta > 0 & tb > ta
     let common = (v(outp) + v(outn))/2
     meas tran level_tank avg common from=$&ta to=$&tb
@@ -211,22 +212,22 @@ foreach band 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   set hand_startup = "$&startup"
 
   * tuning levels
-  tran 7.4p 24.8n 0 7.4p
+  tran 7.4p 24.2n 0 7.4p
   set run = $curplot
   let vd = v(outp) - v(outn)
   let missed = 0
 
-  * six whole cycles at each level
-  compose starts values 4.6n 8.9n 13.1n 17.3n 21.5n
+  * four whole cycles at each level
+  compose starts values 4.6n 9.1n 13.3n 17.5n 21.7n
   let index = 0
   foreach level 900 800 1000 400 1400
     let start = starts[index]
     let ta = -1
     let tb = -1
     meas tran ta when vd=0 rise=1 td=$&start
-    meas tran tb when vd=0 rise=7 td=$&start
+    meas tran tb when vd=0 rise=5 td=$&start
     if ta > 0 & tb > ta
-      let f{$level} = 6/(tb - ta)/1e6
+      let f{$level} = 4/(tb - ta)/1e6
       meas tran q{$level} avg v(charge) from=$&ta to=$&tb
       meas tran ilevel avg vsense#branch from=$&ta to=$&tb
     else
@@ -332,19 +333,19 @@ alter vbit2 dc = $&bit2
 alter vbit3 dc = $&bit3
 alter vtune_on dc = 0
 alter vlock_on dc = 1
-tran 7.4p 16.4n 0 7.4p
+tran 7.4p 15.8n 0 7.4p
 set run = $curplot
 let vd = v(outp) - v(outn)
-compose starts values 4.6n 8.9n 13.1n
+compose starts values 4.6n 9.1n 13.3n
 let index = 0
 foreach level 900 700 1100
   let start = starts[index]
   let ta = -1
   let tb = -1
   meas tran ta when vd=0 rise=1 td=$&start
-  meas tran tb when vd=0 rise=7 td=$&start
+  meas tran tb when vd=0 rise=5 td=$&start
   if ta > 0 & tb > ta
-    let fnow = 6/(tb - ta)/1e6
+    let fnow = 4/(tb - ta)/1e6
     meas tran ilevel avg vsense#branch from=$&ta to=$&tb
     meas tran vsupply_side avg v(ldo_out) from=$&ta to=$&tb
   else
@@ -389,15 +390,15 @@ foreach side low high
   alter vbalance_level dc = $hand_balance
   alter vbandgap dc = $&bandgap_side
   alter vrefill_level dc = $hand_refill
-  tran 7.4p 8n 0 7.4p
+  tran 7.4p 7.2n 0 7.4p
   set run = $curplot
   let vd = v(outp) - v(outn)
   let ta = -1
   let tb = -1
   meas tran ta when vd=0 rise=1 td=4.6n
-  meas tran tb when vd=0 rise=7 td=4.6n
+  meas tran tb when vd=0 rise=5 td=4.6n
   if ta > 0 & tb > ta
-    let f_side = 6/(tb - ta)/1e6
+    let f_side = 4/(tb - ta)/1e6
     meas tran iavg avg vsense#branch from=$&ta to=$&tb
     meas tran v_side avg v(vreg) from=$&ta to=$&tb
     let i_side = iavg*1e3

@@ -89,15 +89,15 @@ xgate_an var_an bias_a vss sky130_fd_pr__res_xhigh_po_0p35 l=105 $ as xgate_ap
 * varactors, group B
 xcouple_bp outp var_bp sky130_fd_pr__cap_mim_m3_1 w=44.6 l=44.6 $ 4 pF, 11 times the varactor
 xcouple_bn outn var_bn sky130_fd_pr__cap_mim_m3_1 w=44.6 l=44.6 $ as xcouple_bp
-xvar_bp var_bp vtune vss sky130_fd_pr__cap_var_hvt w=5 l=0.5 vm=17 $ carries most of the gain
-xvar_bn var_bn vtune vss sky130_fd_pr__cap_var_hvt w=5 l=0.5 vm=17 $ as xvar_bp
+xvar_bp var_bp vtune vss sky130_fd_pr__cap_var_hvt w=5 l=0.5 vm=18 $ carries most of the gain
+xvar_bn var_bn vtune vss sky130_fd_pr__cap_var_hvt w=5 l=0.5 vm=18 $ as xvar_bp
 xgate_bp var_bp vreg vss sky130_fd_pr__res_xhigh_po_0p35 l=105 $ as xgate_ap
 xgate_bn var_bn vreg vss sky130_fd_pr__res_xhigh_po_0p35 l=105 $ as xgate_ap
 
 * varactor well
 * The varactor model leaves out the junction between its n-well and the substrate, which
 * loads vtune. A substrate diode of the common well's estimated size stands in for it.
-xwell vss vtune sky130_fd_pr__model__parasitic__diode_ps2dn area=496 perim=90 $ one well for all 40 varactors, about 22 x 23 um
+xwell vss vtune sky130_fd_pr__model__parasitic__diode_ps2dn area=521 perim=92 $ one well for all 42 varactors, about 22 x 24 um
 
 * fixed tank capacitor
 xfixed outp outn sky130_fd_pr__cap_mim_m3_1 w=18.1 l=18.1 $ 0.65 pF across the tank puts band 0 at 2.70 GHz
