@@ -112,6 +112,7 @@ let failures = 0
 let lock_band = 0
 let lock_error = 1e9
 let drift_worst = 0
+let current_worst = 0
 let supply = @vsupply[dc]
 let bandgap = @vbandgap[dc]
 save outp outn charge vreg ldo_out vsense#branch xvco.pgate_p xvco.pgate_n xvco.ptail
@@ -216,6 +217,7 @@ foreach band 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   set run = $curplot
   let vd = v(outp) - v(outn)
   let missed = 0
+  let current_level_worst = 0
 
   * four whole cycles at each level
   compose starts values 4.6n 9.1n 13.3n 17.5n 21.7n
@@ -240,6 +242,9 @@ foreach band 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     let inow = ilevel*1e3
     echo "f_b{$band}_v{$level} = $&fnow"
     echo "ivreg_b{$band}_v{$level}_ma = $&inow"
+    if inow > current_level_worst
+      let current_level_worst = inow
+    end
     if index = 0
       let ivreg_band = 0
       let amp_mv = 0
@@ -277,6 +282,7 @@ foreach band 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   set hand_ivreg = "$&ivreg_band"
   set hand_missed = "$&missed"
   set hand_drift = "$&drift"
+  set hand_current = "$&current_level_worst"
   setplot $results
   let f400[$band] = $hand_f400
   let f900[$band] = $hand_f900
@@ -284,6 +290,9 @@ foreach band 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let ivreg[$band] = $hand_ivreg
   let gains[$band] = $hand_startup
   let failures = failures + $hand_missed
+  if $hand_current > current_worst
+    let current_worst = $hand_current
+  end
   if abs($hand_drift) > abs(drift_worst)
     let drift_worst = $hand_drift
   end
@@ -360,11 +369,19 @@ foreach level 900 700 1100
   else
     echo "f_b{$lock}_v{$level} = $&fnow"
     echo "ivreg_b{$lock}_v{$level}_ma = $&inow"
+    set hand_current = "$&inow"
+    setplot $results
+    if $hand_current > current_worst
+      let current_worst = $hand_current
+    end
+    setplot $run
   end
   let index = index + 1
 end
 destroy $run
 alter vlock_on dc = 0
+setplot $results
+echo "ivreg_max_ma = $&current_worst"
 
 * static pushing in the lock band at 0.9 V
 * vbg moves by 25 mV either way, so vreg moves by about 50 mV, and each run starts from
