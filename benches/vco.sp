@@ -21,7 +21,7 @@ vibp ibp 0 {vdd - 0.9}
 * vreg from the LDO
 * The oscillator is fed through 1 ohm, which the loop bench takes as the bench's supply
 * resistance. The ripple source is off except in the 10 MHz pushing run, where it starts
-* at its trough so that vreg rises through the whole first half period.
+* at its trough so that vreg rises steadily through the measured quarter period.
 vripple_wave ripple_wave 0 sin(0 0.02 10meg 0 0 -90)
 vripple_on ripple_on 0 0
 bripple ldo_out ripple_out v = v(ripple_wave)*v(ripple_on)
@@ -41,9 +41,10 @@ bbalance ldo_out 0 i = v(balance_level)*v(balance_shape) + v(refill_level)*v(ref
 
 * tuning voltage
 * Each band runs one transient at 0.9 V for 7.2 ns and then at 0.8 V, 1.0 V, 0.4 V and
-* vdd - 0.4 V for 4.2 ns each. Every level is timed over four whole cycles from 1.8 ns after
-* its step, when vtune is within 4 percent of the step behind R3. The band nearest 2440 MHz is run again at 0.9 V, 0.7 V and
-* 1.1 V. The top level is printed as v1400 at every corner. The pushing runs hold 0.9 V.
+* vdd - 0.4 V for 4.2 ns each. Every level is timed over four whole cycles from 1.8 ns
+* after its step, when vtune is within 4 percent of the step behind R3. The band nearest
+* 2440 MHz is run again at 0.9 V, 0.7 V and 1.1 V. The top level is printed as v1400 at
+* every corner. The pushing runs hold 0.9 V.
 vtune_steps tune_steps 0 pwl(0 0 7.2n 0 7.3n -0.1 11.4n -0.1 11.5n 0.1 15.6n 0.1 15.7n -0.5 19.8n -0.5 19.9n {vdd-1.3})
 vtune_on tune_on 0 1
 vlock_steps lock_steps 0 pwl(0 0 7.2n 0 7.3n -0.2 11.4n -0.2 11.5n 0.2)
@@ -52,8 +53,8 @@ btune tune_src 0 v = 0.9 + v(tune_steps)*v(tune_on) + v(lock_steps)*v(lock_on)
 vtune_sense tune_src filter_out 0
 
 * The loop reaches vtune through the filter's R3, which lets vtune ripple at twice the
-* oscillator frequency. That ripple raises the frequency by about 7 MHz at tt against a
-* stiff source, so the bench drives vtune through the same resistor.
+* oscillator frequency. With the first cut that ripple raised the frequency by about 7 MHz
+* at tt against a stiff source, so the bench drives vtune through the same resistor.
 xr3 filter_out vtune 0 sky130_fd_pr__res_high_po w=1.41 l=3.1
 
 * charge drawn from vtune, 1 V per pC
@@ -91,8 +92,8 @@ iprobe outn outp dc 0 ac 1
 * The tank's mean falls by about 0.2 V once the nfet pair swings, and the varactor gates,
 * the pfet gates and the bank switches are coupled to it through capacitors that their
 * bias resistors recharge over microseconds. Each transient therefore starts with the
-* tank and ptail held at their running means, measured at the start of the run, so those
-* capacitors start with their running charge. The tail gate sees ptail through the tail
+* tank and ptail held at their running means, which the calibration runs below measure,
+* so those capacitors start with their running charge. The tail gate sees ptail through the tail
 * device's overlap capacitance in the same way.
 .param cm_run=0.45 ptail_run=0.9
 .ic v(outp)={cm_run} v(outn)={cm_run} v(xvco.ptail)={ptail_run}
@@ -179,9 +180,7 @@ foreach band 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   alter vbit2 dc = $&bit2
   alter vbit3 dc = $&bit3
 
-  * operating point
-  * The core is current-biased, so the operating point draws what the running oscillator
-  * draws and the LDO, the bias filters and the varactor gates start where they settle.
+  * operating point at rest, for the start-up gain
   op
   let gm_n = @m.xvco.xcore_np.msky130_fd_pr__nfet_01v8_lvt[gm]
   let gm_p = @m.xvco.xcore_pp.msky130_fd_pr__pfet_01v8_lvt[gm]

@@ -10,13 +10,13 @@ xinv_n bit_n b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd
 xinv_p bit_n b vreg vreg sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ off with vdd on its gate against vreg
 
 * capacitors and switch
-xcap_p outp switch_p sky130_fd_pr__cap_mim_m3_1 w={cap_w} l={cap_l}
-xcap_n outn switch_n sky130_fd_pr__cap_mim_m3_1 w={cap_w} l={cap_l}
-xswitch switch_p b switch_n vss sky130_fd_pr__nfet_01v8 w={sw_w} l=0.15 nf={sw_nf} ad={0.145*sw_w} as={0.145*sw_w} pd={sw_w+0.58*sw_nf} ps={sw_w+0.58*sw_nf}
+xcap_p outp switch_p sky130_fd_pr__cap_mim_m3_1 w={cap_w} l={cap_l} $ 0.1 pF for bit 0, scaled in width per bit
+xcap_n outn switch_n sky130_fd_pr__cap_mim_m3_1 w={cap_w} l={cap_l} $ as xcap_p
+xswitch switch_p b switch_n vss sky130_fd_pr__nfet_01v8 w={sw_w} l=0.15 nf={sw_nf} ad={0.145*sw_w} as={0.145*sw_w} pd={sw_w+0.58*sw_nf} ps={sw_w+0.58*sw_nf} $ 48 ohm at 16 um keeps the bit's Q near 27
 
 * switch bias
-xbias_p switch_p bit_n vss sky130_fd_pr__res_xhigh_po_0p35 l=5
-xbias_n switch_n bit_n vss sky130_fd_pr__res_xhigh_po_0p35 l=5
+xbias_p switch_p bit_n vss sky130_fd_pr__res_xhigh_po_0p35 l=5 $ about 30 k, far above the MIM's reactance
+xbias_n switch_n bit_n vss sky130_fd_pr__res_xhigh_po_0p35 l=5 $ as xbias_p
 
 .ends vco_bank_bit
 
@@ -43,8 +43,8 @@ xptail_filter ptail vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 $ 2 pF holds th
 * tail current
 * The tail gate filter returns to vreg, so the gate follows vreg ripple and the current does not.
 xtail ptail tail_gate vreg vreg sky130_fd_pr__pfet_01v8_lvt w=640 l=1 nf=32 m=4 mult=4 ad=92.8 as=92.8 pd=658.6 ps=658.6 $ 2.3 mA at tt from 128 times xref_mirror, saturated at 0.18 V, L = 1 so the current hardly follows ptail
-xtail_r tail_ref tail_gate vss sky130_fd_pr__res_xhigh_po_0p35 l=35 $ 200 k with xtail_c, pole near 200 kHz
-xtail_c tail_gate vreg sky130_fd_pr__cap_mim_m3_1 w=44.6 l=44.6 $ 4 pF
+xtail_r tail_ref tail_gate vss sky130_fd_pr__res_xhigh_po_0p35 l=35 $ 200 k, pole near 50 kHz with xtail_c and the tail's own gate capacitance
+xtail_c tail_gate vreg sky130_fd_pr__cap_mim_m3_1 w=44.6 l=44.6 $ 4 pF to vreg, holds the tail's gate-source voltage against ripple
 
 * constant-gm reference
 * A weak-inversion pair with a 1:8 ratio sets about 20 uA through xref_r, so the current
@@ -68,14 +68,14 @@ xmargin vreg replica vss sky130_fd_pr__res_high_po_0p35 l=6 $ 0.27 V at 39 uA, t
 xreplica replica_gate replica_gate replica replica sky130_fd_pr__pfet_01v8_lvt w=11.25 l=0.35 ad=3.26 as=3.26 pd=23.08 ps=23.08 $ 1/32 of xcore_pp at 1/32 of its current
 xreplica_sink replica_gate ngate_ref vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 m=2 mult=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ twice xref_unit, 1/64 of the tail current
 xpgate_r replica_gate pgate_bias vss sky130_fd_pr__res_xhigh_po_0p35 l=17.5 $ 100 k with xpgate_filter, pole near 800 kHz
-xpgate_filter pgate_bias vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 $ 2 pF
+xpgate_filter pgate_bias vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 $ 2 pF to vss
 
 * varactor bias
 * Group B sits at vreg and the small group A at 0.92 vreg. The varactor's C-V curve moves
 * by about 0.15 V either way between the corners, and group A fills in the gain below
 * 0.9 V at ff, where group B's slope has moved up.
 xdivider_top vreg bias_a vss sky130_fd_pr__res_xhigh_po_0p35 l=2.6 $ 1.1 V from 1.2 V, 6 uA with xdivider_bottom
-xdivider_bottom bias_a vss vss sky130_fd_pr__res_xhigh_po_0p35 l=30
+xdivider_bottom bias_a vss vss sky130_fd_pr__res_xhigh_po_0p35 l=30 $ 0.92 of vreg with xdivider_top
 xbias_filter bias_a vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF, pole near 3 MHz for divider noise
 
 * varactors, group A
