@@ -120,7 +120,7 @@ Static pushing comes from two runs of the lock band at 0.9 V with vbg 25 mV low 
 | meas_failures | measurements that did not find their edges, must be 0 |
 | cpu_s | CPU seconds of the run, printed by rundeck.py |
 
-The bench took 194 to 215 s of CPU at tt, ss and ff on a loaded machine (three quarters of that is the 16 band transients), a little over the 3 minutes it was given.
+The bench took 184 to 215 s of CPU per case in the recorded runs on a shared machine, and 153 s when tt was run again on commit eb9df6b with the same figures. Three quarters of it is the 16 band transients, and it is a little over the 3 minutes it was given.
 
 ## Results
 
