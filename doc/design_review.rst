@@ -26,10 +26,11 @@ whether that test exists in the project yet.
      - C1 0.8 pF, R2 14 k, C2 30 pF, R3 1 k, the varactors as C3 (no MIM on vtune), Icp 260 uA, gain
        68 to 92 MHz/V at lock. The vco bench reports the capacitance on vtune, and the settling run's
        behavioural oscillator carries it.
-     - Filter values in the loop filter netlist; vtune capacitance printed by the vco bench and used by
-       the loop bench. Bandwidth and margin rows need the model, and the pytest of the open loop
-       against a hand case needs it too.
-     - Partly
+     - The blocks bench reads the filter's values at the corner from its ports and the vtune load from the
+       vco bench, and the model gives bandwidth and phase margin in every band that reaches a channel
+       (bandwidth_low, bandwidth_high, phase_margin); a pytest holds the open loop to a hand case. The
+       smallest bandwidth misses its row where the oscillator's gain falls near vdd - 0.4 V (failure log).
+     - Yes
    * - F2
      - A kit flip-flop samples with 30 to 120 ps of aperture offset, and 1 % pump mismatch moves the lock
        point by 2 ps, so the bang-bang sign never changes in lock. Sign-based loss of lock fires, and the
@@ -37,9 +38,9 @@ whether that test exists in the project yet.
      - Breaks lock, cold_start and fractional_spur
      - Sign from a symmetric NAND arbiter on the PFD's UP and DN; an offset loop drives a 5-bit pump
        bleed; lock and loss of lock from counts only.
-     - Arbiter built in the PFD, bleed built in the pump, offset printed by the pump bench. The offset
-       loop, lock detection and their logic cases are not built.
-     - Partly
+     - Arbiter in the PFD, a bleed whose reach covers the zero-skew charge at the three corners, the
+       offset loop and count-only lock detection in the logic; logic cases with +-5 ps of arbiter offset.
+     - Yes
    * - F3
      - With the DTC code launched beside its own step's p and s, the residue delays the edge that opens
        the N + c cycle, leaving 205 ps at 2440 MHz and 411 ps every 80th cycle at 2401 MHz, while count,
@@ -54,32 +55,33 @@ whether that test exists in the project yet.
        at 60 MHz/V vtune rails and the search repeats its choice.
      - Breaks cold_start
      - A fifth count on the bracketing neighbour keeps the nearer band; success is judged by lock.
-     - Model cold start at ss and a logic case. Band search is not built.
-     - No
+     - The model's cold start (cold_start at every corner) and the logic bench's cold starts at 2401,
+       2440, 2479, 2480 and 2483 MHz and its calibration that cannot succeed.
+     - Yes
    * - F5
      - At 2401, 2479 and 2481 MHz the spur sits at 1 MHz, where the closed loop has a gain of 1.2 to 1.4,
        so 2.5 ps of bow with 0.5 % gain error gives -38 to -39 dBc.
      - Breaks fractional_spur
      - Budget at a peaking of 1.35, leaving 0.95 ps at the DTC: bow 1.5 ps, LMS residual 0.3 %, 10 bits.
-     - dtc bench spur over every channel and a pytest of the spur measurement on known tones. Neither is
-       written.
-     - No
+     - The model's spur over every channel and a pytest of the spur measurement on known tones exist; the
+       dtc bench does not yet run the spur, so fractional_spur stays open.
+     - Partly
    * - F6
      - The span scales as R C / vbg, so 650 ps at tt becomes 444 to 490 ps at ff and at the fast, hot,
        low-supply crossing; g up to 16 overflows a 9-bit code.
      - Breaks dtc_range and calibration
      - 750 ps at tt, 10 bits, a saturating code, g capped at 1023/79.
-     - The dtc bench prints the span at every corner inside the loop bench; tests/test_rtl.py checks the
-       gain cap and saturation. The crossing run is not done.
-     - Partly
+     - The dtc bench prints the span at every corner (dtc_range); tests/test_rtl.py checks the gain cap and
+       saturation. The crossing ff, 85 °C, 1.71 V gave 527 ps in one run, outside signoff.
+     - Yes
    * - F7
      - At 1.71 V with a 20 mV ripple trough and vbg 2 % high, 0.476 V is left across the pass device,
        under the 0.5 V dropout planned.
      - Breaks supply_spur at the crossing
      - Pass device sized for at most 0.4 V dropout at 4 mA at ss and 85 C; at least 130 pF at the output.
-     - The LDO bench prints dropout and ripple at each corner and was run at the crossings once. The
-       supply_spur row needs the LDO and oscillator bench in signoff.
-     - Partly
+     - The LDO bench prints dropout, stack margin and ripple at each corner, and the blocks bench the
+       supply spur through the transistor LDO (supply_spur). The crossings were run once, outside signoff.
+     - Yes
    * - F8
      - A 6 us settling run with a behavioural oscillator at 50 steps a cycle is 732,000 points beside 360
        transistors, 30 to 52 minutes a corner.
@@ -93,9 +95,9 @@ whether that test exists in the project yet.
      - Lets F1-type errors through
      - A 100 ps reference step in the transistor run; compare the correction as a share of its largest
        value; vtune capacitance in both model and element.
-     - The transistor run steps the reference by 100 ps after its second cycle. The comparison needs the
-       model.
-     - Partly
+     - The transistor run steps the reference by 100 ps after its fourth cycle, and the model compares its
+       correction with the run's at every corner (model_agreement).
+     - Yes
    * - R1
      - At 2401 MHz, fast corner, 1.78 MHz bandwidth and a gain 20 % high, the offset loop moves the sign's
        threshold to about +4.5 ps; the sign then correlates negatively with a fixed centred residue and the
@@ -103,8 +105,8 @@ whether that test exists in the project yet.
      - Breaks fractional_spur
      - The gain LMS correlates the sign with the residue minus its mean over the last 16 cycles.
        Convergence to be tested at 2401, 2479 and 2481 MHz from 20 % gain error, both signs, every corner.
-     - Rule written in the logic's description; no LMS yet.
-     - No
+     - The gain LMS in the logic; RTL tests and logic cases from +-20 % at 2401, 2479 and 2481 MHz.
+     - Yes
    * - R2
      - Locked at 2401 MHz, the divider-domain Gray count changes within the DTC's 411 ps range of the
        reference's rising edge, so a synchroniser clocked there can read adjacent windows as 255 and 257
@@ -112,16 +114,18 @@ whether that test exists in the project yet.
      - Breaks lock detection
      - Clock the synchroniser's first stage on the falling reference edge, about 6 ns from the divider edge.
        A logic case with realistic divider, DTC and clock-tree delays.
-     - Rule written in the logic's description; no lock detection yet.
-     - No
+     - Lock detection in the logic; logic cases with the transistor run's delays, and the planted fault
+       that moves the first stage to the rising edge.
+     - Yes
    * - R3
      - With the band's highest frequency 1 MHz under the channel, vtune rails and most pairs of 256-cycle
        windows still count exactly, so lock is reported off channel.
      - Breaks lock detection
      - Two comparators on vtune deny or clear lock outside the pump's usable range. Logic cases with the
        oscillator stuck 100 kHz and 1 MHz off.
-     - Rule written in the logic's description; comparators not built.
-     - No
+     - vtune_window on transistors with its own bench, wired to the logic in the top level; logic cases
+       with the oscillator stuck 100 kHz and 1 MHz off.
+     - Yes
 
 First loop on transistors
 -------------------------
@@ -145,96 +149,106 @@ fix in the design as it now stands.
      - Supply pushing of -428 MHz/V, nine times the 50 MHz/V that the budgets assumed.
      - Breaks supply_spur and random_jitter
      - A budget on pushing times the LDO's ripple gain and output noise; the oscillator or the LDO changes.
-     - The vco bench prints static pushing at the lock band (-425 MHz/V at tt). Pushing at 10 MHz, the
-       products and the circuit change are not done.
+     - The oscillator is now a current-biased core on a vss-referenced tank with filtered bias paths:
+       static pushing -86, -58 and -119 MHz/V and -42, -37 and -50 MHz/V at 10 MHz (tt, ss, ff, vco
+       bench), against -429 and -393 for the first cut. The LDO's ripple gain at 10 MHz is now -36 dB at
+       tt (ldo bench). The blocks bench prints both pushings and supply_spur. The noise product is not
+       checked against the new oscillator.
      - Partly
    * - G2
      - The transistor run does not start in lock: vreg moves by 0.21 V and the divider drifts 67 ps a cycle.
      - Breaks model_agreement, weakens every lock row
      - Start the LDO, the oscillator's slow nodes and the filter at steady values; print start_offset_khz.
-     - The transistor run starts from the vco bench and a loaded LDO operating point, with every node
-       at the operating point of a first pass that holds the filter at the lock voltage, and prints
-       start_offset_khz and vreg each cycle (-77, -15 and +326 kHz in the CI run of ffefc00). The 100 kHz
-       row is not written, and whether the oscillator's slow nodes start at their running values (the
-       first pass gives their values at rest) was not checked.
-     - Partly
+     - The first pass holds the filter at the lock voltage and the tank and pfet sources at their running
+       means from the vco bench, and the run starts from it. start_offset_khz is a row of the project's
+       configuration (at most 100 kHz) at every corner.
+     - Yes
    * - G3
      - The first transistor cycle carries +17 fC at zero skew, so lock_tt_sign fails.
      - Breaks lock_tt_sign
      - Find the cause; keep the row's definition.
-     - The oscillator ran 3.5 % fast under rshunt and the run was a pull-in (failure log). The rebuilt run's
-       cycles carry the pump's own charge. lock_tt_sign and lock_sign.
+     - The oscillator ran 3.5 % fast under rshunt and the run was a pull-in, and a first pass later left
+       the PFD's DN set (failure log). The run's cycles now carry the pump's own charge. The UP and DN
+       widths were not read cycle by cycle. lock_tt_sign and lock_sign.
      - Yes
    * - G4
      - At ss and ff reset is released before any falling reference edge, so the presets never load.
      - Breaks lock_settled, lock_count, lock_sign
      - A falling reference edge before reset is released.
      - Reset is held through the start-up, in which the reference follows the DTC output and falls at
-       least once. The loop bench at ss and ff.
+       least once; the presets now also reach the outputs during reset without a clock edge. The loop
+       bench at ss and ff.
      - Yes
    * - G5
      - The loop bench takes 45 to 50 minutes a corner; a clean-clone CI run timed out.
      - Breaks CI
      - CPU minutes printed; whole signoff at most 35 minutes on 8 cores.
-     - Every run of the loop bench prints its CPU time and the bench its total. The clean-clone CI run
-       of ffefc00 took 28 minutes on 8 cores (within 35); a corner took 42 to 46 CPU-minutes under
-       load, against 20, which is not met (failure log).
+     - Every bench prints its CPU time. The loop bench stays over the 20 CPU-minutes a corner of the plan
+       (results in the README), and the whole run with the new benches is over 35 minutes on 8 cores.
      - Partly
    * - G6
      - Mismatch of an m-fold device is one unit's.
      - Distorts the mismatch rows
      - mult = m on every multiplied device.
-     - Not done in the DTC, LDO and pump.
-     - No
+     - Every multiplied device in circuits/ carries mult, MIM arrays included. reference_spur_mismatch
+       runs on it.
+     - Yes
    * - G7
      - The DTC gain preset comes from an ideal 20 uA reference, 16 % off the bias block's at ss and ff.
      - Breaks the fractional residual at ss and ff
      - The dtc bench takes its current from the bias block.
-     - Not done; the transistor run prints the residual.
-     - No
+     - Done. The old bench's source already followed the corner (17.22 and 23.77 uA against 17.23 and
+       23.79 uA), so the transistor run's -16 to -19 ps residual has another cause, still open.
+     - Yes
    * - G8
      - The band table is measured 10 ns after a kick, off steady state.
      - Shifts band rows by a few MHz
      - Slow nodes start at steady values; the table is taken on the LDO.
-     - The vco bench now drives vtune through R3 as the loop does (+6.9 MHz at tt). The steady start and
-       the LDO in the bench are not done.
-     - Partly
+     - The vco bench runs the oscillator on the transistor LDO and bias, starts the tank and pfet sources
+       at their running means from two calibration runs, prints vreg's drift, and loads vtune through R3
+       and with vtune_window as the loop does.
+     - Yes
    * - G9
      - No start at ss and -40 C; 4.05 mA at ff, 85 C and 1.71 V.
      - Breaks the crossings
      - Start-up gain of at least 2 and at most 3.5 mA everywhere.
-     - Not done.
-     - No
+     - Start-up gain 2.17 to 3.35 and at most 3.00 mA at tt, ss, ff and both crossings (vco bench, one
+       run each). The crossings are not in signoff.
+     - Partly
    * - G10
      - The loop decks drive enable, band, trim and bleed, which the logic owns.
      - Hides logic faults
      - Reset values reach the outputs during reset; the decks drive none of them.
-     - Not done; the run checks the logic's copies against the held values.
-     - No
+     - The logic drives every control through the bench's bridges; only the first pass, an operating point,
+       pins the buffer inputs at the reset values. The run prints each control at t = 0 and after the
+       first event and fails on a control that moves.
+     - Yes
    * - H1
      - vreg 1.4 V does not fit above the LDO's dropout at 1.71 V.
      - Breaks supply_spur at ss
      - vreg stays 1.2 V with at most 0.35 V dropout; the start-up margin comes from the core.
-     - Not done.
-     - No
+     - vreg is 1.2 V; dropout 0.27 to 0.30 V at 4 mA with a stack margin of 0.078 V at ss, -40 °C
+       (ldo bench, against 0.1 V by the rule); the core starts from AC-coupled pfet gates.
+     - Partly
    * - H2
      - The logic's reset state is not the locked state the transistor run starts in.
      - Breaks start_offset, model_agreement, lock_count, lock_sign
      - A warm start from the registers, driven through the wrapper's input vector.
-     - Not done; the run holds the logic in reset through its start-up and releases it in lock.
-     - No
+     - CTRL, band, gain and bleed load from the wrapper's input vector in reset, and the warm start
+       tracks from the first falling edge. The transistor run uses it.
+     - Yes
    * - H3
      - A 500 kHz start offset uses up the agreement limit.
      - Breaks model_agreement
      - start_offset_khz at most 100 kHz; the model takes the offset as an initial frequency error.
-     - The offset is printed. The row and the model are not done.
-     - Partly
+     - The row is in the project's configuration and the model takes the offset. The pytest of the model
+       against itself with a 500 kHz offset reports 1.1 %.
+     - Yes
    * - H4
      - The transistor run keeps 73,200 steps after the settling run, 37 to 49 minutes a corner.
      - Breaks the CI budget
      - The transistor run takes its start from the vco bench and runs beside the settling run; the steps
        a cycle from one comparison of 100 against 200.
-     - Both runs go side by side; the comparison of 100 against 200 steps is in the README. The
-       clean-clone CI run of ffefc00 took 132 CPU-minutes in all (within 200). No run on 2 cores has
-       been recorded.
+     - Both runs go side by side, and the comparison is in the README. The whole run is over 200
+       CPU-minutes with the new benches, and no run on 2 cores has been recorded.
      - Partly
