@@ -10,7 +10,7 @@ RTL := $(wildcard rtl/*.sv rtl/cosim/*.sv rtl/cosim/*.cpp)
 
 export TMPDIR := /tmp
 
-.PHONY: all venv cosim tables loop loop-full test pytest signoff clean
+.PHONY: all venv cosim tables loop loop-full blocks model logic test pytest signoff clean
 
 all: venv cosim
 
@@ -39,6 +39,14 @@ loop: all
 loop-full: all
 	$(PYTHON) -m benches.loop --corner $(CORNER) --workdir build/loop-full/$(CORNER) --full
 
+# block decks at one corner, then the model's band, loop and cold-start rows
+blocks model: all
+	$(PYTHON) -m benches.blocks --corner $(CORNER) --workdir build/blocks/$(CORNER)
+
+# cocotb cases around the reference-cycle plant and the reset test
+logic: all
+	$(PYTHON) -m benches.logic.run
+
 pytest: all
 	$(PYTHON) -m pytest -q tests
 
@@ -49,4 +57,4 @@ signoff: all
 test: pytest signoff
 
 clean:
-	rm -rf build/loop build/loop-full build/signoff build/cosim
+	rm -rf build/loop build/loop-full build/blocks build/logic build/signoff build/cosim
