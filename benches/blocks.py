@@ -64,8 +64,7 @@ def divider_margin_pct(fmax_mhz, highest_mhz):
 
 # figures each deck hands on, printed under these names
 PRINTED = {
-    "vco": ["lock_band", "pushing_mhz_per_v", "pushing_10mhz_mhz_per_v", "startup_gain", "ivreg_max_ma",
-            "vreg_drift_mv"],
+    "vco": ["lock_band", "pushing_mhz_per_v", "ivreg_ma"],
     "ldo": ["dropout_v", "stack_margin_v", "ripple_gain_10mhz", "noise_nv_rthz", "startup_us", "ldo_settle_ns"],
     "vtune_window": ["low_rise_v", "low_fall_v", "high_rise_v", "high_fall_v", "window_ua", "window_delay_ns"],
     "loop_filter": ["filter_c1_pf", "filter_r2_kohm", "filter_c2_pf", "filter_r3_kohm"],

@@ -109,7 +109,7 @@ def oscillator_fit(vco, vdd, vreg=None, steps=STEPS_PER_CYCLE):
     static pushing to the supply that the LDO gives (vreg), and slowed again to the
     transistor run's own step, so that the lock voltage is the one that run locks at.
     """
-    for key in ("step_ps", "lock_band", "cm_run_v", "ptail_run_v"):
+    for key in ("step_ps", "lock_band"):
         if key not in vco:
             raise BenchError(f"the vco bench printed no {key}")
     step = vco["step_ps"] * 1e-12
@@ -148,8 +148,7 @@ def oscillator_fit(vco, vdd, vreg=None, steps=STEPS_PER_CYCLE):
     if capacitance is None:
         raise BenchError(f"the vco bench printed no cvtune_b{band}_ff")
     return dict(band=band, coefficients=coefficients, vlock=lock, cvt=capacitance * 1e-15,
-                gain=float(np.polyval(np.polyder(coefficients[::-1]), lock - 0.9)),
-                tank_v=vco["cm_run_v"], ptail_v=vco["ptail_run_v"])
+                gain=float(np.polyval(np.polyder(coefficients[::-1]), lock - 0.9)))
 
 
 # The vco bench feeds vreg from an ideal source through 1 ohm.
@@ -562,11 +561,6 @@ def transistor_deck(fit, gain, vdd, library, start, outputs, cycles, step_cycle,
             f"vpin_mid xtop.xcore.xfilter.mid 0 {fit['vlock']:.5f}",
             f"vpin_tune xtop.vtune 0 {fit['vlock']:.5f}",
             "vpin_reset xtop.xcore.xpfd.resetb 0 0",
-            "* The tank's mean falls once the pair swings, and the gates coupled to it recharge over",
-            "* microseconds, so the tank and the pfet sources are held at their running means.",
-            f"vpin_tankp xtop.outp 0 {fit['tank_v']:.4f}",
-            f"vpin_tankn xtop.outn 0 {fit['tank_v']:.4f}",
-            f"vpin_ptail xtop.xvco.ptail 0 {fit['ptail_v']:.4f}",
         ] if first_pass else []),
         "* filter at the lock voltage, PFD reset as between edges in lock, LDO under its load",
         f".ic v(xtop.xcore.xpfd.resetb)=0 v(xtop.vtune)={fit['vlock']:.5f} v(xtop.xcore.cp)={fit['vlock']:.5f} "

@@ -82,9 +82,6 @@ xload_p lop 0 sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
 xload_n lon 0 sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
 xload_ck ck 0 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
 
-* vtune_window's comparator inputs load vtune in the loop too
-xwindow vdd 0 en vtune window_low window_high vtune_window
-
 * start-up kick, about 40 mV across the tank
 ikick outp outn pulse(0 1m 0.1n 20p 20p 100p 1)
 

@@ -45,7 +45,7 @@ def test_figures_reads_only_name_value_lines():
 def bench(offset_mhz=0.0, band=8, gain_mhz=80.0, step_ps=1e-6, **extra):
     """vco bench figures of a straight tuning curve through 2436 MHz + offset at 0.9 V."""
     vco = {"step_ps": step_ps, "lock_band": band, "vreg_v": 1.2, f"ivreg_b{band}_ma": 3.0,
-           "pushing_mhz_per_v": -400.0, f"cvtune_b{band}_ff": 640, "cm_run_v": 0.45, "ptail_run_v": 0.92}
+           "pushing_mhz_per_v": -400.0, f"cvtune_b{band}_ff": 640}
     for mv in (400, 700, 800, 900, 1000, 1100, 1400):
         vco[f"f_b{band}_v{mv}"] = 2436 + offset_mhz + gain_mhz * (mv / 1000 - 0.9)
     vco.update(extra)
@@ -79,7 +79,7 @@ def test_oscillator_fit_refuses_a_missing_load():
         loop.oscillator_fit(vco, 1.8, steps=None)
 
 
-@pytest.mark.parametrize("key", ["lock_band", "pushing_mhz_per_v", "ivreg_b8_ma", "cm_run_v", "ptail_run_v"])
+@pytest.mark.parametrize("key", ["lock_band", "pushing_mhz_per_v", "ivreg_b8_ma"])
 def test_oscillator_fit_refuses_a_missing_figure(key):
     vco = bench()
     del vco[key]
@@ -139,8 +139,6 @@ def test_first_pass_holds_the_filter_at_lock_and_the_pfd_in_reset():
     for node in ("xtop.xcore.cp", "xtop.xcore.xfilter.mid", "xtop.vtune"):
         assert any(line.split()[1:4] == [node, "0", f"{fit['vlock']:.5f}"] for line in first), node
     assert any(line.split()[1:4] == ["xtop.xcore.xpfd.resetb", "0", "0"] for line in first)
-    for node, value in (("xtop.outp", "0.4500"), ("xtop.outn", "0.4500"), ("xtop.xvco.ptail", "0.9200")):
-        assert any(line.split()[1:4] == [node, "0", value] for line in first), node
     assert "op" in first and not any(line.startswith("vpin") for line in run)
     assert "op" not in run and any("v(xtop.outp)=7.000000e-01" in line for line in run)
 
