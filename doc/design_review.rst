@@ -149,20 +149,20 @@ fix in the design as it now stands.
      - Supply pushing of -428 MHz/V, nine times the 50 MHz/V that the budgets assumed.
      - Breaks supply_spur and random_jitter
      - A budget on pushing times the LDO's ripple gain and output noise; the oscillator or the LDO changes.
-     - The oscillator is now a current-biased core on a vss-referenced tank with filtered bias paths:
-       static pushing -86, -58 and -119 MHz/V and -42, -37 and -50 MHz/V at 10 MHz (tt, ss, ff, vco
-       bench), against -429 and -393 for the first cut. The LDO's ripple gain at 10 MHz is now -36 dB at
-       tt (ldo bench). The blocks bench prints both pushings and supply_spur. The noise product is not
-       checked against the new oscillator.
+     - A current-biased core with a vss-referenced tank and filtered bias paths gives -86, -58 and
+       -119 MHz/V static and -42, -37 and -50 MHz/V at 10 MHz (tt, ss, ff, its vco bench), against -429 and
+       -393 for the first cut, but it is not in main (pending list): in the loop its gain falls to 21 MHz/V
+       near 0.43 V. The LDO's ripple gain at 10 MHz is now -36 dB at tt (ldo bench), and the blocks bench
+       prints pushing and supply_spur (-48 dBc at tt with the first oscillator).
      - Partly
    * - G2
      - The transistor run does not start in lock: vreg moves by 0.21 V and the divider drifts 67 ps a cycle.
      - Breaks model_agreement, weakens every lock row
      - Start the LDO, the oscillator's slow nodes and the filter at steady values; print start_offset_khz.
-     - The first pass holds the filter at the lock voltage and the tank and pfet sources at their running
-       means from the vco bench, and the run starts from it. start_offset_khz is a row of the project's
-       configuration (at most 100 kHz) at every corner.
-     - Yes
+     - The first pass holds the filter at the lock voltage and the run starts from it, with the logic in
+       warm start. start_offset_khz is a row of the project's configuration (at most 100 kHz); development
+       runs read 222 to 288 kHz at tt and ss, so the row is pending.
+     - Partly
    * - G3
      - The first transistor cycle carries +17 fC at zero skew, so lock_tt_sign fails.
      - Breaks lock_tt_sign
@@ -204,17 +204,17 @@ fix in the design as it now stands.
      - The band table is measured 10 ns after a kick, off steady state.
      - Shifts band rows by a few MHz
      - Slow nodes start at steady values; the table is taken on the LDO.
-     - The vco bench runs the oscillator on the transistor LDO and bias, starts the tank and pfet sources
-       at their running means from two calibration runs, prints vreg's drift, and loads vtune through R3
-       and with vtune_window as the loop does.
-     - Yes
+     - The reworked oscillator's bench runs on the transistor LDO and starts the tank and pfet sources at
+       their running means, but it is not in main. The vco bench in main drives vtune through R3 as the loop
+       does; its table is still taken off steady state.
+     - Partly
    * - G9
      - No start at ss and -40 C; 4.05 mA at ff, 85 C and 1.71 V.
      - Breaks the crossings
      - Start-up gain of at least 2 and at most 3.5 mA everywhere.
-     - Start-up gain 2.17 to 3.35 and at most 3.00 mA at tt, ss, ff and both crossings (vco bench, one
-       run each). The crossings are not in signoff.
-     - Partly
+     - The reworked oscillator starts with a gain of 2.17 to 3.35 and draws at most 3.00 mA at tt, ss, ff
+       and both crossings (its vco bench, one run each); it is not in main, so the first cut's misses stand.
+     - No
    * - G10
      - The loop decks drive enable, band, trim and bleed, which the logic owns.
      - Hides logic faults
@@ -228,7 +228,8 @@ fix in the design as it now stands.
      - Breaks supply_spur at ss
      - vreg stays 1.2 V with at most 0.35 V dropout; the start-up margin comes from the core.
      - vreg is 1.2 V; dropout 0.27 to 0.30 V at 4 mA with a stack margin of 0.078 V at ss, -40 °C
-       (ldo bench, against 0.1 V by the rule); the core starts from AC-coupled pfet gates.
+       (ldo bench, against 0.1 V by the rule). The start-up from the core is in the reworked oscillator, not
+       in main.
      - Partly
    * - H2
      - The logic's reset state is not the locked state the transistor run starts in.

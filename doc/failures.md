@@ -147,3 +147,7 @@ The loop's DTC gain preset was suspected (review G7) of missing by 16 % because 
 ## Loop bandwidth under 1 MHz in bands that reach a channel at high vtune
 
 The model gives a smallest bandwidth of 0.548 MHz at tt (0.429 at ss, 0.674 at ff) and 47.9° of phase margin at ff, because the oscillator's gain collapses near vdd - 0.4 V (27 MHz/V in band 8 at 1.38 V at tt) and a band that reaches a channel only there counts. Counting only the band that the search picks gives 1.07 to 1.54 MHz at tt. The fix is a flatter gain up to vdd - 0.4 V in the oscillator. Open.
+
+## Reworked oscillator kept out of the loop
+
+A current-biased core (nfet pair cross-coupled at DC on vss, pfet pair with AC-coupled gates and a replica bias, a pfet tail from a weak-inversion reference) meets the pushing, start-up and current budgets at its own bench: -42 to -50 MHz/V at 10 MHz, a start-up gain of 2.17 to 3.35 and at most 3.00 mA at tt, ss, ff and both crossings. In the blocks bench at tt its gain falls to 21 MHz/V at vtune 0.43 V in band 8, which a channel at 2412 MHz uses, so the model's phase margin drops to 46.1° and the smallest bandwidth to 0.46 MHz. In loop bench runs at the three corners (development) the transistor run started 291, 567 and 1048 kHz off lock, vreg sagged 2 to 5 mV over the run because the LDO's start load missed the running core by 8 to 19 uA, and ff had one sign error at 5.9 ps. The core stays on its own branch, the first cut stays in main, and the failures of the first cut (pushing, start at ss and -40 °C, current at ff, 85 °C, 1.71 V) stay open.
