@@ -102,21 +102,8 @@ def model_figures(values):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
-    parser.add_argument("--workdir")
-    parser.add_argument("--core", type=int)
-    parser.add_argument("--signoff", action="store_true", help="take corner and folder from signoff")
-    args = parser.parse_args(argv)
-    if args.signoff:
-        if "SIGNOFF_DIR" not in os.environ or "SIGNOFF_HEADER" not in os.environ:
-            raise SystemExit("--signoff needs SIGNOFF_DIR and SIGNOFF_HEADER")
-        workdir, corner = Path(os.environ["SIGNOFF_DIR"]), os.environ["SIGNOFF_CORNER"]
-    else:
-        corner = args.corner
-        workdir = Path(args.workdir or ROOT / "build/blocks" / corner)
-    workdir = workdir.resolve()
-    workdir.mkdir(parents=True, exist_ok=True)
+    args = rundeck.bench_arguments(argparse.ArgumentParser(description=__doc__)).parse_args(argv)
+    corner, workdir = rundeck.bench_place(args, "blocks")
     vdd = float(os.environ.get("SIGNOFF_VDD", rundeck.CORNERS[corner]["vdd"]))
     started = time.time()
 

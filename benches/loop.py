@@ -847,26 +847,12 @@ def report_transistor(result):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
-    parser.add_argument("--workdir")
-    parser.add_argument("--core", type=int)
-    parser.add_argument("--signoff", action="store_true", help="take corner and folder from signoff")
+    parser = rundeck.bench_arguments(argparse.ArgumentParser(description=__doc__))
     parser.add_argument("--full", action="store_true", help="full transistor lock from a 100 ps error")
     parser.add_argument("--cycles", type=int)
     parser.add_argument("--steps", type=int, default=STEPS_PER_CYCLE, help="transistor run steps a cycle")
     args = parser.parse_args(argv)
-
-    if args.signoff:
-        if "SIGNOFF_DIR" not in os.environ or "SIGNOFF_HEADER" not in os.environ:
-            raise SystemExit("--signoff needs SIGNOFF_DIR and SIGNOFF_HEADER")
-        workdir = Path(os.environ["SIGNOFF_DIR"])
-        corner = os.environ["SIGNOFF_CORNER"]
-    else:
-        corner = args.corner
-        workdir = Path(args.workdir or ROOT / "build/loop" / corner)
-    workdir = workdir.resolve()
-    workdir.mkdir(parents=True, exist_ok=True)
+    corner, workdir = rundeck.bench_place(args, "loop-full" if args.full else "loop")
     vdd = float(os.environ.get("SIGNOFF_VDD", rundeck.CORNERS[corner]["vdd"]))
     library = ROOT / "build/cosim/synth_cosim.so"
     if not library.is_file():

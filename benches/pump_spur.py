@@ -1,7 +1,6 @@
 """Pump bench at one corner: runs benches/pump.sp and reads the reference spur from vtune."""
 import argparse
 import math
-import os
 import re
 import sys
 from pathlib import Path
@@ -106,22 +105,10 @@ def bleed_margin_fc(figures, skew_ps=0.0):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
-    parser.add_argument("--workdir")
-    parser.add_argument("--core", type=int)
-    parser.add_argument("--signoff", action="store_true", help="take corner and folder from signoff")
-    args = parser.parse_args(argv)
-
+    args = rundeck.bench_arguments(argparse.ArgumentParser(description=__doc__)).parse_args(argv)
+    corner, workdir = rundeck.bench_place(args, "pump")
     if args.signoff:
-        if "SIGNOFF_DIR" not in os.environ or "SIGNOFF_HEADER" not in os.environ:
-            raise SystemExit("--signoff needs SIGNOFF_DIR and SIGNOFF_HEADER")
-        workdir = Path(os.environ["SIGNOFF_DIR"]) / "pump"
-        corner = os.environ["SIGNOFF_CORNER"]
-    else:
-        corner = args.corner
-        workdir = Path(args.workdir or ROOT / "build/pump" / corner)
-    workdir = workdir.resolve()
+        workdir = workdir / "pump"
 
     code, log, cpu = rundeck.run(DECK, workdir, corner, args.core)
     text = log.read_text()

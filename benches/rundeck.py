@@ -95,6 +95,29 @@ def prepare(rundir, corner=None, behavioural=()):
     return rundir
 
 
+def bench_arguments(parser):
+    """Options that every bench script takes."""
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
+    parser.add_argument("--workdir")
+    parser.add_argument("--core", type=int)
+    parser.add_argument("--signoff", action="store_true", help="take corner and folder from signoff")
+    return parser
+
+
+def bench_place(args, name):
+    """Corner and run folder of a bench: signoff's under --signoff, else build/NAME/CORNER."""
+    if args.signoff:
+        if "SIGNOFF_DIR" not in os.environ or "SIGNOFF_HEADER" not in os.environ:
+            raise SystemExit("--signoff needs SIGNOFF_DIR and SIGNOFF_HEADER")
+        corner, workdir = os.environ["SIGNOFF_CORNER"], Path(os.environ["SIGNOFF_DIR"])
+    else:
+        corner = args.corner
+        workdir = Path(args.workdir or ROOT / "build" / name / corner)
+    workdir = workdir.resolve()
+    workdir.mkdir(parents=True, exist_ok=True)
+    return corner, workdir
+
+
 def run(deck, rundir, corner=None, core=None, prepared=False):
     """Copy deck into rundir, prepare includes unless done, run ngspice in batch mode.
 
