@@ -160,8 +160,8 @@ fix in the design as it now stands.
      - Breaks model_agreement, weakens every lock row
      - Start the LDO, the oscillator's slow nodes and the filter at steady values; print start_offset_khz.
      - The first pass holds the filter at the lock voltage and the run starts from it, with the logic in
-       warm start. start_offset_khz is a row of the project's configuration (at most 100 kHz); development
-       runs read 222 to 288 kHz at tt and ss, so the row is pending.
+       warm start. start_offset_khz is a row of the project's configuration (at most 100 kHz); the CI run
+       of acdd6de read 420.0, 522.4 and 56.8 kHz at tt, ss and ff, so the row is pending.
      - Partly
    * - G3
      - The first transistor cycle carries +17 fC at zero skew, so lock_tt_sign fails.
@@ -183,8 +183,8 @@ fix in the design as it now stands.
      - The loop bench takes 45 to 50 minutes a corner; a clean-clone CI run timed out.
      - Breaks CI
      - CPU minutes printed; whole signoff at most 35 minutes on 8 cores.
-     - Every bench prints its CPU time. The loop bench stays over the 20 CPU-minutes a corner of the plan
-       (results in the README), and the whole run with the new benches is over 35 minutes on 8 cores.
+     - Every bench prints its CPU time. In the clean-clone CI run of acdd6de the loop bench took 39 to 47
+       CPU-minutes a corner against 20, each run under 25, and the whole CI 36.4 minutes on 8 cores.
      - Partly
    * - G6
      - Mismatch of an m-fold device is one unit's.
@@ -250,6 +250,6 @@ fix in the design as it now stands.
      - Breaks the CI budget
      - The transistor run takes its start from the vco bench and runs beside the settling run; the steps
        a cycle from one comparison of 100 against 200.
-     - Both runs go side by side, and the comparison is in the README. The whole run is over 200
-       CPU-minutes with the new benches, and no run on 2 cores has been recorded.
+     - Both runs go side by side, and the comparison is in the README. The clean-clone CI run of acdd6de
+       took 191 CPU-minutes in all (within 200) with every new bench; no run on 2 cores is recorded.
      - Partly

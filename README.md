@@ -1,6 +1,6 @@
 # lune-synth
 
-lune-synth is the local-oscillator synthesizer for a 2.4 GHz low-power sensor-node transceiver on SKY130. It is a fractional-N charge-pump PLL: an 80 MHz reference and divide ratios of 30 to 32 reach every channel of the 1 MHz raster from 2400 to 2483 MHz. A modulus-80 first-order accumulator dithers the ratio between N and N + 1, and a switched-capacitor digital-to-time converter (DTC) delays each divider edge by the accumulator's residue, so the phase detector sees almost none of the quantisation error. The supply is 1.8 V ±5 % from -40 to 85 °C.
+lune-synth is the local-oscillator synthesizer for a 2.4 GHz low-power sensor-node transceiver on SKY130. It is a fractional-N charge-pump PLL: an 80 MHz reference and divide ratios of 30 to 32 reach every channel of the 1 MHz raster from 2400 to 2483 MHz. A modulus-80 first-order accumulator dithers the ratio between N and N + 1, and a switched-capacitor digital-to-time converter (DTC) delays each divider edge by the accumulator's residue, so the phase detector sees almost none of the quantisation error. An LMS loop in the logic trims the DTC gain, and an offset loop trims the pump's bleed. The supply is 1.8 V ±5 % from -40 to 85 °C.
 
 ```
  vbg 0.6 V ─► ldo ──vreg 1.2 V──► vco ◄══ coil (pi model, Q 10)
@@ -13,36 +13,72 @@ lune-synth is the local-oscillator synthesizer for a 2.4 GHz low-power sensor-no
                │  up/dn    ▲code     ▲ p, s         mc
                │  sign     │         │
                │   pump ──► loop_filter ──► vtune ──► vco
-               │    ▲ icp, bleed code
+               │    ▲ icp, bleed code          └──► vtune_window ─► low, high
                │   bias (constant-gm core, vbg/R branch)
-               └─► logic at 80 MHz: sequencer, accumulator, registers
+               └─► logic at 80 MHz: sequencer, band search, accumulator, LMS, offset loop, lock detect, registers
 ```
 
-Every block is a hand-written SPICE subcircuit in `circuits/` on the kit's devices, with the reason for each size beside the device. `circuits/synth_top.sp` wires them. The logic is synthesisable SystemVerilog in `rtl/`, co-simulated with the analog blocks through ngspice's d_cosim. Block notes are in `doc/blocks/`, the review of the plan is in `doc/design_review.rst`, and the design failures met so far are in `doc/failures.md`.
+Every block is a hand-written SPICE subcircuit in `circuits/` on the kit's devices, with the reason for each size beside the device. `circuits/synth_top.sp` wires them. The logic is synthesisable SystemVerilog in `rtl/`, co-simulated with the analog blocks through ngspice's d_cosim. `model/` is the phase-domain model in Python. The benches and their scripts are in `benches/`. Block notes are in `doc/blocks/`, the model in `doc/model.md`, the benches in `doc/loop_bench.md` and `doc/logic_bench.md`, the review of the plan in `doc/design_review.rst`, and the design failures met so far in `doc/failures.md`.
 
 ## Results
 
+Every figure below comes from the clean-clone CI run of commit acdd6de here (8 cores; `.ci/run` took 36.4 minutes of wall time and 191 CPU-minutes, of which signoff's spec check took 1931 s and its planted faults 158 s). Its last line was SIGNOFF OPEN: 21 of 33 specification rows passed, both planted faults were caught, and every failure is on the pending list. The loop, pump, dtc and blocks decks run on schematics with junction areas and estimated wire loads; nothing is extracted yet. Rows marked model come from the phase-domain model fitted to that corner's block decks in the same bench.
+
+| Row | Figure (unit) | tt | ss | ff | Limit | Verdict |
+|---|---|---|---|---|---|---|
+| band_low | blocks.band_low_mhz (MHz) | 2251.64 | 2212.88 | 2280.2 | at most 2400 | pass |
+| band_high | blocks.band_high_mhz (MHz) | 2705.14 | 2689.38 | 2711.39 | at least 2483.5 | pass |
+| band_overlap | blocks.band_overlap_mhz (MHz) | 33.44 | 22.62 | 45.38 | at least 1 | pass |
+| divider_margin | blocks.divider_margin_pct (%) | 29.38 | 30.14 | 29.09 | at least 5 | pass |
+| bandwidth_low | blocks.bw_min_mhz (MHz) | 0.548 | 0.386 | 0.768 | at least 1.0 | fail |
+| bandwidth_high | blocks.bw_max_mhz (MHz) | 1.539 | 1.374 | 1.746 | at most 2.0 | pass |
+| phase_margin | blocks.pm_min_deg (deg) | 50.211 | 48.338 | 50.623 | at least 50 | fail |
+| random_jitter | blocks.rj_ps (ps) |  |  |  | at most 2.5 | fail |
+| cold_start | blocks.cold_start_us (us) | 29.85 | 31.188 | 29.113 | at most 40 | pass |
+| supply_spur | blocks.supply_spur_dbc (dBc) | -48.328 | -46.139 | -47.404 | at most -40 | pass |
+| reference_spur | pump.ref_spur_dbc (dBc) | -81.45 | -75.9 | -73.19 | at most -42 | pass |
+| reference_spur_mismatch | pump.ref_spur_dbc (dBc) |  |  |  (8 samples, -79.82 to -67.53) | at most -42 | pass |
+| dtc_range | dtc.range_ps (ps) | 768.472 | 1087.56 | 527.186 | at least 500 | pass |
+| fractional_spur | dtc.frac_spur_dbc (dBc) |  |  |  | at most -40 | fail |
+| fractional_spur_mismatch | dtc.frac_spur_dbc (dBc) |  |  |  | at most -40 | fail |
+| lock_tt_settled | loop.settle_khz (kHz) | 0.508 |  |  | at most 20 | pass |
+| lock_tt_count | loop.count_errors () | 0.0 |  |  | at most 0 | pass |
+| lock_tt_sign | loop.sign_errors () | 0.0 |  |  | at most 0 | pass |
+| lock_settled | loop.settle_khz (kHz) | 0.508 | 5.805 | 0.016 | at most 20 | pass |
+| lock_count | loop.count_errors () | 0.0 | 0.0 | 0.0 | at most 0 | pass |
+| lock_sign | loop.sign_errors () | 0.0 | 0.0 | 0.0 | at most 0 | pass |
+| model_agreement | loop.model_error_pct (%) | 5.23 | 10.72 | 12.03 | at most 20 | pass |
+| power | loop.power_mw (mW) | 11.628 |  |  | at most 28 | pass |
+| logic_cases | logic.cases () | 27.0 |  |  | at least 6 | pass |
+| logic_failures | logic.failures () | 0.0 |  |  | at most 0 | pass |
+| logic_reset | logic.unknown_outputs () | 0.0 |  |  | at most 0 | pass |
+| flow_drc | flow.route_violations () |  |  |  | at most 0 | fail |
+| flow_setup_slow | flow.setup_slack_slow_ns (ns) |  |  |  | at least 0 | fail |
+| flow_hold_slow | flow.hold_slack_slow_ns (ns) |  |  |  | at least 0 | fail |
+| flow_setup_fast | flow.setup_slack_fast_ns (ns) |  |  |  | at least 0 | fail |
+| flow_hold_fast | flow.hold_slack_fast_ns (ns) |  |  |  | at least 0 | fail |
+| logic_power | flow.power_mw (mW) |  |  |  | at most 2 | fail |
+| start_offset | loop.start_offset_khz (kHz) | 420.0 | 522.4 | 56.8 | at most 100 | fail |
+
+bandwidth_low, bandwidth_high, phase_margin and cold_start are model figures; the other blocks, pump and dtc rows are schematic figures, and the loop rows come from the settling run, the transistor run and the model's comparison. random_jitter, fractional_spur and the flow rows are not measured yet (pending list). The planted faults: the logic's synchroniser on the rising edge raised logic_failures to 2, and R2 drawn at twice its length raised bw_max_mhz to 2.27 to 2.88 MHz.
+
 ### Loop
 
-The loop figures come from the loop bench (`make loop CORNER=...`, signoff bench `loop`), on schematics with junction areas and estimated wire loads; nothing is extracted yet and the phase-domain model is not written. The settling run uses the behavioural oscillator and dividers fitted to that corner's vco bench, with the DTC, PFD, pump, filter and bias on transistors. The transistor run has every analog block on transistors and the logic in d_cosim, and starts in lock from the vco bench and the LDO's loaded operating point. The two runs go side by side.
+The settling run uses the behavioural oscillator and dividers fitted to that corner's vco bench, with the DTC, PFD, pump, filter and bias on transistors. The transistor run has every analog block on transistors and the logic in d_cosim in warm start, driving every control itself, and starts in lock from the vco bench and the LDO's loaded operating point. The two runs go side by side.
 
-Figures from the clean-clone CI run of commit ffefc00 here (8 cores, the three corners at once; `signoff run` judged lock_tt_settled, lock_tt_count, lock_tt_sign, lock_settled, lock_count, lock_sign and power passed, 7 of 32 rows, and its last line was SIGNOFF OPEN, every failure being on the pending list). All are schematic figures.
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| lock band, lock voltage (V), gain (MHz/V) | 8, 0.8325, 78.1 | 7, 0.8079, 70.8 | 9, 0.9374, 84.8 |
+| phase error, cycles 0 to 3 (ps) | -0.95, 0.67, 4.30, 5.01 | 7.51, 16.94, 16.66, 16.52 | -3.37, -2.89, -1.56, -4.79 |
+| phase error, cycles 4 to 9, reference 100 ps late (ps) | -92.11, -87.54, -77.85, -69.34, -58.22, -49.53 | -84.21, -81.21, -76.12, -68.88, -61.67, -53.57 | -104.17, -102.25, -93.20, -86.69, -75.82, -68.94 |
+| start offset over cycles 0 to 3 (kHz) | -420.0 | -522.4 | +56.8 |
+| vreg in cycle 0 (V), drift to the last cycle (mV) | 1.19650, -0.84 | 1.17244, -0.02 | 1.22045, -1.84 |
+| residual after cancellation at the largest residue (ps) | -15.28 | -15.43 | -15.13 |
+| model_error_pct | 5.23 | 10.72 | 12.03 |
+| CPU: block decks and LDO / settling run / transistor run (s) | 228 / 1116 / 1163 | 207 / 1007 / 1125 | 229 / 1128 / 1455 |
+| CPU total (s), wall time (s) | 2507, 1301 | 2340, 1253 | 2812, 1599 |
 
-| Figure | tt | ss | ff | Limit |
-|---|---|---|---|---|
-| settle_khz, settling run (kHz) | 0.040 | 6.221 | 0.112 | at most 20 |
-| count_errors, transistor run | 0 | 0 | 0 | 0 |
-| sign_errors, transistor run | 0 | 0 | 0 | 0 |
-| phase error, cycles 0 to 3 (ps) | -1.11, -0.07, 0.37, 0.06 | 0.01, 0.87, -1.28, 0.98 | -3.62, -3.58, -4.83, -8.76 | |
-| phase error, cycles 4 to 9, reference 100 ps late (ps) | -99.39, -95.15, -86.80, -76.83, -65.14, -53.62 | -100.96, -95.00, -90.51, -79.28, -71.34, -57.93 | -110.09, -108.46, -100.38, -92.39, -81.18, -72.73 | |
-| start offset over cycles 0 to 3 (kHz) | -76.8 | -15.0 | +325.7 | at most 100 (planned row, not written) |
-| vreg in cycle 0 (V), drift to the last cycle (mV) | 1.19634, -1.08 | 1.17242, -0.14 | 1.21991, -1.78 | |
-| residual after cancellation at the largest residue (ps) | -17.37 | -19.51 | -16.72 | |
-| power_mw, transistor run | 11.682 | 10.042 | 13.288 | at most 28 at tt |
-| CPU: block benches and LDO / settling run / transistor run (s) | 222 / 1040 / 1239 | 201 / 1073 / 1323 | 218 / 1074 / 1496 | |
-| CPU total (s), wall time (s) | 2501, 1383 | 2598, 1456 | 2788, 1641 | 20 CPU-minutes a corner (plan, not met) |
-
-The whole CI run took 28 minutes of wall time and 132 CPU-minutes on 8 cores; signoff's spec check took 1641 s. The CPU figures are taken with six simulations sharing the machine; in a loop bench run at ff on commit ffefc00's code, with only its own settling run beside it, the ff transistor run took 1095 s.
+At ss the first cycle reads 7.5 ps and the next three 16.5 to 16.9 ps, so most of its start offset is a step into cycle 1 rather than a drift.
 
 ### Steps per oscillator cycle
 
@@ -60,38 +96,20 @@ The run also sets chgtol to 1e-13 C, from one comparison at ff on commit ffefc00
 
 ### Blocks
 
-Block figures come from each block's own testbench on the schematic (junction areas, estimated wire loads), run by `python3 benches/rundeck.py CORNER benches/BENCH.sp RUNDIR` at the three corners of the specification table. None of these benches is a signoff bench yet; the vco and dtc benches also run inside the loop bench. The vco figures are from the bench as it now stands, with vtune driven through R3 as the loop drives it (one run at each corner); the other rows are from the first cut's runs.
+Each block's own figures, with the run that made them, are in its note in `doc/blocks/`. The blocks bench of the CI run above also printed these (tt, ss, ff):
 
-| Block | Figure | tt | ss | ff | Budget |
-|---|---|---|---|---|---|
-| vco (vco bench, vtune through R3) | band low / high (MHz) | 2252 / 2705 | 2213 / 2689 | 2280 / 2711 | 2400 / 2483.5 covered |
-| | smallest band overlap (MHz) | 33.4 | 22.6 | 45.4 | at least 1 |
-| | gain in bands that reach a channel (MHz/V) | 72.4 to 80.9 | 62.7 to 68.0 | 78.7 to 87.6 | 68 to 92 |
-| | vtune load in the lock band (fF) | 605 | 525 | 689 | 500 to 900 |
-| | current from vreg (mA) | 3.03 | 2.57 | 3.48 | at most 3.5 |
-| | static pushing in the lock band (MHz/V) | -425 | -369 | -487 | |
-| ldo (ldo bench) | vreg at 4 mA (V) | 1.196 | 1.171 | 1.221 | 1.2 |
-| | dropout at 4 mA (mV) | 278 | 273 | 284 | at most 400 |
-| | rejection at 10 MHz (dB) | 28.5 | 29.2 | 27.1 | at least 20 |
-| | phase margin, worst load (deg) | 54.7 | 59.8 | 47.9 | at least 45 |
-| bias (bias bench) | icp, idtc (uA) | 20.01 | 17.24 | 23.79 | 20 at tt |
-| | Icp R2 / vbg | 0.4668 | 0.4662 | 0.4674 | constant |
-| | power (uW) | 197 | 170 | 231 | at most 300 |
-| lo_buffer, prescaler (prescaler bench) | LO duty (%) | 50.6 | 51.1 | 49.6 | 45 to 55 |
-| | LO buffer power at 2.44 GHz (mW) | 4.76 | 4.40 | 4.93 | at most 5 |
-| | prescaler fmax (MHz) | 4800 | 3700 | over 5600 | 2840 |
-| counters (divider bench, whole chain) | ratio errors | 0 | 0 | 0 | 0 |
-| | latency skew, ratio 30 against 31 (ps) | 0.002 | 0.002 | 0.002 | at most 1 |
-| | counters power (mW) | 0.244 | 0.220 | 0.275 | at most 0.8 |
-| dtc (dtc bench) | range, code 0 to 1023 (ps) | 764.4 | 1078.7 | 525.9 | at least 500 |
-| | bow (ps) | 1.30 | 1.21 | 0.92 | at most 1.5 |
-| | power (uW) | 428 | 349 | 534 | at most 500 |
-| pfd, pump (pump bench) | up / down at out 0.9 V (uA) | 259.6 / 259.6 | 258.6 / 258.6 | 260.1 / 260.2 | 260 |
-| | worst up/down mismatch, 0.4 V to vdd - 0.4 V (%) | 0.16 | 0.12 | 0.23 | at most 1 |
-| | reset pulse (ps) | 219 | 292 | 182 | 150 to 250 |
-| | arbiter offset (ps) | -0.04 | +0.04 | -0.04 | |
-| | pump power (mW) | 0.587 | 0.553 | 0.621 | at most 0.6 |
-
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| static pushing in the lock band (MHz/V) | -425.3 | -368.5 | -487.0 |
+| LDO dropout at 4 mA (V), stack margin (V) | 0.278, 0.098 | 0.273, 0.103 | 0.284, 0.092 |
+| LDO ripple gain at 10 MHz | 0.0158 | 0.0150 | 0.0183 |
+| LDO output noise, worst 1 to 10 MHz (nV/rtHz) | 16.9 | 13.9 | 21.1 |
+| LDO start-up to 1 % (us) | 3.51 | 5.03 | 2.20 |
+| vtune_window thresholds, low rising / high falling (V) | 0.397 / 1.397 | 0.377 / 1.328 | 0.417 / 1.467 |
+| vtune_window current (uA) | 5.62 | 4.79 | 6.79 |
+| divider's highest passing trial (MHz) | 3500 | 3500 | 3500 |
+| supply spur deviation (kHz) | 76.7 | 98.6 | 85.3 |
+| CPU of the blocks bench (s) | 400 | 384 | 421 |
 
 ## Running it
 
@@ -102,6 +120,6 @@ make loop CORNER=tt
 make test
 ```
 
-The project needs `signoff`, the group's sign-off tool, on the PATH, with ngspice 45, Verilator, Icarus Verilog and the SKY130 kit under `$PDK_ROOT`. `make test` runs pytest and then `signoff run signoff/synth.toml` whole. Only a last line of `SIGNOFF PASS` from that run is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list `signoff/pending`, which CI prints before the run.
+`make blocks CORNER=ss` (also `make model`) runs the block decks at one corner and prints the model's band, loop and cold-start rows, and `make logic` runs the logic bench. The project needs `signoff`, the group's sign-off tool, on the PATH, with ngspice 45, Verilator, Icarus Verilog and the SKY130 kit under `$PDK_ROOT`. `make test` runs pytest and then `signoff run signoff/synth.toml` whole. Only a last line of `SIGNOFF PASS` from that run is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list `signoff/pending`, which CI prints before the run.
 
 `make loop-full CORNER=tt` locks the whole transistor loop from a 100 ps phase error. It is outside CI because of its run time, which is recorded in `doc/loop_full.md`.
