@@ -22,7 +22,7 @@ Every block is a hand-written SPICE subcircuit in `circuits/` on the kit's devic
 
 ## Results
 
-Every figure below comes from the clean-clone CI run of commit acdd6de here (8 cores; `.ci/run` took 36.4 minutes of wall time and 191 CPU-minutes, of which signoff's spec check took 1931 s and its planted faults 158 s). Its last line was SIGNOFF OPEN: 21 of 33 specification rows passed, both planted faults were caught, and every failure is on the pending list. The loop, pump, dtc and blocks decks run on schematics with junction areas and estimated wire loads; nothing is extracted yet. Rows marked model come from the phase-domain model fitted to that corner's block decks in the same bench.
+Every figure below comes from the clean-clone CI run of commit acdd6de here (8 cores; `.ci/run` took 36.4 minutes of wall time and 191 CPU-minutes, of which signoff's spec check took 1931 s and its planted faults 158 s). The clean-clone CI run of bc148b2, whose code is the same, gave the same figures and verdict in 44.3 minutes and 239 CPU-minutes. Its last line was SIGNOFF OPEN: 21 of 33 specification rows passed, both planted faults were caught, and every failure is on the pending list. The loop, pump, dtc and blocks decks run on schematics with junction areas and estimated wire loads; nothing is extracted yet. Rows marked model come from the phase-domain model fitted to that corner's block decks in the same bench.
 
 | Row | Figure (unit) | tt | ss | ff | Limit | Verdict |
 |---|---|---|---|---|---|---|
