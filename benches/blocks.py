@@ -1,13 +1,12 @@
 """Blocks bench at one corner: the block decks in their steady state, then the model."""
 import argparse
-import concurrent.futures
 import os
 import sys
 import time
 from pathlib import Path
 
 from benches import rundeck, supply_spur
-from benches.loop import FATAL, BenchError, figures
+from benches.loop import BenchError, run_decks
 from model import bands, cold_start, loop_gain
 from model.figures import ModelInputError
 
@@ -32,21 +31,6 @@ def divider_deck(rundir):
     rundir.mkdir(parents=True, exist_ok=True)
     (rundir / "divider.sp").write_text(text)
     return rundir / "divider.sp"
-
-
-def run_decks(decks, corner, workdir, core):
-    """Each deck in its own folder, side by side; figures and CPU seconds of each."""
-    results, spent = {}, {}
-    with concurrent.futures.ThreadPoolExecutor(max_workers=len(decks)) as pool:
-        jobs = {name: pool.submit(rundeck.run, deck, workdir / name, corner, core) for name, deck in decks.items()}
-        for name, job in jobs.items():
-            code, log, seconds = job.result()
-            text = log.read_text()
-            if code != 0 or FATAL.search(text):
-                raise BenchError(f"deck {name} failed, see {log}")
-            results[name] = figures(text)
-            spent[name] = seconds
-    return results, spent
 
 
 def need(values, name, deck):

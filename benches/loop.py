@@ -466,7 +466,7 @@ def unknown_nodes(outputs, nodes):
     """Voltages among outputs whose node the operating point does not know."""
     known = {name.lower() for name in nodes}
     return [name for name in outputs
-            if name.startswith("v(") and name[2:-1].lower() not in known and "xvar_" not in name]
+            if name.startswith("v(") and name[2:-1].lower() not in known]
 
 
 def transistor_deck(fit, gain, vdd, library, start, outputs, cycles, step_cycle, initial_error,
@@ -795,21 +795,26 @@ def analyse_transistor(rundir, outputs, vdd, expected_reference, held, step_cycl
 
 # block benches
 
-def block_benches(corner, workdir, core):
-    """vco, dtc, filter and pump current at the corner, side by side, one ngspice each."""
-    names = ["vco", "dtc", "loop_filter", "pump_current"]
-    with concurrent.futures.ThreadPoolExecutor(max_workers=len(names)) as pool:
-        jobs = {name: pool.submit(rundeck.run, ROOT / f"benches/{name}.sp", workdir / name, corner, core)
-                for name in names}
-        results, spent = {}, 0.0
+def run_decks(decks, corner, workdir, core):
+    """Each deck in its own folder, side by side, one ngspice each; figures and CPU seconds of each."""
+    results, spent = {}, {}
+    with concurrent.futures.ThreadPoolExecutor(max_workers=len(decks)) as pool:
+        jobs = {name: pool.submit(rundeck.run, deck, workdir / name, corner, core) for name, deck in decks.items()}
         for name, job in jobs.items():
             code, log, seconds = job.result()
-            spent += seconds
             text = log.read_text()
             if code != 0 or FATAL.search(text):
-                raise BenchError(f"bench {name} failed, see {log}")
+                raise BenchError(f"deck {name} failed, see {log}")
             results[name] = figures(text)
+            spent[name] = seconds
     return results, spent
+
+
+def block_benches(corner, workdir, core):
+    """vco, dtc, filter and pump current at the corner."""
+    names = ["vco", "dtc", "loop_filter", "pump_current"]
+    results, spent = run_decks({name: ROOT / f"benches/{name}.sp" for name in names}, corner, workdir, core)
+    return results, sum(spent.values())
 
 
 def report_settle(result):
