@@ -29,7 +29,9 @@ SETTLE_CYCLES = 224
 TRANSISTOR_CYCLES = 10
 STEP_CYCLE = 4
 STEPS_PER_CYCLE = 100
-START_SETTLE = 6e-9
+START_SETTLE = 24e-9
+# the oscillator's frequency is read over one divider period ending here, with the filter held
+TRIM_AT = 21e-9
 
 # ngspice also prints "Error:" for a model expression that overflows during a Newton
 # iteration it then recovers from, so only these lines mean a run has failed
@@ -521,6 +523,16 @@ def transistor_deck(fit, gain, vdd, library, start, outputs, cycles, step_cycle,
         "rhold vreg_hold xtop.vreg 1",
         "",
     ]
+    if not first_pass:
+        lines += [
+            "* filter held at the lock voltage while the oscillator starts, then moved by the",
+            "* frequency error it shows, and released with select",
+            f"vstart_cp start_cp 0 {fit['vlock']:.5f}",
+            "rstart_cp start_cp xtop.xcore.cp 1",
+            f"vstart_mid start_mid 0 {fit['vlock']:.5f}",
+            "rstart_mid start_mid xtop.xcore.xfilter.mid 1",
+            "",
+        ]
     if first_pass:
         lines.append("* controls that the logic holds through the run, pinned for the operating point")
         for name in HELD:
@@ -590,10 +602,33 @@ def transistor_deck(fit, gain, vdd, library, start, outputs, cycles, step_cycle,
         *(["op", "print all", "quit"] if first_pass else []),
         "save v(ref_src) i(vhold) " + " ".join(outputs),
         "",
-        "* start-up with the reference following the DTC output, up to the fall of the first",
-        f"* DTC edge that rises after {START_SETTLE * 1e9:.0f} ns",
-        f"stop when time > {START_SETTLE:.4e} when v(xtop.xcore.dtcout) < {0.1 * vdd:.4f}",
+        "* start-up with the reference following the DTC output and the filter held",
+        f"stop when time > {TRIM_AT:.4e}",
         "run",
+        "delete all",
+        "",
+        "* The vco bench's tuning curve misses the run's own loads and steps by a few hundred",
+        "* kHz, so the held filter is moved by the frequency error over one divider period.",
+        "let trim_from = -1",
+        "let trim_to = -1",
+        "let tank = v(xtop.outp) - v(xtop.outn)",
+        f"let trim_window = time[length(time) - 1] - {(reset_ratio + 1.5) / (CHANNEL_MHZ * 1e6):.6e}",
+        "meas tran trim_from when tank=0 rise=1 td=$&trim_window",
+        f"meas tran trim_to when tank=0 rise={reset_ratio + 1} td=$&trim_window",
+        "if trim_from < 0 | trim_to < 0",
+        "  echo \"start-up measures failed\"",
+        "  quit",
+        "end",
+        f"let start_khz = ({reset_ratio} / (trim_to - trim_from) - {CHANNEL_MHZ * 1e6:.6e}) / 1e3",
+        f"let start_tune = {fit['vlock']:.6f} - start_khz * 1e3 / {fit['gain']:.6e}",
+        "echo \"start_trim_khz = $&start_khz\"",
+        "echo \"start_tune_v = $&start_tune\"",
+        "alter vstart_cp dc = $&start_tune",
+        "alter vstart_mid dc = $&start_tune",
+        "",
+        f"* on to the fall of the first DTC edge that rises after {START_SETTLE * 1e9:.0f} ns",
+        f"stop when time > {START_SETTLE:.4e} when v(xtop.xcore.dtcout) < {0.1 * vdd:.4f}",
+        "resume",
         "delete all",
         f"stop when v(xtop.xcore.dtcout) > {0.9 * vdd:.4f}",
         "resume",
@@ -641,6 +676,8 @@ def transistor_deck(fit, gain, vdd, library, start, outputs, cycles, step_cycle,
         "alter vrelease dc = $&release_edge",
         "alter vselect dc = 1",
         "alter rhold = 1e12",
+        "alter rstart_cp = 1e12",
+        "alter rstart_mid = 1e12",
         "stop when time > $&end_time",
         "resume",
         "wrdata transistor.txt " + " ".join(outputs),
@@ -725,7 +762,7 @@ def transistor_run(fit, gain, vdd, corner, workdir, core, library, start, cycles
     text, seconds = run_deck(rundir / "transistor.sp", rundir, corner, core)
     spent += seconds
     schedule = figures(text)
-    for key in ("first_edge_s", "second_edge_s", "path_delay_s", "spacing_s"):
+    for key in ("first_edge_s", "second_edge_s", "path_delay_s", "spacing_s", "start_trim_khz", "start_tune_v"):
         if key not in schedule:
             raise BenchError(f"the transistor run printed no {key}")
     expected = ([schedule["first_edge_s"]]
@@ -843,6 +880,8 @@ def report_transistor(result):
     schedule = result["schedule"]
     print(f"transistor run: anchor {schedule['anchor_s'] * 1e9:.3f} ns, DTC edges "
           f"{schedule['spacing_s'] * 1e9:.4f} ns apart in reset, reference path {schedule['path_delay_s'] * 1e12:.1f} ps")
+    print(f"start-up: oscillator {schedule['start_trim_khz']:+.1f} kHz off the channel with the filter held at the "
+          f"lock voltage, filter moved to {schedule['start_tune_v']:.5f} V")
     print("  cycle  error_ps  charge_fC  residue  vreg_V")
     vreg = list(result["vreg_means"]) + [float("nan")]
     for n, (error, charge, residue) in enumerate(zip(result["errors"], result["charges"], result["residues"])):
