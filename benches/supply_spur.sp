@@ -37,7 +37,7 @@ vtune_src filter_out 0 0.9
 xr3 filter_out vtune 0 sky130_fd_pr__res_high_po w=1.41 l=3.1
 
 * oscillator, coil and LO buffer with their loads
-xvco vreg 0 vtune b0 b1 b2 b3 outp outn vco
+xvco vdd vreg 0 vtune b0 b1 b2 b3 outp outn vco
 xcoil outp outn coil
 xlo vdd 0 outp outn lop lon ck lo_buffer
 xload_p lop 0 sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5

@@ -21,50 +21,52 @@ xbias_n switch_n bit_n vss sky130_fd_pr__res_xhigh_po_0p35 l=5
 .ends vco_bank_bit
 
 
-.subckt vco vreg vss vtune b0 b1 b2 b3 outp outn
+.subckt vco vdd vreg vss vtune b0 b1 b2 b3 outp outn
 
 * cross-coupled pairs
-xcore_np outp outn tail vss sky130_fd_pr__nfet_01v8_lvt w=400 l=0.15 nf=40 ad=58 as=58 pd=423.2 ps=423.2 $ lvt near gm/ID 20, 1.5 mA at rest gives start-up margin 2.3 or more at ss
+xcore_np outp outn tail vss sky130_fd_pr__nfet_01v8_lvt w=400 l=0.15 nf=40 ad=58 as=58 pd=423.2 ps=423.2 $ lvt near gm/ID 20, 1.5 mA at rest gives start-up margin 2.2 or more at ss
 xcore_nn outn outp tail vss sky130_fd_pr__nfet_01v8_lvt w=400 l=0.15 nf=40 ad=58 as=58 pd=423.2 ps=423.2 $ as xcore_np
 xcore_pp outp outn vreg vreg sky130_fd_pr__pfet_01v8_lvt w=400 l=0.35 nf=40 ad=58 as=58 pd=423.2 ps=423.2 $ lvt at its minimum length, as wide as the nfet for an output common mode near 0.71 V
 xcore_pn outn outp vreg vreg sky130_fd_pr__pfet_01v8_lvt w=400 l=0.35 nf=40 ad=58 as=58 pd=423.2 ps=423.2 $ as xcore_pp
 
 * tail
-xtail_a tail vss vss sky130_fd_pr__res_high_po_5p73 l=1.5 $ 158 ohm, two in parallel hold vreg current to 2.6 to 3.5 mA over the corners
-xtail_b tail vss vss sky130_fd_pr__res_high_po_5p73 l=1.5 $ as xtail_a
+xtail_a tail vss vss sky130_fd_pr__res_high_po_5p73 l=1.65 $ 166 ohm, two in parallel hold vreg current to 2.5 to 3.5 mA over the corners
+xtail_b tail vss vss sky130_fd_pr__res_high_po_5p73 l=1.65 $ as xtail_a
 xtail_c tail vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF, under 20 ohm at the second harmonic
 
 * varactor bias
-* Group A is biased at 0.83 vreg and group B at vreg. Their C-V curves overlap into a wide
-* slope, which keeps the gain at 0.9 V inside 68 to 92 MHz/V at every corner although
-* the varactor curve moves by about 0.15 V either way between the corners.
-xdivider_top vreg bias_a vss sky130_fd_pr__res_xhigh_po_0p35 l=6 $ 1.0 V from 1.2 V, 6 uA with xdivider_bottom
-xdivider_bottom bias_a vss vss sky130_fd_pr__res_xhigh_po_0p35 l=30
-xbias_filter bias_a vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF, pole near 3 MHz for divider noise
+* Group A is biased from vreg and group B from vdd, 0.8 V apart, so that their C-V slopes
+* together cover the vtune range. Group B follows vdd, as the top of that range does.
+xdivider_top vreg bias_a vss sky130_fd_pr__res_xhigh_po_0p35 l=11 $ 0.76 V from 1.2 V, 5 uA with xdivider_bottom
+xdivider_bottom bias_a vss vss sky130_fd_pr__res_xhigh_po_0p35 l=19
+xbias_filter bias_a vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF, pole near 1.7 MHz for divider noise
+xdivider_b_top vdd bias_b vss sky130_fd_pr__res_xhigh_po_0p35 l=8 $ 0.88 vdd, 1.59 V at tt, 4 uA with xdivider_b_bottom
+xdivider_b_bottom bias_b vss vss sky130_fd_pr__res_xhigh_po_0p35 l=59
+xbias_b_filter bias_b vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF, pole near 1.7 MHz ahead of the gate poles for vdd ripple
 
 * varactors, group A
-xcouple_ap outp var_ap sky130_fd_pr__cap_mim_m3_1 w=44.6 l=44.6 $ 4 pF, 20x the varactor so vtune moves the gate by only 5 percent
-xcouple_an outn var_an sky130_fd_pr__cap_mim_m3_1 w=44.6 l=44.6 $ as xcouple_ap
-xvar_ap var_ap vtune vss sky130_fd_pr__cap_var_hvt w=5 l=0.5 vm=15 $ with group B, 83 MHz/V at 2.44 GHz
-xvar_an var_an vtune vss sky130_fd_pr__cap_var_hvt w=5 l=0.5 vm=15 $ as xvar_ap
-xgate_ap var_ap bias_a vss sky130_fd_pr__res_xhigh_po_0p35 l=105 $ 600 k, gate pole near 60 kHz, far below the loop bandwidth
+xcouple_ap outp var_ap sky130_fd_pr__cap_mim_m3_1 w=50.2 l=50.2 $ 5.1 pF, 20x the varactor so vtune moves the gate by only 5 percent
+xcouple_an outn var_an sky130_fd_pr__cap_mim_m3_1 w=50.2 l=50.2 $ as xcouple_ap
+xvar_ap var_ap vtune vss sky130_fd_pr__cap_var_hvt w=5 l=0.5 vm=19 $ with group B, 80 MHz/V near 2.44 GHz from 0.4 V to vdd - 0.4 V
+xvar_an var_an vtune vss sky130_fd_pr__cap_var_hvt w=5 l=0.5 vm=19 $ as xvar_ap
+xgate_ap var_ap bias_a vss sky130_fd_pr__res_xhigh_po_0p35 l=105 $ 600 k, gate pole near 50 kHz, far below the loop bandwidth
 xgate_an var_an bias_a vss sky130_fd_pr__res_xhigh_po_0p35 l=105 $ as xgate_ap
 
 * varactors, group B
-xcouple_bp outp var_bp sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 $ 2 pF, as xcouple_ap
-xcouple_bn outn var_bn sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 $ as xcouple_bp
-xvar_bp var_bp vtune vss sky130_fd_pr__cap_var_hvt w=5 l=0.5 vm=8 $ about half of group A, lifts the ss gain at 0.9 V
-xvar_bn var_bn vtune vss sky130_fd_pr__cap_var_hvt w=5 l=0.5 vm=8 $ as xvar_bp
-xgate_bp var_bp vreg vss sky130_fd_pr__res_xhigh_po_0p35 l=105 $ as xgate_ap
-xgate_bn var_bn vreg vss sky130_fd_pr__res_xhigh_po_0p35 l=105 $ as xgate_ap
+xcouple_bp outp var_bp sky130_fd_pr__cap_mim_m3_1 w=51.5 l=51.5 $ 5.3 pF, as xcouple_ap
+xcouple_bn outn var_bn sky130_fd_pr__cap_mim_m3_1 w=51.5 l=51.5 $ as xcouple_bp
+xvar_bp var_bp vtune vss sky130_fd_pr__cap_var_hvt w=5 l=0.5 vm=20 $ slightly more than group A, lifts the top of the range at ss
+xvar_bn var_bn vtune vss sky130_fd_pr__cap_var_hvt w=5 l=0.5 vm=20 $ as xvar_bp
+xgate_bp var_bp bias_b vss sky130_fd_pr__res_xhigh_po_0p35 l=105 $ as xgate_ap
+xgate_bn var_bn bias_b vss sky130_fd_pr__res_xhigh_po_0p35 l=105 $ as xgate_ap
 
 * varactor well
 * The varactor model leaves out the junction between its n-well and the substrate, which
 * loads vtune. A substrate diode of the common well's estimated size stands in for it.
-xwell vss vtune sky130_fd_pr__model__parasitic__diode_ps2dn area=570 perim=96 $ one well for all 46 varactors, about 22 x 26 um
+xwell vss vtune sky130_fd_pr__model__parasitic__diode_ps2dn area=1008 perim=128 $ one well for all 78 varactors, about 28 x 36 um
 
 * fixed tank capacitor
-xfixed outp outn sky130_fd_pr__cap_mim_m3_1 w=16.2 l=16.2 $ 0.53 pF across the tank puts band 0 at 2.70 GHz
+xfixed outp outn sky130_fd_pr__cap_mim_m3_1 w=14.24 l=14.24 $ 0.41 pF across the tank puts band 8 near 2.45 GHz at 0.9 V
 
 * band bank, binary from b0
 xbit0 vreg vss b0 outp outn vco_bank_bit cap_w=7.13 sw_w=16 sw_nf=2 $ 0.1 pF a side, 24 MHz a step near 2.44 GHz; switch 48 ohm, Q near 27

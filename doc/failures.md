@@ -151,3 +151,9 @@ The model gives a smallest bandwidth of 0.548 MHz at tt (0.429 at ss, 0.674 at f
 ## Reworked oscillator kept out of the loop
 
 A current-biased core (nfet pair cross-coupled at DC on vss, pfet pair with AC-coupled gates and a replica bias, a pfet tail from a weak-inversion reference) meets the pushing, start-up and current budgets at its own bench: -42 to -50 MHz/V at 10 MHz, a start-up gain of 2.17 to 3.35 and at most 3.00 mA at tt, ss, ff and both crossings. In the blocks bench at tt its gain falls to 21 MHz/V at vtune 0.43 V in band 8, which a channel at 2412 MHz uses, so the model's phase margin drops to 46.1° and the smallest bandwidth to 0.46 MHz. In loop bench runs at the three corners (development) the transistor run started 291, 567 and 1048 kHz off lock, vreg sagged 2 to 5 mV over the run because the LDO's start load missed the running core by 8 to 19 uA, and ff had one sign error at 5.9 ps. The core stays on its own branch, the first cut stays in main, and the failures of the first cut (pushing, start at ss and -40 °C, current at ff, 85 °C, 1.71 V) stay open.
+
+## Oscillator gain collapsed near vdd - 0.4 V
+
+In the first cut the gain of band 8 at tt fell from 76 MHz/V at vtune 0.9 V to 23 MHz/V at 1.4 V, which gave the smallest loop bandwidths of the entry "Loop bandwidth under 1 MHz in bands that reach a channel at high vtune". The kit varactor's capacitance changes only between a gate-to-well voltage of about -0.1 V and +0.6 V, and with the gates biased at 1.0 V and 1.2 V no group had its slope above vtune 1.2 V. The varactors are now two groups of 19 and 20 units a side, biased at 0.63 vreg and 0.88 vdd, so the upper group's slope follows the top of the vtune range with vdd. The gain at the lock points is 70 to 89 MHz/V at tt, 65 to 93 MHz/V at ss and 71 to 87 MHz/V at ff, and the model puts the bandwidth at 1.22 to 1.60, 1.07 to 1.62 and 1.27 to 1.57 MHz with at least 54.9° of phase margin (vco bench at each corner).
+
+Two side effects had to be dealt with. The vtune load doubled to about 1.2 pF, and with R3 in front of it the vco bench timed its levels while vtune was still settling, which read the 0.4 V level 7 MHz above its settled value. The bench now closes 100 ohm across R3 for the first 0.7 ns of each level. The added varactor loss also raised the ff current to 3.52 mA, so the tail resistors are 10 % longer. Together the two lower the start-up margin at ss, 85 °C from 2.3 to 2.2. Closed.
