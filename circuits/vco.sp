@@ -38,10 +38,10 @@ xtail_c tail vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF, under 20 ohm at 
 * Group A is biased from vreg and group B from vdd, 0.8 V apart, so that their C-V slopes
 * together cover the vtune range. Group B follows vdd, as the top of that range does.
 xdivider_top vreg bias_a vss sky130_fd_pr__res_xhigh_po_0p35 l=11 $ 0.76 V from 1.2 V, 5 uA with xdivider_bottom
-xdivider_bottom bias_a vss vss sky130_fd_pr__res_xhigh_po_0p35 l=19
+xdivider_bottom bias_a vss vss sky130_fd_pr__res_xhigh_po_0p35 l=19 $ 19 of 30 um to vss for 0.63 vreg
 xbias_filter bias_a vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF, pole near 1.7 MHz for divider noise
 xdivider_b_top vdd bias_b vss sky130_fd_pr__res_xhigh_po_0p35 l=8 $ 0.88 vdd, 1.59 V at tt, 4 uA with xdivider_b_bottom
-xdivider_b_bottom bias_b vss vss sky130_fd_pr__res_xhigh_po_0p35 l=59
+xdivider_b_bottom bias_b vss vss sky130_fd_pr__res_xhigh_po_0p35 l=59 $ 59 of 67 um to vss for 0.88 vdd
 xbias_b_filter bias_b vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF, pole near 1.7 MHz ahead of the gate poles for vdd ripple
 
 * varactors, group A

@@ -46,7 +46,7 @@ For example, band 8 at tt (vco bench) gives these gains between the bench's leve
 |---|---|---|---|---|---|---|
 | Gain (MHz/V) | 81 | 78 | 74 | 76 | 81 | 81 |
 
-The coupling MIMs are about 20 times the varactor, so a vtune step moves the gate by only 5 percent. The gate networks have their poles near 50 kHz, well below the loop bandwidth, so the loop sees the same gain as the bench, which steps vtune and measures within a few nanoseconds. Each divider has a 1.8 pF MIM at its tap, which with the divider's own resistance puts a pole near 1.7 MHz ahead of the gate pole. Ripple on vdd therefore reaches group B's gates about 60 dB down at 10 MHz, and the supply spur bench gives -48.5 dBc at tt.
+The coupling MIMs are about 20 times the varactor, so a vtune step moves the gate by only 5 percent. The gate networks have their poles near 50 kHz, well below the loop bandwidth, so the loop sees the same gain as the bench, which steps vtune and measures within a few nanoseconds. Each divider has a 1.8 pF MIM at its tap, which with the divider's own resistance puts a pole near 1.7 MHz ahead of the gate pole. Ripple on vdd therefore reaches group B's gates about 60 dB down at 10 MHz, and the supply spur bench gives -48.5, -46.5 and -47.8 dBc at tt, ss and ff.
 
 The gate swings by up to about 0.45 V around its bias, and the oxide sees at most 1.64 V (group B at vtune 0.4 V, ff) and -1.28 V (group A at vdd - 0.4 V, ff), inside the 1.8 V rating. The vco bench prints both extremes over all bands.
 
