@@ -394,6 +394,9 @@ def lock_current(vco, band, vtune):
     return float(np.interp(vtune, volts, amperes))
 
 
+SLOPE_CURRENT = 10e-6
+
+
 def ldo_start(vco, vdd, corner, workdir, core, steps=STEPS_PER_CYCLE):
     """vreg, the pass device's gate and the lock fit, each consistent with the others.
 
@@ -416,7 +419,19 @@ def ldo_start(vco, vdd, corner, workdir, core, steps=STEPS_PER_CYCLE):
         if "vreg" not in values or "gate" not in values:
             raise BenchError("the ldo start printed no vreg or gate")
         fit = oscillator_fit(vco, vdd, values["vreg"], steps)
-    return values["vreg"], values["gate"], fit, spent
+
+    # the gate's move for a little more load, which corrects the start by the current that held vreg
+    rundir = prepare_loop_folder(workdir / "ldo_start_slope", corner)
+    (rundir / "ldo_start.sp").write_text(ldo_start_deck(
+        lock_current(vco, band, fit["vlock"]) + SLOPE_CURRENT, vco["ivreg_slope_ma_per_v"] * 1e-3,
+        bench_vreg(vco, band)))
+    text, seconds = run_deck(rundir / "ldo_start.sp", rundir, corner, core)
+    spent += seconds
+    loaded = figures(text.replace("v(vreg)", "vreg").replace("v(xldo.gate)", "gate"))
+    if "gate" not in loaded:
+        raise BenchError("the ldo start printed no gate")
+    gate_per_amp = (loaded["gate"] - values["gate"]) / SLOPE_CURRENT
+    return (values["vreg"], values["gate"], gate_per_amp), fit, spent
 
 
 # The transistor run is one ngspice session. During a start-up of START_SETTLE and a little
@@ -473,7 +488,7 @@ def unknown_nodes(outputs, nodes):
 
 def transistor_deck(fit, gain, vdd, library, start, outputs, cycles, step_cycle, initial_error,
                     steps=STEPS_PER_CYCLE, nodes=None, first_pass=False):
-    vreg, gate = start
+    vreg, gate, gate_per_amp = start
     step = run_step(steps=steps)
     held = held_levels(fit["band"])
     bits = {"band": fit["band"], "gain": gain, "blee": BLEED_ZERO, "ctrl": WARM_START}
@@ -531,6 +546,9 @@ def transistor_deck(fit, gain, vdd, library, start, outputs, cycles, step_cycle,
             "rstart_cp start_cp xtop.xcore.cp 1",
             f"vstart_mid start_mid 0 {fit['vlock']:.5f}",
             "rstart_mid start_mid xtop.xcore.xfilter.mid 1",
+            "* the LDO's gate is held beside vreg, and moved by the current that held vreg",
+            f"vstart_gate start_gate 0 {gate:.6f}",
+            "rstart_gate start_gate xtop.xldo.gate 1",
             "",
         ]
     if first_pass:
@@ -625,6 +643,12 @@ def transistor_deck(fit, gain, vdd, library, start, outputs, cycles, step_cycle,
         "echo \"start_tune_v = $&start_tune\"",
         "alter vstart_cp dc = $&start_tune",
         "alter vstart_mid dc = $&start_tune",
+        "meas tran start_hold avg i(vhold) from=$&trim_from to=$&trim_to",
+        f"let start_gate = {gate:.6f} - start_hold * {gate_per_amp:.6e}",
+        "let start_hold_ua = -start_hold * 1e6",
+        "echo \"start_hold_ua = $&start_hold_ua\"",
+        "echo \"start_gate_v = $&start_gate\"",
+        "alter vstart_gate dc = $&start_gate",
         "",
         f"* on to the fall of the first DTC edge that rises after {START_SETTLE * 1e9:.0f} ns",
         f"stop when time > {START_SETTLE:.4e} when v(xtop.xcore.dtcout) < {0.1 * vdd:.4f}",
@@ -678,6 +702,7 @@ def transistor_deck(fit, gain, vdd, library, start, outputs, cycles, step_cycle,
         "alter rhold = 1e12",
         "alter rstart_cp = 1e12",
         "alter rstart_mid = 1e12",
+        "alter rstart_gate = 1e12",
         "stop when time > $&end_time",
         "resume",
         "wrdata transistor.txt " + " ".join(outputs),
@@ -907,7 +932,8 @@ def main(argv=None):
     vco, dtc = blocks["vco"], blocks["dtc"]
     if "lsb_ps" not in dtc:
         raise BenchError("the dtc bench printed no lsb_ps")
-    vreg, gate, fit, cpu_ldo = ldo_start(vco, vdd, corner, workdir, args.core, args.steps)
+    start, fit, cpu_ldo = ldo_start(vco, vdd, corner, workdir, args.core, args.steps)
+    vreg, gate, _ = start
     behavioural_fit = oscillator_fit(vco, vdd, vreg, steps=None)
     gain = gain_register(dtc["lsb_ps"] * 1e-12)
     print(f"corner {corner}: band {fit['band']}, lock at vtune {fit['vlock']:.4f} V, "
@@ -918,7 +944,7 @@ def main(argv=None):
 
     if args.full:
         cycles = args.cycles or 160
-        result = transistor_run(fit, gain, vdd, corner, workdir, args.core, library, (vreg, gate),
+        result = transistor_run(fit, gain, vdd, corner, workdir, args.core, library, start,
                                 cycles=cycles, step_cycle=cycles, initial_error=PHASE_STEP,
                                 steps=args.steps, name="transistor_full")
         report_transistor(result)
@@ -931,7 +957,7 @@ def main(argv=None):
         settle_job = pool.submit(settling_run, behavioural_fit, gain / 256, vdd, corner, workdir, args.core,
                                  args.cycles or SETTLE_CYCLES)
         transistor_job = pool.submit(transistor_run, fit, gain, vdd, corner, workdir, args.core, library,
-                                     (vreg, gate), steps=args.steps)
+                                     start, steps=args.steps)
         settle = settle_job.result()
         result = transistor_job.result()
 

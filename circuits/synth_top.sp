@@ -63,7 +63,7 @@ xbuf_s1 l_s1 vss vss vdd vdd s1 sky130_fd_sc_hd__buf_2
 
 * oscillator on its own regulated supply
 xldo vdd vss vbg ibn en vreg ldo
-xvco vreg vss vtune b0 b1 b2 b3 outp outn vco
+xvco vdd vreg vss vtune b0 b1 b2 b3 outp outn vco
 xcoil outp outn coil
 
 * buffer, prescaler and counters

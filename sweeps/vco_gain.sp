@@ -21,7 +21,7 @@ vtune_src vtune 0 pwl(0 0.3 10n 0.3 10.1n 0.35 14.2n 0.35 14.3n 0.4 18.4n 0.4 18
 + 81.4n 1.15 81.5n 1.2 85.6n 1.2 85.7n 1.25 89.8n 1.25 89.9n 1.3 94n 1.3 94.1n 1.35 98.2n 1.35 98.3n 1.4 102.4n 1.4 102.5n 1.45
 + 106.6n 1.45 106.7n 1.5)
 
-xvco vreg 0 vtune b0 b1 b2 b3 outp outn vco
+xvco vdd vreg 0 vtune b0 b1 b2 b3 outp outn vco
 xcoil outp outn coil
 xlo vdd 0 outp outn lop lon ck lo_buffer
 xload_p lop 0 sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5

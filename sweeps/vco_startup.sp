@@ -17,7 +17,7 @@ vbit1 b1 0 0
 vbit2 b2 0 0
 vbit3 b3 0 0
 
-xvco vreg 0 vtune b0 b1 b2 b3 outp outn vco
+xvco vdd vreg 0 vtune b0 b1 b2 b3 outp outn vco
 xlo vdd 0 outp outn lop lon ck lo_buffer
 xload_p lop 0 sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
 xload_n lon 0 sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5

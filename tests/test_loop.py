@@ -133,7 +133,7 @@ def test_operating_point_keeps_node_voltages_only():
 
 def test_first_pass_holds_the_filter_at_lock_and_the_pfd_in_reset():
     fit = loop.oscillator_fit(bench(), 1.8, steps=None)
-    args = (fit, 1753, 1.8, "lib.so", (1.197, 0.64), loop.transistor_outputs(), 10, 4, 0.0)
+    args = (fit, 1753, 1.8, "lib.so", (1.197, 0.64, -50.0), loop.transistor_outputs(), 10, 4, 0.0)
     first = loop.transistor_deck(*args, first_pass=True).splitlines()
     run = loop.transistor_deck(*args, nodes={"xtop.outp": 0.7}).splitlines()
     for node in ("xtop.xcore.cp", "xtop.xcore.xfilter.mid", "xtop.vtune"):
@@ -143,6 +143,22 @@ def test_first_pass_holds_the_filter_at_lock_and_the_pfd_in_reset():
     assert "op" not in run and any("v(xtop.outp)=7.000000e-01" in line for line in run)
 
 
+def test_run_holds_the_filter_and_ldo_gate_through_the_start_and_releases_them_with_vreg():
+    fit = loop.oscillator_fit(bench(), 1.8, steps=None)
+    args = (fit, 1753, 1.8, "lib.so", (1.197, 0.64, -50.0), loop.transistor_outputs(), 10, 4, 0.0)
+    first = loop.transistor_deck(*args, first_pass=True)
+    run = loop.transistor_deck(*args, nodes={"xtop.outp": 0.7}).splitlines()
+    assert "rstart_cp start_cp" not in first and "vstart_gate start_gate" not in first
+    for name, node in (("cp", "xtop.xcore.cp"), ("mid", "xtop.xcore.xfilter.mid"), ("gate", "xtop.xldo.gate")):
+        assert f"rstart_{name} start_{name} {node} 1" in run
+        assert f"alter vstart_{name} dc = $&start_{'tune' if name != 'gate' else 'gate'}" in run
+        assert run.index(f"alter rstart_{name} = 1e12") > run.index("alter rhold = 1e12")
+    # a hold current of +1 uA (i(vhold) = -1 uA) moves the gate by -50 uV at -50 V/A
+    assert "let start_gate = 0.640000 - start_hold * -5.000000e+01" in run
+    # a fast oscillator lowers the filter: vlock - (kHz * 1e3) / gain
+    assert any(line.startswith(f"let start_tune = {fit['vlock']:.6f} - start_khz * 1e3 / ") for line in run)
+
+
 def test_transistor_run_fails_when_the_first_pass_falls_back_to_a_transient(tmp_path, monkeypatch):
     fit = loop.oscillator_fit(bench(), 1.8, steps=None)
     decks = []
@@ -150,13 +166,13 @@ def test_transistor_run_fails_when_the_first_pass_falls_back_to_a_transient(tmp_
     monkeypatch.setattr(loop, "run_deck", lambda deck, *rest: (decks.append(deck.name) or
                         "Note: Transient op started\nxtop.outp = 7.2e-01\n", 40.0))
     with pytest.raises(loop.BenchError, match="transient"):
-        loop.transistor_run(fit, 1753, 1.8, "tt", tmp_path, None, "lib.so", (1.197, 0.64))
+        loop.transistor_run(fit, 1753, 1.8, "tt", tmp_path, None, "lib.so", (1.197, 0.64, -50.0))
     assert decks == ["first_pass.sp"]
 
 
 def test_only_the_first_pass_drives_a_control_that_the_logic_owns():
     fit = loop.oscillator_fit(bench(), 1.8, steps=None)
-    args = (fit, 1753, 1.8, "lib.so", (1.197, 0.64), loop.transistor_outputs(), 10, 4, 0.0)
+    args = (fit, 1753, 1.8, "lib.so", (1.197, 0.64, -50.0), loop.transistor_outputs(), 10, 4, 0.0)
     first = loop.transistor_deck(*args, first_pass=True).splitlines()
     run = loop.transistor_deck(*args, nodes={"xtop.outp": 0.7}).splitlines()
     pins = {f"l_{name}" for name in loop.TOP_LOGIC_PINS}

@@ -146,7 +146,7 @@ The loop's DTC gain preset was suspected (review G7) of missing by 16 % because 
 
 ## Loop bandwidth under 1 MHz in bands that reach a channel at high vtune
 
-The model gives a smallest bandwidth of 0.548 MHz at tt (0.429 at ss, 0.674 at ff) and 47.9° of phase margin at ff, because the oscillator's gain collapses near vdd - 0.4 V (27 MHz/V in band 8 at 1.38 V at tt) and a band that reaches a channel only there counts. Counting only the band that the search picks gives 1.07 to 1.54 MHz at tt. The fix is a flatter gain up to vdd - 0.4 V in the oscillator. Open.
+The model gives a smallest bandwidth of 0.548 MHz at tt (0.429 at ss, 0.674 at ff) and 47.9° of phase margin at ff, because the oscillator's gain collapses near vdd - 0.4 V (27 MHz/V in band 8 at 1.38 V at tt) and a band that reaches a channel only there counts. Counting only the band that the search picks gives 1.07 to 1.54 MHz at tt. The fix is a flatter gain up to vdd - 0.4 V in the oscillator, in the entry "Oscillator gain collapsed near vdd - 0.4 V". Closed.
 
 ## Reworked oscillator kept out of the loop
 
@@ -157,3 +157,7 @@ A current-biased core (nfet pair cross-coupled at DC on vss, pfet pair with AC-c
 In the first cut the gain of band 8 at tt fell from 76 MHz/V at vtune 0.9 V to 23 MHz/V at 1.4 V, which gave the smallest loop bandwidths of the entry "Loop bandwidth under 1 MHz in bands that reach a channel at high vtune". The kit varactor's capacitance changes only between a gate-to-well voltage of about -0.1 V and +0.6 V, and with the gates biased at 1.0 V and 1.2 V no group had its slope above vtune 1.2 V. The varactors are now two groups of 19 and 20 units a side, biased at 0.63 vreg and 0.88 vdd, so the upper group's slope follows the top of the vtune range with vdd. The gain at the lock points is 70 to 89 MHz/V at tt, 65 to 93 MHz/V at ss and 71 to 87 MHz/V at ff, and the model puts the bandwidth at 1.22 to 1.60, 1.07 to 1.62 and 1.27 to 1.57 MHz with at least 54.9° of phase margin (vco bench at each corner).
 
 Two side effects had to be dealt with. The vtune load doubled to about 1.2 pF, and with R3 in front of it the vco bench timed its levels while vtune was still settling, which read the 0.4 V level 7 MHz above its settled value. The bench now closes 100 ohm across R3 for the first 0.7 ns of each level. The added varactor loss also raised the ff current to 3.52 mA, so the tail resistors are 10 % longer. Together the two lower the start-up margin at ss, 85 °C from 2.3 to 2.2. Closed.
+
+## Transistor run started a few hundred kHz off lock
+
+The transistor run started at the lock voltage of the vco bench's tuning curve, and its oscillator ran 420 kHz slow at tt and 57 to 522 kHz off at ff and ss over the four cycles before the step (CI run of acdd6de). Read cycle by cycle, the tt run held 2439.55 MHz from cycle 1 on with the mean of vtune within 0.5 mV of the lock voltage, so the curve itself was off. Part of it is the loop's own load on vtune: the vtune_window's input and the filter's transmission gate add about 22 fF, which damps the tank's ripple on vtune and moved band 8 by -0.23 to -0.28 MHz at tt in the vco bench. In the same run vtune also rose 10 mV in the first 12 ns and fell back after release, because the start-up put about 14 fC on cp. The run now holds cp and the zero's node at the lock voltage through 1 ohm during the start-up, reads the oscillator over one divider period ending at 21 ns, moves the held filter by that error over the fitted gain, and releases it with vreg at the first reference edge. With the first oscillator (development runs at each corner) the start-up read -574, -316 and -433 kHz at tt, ss and ff, and the four cycles before the step then gave +3.6 kHz at tt, +104 kHz at ss and +289 kHz at ff. At ff the rest is vreg: the LDO's start load misses the running oscillator by 14 uA (the current that held vreg), and after release vreg sagged 0.9 mV over the four cycles, which the pushing turns into about +0.4 MHz. Open at ss and ff. A first try read the frequency from 4.4 ns, before the tank's amplitude had settled at ss, and moved ss the wrong way, so the window now starts after 8 ns.
