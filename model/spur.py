@@ -1,4 +1,5 @@
 """Fractional spur after LMS trim: the DTC's own delay curve, rounding and the pump's offsets."""
+import bisect
 import math
 import re
 
@@ -16,7 +17,7 @@ LMS_RESIDUAL = 0.003
 SETTLE_CYCLES = 3000
 WINDOW_CYCLES = 1600
 
-GRID = re.compile(r"^delay_ps_at_code_(\d+)$")
+GRID = re.compile(r"^delay_code(\d+)_ps$")
 
 
 class DelayTable:
@@ -31,7 +32,7 @@ class DelayTable:
         grid = sorted((int(GRID.match(name).group(1)), need(figures, name, "the DTC delay table"))
                       for name in figures if GRID.match(name))
         if len(grid) < 3:
-            raise ModelInputError("missing figures delay_ps_at_code_{code} (the DTC delay table)")
+            raise ModelInputError("missing figures delay_code{code}_ps (the DTC delay table)")
         codes = np.array([code for code, _ in grid])
         delays = np.array([delay for _, delay in grid])
         if codes[0] != 0 or codes[-1] != FULL_SCALE:
@@ -139,6 +140,7 @@ class Pump:
         middle = (need(figures, "icp_up_ua_mid", "the pump") + need(figures, "icp_dn_ua_mid", "the pump")) / 2
         self.charges *= loop_gain.pump_current(figures, vtune, vdd) / (middle * 1e-6)
         self.lock_offset = need(figures, "arbiter_offset_ps", "the lock point") * 1e-12
+        self.knots, self.levels = self.skews.tolist(), self.charges.tolist()
 
     def __call__(self, error):
         inner = np.interp(error, self.skews, self.charges)
@@ -147,6 +149,12 @@ class Pump:
         high = (self.charges[-1] - self.charges[-2]) / (self.skews[-1] - self.skews[-2])
         return np.where(error < self.skews[0], self.charges[0] + low * (error - self.skews[0]),
                         np.where(error > self.skews[-1], self.charges[-1] + high * (error - self.skews[-1]), inner))
+
+    def at(self, error):
+        """The same for one float, with no array overhead, for the cycle loop."""
+        index = min(max(bisect.bisect_right(self.knots, error) - 1, 0), len(self.knots) - 2)
+        left, right = self.knots[index], self.knots[index + 1]
+        return self.levels[index] + (self.levels[index + 1] - self.levels[index]) * (error - left) / (right - left)
 
 
 def channel_spur(figures, table, delays, channel_mhz, band, gain_error):
@@ -169,7 +177,7 @@ def channel_spur(figures, table, delays, channel_mhz, band, gain_error):
     tau = np.empty(cycles)
     for cycle in range(cycles):
         tau[cycle] = state[3]
-        charge = pump(state[3] + residual[cycle]) + bleed
+        charge = pump.at(state[3] + residual[cycle]) + bleed
         state = sampled.transition @ (state + sampled.charge_input * charge)
     return spur_dbc(tau[SETTLE_CYCLES:], channel_mhz * 1e6)
 

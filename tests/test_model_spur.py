@@ -21,7 +21,7 @@ def linear_dtc(lsb=0.75, bow=0.0, bits=None):
     lines = []
     for code in list(range(0, 1024, 32)) + [1023]:
         x = code / 1023
-        lines.append(f"delay_ps_at_code_{code} = {600 + lsb * code + 4 * bow * x * (1 - x)}")
+        lines.append(f"delay_code{code}_ps = {600 + lsb * code + 4 * bow * x * (1 - x)}")
     for bit in range(10):
         weight = lsb * 2 ** bit if bits is None else bits[bit]
         lines.append(f"bit_ps_{bit} = {weight}")
@@ -78,7 +78,7 @@ def test_delay_table_passes_every_measured_point():
     figures = parse(linear_dtc(bits=bits, bow=1.5))
     table = spur.DelayTable(figures)
     for code in (0, 32, 512, 1023):
-        assert table(code) == pytest.approx(figures[f"delay_ps_at_code_{code}"])
+        assert table(code) == pytest.approx(figures[f"delay_code{code}_ps"])
     # a single low bit carries its own weight
     assert table(1) - table(0) == pytest.approx(0.74, abs=0.05)
     assert table(4) - table(0) == pytest.approx(3.0, abs=0.05)
@@ -95,6 +95,13 @@ def test_gain_register_rounds_and_caps():
     assert spur.gain_register(6.849, 0.003) > spur.gain_register(6.849)
 
 
+def test_repeats_are_not_grid_points():
+    text = linear_dtc() + "delay_code0_repeat1_ps = 900\ndelay_code1023_repeat2_ps = 100\n"
+    table = spur.DelayTable(parse(text))
+    assert table(0) == pytest.approx(600)
+    assert table(1023) == pytest.approx(600 + 0.75 * 1023)
+
+
 def test_missing_bit_fails():
     text = linear_dtc().replace("bit_ps_3 = ", "bit_ps_x = ")
     with pytest.raises(ModelInputError, match="bit_ps_3"):
@@ -102,8 +109,8 @@ def test_missing_bit_fails():
 
 
 def test_garbled_delay_fails():
-    text = linear_dtc().replace("delay_ps_at_code_64 = ", "delay_ps_at_code_64 = x")
-    with pytest.raises(ModelInputError, match="delay_ps_at_code_64"):
+    text = linear_dtc().replace("delay_code64_ps = ", "delay_code64_ps = x")
+    with pytest.raises(ModelInputError, match="delay_code64_ps"):
         spur.DelayTable(parse(text))
 
 
@@ -150,6 +157,8 @@ def test_pump_charge_curve():
     assert pump(np.array([0.0, 5e-12, -5e-12])) == pytest.approx([-0.3e-15, 0.95e-15, -1.55e-15])
     assert pump(200e-12) == pytest.approx(27e-15 + 100 * 24.8 / 90 * 1e-15)
     assert pump.lock_offset == pytest.approx(-0.5e-12)
+    for error in (-250e-12, -100e-12, -37e-12, 0.0, 4e-12, 100e-12, 180e-12):
+        assert pump.at(error) == pytest.approx(float(pump(error)), rel=1e-12, abs=1e-24)
     # at vdd - 0.4 V the static current is 240 uA against 260 uA at mid-range
     assert spur.Pump(parse(text), 1.4, 1.8)(5e-12) == pytest.approx(0.95e-15 * 240 / 260)
 

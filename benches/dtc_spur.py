@@ -1,0 +1,110 @@
+"""dtc bench at one corner: the DTC's delay table, then the model's fractional spur on it."""
+import argparse
+import math
+import os
+import sys
+import time
+from pathlib import Path
+
+from benches import rundeck
+from benches.loop import BenchError, run_decks
+from model import spur
+from model.figures import Garbled, ModelInputError, parse
+
+ROOT = Path(__file__).resolve().parent.parent
+
+DECKS = ("dtc", "vco", "loop_filter", "pump_current", "pump_charge")
+
+# figures the dtc deck must print, each judged or handed to the model
+DTC_FIGURES = (["range_ps", "lsb_ps", "d0_ps", "bow_ps", "bow_full_ps", "top_code_in_use", "bow_top_code",
+                "idtc_ua"]
+               + [f"bit_ps_{bit}" for bit in range(spur.CODE_BITS)]
+               + [f"delay_code{code}_ps" for code in range(0, spur.FULL_SCALE + 1, 31)]
+               + [f"delay_code{code}_repeat{repeat}_ps" for code in (0, spur.FULL_SCALE) for repeat in (1, 2)]
+               + ["power_uw"])
+CHARGE_FIGURES = ["charge_fc_m100", "charge_fc_m10", "charge_fc_0", "charge_fc_p10", "charge_fc_p100",
+                  "arbiter_offset_ps"]
+# a deck that counts its own missed measures prints the count under one of these
+FAILURE_COUNTS = ("meas_failures", "failed_measures")
+
+
+def deck_figures(text, deck):
+    """Every `name = value` line of a deck's log; a value that is not a finite number fails."""
+    values = parse(text, deck)
+    for name, value in values.items():
+        if isinstance(value, Garbled):
+            raise BenchError(f"the {deck} deck printed a garbled line: {value.text}")
+    for name in FAILURE_COUNTS:
+        if values.get(name, 0) != 0:
+            raise BenchError(f"the {deck} deck missed {values[name]:g} measures")
+    return values
+
+
+def need(values, names, deck):
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise BenchError(f"the {deck} deck printed no {', '.join(missing)}")
+
+
+def spur_rows(values):
+    """The model's fractional spur and the channel that sets it, as printed lines."""
+    try:
+        result = spur.fractional_spur(values)
+    except ModelInputError as error:
+        raise BenchError(f"the spur model cannot run: {error}") from None
+    level, worst = result["frac_spur_dbc"], result["worst"]
+    if not math.isfinite(level):
+        raise BenchError(f"the spur model gave {level} dBc")
+    return [f"frac_spur_dbc = {level:.3f}",
+            f"spur_channel_mhz = {worst['channel']}",
+            f"spur_band = {worst['band']}",
+            f"spur_gain_error_pct = {worst['gain_error'] * 100:.2f}",
+            f"spur_offset_mhz = {worst['offset_mhz']:.4f}"]
+
+
+def report(logs, vdd):
+    """Printed lines of the bench from the decks' logs (name -> text)."""
+    figures = {deck: deck_figures(text, deck) for deck, text in logs.items()}
+    need(figures["dtc"], DTC_FIGURES, "dtc")
+    need(figures["pump_charge"], CHARGE_FIGURES, "pump_charge")
+
+    values = {}
+    for deck in ("vco", "loop_filter", "pump_current", "pump_charge", "dtc"):
+        values.update(figures[deck])
+    values["vdd"] = vdd
+
+    lines = [f"{name} = {value:.6g}" for name, value in figures["dtc"].items()]
+    lines += [f"{name} = {figures['pump_charge'][name]:.6g}" for name in CHARGE_FIGURES]
+    return lines + spur_rows(values)
+
+
+def main(argv=None):
+    args = rundeck.bench_arguments(argparse.ArgumentParser(description=__doc__)).parse_args(argv)
+    corner, workdir = rundeck.bench_place(args, "dtc")
+    vdd = float(os.environ.get("SIGNOFF_VDD", rundeck.CORNERS[corner]["vdd"]))
+    started = time.time()
+
+    decks = {name: ROOT / f"benches/{name}.sp" for name in DECKS}
+    _, spent = run_decks(decks, corner, workdir, args.core)
+    logs = {name: (workdir / name / f"{name}.log").read_text() for name in DECKS}
+
+    model_started = time.process_time()
+    lines = report(logs, vdd)
+    model_seconds = time.process_time() - model_started
+
+    for line in lines:
+        print(line)
+    for name, seconds in spent.items():
+        print(f"cpu_{name}_s = {seconds:.1f}")
+    print(f"cpu_model_s = {model_seconds:.1f}")
+    print(f"cpu_s = {sum(spent.values()) + time.process_time():.1f}")
+    print(f"wall_s = {time.time() - started:.0f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except BenchError as error:
+        print(f"dtc bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
