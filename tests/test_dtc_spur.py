@@ -91,6 +91,14 @@ def test_garbled_line_fails(model, deck, line):
     assert not model
 
 
+def test_script_slip_fails(model):
+    texts = logs()
+    texts["pump_charge"] = "Error: vddval: no such variable.\n" + texts["pump_charge"]
+    with pytest.raises(BenchError, match="vddval: no such variable"):
+        dtc_spur.report(texts, 1.8)
+    assert not model
+
+
 def test_missed_measures_fail(model):
     texts = logs()
     texts["vco"] = texts["vco"].replace("meas_failures = 0", "meas_failures = 2")

@@ -157,3 +157,7 @@ A current-biased core (nfet pair cross-coupled at DC on vss, pfet pair with AC-c
 In the first cut the gain of band 8 at tt fell from 76 MHz/V at vtune 0.9 V to 23 MHz/V at 1.4 V, which gave the smallest loop bandwidths of the entry "Loop bandwidth under 1 MHz in bands that reach a channel at high vtune". The kit varactor's capacitance changes only between a gate-to-well voltage of about -0.1 V and +0.6 V, and with the gates biased at 1.0 V and 1.2 V no group had its slope above vtune 1.2 V. The varactors are now two groups of 19 and 20 units a side, biased at 0.63 vreg and 0.88 vdd, so the upper group's slope follows the top of the vtune range with vdd. The gain at the lock points is 70 to 89 MHz/V at tt, 65 to 93 MHz/V at ss and 71 to 87 MHz/V at ff, and the model puts the bandwidth at 1.22 to 1.60, 1.07 to 1.62 and 1.27 to 1.57 MHz with at least 54.9° of phase margin (vco bench at each corner).
 
 Two side effects had to be dealt with. The vtune load doubled to about 1.2 pF, and with R3 in front of it the vco bench timed its levels while vtune was still settling, which read the 0.4 V level 7 MHz above its settled value. The bench now closes 100 ohm across R3 for the first 0.7 ns of each level. The added varactor loss also raised the ff current to 3.52 mA, so the tail resistors are 10 % longer. Together the two lower the start-up margin at ss, 85 °C from 2.3 to 2.2. Closed.
+
+## Fractional spur without its inputs
+
+The model's fractional spur was run by no signoff bench, because two of its inputs had gone. The reworked pump bench prints only the zero-skew charge at three vtune levels, not the charge against skew, and the dtc deck prints its delay table as delay_codeN_ps where the model read delay_ps_at_code_N. The model now reads the dtc deck's names, and `benches/pump_charge.sp` measures the charge at five skews at 0.9 V and the arbiter's offset. The dtc bench runs it with the dtc, vco, filter and pump current decks and then the model, at 5.5 to 7 CPU-minutes a run against the 4 we aimed at. The vco deck's full band table is the largest share, and the charge deck's five 4 ns cycles at a 2 ps step come third after the dtc deck.

@@ -114,6 +114,66 @@ Under signoff each mismatch sample is one run of the testbench with mismatch swi
 
 Seed 1 shortens the span by 2.7 % at tt and at ff, about half of it through the bias current and half through the DTC's own two-unit mirror reference and the bank. At ff that leaves 512.7 ps, the shortest span of the five ff samples, and every ff sample keeps its bow under 1 ps. Only one seed was run at ss.
 
+## Spur bench
+
+Under signoff the bench dtc is `benches/dtc_spur.py`. It runs five decks side by side at the corner, or the mismatch sample, that signoff gives, and then the model's fractional spur (model document, section Fractional spur) on their figures.
+
+| Deck | Figures the spur takes |
+|---|---|
+| `benches/dtc.sp` | delay_codeN_ps, bit_ps_0 to bit_ps_9 |
+| `benches/vco.sp` | f_b{band}_v{mV}, cvtune_b{band}_ff |
+| `benches/loop_filter.sp` | filter_c1_pf, filter_r2_kohm, filter_c2_pf, filter_r3_kohm |
+| `benches/pump_current.sp` | icp_up_ua_{lo,mid,hi}, icp_dn_ua_{lo,mid,hi} |
+| `benches/pump_charge.sp` | charge_fc_m100, charge_fc_m10, charge_fc_0, charge_fc_p10, charge_fc_p100, arbiter_offset_ps |
+
+`benches/pump_charge.sp` is the pump bench's circuit with out held at 0.9 V through 1 ohm, trim 4 and bleed code 16. Each skew of -100, -10, 0, 10 and 100 ps is one cycle from the idle operating point, and its charge is taken as the pump bench takes its zero-skew charge, so charge_fc_0 is that bench's charge_fc_mid. Skew is the divider edge minus the reference edge. A late divider gives a positive charge, which is the sign the model's pump expects. The arbiter's sign in those five cycles brackets its offset, and a bisection then narrows it to under 0.2 ps.
+
+The bench prints every figure of the dtc deck, the charge curve and then these:
+
+| Figure | Meaning |
+|---|---|
+| frac_spur_dbc | worst fractional spur over the channels, with the LMS gain 0.3 % either side of its trim |
+| spur_channel_mhz, spur_band | the channel that sets it, and the band that the search picks there |
+| spur_gain_error_pct | the LMS gain error of that case |
+| spur_offset_mhz | offset of the tone from the carrier |
+| cpu_DECK_s, cpu_model_s | CPU seconds of each deck's ngspice and of the model |
+| cpu_s | their sum with the rest of the bench's Python |
+
+The bench exits with code 1 and prints nothing on stdout when a deck fails, when a dtc or charge figure is missing, when a `name = value` line carries no finite number, when a deck's control script reports an unset variable or a bad expression, or when a deck prints a non-zero meas_failures. Outside signoff it runs with, for example:
+
+```
+python3 -m benches.dtc_spur --corner tt --core 3
+```
+
+and works in build/dtc/tt.
+
+### Spur results
+
+Every row below is one run of the bench under `signoff sim`, with every deck of a run on one CPU core. The offset of the worst tone is 1 MHz in every run, and the limit is -40 dBc.
+
+| Corner, sample | frac_spur_dbc | Channel, MHz | Band | LMS gain error | arbiter_offset_ps | cpu_s |
+|---|---|---|---|---|---|---|
+| tt | -47.90 | 2481 | 6 | +0.3 % | -0.08 | 395 |
+| ss | -47.58 | 2401 | 8 | +0.3 % | -0.08 | 334 |
+| ff | -46.56 | 2401 | 10 | +0.3 % | -0.08 | 341 |
+| tt, 1 | -47.13 | 2401 | 9 | +0.3 % | 15.71 | 406 |
+| tt, 2 | -47.81 | 2401 | 9 | +0.3 % | -8.05 | 382 |
+| tt, 3 | -48.46 | 2401 | 9 | -0.3 % | -2.27 | 376 |
+| tt, 4 | -47.11 | 2479 | 6 | -0.3 % | 7.42 | 351 |
+| tt, 5 | -47.26 | 2481 | 6 | +0.3 % | 2.42 | 407 |
+
+The charge curve of each corner, in fC:
+
+| Skew, ps | -100 | -10 | 0 | 10 | 100 |
+|---|---|---|---|---|---|
+| tt | -27.22 | -2.43 | 0.20 | 2.87 | 28.96 |
+| ss | -22.33 | -0.78 | 1.45 | 3.70 | 26.17 |
+| ff | -32.84 | -3.81 | -0.74 | 2.40 | 32.93 |
+
+The mismatch samples move the PFD's own skew, so the arbiter offset and the whole curve move together (sample 1 reads -5.00, -2.28 and 0.33 fC at -10, 0 and 10 ps). The model's bleed cancels the mean charge and the loop settles at the arbiter offset, so such a shift acts only through the curve's shape, and the spur stays within 1.4 dB over the samples.
+
+The CPU time of a deck depends on what shares its core. In a run of the bench at tt with its five decks on one core, and nothing else on that core, the decks took 114 s (dtc), 134 s (vco), 62 s (pump_charge), 9 s (pump_current) and 0.5 s (loop_filter), and the model 6 s, 327 s in all. In the signoff runs above the sum was 334 to 407 s, and at tt two runs shared the core for all but the last sample. Run alone, the vco deck took 114 s and the charge deck 47 s. The vco deck is the largest cost, and the whole of its band table is needed, because the band search and every channel's loop come from it.
+
 ## Limits
 
 - At ss, code 1023 fires 1.97 ns after in rises, so the 2 ns minimum high time of in leaves 31 ps. Codes in use end at 386 there (1.29 ns). A shorter d0 or a switched-capacitor reference, which would cut the ss span to about the tt span, is the fix.
