@@ -160,4 +160,4 @@ Two side effects had to be dealt with. The vtune load doubled to about 1.2 pF, a
 
 ## Fractional spur without its inputs
 
-The model's fractional spur was run by no signoff bench, because two of its inputs had gone. The reworked pump bench prints only the zero-skew charge at three vtune levels, not the charge against skew, and the dtc deck prints its delay table as delay_codeN_ps where the model read delay_ps_at_code_N. The model now reads the dtc deck's names, and `benches/pump_charge.sp` measures the charge at five skews at 0.9 V and the arbiter's offset. The dtc bench runs it with the dtc, vco, filter and pump current decks and then the model, at 5.5 to 7 CPU-minutes a run against the 4 we aimed at. The vco deck's full band table is the largest share, and the charge deck's five 4 ns cycles at a 2 ps step come third after the dtc deck.
+The model's fractional spur was run by no signoff bench, because two of its inputs had gone. The reworked pump bench prints only the zero-skew charge at three vtune levels, not the charge against skew, and the dtc deck prints its delay table as delay_codeN_ps where the model read delay_ps_at_code_N. The model now reads the dtc deck's names, and `benches/pump_charge.sp` measures the charge at five skews at 0.9 V and the arbiter's offset. The dtc bench runs it with the dtc, vco, filter and pump current decks and then the model, at 5.5 to 8.5 CPU-minutes a run against the 4 we aimed at. The vco deck's full band table is the largest share (141 s alone at tt with the reworked oscillator), and the charge deck's five 4 ns cycles at a 2 ps step come third after the dtc deck. Open.

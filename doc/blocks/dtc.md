@@ -149,18 +149,21 @@ and works in build/dtc/tt.
 
 ### Spur results
 
-Every row below is one run of the bench under `signoff sim`, with every deck of a run on one CPU core. The offset of the worst tone is 1 MHz in every run, and the limit is -40 dBc.
+Every row below is one run of the bench under `signoff sim`, with every deck of a run on one CPU core. The corner rows ran once with the reworked oscillator of f57e8f6 and once with the first-cut oscillator of 1cdb183, and the mismatch samples ran with the first cut only. The offset of the worst tone is 1 MHz in every run, and the limit is -40 dBc.
 
-| Corner, sample | frac_spur_dbc | Channel, MHz | Band | LMS gain error | arbiter_offset_ps | cpu_s |
-|---|---|---|---|---|---|---|
-| tt | -47.90 | 2481 | 6 | +0.3 % | -0.08 | 395 |
-| ss | -47.58 | 2401 | 8 | +0.3 % | -0.08 | 334 |
-| ff | -46.56 | 2401 | 10 | +0.3 % | -0.08 | 341 |
-| tt, 1 | -47.13 | 2401 | 9 | +0.3 % | 15.71 | 406 |
-| tt, 2 | -47.81 | 2401 | 9 | +0.3 % | -8.05 | 382 |
-| tt, 3 | -48.46 | 2401 | 9 | -0.3 % | -2.27 | 376 |
-| tt, 4 | -47.11 | 2479 | 6 | -0.3 % | 7.42 | 351 |
-| tt, 5 | -47.26 | 2481 | 6 | +0.3 % | 2.42 | 407 |
+| Corner, sample | Oscillator | frac_spur_dbc | Channel, MHz | Band | LMS gain error | arbiter_offset_ps | cpu_s |
+|---|---|---|---|---|---|---|---|
+| tt | reworked | -47.66 | 2481 | 7 | +0.3 % | -0.08 | 505 |
+| ss | reworked | -47.35 | 2479 | 6 | +0.3 % | -0.08 | 416 |
+| ff | reworked | -46.28 | 2401 | 10 | +0.3 % | -0.08 | 465 |
+| tt | first cut | -47.90 | 2481 | 6 | +0.3 % | -0.08 | 395 |
+| ss | first cut | -47.58 | 2401 | 8 | +0.3 % | -0.08 | 334 |
+| ff | first cut | -46.56 | 2401 | 10 | +0.3 % | -0.08 | 341 |
+| tt, 1 | first cut | -47.13 | 2401 | 9 | +0.3 % | 15.71 | 406 |
+| tt, 2 | first cut | -47.81 | 2401 | 9 | +0.3 % | -8.05 | 382 |
+| tt, 3 | first cut | -48.46 | 2401 | 9 | -0.3 % | -2.27 | 376 |
+| tt, 4 | first cut | -47.11 | 2479 | 6 | -0.3 % | 7.42 | 351 |
+| tt, 5 | first cut | -47.26 | 2481 | 6 | +0.3 % | 2.42 | 407 |
 
 The charge curve of each corner, in fC:
 
@@ -172,7 +175,7 @@ The charge curve of each corner, in fC:
 
 The mismatch samples move the PFD's own skew, so the arbiter offset and the whole curve move together (sample 1 reads -5.00, -2.28 and 0.33 fC at -10, 0 and 10 ps). The model's bleed cancels the mean charge and the loop settles at the arbiter offset, so such a shift acts only through the curve's shape, and the spur stays within 1.4 dB over the samples.
 
-The CPU time of a deck depends on what shares its core. In a run of the bench at tt with its five decks on one core, and nothing else on that core, the decks took 114 s (dtc), 134 s (vco), 62 s (pump_charge), 9 s (pump_current) and 0.5 s (loop_filter), and the model 6 s, 327 s in all. In the signoff runs above the sum was 334 to 407 s, and at tt two runs shared the core for all but the last sample. Run alone, the vco deck took 114 s and the charge deck 47 s. The vco deck is the largest cost, and the whole of its band table is needed, because the band search and every channel's loop come from it.
+The CPU time of a deck depends on what shares its core. In a run of the bench at tt on the first-cut oscillator, with its five decks on one core and nothing else there, the decks took 114 s (dtc), 134 s (vco), 62 s (pump_charge), 9 s (pump_current) and 0.5 s (loop_filter), and the model 6 s, 327 s in all. Run alone at tt, the charge deck took 47 s, the first-cut vco deck 114 s and the reworked vco deck 141 s. The signoff runs above took 334 to 505 s, and at tt two runs shared the core for all but the last sample. The vco deck is the largest cost. Its whole band table is needed, because the band search and every channel's loop come from it.
 
 ## Limits
 
