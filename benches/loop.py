@@ -37,7 +37,7 @@ TRIM_AT = 21e-9
 # iteration it then recovers from, so only these lines mean a run has failed
 FATAL = re.compile(r"simulation\(s\) aborted|Timestep too small|no such vector|unknown subckt|"
                    r"Error on line|incomplete or empty netlist|could not find a valid modelname|"
-                   r"fatal error|Error: measure|measures failed", re.I)
+                   r"fatal error|Error: measure|measures failed|no such variable|equals what|RHS .* invalid|illegal index", re.I)
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
 

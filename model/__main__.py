@@ -11,7 +11,7 @@ GROUPS = {
     "bands": ("f_b",),
     "dynamics": ("f_b", "filter_", "icp_up_ua_"),
     "cold_start": ("f_b", "filter_", "icp_up_ua_"),
-    "spur": ("f_b", "filter_", "icp_up_ua_", "delay_ps_at_code_", "charge_fc_"),
+    "spur": ("f_b", "filter_", "icp_up_ua_", "delay_code", "charge_fc_"),
 }
 PRINTED = {
     "bands": ("band_low_mhz", "band_high_mhz", "band_overlap_mhz"),

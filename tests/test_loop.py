@@ -225,3 +225,10 @@ def test_every_control_is_saved_on_both_sides_of_its_buffer():
     for name in loop.TOP_LOGIC_PINS:
         assert f"v(l_{name})" in outputs and f"v({loop.buffered(name)})" in outputs, name
     assert len(outputs) == len(set(outputs))
+
+
+def test_control_script_errors_fail_a_deck_and_a_recovered_newton_error_does_not():
+    assert loop.FATAL.search("Error: no such variable 'chargemid'")
+    assert loop.FATAL.search("Error: RHS \"$&x\" invalid")
+    assert loop.FATAL.search("Error(parse.c--checkvalid): charge: no such vector.")
+    assert not loop.FATAL.search("Error: exp(800) overflows, result clipped")

@@ -9,9 +9,9 @@ Every input is a figure that a bench prints, except the supply and the filter va
 | Figures | From | Used for |
 |---|---|---|
 | f_b{band}_v{mV}, cvtune_b{band}_ff, lock_band | vco bench | band table, oscillator gain at each lock point, C3 |
-| icp_up_ua_{lo,mid,hi}, icp_dn_ua_{lo,mid,hi} | pump bench | pump current, interpolated at the lock point's vtune |
-| charge_fc_{m100,m10,0,p10,p100}, arbiter_offset_ps | pump bench | pump charge against time error, lock point of the offset loop |
-| delay_ps_at_code_{code}, bit_ps_{0..9} | dtc bench | DTC delay curve |
+| icp_up_ua_{lo,mid,hi}, icp_dn_ua_{lo,mid,hi} | pump current deck | pump current, interpolated at the lock point's vtune |
+| charge_fc_{m100,m10,0,p10,p100}, arbiter_offset_ps | pump charge deck | pump charge against time error, lock point of the offset loop |
+| delay_code{code}_ps, bit_ps_{0..9} | dtc deck | DTC delay curve |
 | startup_us | ldo bench | checked against the sequencer's settling wait |
 | filter_c1_pf, filter_r2_kohm, filter_c2_pf, filter_r3_kohm | loop filter devices at the corner | loop filter |
 | vdd | corner | the top vtune level, printed as v1400, is vdd - 0.4 V |
@@ -94,11 +94,11 @@ For channel f_ch with step k, the accumulator's residue after the m-th add is r(
 
     ε(m) = D(round(g r(m))) - D(0) - r(m) / (80 f_ch)
 
-The delay curve D passes through every point of the dtc bench. Each code's delay is the sum of its bit weights (bit_ps), plus the grid's departure from that sum interpolated between the swept codes (delay_ps_at_code). The bit weights carry the steps at the major carries and the grid carries the bow.
+The delay curve D passes through every point of the dtc bench. Each code's delay is the sum of its bit weights (bit_ps), plus the grid's departure from that sum interpolated between the swept codes (delay_code{code}_ps). The bit weights carry the steps at the major carries and the grid carries the bow.
 
 The LMS settles where the residual has no least-squares slope against the residue over the codes the channel uses. We take that gain, apply the LMS's residual error of ±0.3 %, round it to the register's 8 fractional bits and cap it at 3315/256, as the logic does.
 
-The pump's charge against time error is interpolated through the five skews of the pump bench and scaled by the static current at the lock point. The offset loop's bleed cancels the mean charge, and the loop settles around the arbiter's zero (arbiter_offset_ps). We then run the sampled loop above for 3000 cycles and take the spectrum of τ over the next 1600 cycles, which hold whole periods of every channel's pattern. A tone of amplitude A (seconds) at the oscillator frequency f_ch is 20 log10(π f_ch A) dBc. frac_spur_dbc is the largest tone over every channel that is not an integer channel, with both signs of the gain error, each in the band that the band search picks.
+The pump's charge against time error is interpolated through the five skews of the pump charge deck and scaled by the static current at the lock point. The offset loop's bleed cancels the mean charge, and the loop settles around the arbiter's zero (arbiter_offset_ps). We then run the sampled loop above for 3000 cycles and take the spectrum of τ over the next 1600 cycles, which hold whole periods of every channel's pattern. A tone of amplitude A (seconds) at the oscillator frequency f_ch is 20 log10(π f_ch A) dBc. frac_spur_dbc is the largest tone over every channel that is not an integer channel, with both signs of the gain error, each in the band that the band search picks.
 
 ## Running it
 
