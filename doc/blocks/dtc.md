@@ -149,13 +149,13 @@ and works in build/dtc/tt.
 
 ### Spur results
 
-Every row below is one run of the bench under `signoff sim`, with every deck of a run on one CPU core. The corner rows ran once with the reworked oscillator of f57e8f6 and once with the first-cut oscillator of 1cdb183, and the mismatch samples ran with the first cut only. The offset of the worst tone is 1 MHz in every run, and the limit is -40 dBc.
+Every row below is one run of the bench under `signoff sim`, with every deck of a run on one CPU core. The corner rows ran once with the oscillator of f57e8f6 (two varactor groups, the upper one biased from vdd) and once with its first varactor bias of 1cdb183, and the mismatch samples ran with the first cut only. The offset of the worst tone is 1 MHz in every run, and the limit is -40 dBc.
 
 | Corner, sample | Oscillator | frac_spur_dbc | Channel, MHz | Band | LMS gain error | arbiter_offset_ps | cpu_s |
 |---|---|---|---|---|---|---|---|
-| tt | reworked | -47.66 | 2481 | 7 | +0.3 % | -0.08 | 505 |
-| ss | reworked | -47.35 | 2479 | 6 | +0.3 % | -0.08 | 416 |
-| ff | reworked | -46.28 | 2401 | 10 | +0.3 % | -0.08 | 465 |
+| tt | two groups | -47.66 | 2481 | 7 | +0.3 % | -0.08 | 505 |
+| ss | two groups | -47.35 | 2479 | 6 | +0.3 % | -0.08 | 416 |
+| ff | two groups | -46.28 | 2401 | 10 | +0.3 % | -0.08 | 465 |
 | tt | first cut | -47.90 | 2481 | 6 | +0.3 % | -0.08 | 395 |
 | ss | first cut | -47.58 | 2401 | 8 | +0.3 % | -0.08 | 334 |
 | ff | first cut | -46.56 | 2401 | 10 | +0.3 % | -0.08 | 341 |
@@ -175,7 +175,7 @@ The charge curve of each corner, in fC:
 
 The mismatch samples move the PFD's own skew, so the arbiter offset and the whole curve move together (sample 1 reads -5.00, -2.28 and 0.33 fC at -10, 0 and 10 ps). The model's bleed cancels the mean charge and the loop settles at the arbiter offset, so such a shift acts only through the curve's shape, and the spur stays within 1.4 dB over the samples.
 
-The CPU time of a deck depends on what shares its core. In a run of the bench at tt on the first-cut oscillator, with its five decks on one core and nothing else there, the decks took 114 s (dtc), 134 s (vco), 62 s (pump_charge), 9 s (pump_current) and 0.5 s (loop_filter), and the model 6 s, 327 s in all. Run alone at tt, the charge deck took 47 s, the first-cut vco deck 114 s and the reworked vco deck 141 s. The signoff runs above took 334 to 505 s, and at tt two runs shared the core for all but the last sample. The vco deck is the largest cost. Its whole band table is needed, because the band search and every channel's loop come from it.
+The CPU time of a deck depends on what shares its core. In a run of the bench at tt on the first-cut oscillator, with its five decks on one core and nothing else there, the decks took 114 s (dtc), 134 s (vco), 62 s (pump_charge), 9 s (pump_current) and 0.5 s (loop_filter), and the model 6 s, 327 s in all. Run alone at tt, the charge deck took 47 s, the first-cut vco deck 114 s and the vco deck with two varactor groups 141 s. The signoff runs above took 334 to 505 s, and at tt two runs shared the core for all but the last sample. The vco deck is the largest cost. Its whole band table is needed, because the band search and every channel's loop come from it.
 
 ## Limits
 
