@@ -376,7 +376,6 @@ def ldo_start_deck(current, slope, vreg_bench):
         "set num_threads=1",
         "op",
         "print v(vreg) v(xldo.gate)",
-        "print all",
         ".endc",
         ".end",
     ]) + "\n"
@@ -416,7 +415,6 @@ def ldo_start(vco, vdd, corner, workdir, core, steps=STEPS_PER_CYCLE):
             lock_current(vco, band, fit["vlock"]), vco["ivreg_slope_ma_per_v"] * 1e-3, bench_vreg(vco, band)))
         text, seconds = run_deck(rundir / "ldo_start.sp", rundir, corner, core)
         spent += seconds
-        start_text = text
         values = figures(text.replace("v(vreg)", "vreg").replace("v(xldo.gate)", "gate"))
         if "vreg" not in values or "gate" not in values:
             raise BenchError("the ldo start printed no vreg or gate")
@@ -433,13 +431,7 @@ def ldo_start(vco, vdd, corner, workdir, core, steps=STEPS_PER_CYCLE):
     if "gate" not in loaded:
         raise BenchError("the ldo start printed no gate")
     gate_per_amp = (loaded["gate"] - values["gate"]) / SLOPE_CURRENT
-
-    # The first pass finds the LDO with the oscillator at rest; its inner nodes are taken from here.
-    inner = {f"xtop.{name}": value for name, value in operating_point(start_text, skip=()).items()
-             if name.startswith("xldo.") and name != "xldo.gate"}
-    if not inner:
-        raise BenchError("the ldo start printed none of the LDO's inner nodes")
-    return (values["vreg"], values["gate"], gate_per_amp, inner), fit, spent
+    return (values["vreg"], values["gate"], gate_per_amp), fit, spent
 
 
 # The transistor run is one ngspice session. During a start-up of START_SETTLE and a little
@@ -496,9 +488,7 @@ def unknown_nodes(outputs, nodes):
 
 def transistor_deck(fit, gain, vdd, library, start, outputs, cycles, step_cycle, initial_error,
                     steps=STEPS_PER_CYCLE, nodes=None, first_pass=False):
-    vreg, gate, gate_per_amp, *inner = start
-    if nodes and inner:
-        nodes = dict(nodes, **inner[0])
+    vreg, gate, gate_per_amp = start
     step = run_step(steps=steps)
     held = held_levels(fit["band"])
     bits = {"band": fit["band"], "gain": gain, "blee": BLEED_ZERO, "ctrl": WARM_START}

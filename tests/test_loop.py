@@ -232,13 +232,3 @@ def test_control_script_errors_fail_a_deck_and_a_recovered_newton_error_does_not
     assert loop.FATAL.search("Error: RHS \"$&x\" invalid")
     assert loop.FATAL.search("Error(parse.c--checkvalid): charge: no such vector.")
     assert not loop.FATAL.search("Error: exp(800) overflows, result clipped")
-
-
-def test_the_run_takes_the_ldo_inner_nodes_from_the_ldo_start_not_from_the_first_pass():
-    fit = loop.oscillator_fit(bench(), 1.8, steps=None)
-    start = (1.197, 0.64, -50.0, {"xtop.xldo.mirror": 0.75})
-    args = (fit, 1753, 1.8, "lib.so", start, loop.transistor_outputs(), 10, 4, 0.0)
-    run = loop.transistor_deck(*args, nodes={"xtop.outp": 0.7, "xtop.xldo.mirror": 0.80})
-    assert "v(xtop.xldo.mirror)=7.500000e-01" in run and "v(xtop.xldo.mirror)=8.000000e-01" not in run
-    first = loop.transistor_deck(*args, first_pass=True)
-    assert "xtop.xldo.mirror" not in first
