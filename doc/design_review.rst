@@ -28,8 +28,9 @@ whether that test exists in the project yet.
        behavioural oscillator carries it.
      - The blocks bench reads the filter's values at the corner from its ports and the vtune load from the
        vco bench, and the model gives bandwidth and phase margin in every band that reaches a channel
-       (bandwidth_low, bandwidth_high, phase_margin); a pytest holds the open loop to a hand case. The
-       smallest bandwidth misses its row where the oscillator's gain falls near vdd - 0.4 V (failure log).
+       (bandwidth_low, bandwidth_high, phase_margin); a pytest holds the open loop to a hand case. With
+       the oscillator's upper varactor group biased from vdd the gain at every lock point is 65 to 93 MHz/V,
+       and the CI run of deb338b gives 1.07 to 1.62 MHz and at least 54.9 degrees at tt, ss and ff.
      - Yes
    * - F2
      - A kit flip-flop samples with 30 to 120 ps of aperture offset, and 1 % pump mismatch moves the lock
@@ -63,9 +64,11 @@ whether that test exists in the project yet.
        so 2.5 ps of bow with 0.5 % gain error gives -38 to -39 dBc.
      - Breaks fractional_spur
      - Budget at a peaking of 1.35, leaving 0.95 ps at the DTC: bow 1.5 ps, LMS residual 0.3 %, 10 bits.
-     - The model's spur over every channel and a pytest of the spur measurement on known tones exist; the
-       dtc bench does not yet run the spur, so fractional_spur stays open.
-     - Partly
+     - The model's spur over every channel and a pytest of the spur measurement on known tones. The dtc
+       bench runs it on the dtc, vco, filter, pump current and pump charge decks of the corner or sample:
+       -47.7, -47.3 and -46.3 dBc at tt, ss and ff, and -47.9 to -46.9 dBc over the five mismatch samples
+       (CI run of deb338b), with the worst tone 1 MHz out as the case predicts.
+     - Yes
    * - F6
      - The span scales as R C / vbg, so 650 ps at tt becomes 444 to 490 ps at ff and at the fast, hot,
        low-supply crossing; g up to 16 overflows a 9-bit code.
@@ -153,15 +156,18 @@ fix in the design as it now stands.
        -119 MHz/V static and -42, -37 and -50 MHz/V at 10 MHz (tt, ss, ff, its vco bench), against -429 and
        -393 for the first cut, but it is not in main (pending list): in the loop its gain falls to 21 MHz/V
        near 0.43 V. The LDO's ripple gain at 10 MHz is now -36 dB at tt (ldo bench), and the blocks bench
-       prints pushing and supply_spur (-48 dBc at tt with the first oscillator).
+       prints pushing and supply_spur: -367, -292 and -451 MHz/V and -48.5, -46.5 and -47.8 dBc at tt, ss
+       and ff with the first core and its two varactor groups (CI run of deb338b).
      - Partly
    * - G2
      - The transistor run does not start in lock: vreg moves by 0.21 V and the divider drifts 67 ps a cycle.
      - Breaks model_agreement, weakens every lock row
      - Start the LDO, the oscillator's slow nodes and the filter at steady values; print start_offset_khz.
      - The first pass holds the filter at the lock voltage and the run starts from it, with the logic in
-       warm start. start_offset_khz is a row of the project's configuration (at most 100 kHz); the CI run
-       of acdd6de read 420.0, 522.4 and 56.8 kHz at tt, ss and ff, so the row is pending.
+       warm start. The start-up holds the filter and the LDO's gate and moves the filter by the
+       oscillator's own frequency error before release. start_offset_khz is a row of the project's
+       configuration (at most 100 kHz); the CI run of deb338b read 61.6, 204.5 and 102.7 kHz at tt, ss
+       and ff (420.0, 522.4 and 56.8 in that of acdd6de), so the row is pending at ss and ff.
      - Partly
    * - G3
      - The first transistor cycle carries +17 fC at zero skew, so lock_tt_sign fails.
@@ -184,7 +190,10 @@ fix in the design as it now stands.
      - Breaks CI
      - CPU minutes printed; whole signoff at most 35 minutes on 8 cores.
      - Every bench prints its CPU time. In the clean-clone CI run of acdd6de the loop bench took 39 to 47
-       CPU-minutes a corner against 20, each run under 25, and the whole CI 36.4 minutes on 8 cores.
+       CPU-minutes a corner, each run under 25, and the whole CI 36.4 minutes on 8 cores. In that of
+       deb338b, with the dtc bench's spur decks and a longer start-up, the loop bench took 55 to 58
+       CPU-minutes a corner with transistor runs of 26 to 29, and the whole CI 50.0 minutes and 286
+       CPU-minutes (pending list, run_time).
      - Partly
    * - G6
      - Mismatch of an m-fold device is one unit's.
@@ -251,5 +260,6 @@ fix in the design as it now stands.
      - The transistor run takes its start from the vco bench and runs beside the settling run; the steps
        a cycle from one comparison of 100 against 200.
      - Both runs go side by side, and the comparison is in the README. The clean-clone CI run of acdd6de
-       took 191 CPU-minutes in all (within 200) with every new bench; no run on 2 cores is recorded.
+       took 191 CPU-minutes in all, and that of deb338b 286 (the dtc bench's spur alone adds about 40);
+       no run on 2 cores is recorded.
      - Partly

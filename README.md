@@ -22,33 +22,33 @@ Every block is a hand-written SPICE subcircuit in `circuits/` on the kit's devic
 
 ## Results
 
-Every figure below comes from the clean-clone CI run of commit acdd6de here (8 cores; `.ci/run` took 36.4 minutes of wall time and 191 CPU-minutes, of which signoff's spec check took 1931 s and its planted faults 158 s). The clean-clone CI run of bc148b2, whose code is the same, gave the same figures and verdict in 44.3 minutes and 239 CPU-minutes. Its last line was SIGNOFF OPEN: 21 of 33 specification rows passed, both planted faults were caught, and every failure is on the pending list. The loop, pump, dtc and blocks decks run on schematics with junction areas and estimated wire loads; nothing is extracted yet. Rows marked model come from the phase-domain model fitted to that corner's block decks in the same bench.
+Every figure below comes from the clean-clone CI run of commit deb338b here (8 cores; `.ci/run` took 50.0 minutes of wall time and 286 CPU-minutes, of which signoff's spec check took 2630 s and its planted faults 303 s). Its last line was SIGNOFF OPEN: 25 of 33 specification rows passed, both planted faults were caught, and every failure is on the pending list. The run time is over the plan's 35 minutes and 200 CPU-minutes (pending list, run_time). The loop, pump, dtc and blocks decks run on schematics with junction areas and estimated wire loads; nothing is extracted yet. Rows marked model come from the phase-domain model fitted to that corner's block decks in the same bench.
 
-| Row | Figure (unit) | tt | ss | ff | Limit | Verdict |
+| Row | Figure | tt | ss | ff | Limit | Verdict |
 |---|---|---|---|---|---|---|
-| band_low | blocks.band_low_mhz (MHz) | 2251.64 | 2212.88 | 2280.2 | at most 2400 | pass |
-| band_high | blocks.band_high_mhz (MHz) | 2705.14 | 2689.38 | 2711.39 | at least 2483.5 | pass |
-| band_overlap | blocks.band_overlap_mhz (MHz) | 33.44 | 22.62 | 45.38 | at least 1 | pass |
-| divider_margin | blocks.divider_margin_pct (%) | 29.38 | 30.14 | 29.09 | at least 5 | pass |
-| bandwidth_low | blocks.bw_min_mhz (MHz) | 0.548 | 0.386 | 0.768 | at least 1.0 | fail |
-| bandwidth_high | blocks.bw_max_mhz (MHz) | 1.539 | 1.374 | 1.746 | at most 2.0 | pass |
-| phase_margin | blocks.pm_min_deg (deg) | 50.211 | 48.338 | 50.623 | at least 50 | fail |
+| band_low | blocks.band_low_mhz (MHz) | 2254.91 | 2227.82 | 2270.87 | at most 2400 | pass |
+| band_high | blocks.band_high_mhz (MHz) | 2732.9 | 2740.08 | 2714.12 | at least 2483.5 | pass |
+| band_overlap | blocks.band_overlap_mhz (MHz) | 44.91 | 35.24 | 55.48 | at least 1 | pass |
+| divider_margin | blocks.divider_margin_pct (%) | 28.07 | 27.73 | 28.96 | at least 5 | pass |
+| bandwidth_low | blocks.bw_min_mhz (MHz) | 1.219 | 1.069 | 1.271 | at least 1.0 | pass |
+| bandwidth_high | blocks.bw_max_mhz (MHz) | 1.597 | 1.624 | 1.572 | at most 2.0 | pass |
+| phase_margin | blocks.pm_min_deg (deg) | 57.88 | 59.089 | 54.91 | at least 50 | pass |
 | random_jitter | blocks.rj_ps (ps) |  |  |  | at most 2.5 | fail |
-| cold_start | blocks.cold_start_us (us) | 29.85 | 31.188 | 29.113 | at most 40 | pass |
-| supply_spur | blocks.supply_spur_dbc (dBc) | -48.328 | -46.139 | -47.404 | at most -40 | pass |
+| cold_start | blocks.cold_start_us (us) | 29.062 | 29.837 | 28.775 | at most 40 | pass |
+| supply_spur | blocks.supply_spur_dbc (dBc) | -48.457 | -46.471 | -47.76 | at most -40 | pass |
 | reference_spur | pump.ref_spur_dbc (dBc) | -81.45 | -75.9 | -73.19 | at most -42 | pass |
 | reference_spur_mismatch | pump.ref_spur_dbc (dBc) |  |  |  (8 samples, -79.82 to -67.53) | at most -42 | pass |
 | dtc_range | dtc.range_ps (ps) | 768.472 | 1087.56 | 527.186 | at least 500 | pass |
-| fractional_spur | dtc.frac_spur_dbc (dBc) |  |  |  | at most -40 | fail |
-| fractional_spur_mismatch | dtc.frac_spur_dbc (dBc) |  |  |  | at most -40 | fail |
-| lock_tt_settled | loop.settle_khz (kHz) | 0.508 |  |  | at most 20 | pass |
+| fractional_spur | dtc.frac_spur_dbc (dBc) | -47.663 | -47.345 | -46.278 | at most -40 | pass |
+| fractional_spur_mismatch | dtc.frac_spur_dbc (dBc) |  |  |  (5 samples, -47.877 to -46.877) | at most -40 | pass |
+| lock_tt_settled | loop.settle_khz (kHz) | 0.888 |  |  | at most 20 | pass |
 | lock_tt_count | loop.count_errors () | 0.0 |  |  | at most 0 | pass |
 | lock_tt_sign | loop.sign_errors () | 0.0 |  |  | at most 0 | pass |
-| lock_settled | loop.settle_khz (kHz) | 0.508 | 5.805 | 0.016 | at most 20 | pass |
+| lock_settled | loop.settle_khz (kHz) | 0.888 | 1.955 | 0.163 | at most 20 | pass |
 | lock_count | loop.count_errors () | 0.0 | 0.0 | 0.0 | at most 0 | pass |
 | lock_sign | loop.sign_errors () | 0.0 | 0.0 | 0.0 | at most 0 | pass |
-| model_agreement | loop.model_error_pct (%) | 5.23 | 10.72 | 12.03 | at most 20 | pass |
-| power | loop.power_mw (mW) | 11.628 |  |  | at most 28 | pass |
+| model_agreement | loop.model_error_pct (%) | 10.07 | 9.37 | 14.59 | at most 20 | pass |
+| power | loop.power_mw (mW) | 11.594 |  |  | at most 28 | pass |
 | logic_cases | logic.cases () | 27.0 |  |  | at least 6 | pass |
 | logic_failures | logic.failures () | 0.0 |  |  | at most 0 | pass |
 | logic_reset | logic.unknown_outputs () | 0.0 |  |  | at most 0 | pass |
@@ -58,27 +58,28 @@ Every figure below comes from the clean-clone CI run of commit acdd6de here (8 c
 | flow_setup_fast | flow.setup_slack_fast_ns (ns) |  |  |  | at least 0 | fail |
 | flow_hold_fast | flow.hold_slack_fast_ns (ns) |  |  |  | at least 0 | fail |
 | logic_power | flow.power_mw (mW) |  |  |  | at most 2 | fail |
-| start_offset | loop.start_offset_khz (kHz) | 420.0 | 522.4 | 56.8 | at most 100 | fail |
+| start_offset | loop.start_offset_khz (kHz) | 61.6 | 204.5 | 102.7 | at most 100 | fail |
 
-bandwidth_low, bandwidth_high, phase_margin and cold_start are model figures; the other blocks, pump and dtc rows are schematic figures, and the loop rows come from the settling run, the transistor run and the model's comparison. random_jitter, fractional_spur and the flow rows are not measured yet (pending list). The planted faults: the logic's synchroniser on the rising edge raised logic_failures to 2, and R2 drawn at twice its length raised bw_max_mhz to 2.27 to 2.88 MHz.
+bandwidth_low, bandwidth_high, phase_margin, cold_start and fractional_spur are model figures; the other blocks, pump and dtc rows are schematic figures, and the loop rows come from the settling run, the transistor run and the model's comparison. random_jitter and the flow rows are not measured yet (pending list). start_offset, a row of the project's own configuration, holds at tt and misses at ss and ff. The planted faults: the logic's synchroniser on the rising edge raised logic_failures to 2, and R2 drawn at twice its length raised bw_max_mhz to 2.450 to 2.458 MHz.
 
 ### Loop
 
-The settling run uses the behavioural oscillator and dividers fitted to that corner's vco bench, with the DTC, PFD, pump, filter and bias on transistors. The transistor run has every analog block on transistors and the logic in d_cosim in warm start, driving every control itself, and starts in lock from the vco bench and the LDO's loaded operating point. The two runs go side by side.
+The settling run uses the behavioural oscillator and dividers fitted to that corner's vco bench, with the DTC, PFD, pump, filter and bias on transistors. The transistor run has every analog block on transistors and the logic in d_cosim in warm start, driving every control itself, and starts in lock from the vco bench and the LDO's loaded operating point. During its start-up the filter and the LDO's gate are held, and the filter is moved by the frequency error that the oscillator shows there (`doc/loop_bench.md`). The two runs go side by side.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| lock band, lock voltage (V), gain (MHz/V) | 8, 0.8325, 78.1 | 7, 0.8079, 70.8 | 9, 0.9374, 84.8 |
-| phase error, cycles 0 to 3 (ps) | -0.95, 0.67, 4.30, 5.01 | 7.51, 16.94, 16.66, 16.52 | -3.37, -2.89, -1.56, -4.79 |
-| phase error, cycles 4 to 9, reference 100 ps late (ps) | -92.11, -87.54, -77.85, -69.34, -58.22, -49.53 | -84.21, -81.21, -76.12, -68.88, -61.67, -53.57 | -104.17, -102.25, -93.20, -86.69, -75.82, -68.94 |
-| start offset over cycles 0 to 3 (kHz) | -420.0 | -522.4 | +56.8 |
-| vreg in cycle 0 (V), drift to the last cycle (mV) | 1.19650, -0.84 | 1.17244, -0.02 | 1.22045, -1.84 |
-| residual after cancellation at the largest residue (ps) | -15.28 | -15.43 | -15.13 |
-| model_error_pct | 5.23 | 10.72 | 12.03 |
-| CPU: block decks and LDO / settling run / transistor run (s) | 228 / 1116 / 1163 | 207 / 1007 / 1125 | 229 / 1128 / 1455 |
-| CPU total (s), wall time (s) | 2507, 1301 | 2340, 1253 | 2812, 1599 |
+| lock band, lock voltage (V), gain (MHz/V) | 8, 0.7401, 76.4 | 8, 0.8793, 72.1 | 8, 0.7671, 79.7 |
+| start-up error at the lock voltage (kHz), filter moved to (V) | -357.8, 0.74477 | +247.3, 0.87584 | -1059.7, 0.78039 |
+| phase error, cycles 0 to 3 (ps) | -2.15, -2.44, -1.57, -3.50 | 0.22, -0.27, -1.64, -2.81 | -4.46, -4.98, -3.57, -6.69 |
+| phase error, cycles 4 to 9, reference 100 ps late (ps) | -102.87, -101.97, -96.10, -91.30, -83.24, -77.04 | -104.54, -103.34, -100.43, -95.49, -90.27, -83.96 | -105.83, -105.64, -98.89, -94.52, -85.19, -79.26 |
+| start offset over cycles 0 to 3 (kHz) | +61.6 | +204.5 | +102.7 |
+| vreg in cycle 0 (V), drift to the last cycle (mV) | 1.19649, -0.84 | 1.17227, -0.58 | 1.22069, -1.22 |
+| residual after cancellation at the largest residue (ps) | -14.92 | -16.09 | -14.47 |
+| model_error_pct | 10.07 | 9.37 | 14.59 |
+| CPU: block decks and LDO / settling run / transistor run (s) | 314 / 1385 / 1604 | 304 / 1420 / 1563 | 322 / 1420 / 1745 |
+| CPU total (s), wall time (s) | 3304, 1826 | 3287, 1775 | 3487, 1969 |
 
-At ss the first cycle reads 7.5 ps and the next three 16.5 to 16.9 ps, so most of its start offset is a step into cycle 1 rather than a drift.
+The start-up read leaves the oscillator within 35 kHz of the channel at 24 ns at ss, but its frequency then rises by 30 to 60 kHz a cycle. Part of that is vreg, which falls by 0.1 to 0.3 mV a cycle after its release, and part comes before the release, while vreg is still held. The varactors' gate nodes, which start at their value without oscillation and settle over 3 us, are the suspected cause; that has not been checked (failure log).
 
 ### Steps per oscillator cycle
 
@@ -96,11 +97,12 @@ The run also sets chgtol to 1e-13 C, from one comparison at ff on commit ffefc00
 
 ### Blocks
 
-Each block's own figures, with the run that made them, are in its note in `doc/blocks/`. The blocks bench of the CI run above also printed these (tt, ss, ff):
+Each block's own figures, with the run that made them, are in its note in `doc/blocks/`. The blocks and dtc benches of the CI run above also printed these (tt, ss, ff):
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| static pushing in the lock band (MHz/V) | -425.3 | -368.5 | -487.0 |
+| static pushing in the lock band (MHz/V) | -367.1 | -291.6 | -451.1 |
+| oscillator current from vreg, worst band (mA) | 2.99 | 2.50 | 3.45 |
 | LDO dropout at 4 mA (V), stack margin (V) | 0.278, 0.098 | 0.273, 0.103 | 0.284, 0.092 |
 | LDO ripple gain at 10 MHz | 0.0158 | 0.0150 | 0.0183 |
 | LDO output noise, worst 1 to 10 MHz (nV/rtHz) | 16.9 | 13.9 | 21.1 |
@@ -108,8 +110,9 @@ Each block's own figures, with the run that made them, are in its note in `doc/b
 | vtune_window thresholds, low rising / high falling (V) | 0.397 / 1.397 | 0.377 / 1.328 | 0.417 / 1.467 |
 | vtune_window current (uA) | 5.62 | 4.79 | 6.79 |
 | divider's highest passing trial (MHz) | 3500 | 3500 | 3500 |
-| supply spur deviation (kHz) | 76.7 | 98.6 | 85.3 |
-| CPU of the blocks bench (s) | 400 | 384 | 421 |
+| supply spur deviation (kHz) | 75.5 | 94.9 | 81.9 |
+| CPU of the blocks bench (s) | 439 | 428 | 494 |
+| CPU of the dtc bench (s) | 388 | 372 | 404 (tt samples 403 to 431) |
 
 ## Running it
 
