@@ -79,7 +79,7 @@ The settling run uses the behavioural oscillator and dividers fitted to that cor
 | CPU: block decks and LDO / settling run / transistor run (s) | 314 / 1385 / 1604 | 304 / 1420 / 1563 | 322 / 1420 / 1745 |
 | CPU total (s), wall time (s) | 3304, 1826 | 3287, 1775 | 3487, 1969 |
 
-The start-up read leaves the oscillator within 35 kHz of the channel at 24 ns at ss, but its frequency then rises by 30 to 60 kHz a cycle. Part of that is vreg, which falls by 0.1 to 0.3 mV a cycle after its release, and part comes before the release, while vreg is still held. The varactors' gate nodes, which start at their value without oscillation and settle over 3 us, are the suspected cause; that has not been checked (failure log).
+The start-up read leaves the oscillator within 35 kHz of the channel at 24 ns at ss, but its frequency then rises by 30 to 60 kHz a cycle. Part of that is vreg, which falls by 0.1 to 0.3 mV a cycle after its release, and part comes before the release, while vreg is still held. In a run of the oscillator alone at ss its frequency wandered by 0.13 MHz over 600 ns, which explains part of that rise but not all of it (failure log).
 
 ### Steps per oscillator cycle
 
