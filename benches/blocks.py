@@ -117,12 +117,7 @@ def main(argv=None):
         raise BenchError(f"the model cannot run: {error}") from None
     for name, value in rows.items():
         print(f"{name} = {value:.3f}")
-
-    for name, seconds in spent.items():
-        print(f"cpu_{name}_s = {seconds:.0f}")
-    print(f"cpu_model_s = {time.process_time() - model_started:.0f}")
-    print(f"cpu_s = {sum(spent.values()) + time.process_time():.0f}")
-    print(f"wall_s = {time.time() - started:.0f}")
+    rundeck.report_cpu(spent, time.process_time() - model_started, started)
     return 0
 
 

@@ -102,11 +102,7 @@ def main(argv=None):
 
     for line in lines:
         print(line)
-    for name, seconds in spent.items():
-        print(f"cpu_{name}_s = {seconds:.1f}")
-    print(f"cpu_model_s = {model_seconds:.1f}")
-    print(f"cpu_s = {sum(spent.values()) + time.process_time():.1f}")
-    print(f"wall_s = {time.time() - started:.0f}")
+    rundeck.report_cpu(spent, model_seconds, started)
     return 0
 
 

@@ -10,6 +10,7 @@ import re
 import shutil
 import subprocess
 import sys
+import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -136,6 +137,15 @@ def run(deck, rundir, corner=None, core=None, prepared=False):
         _, status, usage = os.wait4(process.pid, 0)
         process.returncode = os.waitstatus_to_exitcode(status)
     return process.returncode, rundir / (target.stem + ".log"), usage.ru_utime + usage.ru_stime
+
+
+def report_cpu(spent, model_seconds, started):
+    """CPU seconds of each deck and of the model, their sum with this process's own, and wall time."""
+    for name, seconds in spent.items():
+        print(f"cpu_{name}_s = {seconds:.1f}")
+    print(f"cpu_model_s = {model_seconds:.1f}")
+    print(f"cpu_s = {sum(spent.values()) + time.process_time():.1f}")
+    print(f"wall_s = {time.time() - started:.0f}")
 
 
 if __name__ == "__main__":

@@ -8,7 +8,7 @@ First the vco and dtc benches, the loop filter deck and the pump current deck ru
 
 An operating point of the bias block and the LDO, loaded by the oscillator's current at the lock voltage, gives vreg and the pass device's gate. The tuning points are corrected from the vco bench's 55 steps a cycle to the true frequency, moved to that vreg by the pushing, and fitted with a cubic, which gives the lock voltage. The lock voltage and vreg depend on each other, so this takes two passes of a deck that runs in about a second.
 
-The settling run starts at channel 2440 from the preset vtune of 0.9 V and a 100 ps phase error (divider late), and runs 224 reference cycles (2.8 us). The oscillator and dividers are one behavioural element (`benches/behavioural/osc_divider.sp`). It integrates the oscillator's phase from the fitted tuning curve, loads vtune with the fitted capacitance, and emits only the divider edge, early by r/80 of an oscillator period as the real dividers are. Two kit inverters drive the DTC from it. The DTC, PFD, pump, loop filter and bias are transistors, and the DTC code reaches the DTC through kit buffers, launched on the falling reference edge one cycle after the p and s of its step. Two short runs of three cycles first place the start so that the first edge is 100 ps late. The run prints the mean PFD time error of each 16-cycle window and settle_khz, the frequency error from the drift of the mean error over the last two windows.
+The settling run starts at channel 2440 from the preset vtune of 0.9 V and a 100 ps phase error (divider late), and runs 192 reference cycles (2.4 us). The oscillator and dividers are one behavioural element (`benches/behavioural/osc_divider.sp`). It integrates the oscillator's phase from the fitted tuning curve, loads vtune with the fitted capacitance, and emits only the divider edge, early by r/80 of an oscillator period as the real dividers are. Two kit inverters drive the DTC from it. The DTC, PFD, pump, loop filter and bias are transistors, and the DTC code reaches the DTC through kit buffers, launched on the falling reference edge one cycle after the p and s of its step. Two short runs of three cycles first place the start so that the first edge is 100 ps late. The run prints the mean PFD time error of each 16-cycle window and settle_khz, the frequency error from the drift of the mean error over the last two windows.
 
 The transistor run has every analog block on transistors through `circuits/synth_top.sp`, and the logic in d_cosim. It is one ngspice session:
 
