@@ -30,7 +30,7 @@ whether that test exists in the project yet.
        vco bench, and the model gives bandwidth and phase margin in every band that reaches a channel
        (bandwidth_low, bandwidth_high, phase_margin); a pytest holds the open loop to a hand case. With
        the oscillator's upper varactor group biased from vdd the gain at every lock point is 65 to 93 MHz/V,
-       and the CI run of deb338b gives 1.07 to 1.62 MHz and at least 54.9 degrees at tt, ss and ff.
+       and the CI run of ec4ca0f gives 1.07 to 1.62 MHz and at least 54.9 degrees at tt, ss and ff.
      - Yes
    * - F2
      - A kit flip-flop samples with 30 to 120 ps of aperture offset, and 1 % pump mismatch moves the lock
@@ -67,7 +67,7 @@ whether that test exists in the project yet.
      - The model's spur over every channel and a pytest of the spur measurement on known tones. The dtc
        bench runs it on the dtc, vco, filter, pump current and pump charge decks of the corner or sample:
        -47.7, -47.3 and -46.3 dBc at tt, ss and ff, and -47.9 to -46.9 dBc over the five mismatch samples
-       (CI run of deb338b), with the worst tone 1 MHz out as the case predicts.
+       (CI run of ec4ca0f), with the worst tone 1 MHz out as the case predicts.
      - Yes
    * - F6
      - The span scales as R C / vbg, so 650 ps at tt becomes 444 to 490 ps at ff and at the fast, hot,
@@ -157,7 +157,7 @@ fix in the design as it now stands.
        -393 for the first cut, but it is not in main (pending list): in the loop its gain falls to 21 MHz/V
        near 0.43 V. The LDO's ripple gain at 10 MHz is now -36 dB at tt (ldo bench), and the blocks bench
        prints pushing and supply_spur: -367, -292 and -451 MHz/V and -48.5, -46.5 and -47.8 dBc at tt, ss
-       and ff with the first core and its two varactor groups (CI run of deb338b).
+       and ff with the first core and its two varactor groups (CI run of ec4ca0f).
      - Partly
    * - G2
      - The transistor run does not start in lock: vreg moves by 0.21 V and the divider drifts 67 ps a cycle.
@@ -166,7 +166,7 @@ fix in the design as it now stands.
      - The first pass holds the filter at the lock voltage and the run starts from it, with the logic in
        warm start. The start-up holds the filter and the LDO's gate and moves the filter by the
        oscillator's own frequency error before release. start_offset_khz is a row of the project's
-       configuration (at most 100 kHz); the CI run of deb338b read 61.6, 204.5 and 102.7 kHz at tt, ss
+       configuration (at most 100 kHz); the CI run of ec4ca0f read 61.6, 204.5 and 102.7 kHz at tt, ss
        and ff (420.0, 522.4 and 56.8 in that of acdd6de), so the row is pending at ss and ff.
      - Partly
    * - G3
@@ -191,9 +191,9 @@ fix in the design as it now stands.
      - CPU minutes printed; whole signoff at most 35 minutes on 8 cores.
      - Every bench prints its CPU time. In the clean-clone CI run of acdd6de the loop bench took 39 to 47
        CPU-minutes a corner, each run under 25, and the whole CI 36.4 minutes on 8 cores. In that of
-       deb338b, with the dtc bench's spur decks and a longer start-up, the loop bench took 55 to 58
-       CPU-minutes a corner with transistor runs of 26 to 29, and the whole CI 50.0 minutes and 286
-       CPU-minutes (pending list, run_time).
+       ec4ca0f, with the dtc bench's spur decks, a longer start-up and a settling run of 192 cycles, the
+       loop bench took 46 to 51 CPU-minutes and 26 to 30 minutes a corner, with transistor runs of 23 to
+       27 CPU-minutes, and the whole CI 47.5 minutes and 265 CPU-minutes (pending list, run_time).
      - Partly
    * - G6
      - Mismatch of an m-fold device is one unit's.
@@ -260,6 +260,6 @@ fix in the design as it now stands.
      - The transistor run takes its start from the vco bench and runs beside the settling run; the steps
        a cycle from one comparison of 100 against 200.
      - Both runs go side by side, and the comparison is in the README. The clean-clone CI run of acdd6de
-       took 191 CPU-minutes in all, and that of deb338b 286 (the dtc bench's spur alone adds about 40);
+       took 191 CPU-minutes in all, and that of ec4ca0f 265 (the dtc bench's spur alone adds about 45);
        no run on 2 cores is recorded.
      - Partly

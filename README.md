@@ -22,7 +22,7 @@ Every block is a hand-written SPICE subcircuit in `circuits/` on the kit's devic
 
 ## Results
 
-Every figure below comes from the clean-clone CI run of commit deb338b here (8 cores; `.ci/run` took 50.0 minutes of wall time and 286 CPU-minutes, of which signoff's spec check took 2630 s and its planted faults 303 s). Its last line was SIGNOFF OPEN: 25 of 33 specification rows passed, both planted faults were caught, and every failure is on the pending list. The run time is over the plan's 35 minutes and 200 CPU-minutes (pending list, run_time). The loop, pump, dtc and blocks decks run on schematics with junction areas and estimated wire loads; nothing is extracted yet. Rows marked model come from the phase-domain model fitted to that corner's block decks in the same bench.
+Every figure below comes from the clean-clone CI run of commit ec4ca0f here (8 cores; `.ci/run` took 47.5 minutes of wall time and 265 CPU-minutes, of which signoff's spec check took 2523 s and its planted faults 237 s). The CI run of deb338b, whose only differences were a settling run of 224 cycles and the CPU report, gave the same figures except settle_khz (0.888, 1.955 and 0.163 kHz) in 50.0 minutes and 286 CPU-minutes. Its last line was SIGNOFF OPEN: 25 of 33 specification rows passed, both planted faults were caught, and every failure is on the pending list. The run time is over the plan's 35 minutes and 200 CPU-minutes (pending list, run_time). The loop, pump, dtc and blocks decks run on schematics with junction areas and estimated wire loads; nothing is extracted yet. Rows marked model come from the phase-domain model fitted to that corner's block decks in the same bench.
 
 | Row | Figure | tt | ss | ff | Limit | Verdict |
 |---|---|---|---|---|---|---|
@@ -41,10 +41,10 @@ Every figure below comes from the clean-clone CI run of commit deb338b here (8 c
 | dtc_range | dtc.range_ps (ps) | 768.472 | 1087.56 | 527.186 | at least 500 | pass |
 | fractional_spur | dtc.frac_spur_dbc (dBc) | -47.663 | -47.345 | -46.278 | at most -40 | pass |
 | fractional_spur_mismatch | dtc.frac_spur_dbc (dBc) |  |  |  (5 samples, -47.877 to -46.877) | at most -40 | pass |
-| lock_tt_settled | loop.settle_khz (kHz) | 0.888 |  |  | at most 20 | pass |
+| lock_tt_settled | loop.settle_khz (kHz) | 3.093 |  |  | at most 20 | pass |
 | lock_tt_count | loop.count_errors () | 0.0 |  |  | at most 0 | pass |
 | lock_tt_sign | loop.sign_errors () | 0.0 |  |  | at most 0 | pass |
-| lock_settled | loop.settle_khz (kHz) | 0.888 | 1.955 | 0.163 | at most 20 | pass |
+| lock_settled | loop.settle_khz (kHz) | 3.093 | 6.593 | 0.052 | at most 20 | pass |
 | lock_count | loop.count_errors () | 0.0 | 0.0 | 0.0 | at most 0 | pass |
 | lock_sign | loop.sign_errors () | 0.0 | 0.0 | 0.0 | at most 0 | pass |
 | model_agreement | loop.model_error_pct (%) | 10.07 | 9.37 | 14.59 | at most 20 | pass |
@@ -76,8 +76,8 @@ The settling run uses the behavioural oscillator and dividers fitted to that cor
 | vreg in cycle 0 (V), drift to the last cycle (mV) | 1.19649, -0.84 | 1.17227, -0.58 | 1.22069, -1.22 |
 | residual after cancellation at the largest residue (ps) | -14.92 | -16.09 | -14.47 |
 | model_error_pct | 10.07 | 9.37 | 14.59 |
-| CPU: block decks and LDO / settling run / transistor run (s) | 314 / 1385 / 1604 | 304 / 1420 / 1563 | 322 / 1420 / 1745 |
-| CPU total (s), wall time (s) | 3304, 1826 | 3287, 1775 | 3487, 1969 |
+| CPU: block decks and LDO / settling run / transistor run (s) | 315 / 1153 / 1548 | 279 / 1090 / 1377 | 292 / 1149 / 1597 |
+| CPU total (s), wall time (s) | 3016, 1769 | 2746, 1567 | 3039, 1799 |
 
 The start-up read leaves the oscillator within 35 kHz of the channel at 24 ns at ss, but its frequency then rises by 30 to 60 kHz a cycle. Part of that is vreg, which falls by 0.1 to 0.3 mV a cycle after its release, and part comes before the release, while vreg is still held. In a run of the oscillator alone at ss its frequency wandered by 0.13 MHz over 600 ns, which explains part of that rise but not all of it (failure log).
 
@@ -111,8 +111,8 @@ Each block's own figures, with the run that made them, are in its note in `doc/b
 | vtune_window current (uA) | 5.62 | 4.79 | 6.79 |
 | divider's highest passing trial (MHz) | 3500 | 3500 | 3500 |
 | supply spur deviation (kHz) | 75.5 | 94.9 | 81.9 |
-| CPU of the blocks bench (s) | 439 | 428 | 494 |
-| CPU of the dtc bench (s) | 388 | 372 | 404 (tt samples 403 to 431) |
+| CPU of the blocks bench (s) | 473 | 447 | 506 |
+| CPU of the dtc bench (s) | 440 | 402 | 436 (tt samples 434 to 462) |
 
 ## Running it
 
