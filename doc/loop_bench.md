@@ -12,7 +12,7 @@ The settling run starts at channel 2440 from the preset vtune of 0.9 V and a 100
 
 The transistor run has every analog block on transistors through `circuits/synth_top.sp`, and the logic in d_cosim. It is one ngspice session:
 
-1. A first pass finds the deck's operating point with 1e9 ohm shunts (the bench fails if ngspice falls back to a transient operating point), the filter held at the lock voltage by sources on cp, the zero's node and vtune, and the PFD held in reset. The run then starts with every node set to that point, except the varactors' inner charge nodes, which the solver finds. The filter starts at the lock voltage, the LDO at its loaded operating point, and a 2 mA current pulse of 0.8 ns starts the tank. vreg is held at the operating point through 1 ohm, cp and the zero's node are held at the lock voltage through 1 ohm each, and the logic is held in reset (the channel's integer ratio, code 0). At 21 ns the oscillator's frequency is read over one divider period (30 cycles, from about 8.7 ns, after the tank's amplitude has settled at every corner), and the held filter is moved by that error over the fitted gain. We do this because the vco bench's tuning curve misses the run's own conditions by a few hundred kHz: the vtune_window and the filter's transmission gate load vtune in the loop (22 fF moved band 8 by -0.23 to -0.28 MHz at tt in the vco bench), and the tank runs at another time step. The LDO's gate is held beside vreg in the same way. The current that held vreg over that period is the part of the oscillator's load that the LDO's start missed, so the held gate is moved by that current times the gate's slope against load, which the LDO start finds from a second operating point with 10 uA more load. The filter, the gate and vreg are released together with the first reference edge. The logic starts in warm start: its input vector presets CTRL to enable, warm start and the gain LMS, and the band, gain and bleed registers to the run's values, so it tracks from its first event. It drives every control itself, through 200 ohm and 1 pF into each kit buffer. d_cosim's outputs are zero at the operating point, so the first pass pins the buffer inputs at the logic's reset values; the run starts from that point, and the RC holds each buffer input for the 50 ps before the bridges take the logic's values.
+1. A first pass finds the deck's operating point with 1e9 ohm shunts (the bench fails if ngspice falls back to a transient operating point), the filter held at the lock voltage by sources on cp, the zero's node and vtune, and the PFD held in reset. The run then starts with every node set to that point, except the varactors' inner charge nodes, which the solver finds. The filter starts at the lock voltage, the LDO at its loaded operating point, and a 2 mA current pulse of 0.8 ns starts the tank. vreg is held at the operating point through 1 ohm, cp and the zero's node are held at the lock voltage through 1 ohm each, and the logic is held in reset (the channel's integer ratio, code 0). At 21 ns the oscillator's frequency is read over one divider period (30 cycles, from about 8.7 ns, after the tank's amplitude has settled at every corner), and the held filter is moved by that error over the fitted gain. We do this because the vco bench's tuning curve misses the run's own conditions by a few hundred kHz: the vtune_window and the filter's transmission gate load vtune in the loop (22 fF added to a copy of the vco bench moved band 8 by -0.23 to -0.28 MHz at tt, in one run with the first varactor bias), and the tank runs at another time step. The LDO's gate is held beside vreg in the same way. The current that held vreg over that period is the part of the oscillator's load that the LDO's start missed, so the held gate is moved by that current times the gate's slope against load, which the LDO start finds from a second operating point with 10 uA more load. The filter, the gate and vreg are released together with the first reference edge. The logic starts in warm start: its input vector presets CTRL to enable, warm start and the gain LMS, and the band, gain and bleed registers to the run's values, so it tracks from its first event. It drives every control itself, through 200 ohm and 1 pF into each kit buffer. d_cosim's outputs are zero at the operating point, so the first pass pins the buffer inputs at the logic's reset values; the run starts from that point, and the RC holds each buffer input for the 50 ps before the bridges take the logic's values.
 2. Until the first DTC edge that rises after 6 ns has fallen again, the reference source copies the DTC output, so the PFD sees both its edges together.
 3. The run then stops. The control block times that last DTC edge, the oscillator's period over the last 5 ns, and the reference path from the source to the PFD. The next DTC edge is expected one reset ratio of periods later, and so is the one after it; the reference edges are placed there, and then one reference period apart, with every edge from the fifth on 100 ps late.
 4. vreg is released, reset is released 1 ns after the first placed edge, and the run resumes for ten reference cycles.
