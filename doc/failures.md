@@ -160,7 +160,7 @@ Two side effects had to be dealt with. The vtune load doubled to about 1.2 pF, a
 
 ## Transistor run started a few hundred kHz off lock
 
-The transistor run started at the lock voltage of the vco bench's tuning curve, and its oscillator ran 420 kHz slow at tt and 57 to 522 kHz off at ff and ss over the four cycles before the step (CI run of acdd6de). Read cycle by cycle, the tt run held 2439.55 MHz from cycle 1 on with the mean of vtune within 0.5 mV of the lock voltage, so the curve itself was off. Part of it is the loop's own load on vtune: the vtune_window's input and the filter's transmission gate add about 22 fF, which damps the tank's ripple on vtune and, added to a copy of the vco bench, moved band 8 by -0.23 to -0.28 MHz at tt (one run, first varactor bias). In the same run vtune also rose 10 mV in the first 12 ns and fell back after release, because the start-up put about 14 fC on cp. The run now holds cp and the zero's node at the lock voltage through 1 ohm during the start-up, reads the oscillator over one divider period ending at 21 ns, moves the held filter by that error over the fitted gain, and releases it with vreg at the first reference edge. With the first oscillator (development runs at each corner) the start-up read -574, -316 and -433 kHz at tt, ss and ff, and the four cycles before the step then gave +3.6 kHz at tt, +104 kHz at ss and +289 kHz at ff. At ff the rest was vreg: the LDO's start load missed the running oscillator by 14 uA (the current that held vreg), and after release vreg sagged 0.9 mV over the four cycles, which the pushing turns into about +0.4 MHz. The LDO's gate is now held beside vreg and moved by that current over the gate's slope against load, which brought the held current from 23.7 to -0.4 uA at ff with the oscillator of two varactor groups, but vreg still sagged 0.64 mV over the four cycles (development run). Taking every inner node of the LDO from the LDO start's operating point as well changed the sag by under 0.1 mV and the start offset from +122 to +108 kHz at ff, so that change was not kept. In the clean-clone CI runs of deb338b and ec4ca0f the start offset read +61.6, +204.5 and +102.7 kHz at tt, ss and ff. At ss the read at 24 ns left the oscillator 34 kHz above the channel, and the frequency then rose by 30 to 60 kHz a cycle, partly before the release while vreg was still held. We suspected the varactors' gate nodes, which start at their value without oscillation and settle over 3 us (review G8). In one 600 ns run of the oscillator alone at ss (band 8, vtune held at 0.876 V through R3, vreg from an ideal source through 1 ohm) the frequency rose by 110 kHz over the first 80 ns and came back by 580 ns, a wander of 0.13 MHz with the gate means moving by a few mV, so the gate nodes account for some 20 kHz a cycle early in the run but not for all of it. Open at ss and ff. A first try read the frequency from 4.4 ns, before the tank's amplitude had settled at ss, and moved ss the wrong way, so the window now starts after 8 ns.
+The transistor run started at the lock voltage of the vco bench's tuning curve, and its oscillator ran 420 kHz slow at tt and 57 to 522 kHz off at ff and ss over the four cycles before the step (CI run of acdd6de). Read cycle by cycle, the tt run held 2439.55 MHz from cycle 1 on with the mean of vtune within 0.5 mV of the lock voltage, so the curve itself was off. Part of it is the loop's own load on vtune: the vtune_window's input and the filter's transmission gate add about 22 fF, which damps the tank's ripple on vtune and, added to a copy of the vco bench, moved band 8 by -0.23 to -0.28 MHz at tt (one run, first varactor bias). In the same run vtune also rose 10 mV in the first 12 ns and fell back after release, because the start-up put about 14 fC on cp. The run now holds cp and the zero's node at the lock voltage through 1 ohm during the start-up, reads the oscillator over one divider period ending at 21 ns, moves the held filter by that error over the fitted gain, and releases it with vreg at the first reference edge. A first try read the frequency from 4.4 ns, before the tank's amplitude had settled at ss, and moved ss the wrong way, so the window now starts after 8 ns. With the first oscillator (development runs at each corner) the start-up read -574, -316 and -433 kHz at tt, ss and ff, and the four cycles before the step then gave +3.6 kHz at tt (the first try's window, which had settled there), +104 kHz at ss and +289 kHz at ff. At ff the rest was vreg: the LDO's start load missed the running oscillator by 14 uA (the current that held vreg), and after release vreg sagged 0.9 mV over the four cycles, which the pushing turns into about +0.4 MHz. The LDO's gate is now held beside vreg and moved by that current over the gate's slope against load, which brought the held current from 23.7 to -0.4 uA at ff with the oscillator of two varactor groups, but vreg still sagged 0.64 mV over the four cycles (development run). Taking every inner node of the LDO from the LDO start's operating point as well changed the sag by under 0.1 mV and the start offset from +122 to +108 kHz at ff, so that change was not kept. In the clean-clone CI runs of deb338b and ec4ca0f the start offset read +61.6, +204.5 and +102.7 kHz at tt, ss and ff. At ss the oscillator ran 34 kHz above the channel at 24 ns, after the read, and the frequency then rose by 30 to 60 kHz a cycle, partly before the release while vreg was still held. We suspected the varactors' gate nodes, which start at their value without oscillation and settle over 3 us (review G8). In one 600 ns run of the oscillator alone at ss (band 8, vtune held at 0.876 V through R3, vreg from an ideal source through 1 ohm) the frequency rose by 110 kHz over the first 80 ns and came back by 580 ns, a wander of 0.13 MHz with the gate means moving by a few mV, so the oscillator's own slow nodes give some 20 kHz a cycle early in the run, which is part of the rise but not all of it. Open at ss and ff.
 
 ## Fractional spur without its inputs
 
