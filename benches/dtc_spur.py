@@ -2,13 +2,12 @@
 import argparse
 import math
 import os
-import re
 import sys
 import time
 from pathlib import Path
 
 from benches import rundeck
-from benches.loop import BenchError, run_decks
+from benches.loop import SCRIPT_SLIP, BenchError, run_decks
 from model import spur
 from model.figures import Garbled, ModelInputError, parse
 
@@ -28,15 +27,11 @@ CHARGE_FIGURES = ["charge_fc_m100", "charge_fc_m10", "charge_fc_0", "charge_fc_p
 # a deck that counts its own missed measures prints the count under one of these
 FAILURE_COUNTS = ("meas_failures", "failed_measures")
 
-# A slip in a deck's control script is reported on the log and the script goes on with
-# an unset value, so such a line fails the bench even though ngspice exits with 0.
-SCRIPT_ERROR = re.compile(r"no such variable|equals what\?|RHS .* invalid|illegal index|syntax error", re.I)
-
 
 def deck_figures(text, deck):
     """Every `name = value` line of a deck's log; a value that is not a finite number fails."""
     for line in text.splitlines():
-        if SCRIPT_ERROR.search(line):
+        if SCRIPT_SLIP.search(line):
             raise BenchError(f"the {deck} deck's script failed: {line.strip()}")
     values = parse(text, deck)
     for name, value in values.items():

@@ -35,9 +35,12 @@ TRIM_AT = 21e-9
 
 # ngspice also prints "Error:" for a model expression that overflows during a Newton
 # iteration it then recovers from, so only these lines mean a run has failed
+# A slip in a deck's control script is reported on the log and the script goes on with an
+# unset value, and ngspice still exits with 0.
+SCRIPT_SLIP = re.compile(r"no such variable|equals what|RHS .* invalid|illegal index|syntax error", re.I)
 FATAL = re.compile(r"simulation\(s\) aborted|Timestep too small|no such vector|unknown subckt|"
                    r"Error on line|incomplete or empty netlist|could not find a valid modelname|"
-                   r"fatal error|Error: measure|measures failed|no such variable|equals what|RHS .* invalid|illegal index", re.I)
+                   r"fatal error|Error: measure|measures failed|" + SCRIPT_SLIP.pattern, re.I)
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
 
@@ -407,29 +410,27 @@ def ldo_start(vco, vdd, corner, workdir, core, steps=STEPS_PER_CYCLE):
         if key not in vco:
             raise BenchError(f"the vco bench printed no {key}")
     band = int(vco["lock_band"])
-    fit = oscillator_fit(vco, vdd, None, steps)
-    spent = 0.0
-    for attempt in range(2):
-        rundir = prepare_loop_folder(workdir / f"ldo_start{attempt}", corner)
+
+    def loaded_by(name, vlock, extra=0.0):
+        rundir = prepare_loop_folder(workdir / name, corner)
         (rundir / "ldo_start.sp").write_text(ldo_start_deck(
-            lock_current(vco, band, fit["vlock"]), vco["ivreg_slope_ma_per_v"] * 1e-3, bench_vreg(vco, band)))
+            lock_current(vco, band, vlock) + extra, vco["ivreg_slope_ma_per_v"] * 1e-3, bench_vreg(vco, band)))
         text, seconds = run_deck(rundir / "ldo_start.sp", rundir, corner, core)
-        spent += seconds
         values = figures(text.replace("v(vreg)", "vreg").replace("v(xldo.gate)", "gate"))
         if "vreg" not in values or "gate" not in values:
             raise BenchError("the ldo start printed no vreg or gate")
+        return values, seconds
+
+    fit = oscillator_fit(vco, vdd, None, steps)
+    spent = 0.0
+    for attempt in range(2):
+        values, seconds = loaded_by(f"ldo_start{attempt}", fit["vlock"])
+        spent += seconds
         fit = oscillator_fit(vco, vdd, values["vreg"], steps)
 
     # the gate's move for a little more load, which corrects the start by the current that held vreg
-    rundir = prepare_loop_folder(workdir / "ldo_start_slope", corner)
-    (rundir / "ldo_start.sp").write_text(ldo_start_deck(
-        lock_current(vco, band, fit["vlock"]) + SLOPE_CURRENT, vco["ivreg_slope_ma_per_v"] * 1e-3,
-        bench_vreg(vco, band)))
-    text, seconds = run_deck(rundir / "ldo_start.sp", rundir, corner, core)
+    loaded, seconds = loaded_by("ldo_start_slope", fit["vlock"], SLOPE_CURRENT)
     spent += seconds
-    loaded = figures(text.replace("v(vreg)", "vreg").replace("v(xldo.gate)", "gate"))
-    if "gate" not in loaded:
-        raise BenchError("the ldo start printed no gate")
     gate_per_amp = (loaded["gate"] - values["gate"]) / SLOPE_CURRENT
     return (values["vreg"], values["gate"], gate_per_amp), fit, spent
 
