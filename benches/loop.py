@@ -859,9 +859,9 @@ def analyse_transistor(rundir, outputs, vdd, expected_reference, held, step_cycl
 # block benches
 
 def run_decks(decks, corner, workdir, core):
-    """Each deck in its own folder, side by side, one ngspice each; figures and CPU seconds of each."""
+    """Each deck in its own folder, as many side by side as the bench has cores; figures and CPU seconds."""
     results, spent = {}, {}
-    with concurrent.futures.ThreadPoolExecutor(max_workers=len(decks)) as pool:
+    with concurrent.futures.ThreadPoolExecutor(max_workers=min(len(decks), rundeck.cores())) as pool:
         jobs = {name: pool.submit(rundeck.run, deck, workdir / name, corner, core) for name, deck in decks.items()}
         for name, job in jobs.items():
             code, log, seconds = job.result()
@@ -953,8 +953,8 @@ def main(argv=None):
         print(f"cpu_full_s = {result['cpu']:.0f}")
         return 0
 
-    # the settling run and the transistor run side by side
-    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+    # the settling run and the transistor run, side by side where the bench has two cores
+    with concurrent.futures.ThreadPoolExecutor(max_workers=min(2, rundeck.cores())) as pool:
         settle_job = pool.submit(settling_run, behavioural_fit, gain / 256, vdd, corner, workdir, args.core,
                                  args.cycles or SETTLE_CYCLES)
         transistor_job = pool.submit(transistor_run, fit, gain, vdd, corner, workdir, args.core, library,

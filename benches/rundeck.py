@@ -119,6 +119,16 @@ def bench_place(args, name):
     return corner, workdir
 
 
+def cores():
+    """Cores this bench may keep busy: signoff gives each bench run one (OMP_NUM_THREADS)."""
+    given = os.environ.get("OMP_NUM_THREADS")
+    if given:
+        if not given.isdigit() or int(given) < 1:
+            raise SystemExit(f"OMP_NUM_THREADS={given!r} is not a core count")
+        return int(given)
+    return len(os.sched_getaffinity(0))
+
+
 def run(deck, rundir, corner=None, core=None, prepared=False):
     """Copy deck into rundir, prepare includes unless done, run ngspice in batch mode.
 

@@ -76,3 +76,19 @@ def test_run_reports_the_exit_code_log_and_cpu(tmp_path):
 def test_run_reports_a_failing_deck(tmp_path):
     code, log, _ = run_text(tmp_path, "* unknown subcircuit\nx1 a b nosuchcell\n.tran 1n 10n\n.end\n")
     assert code != 0 or "unknown subckt" in log.read_text().lower()
+
+
+def test_cores_follow_the_thread_count_that_signoff_sets(monkeypatch):
+    monkeypatch.setenv("OMP_NUM_THREADS", "1")
+    assert rundeck.cores() == 1
+    monkeypatch.setenv("OMP_NUM_THREADS", "3")
+    assert rundeck.cores() == 3
+
+
+def test_cores_refuse_a_garbled_thread_count(monkeypatch):
+    monkeypatch.setenv("OMP_NUM_THREADS", "two")
+    with pytest.raises(SystemExit):
+        rundeck.cores()
+    monkeypatch.setenv("OMP_NUM_THREADS", "0")
+    with pytest.raises(SystemExit):
+        rundeck.cores()
