@@ -34,7 +34,7 @@ class PlantParameters:
     # pump
     pump_unit_a: float = 5e-6            # 40 units plus 3 per trim step, 260 uA at trim 4
     zero_skew_charge_c: float = 0.3e-15
-    bleed_lsb_a: float = 9.3e-9          # offset binary, code 16 is zero
+    bleed_lsb_a: float = 27.0e-9         # pump bench, tt; offset binary, code 16 is zero
 
     # loop filter
     c1: float = 0.8e-12

@@ -1,4 +1,4 @@
-"""Fractional spur after LMS trim: the DTC's own delay curve, rounding and the pump's offsets."""
+"""Fractional spur after LMS trim: the DTC's own delay curve, rounding, the pump's offsets and the offset loop."""
 import bisect
 import math
 import re
@@ -11,11 +11,20 @@ from model.figures import ModelInputError, need
 MODULUS = 80
 CODE_BITS = 10
 FULL_SCALE = 2 ** CODE_BITS - 1
+BANDS = 16
 GAIN_FRACTION_BITS = 8
 GAIN_LIMIT = 3315
 LMS_RESIDUAL = 0.003
-SETTLE_CYCLES = 3000
-WINDOW_CYCLES = 1600
+SETTLE_CYCLES = 3072
+# whole periods of every residue pattern (80 cycles) and of the offset loop's two-window cycle
+WINDOW_CYCLES = 5120
+
+# offset loop as the logic runs it (LMS_STEP_RESET[11:8] is the shift)
+BLEED_ZERO = 16
+BLEED_TOP = 31
+BLEED_FRACTION_BITS = 4
+OFFSET_WINDOW = 256
+OFFSET_SHIFT = 5
 
 GRID = re.compile(r"^delay_code(\d+)_ps$")
 
@@ -59,6 +68,54 @@ class DelayTable:
     def lsb_ps(self):
         """Least-squares slope over the grid."""
         return float(np.polyfit(self.codes, self(self.codes), 1)[0])
+
+
+class MissingBand(ModelInputError):
+    def __init__(self, band):
+        super().__init__(f"the band table has no band {band}")
+        self.band = band
+
+
+class BandTable(dict):
+    """Band table of a vco run narrowed to some of the 16 codes.
+
+    The band search sees every code, and a band it counts that was not run fails by name.
+    """
+
+    def __iter__(self):
+        return iter(range(BANDS))
+
+    def __missing__(self, band):
+        raise MissingBand(band)
+
+
+def band_table(figures):
+    """The bands that the figures hold, each read and checked as bands.tuning_table reads a table."""
+    present = sorted({int(match.group(1)) for match in map(bands.NAME.match, figures) if match})
+    if not present or present[-1] >= BANDS:
+        raise ModelInputError(f"band table must hold bands 0 to {BANDS - 1}, not {present}")
+    table = BandTable()
+    for band in present:
+        single = {f"f_b0_v{match.group(2)}": value for name, value in figures.items()
+                  for match in [bands.NAME.match(name)] if match and int(match.group(1)) == band}
+        try:
+            table[band] = bands.tuning_table(single)[0]
+        except ModelInputError as error:
+            raise ModelInputError(f"band {band}: {error}".replace("f_b0_", f"f_b{band}_")) from None
+    return table
+
+
+def searched_bands(table, vdd, channels=bands.CHANNELS_MHZ):
+    """Bands the search counts over the channels, and those of them the table lacks."""
+    counted, missing = set(), set()
+    for channel in channels:
+        try:
+            _, trials = cold_start.band_search(table, vdd, int(channel))
+        except MissingBand as error:
+            missing.add(error.band)
+            continue
+        counted.update(band for band, _ in trials)
+    return counted, missing
 
 
 def residues(step_k, cycles):
@@ -138,7 +195,8 @@ class Pump:
         if np.any(np.diff(self.charges) <= 0):
             raise ModelInputError(f"pump charge does not rise with the divider's lag: {self.charges}")
         middle = (need(figures, "icp_up_ua_mid", "the pump") + need(figures, "icp_dn_ua_mid", "the pump")) / 2
-        self.charges *= loop_gain.pump_current(figures, vtune, vdd) / (middle * 1e-6)
+        self.scale = loop_gain.pump_current(figures, vtune, vdd) / (middle * 1e-6)
+        self.charges *= self.scale
         self.lock_offset = need(figures, "arbiter_offset_ps", "the lock point") * 1e-12
         self.knots, self.levels = self.skews.tolist(), self.charges.tolist()
 
@@ -157,42 +215,162 @@ class Pump:
         return self.levels[index] + (self.levels[index + 1] - self.levels[index]) * (error - left) / (right - left)
 
 
-def channel_spur(figures, table, delays, channel_mhz, band, gain_error):
-    """Spur of one channel with the loop closed around the DTC's residual and the pump."""
+def bleed_lsb(figures, vtune, vdd):
+    """Bleed current (A) of one code at vtune, interpolated over the pump current deck's three levels."""
+    levels = [0.4, 0.9, vdd - 0.4]
+    currents = [need(figures, f"bleed_lsb_na_{side}", "the offset loop's step") * 1e-9 for side in ("lo", "mid", "hi")]
+    if min(currents) <= 0:
+        raise ModelInputError(f"bleed LSB must be positive: {currents} A")
+    return float(np.interp(vtune, levels, currents))
+
+
+class OffsetLoop:
+    """The logic's offset loop, one lane per channel: a bleed word with 4 fractional bits,
+    moved at the end of each 256-cycle window by the surplus of high signs shifted right,
+    and a first-order noise shaper that sets the code each cycle to one of the two codes
+    either side of the word.
+
+    The word is held as the logic holds it, with code n at 16 n + 8. The few cycles of
+    pipeline between a window's last sign and the new code are left out.
+    """
+
+    LOW = 1 << (BLEED_FRACTION_BITS - 1)
+    HIGH = (BLEED_TOP << BLEED_FRACTION_BITS) + LOW
+
+    def __init__(self, codes, shift=OFFSET_SHIFT):
+        codes = np.atleast_1d(np.asarray(codes, float))
+        self.word = np.clip(np.round(codes * (1 << BLEED_FRACTION_BITS)).astype(int) + self.LOW, self.LOW, self.HIGH)
+        self.shift = shift
+        self.dither = np.zeros(codes.size, int)
+        self.high = np.zeros(codes.size, int)
+        self.phase = 0
+
+    def sign(self, high):
+        """One arbiter sign a lane; the window's last one moves the word."""
+        self.high += np.asarray(high, int)
+        self.phase += 1
+        if self.phase == OFFSET_WINDOW:
+            surplus = self.high - OFFSET_WINDOW // 2
+            step = np.abs(surplus) >> self.shift
+            self.word = np.clip(self.word + np.where(surplus >= 0, step, -step), self.LOW, self.HIGH)
+            self.high[:] = 0
+            self.phase = 0
+
+    def code(self):
+        """Code of this cycle."""
+        level = self.word - self.LOW
+        total = self.dither + (level & 15)
+        self.dither = total & 15
+        return (level >> BLEED_FRACTION_BITS) + (total >> BLEED_FRACTION_BITS)
+
+
+def channel_case(figures, table, delays, channel_mhz, band, gain_error, cycles):
+    """Loop, pump scale, residual and exact bleed of one channel at one gain error."""
     _, k = bands.ratio(channel_mhz)
-    if k == 0:
-        return -math.inf, 0.0
     vdd = loop_gain.supply(figures)
     loop, vtune = loop_gain.loop_at(figures, table, band, channel_mhz)
     sampled = step.SampledLoop(loop)
     pump = Pump(figures, vtune, vdd)
-    cycles = SETTLE_CYCLES + WINDOW_CYCLES
-    gain = gain_register(trimmed_gain(delays, channel_mhz), gain_error)
-    residual = residual_ps(delays, gain, residues(k, cycles), channel_mhz) * 1e-12
-    residual -= residual.mean()
+    if k:
+        gain = gain_register(trimmed_gain(delays, channel_mhz), gain_error)
+        residual = residual_ps(delays, gain, residues(k, cycles), channel_mhz) * 1e-12
+        residual -= residual.mean()
+    else:
+        residual = np.zeros(cycles)
 
-    # The offset loop's bleed holds the PFD's mean error at the arbiter's zero.
-    bleed = -np.mean(pump(pump.lock_offset + residual))
-    state = sampled.start(error=pump.lock_offset)
-    tau = np.empty(cycles)
+    # the bleed that holds the PFD's mean error at the arbiter's zero
+    exact = -float(np.mean(pump(pump.lock_offset + residual)))
+    code_charge = bleed_lsb(figures, vtune, vdd) * loop_gain.T_REF
+    balance = BLEED_ZERO + exact / code_charge
+    if not 0 <= balance <= BLEED_TOP:
+        raise ModelInputError(f"the bleed cannot cancel {exact * 1e15:.2f} fC at {channel_mhz} MHz: "
+                              f"code {balance:.1f} is out of range")
+    return dict(channel=channel_mhz, k=k, transition=sampled.transition,
+                drive=sampled.transition[:, 0] * sampled.charge_input[0], start=sampled.start(error=pump.lock_offset),
+                pump=pump, residual=residual, exact=exact, code_charge=code_charge, balance=balance)
+
+
+def run_cases(cases, shift=OFFSET_SHIFT, cycles=SETTLE_CYCLES + WINDOW_CYCLES, offset_loop=None):
+    """τ of every case, each run twice side by side from the same state, and the mean code.
+
+    The first run takes the bleed as an exact current that cancels the pump's mean charge,
+    the second the offset loop's code. Every case shares the pump's curve up to its scale
+    and the arbiter's zero. The mean code is the second run's over the last WINDOW_CYCLES.
+    """
+    count = len(cases)
+    pump = cases[0]["pump"]
+    transitions = np.concatenate([np.stack([case["transition"] for case in cases])] * 2)
+    drives = np.concatenate([np.stack([case["drive"] for case in cases])] * 2)
+    scales = np.array([case["pump"].scale for case in cases] * 2) / pump.scale
+    residual = np.concatenate([np.stack([case["residual"] for case in cases])] * 2)
+    exact = np.array([case["exact"] for case in cases])
+    code_charge = np.array([case["code_charge"] for case in cases])
+    if offset_loop is None:
+        offset_loop = OffsetLoop([case["balance"] for case in cases], shift)
+    state = np.concatenate([np.stack([case["start"] for case in cases])] * 2)
+    tau = np.empty((2 * count, cycles))
+    code_sum = np.zeros(count)
     for cycle in range(cycles):
-        tau[cycle] = state[3]
-        charge = pump.at(state[3] + residual[cycle]) + bleed
-        state = sampled.transition @ (state + sampled.charge_input * charge)
-    return spur_dbc(tau[SETTLE_CYCLES:], channel_mhz * 1e6)
+        tau[:, cycle] = state[:, 3]
+        error = state[:, 3] + residual[:, cycle]
+        offset_loop.sign(error[count:] > pump.lock_offset)
+        code = offset_loop.code()
+        if cycle >= cycles - WINDOW_CYCLES:
+            code_sum += code
+        charge = pump(error) * scales + np.concatenate([exact, (code - BLEED_ZERO) * code_charge])
+        state = np.einsum("cij,cj->ci", transitions, state) + drives * charge[:, None]
+    return tau[:count], tau[count:], code_sum / min(cycles, WINDOW_CYCLES)
 
 
-def fractional_spur(figures, table=None, channels=bands.CHANNELS_MHZ, gain_errors=(-LMS_RESIDUAL, LMS_RESIDUAL)):
-    """Worst fractional spur over the channels, each in the band the search picks."""
-    table = bands.tuning_table(figures) if table is None else table
+def case_levels(case, exact, looped):
+    """Spur with the offset loop, the offset loop's own tone and the exact run's spur, each as (dBc, offset)."""
+    oscillator_hz = case["channel"] * 1e6
+    window = slice(exact.size - WINDOW_CYCLES, exact.size)
+    return dict(spur=spur_dbc(looped[window], oscillator_hz),
+                tone=spur_dbc(looped[window] - exact[window], oscillator_hz),
+                exact=spur_dbc(exact[window], oscillator_hz) if case["k"] else (-math.inf, 0.0))
+
+
+def channel_spur(figures, table, delays, channel_mhz, band, gain_error, shift=OFFSET_SHIFT):
+    """Spur of one channel with the loop closed around the DTC's residual, the pump and the offset loop.
+
+    The tone of the difference between the run with the offset loop and the run with an
+    exact bleed is the offset loop's own.
+    """
+    cycles = SETTLE_CYCLES + WINDOW_CYCLES
+    case = channel_case(figures, table, delays, channel_mhz, band, gain_error, cycles)
+    exact, looped, codes = run_cases([case], shift, cycles)
+    return dict(case_levels(case, exact[0], looped[0]), balance=case["balance"], mean_code=float(codes[0]),
+                mean_error=float(np.mean(looped[0][-WINDOW_CYCLES:] + case["residual"][-WINDOW_CYCLES:])))
+
+
+def fractional_spur(figures, table=None, channels=bands.CHANNELS_MHZ, gain_errors=(-LMS_RESIDUAL, LMS_RESIDUAL),
+                    shift=OFFSET_SHIFT):
+    """Worst fractional spur and worst offset-loop tone over the channels, each in the band the search picks.
+
+    An integer channel has no residue, so it runs once, with no gain error.
+    """
+    table = band_table(figures) if table is None else table
     vdd = loop_gain.supply(figures)
     delays = DelayTable(figures)
-    rows = []
+    cycles = SETTLE_CYCLES + WINDOW_CYCLES
+    cases, rows = [], []
     for channel in channels:
-        band, _ = cold_start.band_search(table, vdd, int(channel))
-        for gain_error in gain_errors:
-            level, offset = channel_spur(figures, table, delays, int(channel), band, gain_error)
-            rows.append(dict(channel=int(channel), band=band, gain_error=gain_error,
-                             spur_dbc=level, offset_mhz=offset * loop_gain.F_REF / 1e6))
+        channel = int(channel)
+        band, _ = cold_start.band_search(table, vdd, channel)
+        integer = bands.ratio(channel)[1] == 0
+        for gain_error in (0.0,) if integer else gain_errors:
+            cases.append(channel_case(figures, table, delays, channel, band, gain_error, cycles))
+            rows.append(dict(channel=channel, band=band, gain_error=gain_error))
+    if not cases:
+        raise ModelInputError("no channel to run")
+    exact, looped, codes = run_cases(cases, shift, cycles)
+    for row, case, exact_tau, looped_tau, code in zip(rows, cases, exact, looped, codes):
+        levels = case_levels(case, exact_tau, looped_tau)
+        row.update(spur_dbc=levels["spur"][0], offset_mhz=levels["spur"][1] * loop_gain.F_REF / 1e6,
+                   tone_dbc=levels["tone"][0], tone_khz=levels["tone"][1] * loop_gain.F_REF / 1e3,
+                   balance=case["balance"], mean_code=float(code))
     worst = max(rows, key=lambda row: row["spur_dbc"])
-    return dict(frac_spur_dbc=worst["spur_dbc"], worst=worst, rows=rows)
+    loudest = max(rows, key=lambda row: row["tone_dbc"])
+    return dict(frac_spur_dbc=worst["spur_dbc"], offset_tone_dbc=loudest["tone_dbc"], worst=worst,
+                worst_tone=loudest, rows=rows)

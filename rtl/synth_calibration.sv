@@ -1,7 +1,9 @@
 // Gain LMS of the DTC and offset loop of the pump bleed. The LMS pairs each
 // sign with the residue whose code delayed that divider edge and moves g by
 // the sign times the residue less its mean over the last 16 cycles. The offset
-// loop moves the bleed code by the surplus of high signs over each 256 cycles.
+// loop moves a bleed word with four fractional bits by the surplus of high
+// signs over each 256 cycles, and a first-order noise shaper dithers the code
+// between the two codes either side of the word every cycle.
 
 module synth_calibration #(
   parameter logic [13:0] GAIN_LIMIT = 14'd3315
@@ -26,6 +28,7 @@ module synth_calibration #(
   output logic [13:0] gain,
   output logic        gain_at_limit,
   output logic [4:0]  bleed,
+  output logic [4:0]  bleed_code,
   output logic        offset_at_limit
 );
 
@@ -164,6 +167,10 @@ module synth_calibration #(
     end
   end
 
+  // bleed word in sixteenths of a code, code n at 16 n + 8
+  localparam logic [8:0] BLEED_LOW  = 9'd8;
+  localparam logic [8:0] BLEED_HIGH = 9'd504;
+
   logic [8:0] bleed_register;
   logic [8:0] bleed_word;
   logic [9:0] bleed_raised;
@@ -175,8 +182,8 @@ module synth_calibration #(
   always_comb begin
     bleed_next = bleed_word;
     if (bleed_apply && offset_run) begin
-      if (bleed_up) bleed_next = bleed_raised[9] ? '1 : bleed_raised[8:0];
-      else          bleed_next = bleed_word > 9'(bleed_step) ? bleed_word - 9'(bleed_step) : '0;
+      if (bleed_up) bleed_next = bleed_raised > 10'(BLEED_HIGH) ? BLEED_HIGH : bleed_raised[8:0];
+      else          bleed_next = bleed_word > BLEED_LOW + 9'(bleed_step) ? bleed_word - 9'(bleed_step) : BLEED_LOW;
     end
   end
 
@@ -185,7 +192,30 @@ module synth_calibration #(
     else        bleed_register <= bleed_next;
   end
 
-  assign bleed           = bleed_word[8:BLEED_FRACTION];
-  assign offset_at_limit = bleed == 5'd0 || bleed == 5'd31;
+  // One code moves the lock point by about 1.3 ps, and a loop that could only
+  // step whole codes would hop between two of them and leave a tone near
+  // -44 dBc inside the loop bandwidth. The shaper spreads the word's fraction
+  // over the codes each cycle, which puts the dither at 5 MHz and above.
+  logic [8:0] bleed_level;
+  logic [4:0] dither_sum;
+  logic [3:0] dither;
+  logic [4:0] bleed_dithered;
+
+  assign bleed_level = bleed_word - BLEED_LOW;
+  assign dither_sum  = {1'b0, dither} + {1'b0, bleed_level[3:0]};
+
+  always_ff @(negedge clk or negedge rst_n) begin
+    if (!rst_n) dither <= '0;
+    else        dither <= dither_sum[3:0];
+  end
+
+  always_ff @(negedge clk) begin
+    if (!rst_n) bleed_dithered <= bleed_preset;
+    else        bleed_dithered <= bleed_level[8:4] + 5'(dither_sum[4]);
+  end
+
+  assign bleed           = use_preset ? bleed_preset : bleed_dithered;
+  assign bleed_code      = bleed_word[8:BLEED_FRACTION];
+  assign offset_at_limit = bleed_code == 5'd0 || bleed_code == 5'd31;
 
 endmodule

@@ -6,7 +6,7 @@
 
 module synth_logic #(
   parameter logic [6:0]  CHANNEL_RESET      = 7'd40,
-  parameter logic [15:0] LMS_STEP_RESET     = 16'h0202,
+  parameter logic [15:0] LMS_STEP_RESET     = 16'h0502,
   parameter logic [2:0]  ICP_RESET          = 3'd4,
   parameter int unsigned SETTLE_CYCLES      = 480,
   parameter int unsigned BAND_SETTLE_CYCLES = 64,
@@ -97,6 +97,7 @@ module synth_logic #(
   logic        result_load;
   logic [9:0]  search_count;
   logic [13:0] gain;
+  logic [4:0]  bleed_code;
   state_t      state;
 
   synth_registers #(
@@ -119,7 +120,7 @@ module synth_logic #(
     .result_load,
     .search_count,
     .gain,
-    .bleed,
+    .bleed          (bleed_code),
     .status,
     .enable,
     .start,
@@ -400,6 +401,7 @@ module synth_logic #(
     .gain,
     .gain_at_limit,
     .bleed,
+    .bleed_code,
     .offset_at_limit
   );
 

@@ -5,7 +5,7 @@
 
 module synth_registers #(
   parameter logic [6:0]  CHANNEL_RESET  = 7'd40,
-  parameter logic [15:0] LMS_STEP_RESET = 16'h0202,
+  parameter logic [15:0] LMS_STEP_RESET = 16'h0502,
   parameter logic [2:0]  ICP_RESET      = 3'd4
 ) (
   input  logic        clk,

@@ -3,12 +3,13 @@ import math
 import numpy as np
 import pytest
 
-from model import bands, loop_gain, spur, step
+from model import bands, cold_start, loop_gain, spur, step
 from model.figures import ModelInputError, parse
 
 PERIOD_PS = 1e6 / 2440
 SUPPORT = ("vdd = 1.8\nfilter_c1_pf = 0.8\nfilter_r2_kohm = 14\nfilter_c2_pf = 30\nfilter_r3_kohm = 1\n"
-           + "".join(f"icp_up_ua_{side} = 260\nicp_dn_ua_{side} = 260\n" for side in ("lo", "mid", "hi")))
+           + "".join(f"icp_up_ua_{side} = 260\nicp_dn_ua_{side} = 260\nbleed_lsb_na_{side} = 27\n"
+                     for side in ("lo", "mid", "hi")))
 LINEAR_PUMP = "charge_fc_m100 = -26\ncharge_fc_m10 = -2.6\ncharge_fc_0 = 0\ncharge_fc_p10 = 2.6\ncharge_fc_p100 = 26\n"
 # 16 straight bands of 80 MHz/V, band b centred at 2560 - 24 b MHz at 0.9 V
 LADDER = "".join(f"f_b{band}_v{level} = {2560 - 24 * band + 80 * (volts - 0.9)}\n"
@@ -126,10 +127,11 @@ def test_residues_of_a_channel():
 
 
 def test_closed_loop_shapes_the_residual():
-    figures = parse(linear_dtc() + LADDER + SUPPORT + LINEAR_PUMP + "arbiter_offset_ps = 30\n")
+    figures = parse(linear_dtc() + LADDER + SUPPORT + LINEAR_PUMP + "arbiter_offset_ps = 3\n")
     table = bands.tuning_table(figures)
     delays = spur.DelayTable(figures)
-    level, offset = spur.channel_spur(figures, table, delays, 2401, 7, 0.01)
+    result = spur.channel_spur(figures, table, delays, 2401, 7, 0.01)
+    level, offset = result["exact"]
 
     # the same in the frequency domain: residual harmonics through c (zI - M)^-1 Phi B Icp
     loop, _ = loop_gain.loop_at(figures, table, 7, 2401)
@@ -147,6 +149,9 @@ def test_closed_loop_shapes_the_residual():
         levels.append(20 * np.log10(np.pi * 2401e6 * abs(harmonics[index] * shaped)))
     assert level == pytest.approx(max(levels), abs=0.05)
     assert offset == pytest.approx((int(np.argmax(levels)) + 1) / 80)
+    # the offset loop's own tone is far below this one, which stays the spur
+    assert result["spur"][0] == pytest.approx(level, abs=0.1)
+    assert result["tone"][0] < level - 20
 
 
 def test_pump_charge_curve():
@@ -175,3 +180,142 @@ def test_pump_charge_missing_fails():
         + "charge_fc_p100 = 28\narbiter_offset_ps = 0\n"
     with pytest.raises(ModelInputError, match="charge_fc_0"):
         spur.Pump(parse(text), 0.9, 1.8)
+
+
+# offset loop
+def test_offset_loop_word_and_dither():
+    loop = spur.OffsetLoop([15.0, 15.25, 31.0])
+    codes = np.array([loop.code() for _ in range(32)])
+    assert list(loop.word) == [248, 252, 504]
+    assert set(codes[:, 0]) == {15} and set(codes[:, 2]) == {31}
+    assert set(codes[:, 1]) == {15, 16} and codes[:, 1].mean() == 15.25
+    # a word beyond either end is held at it
+    assert list(spur.OffsetLoop([-3.0, 40.0]).word) == [8, 504]
+
+
+@pytest.mark.parametrize("shift, step", [(5, 4), (2, 32)])
+def test_offset_loop_steps_by_the_surplus(shift, step):
+    loop = spur.OffsetLoop([16.0], shift)
+    for _ in range(256):
+        loop.sign([True])
+    assert loop.word[0] == 264 + step
+    for _ in range(256):
+        loop.sign([False])
+    assert loop.word[0] == 264
+    # a surplus of 12 high signs moves a shift of 5 by nothing and a shift of 2 by 3
+    for index in range(256):
+        loop.sign([index < 140])
+    assert loop.word[0] == 264 + (12 >> shift)
+
+
+class SquareBleed:
+    """Codes 16 and 17 for 256 cycles each, whatever the signs."""
+
+    def __init__(self):
+        self.cycle = 0
+
+    def sign(self, high):
+        pass
+
+    def code(self):
+        self.cycle += 1
+        return np.array([16 + ((self.cycle - 1) // 256) % 2])
+
+
+def test_offset_tone_of_a_known_square():
+    # one code of 27 nA for 3.2 us in every 6.4 us: 0.3375 fC a cycle, a 156.25 kHz square
+    figures = parse(linear_dtc() + LADDER + SUPPORT + LINEAR_PUMP + "arbiter_offset_ps = 0\n")
+    table = bands.tuning_table(figures)
+    cycles = spur.SETTLE_CYCLES + spur.WINDOW_CYCLES
+    band, _ = cold_start.band_search(table, 1.8, 2480)
+    case = spur.channel_case(figures, table, spur.DelayTable(figures), 2480, band, 0.0, cycles)
+    exact, looped, codes = spur.run_cases([case], cycles=cycles, offset_loop=SquareBleed())
+    level, offset = spur.case_levels(case, exact[0], looped[0])["tone"]
+    assert codes[0] == 16.5
+    assert offset == pytest.approx(1 / 512)
+
+    # the square's fundamental through c (zI - M)^-1 Phi b
+    loop, _ = loop_gain.loop_at(figures, table, band, 2480)
+    sampled = step.SampledLoop(loop)
+    c = np.array([0.0, 0.0, 0.0, 1.0])
+    feedback = sampled.transition @ (np.eye(4) + np.outer(sampled.charge_input * loop.icp, c))
+    z = np.exp(2j * np.pi / 512)
+    response = c @ np.linalg.solve(z * np.eye(4) - feedback, sampled.transition @ sampled.charge_input)
+    fundamental = 2 / np.pi * 27e-9 * 12.5e-9 * abs(response)
+    assert level == pytest.approx(20 * np.log10(np.pi * 2480e6 * fundamental), abs=0.1)
+    # about 1.3 ps of lock point a code
+    assert abs(response) * 27e-9 * 12.5e-9 == pytest.approx(1.3e-12, rel=0.15)
+
+
+@pytest.mark.parametrize("channel", [2480, 2441])
+def test_offset_loop_holds_the_arbiter_zero(channel):
+    # +1 fC at zero skew and a 3 ps arbiter need about 1.78 fC from the bleed, code 10.7
+    pump = LINEAR_PUMP.replace("charge_fc_0 = 0", "charge_fc_0 = 1").replace("m10 = -2.6", "m10 = -1.6") \
+        .replace("p10 = 2.6", "p10 = 3.6")
+    figures = parse(linear_dtc() + LADDER + SUPPORT + pump + "arbiter_offset_ps = 3\n")
+    table = bands.tuning_table(figures)
+    band, _ = cold_start.band_search(table, 1.8, channel)
+    result = spur.channel_spur(figures, table, spur.DelayTable(figures), channel, band, 0.003)
+    assert result["balance"] == pytest.approx(16 - 1.78e-15 / (27e-9 * 12.5e-9), abs=0.05)
+    assert result["mean_code"] == pytest.approx(result["balance"], abs=0.3)
+    assert result["mean_error"] == pytest.approx(3e-12, abs=0.4e-12)
+    assert result["tone"][0] <= -50
+
+
+def test_worst_channel_in_either_order():
+    # 2400 is an integer channel, where only the offset loop's tone is left
+    figures = parse(linear_dtc(bow=1.0) + LADDER + SUPPORT + LINEAR_PUMP + "arbiter_offset_ps = 0\n")
+    results = [spur.fractional_spur(figures, channels=channels) for channels in ([2400, 2401], [2401, 2400])]
+    for result in results:
+        assert result["worst"]["channel"] == 2401
+        assert result["worst_tone"]["channel"] == 2400
+        assert result["frac_spur_dbc"] == max(row["spur_dbc"] for row in result["rows"])
+        assert result["offset_tone_dbc"] == max(row["tone_dbc"] for row in result["rows"])
+        assert result["frac_spur_dbc"] > result["offset_tone_dbc"] + 5
+    assert results[0]["frac_spur_dbc"] == results[1]["frac_spur_dbc"]
+    assert results[0]["offset_tone_dbc"] == results[1]["offset_tone_dbc"]
+
+    # at the old shift of 2 the tone is the integer channel's spur, and it is counted in frac_spur_dbc
+    result = spur.fractional_spur(figures, channels=[2400], shift=2)
+    assert result["frac_spur_dbc"] == result["offset_tone_dbc"] > -42
+
+
+@pytest.mark.parametrize("text, message", [("bleed_lsb_na_mid = 27\n", "bleed_lsb_na_mid"),
+                                           ("bleed_lsb_na_hi = 27\n", "bleed_lsb_na_hi"),
+                                           ("bleed_lsb_na_lo = 27\n", "rise|positive")])
+def test_bleed_figure_missing_or_garbled_fails(text, message):
+    replaced = {"bleed_lsb_na_mid = 27\n": "", "bleed_lsb_na_hi = 27\n": "bleed_lsb_na_hi = 27x\n",
+                "bleed_lsb_na_lo = 27\n": "bleed_lsb_na_lo = -27\n"}[text]
+    figures = parse(linear_dtc() + LADDER + SUPPORT.replace(text, replaced) + LINEAR_PUMP + "arbiter_offset_ps = 0\n")
+    with pytest.raises(ModelInputError, match=message):
+        spur.fractional_spur(figures, channels=[2480])
+
+
+def test_bleed_out_of_reach_fails():
+    figures = parse(linear_dtc() + LADDER + SUPPORT + LINEAR_PUMP + "arbiter_offset_ps = 30\n")
+    with pytest.raises(ModelInputError, match="cannot cancel"):
+        spur.fractional_spur(figures, channels=[2480])
+
+
+def test_narrowed_band_table():
+    figures = parse(linear_dtc() + LADDER + SUPPORT + LINEAR_PUMP + "arbiter_offset_ps = 0\n")
+    full = bands.tuning_table(figures)
+    searched, missing = spur.searched_bands(full, 1.8)
+    assert not missing
+    kept = {name: value for name, value in figures.items()
+            if not any(name.startswith((f"f_b{band}_", f"cvtune_b{band}_")) for band in range(16))
+            or int(name.split("_")[1].lstrip("b")) in searched}
+    table = spur.band_table(kept)
+    assert sorted(dict(table)) == sorted(searched) and max(table) == 15
+    assert spur.searched_bands(table, 1.8) == (searched, set())
+    whole = spur.fractional_spur(figures, channels=[2401, 2480])
+    narrow = spur.fractional_spur(kept, channels=[2401, 2480])
+    assert narrow["frac_spur_dbc"] == whole["frac_spur_dbc"]
+    assert narrow["offset_tone_dbc"] == whole["offset_tone_dbc"]
+
+    # a band the search counts that was not run fails by name
+    first = min(searched)
+    lacking = {name: value for name, value in kept.items() if not name.startswith(f"f_b{first}_")}
+    assert first in spur.searched_bands(spur.band_table(lacking), 1.8)[1]
+    with pytest.raises(ModelInputError, match=f"band {first}"):
+        spur.fractional_spur(lacking)

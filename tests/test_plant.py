@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from benches.logic.run import BenchError, collect, failed_checks, unknown_outputs
+from benches.logic.run import BenchError, case_figures, collect, failed_checks, unknown_outputs
 from model.plant import Controls, Plant, PlantParameters, channel_frequency
 
 PERIOD = 1 / 80e6
@@ -55,6 +55,12 @@ def test_integer_lock_holds_skew_at_pump_offset():
     assert skew == pytest.approx(expected, abs=0.15e-12)
     assert abs(plant.frequency_error(1000)) < 2e3
     assert plant.filter.vtune == pytest.approx(0.9 + (2480e6 - parameters.band_frequency(band)) / 80e6, abs=2e-3)
+
+
+def test_bleed_lsb_is_the_pump_benchs():
+    # 27 nA for 12.5 ns against 260 uA is 1.3 ps of lock point a code
+    parameters = PlantParameters()
+    assert parameters.bleed_lsb_a * PERIOD / parameters.pump_current(4) == pytest.approx(1.3e-12, rel=0.01)
 
 
 def test_bleed_moves_lock_point_by_its_charge():
@@ -162,10 +168,28 @@ CASES = Path(__file__).resolve().parent / "cases" / "logic"
 
 def test_bench_counts_failed_checks_and_stopped_cases():
     outcome = collect(CASES / "results.xml", CASES / "cases.jsonl")
-    assert [name for name, _, _ in outcome] == ["cold_2401", "calibration_fails", "warm_start"]
+    assert [name for name, *_ in outcome] == ["cold_2401", "calibration_fails", "warm_start"]
     failed = failed_checks(outcome)
     assert [(name, label) for name, label, _ in failed] == [
         ("calibration_fails", "never locked"), ("calibration_fails", "loop open"), ("warm_start", "finished")]
+
+
+def test_bench_reads_case_figures(tmp_path):
+    records = ['{"case": "cold_2401", "cycles": 1, "checks": [], "figures": {"offset_tone_dbc": -61.5}}',
+               '{"case": "calibration_fails", "cycles": 1, "checks": [], "figures": {"offset_tone_dbc": -55.25}}']
+    for order in (records, records[::-1]):
+        path = tmp_path / "cases.jsonl"
+        path.write_text("\n".join(order) + "\n")
+        outcome = collect(CASES / "results.xml", path)
+        values, loudest = case_figures(outcome, "offset_tone_dbc")
+        assert values == [("cold_2401", -61.5), ("calibration_fails", -55.25)]
+        assert loudest == -55.25
+    # a record without figures, and a case that stopped, give none
+    assert case_figures(collect(CASES / "results.xml", CASES / "cases.jsonl"), "offset_tone_dbc") == ([], None)
+    for garbled in ('"figures": {"offset_tone_dbc": "x"}', '"figures": [1]'):
+        path.write_text('{"case": "cold_2401", "cycles": 1, "checks": [], ' + garbled + '}\n')
+        with pytest.raises(BenchError):
+            collect(CASES / "results.xml", path)
 
 
 def test_bench_results_missing_or_garbled(tmp_path):

@@ -1,4 +1,5 @@
 """Directed Icarus checks of the logic around a small plant, plus lint and synthesis."""
+import itertools
 import math
 import os
 import re
@@ -314,7 +315,7 @@ def test_gain_lms_converges(simulator, channel, error):
     target = true_gain(channel)
     band = band_for(channel)
     text = simulator("warm", channel=channel, ctrl_preset=WARM, band_preset=band,
-                     gain=round(target * (1 + error)), lms_step="0202", cycles=25000)
+                     gain=round(target * (1 + error)), lms_step="0502", cycles=25000)
     result = final(text)
     assert result["lock"]
     assert abs(result["gain"] / target - 1) < 0.003
@@ -327,7 +328,8 @@ def test_gain_held_at_integer_channel_and_on_hold(simulator):
     assert final(text)["gain"] == 2000
 
 
-@pytest.mark.parametrize("offset, bleed", [(5.0, 27), (-5.0, 5)])
+# The testbench moves the lock point by 1.3 ps a bleed code, as 27 nA does at tt.
+@pytest.mark.parametrize("offset, bleed", [(5.0, 20), (-5.0, 12)])
 def test_offset_loop_balances_sign(simulator, offset, bleed):
     text = simulator("warm", channel=40, ctrl_preset=WARM, band_preset=11, gain=2623,
                      static=offset, cycles=12000)
@@ -336,8 +338,19 @@ def test_offset_loop_balances_sign(simulator, offset, bleed):
     assert not result["status"] & 0x10
 
 
+def test_offset_loop_dithers_between_two_codes(simulator):
+    # 5 ps is 3.85 codes, so the code must spend 85 % of the cycles at 20 and the rest at 19
+    text = simulator("warm", channel=40, ctrl_preset=WARM, band_preset=11, gain=2623, static=5.0,
+                     cycles=12000, trace=1)
+    codes = [int(code) for code in re.findall(r"^trace \d+ gain \d+ bleed (\d+)", text, re.M)[-1024:]]
+    assert set(codes) == {19, 20}
+    assert sum(codes) / len(codes) == pytest.approx(16 + 5.0 / 1.3, abs=0.15)
+    # the shaper spreads the fraction, so no code holds for more than 16 cycles
+    assert max(len(list(run)) for _, run in itertools.groupby(codes)) <= 16
+
+
 def test_offset_loop_saturates(simulator):
-    text = simulator("warm", channel=40, ctrl_preset=WARM, band_preset=11, gain=2623, static=12.0, cycles=12000)
+    text = simulator("warm", channel=40, ctrl_preset=WARM, band_preset=11, gain=2623, static=25.0, cycles=20000)
     result = final(text)
     assert result["bleed"] == 31 and result["status"] & 0x10
 

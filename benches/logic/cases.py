@@ -2,6 +2,7 @@
 import statistics
 
 import cocotb
+import numpy as np
 
 from benches.logic.harness import (
     BAND, CHANNEL, COUNT, CTRL, DTC_GAIN, ENABLE, FAILED, GAIN_CAP, GAIN_LIMIT, Harness, LMS, LOCK, LOSS,
@@ -12,6 +13,13 @@ from model.plant import PlantParameters, channel_frequency
 COLD_LIMIT = 3200          # 40 us, the cold-start budget
 WINDOW = 256
 SETTLED_HZ = 20e3
+
+# bleed LSB of the pump bench (bleed_lsb_na_mid) at each corner
+BLEED_LSB_A = {"tt": 27.0e-9, "ss": 23.3e-9, "ff": 31.5e-9}
+TONE_LIMIT_DBC = -50
+# whole periods of the offset loop's two-window cycle and of 80-cycle blocks
+TONE_CYCLES = 20 * WINDOW
+TONE_BLOCK = 80
 
 
 def locked(status):
@@ -165,22 +173,51 @@ async def lms_2481_low(dut):
 
 
 # offset loop against the arbiter's offset
-async def offset_case(dut, channel, offset):
-    parameters = PlantParameters(arbiter_offset_s=offset)
-    bench = Harness(dut, f"offset_{2400 + channel}_{'plus' if offset > 0 else 'minus'}5ps", channel, parameters)
+def offset_tone(bench):
+    """Largest tone (dBc at the channel) of the lock point below 500 kHz, and its offset in kHz.
+
+    Means over 80 cycles drop the residue pattern and the bleed's dither, which both repeat
+    within 80 cycles, and leave the offset loop's own tone, corrected for the mean's droop.
+    """
+    skews = bench.plant.skews(TONE_CYCLES)
+    if len(skews) != TONE_CYCLES:
+        return None, None
+    means = np.reshape(skews, (-1, TONE_BLOCK)).mean(axis=1)
+
+    # model.spur's spur_dbc on numpy alone, because scipy fails to import under cocotb
+    amplitude = 2 * np.abs(np.fft.rfft(means - means.mean())) / means.size
+    amplitude[0] = 0.0
+    amplitude[-1] /= 2
+    index = int(np.argmax(amplitude))
+    offset = index / means.size
+    droop = np.sin(np.pi * offset) / (TONE_BLOCK * np.sin(np.pi * offset / TONE_BLOCK)) if index else 1.0
+    level = 20 * np.log10(np.pi * channel_frequency(bench.channel) * amplitude[index] / droop)
+    return level, offset * bench.parameters.reference_hz / TONE_BLOCK / 1e3
+
+
+async def offset_case(dut, channel, offset, corner):
+    parameters = PlantParameters(arbiter_offset_s=offset, bleed_lsb_a=BLEED_LSB_A[corner])
+    name = f"offset_{2400 + channel}_{'plus' if offset > 0 else 'minus'}5ps_{corner}"
+    bench = Harness(dut, name, channel, parameters)
     await warm(bench, lms=True)
-    await bench.run(16 * WINDOW)
+    await bench.run(24 * WINDOW + TONE_CYCLES)
     mean = bench.plant.sign_mean(4 * WINDOW)
     bench.check("sign balanced", 0.3 <= mean <= 0.7, f"mean {mean:.2f} over 1024 cycles")
     charge = parameters.zero_skew_charge_c + parameters.pump_current(4) * offset
     expected = 16 - charge / (parameters.bleed_lsb_a / parameters.reference_hz)
-    bleed = int(dut.bleed.value)
+    bleed = (await bench.read(COUNT)) >> 11
     bench.check("bleed", abs(bleed - expected) <= 2.5, f"code {bleed}, balance at {expected:.1f}")
     skews = bench.plant.skews(4 * WINDOW)
     skew = statistics.mean(skews)
     bench.check("lock point", abs(skew - offset) < 1.5e-12, f"mean skew {skew * 1e12:+.2f} ps")
     residual = statistics.pstdev(skews)
     bench.check("residual", residual < 1e-12, f"{residual * 1e12:.2f} ps rms")
+    tone, tone_khz = offset_tone(bench)
+    if tone is None:
+        bench.check("offset tone", False, "a cycle without a skew")
+    else:
+        bench.figure("offset_tone_dbc", tone)
+        bench.check("offset tone", tone <= TONE_LIMIT_DBC, f"{tone:.1f} dBc at {tone_khz:.1f} kHz")
     status = bench.status()
     bench.check("no offset limit", not status & OFFSET_LIMIT, f"status {status:#06x}")
     bench.check("lock", locked(status) and not status & LOSS, f"status {status:#06x}")
@@ -188,18 +225,63 @@ async def offset_case(dut, channel, offset):
 
 
 @cocotb.test()
-async def offset_2401_plus5ps(dut):
-    await offset_case(dut, 1, 5e-12)
+async def offset_2401_plus5ps_tt(dut):
+    await offset_case(dut, 1, 5e-12, "tt")
 
 
 @cocotb.test()
-async def offset_2440_minus5ps(dut):
-    await offset_case(dut, 40, -5e-12)
+async def offset_2401_plus5ps_ss(dut):
+    await offset_case(dut, 1, 5e-12, "ss")
 
 
 @cocotb.test()
-async def offset_2479_plus5ps(dut):
-    await offset_case(dut, 79, 5e-12)
+async def offset_2401_plus5ps_ff(dut):
+    await offset_case(dut, 1, 5e-12, "ff")
+
+
+@cocotb.test()
+async def offset_2440_minus5ps_tt(dut):
+    await offset_case(dut, 40, -5e-12, "tt")
+
+
+@cocotb.test()
+async def offset_2440_minus5ps_ss(dut):
+    await offset_case(dut, 40, -5e-12, "ss")
+
+
+@cocotb.test()
+async def offset_2440_minus5ps_ff(dut):
+    await offset_case(dut, 40, -5e-12, "ff")
+
+
+@cocotb.test()
+async def offset_2479_plus5ps_tt(dut):
+    await offset_case(dut, 79, 5e-12, "tt")
+
+
+@cocotb.test()
+async def offset_2479_plus5ps_ss(dut):
+    await offset_case(dut, 79, 5e-12, "ss")
+
+
+@cocotb.test()
+async def offset_2479_plus5ps_ff(dut):
+    await offset_case(dut, 79, 5e-12, "ff")
+
+
+@cocotb.test()
+async def offset_2480_minus5ps_tt(dut):
+    await offset_case(dut, 80, -5e-12, "tt")
+
+
+@cocotb.test()
+async def offset_2480_minus5ps_ss(dut):
+    await offset_case(dut, 80, -5e-12, "ss")
+
+
+@cocotb.test()
+async def offset_2480_minus5ps_ff(dut):
+    await offset_case(dut, 80, -5e-12, "ff")
 
 
 # lock detection with the divider edge near the clock's rising edge

@@ -36,6 +36,7 @@ class Harness:
         self.parameters = parameters or PlantParameters()
         self.plant = Plant(self.parameters, channel)
         self.checks = []
+        self.figures = {}
         self.events = []
         self.cycles = 0
         self.codes = deque(maxlen=256)
@@ -47,11 +48,17 @@ class Harness:
         self.dut._log.info("%s %s: %s %s", self.name, label, "pass" if passed else "FAIL", detail)
         return passed
 
+    def figure(self, name, value):
+        """A number the case measured, which the runner prints beside the checks."""
+        self.figures[name] = float(value)
+        self.dut._log.info("%s %s = %.6g", self.name, name, value)
+
     def finish(self):
         path = os.environ.get("LOGIC_BENCH_RESULTS")
         if path:
             with open(path, "a") as results:
-                results.write(json.dumps({"case": self.name, "cycles": self.cycles, "checks": self.checks}) + "\n")
+                results.write(json.dumps({"case": self.name, "cycles": self.cycles, "checks": self.checks,
+                                          "figures": self.figures}) + "\n")
         failed = [label for label, passed, _ in self.checks if not passed]
         assert not failed, f"{self.name}: {', '.join(failed)}"
 

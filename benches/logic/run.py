@@ -60,7 +60,7 @@ def run_cases(sources, work, case):
                 log_file=work / "cases.log")
 
     outcome = collect(xml, results, work / "cases.log")
-    missing = sorted(set(case.split(",") if case else expected_cases()) - {name for name, _, _ in outcome})
+    missing = sorted(set(case.split(",") if case else expected_cases()) - {name for name, *_ in outcome})
     if missing:
         raise BenchError(f"the simulation stopped before {', '.join(missing)}, see {work / 'cases.log'}")
     return outcome
@@ -86,15 +86,22 @@ def collect(xml, results, log="the simulator's log"):
         for line in results.read_text().splitlines():
             try:
                 record = json.loads(line)
-                records[record["case"]] = (record["checks"], record["cycles"])
-            except (ValueError, KeyError, TypeError) as error:
+                figures = {name: float(value) for name, value in record.get("figures", {}).items()}
+                records[record["case"]] = (record["checks"], record["cycles"], figures)
+            except (ValueError, KeyError, TypeError, AttributeError) as error:
                 raise BenchError(f"unreadable case record in {results}: {error}")
-    stopped = ([("finished", False, "the case stopped before its checks")], 0)
+    stopped = ([("finished", False, "the case stopped before its checks")], 0, {})
     return [(name, *records.get(name, stopped)) for name in names]
 
 
 def failed_checks(outcome):
-    return [(name, label, detail) for name, checks, _ in outcome for label, passed, detail in checks if not passed]
+    return [(name, label, detail) for name, checks, *_ in outcome for label, passed, detail in checks if not passed]
+
+
+def case_figures(outcome, name):
+    """Each case's value of one figure, in case order, and the largest of them."""
+    values = [(case, figures[name]) for case, _, _, figures in outcome if name in figures]
+    return values, max((value for _, value in values), default=None)
 
 
 def run_reset_test(sources, work):
@@ -144,10 +151,15 @@ def main(argv=None):
     failed = failed_checks(outcome)
     for name, label, detail in failed:
         print(f"FAIL {name}: {label} ({detail})")
+    tones, loudest = case_figures(outcome, "offset_tone_dbc")
+    for name, value in tones:
+        print(f"offset loop's tone in {name}: {value:.1f} dBc")
     print(f"rtl: {rtl}{' with fault ' + arguments.fault if arguments.fault else ''}")
     print(f"cases = {len(outcome)}")
     print(f"failures = {len(failed)}")
     print(f"unknown_outputs = {unknown}")
+    if loudest is not None:
+        print(f"offset_tone_dbc = {loudest:.2f}")
     usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
     print(f"cpu_s = {sum(item.ru_utime + item.ru_stime for item in usage):.1f}")
     return 0

@@ -51,9 +51,9 @@ module tb_synth_logic;
   real   dtc_lsb_ps = 0.5;
   real   static_ps = 0.0;
   real   noise_ps = 0.3;
-  real   bleed_ps = 0.45;
+  real   bleed_ps = 1.3;
   real   div_delay_ns = 6.0;
-  int    step_word = 16'h0408;
+  int    step_word = 16'h0508;
 
   // clock with the ability to hold it during reset
   logic clock_run = 1'b1;
@@ -162,6 +162,7 @@ module tb_synth_logic;
   // Sign at the PFD: the divider edge is early by r/80 of a period and late
   // by the DTC delay, the static offset and the bleed's shift of the lock point.
   real edge_ps;
+  real bleed_shift_ps = 0.0;
   int  noise_state = 1;
 
   function automatic real noise();
@@ -173,9 +174,12 @@ module tb_synth_logic;
     return (real'(total) / 65536.0 - 2.0) * 1.732;
   endfunction
 
+  // The bleed is a current that the loop integrates, so a code moves the lock
+  // point at the loop's pace (about 16 cycles) rather than at the next edge.
   always @(posedge clk) begin
+    bleed_shift_ps += ((int'(bleed) - 16) * bleed_ps - bleed_shift_ps) / 16.0;
     edge_ps = -real'(residue) * 1.0e6 / channel_mhz / 80.0 + real'(code) * dtc_lsb_ps
-              + static_ps - (int'(bleed) - 16) * bleed_ps + noise_ps * noise();
+              + static_ps - bleed_shift_ps + noise_ps * noise();
     sign <= edge_ps > 0.0;
   end
 
