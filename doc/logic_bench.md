@@ -8,7 +8,7 @@ The plant steps from one falling reference edge to the next, which is the interv
 
 f = f_band + K (vtune − 0.9 V), with f_band = 2700 MHz − 24 MHz × band,
 
-and a divider edge falls where the phase reaches the previous edge's phase plus 4p + s, taken from the logic at that edge. That edge, delayed by d0 + code × LSB, is the DTC output that meets the reference at a tri-state PFD. The pump puts Icp × (PFD state) into C1 plus a static bleed of (bleed − 16) × 9.3 nA, and each completed pair adds the pump's zero-skew charge. The arbiter reports sign = 1 when the DTC edge follows the reference by more than its offset, 2 ns after the later edge. The comparators flag vtune below 0.4 V or above 1.4 V with 5 mV of hysteresis. While pre is high the filter is held at 0.9 V, and while en is low the oscillator is stopped. The pump and filter saturate at 0 V and vdd.
+and a divider edge falls where the phase reaches the previous edge's phase plus 4p + s, taken from the logic at that edge. That edge, delayed by d0 + code × LSB, is the DTC output that meets the reference at a tri-state PFD. The pump puts Icp × (PFD state) into C1 plus a static bleed of (bleed − 16) × 27.0 nA, and each completed pair adds the pump's zero-skew charge. The arbiter reports sign = 1 when the DTC edge follows the reference by more than its offset, 2 ns after the later edge. The comparators flag vtune below 0.4 V or above 1.4 V with 5 mV of hysteresis. While pre is high the filter is held at 0.9 V, and while en is low the oscillator is stopped. The pump and filter saturate at 0 V and vdd.
 
 | Parameter | Value | Source |
 |---|---|---|
@@ -16,7 +16,7 @@ and a divider edge falls where the phase reaches the previous edge's phase plus 
 | Band table | 2700 MHz at band 0, 24 MHz a band, at 0.9 V | vco block description, tt |
 | Oscillator gain K | 80 MHz/V (92 MHz/V in the fast LMS cases) | vco block description |
 | Icp | 5 µA × (40 + 3 × trim), 260 µA at trim 4 | pump block description |
-| Bleed | 9.3 nA a code, code 16 is zero | pump bench, tt |
+| Bleed | 27.0 nA a code, code 16 is zero (23.3 and 31.5 nA in the ss and ff offset cases) | pump bench, bleed_lsb_na_mid at tt, ss and ff |
 | Zero-skew charge | +0.3 fC a cycle | pump bench, tt |
 | Filter | C1 0.8 pF, R2 14 kΩ, C2 30 pF, R3 1 kΩ, C3 0.6 pF (0.5 pF fast) | architecture |
 | DTC | d0 681 ps, LSB 0.748 ps | dtc bench, tt |
@@ -29,7 +29,7 @@ The true DTC gain at a frequency f is 1 / (80 f LSB) codes a residue step, which
 
 In lock the DTC edge meets the reference at the PFD, so the divider edge reaches the logic d0 + code × LSB + 0.4 ns − 0.1 ns before the logic's rising clock edge, that is 1.0 to 1.4 ns before it at tt. The falling edge, which launches p, s and the code and clocks the lock counter's first stage, is then more than 4.8 ns away from every divider edge.
 
-`tests/test_plant.py` checks the plant against known answers: a locked integer channel holds its skew at −(zero-skew charge) / Icp and its frequency within 2 kHz, ten bleed codes move the lock point by 10 × 9.3 nA × 12.5 ns / Icp, the counts over 256 cycles at the preset for fixed frequencies (259 at 2428.2 MHz, 252 at 2371 MHz) and for bands 10 and 12, the DTC delay of 400 codes, the fractional lock at 2401 MHz that leaves under 1 ps rms only at the true gain, the comparators' hysteresis, and that a garbled control (band 16, code −1, a ratio under 12) is refused. It also checks the runner's parsing on the inputs in `tests/cases/logic/`.
+`tests/test_plant.py` checks the plant against known answers: a locked integer channel holds its skew at −(zero-skew charge) / Icp and its frequency within 2 kHz, one bleed code is 1.3 ps of lock point, ten bleed codes move it by 10 × 27 nA × 12.5 ns / Icp, the counts over 256 cycles at the preset for fixed frequencies (259 at 2428.2 MHz, 252 at 2371 MHz) and for bands 10 and 12, the DTC delay of 400 codes, the fractional lock at 2401 MHz that leaves under 1 ps rms only at the true gain, the comparators' hysteresis, and that a garbled control (band 16, code −1, a ratio under 12) is refused. It also checks the runner's parsing on the inputs in `tests/cases/logic/`, and that it reads each case's figures and picks the largest in either order.
 
 ## Running
 
@@ -44,9 +44,10 @@ from the project root, with cocotb 2.1 and Icarus 13 on the path. The RTL comes 
 | cases | cases run |
 | failures | failed checks over all cases; a case that stops before its checks counts one |
 | unknown_outputs | output bits seen as x or z in the reset test |
+| offset_tone_dbc | the offset loop's largest tone over the offset cases |
 | cpu_s | CPU seconds of the runner and its simulators |
 
-Each failed check is listed above the figures as `FAIL case: check (detail)`, and a failing case never stops the run. The runner exits non-zero only when the bench cannot run: a missing tool, RTL that does not build, a fault patch that does not apply, a simulator that stops before every case has reported, or a reset test without its figure. `LOGIC_BENCH_TRACE=folder` writes one line per cycle and case (controls, vtune, frequency, skew, sign, status), which is the quickest way into a failing case.
+Each failed check is listed above the figures as `FAIL case: check (detail)`, and each offset case's tone as `offset loop's tone in case: level`. A failing case never stops the run. The runner exits non-zero only when the bench cannot run: a missing tool, RTL that does not build, a fault patch that does not apply, a simulator that stops before every case has reported, or a reset test without its figure. `LOGIC_BENCH_TRACE=folder` writes one line per cycle and case (controls, vtune, frequency, skew, sign, status), which is the quickest way into a failing case.
 
 ## Cases
 
@@ -57,7 +58,7 @@ Lock below means STATUS lock with the sequencer in TRACK, and "lock held" means 
 | cold_2401, cold_2440, cold_2479, cold_2480, cold_2483 | reset, CHANNEL written, CTRL enable and LMS enable; settling, band search and acquisition | lock within 3200 cycles (40 µs) of enable, lock held, frequency, vtune, the band found within 22 MHz of the channel at 0.9 V |
 | calibration_fails | as a cold start at 2440 MHz with band 0 at 2350 MHz, so no band reaches the channel even with vtune at vdd (2422 MHz) | state FAILED, STATUS band search failed, lock never set, pre high and vtune held at 0.9 V a window later |
 | lms_2401, lms_2479, lms_2481 (high, low) | warm start with DTC_GAIN 20 % above or below the true gain, LMS on; the high cases use the fast loop (92 MHz/V, 0.5 pF) and a +5 ps arbiter | DTC_GAIN read every 1024 cycles, the last four within 0.3 % of the true gain (at most 32 reads), skew under 1 ps rms over the last window, lock |
-| offset_2401_plus5ps, offset_2440_minus5ps, offset_2479_plus5ps | warm start with the arbiter offset at ±5 ps, 16 windows | sign mean 0.3 to 0.7 over 1024 cycles, bleed within 2.5 codes of the code that balances the pump at that offset, mean skew within 1.5 ps of the offset, skew under 1 ps rms (the residual after the DTC), offset limit clear, lock without loss |
+| offset_2401_plus5ps, offset_2440_minus5ps, offset_2479_plus5ps, offset_2480_minus5ps, each with _tt, _ss and _ff | warm start with the arbiter offset at ±5 ps and the bleed LSB of that corner, 44 windows | sign mean 0.3 to 0.7 over 1024 cycles, the bleed code in COUNT within 2.5 codes of the code that balances the pump at that offset, mean skew within 1.5 ps of the offset, skew under 1 ps rms (the residual after the DTC), the offset loop's tone at most −50 dBc, offset limit clear, lock without loss |
 | lock_detect_delays | warm start at 2401 MHz with the delays above | lock within four windows, then no loss of lock over 16 windows |
 | lock_detect_ss | as lock_detect_delays with the DTC at ss (d0 882 ps, LSB 1.057 ps from the dtc bench) | as lock_detect_delays |
 | lock_detect_straddle | as lock_detect_delays with 1.29 ns on the div path, so the divider edge reaches the logic within ±0.21 ns of the rising clock edge as the code moves | as lock_detect_delays |
@@ -71,6 +72,8 @@ Lock below means STATUS lock with the sequencer in TRACK, and "lock held" means 
 | write_during_search | cold start at 2440 MHz, CHANNEL and DTC_GAIN written during the search | refused flag, still searching, CHANNEL and DTC_GAIN unchanged, then a normal lock |
 
 A warm start resets with the band, gain and bleed presets, writes CHANNEL and then CTRL with enable and warm start, because the channel has no preset input.
+
+The offset cases change only the bleed LSB with the corner, and keep the plant's other values at tt. The offset loop slews a quarter of a code a window from code 16, so the first 24 windows take it to the balance, and the checks use the last 20 (5120 cycles). The tone is taken from the skew of every cycle, averaged over blocks of 80 cycles. The block holds whole periods of the residue pattern and of the bleed's dither, so what is left is the offset loop's own movement, up to 500 kHz. The largest tone of the 64 block means is corrected for the average's droop (0.35 dB at 156 kHz) and given in dBc at the channel as 20 log10(π f A). The plant's 0.3 ps of jitter softens the sign at the integer channel, so the plant's tone there lies below the spur model's, which has no jitter.
 
 The straddle case is the placement that finding R2 of the design review warns about. It passes only because the lock counter's first synchroniser stage is on the falling edge, and it is the case that catches the planted fault below. The delays case shows that at the estimated delays the divider edge sits clear of both clock edges.
 
@@ -86,14 +89,30 @@ A second slip, the gain LMS correlating the sign with a fixed centre (39.5) inst
 
 ## Results
 
-Both runs below used the bench at commit c66eba6 and the logic at commit 9bf8b93 of the logic's own branch, taken through `LOGIC_RTL`, on one core shared with other work.
+The runs below used the bench and the logic of commit dc19793, on one core shared with other work. The third row ran the twelve offset cases of the same bench on the logic of the commit before it (offset shift 2, whole bleed codes), taken through `LOGIC_RTL`.
 
-| Run | cases | failures | unknown_outputs | cpu_s |
-|---|---|---|---|---|
-| bench | 27 | 0 | 0 | 46.0 |
-| bench with sync_rising | 27 | 2 (lock_detect_straddle: lock, no loss of lock) | 0 | 47.3 |
+| Run | cases | failures | unknown_outputs | offset_tone_dbc | cpu_s |
+|---|---|---|---|---|---|
+| bench | 36 | 0 | 0 | −61.2 | 132.9 |
+| bench with sync_rising | 36 | 2 (lock_detect_straddle: lock, no loss of lock) | 0 | −61.2 | 142.3 |
+| offset cases on the earlier logic | 12 | 21 (tone in all 12, residual in 9) | 0 | −36.1 | 76.7 |
 
-Some figures from the clean run: the cold starts locked 2496 cycles (2401 and 2440 MHz) and 2752 cycles (2479, 2480 and 2483 MHz) after enable, 34.4 µs at most, with the band found 1 to 11 MHz from the channel at 0.9 V and the frequency within 0.5 kHz. The LMS came within 0.3 % after 6144 to 8192 cycles from ±20 %, leaving 0.40 to 0.48 ps rms at the PFD. The offset loop settled the bleed at codes 2, 25 and 2 against balance points of 2.2, 24.6 and 2.2, with the mean skew within 0.11 ps of the arbiter's offset. These figures come from the plant at its tt values, and a rerun gave the same case records, because every seed is fixed. The bench has not yet been run on the merged rtl/ of main.
+Some figures from the clean run: the cold starts locked 2880 cycles (2401, 2440 and 2479 MHz) and 2624 cycles (2480 and 2483 MHz) after enable, 36.0 µs at most, with the band found 1 to 11 MHz from the channel at 0.9 V. The LMS came within 0.3 % after 5120 to 7168 cycles from 20 % low and after 8192 to 12,288 cycles from 20 % high (the cases with the +5 ps arbiter, where the offset loop must follow the residue pattern), leaving 0.38 to 0.47 ps rms at the PFD. These figures come from the plant at its tt values, and every seed is fixed.
+
+The offset cases, with the bleed code read from COUNT:
+
+| Case | tt | ss | ff |
+|---|---|---|---|
+| 2401 MHz, +5 ps: code (balance) | 11 (11.3) | 11 (10.5) | 12 (11.9) |
+| 2401 MHz, +5 ps: tone, dBc | −63.5 | −64.0 | −61.2 |
+| 2440 MHz, −5 ps: code (balance) | 19 (19.0) | 19 (19.4) | 19 (18.5) |
+| 2440 MHz, −5 ps: tone, dBc | −79.4 | −77.5 | −76.2 |
+| 2479 MHz, +5 ps: code (balance) | 11 (11.3) | 11 (10.5) | 12 (11.9) |
+| 2479 MHz, +5 ps: tone, dBc | −76.2 | −76.4 | −77.7 |
+| 2480 MHz, −5 ps: code (balance) | 19 (19.0) | 19 (19.4) | 19 (18.5) |
+| 2480 MHz, −5 ps: tone, dBc | −79.7 | −79.7 | −79.7 |
+
+Every offset case held the mean skew within 0.09 ps of the arbiter's offset and the skew at 0.31 to 0.46 ps rms. The 2401 MHz tones lie at 470 to 480 kHz, at the top of the block means' range, where the LMS is still trimming the gain. On the earlier logic the same cases showed the hop of finding K4 of the design review: a tone at 156.2 kHz of −38.2, −43.3 and −36.4 dBc at 2401 MHz (tt, ss, ff) and −37.5 to −41.2 dBc at 2480 MHz, with 1.01 to 1.68 ps rms of skew.
 
 ## Open items
 

@@ -11,6 +11,7 @@ Every input is a figure that a bench prints, except the supply and the filter va
 | f_b{band}_v{mV}, cvtune_b{band}_ff, lock_band | vco bench | band table, oscillator gain at each lock point, C3 |
 | icp_up_ua_{lo,mid,hi}, icp_dn_ua_{lo,mid,hi} | pump current deck | pump current, interpolated at the lock point's vtune |
 | charge_fc_{m100,m10,0,p10,p100}, arbiter_offset_ps | pump charge deck | pump charge against time error, lock point of the offset loop |
+| bleed_lsb_na_{lo,mid,hi} | pump current deck | the offset loop's step, interpolated at the lock point's vtune |
 | delay_code{code}_ps, bit_ps_{0..9} | dtc deck | DTC delay curve |
 | startup_us | ldo bench | checked against the sequencer's settling wait |
 | filter_c1_pf, filter_r2_kohm, filter_c2_pf, filter_r3_kohm | loop filter devices at the corner | loop filter |
@@ -98,7 +99,23 @@ The delay curve D passes through every point of the dtc bench. Each code's delay
 
 The LMS settles where the residual has no least-squares slope against the residue over the codes the channel uses. We take that gain, apply the LMS's residual error of ±0.3 %, round it to the register's 8 fractional bits and cap it at 3315/256, as the logic does.
 
-The pump's charge against time error is interpolated through the five skews of the pump charge deck and scaled by the static current at the lock point. The offset loop's bleed cancels the mean charge, and the loop settles around the arbiter's zero (arbiter_offset_ps). We then run the sampled loop above for 3000 cycles and take the spectrum of τ over the next 1600 cycles, which hold whole periods of every channel's pattern. A tone of amplitude A (seconds) at the oscillator frequency f_ch is 20 log10(π f_ch A) dBc. frac_spur_dbc is the largest tone over every channel that is not an integer channel, with both signs of the gain error, each in the band that the band search picks.
+The pump's charge against time error is interpolated through the five skews of the pump charge deck and scaled by the static current at the lock point. The loop settles around the arbiter's zero (arbiter_offset_ps), where the offset loop's bleed cancels the pump's mean charge. We run the sampled loop above twice from the same state, for 3072 cycles and then 5120 more whose spectrum we take. The 5120 cycles hold whole periods of every channel's residue pattern (80 cycles) and of the offset loop's two-window cycle (512 cycles).
+
+- The exact run takes the bleed as a constant current that cancels the mean charge exactly.
+- The offset loop's run follows the logic. The bleed word starts at the exact bleed rounded to 1/16 of a code, the arbiter's sign each cycle is whether τ + ε lies above the arbiter's zero, and every 256 cycles the word moves by the surplus of high signs shifted right by the offset shift (5, the reset value). A first-order noise shaper turns the word into an integer code each cycle, and the code puts (code − 16) × LSB × T of charge on C1, with the bleed LSB of the pump current deck at the lock point's vtune.
+
+A tone of amplitude A (seconds) at the oscillator frequency f_ch is 20 log10(π f_ch A) dBc. frac_spur_dbc is the largest tone of the offset loop's run over every channel, with both signs of the gain error, each in the band that the band search picks, so it holds the offset loop's own tone. offset_tone_dbc is the largest tone of the difference between the two runs, which is the offset loop's own. The integer channels (2400 and 2480 MHz) have no residue and run once, without a gain error. There the sign is the same over a whole window, so the word hops by one step every window. The model has no jitter, which at an integer channel would soften the sign and let the shift's dead band hold the word, so it gives the worst case of that hop. The model stops with an error when the bleed cannot reach the exact bleed (a code outside 0 to 31) at some channel.
+
+With a step of 1/4 of a code a window, one code of 27.0 nA gives 1.3 ps of lock point at tt, so the hop is 0.33 ps and the tone at 156.25 kHz is −58.1 dBc at 2480 MHz (dtc bench at tt, commit dc19793). The fractional channels keep their own offset-loop tone at −70.7 dBc or lower, because their residue spreads the sign over the shift's dead band. The same deck logs at other shifts give, with the model of the same commit:
+
+| Offset shift | 2 | 4 | 5 | 6 |
+|---|---|---|---|---|
+| offset_tone_dbc, worst channel | −38.1 (2476 MHz) | −50.7 (2480 MHz) | −58.1 (2480 MHz) | −67.6 (2480 MHz) |
+| frac_spur_dbc | −38.1 | −47.7 | −47.7 | −47.7 |
+
+At the earlier shift of 2 the tone is the fractional spur itself, as finding K4 of the design review expects. The DTC document gives the bench's figures at every corner.
+
+The band table may hold only some of the 16 bands. The band search then sees all 16 codes, and a band it counts that the table lacks fails by name, so the dtc bench can run the vco deck over the bands that the search counts.
 
 ## Running it
 
@@ -138,7 +155,7 @@ For comparison, taking only the band that the band search picks for each channel
 
 The cold start is set by the wait and the search (24.25 µs) plus 3.0 to 4.5 µs of acquisition. The slowest channels start 8 to 11 MHz from the channel after the search (2479 MHz at tt, 2451 MHz at ss, 2470 MHz at ff), and the divider's starting phase matters about as much as the offset. The LDO's start-up (1.7, 2.5 and 1.1 µs at tt, ss and ff) fits inside the 4 µs wait.
 
-The worst fractional spur is always a 1 MHz spur (2481 MHz at tt, 2401 MHz at ss, 2479 MHz at ff) with the LMS gain 0.3 % high. With the gain 0.3 % low the same channels are 2 to 6 dB lower.
+The worst fractional spur is always a 1 MHz spur (2481 MHz at tt, 2401 MHz at ss, 2479 MHz at ff) with the LMS gain 0.3 % high. With the gain 0.3 % low the same channels are 2 to 6 dB lower. The case files now also hold the bleed LSB of the dtc bench at each corner (commit dc19793). With them the spur of the model of dc19793 gives the same frac_spur_dbc, and an offset-loop tone of −57.8, −58.5 and −56.8 dBc at tt, ss and ff, each at 2480 MHz and 156.25 kHz.
 
 The model's own step response at 2440 MHz in the bench's lock band, which a transistor run is compared with, is:
 

@@ -116,30 +116,33 @@ Seed 1 shortens the span by 2.7 % at tt and at ff, about half of it through the 
 
 ## Spur bench
 
-Under signoff the bench dtc is `benches/dtc_spur.py`. It runs five decks side by side at the corner, or the mismatch sample, that signoff gives, and then the model's fractional spur (model document, section Fractional spur) on their figures.
+Under signoff the bench dtc is `benches/dtc_spur.py`. It runs five decks at the corner, or the mismatch sample, that signoff gives, as many side by side as the bench has cores (one under signoff), and then the model's fractional spur (model document, section Fractional spur) on their figures.
 
 | Deck | Figures the spur takes |
 |---|---|
 | `benches/dtc.sp` | delay_codeN_ps, bit_ps_0 to bit_ps_9 |
-| `benches/vco.sp` | f_b{band}_v{mV}, cvtune_b{band}_ff |
+| `benches/vco.sp`, bands 4 to 12 | f_b{band}_v{mV}, cvtune_b{band}_ff |
 | `benches/loop_filter.sp` | filter_c1_pf, filter_r2_kohm, filter_c2_pf, filter_r3_kohm |
-| `benches/pump_current.sp` | icp_up_ua_{lo,mid,hi}, icp_dn_ua_{lo,mid,hi} |
+| `benches/pump_current.sp` | icp_up_ua_{lo,mid,hi}, icp_dn_ua_{lo,mid,hi}, bleed_lsb_na_{lo,mid,hi} |
 | `benches/pump_charge.sp` | charge_fc_m100, charge_fc_m10, charge_fc_0, charge_fc_p10, charge_fc_p100, arbiter_offset_ps |
+
+The band table is only needed where the band search counts, and for every channel at tt, ss and ff the search counts bands 4 and 12 at its second trial and bands 5 to 11 after it. The bench therefore runs a copy of `benches/vco.sp` in its run folder with the band loop narrowed to bands 4 to 12, which cuts the deck by about a third (its lock-band and pushing runs stay). It then runs the band search for every channel on that table. If the search counts a band that was not run, as a mismatch sample might, the bench runs another copy over those bands and repeats until the search finds every band it counts. The pump current deck measures the bleed LSB as the pump bench does, (I(31) − I(0)) / 31 with out held at 0.4 V, 0.9 V and vdd − 0.4 V and both switches off.
 
 `benches/pump_charge.sp` is the pump bench's circuit with out held at 0.9 V through 1 ohm, trim 4 and bleed code 16. Each skew of -100, -10, 0, 10 and 100 ps is one cycle from the idle operating point, and its charge is taken as the pump bench takes its zero-skew charge, so charge_fc_0 is that bench's charge_fc_mid. Skew is the divider edge minus the reference edge. A late divider gives a positive charge, which is the sign the model's pump expects. The arbiter's sign in those five cycles brackets its offset, and a bisection then narrows it to under 0.2 ps.
 
-The bench prints every figure of the dtc deck, the charge curve and then these:
+The bench prints every figure of the dtc deck, the charge curve, the bleed LSB and then these:
 
 | Figure | Meaning |
 |---|---|
-| frac_spur_dbc | worst fractional spur over the channels, with the LMS gain 0.3 % either side of its trim |
+| frac_spur_dbc | worst fractional spur over the 84 channels, with the LMS gain 0.3 % either side of its trim and the offset loop's own tone included |
 | spur_channel_mhz, spur_band | the channel that sets it, and the band that the search picks there |
 | spur_gain_error_pct | the LMS gain error of that case |
 | spur_offset_mhz | offset of the tone from the carrier |
-| cpu_DECK_s, cpu_model_s | CPU seconds of each deck's ngspice and of the model |
+| offset_tone_dbc, offset_tone_channel_mhz, offset_tone_offset_khz | the offset loop's own largest tone over the channels, the channel and its offset |
+| cpu_DECK_s, cpu_model_s | CPU seconds of each deck's ngspice (cpu_vco_more1_s and so on for a second vco run) and of the model |
 | cpu_s | their sum with the rest of the bench's Python |
 
-The bench exits with code 1 and prints nothing on stdout when a deck fails, when a dtc or charge figure is missing, when a `name = value` line carries no finite number, when a deck's control script reports an unset variable or a bad expression, or when a deck prints a non-zero meas_failures. Outside signoff it runs with, for example:
+The bench exits with code 1 and prints nothing on stdout when a deck fails, when a dtc, charge or bleed figure is missing, when `benches/vco.sp` has no band loop over 0 to 15 to narrow, when a `name = value` line carries no finite number, when a deck's control script reports an unset variable or a bad expression, or when a deck prints a non-zero meas_failures. Outside signoff it runs with, for example:
 
 ```
 python3 -m benches.dtc_spur --corner tt --core 3
@@ -149,7 +152,27 @@ and works in build/dtc/tt.
 
 ### Spur results
 
-Every row below is one run of the bench under `signoff sim`, with every deck of a run on one CPU core. The corner rows ran once with the oscillator of f57e8f6 (two varactor groups, the upper one biased from vdd) and once with its first varactor bias of 1cdb183, and the mismatch samples ran with the first cut only. The offset of the worst tone is 1 MHz in every run, and the limit is -40 dBc.
+The rows below are one run each of the bench of commit dc19793 under `signoff sim`, with every deck on one CPU core that other work shared, so the CPU seconds vary by up to about 20 % between like runs. frac_spur_dbc now holds the offset loop's own tone and every channel, the integer ones included. The offset loop's tone is always the hop at 2480 MHz, at 156.25 kHz.
+
+| Corner | frac_spur_dbc | Channel, MHz | Band | LMS gain error | offset_tone_dbc | bleed_lsb_na_mid | range_ps | cpu_s |
+|---|---|---|---|---|---|---|---|---|
+| tt | -47.66 | 2481 | 7 | +0.3 % | -58.09 | 27.00 | 768.5 | 427 |
+| ss | -47.34 | 2479 | 6 | +0.3 % | -57.86 | 23.31 | 1087.5 | 513 |
+| ff | -46.28 | 2401 | 10 | +0.3 % | -58.19 | 31.48 | 527.6 | 482 |
+
+Against Icp at 0.9 V (259, 223 and 309 µA), a bleed code moves the lock point by 1.30, 1.31 and 1.28 ps. The fractional spur is within 0.01 dB of the rows below, because the offset loop's tone at the fractional channels stays at -68 dBc or lower. The same deck logs with the offset loop's earlier shift of 2 give -38.1, -37.9 and -38.1 dBc (tt, ss, ff), where the tone is the spur (model document, section Fractional spur).
+
+The CPU seconds of each deck in those runs:
+
+| Corner | dtc | vco, bands 4 to 12 | pump_charge | pump_current | loop_filter | model | cpu_s |
+|---|---|---|---|---|---|---|---|
+| tt | 168.0 | 125.4 | 111.1 | 15.7 | 0.4 | 3.6 | 427.3 |
+| ss | 183.3 | 179.5 | 125.6 | 17.5 | 0.6 | 3.9 | 513.0 |
+| ff | 187.2 | 155.5 | 111.5 | 21.4 | 0.6 | 2.2 | 481.5 |
+
+A tt run of the bench of the commit before dc19793, with only the bleed LSB added to the pump current deck, took 536.6 s on the same core, of which the whole 16-band vco deck took 226.5 s and the model 9.9 s. The narrowed deck and the model's batched run together saved about 110 s at tt. No second vco run was needed at any corner. The bench is still far from 2 CPU-minutes, because the dtc deck (168 to 187 s) and the charge deck (111 to 126 s) are run whole, and neither belongs to this bench to narrow.
+
+The earlier rows below ran the bench before the offset loop was modelled, with the offset loop's bleed as an exact current and without the integer channels. Each is one run of the bench under `signoff sim`, with every deck of a run on one CPU core. The corner rows ran once with the oscillator of f57e8f6 (two varactor groups, the upper one biased from vdd) and once with its first varactor bias of 1cdb183, and the mismatch samples ran with the first cut only. The offset of the worst tone is 1 MHz in every run, and the limit is -40 dBc.
 
 | Corner, sample | Oscillator | frac_spur_dbc | Channel, MHz | Band | LMS gain error | arbiter_offset_ps | cpu_s |
 |---|---|---|---|---|---|---|---|
@@ -175,7 +198,7 @@ The charge curve of each corner, in fC:
 
 The mismatch samples move the PFD's own skew, so the arbiter offset and the whole curve move together (sample 1 reads -5.00, -2.28 and 0.33 fC at -10, 0 and 10 ps). The model's bleed cancels the mean charge and the loop settles at the arbiter offset, so such a shift acts only through the curve's shape, and the spur stays within 1.4 dB over the samples.
 
-The CPU time of a deck depends on what shares its core. In a run of the bench at tt on the first-cut oscillator, with its five decks on one core and nothing else there, the decks took 114 s (dtc), 134 s (vco), 62 s (pump_charge), 9 s (pump_current) and 0.5 s (loop_filter), and the model 6 s, 327 s in all. Run alone at tt, the charge deck took 47 s, the first-cut vco deck 114 s and the vco deck with two varactor groups 141 s. The signoff runs above took 334 to 505 s, and at tt two runs shared the core for all but the last sample. The vco deck is the largest cost. Its whole band table is needed, because the band search and every channel's loop come from it.
+The CPU time of a deck depends on what shares its core. In an earlier run of the bench at tt on the first-cut oscillator, with its five decks on one core and nothing else there, the decks took 114 s (dtc), 134 s (vco), 62 s (pump_charge), 9 s (pump_current) and 0.5 s (loop_filter), and the model 6 s, 327 s in all. Run alone at tt, the charge deck took 47 s, the first-cut vco deck 114 s and the vco deck with two varactor groups 141 s. The signoff runs above took 334 to 505 s, and at tt two runs shared the core for all but the last sample. The vco deck was then the largest cost, with all 16 bands.
 
 ## Limits
 

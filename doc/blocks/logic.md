@@ -29,7 +29,7 @@ The sources are `rtl/synth_logic.sv` (top level, sequencer and band search), `rt
 | residue | out | 7 | residue r that belongs to the code beside it, for benches |
 | status | out | 16 | the STATUS register |
 
-The module parameters are CHANNEL_RESET (40), LMS_STEP_RESET (0x0202), ICP_RESET (4), SETTLE_CYCLES (480), BAND_SETTLE_CYCLES (64) and LOCK_WAIT_CYCLES (2048). On silicon the presets are meant to be tied off, with CTRL at 0 so that the logic waits for software.
+The module parameters are CHANNEL_RESET (40), LMS_STEP_RESET (0x0502), ICP_RESET (4), SETTLE_CYCLES (480), BAND_SETTLE_CYCLES (64) and LOCK_WAIT_CYCLES (2048). On silicon the presets are meant to be tied off, with CTRL at 0 so that the logic waits for software.
 
 ## Registers
 
@@ -44,7 +44,7 @@ Writes and reads are sampled on the falling edge, so a master drives the port fr
 | 4 | BAND | [4:0] band code, 0 to 15, [7] override enable | [3:0] band in use, [7] override, [11:8] band found by the last search | band_preset, override clear |
 | 5 | ICP | [2:0] pump trim | as written | ICP_RESET |
 | 6 | STATUS | writing 1 clears [1] and [7] | see below | 0, state from ctrl_preset |
-| 7 | COUNT | none | [9:0] divider count of the last band-search trial, [15:11] bleed code | 0, bleed_preset |
+| 7 | COUNT | none | [9:0] divider count of the last band-search trial, [15:11] bleed word rounded to a code | 0, bleed_preset |
 
 LMS enable runs the gain LMS. The offset loop runs whenever the sequencer tracks, because the sign is only balanced with it. Gain hold freezes g even with LMS enable set. Band hold and BAND's override both skip the band search. Override uses the code written with it, while band hold keeps whatever band is in use, so a start after a channel hop inside the same band goes straight to acquisition.
 
@@ -54,7 +54,7 @@ LMS enable runs the gain LMS. The offset loop runs whenever the sequencer tracks
 | 1 | loss of lock | set when lock drops, held until cleared by a write, a start or disable |
 | 2 | band search failed | no lock within the bounded wait after the search (state FAILED) |
 | 3 | gain at limit | g is 0 or 3315 |
-| 4 | offset at limit | bleed code is 0 or 31 |
+| 4 | offset at limit | bleed word rounded to a code is 0 or 31 |
 | 5 | vtune low | synchronised vtune_low |
 | 6 | vtune high | synchronised vtune_high |
 | 7 | write refused | a bad write was refused, held until cleared |
@@ -144,15 +144,23 @@ g ← g − s_m · (16 r_m − Σ r over the last 16 pairs, r_m included) / 2^(1
 
 with g held with 16 fractional bits, of which the register shows the top 8. The centred residue and the step are registered in turn, so a sign changes g three edges after it is sampled, which is nothing at the LMS rate. The centred residue matters because the offset loop balances the sign's mean for the residue pattern itself, so a fixed centre would drive g the wrong way near an integer channel. g saturates at 0 and 3315. The LMS runs in TRACK with LMS enable set and gain hold clear, not at integer channels (CHANNEL 0 or 80), and not after a loss of lock until lock returns. A DTC_GAIN write presets g and clears the extra fraction to one half.
 
-With the default gain shift of 2 the plant of `tests/rtl` converged from ±20 % to within 0.3 % in 25,000 cycles (313 µs) at 2401, 2440, 2479 and 2481 MHz. Channels next to an integer channel are the slowest, because their centred residue is small except at the wrap of the ramp.
+With the default gain shift of 2 the plant of `tests/rtl` converged from ±20 % to within 0.3 % in 25,000 cycles (313 µs) at 2401, 2440, 2479 and 2481 MHz. The same holds with the offset shift of 5 and the noise-shaped bleed (`tests/test_rtl.py` at dc19793). Channels next to an integer channel are the slowest, because their centred residue is small except at the wrap of the ramp.
 
 ## Offset loop
 
-The offset loop counts high signs over 256 tracking cycles and moves the bleed code by the surplus at the end of each window:
+The offset loop counts high signs over 256 tracking cycles and moves the bleed word by the surplus at the end of each window:
 
-bleed ← bleed + (high signs − 128) / 2^(4 + offset shift)
+word ← word + (high signs − 128) / 2^(4 + offset shift)
 
-with the bleed held with 4 fractional bits and saturating at 0 and 31 (STATUS[4]). The step is registered at the end of the window and applied at the next edge. A surplus of high signs means the divider edge comes late, and a higher code sources more current, which pulls the lock point earlier. With the default offset shift of 2 a full-scale surplus moves the code by 2 a window, about ten times faster than the gain LMS settles. The loop runs in TRACK, from the first edge of a warm start, and pauses after a loss of lock until lock returns.
+The word is the bleed code with 4 fractional bits, and it is held between code 0 and code 31. The step is registered at the end of the window and applied at the next edge. A surplus of high signs means the divider edge comes late, and a higher code sources more current, which pulls the lock point earlier. The shift truncates the surplus, so a window within 2^(offset shift) − 1 signs of balance (31 at the default shift of 5) leaves the word alone.
+
+One bleed code moves the lock point by LSB · T_ref / Icp. The pump bench gives 27.0, 23.3 and 31.5 nA at tt, ss and ff, and because Icp follows the same bias (259, 223 and 309 µA) the step is 1.30, 1.31 and 1.28 ps at every corner (dtc bench, commit dc19793). A loop that sends whole codes cannot rest between two of them. At an integer channel the sign is the same over a whole window, so such a loop hops between the codes either side of the balance, and the lock point carries a square wave at 156 kHz, well inside the loop bandwidth. A square wave of one code is about −44 dBc at 2.4 GHz by hand, and the spur model gives the two codes of the earlier shift of 2 as −38.1 dBc at tt (finding K4 of the design review). For that reason the word reaches the pump through a first-order noise shaper. Each cycle the word's fraction is added into a 4-bit accumulator, and the code sent is the word's whole part, plus one when the accumulator carries. The code's mean is then the word to 1/16 of a code (0.08 ps), and the dither repeats within 16 cycles, so it sits at 5 MHz and above, where the loop filters it.
+
+The word is held with code n at 16 n + 8, so a preset code goes out as it is, without dither, and the loop decks see the bleed_preset they set. For example, a word of 16 × 19 + 8 + 13 (code 19 and 13/16) sends 20 on 13 cycles of every 16 and 19 on the other 3. COUNT[15:11] reads the word rounded to a code, which is the code to store for a warm start, and STATUS[4] is set when that code is 0 or 31.
+
+With the default offset shift of 5 a window that is high or low throughout moves the word by a quarter of a code. At an integer channel the loop therefore hops by about 0.33 ps, which the spur model puts at −58.1, −57.9 and −58.2 dBc at tt, ss and ff (dtc bench, commit dc19793). A shift of 4 would leave −50.5 to −50.8 dBc, too close to the −50 dBc budget. A larger shift would lower the tone further but slow the loop down. At a quarter of a code a window it slews 5 codes in 20 windows (64 µs), and in the logic bench the gain LMS still came within 0.3 % from 20 % off in at most 12,288 cycles (commit dc19793). The loop runs in TRACK, from the first edge of a warm start, and pauses after a loss of lock until lock returns.
+
+The shaper changes the bleed code up to every cycle. The pump's bleed DAC steers its sources between out and the dump node, so a change moves no mean charge, but the charge that its switches inject on each change has not been measured.
 
 ## Reset
 
@@ -216,7 +224,7 @@ For a deck that starts in lock, ctrl_preset is 0x0d (enable, warm start, LMS ena
 
 ## Verification
 
-`tests/test_rtl.py` builds `tests/rtl/tb_synth_logic.sv` with Icarus (`iverilog -g2012`) twice, with short timing (SETTLE 32, BAND_SETTLE 16, LOCK_WAIT 1024 cycles) and with the defaults. The testbench holds a small plant: 16 bands 24 MHz apart from 2700 MHz, a divider that counts the band's frequency at 4p + s while the loop is open, a divider edge a set delay after the falling reference edge once the band can pull to the channel (30 MHz), vtune flags that rail when it cannot, and a sign from the divider edge's timing error (−r/80 of a period, plus the DTC's 0.5 ps a code, a static offset, the bleed's 0.45 ps a code and 0.3 ps rms of fixed-seed noise). The cases are:
+`tests/test_rtl.py` builds `tests/rtl/tb_synth_logic.sv` with Icarus (`iverilog -g2012`) twice, with short timing (SETTLE 32, BAND_SETTLE 16, LOCK_WAIT 1024 cycles) and with the defaults. The testbench holds a small plant: 16 bands 24 MHz apart from 2700 MHz, a divider that counts the band's frequency at 4p + s while the loop is open, a divider edge a set delay after the falling reference edge once the band can pull to the channel (30 MHz), vtune flags that rail when it cannot, and a sign from the divider edge's timing error (−r/80 of a period, plus the DTC's 0.5 ps a code, a static offset, the bleed's 1.3 ps a code and 0.3 ps rms of fixed-seed noise). The bleed reaches the sign through a first-order lag of 16 cycles, because the loop integrates the bleed's current rather than stepping the lock point at once. Without the lag the shaper's dither would reach the sign edge by edge and bias the gain LMS, which the real loop would not do. The cases are:
 
 | Case | Checks |
 |---|---|
@@ -236,15 +244,16 @@ For a deck that starts in lock, ctrl_preset is 0x0d (enable, warm start, LMS ena
 | channel change 2479 to 2480 MHz | relock without loss of lock |
 | gain LMS from ±20 % at 2401, 2440, 2479, 2481 MHz | within 0.3 % of the plant's gain after 25,000 cycles |
 | integer channel and gain hold | g unchanged |
-| offset of +5 and −5 ps | bleed within 2 codes of 27 and 5, not at its limit |
-| offset of +12 ps | bleed at 31 and STATUS[4] set |
+| offset of +5 and −5 ps, 1.3 ps a bleed code | bleed within 2 codes of 20 and 12, not at its limit |
+| offset of +5 ps, the last 1024 codes | only 19 and 20, mean within 0.15 of 19.85, no code held more than 16 cycles |
+| offset of +25 ps | bleed at 31 and STATUS[4] set |
 
 The same file lints the wrapper with `verilator --lint-only -Wall` and synthesises the logic with `yosys -p "read_slang rtl/synth_*.sv; synth -top synth_logic"`, failing on any latch. A missing tool fails its test.
 
 | Run | Result |
 |---|---|
-| `pytest tests/test_rtl.py` | 48 passed |
-| yosys synth | no latches, 3125 generic cells |
+| `pytest tests/test_rtl.py` at dc19793 | 49 passed |
+| yosys synth at dc19793 | no latches, 3363 generic cells (3125 before the noise shaper) |
 | `rtl/cosim/build.sh` | in_vec 37 bits, out_vec 38 bits |
 | d_cosim run of the wrapper, 40 cycles at 2440 MHz, ctrl_preset 0x05 | 0 mismatches of p, s, code and residue against the accumulator; en 1, pre 0, band 5 from 1 ns |
 | the same with reset released at 2 ns, before the first falling edge | the accumulator stepped on the first falling edge (6.25 ns), code 403 from the second |
