@@ -11,13 +11,13 @@ GROUPS = {
     "bands": ("f_b",),
     "dynamics": ("f_b", "filter_", "icp_up_ua_"),
     "cold_start": ("f_b", "filter_", "icp_up_ua_"),
-    "spur": ("f_b", "filter_", "icp_up_ua_", "delay_code", "charge_fc_"),
+    "spur": ("f_b", "filter_", "icp_up_ua_", "delay_code", "charge_fc_", "bleed_lsb_na_"),
 }
 PRINTED = {
     "bands": ("band_low_mhz", "band_high_mhz", "band_overlap_mhz"),
     "dynamics": ("bw_min_mhz", "bw_max_mhz", "pm_min_deg"),
     "cold_start": ("cold_start_us",),
-    "spur": ("frac_spur_dbc",),
+    "spur": ("frac_spur_dbc", "offset_tone_dbc"),
 }
 
 
