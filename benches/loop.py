@@ -488,9 +488,9 @@ def unknown_nodes(outputs, nodes):
 
 
 def transistor_deck(fit, gain, vdd, library, start, outputs, cycles, step_cycle, initial_error,
-                    steps=STEPS_PER_CYCLE, nodes=None, first_pass=False):
+                    steps=STEPS_PER_CYCLE, nodes=None, first_pass=False, step=PHASE_STEP):
     vreg, gate, gate_per_amp = start
-    step = run_step(steps=steps)
+    time_step = run_step(steps=steps)
     held = held_levels(fit["band"])
     bits = {"band": fit["band"], "gain": gain, "blee": BLEED_ZERO, "ctrl": WARM_START}
     input_nodes = ["d_clock", "d_rst_n", "d_sign", "d_div", "d_low", "d_high"]
@@ -502,9 +502,9 @@ def transistor_deck(fit, gain, vdd, library, start, outputs, cycles, step_cycle,
     first = pulse_table([0.0], vdd)
     # in reset the logic holds the channel's integer ratio with code 0
     reset_ratio = CHANNEL_MHZ // MODULUS
-    later = pulse_table(reference_schedule(cycles, step_cycle), vdd)
+    later = pulse_table(reference_schedule(cycles, step_cycle, step), vdd)
     # the last reference edge, relative to the second, and half a period after it
-    last = reference_schedule(cycles, step_cycle)[-1] + T_REF / 2 + 0.3e-9
+    last = reference_schedule(cycles, step_cycle, step)[-1] + T_REF / 2 + 0.3e-9
     # The run ends at end_time, which the control block computes. Should a measure there
     # fail, the run still stops at this bound: the start-up, five DTC cycles at ratio 32
     # with 10 % to spare, and the scheduled edges.
@@ -612,7 +612,7 @@ def transistor_deck(fit, gain, vdd, library, start, outputs, cycles, step_cycle,
         # shunts: with 0.1 nS, gmin stepping at ff failed for a lock voltage 20 uV lower.
         ".options reltol=1e-4 method=trap rshunt=1e9" if first_pass else
         ".options reltol=1e-4 chgtol=1e-13 method=trap rshunt=1e14",
-        f".tran {step:.4e} {limit:.4e} 0 {step:.4e}",
+        f".tran {time_step:.4e} {limit:.4e} 0 {time_step:.4e}",
         ".control",
         "set num_threads=1",
         # should the operating point fail after all, a transient one of 2 ns stands in (the
@@ -727,6 +727,13 @@ def buffered(name):
     return f"xtop.{name}" if top_level else f"xtop.xcore.{name}"
 
 
+# filter and pump nodes and the pump's switch gates, to follow each cycle's charge
+PUMP_NODES = ["v(xtop.xcore.cp)", "v(xtop.xcore.xfilter.mid)", "v(xtop.xcore.up)", "v(xtop.xcore.upb)",
+              "v(xtop.xcore.dn)", "v(xtop.xcore.dnb)", "v(xtop.xcore.xpump.dump)",
+              "v(xtop.xcore.xpump.srcdrain)", "v(xtop.xcore.xpump.sinkdrain)", "v(xtop.xcore.xpump.nbias)",
+              "v(xtop.xcore.xpfd.resetb)"]
+
+
 def transistor_outputs():
     ratio_nodes = [f"v(xtop.p{b})" for b in range(4)] + ["v(xtop.s0)", "v(xtop.s1)"]
     residue_nodes = [f"v(logic_r{b})" for b in range(7)]
@@ -736,7 +743,7 @@ def transistor_outputs():
                       if f"v({buffered(name)})" not in ratio_nodes]
     return (["v(refclk)", "v(xtop.xcore.dtcout)", "v(xtop.div)", "v(xtop.outp)", "v(xtop.outn)"]
             + FILTER_CURRENTS + ["i(vsupply)", "v(xtop.vtune)", "v(xtop.vreg)"]
-            + ratio_nodes + residue_nodes + held_nodes + control_nodes)
+            + ratio_nodes + residue_nodes + held_nodes + control_nodes + PUMP_NODES)
 
 
 FIRST_EVENT = 0.5e-9
@@ -761,8 +768,9 @@ def decode(values, vdd):
 
 
 def transistor_run(fit, gain, vdd, corner, workdir, core, library, start, cycles=TRANSISTOR_CYCLES,
-                   step_cycle=STEP_CYCLE, initial_error=0.0, steps=STEPS_PER_CYCLE, name="transistor"):
-    """Start in lock, run the cycles, step the reference by 100 ps from edge step_cycle on."""
+                   step_cycle=STEP_CYCLE, initial_error=0.0, steps=STEPS_PER_CYCLE, name="transistor",
+                   step=PHASE_STEP):
+    """Start in lock, run the cycles, step the reference by step (late if positive) from edge step_cycle on."""
     rundir = prepare_loop_folder(workdir / name, corner)
     outputs = transistor_outputs()
 
@@ -770,7 +778,8 @@ def transistor_run(fit, gain, vdd, corner, workdir, core, library, start, cycles
     # with the run's own shunts, then fallen back to a transient that did not end. A first
     # pass with 1e9 shunts finds it, and the run starts with every node set to it.
     (rundir / "first_pass.sp").write_text(transistor_deck(
-        fit, gain, vdd, library, start, outputs, cycles, step_cycle, initial_error, steps, first_pass=True))
+        fit, gain, vdd, library, start, outputs, cycles, step_cycle, initial_error, steps, first_pass=True,
+        step=step))
     text, spent = run_deck(rundir / "first_pass.sp", rundir, corner, core)
     if "Transient op started" in text:
         # a 2 ns transient leaves the oscillator's 2.4 us bias nodes far from their point
@@ -784,7 +793,7 @@ def transistor_run(fit, gain, vdd, corner, workdir, core, library, start, cycles
         raise BenchError("the run would save unknown nodes: " + " ".join(missing))
 
     (rundir / "transistor.sp").write_text(transistor_deck(
-        fit, gain, vdd, library, start, outputs, cycles, step_cycle, initial_error, steps, nodes))
+        fit, gain, vdd, library, start, outputs, cycles, step_cycle, initial_error, steps, nodes, step=step))
     text, seconds = run_deck(rundir / "transistor.sp", rundir, corner, core)
     spent += seconds
     schedule = figures(text)
@@ -792,7 +801,7 @@ def transistor_run(fit, gain, vdd, corner, workdir, core, library, start, cycles
         if key not in schedule:
             raise BenchError(f"the transistor run printed no {key}")
     expected = ([schedule["first_edge_s"]]
-                + [schedule["second_edge_s"] + t for t in reference_schedule(cycles, step_cycle)])
+                + [schedule["second_edge_s"] + t for t in reference_schedule(cycles, step_cycle, step)])
     expected = np.array(expected) + schedule["path_delay_s"]
     result = analyse_transistor(rundir, outputs, vdd, expected, held_levels(fit["band"]), step_cycle)
     result.update(cpu=spent, schedule=schedule)
@@ -921,7 +930,12 @@ def main(argv=None):
     parser.add_argument("--full", action="store_true", help="full transistor lock from a 100 ps error")
     parser.add_argument("--cycles", type=int)
     parser.add_argument("--steps", type=int, default=STEPS_PER_CYCLE, help="transistor run steps a cycle")
+    parser.add_argument("--step-direction", choices=("late", "early"), default="late",
+                        help="reference 100 ps late (as in CI) or early from the step's edge on")
+    parser.add_argument("--transistor-only", action="store_true",
+                        help="development: skip the settling run (settle_khz is not printed)")
     args = parser.parse_args(argv)
+    phase_step = PHASE_STEP if args.step_direction == "late" else -PHASE_STEP
     corner, workdir = rundeck.bench_place(args, "loop-full" if args.full else "loop")
     vdd = float(os.environ.get("SIGNOFF_VDD", rundeck.CORNERS[corner]["vdd"]))
     library = ROOT / "build/cosim/synth_cosim.so"
@@ -955,16 +969,17 @@ def main(argv=None):
 
     # the settling run and the transistor run, side by side where the bench has two cores
     with concurrent.futures.ThreadPoolExecutor(max_workers=min(2, rundeck.cores())) as pool:
-        settle_job = pool.submit(settling_run, behavioural_fit, gain / 256, vdd, corner, workdir, args.core,
-                                 args.cycles or SETTLE_CYCLES)
+        settle_job = None if args.transistor_only else pool.submit(
+            settling_run, behavioural_fit, gain / 256, vdd, corner, workdir, args.core, args.cycles or SETTLE_CYCLES)
         transistor_job = pool.submit(transistor_run, fit, gain, vdd, corner, workdir, args.core, library,
-                                     start, steps=args.steps)
-        settle = settle_job.result()
+                                     start, steps=args.steps, step=phase_step)
+        settle = settle_job.result() if settle_job else dict(cpu=0.0)
         result = transistor_job.result()
 
-    report_settle(settle)
-    print(f"settle_khz = {settle['settle_khz']:.3f}")
-    print(f"cpu_settle_s = {settle['cpu']:.0f}")
+    if settle_job:
+        report_settle(settle)
+        print(f"settle_khz = {settle['settle_khz']:.3f}")
+        print(f"cpu_settle_s = {settle['cpu']:.0f}")
 
     flipped = report_controls(result["controls"], vdd)
     report_transistor(result)
@@ -982,7 +997,7 @@ def main(argv=None):
     for name in ("loop_filter", "pump_current"):
         values.update(blocks[name])
     try:
-        error_pct = step.compare(values, result["errors"], STEP_CYCLE, PHASE_STEP, result["offset"], CHANNEL_MHZ)
+        error_pct = step.compare(values, result["errors"], STEP_CYCLE, phase_step, result["offset"], CHANNEL_MHZ)
     except ModelInputError as error:
         raise BenchError(f"the model cannot judge the run: {error}") from None
     print(f"model_error_pct = {error_pct:.2f}")
