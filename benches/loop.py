@@ -727,11 +727,13 @@ def buffered(name):
     return f"xtop.{name}" if top_level else f"xtop.xcore.{name}"
 
 
-# filter and pump nodes and the pump's switch gates, to follow each cycle's charge
-PUMP_NODES = ["v(xtop.xcore.cp)", "v(xtop.xcore.xfilter.mid)", "v(xtop.xcore.up)", "v(xtop.xcore.upb)",
-              "v(xtop.xcore.dn)", "v(xtop.xcore.dnb)", "v(xtop.xcore.xpump.dump)",
-              "v(xtop.xcore.xpump.srcdrain)", "v(xtop.xcore.xpump.sinkdrain)", "v(xtop.xcore.xpump.nbias)",
-              "v(xtop.xcore.xpfd.resetb)"]
+# filter and pump nodes, the pump's switch gates and the bias lines of the pump and DTC, to
+# follow each cycle's charge and delay
+CYCLE_NODES = ["v(xtop.xcore.cp)", "v(xtop.xcore.xfilter.mid)", "v(xtop.xcore.up)", "v(xtop.xcore.upb)",
+               "v(xtop.xcore.dn)", "v(xtop.xcore.dnb)", "v(xtop.xcore.xpump.dump)",
+               "v(xtop.xcore.xpump.srcdrain)", "v(xtop.xcore.xpump.sinkdrain)", "v(xtop.xcore.xpump.nbias)",
+               "v(xtop.xcore.xpfd.resetb)", "v(xtop.xcore.icp)", "v(xtop.xcore.idtc)",
+               "v(xtop.xcore.xdtc.src)", "v(xtop.xcore.xdtc.ramp)", "v(vdd)"]
 
 
 def transistor_outputs():
@@ -743,7 +745,7 @@ def transistor_outputs():
                       if f"v({buffered(name)})" not in ratio_nodes]
     return (["v(refclk)", "v(xtop.xcore.dtcout)", "v(xtop.div)", "v(xtop.outp)", "v(xtop.outn)"]
             + FILTER_CURRENTS + ["i(vsupply)", "v(xtop.vtune)", "v(xtop.vreg)"]
-            + ratio_nodes + residue_nodes + held_nodes + control_nodes + PUMP_NODES)
+            + ratio_nodes + residue_nodes + held_nodes + control_nodes + CYCLE_NODES)
 
 
 FIRST_EVENT = 0.5e-9
@@ -842,7 +844,18 @@ def analyse_transistor(rundir, outputs, vdd, expected_reference, held, step_cycl
     for edge in dtc_edges[[np.argmin(np.abs(dtc_edges - r)) for r in reference_edges]]:
         index = np.searchsorted(time_axis, edge)
         residues.append(decode([values[column[f"v(logic_r{b})"]][index] for b in range(7)], vdd))
-    residual = measure.residue_residual(errors, residues)
+
+    # each cycle's pulses at the pump's switch gates (up and dn conduct onto cp while upb is
+    # low and dn high), and the filter at the cycle's end
+    pulses = {"up": [], "dn": []}
+    for edge in reference_edges:
+        start, stop = edge - T_REF / 2, edge + T_REF / 2
+        pulses["up"].append(stop - start - measure.time_above(
+            time_axis, values[column["v(xtop.xcore.upb)"]], vdd / 2, start, stop))
+        pulses["dn"].append(measure.time_above(time_axis, values[column["v(xtop.xcore.dn)"]], vdd / 2, start, stop))
+    cycle_ends = reference_edges + T_REF / 2
+    filter_ends = {name: np.interp(cycle_ends, time_axis, values[column[f"v({node})"]])
+                   for name, node in (("cp", "xtop.xcore.cp"), ("vtune", "xtop.vtune"))}
 
     held_wrong = 0
     judged = time_axis > reference_edges[0]
@@ -850,8 +863,10 @@ def analyse_transistor(rundir, outputs, vdd, expected_reference, held, step_cycl
         logic_copy = values[column[f"v(logic_{name})"]]
         held_wrong += int(np.any((logic_copy[judged] > vdd / 2) != bool(held[name])))
 
-    # frequency offset over the cycles before the step, and vreg over the same cycles
-    offset = measure.frequency_offset(errors[:step_cycle], T_REF, CHANNEL_MHZ * 1e6)
+    # The offset is read from the tank, not the PFD errors, which carry the residue. The
+    # window ends 1 ns before the step's edge, ahead of its pulse in either direction.
+    offset = measure.oscillator_offset(time_axis, values[3] - values[4], reference_edges[0],
+                                       reference_edges[0] + step_cycle * T_REF - 1e-9, CHANNEL_MHZ * 1e6)
     vreg = values[column["v(xtop.vreg)"]]
     vreg_means = [measure.mean_over(time_axis, vreg, a, a + T_REF) for a in reference_edges[:-1]]
 
@@ -861,8 +876,10 @@ def analyse_transistor(rundir, outputs, vdd, expected_reference, held, step_cycl
     power = measure.average_power(time_axis[window], values[column["i(vsupply)"]][window], vdd)
     return dict(errors=errors, charges=charges, counts=counts, commanded=commanded,
                 residues=residues, count_errors=count_errors, sign_errors=sign_errors,
-                residual=residual, power=power, held_wrong=held_wrong, offset=offset, controls=controls,
-                vreg_means=np.array(vreg_means), vtune=values[column["v(xtop.vtune)"]][-1])
+                power=power, held_wrong=held_wrong, offset=offset, controls=controls,
+                vreg_means=np.array(vreg_means), vtune=values[column["v(xtop.vtune)"]][-1],
+                up_widths=np.array(pulses["up"]), dn_widths=np.array(pulses["dn"]),
+                cp_ends=filter_ends["cp"], vtune_ends=filter_ends["vtune"])
 
 
 # block benches
@@ -917,12 +934,33 @@ def report_transistor(result):
           f"{schedule['spacing_s'] * 1e9:.4f} ns apart in reset, reference path {schedule['path_delay_s'] * 1e12:.1f} ps")
     print(f"start-up: oscillator {schedule['start_trim_khz']:+.1f} kHz off the channel with the filter held at the "
           f"lock voltage, filter moved to {schedule['start_tune_v']:.5f} V")
-    print("  cycle  error_ps  charge_fC  residue  vreg_V")
+    print("  cycle  error_ps  charge_fC  residue  vreg_V   up_ps   dn_ps  cp_end_V  vtune_end_V")
     vreg = list(result["vreg_means"]) + [float("nan")]
-    for n, (error, charge, residue) in enumerate(zip(result["errors"], result["charges"], result["residues"])):
-        print(f"  {n:5d}  {error * 1e12:8.2f}  {charge * 1e15:9.2f}  {residue:7d}  {vreg[n]:.5f}")
+    rows = zip(result["errors"], result["charges"], result["residues"], result["up_widths"],
+               result["dn_widths"], result["cp_ends"], result["vtune_ends"])
+    for n, (error, charge, residue, up, dn, cp, vtune) in enumerate(rows):
+        print(f"  {n:5d}  {error * 1e12:8.2f}  {charge * 1e15:9.2f}  {residue:7d}  {vreg[n]:.5f}  "
+              f"{up * 1e12:6.1f}  {dn * 1e12:6.1f}  {cp:8.5f}  {vtune:11.5f}")
     print("  divider cycle counts: " + " ".join(str(c) for c in result["counts"]))
     print("  commanded ratios:     " + " ".join(str(c) for c in result["commanded"]))
+
+
+def judge_transistor(values, result, phase_step, step_cycle=STEP_CYCLE):
+    """model_error_pct and the error the residue leaves per full modulus, both against the
+    model's loop at this corner."""
+    try:
+        loop_model = step.lock_loop(values, CHANNEL_MHZ)
+        error_pct = step.model_error_pct(loop_model, result["errors"], step_cycle, phase_step, result["offset"])
+        residue_error = step.residue_error(loop_model, result["errors"], result["residues"], step_cycle, phase_step)
+    except ModelInputError as error:
+        raise BenchError(f"the model cannot judge the run: {error}") from None
+    return error_pct, residue_error
+
+
+def report_residue(residue_error, residues):
+    largest = max(residues)
+    print(f"residual after cancellation: {residue_error * largest / MODULUS * 1e12:+.2f} ps at the largest "
+          f"residue ({largest}), a DTC gain error of {100 * residue_error * CHANNEL_MHZ * 1e6:+.2f} %")
 
 
 def main(argv=None):
@@ -983,7 +1021,6 @@ def main(argv=None):
 
     flipped = report_controls(result["controls"], vdd)
     report_transistor(result)
-    print(f"residual after cancellation: {result['residual'] * 1e12:.2f} ps at the largest residue")
     if result["held_wrong"]:
         raise BenchError(f"{result['held_wrong']} held controls differ from the logic's own outputs")
     if flipped:
@@ -991,15 +1028,13 @@ def main(argv=None):
     drift = (result["vreg_means"][-1] - result["vreg_means"][0]) * 1e3
     print(f"vreg: {result['vreg_means'][0]:.5f} V in cycle 0, {drift:+.2f} mV by the last cycle "
           f"(LDO start {vreg:.5f} V)")
-    print(f"start offset: {result['offset'] / 1e3:+.1f} kHz over cycles 0 to {STEP_CYCLE - 1}")
+    print(f"start offset: {result['offset'] / 1e3:+.1f} kHz from the tank over cycles 0 to {STEP_CYCLE - 1}")
     print(f"start_offset_khz = {abs(result['offset']) / 1e3:.1f}")
     values = dict(vco, vdd=vdd, lock_band=fit["band"])
     for name in ("loop_filter", "pump_current"):
         values.update(blocks[name])
-    try:
-        error_pct = step.compare(values, result["errors"], STEP_CYCLE, phase_step, result["offset"], CHANNEL_MHZ)
-    except ModelInputError as error:
-        raise BenchError(f"the model cannot judge the run: {error}") from None
+    error_pct, residue_error = judge_transistor(values, result, phase_step)
+    report_residue(residue_error, result["residues"])
     print(f"model_error_pct = {error_pct:.2f}")
     print(f"count_errors = {result['count_errors']}")
     print(f"sign_errors = {result['sign_errors']}")

@@ -149,25 +149,6 @@ def sign_errors(errors, charges, threshold=5e-12):
     return int(np.sum(wrong))
 
 
-def residue_residual(errors, residues, modulus=80):
-    """Time error left in step with the residue after the DTC's correction.
-
-    Fits e(n) = a + b n + c r(n) / modulus and returns c times the largest
-    residue share in use: the error that the residue still leaves at its
-    largest value.
-    """
-    errors = np.asarray(errors, float)
-    residues = np.asarray(residues, float)
-    if errors.shape != residues.shape or errors.size < 4:
-        raise MeasureError("errors and residues differ in length or are too few")
-    if np.ptp(residues) == 0:
-        return 0.0
-    index = np.arange(errors.size)
-    basis = np.column_stack([np.ones_like(index, float), index, residues / modulus])
-    coefficients, *_ = np.linalg.lstsq(basis, errors, rcond=None)
-    return float(coefficients[2] * residues.max() / modulus)
-
-
 def average_power(time, current, supply):
     """Mean power drawn from a supply whose source current is given (ngspice sign)."""
     time = np.asarray(time, float)
@@ -179,17 +160,44 @@ def average_power(time, current, supply):
     return -energy / span * supply
 
 
-def frequency_offset(errors, reference_period, oscillator_hz):
-    """Oscillator frequency error from the drift of the time error over consecutive cycles.
+def time_above(time, value, level, start, stop):
+    """Time that value spends above level from start to stop, edges linearly interpolated."""
+    time = np.asarray(time, float)
+    value = np.asarray(value, float)
+    if time.shape != value.shape or not time[0] <= start < stop <= time[-1]:
+        raise MeasureError(f"no waveform over {start:.4e} to {stop:.4e} s")
+    grid = np.concatenate(([start], time[(time > start) & (time < stop)], [stop]))
+    above = np.interp(grid, time, value) - level
+    total = 0.0
+    for t0, t1, v0, v1 in zip(grid[:-1], grid[1:], above[:-1], above[1:]):
+        if v0 >= 0 and v1 >= 0:
+            total += t1 - t0
+        elif v0 > 0 or v1 > 0:
+            share = max(v0, v1) / abs(v1 - v0)
+            total += share * (t1 - t0)
+    return total
 
-    A fast oscillator brings the divider edge earlier each cycle, so the error falls;
-    the result is positive for an oscillator above its channel.
+
+def oscillator_offset(time, tank, start, stop, channel_hz):
+    """Mean frequency of a differential tank over start to stop, less the channel.
+
+    The rising zero crossings in the window are fitted with a line against their count,
+    so the slope is the mean period. The DTC and the residue never touch the tank, so
+    unlike the PFD errors this reading holds no residue pattern.
     """
-    errors = np.asarray(errors, float)
-    if errors.ndim != 1 or errors.size < 2 or not np.all(np.isfinite(errors)):
-        raise MeasureError("need at least two finite time errors")
-    slope = np.polyfit(np.arange(errors.size), errors, 1)[0]
-    return -slope / reference_period * oscillator_hz
+    if not stop > start:
+        raise MeasureError("empty window for the oscillator's frequency")
+    edges = crossings(time, tank, 0.0, rising=True)
+    edges = edges[(edges >= start) & (edges <= stop)]
+    if edges.size < 10:
+        raise MeasureError(f"{edges.size} oscillator crossings from {start:.4e} to {stop:.4e} s")
+    if edges[-1] - edges[0] < 0.8 * (stop - start):
+        raise MeasureError("the oscillator's crossings do not cover the window")
+    periods = np.diff(edges)
+    if np.max(periods) > 1.5 * np.median(periods):
+        raise MeasureError("the oscillator misses crossings in the window")
+    period = np.polyfit(np.arange(edges.size), edges, 1)[0]
+    return 1 / period - channel_hz
 
 
 def mean_over(time, value, start, stop):

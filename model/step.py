@@ -8,6 +8,7 @@ from model.figures import ModelInputError, need
 CHANNEL_MHZ = 2440
 STEP_CYCLE = 4
 STEP = 100e-12
+MODULUS = 80
 
 
 class SampledLoop:
@@ -114,6 +115,42 @@ def model_error_pct(loop, errors, step_cycle=STEP_CYCLE, step=STEP, offset_hz=0.
     if largest < 0.1 * abs(step):
         raise ModelInputError("the run shows no correction after the step")
     return float(100 * np.max(np.abs(model - run)) / largest)
+
+
+def loop_terms(loop, cycles, step_cycle=STEP_CYCLE, step=STEP):
+    """The loop's own responses over the run: an initial time error, a start offset, the
+    reference's jump at the step and the model's correction after it, one column each."""
+    sampled = SampledLoop(loop)
+    unit = sampled.errors(cycles, error=1e-12)
+    drift = sampled.errors(cycles, offset_hz=100e3)
+    jump = -reference_step(cycles, step_cycle, step)
+    correction = sampled.errors(cycles, reference=reference_step(cycles, step_cycle, step)) - jump
+    return np.column_stack([unit, drift, jump, correction])
+
+
+def residue_error(loop, errors, residues, step_cycle=STEP_CYCLE, step=STEP, modulus=MODULUS):
+    """Time error that the residue leaves after the DTC's correction, per full modulus.
+
+    The errors are fitted as the loop's own responses (loop_terms), each with a free
+    amplitude, plus c r(n) / modulus, and c is returned. The step and the correction after
+    it are terms of their own, so neither leaks into c, and a model that misses the loop's
+    gain only changes their amplitudes. A DTC gain off by a share x leaves c = x T_vco.
+    """
+    errors = check_errors(errors, step_cycle)
+    try:
+        residues = np.asarray(residues, float)
+    except (TypeError, ValueError):
+        raise ModelInputError("residues are not numbers") from None
+    if residues.shape != errors.shape or np.any(residues < 0) or np.any(residues >= modulus):
+        raise ModelInputError(f"residues must be one row of 0 to {modulus - 1}, as long as the errors")
+    if np.ptp(residues) == 0:
+        raise ModelInputError("the residue never changes, so its share cannot be told from the rest")
+    terms = loop_terms(loop, errors.size, step_cycle, step)
+    basis = np.column_stack([terms / np.max(np.abs(terms), axis=0), residues / modulus])
+    if np.linalg.matrix_rank(basis) < basis.shape[1]:
+        raise ModelInputError("the residue pattern follows the loop's own response")
+    coefficients, *_ = np.linalg.lstsq(basis, errors, rcond=None)
+    return float(coefficients[-1])
 
 
 def compare(figures, errors, step_cycle=STEP_CYCLE, step=STEP, offset_hz=0.0, channel_mhz=CHANNEL_MHZ):

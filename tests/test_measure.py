@@ -86,13 +86,6 @@ def test_sign_errors_both_orders():
     assert measure.sign_errors(errors[::-1], right[::-1]) == 0
 
 
-def test_residue_residual_finds_uncorrected_share():
-    residues = np.tile([40, 0], 10)
-    errors = 5e-12 + 0.2e-12 * np.arange(20) - 205e-12 * residues / 40
-    assert measure.residue_residual(errors, residues) == pytest.approx(-205e-12, rel=1e-9)
-    assert measure.residue_residual(errors - errors, residues) == pytest.approx(0, abs=1e-18)
-
-
 def test_average_power():
     time = np.linspace(0, 1e-6, 1001)
     current = np.full_like(time, -5e-3)
@@ -129,22 +122,41 @@ def test_read_table_keeps_the_later_of_repeated_points(tmp_path):
     assert values[0].tolist() == [1, 3, 4]
 
 
-def test_frequency_offset_known_drift():
-    # 0.5 ps a cycle earlier at 80 MHz is 4.0e-5 of the frequency: 97.6 kHz fast at 2.44 GHz
-    errors = 3e-12 - 0.5e-12 * np.arange(4)
-    assert measure.frequency_offset(errors, PERIOD, 2.44e9) == pytest.approx(97.6e3, rel=1e-6)
-    assert measure.frequency_offset(-errors, PERIOD, 2.44e9) == pytest.approx(-97.6e3, rel=1e-6)
-    assert measure.frequency_offset(2 * errors, PERIOD, 2.44e9) == pytest.approx(195.2e3, rel=1e-6)
+def tank(offset_hz, stop=60e-9, seed=1):
+    """A differential tank offset_hz above 2440 MHz on an uneven grid of about 100 steps a cycle."""
+    rng = np.random.default_rng(seed)
+    steps = rng.uniform(2.5e-12, 5.7e-12, int(stop / 4.1e-12))
+    time = np.concatenate(([0.0], np.cumsum(steps)))
+    return time, 0.8 * np.sin(2 * math.pi * (2.44e9 + offset_hz) * time + 0.3)
 
 
-def test_frequency_offset_ignores_a_constant_error():
-    assert measure.frequency_offset(np.full(4, 40e-12), PERIOD, 2.44e9) == pytest.approx(0, abs=1e-6)
+@pytest.mark.parametrize("offset", [60e3, -60e3, 120e3])
+def test_oscillator_offset_of_a_known_tank(offset):
+    time, value = tank(offset)
+    assert measure.oscillator_offset(time, value, 3e-9, 53e-9, 2.44e9) == pytest.approx(offset, abs=2e3)
 
 
-@pytest.mark.parametrize("errors", [[1e-12], [], [1e-12, float("nan"), 0.0]])
-def test_frequency_offset_refuses_too_few_or_broken_errors(errors):
+def test_oscillator_offset_holds_no_residue_pattern():
+    # cycles 0 to 3 at 2440 MHz carry residues 0, 0, 40, 0; the DTC is 8 ps late at 40
+    offset = 60e3
+    time, value = tank(offset)
+    residues = np.array([0, 0, 40, 0])
+    divider = 5e-9 + np.arange(4) * 30.5 / (2.44e9 + offset) + 8e-12 * residues / 40
+    errors = divider - (5e-9 + PERIOD * np.arange(4))
+    through_errors = -np.polyfit(np.arange(4), errors, 1)[0] / PERIOD * 2.44e9
+    assert abs(through_errors - offset) > 100e3
+    assert measure.oscillator_offset(time, value, divider[0], divider[-1], 2.44e9) == pytest.approx(offset, abs=2e3)
+
+
+def test_oscillator_offset_refuses_a_window_it_cannot_read():
+    time, value = tank(60e3)
     with pytest.raises(MeasureError):
-        measure.frequency_offset(errors, PERIOD, 2.44e9)
+        measure.oscillator_offset(time, value, 53e-9, 3e-9, 2.44e9)
+    with pytest.raises(MeasureError):
+        measure.oscillator_offset(time, value, 70e-9, 90e-9, 2.44e9)
+    stopped = np.where((time > 20e-9) & (time < 22e-9), 0.0, value)
+    with pytest.raises(MeasureError):
+        measure.oscillator_offset(time, stopped, 3e-9, 53e-9, 2.44e9)
 
 
 def test_mean_over_a_ramp_and_a_step():

@@ -74,12 +74,48 @@ def test_run_without_a_step_fails():
         step.model_error_pct(LOOP, sampled.errors(11, offset_hz=20e3))
 
 
-def test_model_against_itself_with_the_offset_measured_before_the_step():
-    from benches import measure
-    run = run_of(LOOP, 500e3)
-    measured = measure.frequency_offset(run[:step.STEP_CYCLE], 12.5e-9, 2.44e9)
-    assert measured == pytest.approx(500e3, rel=0.1)
-    assert step.model_error_pct(LOOP, run, offset_hz=measured) < 2
+# residues of cycles 0 to 9 at 2440 MHz after reset, and the other order
+ORDERS = [np.array([0, 0, 40, 0, 40, 0, 40, 0, 40, 0]), np.array([0, 40, 0, 40, 0, 40, 0, 40, 0, 40])]
+
+
+def stepped(loop, size=100e-12, offset_hz=300e3):
+    return step.SampledLoop(loop).errors(10, offset_hz=offset_hz, error=-3e-12,
+                                         reference=step.reference_step(10, 4, size))
+
+
+@pytest.mark.parametrize("gain", [0.7, 1.0, 1.4])
+@pytest.mark.parametrize("size", [100e-12, -100e-12])
+def test_step_response_without_a_residue_term_reads_none(gain, size):
+    # the run's loop gain off the model's by up to 40 %
+    run = stepped(Loop(LOOP.icp * gain, LOOP.kvco_hz_per_v, LOOP.ratio, LOOP.loop_filter), size)
+    for residues in ORDERS:
+        assert abs(step.residue_error(LOOP, run, residues, step=size)) < 0.5e-12
+
+
+@pytest.mark.parametrize("size", [100e-12, -100e-12])
+@pytest.mark.parametrize("order", [0, 1])
+def test_residue_term_reads_in_both_orders(size, order):
+    residues = ORDERS[order]
+    run = stepped(Loop(LOOP.icp * 1.3, LOOP.kvco_hz_per_v, LOOP.ratio, LOOP.loop_filter), size)
+    assert step.residue_error(LOOP, run + 10e-12 * residues / 80, residues, step=size) == pytest.approx(
+        10e-12, abs=0.5e-12)
+    assert step.residue_error(LOOP, run - 10e-12 * residues / 80, residues, step=size) == pytest.approx(
+        -10e-12, abs=0.5e-12)
+
+
+def test_a_fit_without_the_step_terms_takes_the_step_for_a_residue():
+    run = stepped(LOOP)
+    index = np.arange(10)
+    basis = np.column_stack([np.ones(10), index, ORDERS[0] / 80])
+    leaked = np.linalg.lstsq(basis, run, rcond=None)[0][-1]
+    assert abs(leaked) > 10e-12
+    assert abs(step.residue_error(LOOP, run, ORDERS[0])) < 0.1e-12
+
+
+@pytest.mark.parametrize("residues", [[0, 40] * 4, [40] * 10, [0, 80] * 5, ["a"] * 10])
+def test_residue_error_refuses_residues_it_cannot_judge(residues):
+    with pytest.raises(ModelInputError):
+        step.residue_error(LOOP, stepped(LOOP), residues)
 
 
 def test_compare_takes_the_loop_from_bench_figures():
