@@ -114,6 +114,35 @@ def test_reference_schedule_steps_from_the_given_edge():
     assert edges[3:] == pytest.approx([37.6e-9, 50.1e-9], abs=1e-18)
 
 
+def test_reference_schedule_steps_early_with_a_negative_step():
+    edges = loop.reference_schedule(6, 4, -100e-12)
+    assert edges == pytest.approx([0, 12.5e-9, 25e-9, 37.4e-9, 49.9e-9], abs=1e-18)
+
+
+def test_run_deck_places_the_reference_early_when_asked():
+    fit = loop.oscillator_fit(bench(), 1.8, steps=None)
+    args = (fit, 1753, 1.8, "lib.so", (1.197, 0.64, -50.0), loop.transistor_outputs(), 10, 4, 0.0)
+    late = loop.transistor_deck(*args, nodes={})
+    early = loop.transistor_deck(*args, nodes={}, step=-100e-12)
+    # the step's edge rises 25 ps before 37.5 ns + or - 100 ps after the second edge
+    assert "3.757500e-08" in late and "3.757500e-08" not in early
+    assert "3.737500e-08" in early and "3.737500e-08" not in late
+
+
+def test_switch_gates_and_filter_are_saved():
+    outputs = loop.transistor_outputs()
+    for node in ("xtop.xcore.upb", "xtop.xcore.dn", "xtop.xcore.cp", "xtop.vtune"):
+        assert f"v({node})" in outputs
+
+
+def test_report_residue_gives_the_largest_residue_and_the_gain_error(capsys):
+    # 4.1 ps per full modulus is 1 % of a 2440 MHz period
+    loop.report_residue(4.098e-12, [0, 0, 40, 0, 40])
+    printed = capsys.readouterr().out
+    assert "+2.05 ps at the largest residue (40)" in printed
+    assert "+1.00 %" in printed
+
+
 def test_pulse_table_rises_and_falls_half_a_period_apart():
     values = [float(v) for v in loop.pulse_table([0.0, 12.5e-9], 1.8).split(",")]
     times, levels = values[0::2], values[1::2]

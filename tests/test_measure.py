@@ -159,6 +159,17 @@ def test_oscillator_offset_refuses_a_window_it_cannot_read():
         measure.oscillator_offset(time, stopped, 3e-9, 53e-9, 2.44e9)
 
 
+def test_time_above_of_known_pulses():
+    time = np.linspace(0, 10e-9, 1001)
+    pulse = np.where((time > 2e-9) & (time < 3e-9), 1.8, 0.0)
+    # samples every 10 ps: the pulse crosses half way between its last low and first high sample
+    assert measure.time_above(time, pulse, 0.9, 0, 5e-9) == pytest.approx(0.99e-9, abs=1e-15)
+    assert measure.time_above(time, pulse, 0.9, 2.5e-9, 5e-9) == pytest.approx(0.495e-9, abs=1e-15)
+    assert measure.time_above(time, 1.8 - pulse, 0.9, 0, 5e-9) == pytest.approx(4.01e-9, abs=1e-15)
+    with pytest.raises(MeasureError):
+        measure.time_above(time, pulse, 0.9, 5e-9, 11e-9)
+
+
 def test_mean_over_a_ramp_and_a_step():
     time = np.linspace(0, 10e-9, 11)
     assert measure.mean_over(time, time * 1e9, 2e-9, 4e-9) == pytest.approx(3.0)
