@@ -840,22 +840,20 @@ def analyse_transistor(rundir, outputs, vdd, expected_reference, held, step_cycl
     charges = measure.cycle_charges(time_axis, current, reference_edges, T_REF)
     sign_errors = measure.sign_errors(errors, charges)
 
-    residues = []
+    residues, dtc_delays = [], []
     for edge in dtc_edges[[np.argmin(np.abs(dtc_edges - r)) for r in reference_edges]]:
         index = np.searchsorted(time_axis, edge)
         residues.append(decode([values[column[f"v(logic_r{b})"]][index] for b in range(7)], vdd))
+        dtc_delays.append(edge - divider_edges[divider_edges < edge].max())
 
     # each cycle's pulses at the pump's switch gates (up and dn conduct onto cp while upb is
-    # low and dn high), and the filter at the cycle's end
+    # low and dn high)
     pulses = {"up": [], "dn": []}
     for edge in reference_edges:
         start, stop = edge - T_REF / 2, edge + T_REF / 2
         pulses["up"].append(stop - start - measure.time_above(
             time_axis, values[column["v(xtop.xcore.upb)"]], vdd / 2, start, stop))
         pulses["dn"].append(measure.time_above(time_axis, values[column["v(xtop.xcore.dn)"]], vdd / 2, start, stop))
-    cycle_ends = reference_edges + T_REF / 2
-    filter_ends = {name: np.interp(cycle_ends, time_axis, values[column[f"v({node})"]])
-                   for name, node in (("cp", "xtop.xcore.cp"), ("vtune", "xtop.vtune"))}
 
     held_wrong = 0
     judged = time_axis > reference_edges[0]
@@ -867,8 +865,11 @@ def analyse_transistor(rundir, outputs, vdd, expected_reference, held, step_cycl
     # window ends 1 ns before the step's edge, ahead of its pulse in either direction.
     offset = measure.oscillator_offset(time_axis, values[3] - values[4], reference_edges[0],
                                        reference_edges[0] + step_cycle * T_REF - 1e-9, CHANNEL_MHZ * 1e6)
-    vreg = values[column["v(xtop.vreg)"]]
-    vreg_means = [measure.mean_over(time_axis, vreg, a, a + T_REF) for a in reference_edges[:-1]]
+    # vreg, cp and vtune from each edge to the next; vtune carries some 60 mV of the tank's ripple
+    means = {}
+    for name, node in (("vreg", "xtop.vreg"), ("cp", "xtop.xcore.cp"), ("vtune", "xtop.vtune")):
+        means[name] = np.array([measure.mean_over(time_axis, values[column[f"v({node})"]], a, a + T_REF)
+                                for a in reference_edges[:-1]])
 
     controls = control_table(time_axis, values, column, vdd)
 
@@ -877,9 +878,9 @@ def analyse_transistor(rundir, outputs, vdd, expected_reference, held, step_cycl
     return dict(errors=errors, charges=charges, counts=counts, commanded=commanded,
                 residues=residues, count_errors=count_errors, sign_errors=sign_errors,
                 power=power, held_wrong=held_wrong, offset=offset, controls=controls,
-                vreg_means=np.array(vreg_means), vtune=values[column["v(xtop.vtune)"]][-1],
+                vreg_means=means["vreg"], vtune=values[column["v(xtop.vtune)"]][-1],
                 up_widths=np.array(pulses["up"]), dn_widths=np.array(pulses["dn"]),
-                cp_ends=filter_ends["cp"], vtune_ends=filter_ends["vtune"])
+                cp_means=means["cp"], vtune_means=means["vtune"], dtc_delays=np.array(dtc_delays))
 
 
 # block benches
@@ -934,13 +935,13 @@ def report_transistor(result):
           f"{schedule['spacing_s'] * 1e9:.4f} ns apart in reset, reference path {schedule['path_delay_s'] * 1e12:.1f} ps")
     print(f"start-up: oscillator {schedule['start_trim_khz']:+.1f} kHz off the channel with the filter held at the "
           f"lock voltage, filter moved to {schedule['start_tune_v']:.5f} V")
-    print("  cycle  error_ps  charge_fC  residue  vreg_V   up_ps   dn_ps  cp_end_V  vtune_end_V")
-    vreg = list(result["vreg_means"]) + [float("nan")]
-    rows = zip(result["errors"], result["charges"], result["residues"], result["up_widths"],
-               result["dn_widths"], result["cp_ends"], result["vtune_ends"])
-    for n, (error, charge, residue, up, dn, cp, vtune) in enumerate(rows):
-        print(f"  {n:5d}  {error * 1e12:8.2f}  {charge * 1e15:9.2f}  {residue:7d}  {vreg[n]:.5f}  "
-              f"{up * 1e12:6.1f}  {dn * 1e12:6.1f}  {cp:8.5f}  {vtune:11.5f}")
+    print("  cycle  error_ps  charge_fC  residue  up_ps  dn_ps  vreg_V   cp_V     vtune_V")
+    last = [float("nan")]
+    rows = zip(result["errors"], result["charges"], result["residues"], result["up_widths"], result["dn_widths"],
+               list(result["vreg_means"]) + last, list(result["cp_means"]) + last, list(result["vtune_means"]) + last)
+    for n, (error, charge, residue, up, dn, vreg, cp, vtune) in enumerate(rows):
+        print(f"  {n:5d}  {error * 1e12:8.2f}  {charge * 1e15:9.2f}  {residue:7d}  {up * 1e12:5.1f}  {dn * 1e12:5.1f}  "
+              f"{vreg:.5f}  {cp:.5f}  {vtune:.5f}")
     print("  divider cycle counts: " + " ".join(str(c) for c in result["counts"]))
     print("  commanded ratios:     " + " ".join(str(c) for c in result["commanded"]))
 
@@ -957,10 +958,22 @@ def judge_transistor(values, result, phase_step, step_cycle=STEP_CYCLE):
     return error_pct, residue_error
 
 
-def report_residue(residue_error, residues):
+def report_residue(residue_error, residues, dtc_delays=None):
+    """The fitted residual, and as a check the DTC's own delay (divider edge to DTC edge) at the
+    largest residue against the smallest, less the share of a period that the residue asks for."""
     largest = max(residues)
     print(f"residual after cancellation: {residue_error * largest / MODULUS * 1e12:+.2f} ps at the largest "
           f"residue ({largest}), a DTC gain error of {100 * residue_error * CHANNEL_MHZ * 1e6:+.2f} %")
+    if dtc_delays is None:
+        return
+    residues = np.asarray(residues)
+    smallest = residues.min()
+    if smallest == largest:
+        return
+    spread = np.mean(dtc_delays[residues == largest]) - np.mean(dtc_delays[residues == smallest])
+    asked = (largest - smallest) / MODULUS / (CHANNEL_MHZ * 1e6)
+    print(f"DTC delay at residue {largest} less at {smallest}: {spread * 1e12:.2f} ps, "
+          f"{(spread - asked) * 1e12:+.2f} ps off {asked * 1e12:.2f} ps")
 
 
 def main(argv=None):
@@ -1034,7 +1047,7 @@ def main(argv=None):
     for name in ("loop_filter", "pump_current"):
         values.update(blocks[name])
     error_pct, residue_error = judge_transistor(values, result, phase_step)
-    report_residue(residue_error, result["residues"])
+    report_residue(residue_error, result["residues"], result["dtc_delays"])
     print(f"model_error_pct = {error_pct:.2f}")
     print(f"count_errors = {result['count_errors']}")
     print(f"sign_errors = {result['sign_errors']}")

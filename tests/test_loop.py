@@ -141,6 +141,16 @@ def test_report_residue_gives_the_largest_residue_and_the_gain_error(capsys):
     printed = capsys.readouterr().out
     assert "+2.05 ps at the largest residue (40)" in printed
     assert "+1.00 %" in printed
+    assert "DTC delay" not in printed
+
+
+def test_report_residue_checks_the_dtc_delay_by_residue(capsys):
+    # half a 2440 MHz period is 204.92 ps; the DTC gives 2 ps more at residue 40
+    delays = np.array([500, 500, 706.92, 500, 706.92]) * 1e-12
+    loop.report_residue(4.0e-12, [0, 0, 40, 0, 40], delays)
+    assert "206.92 ps, +2.00 ps off 204.92 ps" in capsys.readouterr().out
+    loop.report_residue(-4.0e-12, [40, 0, 40, 0, 0], delays[::-1] - np.array([4, 0, 4, 0, 0]) * 1e-12)
+    assert "202.92 ps, -2.00 ps off 204.92 ps" in capsys.readouterr().out
 
 
 def test_pulse_table_rises_and_falls_half_a_period_apart():
