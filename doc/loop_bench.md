@@ -14,12 +14,22 @@ The transistor run has every analog block on transistors through `circuits/synth
 
 1. A first pass finds the deck's operating point with 1e9 ohm shunts (the bench fails if ngspice falls back to a transient operating point), the filter held at the lock voltage by sources on cp, the zero's node and vtune, and the PFD held in reset. The run then starts with every node set to that point, except the varactors' inner charge nodes, which the solver finds. The filter starts at the lock voltage, the LDO at its loaded operating point, and a 2 mA current pulse of 0.8 ns starts the tank. vreg is held at the operating point through 1 ohm, cp and the zero's node are held at the lock voltage through 1 ohm each, and the logic is held in reset (the channel's integer ratio, code 0). At 21 ns the oscillator's frequency is read over one divider period (30 cycles, from about 8.7 ns, after the tank's amplitude has settled at every corner), and the held filter is moved by that error over the fitted gain. We do this because the vco bench's tuning curve misses the run's own conditions by a few hundred kHz: the vtune_window and the filter's transmission gate load vtune in the loop (22 fF added to a copy of the vco bench moved band 8 by -0.23 to -0.28 MHz at tt, in one run with the first varactor bias), and the tank runs at another time step. The LDO's gate is held beside vreg in the same way. The current that held vreg over that period is the part of the oscillator's load that the LDO's start missed, so the held gate is moved by that current times the gate's slope against load, which the LDO start finds from a second operating point with 10 uA more load. The filter, the gate and vreg are released together with the first reference edge. The logic starts in warm start: its input vector presets CTRL to enable, warm start and the gain LMS, and the band, gain and bleed registers to the run's values, so it tracks from its first event. It drives every control itself, through 200 ohm and 1 pF into each kit buffer. d_cosim's outputs are zero at the operating point, so the first pass pins the buffer inputs at the logic's reset values; the run starts from that point, and the RC holds each buffer input for the 50 ps before the bridges take the logic's values.
 2. Until the first DTC edge that rises after 6 ns has fallen again, the reference source copies the DTC output, so the PFD sees both its edges together.
-3. The run then stops. The control block times that last DTC edge, the oscillator's period over the last 5 ns, and the reference path from the source to the PFD. The next DTC edge is expected one reset ratio of periods later, and so is the one after it; the reference edges are placed there, and then one reference period apart, with every edge from the fifth on 100 ps late.
+3. The run then stops. The control block times that last DTC edge, the oscillator's period over the last 5 ns, and the reference path from the source to the PFD. The next DTC edge is expected one reset ratio of periods later, and so is the one after it; the reference edges are placed there, and then one reference period apart, with every edge from the fifth on 100 ps late (or 100 ps early with `--step-direction early`; CI runs late).
 4. vreg is released, reset is released 1 ns after the first placed edge, and the run resumes for ten reference cycles.
 
-It prints, for each reference cycle, the PFD time error, the pump's net charge, the residue and the mean of vreg; then count_errors (divider cycles whose oscillator count differs from the ratio loaded at their opening edge), sign_errors (cycles with an error over 5 ps whose net charge has the wrong sign), the residual that the residue leaves after cancellation, start_offset_khz (the frequency error from the drift of the time error over the four cycles before the step), the current that held vreg just before its release, and power_mw from the supply over the ten cycles. It prints every control at t = 0 and 0.5 ns, on both sides of its kit buffer, and fails when one moves by more than a quarter of vdd in between. The model then runs the same loop at reference-cycle resolution, with this corner's tuning table, filter values and pump current and the measured start offset as an initial frequency error, and prints model_error_pct, the largest difference between its correction after the step and the run's, as a share of the run's largest. The bench checks that the reference reached the PFD within 5 ps of its schedule.
+It prints, for each reference cycle, the PFD time error, the pump's net charge, the residue, the UP and DN pulse widths at the pump's switch gates (upb low, dn high) and the means of vreg, cp and vtune; then count_errors (divider cycles whose oscillator count differs from the ratio loaded at their opening edge), sign_errors (cycles with an error over 5 ps whose net charge has the wrong sign), the residual that the residue leaves after cancellation, start_offset_khz (the oscillator's mean frequency over the four cycles before the step against the channel), the current that held vreg just before its release, and power_mw from the supply over the ten cycles. The residual and the start offset are described below. It prints every control at t = 0 and 0.5 ns, on both sides of its kit buffer, and fails when one moves by more than a quarter of vdd in between. The model then runs the same loop at reference-cycle resolution, with this corner's tuning table, filter values and pump current and the measured start offset as an initial frequency error, and prints model_error_pct, the largest difference between its correction after the step and the run's, as a share of the run's largest. The bench checks that the reference reached the PFD within 5 ps of its schedule.
 
-Every run prints its CPU time, and the bench prints the total.
+Every run prints its CPU time, and the bench prints the total. `--transistor-only` skips the settling run while a change to the transistor run is developed; it prints no settle_khz, so signoff never uses it.
+
+## Residual and start offset
+
+The residual is found by fitting the ten cycles' errors with the loop's own responses from the model, each with a free amplitude, together with a term c·r(n)/80 in the residue. The responses are those to an initial time error, to a start offset, to the reference's jump at the step and the model's correction after it. The bench prints c·40/80, the error left at residue 40, and c as a share of the oscillator period, which is the DTC's gain error. Because the step and its correction are terms of their own, an error in the model's loop gain changes their amplitudes and not c: on the model with its gain 40 % off, a run without a residue term reads under 0.1 ps at residue 40, and 10 ps·r/80 reads within 0.2 ps of 10 ps for either residue order.
+
+An earlier fit of a + b·n + c·r(n) alone took part of the step for c. After reset the residues at 2440 MHz run 0, 0, 40, 0, 40 and so on, so the step's own edge carries residue 40 and the two sides of the step hold unequal numbers of them. That fit read -14.9 ps at tt with the reference late and +18.0 ps with it early, and -14.5 to -16.1 ps at the three corners in the CI run of ec4ca0f, which was almost all step.
+
+As a check that needs no model, the bench also prints the DTC's own delay (divider edge to DTC edge) at residue 40 less the delay at residue 0, against half an oscillator period (204.92 ps). The divider's latency from the tank does not alternate with the ratio (it drifts by at most 0.3 ps over the ten cycles at every corner in the runs below), so this difference is the residual that the PFD sees.
+
+The start offset is read from the tank. A line through the rising zero crossings of outp less outn, from the first reference edge to 1 ns before the step's edge (about 120 oscillator cycles, at the run's 4.1 ps steps), against their count gives the mean period. The PFD errors are not used for this, because they carry the residue: cycles 0 to 3 have residues 0, 0, 40 and 0, and a picosecond of DTC error at residue 40 moves a line through those errors by about 20 kHz. The window ends 1 ns before the step's edge so that the step's first pulse lies outside it in either direction. The oscillator is not steady over those cycles (at tt its frequency rises by about 25 kHz a cycle as vreg falls), so the figure is a mean, which the model takes as its initial frequency error.
 
 ## Steps per cycle
 
@@ -34,3 +44,32 @@ The transistor run takes 100 steps an oscillator cycle. The choice comes from on
 - The behavioural element's edge passes through an RC of 20 ps before the inverters, so that the time-step control resolves it whatever the step. Without it the edge times moved by up to 20 ps with the maximum step.
 - ngspice prints "Error: ... out of range for cosh" when the kit varactor's expression overflows during a Newton iteration that it then recovers from. The bench treats only aborted runs, a time step too small, missing vectors, failed measures and netlist errors as failures.
 - The transistor run's time is bounded by its deck (the start-up, five DTC cycles at ratio 32 with 10 % to spare, and the scheduled edges), so a failed measure in the control block cannot leave it running.
+
+## Step direction
+
+The CI bench steps the reference 100 ps late, so the DTC edge leads and the DN switch carries the step. `--step-direction early` steps it 100 ps early instead, so that the UP switch carries it. We ran the transistor run both ways at each corner on commits 0324af0 (early) and b3ff952 (late), with `--transistor-only`, outside CI. Up to the step's edge the two runs of a corner are the same run, so their first four cycles agree within 0.01 ps. The correction is the error of cycle 4 less that of cycle 9, and the charge is that of cycle 4.
+
+| Corner, step | Correction (ps) | First-cycle charge (fC) | model_error_pct | Residual at residue 40 (ps) | Counts, signs |
+|---|---|---|---|---|---|
+| tt, late | 25.82 | -25.82 | 8.94 | +1.36 | 0, 0 |
+| tt, early | 37.46 | +23.34 | 0.96 | +1.44 | 0, 0 |
+| ss, late | 20.67 | -20.89 | 7.90 | -0.14 | 0, 0 |
+| ss, early | 36.84 | +22.08 | 0.75 | -0.07 | 0, 0 |
+| ff, late | 26.79 | -31.12 | 12.87 | +1.85 | 0, 0 |
+| ff, early | 43.67 | +25.87 | 3.58 | +1.94 | 0, 0 |
+
+Both directions read the same start offset from the tank: +100.5, +246.5 and +173.8 kHz at tt, ss and ff. The old line through the PFD errors of cycles 0 to 3 gave +56.1, +195.3 and +122.1 kHz on the same runs, and with it model_error_pct read 10.25, 9.44 and 14.30 late and 2.01, 2.38 and 5.16 early. The DTC's own delay at residue 40 less at residue 0 is 206.21, 204.68 and 206.63 ps late (the same within 0.01 ps early), which is +1.29, -0.24 and +1.71 ps off half a period and agrees with the fitted residual within 0.2 ps. The old fit read -14.91, -16.10 and -14.83 ps late and +17.98, +16.23 and +18.72 ps early.
+
+The step response itself is symmetric. We split each pair of runs into half their difference, which is the response to the step, and half their sum, which is whatever the two runs share. The table gives the response against the model's.
+
+| Figure (response to the step) | tt | ss | ff |
+|---|---|---|---|
+| correction over five cycles, run / model (ps) | 31.64 / 35.78 | 28.75 / 32.36 | 35.23 / 39.91 |
+| charge in cycle 4, run / model (fC) | 24.58 / 25.97 | 21.48 / 22.25 | 28.50 / 30.89 |
+| mean of vtune in cycle 4, run / model (mV) | 8.72 / 10.16 | 8.26 / 9.16 | 9.86 / 11.42 |
+| oscillator's gain in cycles 5 to 9, run / model (MHz/V) | 71.5 to 74.3 / 76.1 | 64.9 to 69.9 / 73.4 | 74.0 to 76.2 / 79.3 |
+| vreg in cycle 8 (uV) | -166 | -121 | -221 |
+
+Going from one direction to the other, the charge, cp, vtune and the pulse widths at the pump's switch gates change sign and keep their size within a few percent. Between cycles 3 and 4 the UP gate's width less the DN gate's moves by +104.4 ps early and -104.0 ps late at tt. The loop corrects about 11 % less than the model at every corner. The pump gives 3 to 8 % less charge in the step's first cycle than Icp times the step, the charge moves vtune by 6 to 9 % less than the model's capacitances would, and the oscillator's gain in the loop is 2 to 12 % under the tuning curve's. Most of that last part is vreg: the oscillator's current follows vtune, so vreg moves against vtune by 6 to 10 uV per mV, which the pushing (-292 to -451 MHz/V) turns into 2 to 5 % of the tuning.
+
+What the two runs share is a drift. Their half sum falls by 5.8, 8.1 and 8.4 ps from cycle 4 to cycle 9 at tt, ss and ff. Most of it is the oscillator, whose frequency keeps rising after vreg is released (at tt from 61 kHz in cycle 0 to 165 to 190 kHz in cycles 5 to 9, while vreg falls by 0.67 mV over the run). The rest (1.3, -0.2 and 1.7 ps) is the DTC's residual, because cycle 4 has residue 40 and cycle 9 residue 0. The drift lowers the error in both runs, so it adds to the early run's correction and takes from the late run's. The model takes the offset of cycles 0 to 3 as constant and misses the rise, and its 11 % excess of correction adds to that in the late run and partly cancels it in the early run, which gives model_error_pct of 8 to 13 % late and 1 to 4 % early.
