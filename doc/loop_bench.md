@@ -47,7 +47,7 @@ The transistor run takes 100 steps an oscillator cycle. The choice comes from on
 
 ## Step direction
 
-The CI bench steps the reference 100 ps late, so the DTC edge leads and the DN switch carries the step. `--step-direction early` steps it 100 ps early instead, so that the UP switch carries it. We ran the transistor run both ways at each corner on commits 0324af0 (early) and 621bb9f (late), with `--transistor-only`, outside CI. Up to the step's edge the two runs of a corner are the same run, so their first four cycles agree within 0.01 ps. The correction is the error of cycle 4 less that of cycle 9, and the charge is that of cycle 4.
+The CI bench steps the reference 100 ps late, so the DTC edge leads and the DN switch carries the step. `--step-direction early` steps it 100 ps early instead, so that the UP switch carries it. We ran the transistor run both ways at each corner on commits 0324af0 (early) and 621bb9f (late), with `--transistor-only`, outside CI, and read every figure below from their saved waveforms with the analysis of commit c3e61d9. Up to the step's edge the two runs of a corner are the same run, so their first four cycles agree within 0.01 ps. The correction is the error of cycle 4 less that of cycle 9, and the charge is that of cycle 4.
 
 | Corner, step | Correction (ps) | First-cycle charge (fC) | model_error_pct | Residual at residue 40 (ps) | Counts, signs |
 |---|---|---|---|---|---|
@@ -72,4 +72,4 @@ The step response itself is symmetric. We split each pair of runs into half thei
 
 Going from one direction to the other, the charge, cp, vtune and the pulse widths at the pump's switch gates change sign and keep their size within a few percent. The first-cycle charges of the first table differ mostly by the pump's zero-skew charge in this run (-1.8, +0.7 and -3.2 fC in cycle 3 at tt, ss and ff), which adds to one direction and takes from the other. Between cycles 3 and 4 the UP gate's width less the DN gate's moves by +104.4 ps early and -104.0 ps late at tt. The loop corrects about 11 % less than the model at every corner. The pump gives 3 to 8 % less charge in the step's first cycle than Icp times the step, the charge moves vtune by 6 to 9 % less than the model's capacitances would, and the oscillator's gain in the loop is 2 to 12 % under the tuning curve's. Part of that last share is vreg: the oscillator's current follows vtune, so vreg moves against vtune by 6 to 10 uV per mV, which the pushing (-292 to -451 MHz/V) turns into 2 to 5 % of the tuning.
 
-What the two runs share is a drift. Their half sum falls by 5.8, 8.1 and 8.4 ps from cycle 4 to cycle 9 at tt, ss and ff. It is the run's own course without any step: the transistor run with no step (tt and ss, run by a script outside the bench on commit c3e61d9 and the late runs' block figures) follows the half sum within 0.34 ps in every cycle, so the response to the step changes sign with it to within 0.34 ps. Most of it is the oscillator, whose frequency keeps rising after vreg is released (at tt from 61 kHz in cycle 0 to 165 to 190 kHz in cycles 5 to 9, while vreg falls by 0.67 mV over the run). The rest (1.3, -0.2 and 1.7 ps) is the DTC's residual, because cycle 4 has residue 40 and cycle 9 residue 0. In the runs without a step a plain fit of a + b·n + c·n² + c_r·r(n) gives +1.32 and -0.21 ps at residue 40, as the step runs' fit and the DTC's delay do. The drift lowers the error in both runs, so it adds to the early run's correction and takes from the late run's. The model takes the offset of cycles 0 to 3 as constant and misses the rise, and its 11 % excess of correction adds to that in the late run and partly cancels it in the early run, which gives model_error_pct of 8 to 13 % late and 1 to 4 % early.
+What the two runs share is a drift. Their half sum falls by 5.8, 8.1 and 8.4 ps from cycle 4 to cycle 9 at tt, ss and ff. It is the run's own course without any step: the transistor run with no step (tt and ss, run by a script outside the bench on commit c3e61d9 and the late runs' block figures) follows the half sum within 0.34 ps in every cycle, so the response to the step changes sign with it to within 0.34 ps. Most of the drift is the oscillator, whose frequency keeps rising after vreg is released (at tt from 61 kHz in cycle 0 to 165 to 190 kHz in cycles 5 to 9, while vreg falls by 0.67 mV over the run). The rest (1.3, -0.2 and 1.7 ps) is the DTC's residual, because cycle 4 has residue 40 and cycle 9 residue 0. In the runs without a step a plain fit of a + b·n + c·n² + c_r·r(n) gives +1.32 and -0.21 ps at residue 40, as the step runs' fit and the DTC's delay do. The drift lowers the error in both runs, so it adds to the early run's correction and takes from the late run's. The model takes the offset of cycles 0 to 3 as constant and misses the rise, and its 11 % excess of correction adds to that in the late run and partly cancels it in the early run, which gives model_error_pct of 8 to 13 % late and 1 to 4 % early.
