@@ -488,9 +488,9 @@ def unknown_nodes(outputs, nodes):
 
 
 def transistor_deck(fit, gain, vdd, library, start, outputs, cycles, step_cycle, initial_error,
-                    steps=STEPS_PER_CYCLE, nodes=None, first_pass=False):
+                    steps=STEPS_PER_CYCLE, nodes=None, first_pass=False, step=PHASE_STEP):
     vreg, gate, gate_per_amp = start
-    step = run_step(steps=steps)
+    time_step = run_step(steps=steps)
     held = held_levels(fit["band"])
     bits = {"band": fit["band"], "gain": gain, "blee": BLEED_ZERO, "ctrl": WARM_START}
     input_nodes = ["d_clock", "d_rst_n", "d_sign", "d_div", "d_low", "d_high"]
@@ -502,9 +502,9 @@ def transistor_deck(fit, gain, vdd, library, start, outputs, cycles, step_cycle,
     first = pulse_table([0.0], vdd)
     # in reset the logic holds the channel's integer ratio with code 0
     reset_ratio = CHANNEL_MHZ // MODULUS
-    later = pulse_table(reference_schedule(cycles, step_cycle), vdd)
+    later = pulse_table(reference_schedule(cycles, step_cycle, step), vdd)
     # the last reference edge, relative to the second, and half a period after it
-    last = reference_schedule(cycles, step_cycle)[-1] + T_REF / 2 + 0.3e-9
+    last = reference_schedule(cycles, step_cycle, step)[-1] + T_REF / 2 + 0.3e-9
     # The run ends at end_time, which the control block computes. Should a measure there
     # fail, the run still stops at this bound: the start-up, five DTC cycles at ratio 32
     # with 10 % to spare, and the scheduled edges.
@@ -612,7 +612,7 @@ def transistor_deck(fit, gain, vdd, library, start, outputs, cycles, step_cycle,
         # shunts: with 0.1 nS, gmin stepping at ff failed for a lock voltage 20 uV lower.
         ".options reltol=1e-4 method=trap rshunt=1e9" if first_pass else
         ".options reltol=1e-4 chgtol=1e-13 method=trap rshunt=1e14",
-        f".tran {step:.4e} {limit:.4e} 0 {step:.4e}",
+        f".tran {time_step:.4e} {limit:.4e} 0 {time_step:.4e}",
         ".control",
         "set num_threads=1",
         # should the operating point fail after all, a transient one of 2 ns stands in (the
@@ -727,6 +727,15 @@ def buffered(name):
     return f"xtop.{name}" if top_level else f"xtop.xcore.{name}"
 
 
+# filter and pump nodes, the pump's switch gates and the bias lines of the pump and DTC, to
+# follow each cycle's charge and delay
+CYCLE_NODES = ["v(xtop.xcore.cp)", "v(xtop.xcore.xfilter.mid)", "v(xtop.xcore.up)", "v(xtop.xcore.upb)",
+               "v(xtop.xcore.dn)", "v(xtop.xcore.dnb)", "v(xtop.xcore.xpump.dump)",
+               "v(xtop.xcore.xpump.srcdrain)", "v(xtop.xcore.xpump.sinkdrain)", "v(xtop.xcore.xpump.nbias)",
+               "v(xtop.xcore.xpfd.resetb)", "v(xtop.xcore.icp)", "v(xtop.xcore.idtc)",
+               "v(xtop.xcore.xdtc.src)", "v(xtop.xcore.xdtc.ramp)", "v(vdd)"]
+
+
 def transistor_outputs():
     ratio_nodes = [f"v(xtop.p{b})" for b in range(4)] + ["v(xtop.s0)", "v(xtop.s1)"]
     residue_nodes = [f"v(logic_r{b})" for b in range(7)]
@@ -736,7 +745,7 @@ def transistor_outputs():
                       if f"v({buffered(name)})" not in ratio_nodes]
     return (["v(refclk)", "v(xtop.xcore.dtcout)", "v(xtop.div)", "v(xtop.outp)", "v(xtop.outn)"]
             + FILTER_CURRENTS + ["i(vsupply)", "v(xtop.vtune)", "v(xtop.vreg)"]
-            + ratio_nodes + residue_nodes + held_nodes + control_nodes)
+            + ratio_nodes + residue_nodes + held_nodes + control_nodes + CYCLE_NODES)
 
 
 FIRST_EVENT = 0.5e-9
@@ -761,8 +770,9 @@ def decode(values, vdd):
 
 
 def transistor_run(fit, gain, vdd, corner, workdir, core, library, start, cycles=TRANSISTOR_CYCLES,
-                   step_cycle=STEP_CYCLE, initial_error=0.0, steps=STEPS_PER_CYCLE, name="transistor"):
-    """Start in lock, run the cycles, step the reference by 100 ps from edge step_cycle on."""
+                   step_cycle=STEP_CYCLE, initial_error=0.0, steps=STEPS_PER_CYCLE, name="transistor",
+                   step=PHASE_STEP):
+    """Start in lock, run the cycles, step the reference by step (late if positive) from edge step_cycle on."""
     rundir = prepare_loop_folder(workdir / name, corner)
     outputs = transistor_outputs()
 
@@ -770,7 +780,8 @@ def transistor_run(fit, gain, vdd, corner, workdir, core, library, start, cycles
     # with the run's own shunts, then fallen back to a transient that did not end. A first
     # pass with 1e9 shunts finds it, and the run starts with every node set to it.
     (rundir / "first_pass.sp").write_text(transistor_deck(
-        fit, gain, vdd, library, start, outputs, cycles, step_cycle, initial_error, steps, first_pass=True))
+        fit, gain, vdd, library, start, outputs, cycles, step_cycle, initial_error, steps, first_pass=True,
+        step=step))
     text, spent = run_deck(rundir / "first_pass.sp", rundir, corner, core)
     if "Transient op started" in text:
         # a 2 ns transient leaves the oscillator's 2.4 us bias nodes far from their point
@@ -784,7 +795,7 @@ def transistor_run(fit, gain, vdd, corner, workdir, core, library, start, cycles
         raise BenchError("the run would save unknown nodes: " + " ".join(missing))
 
     (rundir / "transistor.sp").write_text(transistor_deck(
-        fit, gain, vdd, library, start, outputs, cycles, step_cycle, initial_error, steps, nodes))
+        fit, gain, vdd, library, start, outputs, cycles, step_cycle, initial_error, steps, nodes, step=step))
     text, seconds = run_deck(rundir / "transistor.sp", rundir, corner, core)
     spent += seconds
     schedule = figures(text)
@@ -792,7 +803,7 @@ def transistor_run(fit, gain, vdd, corner, workdir, core, library, start, cycles
         if key not in schedule:
             raise BenchError(f"the transistor run printed no {key}")
     expected = ([schedule["first_edge_s"]]
-                + [schedule["second_edge_s"] + t for t in reference_schedule(cycles, step_cycle)])
+                + [schedule["second_edge_s"] + t for t in reference_schedule(cycles, step_cycle, step)])
     expected = np.array(expected) + schedule["path_delay_s"]
     result = analyse_transistor(rundir, outputs, vdd, expected, held_levels(fit["band"]), step_cycle)
     result.update(cpu=spent, schedule=schedule)
@@ -829,11 +840,20 @@ def analyse_transistor(rundir, outputs, vdd, expected_reference, held, step_cycl
     charges = measure.cycle_charges(time_axis, current, reference_edges, T_REF)
     sign_errors = measure.sign_errors(errors, charges)
 
-    residues = []
+    residues, dtc_delays = [], []
     for edge in dtc_edges[[np.argmin(np.abs(dtc_edges - r)) for r in reference_edges]]:
         index = np.searchsorted(time_axis, edge)
         residues.append(decode([values[column[f"v(logic_r{b})"]][index] for b in range(7)], vdd))
-    residual = measure.residue_residual(errors, residues)
+        dtc_delays.append(edge - divider_edges[divider_edges < edge].max())
+
+    # each cycle's pulses at the pump's switch gates (up and dn conduct onto cp while upb is
+    # low and dn high)
+    pulses = {"up": [], "dn": []}
+    for edge in reference_edges:
+        start, stop = edge - T_REF / 2, edge + T_REF / 2
+        pulses["up"].append(stop - start - measure.time_above(
+            time_axis, values[column["v(xtop.xcore.upb)"]], vdd / 2, start, stop))
+        pulses["dn"].append(measure.time_above(time_axis, values[column["v(xtop.xcore.dn)"]], vdd / 2, start, stop))
 
     held_wrong = 0
     judged = time_axis > reference_edges[0]
@@ -841,10 +861,15 @@ def analyse_transistor(rundir, outputs, vdd, expected_reference, held, step_cycl
         logic_copy = values[column[f"v(logic_{name})"]]
         held_wrong += int(np.any((logic_copy[judged] > vdd / 2) != bool(held[name])))
 
-    # frequency offset over the cycles before the step, and vreg over the same cycles
-    offset = measure.frequency_offset(errors[:step_cycle], T_REF, CHANNEL_MHZ * 1e6)
-    vreg = values[column["v(xtop.vreg)"]]
-    vreg_means = [measure.mean_over(time_axis, vreg, a, a + T_REF) for a in reference_edges[:-1]]
+    # The offset is read from the tank, not the PFD errors, which carry the residue. The
+    # window ends 1 ns before the step's edge, ahead of its pulse in either direction.
+    offset = measure.oscillator_offset(time_axis, values[3] - values[4], reference_edges[0],
+                                       reference_edges[0] + step_cycle * T_REF - 1e-9, CHANNEL_MHZ * 1e6)
+    # vreg, cp and vtune from each edge to the next; vtune carries some 60 mV of the tank's ripple
+    means = {}
+    for name, node in (("vreg", "xtop.vreg"), ("cp", "xtop.xcore.cp"), ("vtune", "xtop.vtune")):
+        means[name] = np.array([measure.mean_over(time_axis, values[column[f"v({node})"]], a, a + T_REF)
+                                for a in reference_edges[:-1]])
 
     controls = control_table(time_axis, values, column, vdd)
 
@@ -852,8 +877,10 @@ def analyse_transistor(rundir, outputs, vdd, expected_reference, held, step_cycl
     power = measure.average_power(time_axis[window], values[column["i(vsupply)"]][window], vdd)
     return dict(errors=errors, charges=charges, counts=counts, commanded=commanded,
                 residues=residues, count_errors=count_errors, sign_errors=sign_errors,
-                residual=residual, power=power, held_wrong=held_wrong, offset=offset, controls=controls,
-                vreg_means=np.array(vreg_means), vtune=values[column["v(xtop.vtune)"]][-1])
+                power=power, held_wrong=held_wrong, offset=offset, controls=controls,
+                vreg_means=means["vreg"], vtune=values[column["v(xtop.vtune)"]][-1],
+                up_widths=np.array(pulses["up"]), dn_widths=np.array(pulses["dn"]),
+                cp_means=means["cp"], vtune_means=means["vtune"], dtc_delays=np.array(dtc_delays))
 
 
 # block benches
@@ -908,12 +935,45 @@ def report_transistor(result):
           f"{schedule['spacing_s'] * 1e9:.4f} ns apart in reset, reference path {schedule['path_delay_s'] * 1e12:.1f} ps")
     print(f"start-up: oscillator {schedule['start_trim_khz']:+.1f} kHz off the channel with the filter held at the "
           f"lock voltage, filter moved to {schedule['start_tune_v']:.5f} V")
-    print("  cycle  error_ps  charge_fC  residue  vreg_V")
-    vreg = list(result["vreg_means"]) + [float("nan")]
-    for n, (error, charge, residue) in enumerate(zip(result["errors"], result["charges"], result["residues"])):
-        print(f"  {n:5d}  {error * 1e12:8.2f}  {charge * 1e15:9.2f}  {residue:7d}  {vreg[n]:.5f}")
+    print("  cycle  error_ps  charge_fC  residue  up_ps  dn_ps  vreg_V   cp_V     vtune_V")
+    last = [float("nan")]
+    rows = zip(result["errors"], result["charges"], result["residues"], result["up_widths"], result["dn_widths"],
+               list(result["vreg_means"]) + last, list(result["cp_means"]) + last, list(result["vtune_means"]) + last)
+    for n, (error, charge, residue, up, dn, vreg, cp, vtune) in enumerate(rows):
+        print(f"  {n:5d}  {error * 1e12:8.2f}  {charge * 1e15:9.2f}  {residue:7d}  {up * 1e12:5.1f}  {dn * 1e12:5.1f}  "
+              f"{vreg:.5f}  {cp:.5f}  {vtune:.5f}")
     print("  divider cycle counts: " + " ".join(str(c) for c in result["counts"]))
     print("  commanded ratios:     " + " ".join(str(c) for c in result["commanded"]))
+
+
+def judge_transistor(values, result, phase_step, step_cycle=STEP_CYCLE):
+    """model_error_pct and the error the residue leaves per full modulus, both against the
+    model's loop at this corner."""
+    try:
+        loop_model = step.lock_loop(values, CHANNEL_MHZ)
+        error_pct = step.model_error_pct(loop_model, result["errors"], step_cycle, phase_step, result["offset"])
+        residue_error = step.residue_error(loop_model, result["errors"], result["residues"], step_cycle, phase_step)
+    except ModelInputError as error:
+        raise BenchError(f"the model cannot judge the run: {error}") from None
+    return error_pct, residue_error
+
+
+def report_residue(residue_error, residues, dtc_delays=None):
+    """The fitted residual, and as a check the DTC's own delay (divider edge to DTC edge) at the
+    largest residue against the smallest, less the share of a period that the residue asks for."""
+    largest = max(residues)
+    print(f"residual after cancellation: {residue_error * largest / MODULUS * 1e12:+.2f} ps at the largest "
+          f"residue ({largest}), a DTC gain error of {100 * residue_error * CHANNEL_MHZ * 1e6:+.2f} %")
+    if dtc_delays is None:
+        return
+    residues = np.asarray(residues)
+    smallest = residues.min()
+    if smallest == largest:
+        return
+    spread = np.mean(dtc_delays[residues == largest]) - np.mean(dtc_delays[residues == smallest])
+    asked = (largest - smallest) / MODULUS / (CHANNEL_MHZ * 1e6)
+    print(f"DTC delay at residue {largest} less at {smallest}: {spread * 1e12:.2f} ps, "
+          f"{(spread - asked) * 1e12:+.2f} ps off {asked * 1e12:.2f} ps")
 
 
 def main(argv=None):
@@ -921,7 +981,12 @@ def main(argv=None):
     parser.add_argument("--full", action="store_true", help="full transistor lock from a 100 ps error")
     parser.add_argument("--cycles", type=int)
     parser.add_argument("--steps", type=int, default=STEPS_PER_CYCLE, help="transistor run steps a cycle")
+    parser.add_argument("--step-direction", choices=("late", "early"), default="late",
+                        help="reference 100 ps late (as in CI) or early from the step's edge on")
+    parser.add_argument("--transistor-only", action="store_true",
+                        help="development: skip the settling run (settle_khz is not printed)")
     args = parser.parse_args(argv)
+    phase_step = PHASE_STEP if args.step_direction == "late" else -PHASE_STEP
     corner, workdir = rundeck.bench_place(args, "loop-full" if args.full else "loop")
     vdd = float(os.environ.get("SIGNOFF_VDD", rundeck.CORNERS[corner]["vdd"]))
     library = ROOT / "build/cosim/synth_cosim.so"
@@ -955,20 +1020,20 @@ def main(argv=None):
 
     # the settling run and the transistor run, side by side where the bench has two cores
     with concurrent.futures.ThreadPoolExecutor(max_workers=min(2, rundeck.cores())) as pool:
-        settle_job = pool.submit(settling_run, behavioural_fit, gain / 256, vdd, corner, workdir, args.core,
-                                 args.cycles or SETTLE_CYCLES)
+        settle_job = None if args.transistor_only else pool.submit(
+            settling_run, behavioural_fit, gain / 256, vdd, corner, workdir, args.core, args.cycles or SETTLE_CYCLES)
         transistor_job = pool.submit(transistor_run, fit, gain, vdd, corner, workdir, args.core, library,
-                                     start, steps=args.steps)
-        settle = settle_job.result()
+                                     start, steps=args.steps, step=phase_step)
+        settle = settle_job.result() if settle_job else dict(cpu=0.0)
         result = transistor_job.result()
 
-    report_settle(settle)
-    print(f"settle_khz = {settle['settle_khz']:.3f}")
-    print(f"cpu_settle_s = {settle['cpu']:.0f}")
+    if settle_job:
+        report_settle(settle)
+        print(f"settle_khz = {settle['settle_khz']:.3f}")
+        print(f"cpu_settle_s = {settle['cpu']:.0f}")
 
     flipped = report_controls(result["controls"], vdd)
     report_transistor(result)
-    print(f"residual after cancellation: {result['residual'] * 1e12:.2f} ps at the largest residue")
     if result["held_wrong"]:
         raise BenchError(f"{result['held_wrong']} held controls differ from the logic's own outputs")
     if flipped:
@@ -976,15 +1041,13 @@ def main(argv=None):
     drift = (result["vreg_means"][-1] - result["vreg_means"][0]) * 1e3
     print(f"vreg: {result['vreg_means'][0]:.5f} V in cycle 0, {drift:+.2f} mV by the last cycle "
           f"(LDO start {vreg:.5f} V)")
-    print(f"start offset: {result['offset'] / 1e3:+.1f} kHz over cycles 0 to {STEP_CYCLE - 1}")
+    print(f"start offset: {result['offset'] / 1e3:+.1f} kHz from the tank over cycles 0 to {STEP_CYCLE - 1}")
     print(f"start_offset_khz = {abs(result['offset']) / 1e3:.1f}")
     values = dict(vco, vdd=vdd, lock_band=fit["band"])
     for name in ("loop_filter", "pump_current"):
         values.update(blocks[name])
-    try:
-        error_pct = step.compare(values, result["errors"], STEP_CYCLE, PHASE_STEP, result["offset"], CHANNEL_MHZ)
-    except ModelInputError as error:
-        raise BenchError(f"the model cannot judge the run: {error}") from None
+    error_pct, residue_error = judge_transistor(values, result, phase_step)
+    report_residue(residue_error, result["residues"], result["dtc_delays"])
     print(f"model_error_pct = {error_pct:.2f}")
     print(f"count_errors = {result['count_errors']}")
     print(f"sign_errors = {result['sign_errors']}")
