@@ -50,7 +50,8 @@ xbufo4 bleedo4 0 0 vdd vdd o4 sky130_fd_sc_hd__buf_2
 xbufpre preset 0 0 vdd vdd pre sky130_fd_sc_hd__buf_2
 
 * pfd, pump and filter, out held at 0.9 V through 1 ohm
-xpfd vddpfd 0 ref div up upb dn dnb sign pfd
+* the pfd's hold is the buffered preset, as at the top level, so it is low here
+xpfd vddpfd 0 ref div pre up upb dn dnb sign pfd
 xpump vddpump 0 up upb dn dnb iref t0 t1 t2 o0 o1 o2 o3 o4 out pump
 vsense out cp 0
 xfilter cp vtune 0 vdd pre loop_filter

@@ -1,6 +1,6 @@
 * Tri-state phase-frequency detector with sign arbiter
 
-.subckt pfd vdd vss ref div up upb dn dnb sign
+.subckt pfd vdd vss ref div hold up upb dn dnb sign
 
 * state flops
 * dfrtp_1: smallest Q load on the mutex inputs, clock to Q 240 ps
@@ -18,8 +18,12 @@ xbothup upstate dnstate vss vss vdd vdd both sky130_fd_sc_hd__and2_1
 xbothdn dnstate upstate vss vss vdd vdd both sky130_fd_sc_hd__and2_1
 * buf_1: 60 ps, brings the pulse into 150 to 250 ps
 xresetdelay both vss vss vdd vdd bothlate sky130_fd_sc_hd__buf_1
-* inv_2: drives two RESET_B pins and both gates, 30 ps edge
-xresetdrv bothlate vss vss vdd vdd resetb sky130_fd_sc_hd__inv_2
+* nor2_2 in place of an inv_2: drives two RESET_B pins and both gates, and hold
+* keeps both flops cleared and both gated states off, so the pump stays on dump.
+* Its pull-down from bothlate is the inv_2's, so the pulse ends as before.
+* bothlate sits on the stack's output side and hold on its supply side, so in
+* lock the inner stack node stays charged and the release edge is not slowed.
+xresetdrv hold bothlate vss vss vdd vdd resetb sky130_fd_sc_hd__nor2_2
 
 * gated states and complement pairs
 * nand2_2 and inv_2: 40 ps edges into the pass gates and drivers

@@ -1,11 +1,12 @@
 * Behavioural stand-ins with the ports of the transistor blocks, for closing the loop before each block exists
 
-.subckt pfd vdd vss ref div up upb dn dnb sign
-aref [ref div] [refd divd] bridge_in
+.subckt pfd vdd vss ref div hold up upb dn dnb sign
+aref [ref div hold] [refd divd holdd] bridge_in
 aup one refd null rst upd upbd dflop
 adn one divd null rst dnd dnbd dflop
 aand [upd dnd] andout and_gate
-adel andout rst reset_delay
+adel andout bothlate reset_delay
+ahold [bothlate holdd] rst or_gate
 aone [one_analog] [one] one_bridge
 vone one_analog vss 1.8
 aout [upd upbd dnd dnbd] [up upb dn dnb] bridge_out
@@ -16,6 +17,7 @@ asignout [signd] [sign] bridge_out
 .model bridge_out dac_bridge(out_low=0 out_high=1.8 t_rise=20p t_fall=20p)
 .model dflop d_dff(clk_delay=30p set_delay=30p reset_delay=30p)
 .model and_gate d_and(rise_delay=30p fall_delay=30p)
+.model or_gate d_or(rise_delay=1p fall_delay=1p)
 .model reset_delay d_buffer(rise_delay=150p fall_delay=30p)
 .ends pfd
 
