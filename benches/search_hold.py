@@ -1,0 +1,41 @@
+"""Search-hold bench at one corner: runs benches/search_hold.sp and prints its figures with the CPU time."""
+import argparse
+import sys
+from pathlib import Path
+
+from benches import rundeck
+from benches.pump_spur import read_figures
+
+ROOT = Path(__file__).resolve().parent.parent
+DECK = ROOT / "benches/search_hold.sp"
+FIGURES = ("vtune_preset_v", "vtune_move_mv", "release_up_delay_ps", "release_dn_delay_ps", "third_up_delay_ps",
+           "third_dn_delay_ps")
+
+
+def main(argv=None):
+    args = rundeck.bench_arguments(argparse.ArgumentParser(description=__doc__)).parse_args(argv)
+    corner, workdir = rundeck.bench_place(args, "search_hold")
+    if args.signoff:
+        workdir = workdir / "search_hold"
+
+    code, log, cpu = rundeck.run(DECK, workdir, corner, args.core)
+    text = log.read_text()
+    if code != 0:
+        sys.stdout.write(text)
+        print(f"search_hold deck failed with exit code {code}", file=sys.stderr)
+        return 1
+    figures = read_figures(text)
+    missing = [name for name in FIGURES if name not in figures]
+    if missing:
+        sys.stdout.write(text)
+        print(f"search_hold deck printed no {', '.join(missing)}", file=sys.stderr)
+        return 1
+
+    for name in FIGURES:
+        print(f"{name} = {figures[name]:.6g}")
+    print(f"cpu_s = {cpu:.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
