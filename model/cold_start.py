@@ -11,6 +11,8 @@ from model.figures import ModelInputError, need
 F_REF = loop_gain.F_REF
 T_REF = loop_gain.T_REF
 RAIL_MARGIN = 0.1
+# the loop filter's 90 k / 90 k preset divider onto vtune while pre is high
+PRESET_OHMS = 45e3
 
 
 class ColdStartError(Exception):
@@ -30,6 +32,9 @@ class Sequence:
     hold_cycles: int = 512
     limit_cycles: int = 8000
     start_phases: tuple = tuple(index / 8 for index in range(8))
+    # vtune at enable: 0 for a filter still discharged (enable out of reset), None for one
+    # already on the preset (pre high in IDLE for many microseconds)
+    start_vtune: float | None = 0.0
 
     def trial_cycles(self):
         return self.band_settle_cycles + self.count_cycles + self.pipeline_cycles
@@ -40,24 +45,77 @@ def divider_count(f_mhz, ratio, cycles):
     return math.floor(cycles * f_mhz / (F_REF / 1e6 * ratio))
 
 
-def band_search(table, vdd, channel_mhz, sequence=Sequence()):
+class Preset:
+    """Loop filter on the preset divider from enable until pre falls, the pump quiet.
+
+    The PFD is held in reset while pre is high, so the only drive is the divider's
+    vdd / 2 through PRESET_OHMS onto vtune. The filter state carries the integral of
+    vtune over each reference period, for the divider counts.
+    """
+
+    def __init__(self, figures, vdd, start):
+        self.figures = figures
+        self.level = vdd / 2
+        if start is not None and not 0.0 <= start <= vdd:
+            raise ModelInputError(f"vtune at enable {start} V is outside the supply")
+        self.state = np.full(3, self.level if start is None else float(start))
+        self.settled = start is None
+        self.steps = {}
+
+    def step(self, band):
+        if band not in self.steps:
+            f = loop_gain.loop_filter(self.figures, loop_gain.vtune_load(self.figures, band))
+            a = np.zeros((5, 5))
+            a[0, :3] = [-(1 / f.r2 + 1 / f.r3) / f.c1, 1 / (f.r2 * f.c1), 1 / (f.r3 * f.c1)]
+            a[1, :2] = [1 / (f.r2 * f.c2), -1 / (f.r2 * f.c2)]
+            a[2, [0, 2, 4]] = [1 / (f.r3 * f.c3), -(1 / f.r3 + 1 / PRESET_OHMS) / f.c3,
+                               self.level / (PRESET_OHMS * f.c3)]
+            a[3, 2] = 1.0
+            self.steps[band] = expm(a * T_REF)
+        return self.steps[band]
+
+    def run(self, band, cycles):
+        """Mean vtune of each of the next cycles reference periods in this band."""
+        if self.settled:
+            return np.full(cycles, self.level)
+        step = self.step(band)
+        means = np.empty(cycles)
+        for cycle in range(cycles):
+            after = step @ np.concatenate((self.state, [0.0, 1.0]))
+            self.state = after[:3]
+            means[cycle] = after[3] / T_REF
+        return means
+
+
+def band_search(table, vdd, channel_mhz, sequence=Sequence(), preset=None):
     """Binary search on the band code at the preset vtune, then one count on the neighbour.
 
     Band 0 is the highest band, so a count above the target keeps the trial bit. The
     fifth trial counts the other side of the bracket and is kept only if it lies
     strictly nearer the target than the fourth. A kept fourth trial at band 15 has
     no neighbour and ends the search. Returns the band and the (band, count) pairs
-    in the order counted.
+    in the order counted. With a Preset the counts follow vtune as the preset
+    divider brings it in from enable, and the preset is left at the cycle pre falls.
     """
     ratio, _ = bands.ratio(channel_mhz)
     target = sequence.count_cycles * channel_mhz / (F_REF / 1e6 * ratio)
-    preset = vdd / 2
     top = max(table)
     if top != 15:
         raise ModelInputError(f"band search needs 16 bands, the table has {top + 1}")
+    if preset is None:
+        preset = Preset(None, vdd, None)
+    preset.run(8, sequence.settle_cycles)
 
     def count(band):
-        return divider_count(float(bands.tuning_curve(table, band, vdd)(preset)), ratio, sequence.count_cycles)
+        curve = bands.tuning_curve(table, band, vdd)
+        preset.run(band, sequence.band_settle_cycles)
+        means = preset.run(band, sequence.count_cycles)
+        if preset.settled:
+            edges = divider_count(float(curve(preset.level)), ratio, sequence.count_cycles)
+        else:
+            edges = math.floor(float(np.sum(curve(means))) * 1e6 * T_REF / ratio)
+        preset.run(band, sequence.pipeline_cycles)
+        return edges
 
     counted = []
     found = 0
@@ -95,6 +153,22 @@ def pfd_period(level, divider, rate):
         halves[0] += state * max(0.0, min(stop, middle) - start)
         halves[1] += state * max(0.0, stop - max(start, middle))
     return halves[0], halves[1], levels[-1]
+
+
+def pfd_release(divider, rate):
+    """PFD from reset over the half period between pre's fall and the first reference edge.
+
+    The logic moves pre on the falling reference edge, so a divider edge in that half
+    period sets down before the reference edge comes. divider is the divider's phase
+    in cycles at the release. Returns the net on-time (down negative) and the state
+    at the reference edge. An edge that lands on the reference edge itself is taken
+    here, as a down pulse of no width, because pfd_period counts only later edges.
+    """
+    half = T_REF / 2
+    first = (math.floor(divider) + 1 - divider) / rate
+    if first <= half * (1 + 1e-12):
+        return -max(0.0, half - first), -1
+    return 0.0, 0
 
 
 class Acquisition:
@@ -142,14 +216,20 @@ class Acquisition:
             return float(self.curve(high) + slope * (vtune - high)) * 1e6
         return float(self.curve(vtune)) * 1e6
 
-    def run(self, sequence, phase):
-        """Cycles until the frequency stays within the tolerance, and the final vtune."""
-        preset = self.vdd / 2
-        state = np.full(3, preset)
+    def run(self, sequence, phase, start=None):
+        """Cycles until the frequency stays within the tolerance, and the final vtune.
+
+        phase is the divider's phase at the first reference edge after pre falls, and
+        start the filter's nodes [cp, c2, vtune] when it falls (the preset if None).
+        The half period from the release to that edge is taken with the filter as it
+        stands, and its down charge lands at the edge.
+        """
+        state = np.full(3, self.vdd / 2) if start is None else np.array(start, float)
+        rate = self.frequency_hz(state[2]) / self.ratio
+        late, pfd = pfd_release(-phase - rate * T_REF / 2, rate)
+        carried = np.interp(state[2], self.pump_levels, self.pump_currents) * late
         divider = -phase
-        pfd = 0
         inside = 0
-        carried = 0.0
         for cycle in range(sequence.limit_cycles):
             icp = np.interp(state[2], self.pump_levels, self.pump_currents)
 
@@ -177,12 +257,13 @@ class Acquisition:
 def channel_start(figures, table, channel_mhz, sequence=Sequence()):
     """Cold start of one channel in microseconds, with the band and offset it started from."""
     vdd = loop_gain.supply(figures)
-    band, counted = band_search(table, vdd, channel_mhz, sequence)
+    preset = Preset(figures, vdd, sequence.start_vtune)
+    band, counted = band_search(table, vdd, channel_mhz, sequence, preset)
     acquisition = Acquisition(figures, table, band, channel_mhz)
     offset_mhz = float(acquisition.curve(vdd / 2)) - channel_mhz
     worst = 0
     for phase in sequence.start_phases:
-        cycles, vtune = acquisition.run(sequence, phase)
+        cycles, vtune = acquisition.run(sequence, phase, preset.state)
         if cycles is None:
             raise ColdStartError(f"{channel_mhz} MHz in band {band} ({offset_mhz:+.1f} MHz at the preset) "
                                  f"not within {sequence.tolerance_hz / 1e3:.0f} kHz after "

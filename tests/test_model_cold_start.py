@@ -1,3 +1,6 @@
+import math
+
+import numpy as np
 import pytest
 
 from model import bands, cold_start
@@ -142,3 +145,101 @@ def test_acquisition_follows_the_sampled_loop_for_small_errors():
         loop, _ = loop_gain.loop_at(figures, table, 5, channel)
         expected = step.SampledLoop(loop).errors(20, offset_hz=offset * 1e6)
         assert errors[0::2] == pytest.approx(expected, abs=0.005e-12)
+
+
+def network_vtune(figures, band, start, times):
+    """The filter on the 45 k preset from `start` volts, integrated on its own."""
+    from scipy.integrate import solve_ivp
+    from model import loop_gain
+    f = loop_gain.loop_filter(figures, loop_gain.vtune_load(figures, band))
+    level = 0.9
+
+    def slope(_, v):
+        cp, c2, vtune = v
+        return [((c2 - cp) / f.r2 + (vtune - cp) / f.r3) / f.c1,
+                (cp - c2) / (f.r2 * f.c2),
+                ((cp - vtune) / f.r3 + (level - vtune) / 45e3) / f.c3]
+
+    solution = solve_ivp(slope, (0, times[-1]), [start] * 3, method="Radau", t_eval=times, rtol=1e-10, atol=1e-12)
+    return solution.y[2]
+
+
+def test_preset_brings_vtune_in_through_45k():
+    figures = parse(ladder() + SUPPORT)
+    preset = cold_start.Preset(figures, 1.8, 0.0)
+    means = preset.run(5, 160)
+    # 2 us from a discharged filter: the slow pole (C2 through 60 k, 1.8 us) leaves about 0.3 V
+    expected = network_vtune(figures, 5, 0.0, [160 * T])[0]
+    assert preset.state[2] == pytest.approx(expected, abs=1e-6)
+    assert 0.5 < expected < 0.7
+    assert means[0] < means[-1] < 0.9
+
+
+def test_preset_already_there_stays():
+    figures = parse(ladder() + SUPPORT)
+    preset = cold_start.Preset(figures, 1.8, None)
+    assert list(preset.run(5, 3)) == [0.9, 0.9, 0.9]
+
+
+def test_band_search_counts_follow_the_preset_from_enable():
+    figures = parse(ladder() + SUPPORT)
+    table = bands.tuning_table(figures)
+    # no settling wait: band 8 counts while vtune is still coming in from 0 V
+    sequence = cold_start.Sequence(settle_cycles=0, band_settle_cycles=0)
+    preset = cold_start.Preset(figures, 1.8, 0.0)
+    _, counted = cold_start.band_search(table, 1.8, 2440, sequence, preset)
+    times = np.arange(1, 2561) * T / 10
+    mean = float(np.mean(network_vtune(figures, 8, 0.0, times)))
+    # band 8 of the ladder: 2368 MHz at 0.9 V and 80 MHz/V
+    assert counted[0] == (8, math.floor(256 * (2368 + 80 * (mean - 0.9)) / 2400))
+    assert counted[0][1] < 252
+    # the logic's 480-cycle wait brings vtune within the counts' resolution
+    preset = cold_start.Preset(figures, 1.8, 0.0)
+    _, counted = cold_start.band_search(table, 1.8, 2440, cold_start.Sequence(), preset)
+    assert counted == [(8, 252), (4, 262), (6, 257), (5, 260), (4, 262)]
+
+
+@pytest.mark.parametrize("divider, rate, expected", [
+    # divider edge 2 ns after pre falls: down for the 4.25 ns left to the reference edge
+    (-2e-9 / T, 1 / T, (-4.25e-9, -1)),
+    # next edge 7 ns after pre falls, past the reference edge: nothing before it
+    (-7e-9 / T, 1 / T, (0.0, 0)),
+    # an edge on the reference edge itself is a down pulse of no width
+    (-0.5, 1 / T, (0.0, -1)),
+])
+def test_pfd_from_reset_at_the_release(divider, rate, expected):
+    on_time, level = cold_start.pfd_release(divider, rate)
+    assert on_time == pytest.approx(expected[0], abs=1e-15)
+    assert level == expected[1]
+
+
+@pytest.mark.parametrize("phase, level", [(0.25, 0), (0.75, -1)])
+def test_acquisition_starts_from_reset_half_a_period_early(phase, level):
+    figures = parse(ladder() + SUPPORT)
+    acquisition = cold_start.Acquisition(figures, bands.tuning_table(figures), 5, 2440)
+    levels = []
+    original = cold_start.pfd_period
+
+    def recorded(before, divider, rate):
+        levels.append(before)
+        return original(before, divider, rate)
+
+    cold_start.pfd_period = recorded
+    try:
+        acquisition.run(cold_start.Sequence(limit_cycles=2), phase)
+    finally:
+        cold_start.pfd_period = original
+    # a divider edge 3.1 ns before the first reference edge comes after pre fell, so down leads
+    assert levels[0] == level
+
+
+def test_start_outside_the_supply_fails():
+    figures = parse(ladder() + SUPPORT)
+    with pytest.raises(ModelInputError, match="outside the supply"):
+        cold_start.channel_start(figures, bands.tuning_table(figures), 2440, cold_start.Sequence(start_vtune=2.5))
+
+
+def test_missing_filter_value_fails_in_the_preset():
+    figures = parse(ladder() + SUPPORT.replace("filter_c2_pf = 30\n", ""))
+    with pytest.raises(ModelInputError, match="filter_c2_pf"):
+        cold_start.channel_start(figures, bands.tuning_table(figures), 2440)
