@@ -1,6 +1,6 @@
 # PFD
 
-The PFD is the usual tri-state detector built from two kit flip-flops (sky130_fd_sc_hd__dfrtp_1) with D tied high. The reference clocks the up flop and the divider clocks the down flop. Once both are set, an AND of the two states, delayed by a buffer, pulls the shared RESET_B low. Next to it sits a symmetric arbiter that reports which of the two states rose first, for the LMS and offset loops in the logic.
+The PFD is the usual tri-state detector built from two kit flip-flops (sky130_fd_sc_hd__dfrtp_1) with D tied high. The reference clocks the up flop and the divider clocks the down flop. Once both are set, an AND of the two states, delayed by a buffer, pulls the shared RESET_B low. Next to it sits a symmetric arbiter that reports which of the two states rose first, for the LMS and offset loops in the logic. While the logic's pre is high the detector is held in reset, so the pump stays quiet during the preset, the band search and FAILED.
 
 ## Ports
 
@@ -9,6 +9,7 @@ The PFD is the usual tri-state detector built from two kit flip-flops (sky130_fd
 | vdd, vss | supply | 1.8 V and ground |
 | ref | in | reference from the top level's kit inverters |
 | div | in | DTC output |
+| hold | in | pre through its kit buffer, the same net that closes the filter's preset; high holds both flops in reset |
 | up, upb | out | gates of the pump's up dump switch (up) and up out switch (upb) |
 | dn, dnb | out | gates of the pump's down out switch (dn) and down dump switch (dnb) |
 | sign | out | high when up rose before dn in the latest cycle, to a logic flop |
@@ -25,7 +26,14 @@ We first tried a plain NAND into RESET_B with no delay. It released RESET_B afte
 
 The and2 cells sit in a pair with swapped pins so that upstate and dnstate see the same load. The arbiter depends on that.
 
-### Switch drivers
+### Hold
+
+The loop filter's preset closes a 90 kΩ/90 kΩ divider onto vtune, which is a 45 kΩ source at vdd/2. Left running at a frequency error, the detector would drive the pump at about Icp/2 (130 µA) on average, several volts' worth against that source, so vtune would rail and every band-search trial would count the band at a rail. So hold takes RESET_B over while pre is high.
+
+The inverter that drives resetb is a nor2_2 of bothlate and hold, in place of the inv_2 of the first cut. Its pull-down from bothlate is the inv_2's, so the edge that ends each pulse is unchanged. bothlate sits on the output side of the PMOS stack and hold on the supply side, which keeps the inner stack node charged in lock, so the release of resetb is not slowed either. Because resetb is shared, both flops, both gated states and both driver chains are held the same way, and the UP and DN paths stay symmetric. While hold is high both gated states are off, so every pump switch rests on dump, and the arbiter's latch keeps its last sign because neither state rises.
+
+The logic moves pre on the falling reference edge, so resetb is released about 6 ns before the next reference edge. Both flops are clear at that point. Each side's first pulse after the release then starts at its own input edge with the same delay as in later cycles (search-hold bench, below), so the release adds no pulse of its own. A divider edge that lands right on the release may or may not be taken. That only shifts the detector's first view of the divider by one period, as any start at an unknown phase does.
+
 
 Each gated state feeds an inverter and a pass gate, which give the two polarities with nearly the same delay. The last stage is our own skewed inverter per output:
 
@@ -48,12 +56,28 @@ The latch changes only when the first edge of the next cycle arrives, so sign is
 
 ## Results
 
-The PFD is measured together with the pump in `benches/pump.sp` (see the pump page for the bench). Figures for this block:
+The PFD is measured together with the pump in `benches/pump.sp` (see the pump page for the bench), with hold tied to the bench's low pre. The figures below come from the pump bench under `signoff sim` on the schematics without mismatch, for the detector with the hold (commit baca84d) and, in brackets, for the first cut without it (commit 66c177d).
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| reset_pulse_ps | 219 | 292 | 182 | 150 to 250 at tt |
-| arbiter_offset_ps | -0.04 | 0.04 | -0.04 | |
-| pfd_power_mw | 0.059 | 0.053 | 0.066 | 0.2 at tt |
+| reset_pulse_ps | 221.6 (219.7) | 296.9 (294.2) | 182.1 (180.9) | 150 to 250 |
+| arbiter_offset_ps | -0.16 (-0.16) | -0.16 (-0.16) | -0.16 (-0.16) | |
+| pfd_power_mw | 0.053 (0.052) | 0.047 (0.047) | 0.058 (0.058) | 0.2 |
+| ref_spur_dbc | -80.90 (-81.45) | -75.42 (-75.90) | -75.98 (-73.19) | at most -42 |
+| bleed_code | 15 (16) | 11 (11) | 18 (18) | |
 
-reset_pulse_ps is the time both gated states (upinv and dninv low) overlap at zero skew. arbiter_offset_ps is the skew (divider edge minus reference edge) at which sign flips, from an eight-step bisection of ±10 ps, so it is resolved to 0.08 ps. sign was 0 at -100 and -10 ps and 1 at +10 and +100 ps at every corner. The figures are schematic simulations without mismatch. With mismatch the offset will be set by the flops and the mutex, and the offset loop in the logic cancels it.
+reset_pulse_ps is the time both gated states (upinv and dninv low) overlap at zero skew. The nor2_2 lengthens it by 1.2 to 2.8 ps, from the extra drain and overlap capacitance on resetb. That also raises the zero-skew charge by 0.03 fC, which at tt is just enough to move the bleed code that the offset loop settles on from 16 to 15, and the spur moves with the lock state (by 0.5 dB at tt and ss and 2.8 dB the other way at ff). Note that the pulse at ss is over 250 ps with and without the hold. arbiter_offset_ps is the skew (divider edge minus reference edge) at which sign flips, from an eight-step bisection of ±10 ps, so it is resolved to 0.08 ps. The figures are schematic simulations without mismatch. With mismatch the offset will be set by the flops and the mutex, and the offset loop in the logic cancels it.
+
+### Search-hold testbench
+
+`benches/search_hold.sp` (run by `benches/search_hold.py`) holds the detector the way the band search does. The PFD, pump, loop filter, bias and vtune_window are wired as in synth_core, with every logic-driven control (en, pre, trim 4, bleed 16) through its kit buffer and pre high. The reference is an 80 MHz pulse through 50 Ω and the top level's inverter pair. The divider edges come from a 2445 MHz oscillator at N = 30.5 (5 MHz above the 2440 MHz channel, 164 kHz at the PFD) through 50 Ω and two kit inverters, with the first divider edge 6.5 ns after the first reference edge. Every slow node starts from the operating point with pre high, and the run lasts 1 µs. vtune_move_mv is the largest move of vtune from its value at the start. After the window pre falls 0.7 ns after a falling reference edge, as the logic drops it, and the bench prints the delay from each side's first input edge to its first gated pulse and the same delay in the third cycle after the release. The signoff row search_hold holds vtune_move_mv to at most 10 mV at every corner.
+
+| Figure (commit 1ace0ad, signoff sim) | tt | ss | ff |
+|---|---|---|---|
+| vtune_move_mv | 0.0018 | 0.0013 | 0.0025 |
+| preset vtune (V) | 0.9038 | 0.8597 | 0.9480 |
+| first up / dn delay after the release (ps) | 296 / 322 | 444 / 450 | 255 / 222 |
+| the same in the third cycle (ps) | 298 / 308 | 443 / 434 | 255 / 226 |
+| CPU (s) | 69 | 75 | 122 |
+
+The first pulses after the release agree with those of the third cycle within 16 ps, so the detector leaves reset with both flops clear. A flop left set would have started its pulse at the release, several nanoseconds before its input edge. The CPU figures were taken on a machine with a load average of 10 to 11, and the three runs took nearly the same number of time points (5606 to 5800). A copy of the bench with hold tied low inside the detector (the first cut's behaviour, run once at tt on the deck of commit 1ace0ad) moved vtune by 849 mV. The first up pulses of about 6.5 ns put 1.7 pC on C1 and the varactors, so vtune reached 1.7 V within 22 ns and stayed at the upper rail (1.75 V) for the rest of the window.
