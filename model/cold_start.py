@@ -80,11 +80,21 @@ class Preset:
             return np.full(cycles, self.level)
         step = self.step(band)
         means = np.empty(cycles)
+        state = np.concatenate((self.state, [0.0, 1.0]))
         for cycle in range(cycles):
-            after = step @ np.concatenate((self.state, [0.0, 1.0]))
-            self.state = after[:3]
-            means[cycle] = after[3] / T_REF
+            state = step @ state
+            means[cycle] = state[3] / T_REF
+            state[3] = 0.0
+        self.state = state[:3]
         return means
+
+    def wait(self, band, cycles):
+        """The next cycles reference periods in this band, in one step."""
+        if not self.settled:
+            key = (band, cycles)
+            if key not in self.steps:
+                self.steps[key] = np.linalg.matrix_power(self.step(band), cycles)
+            self.state = (self.steps[key] @ np.concatenate((self.state, [0.0, 1.0])))[:3]
 
 
 def band_search(table, vdd, channel_mhz, sequence=Sequence(), preset=None):
@@ -104,17 +114,17 @@ def band_search(table, vdd, channel_mhz, sequence=Sequence(), preset=None):
         raise ModelInputError(f"band search needs 16 bands, the table has {top + 1}")
     if preset is None:
         preset = Preset(None, vdd, None)
-    preset.run(8, sequence.settle_cycles)
+    preset.wait(8, sequence.settle_cycles)
 
     def count(band):
         curve = bands.tuning_curve(table, band, vdd)
-        preset.run(band, sequence.band_settle_cycles)
+        preset.wait(band, sequence.band_settle_cycles)
         means = preset.run(band, sequence.count_cycles)
         if preset.settled:
             edges = divider_count(float(curve(preset.level)), ratio, sequence.count_cycles)
         else:
             edges = math.floor(float(np.sum(curve(means))) * 1e6 * T_REF / ratio)
-        preset.run(band, sequence.pipeline_cycles)
+        preset.wait(band, sequence.pipeline_cycles)
         return edges
 
     counted = []
