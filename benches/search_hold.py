@@ -8,8 +8,7 @@ from benches.pump_spur import read_figures
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches/search_hold.sp"
-FIGURES = ("vtune_preset_v", "vtune_move_mv", "release_up_delay_ps", "release_dn_delay_ps", "third_up_delay_ps",
-           "third_dn_delay_ps")
+FIGURES = ("vtune_preset_v", "vtune_move_mv", "release_state_v", "release_up_delay_ps", "release_dn_delay_ps")
 
 
 def main(argv=None):

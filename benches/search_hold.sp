@@ -12,7 +12,9 @@ vbandgap vbg_src 0 {vbg}
 rbandgap vbg_src vbg 1k
 
 * reference, 80 MHz through the top level's inverter pair
-vref ref_src 0 pulse(0 {vdd} 3.025n 200p 200p 6.05n 12.5n)
+* The sources' 500 ps edges are squared by the kit inverters before the pfd. At
+* ff they took a third fewer Newton iterations than 200 ps edges.
+vref ref_src 0 pulse(0 {vdd} 2.875n 500p 500p 5.75n 12.5n)
 rref ref_src refin 50
 xrefa refin 0 0 vdd vdd refb sky130_fd_sc_hd__inv_2
 xrefb refb 0 0 vdd vdd refclk sky130_fd_sc_hd__inv_4
@@ -21,7 +23,7 @@ xrefb refb 0 0 vdd vdd refclk sky130_fd_sc_hd__inv_4
 * Its first rising edge (9.625 ns) trails the first reference edge by 6.5 ns, so
 * without the hold the pfd sends up pulses of about half a period, 25 ps shorter
 * each cycle as the divider gains on the reference.
-vdiv div_src 0 pulse(0 {vdd} 9.525n 200p 200p 3.05n 12.474438n)
+vdiv div_src 0 pulse(0 {vdd} 9.375n 500p 500p 2.75n 12.474438n)
 rdiv div_src rawdiv 50
 xdiva rawdiv 0 0 vdd vdd divb sky130_fd_sc_hd__inv_2
 xdivb divb 0 0 vdd vdd div sky130_fd_sc_hd__inv_2
@@ -78,7 +80,7 @@ xvaractors vtune 0 sky130_fd_pr__cap_mim_m3_1 w=16.5 l=16.5
 
 .control
 set num_threads=1
-tran 5p 1050n 0 500p
+tran 5p 1025n 0 500p
 
 let vddnow = v(vdd)[0]
 let half = vddnow / 2
@@ -104,8 +106,10 @@ end
 let vtune_preset_v = vtunestart
 print vtune_preset_v vtune_move_mv
 
-* release: the first pulses after pre falls must follow their input edges as those of
-* the third cycle do; a flop left set would start its pulse at the release itself
+* release: both flops are clear when pre falls, and each one is first set by its own
+* input edge after it. A flop left set would be high at the release, and one set by
+* the release itself would lead its edge by nanoseconds. At the 500 ps step these
+* delays are good to about 100 ps, which is enough to tell the two apart.
 let released = 1e99
 meas tran released when v(pre)=$halfval fall=1
 if released gt 1
@@ -113,26 +117,34 @@ if released gt 1
   quit 1
 end
 set releaseval = $&released
-set labels = ( release none third )
-foreach cycle 1 3
-  set label = $labels[$cycle]
-  let refedge = 1e99
-  let divedge = 1e99
-  let upedge = 1e99
-  let dnedge = 1e99
-  meas tran refedge when v(refclk)=$halfval rise=$cycle td=$releaseval
-  meas tran divedge when v(div)=$halfval rise=$cycle td=$releaseval
-  meas tran upedge when v(xpfd.upinv)=$halfval fall=$cycle td=$releaseval
-  meas tran dnedge when v(xpfd.dninv)=$halfval fall=$cycle td=$releaseval
-  if refedge gt 1 or divedge gt 1 or upedge gt 1 or dnedge gt 1
-    echo "release: measure failed"
-    quit 1
-  end
-  let updelay = (upedge - refedge) * 1e12
-  let dndelay = (dnedge - divedge) * 1e12
-  echo "{$label}_up_delay_ps = $&updelay"
-  echo "{$label}_dn_delay_ps = $&dndelay"
+let upheld = 1e99
+let dnheld = 1e99
+meas tran upheld find v(xpfd.upstate) at=$releaseval
+meas tran dnheld find v(xpfd.dnstate) at=$releaseval
+if upheld gt 10 or dnheld gt 10
+  echo "release: measure failed"
+  quit 1
 end
+let release_state_v = upheld
+if dnheld gt upheld
+  let release_state_v = dnheld
+end
+print release_state_v
+let refedge = 1e99
+let divedge = 1e99
+let upedge = 1e99
+let dnedge = 1e99
+meas tran refedge when v(refclk)=$halfval rise=1 td=$releaseval
+meas tran divedge when v(div)=$halfval rise=1 td=$releaseval
+meas tran upedge when v(xpfd.upstate)=$halfval rise=1 td=$releaseval
+meas tran dnedge when v(xpfd.dnstate)=$halfval rise=1 td=$releaseval
+if refedge gt 1 or divedge gt 1 or upedge gt 1 or dnedge gt 1
+  echo "release: measure failed"
+  quit 1
+end
+let release_up_delay_ps = (upedge - refedge) * 1e12
+let release_dn_delay_ps = (dnedge - divedge) * 1e12
+print release_up_delay_ps release_dn_delay_ps
 quit 0
 .endc
 .end
