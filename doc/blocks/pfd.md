@@ -70,14 +70,18 @@ reset_pulse_ps is the time both gated states (upinv and dninv low) overlap at ze
 
 ### Search-hold testbench
 
-`benches/search_hold.sp` (run by `benches/search_hold.py`) holds the detector the way the band search does. The PFD, pump, loop filter, bias and vtune_window are wired as in synth_core, with every logic-driven control (en, pre, trim 4, bleed 16) through its kit buffer and pre high. The reference is an 80 MHz pulse through 50 Ω and the top level's inverter pair. The divider edges come from a 2445 MHz oscillator at N = 30.5 (5 MHz above the 2440 MHz channel, 164 kHz at the PFD) through 50 Ω and two kit inverters, with the first divider edge 6.5 ns after the first reference edge. Every slow node starts from the operating point with pre high, and the run lasts 1 µs. vtune_move_mv is the largest move of vtune from its value at the start. After the window pre falls 0.7 ns after a falling reference edge, as the logic drops it, and the bench prints the delay from each side's first input edge to its first gated pulse and the same delay in the third cycle after the release. The signoff row search_hold holds vtune_move_mv to at most 10 mV at every corner.
+`benches/search_hold.sp` (run by `benches/search_hold.py`) holds the detector the way the band search does. The PFD, pump, loop filter, bias and vtune_window are wired as in synth_core, with every logic-driven control (en, pre, trim 4, bleed 16) through its kit buffer and pre high. The reference is an 80 MHz pulse through 50 Ω and the top level's inverter pair. The divider edges come from a 2445 MHz oscillator at N = 30.5 (5 MHz above the 2440 MHz channel, 164 kHz at the PFD) through 50 Ω and two kit inverters, with the first divider edge 6.5 ns after the first reference edge. Both sources have 500 ps edges, which the kit inverters square up. Every slow node starts from the operating point with pre high, and the window lasts 1 µs. vtune_move_mv is the largest move of vtune from its value at the start. The signoff row search_hold holds it to at most 10 mV at every corner.
 
-| Figure (commit 1ace0ad, signoff sim) | tt | ss | ff |
+After the window pre falls 0.7 ns after a falling reference edge, as the logic drops it. The bench then prints the higher of the two flop outputs at the release (release_state_v) and the delay from each side's first input edge after the release to its flop's set. A flop left set would read near vdd, and a flop set by the release itself would lead its edge by about 5 ns. At the bench's 500 ps step these delays are good to about 100 ps, so they show a clean start but not the clock-to-Q time.
+
+| Figure (commit deed7a0, signoff sim) | tt | ss | ff |
 |---|---|---|---|
-| vtune_move_mv | 0.0018 | 0.0013 | 0.0025 |
+| vtune_move_mv | 0.0014 | 0.0010 | 0.0027 |
 | preset vtune (V) | 0.9038 | 0.8597 | 0.9480 |
-| first up / dn delay after the release (ps) | 296 / 322 | 444 / 450 | 255 / 222 |
-| the same in the third cycle (ps) | 298 / 308 | 443 / 434 | 255 / 226 |
-| CPU (s) | 69 | 75 | 122 |
+| release_state_v (V) | -0.0004 | -0.0000 | -0.0001 |
+| first up / dn set after the release (ps) | 217 / 228 | 341 / 338 | 194 / 124 |
+| CPU (s) | 64 | 69 | 91 |
 
-The first pulses after the release agree with those of the third cycle within 16 ps, so the detector leaves reset with both flops clear. A flop left set would have started its pulse at the release, several nanoseconds before its input edge. The CPU figures were taken on a machine with a load average of 10 to 11, and the three runs took nearly the same number of time points (5606 to 5800). A copy of the bench with hold tied low inside the detector (the first cut's behaviour, run once at tt on the deck of commit 1ace0ad) moved vtune by 849 mV. The first up pulses of about 6.5 ns put 1.7 pC on C1 and the varactors, so vtune reached 1.7 V within 22 ns and stayed at the upper rail (1.75 V) for the rest of the window.
+An earlier version of the bench with 200 ps source edges, whose breakpoints force finer steps (commit 1ace0ad), read the gated states instead. There the first pulses after the release started 222 to 450 ps after their input edges and matched those of the third cycle within 16 ps at every corner, at 69 to 129 CPU-seconds a corner. The 500 ps edges cut the Newton iterations at ff by a third.
+
+A copy of the bench with hold tied low inside the detector (the first cut's behaviour, deck of commit deed7a0, once at tt on the signoff netlist) moved vtune by 849 mV in 78 CPU-seconds. The first up pulses of about 6.5 ns put 1.7 pC on C1 and the varactors, so vtune reached 1.7 V within 22 ns and stayed near the upper rail (1.75 V) for the rest of the window.
