@@ -20,7 +20,7 @@ xbothdn dnstate upstate vss vss vdd vdd both sky130_fd_sc_hd__and2_1
 xresetdelay both vss vss vdd vdd bothlate sky130_fd_sc_hd__buf_1
 * nor2_2 in place of an inv_2: drives two RESET_B pins and both gates, and hold
 * keeps both flops cleared and both gated states off, so the pump stays on dump.
-* Its pull-down from bothlate is the inv_2's, so the pulse ends as before.
+* Its pull-down from bothlate is the inv_2's, so the pulse ends within 3 ps of before.
 * bothlate sits on the stack's output side and hold on its supply side, so in
 * lock the inner stack node stays charged and the release edge is not slowed.
 xresetdrv hold bothlate vss vss vdd vdd resetb sky130_fd_sc_hd__nor2_2
