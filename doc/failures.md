@@ -40,7 +40,7 @@ The start-up run and the main transistor run first had different reference sourc
 
 ## Loop bench stops at ss and ff
 
-At ss and ff the transistor run stops on its held-control check: the logic's band output leaves the preset band after reset is released (band 7 at ss, band 8 at ff), while the bench holds the band at its preset. The logic loads its band and gain presets on a falling reference edge while reset is low. The bench's reference copies the DTC output until the anchor edge, and at ss and ff no DTC edge falls before the anchor, so reset is released with both registers never loaded. With the gain at zero the DTC then cancels nothing: at ff the error alternates by about 230 ps with the residue, and at ss the loop drifts off lock within the twelve cycles. At tt two DTC edges fall before the anchor and the run is right. The transistor run now holds reset through its own start-up, in which the reference follows the DTC output and so falls at least once, and releases it 1 ns after the first placed edge. At ss and ff it then runs all ten cycles with the presets loaded and no count or sign error (one loop bench run at each corner). A second, smaller error at ss and ff is still open: the dtc bench feeds the DTC an ideal 20 uA reference, while the bias block gives 17.2 uA at ss and 23.8 uA at ff, so the gain register taken from the bench misses the DTC in the loop. The transistor run leaves a residual of -17 to -19 ps at the largest residue at every corner, so part of it has another cause.
+At ss and ff the transistor run stops on its held-control check: the logic's band output leaves the preset band after reset is released (band 7 at ss, band 8 at ff), while the bench holds the band at its preset. The logic loads its band and gain presets on a falling reference edge while reset is low. The bench's reference copies the DTC output until the anchor edge, and at ss and ff no DTC edge falls before the anchor, so reset is released with both registers never loaded. With the gain at zero the DTC then cancels nothing: at ff the error alternates by about 230 ps with the residue, and at ss the loop drifts off lock within the twelve cycles. At tt two DTC edges fall before the anchor and the run is right. The transistor run now holds reset through its own start-up, in which the reference follows the DTC output and so falls at least once, and releases it 1 ns after the first placed edge. At ss and ff it then runs all ten cycles with the presets loaded and no count or sign error (one loop bench run at each corner). A second, smaller error at ss and ff is still open: the dtc bench feeds the DTC an ideal 20 uA reference, while the bias block gives 17.2 uA at ss and 23.8 uA at ff, so the gain register taken from the bench misses the DTC in the loop. The transistor run then printed a residual of -17 to -19 ps at the largest residue at every corner. That residual was an artefact of its fit (see the DTC current entry).
 
 ## DTC runs from vbg/R, not a switched-capacitor reference
 
@@ -142,7 +142,7 @@ Taken over the codes a channel uses (0 to 411 ps of delay), the DTC with 0.3 um 
 
 ## DTC current from the bias block
 
-The loop's DTC gain preset was suspected (review G7) of missing by 16 % because the dtc bench fed an ideal 20 uA. The old bench's source was in fact a copy of vbg over a res_high_po resistor, so it already followed the corner: rerun with a meter it gave 17.22 and 23.77 uA against 17.23 and 23.79 uA from the bias block, and lsb_ps within 0.1 %. The dtc bench now takes its current from the bias block. The -17 to -19 ps residual of the transistor run has another cause, still open.
+The loop's DTC gain preset was suspected (review G7) of missing by 16 % because the dtc bench fed an ideal 20 uA. The old bench's source was in fact a copy of vbg over a res_high_po resistor, so it already followed the corner: rerun with a meter it gave 17.22 and 23.77 uA against 17.23 and 23.79 uA from the bias block, and lsb_ps within 0.1 %. The dtc bench now takes its current from the bias block. The -15 to -19 ps residual that the transistor run printed was not the DTC's. Its fit of a + b·n + c·r(n) took part of the 100 ps step for the residue term, and read +18.0 ps at tt with the step reversed. Fitted with the loop's own responses as terms, the residual at residue 40 is +1.4, -0.1 and +1.9 ps at tt, ss and ff in both step directions (transistor runs of 0324af0 and 621bb9f, outside CI). That is a DTC gain error of +0.7, -0.05 and +0.9 %, and the DTC's own delay from divider edge to DTC edge gives +1.3, -0.2 and +1.7 ps. Closed.
 
 ## Loop bandwidth under 1 MHz in bands that reach a channel at high vtune
 
