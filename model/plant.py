@@ -15,7 +15,7 @@ class PlantParameters:
     band_top_hz: float = 2700e6          # band 0 at the preset vtune
     band_step_hz: float = 24e6           # a band bit adds capacitance
     gain_hz_per_v: float = 80e6
-    vtune_preset: float = 0.9
+    band_vtune: float = 0.9              # vtune of the band table
     stuck_hz: float | None = None        # oscillator frequency that ignores band and vtune
 
     # dividers and DTC
@@ -42,11 +42,16 @@ class PlantParameters:
     c2: float = 30e-12
     r3: float = 1e3
     c3: float = 0.6e-12                  # varactors and wiring on vtune
+    preset_resistance: float = 45e3      # 90 k / 90 k divider from vdd while pre is high
 
     # vtune window
     window_low_v: float = 0.4
     window_high_v: float = 1.4
     window_hysteresis_v: float = 0.005
+
+    @property
+    def vtune_preset(self):
+        return self.vdd / 2
 
     def true_gain(self, frequency):
         """DTC codes per residue step that cancel r/80 of an oscillator period."""
@@ -59,10 +64,10 @@ class PlantParameters:
         return self.band_top_hz - self.band_step_hz * band
 
     def ratio_frequency(self, band, vtune):
-        return self.band_frequency(band) + self.gain_hz_per_v * (vtune - self.vtune_preset)
+        return self.band_frequency(band) + self.gain_hz_per_v * (vtune - self.band_vtune)
 
     def nearest_band(self, frequency):
-        """Band whose frequency at the preset vtune lies nearest to `frequency`."""
+        """Band whose frequency at band_vtune lies nearest to `frequency`."""
         return min(range(16), key=lambda band: abs(self.band_frequency(band) - frequency))
 
 
@@ -105,38 +110,50 @@ def phi2(x):
 class LoopFilter:
     """C1 at cp, R2 and C2 from cp, R3 to vtune loaded by C3; node voltages v = [cp, c2, vtune].
 
-    The network is stepped exactly in its modes for a constant pump current, so a step may be
-    as long as a reference cycle.
+    While pre is high the preset divider adds its Thevenin conductance from vtune to vdd/2.
+    Both networks are stepped exactly in their modes for a constant pump current, so a step may
+    be as long as a reference cycle.
     """
 
     def __init__(self, parameters, voltage):
         c1, r2, c2, r3, c3 = (parameters.c1, parameters.r2, parameters.c2, parameters.r3, parameters.c3)
+        resistance = parameters.preset_resistance
+        if not (isinstance(resistance, (int, float)) and math.isfinite(resistance) and resistance > 0):
+            raise ValueError(f"preset resistance {resistance!r} is not a positive value")
         a = np.array([[-(1 / r2 + 1 / r3) / c1, 1 / (r2 * c1), 1 / (r3 * c1)],
                       [1 / (r2 * c2), -1 / (r2 * c2), 0.0],
                       [1 / (r3 * c3), 0.0, -1 / (r3 * c3)]])
-        eigenvalues, modes = np.linalg.eig(a)
-        inverse = np.linalg.inv(modes)
-        self.eigenvalues = [float(value) for value in eigenvalues.real]
-        self.modes = modes.real.tolist()
-        self.inverse = inverse.real.tolist()
-        self.input = [row[0] / c1 for row in self.inverse]
+        preset = a.copy()
+        preset[2, 2] -= 1 / (resistance * c3)
+        self.networks = {False: self.decompose(a, c1, [0.0, 0.0, 0.0]),
+                         True: self.decompose(preset, c1, [0.0, 0.0, parameters.vtune_preset / (resistance * c3)])}
         self.c1 = c1
         self.vdd = parameters.vdd
         self.v = [voltage] * 3
 
-    def advance(self, h, current):
+    @staticmethod
+    def decompose(a, c1, source):
+        """Modes of one network, with each mode's drive per ampere of pump and its constant drive."""
+        eigenvalues, modes = np.linalg.eig(a)
+        inverse = np.linalg.inv(modes).real
+        return ([float(value) for value in eigenvalues.real], modes.real.tolist(), inverse.tolist(),
+                [row[0] / c1 for row in inverse], [float(row @ source) for row in inverse])
+
+    def advance(self, h, current, preset=False):
         """Step h seconds at a constant pump current; returns the integral of vtune over the step."""
+        eigenvalues, modes, inverse, inputs, sources = self.networks[bool(preset)]
         next_modal = []
         integral = 0.0
-        for mode, (eigenvalue, row, drive) in enumerate(zip(self.eigenvalues, self.inverse, self.input)):
-            x = eigenvalue * h
+        for mode in range(3):
+            x = eigenvalues[mode] * h
+            row = inverse[mode]
             modal = row[0] * self.v[0] + row[1] * self.v[1] + row[2] * self.v[2]
-            forced = drive * current
+            forced = inputs[mode] * current + sources[mode]
             one = phi1(x)
             next_modal.append(math.exp(x) * modal + h * one * forced)
-            integral += self.modes[2][mode] * (h * one * modal + h * h * phi2(x) * forced)
+            integral += modes[2][mode] * (h * one * modal + h * h * phi2(x) * forced)
         self.v = [min(max(sum(row[mode] * next_modal[mode] for mode in range(3)), 0.0), self.vdd)
-                  for row in self.modes]
+                  for row in modes]
 
         # The pump saturates at the rails, which the linear network does not know.
         return min(max(integral, 0.0), self.vdd * h)
@@ -144,7 +161,8 @@ class LoopFilter:
     def inject(self, charge):
         self.v[0] = min(max(self.v[0] + charge / self.c1, 0.0), self.vdd)
 
-    def hold(self, voltage):
+    def start_at(self, voltage):
+        """Every node at one voltage, as after a long rest."""
         self.v = [voltage] * 3
 
     @property
@@ -194,14 +212,14 @@ class Plant:
             return parameters.stuck_hz
         return parameters.ratio_frequency(band, vtune)
 
-    def phase_step(self, band, h, current):
+    def phase_step(self, band, h, current, preset):
         """Advance filter and phase by h; returns the phase advance."""
         parameters = self.parameters
-        integral = self.filter.advance(h, current)
+        integral = self.filter.advance(h, current, preset)
         if parameters.stuck_hz is not None:
             return parameters.stuck_hz * h
         return (parameters.band_frequency(band) * h
-                + parameters.gain_hz_per_v * (integral - parameters.vtune_preset * h))
+                + parameters.gain_hz_per_v * (integral - parameters.band_vtune * h))
 
     # PFD
     def pfd_edge(self, kind, time, events):
@@ -239,11 +257,17 @@ class Plant:
         start_phase = self.phase
 
         controls.check()
-        if not controls.en:
-            self.running = False
-            self.pending.clear()
+        preset = bool(controls.pre)
+        if preset or not controls.en:
             self.pfd_state = 0
             self.up_time = self.down_time = None
+
+        if not controls.en:
+            # The bias is off, so neither pump nor bleed drives cp, but pre still closes the preset.
+            self.running = False
+            self.pending.clear()
+            self.filter.advance(period, 0.0, preset)
+            self.set_flags(reference + 3.1e-9, 0, 0, events)
             self.records.append(CycleRecord(start, self.filter.vtune, 0.0, None, self.sign, 0))
             return events
 
@@ -251,11 +275,10 @@ class Plant:
             self.running = True
             self.next_edge_phase = self.phase + 4 * controls.p + controls.s
 
-        pump = 0 if controls.pre else 1
+        # The bleed DAC is not gated by pre, so while presetting it pulls vtune off vdd/2 by its
+        # current into 45 kohm. The held PFD keeps the pump itself on dump.
         icp = parameters.pump_current(controls.trim)
-        bleed = (controls.bleed - 16) * parameters.bleed_lsb_a * pump
-        if controls.pre:
-            self.filter.hold(parameters.vtune_preset)
+        bleed = (controls.bleed - 16) * parameters.bleed_lsb_a
 
         time = start
         reference_done = False
@@ -265,24 +288,22 @@ class Plant:
                 known.append(reference)
             known.extend(edge for edge in self.pending if edge < end)
             horizon = min(known)
-            current = icp * self.pfd_state * pump + bleed
+            current = icp * self.pfd_state + bleed
 
             # divider edge before the next known event
             saved = self.filter.v
-            advance = self.phase_step(controls.band, horizon - time, current)
+            advance = self.phase_step(controls.band, horizon - time, current, preset)
             if self.phase + advance >= self.next_edge_phase:
                 # one Newton step from the mean rate places the edge well inside a femtosecond
                 self.filter.v = saved
                 needed = self.next_edge_phase - self.phase
                 h = (horizon - time) * needed / advance
-                reached = self.phase_step(controls.band, h, current)
+                reached = self.phase_step(controls.band, h, current, preset)
                 rate = self.frequency(controls.band, self.filter.vtune)
                 self.filter.v = saved
                 h = min(max(h + (needed - reached) / rate, 0.0), horizon - time)
-                self.phase += self.phase_step(controls.band, h, current)
+                self.phase += self.phase_step(controls.band, h, current, preset)
                 time += h
-                if controls.pre:
-                    self.filter.hold(parameters.vtune_preset)
                 self.phase = self.next_edge_phase
                 self.last_ratio = 4 * controls.p + controls.s
                 self.next_edge_phase += self.last_ratio
@@ -296,36 +317,38 @@ class Plant:
 
             self.phase += advance
             time = horizon
-            if controls.pre:
-                self.filter.hold(parameters.vtune_preset)
             if time >= end:
                 break
+
+            # held PFD: the edges still arrive but set nothing, and the arbiter keeps its sign
             if not reference_done and time == reference:
                 reference_done = True
-                skew = self.pfd_edge("ref", time, events)
+                kind = "ref"
             else:
                 self.pending.remove(time)
-                skew = self.pfd_edge("div", time, events)
+                kind = "div"
+            skew = None if preset else self.pfd_edge(kind, time, events)
             if skew is not None:
                 skews.append(skew)
 
-        self.compare(reference + 3.1e-9, controls.pre, events)
+        self.compare(reference + 3.1e-9, events)
 
         frequency = (self.phase - start_phase) / period
         self.records.append(CycleRecord(start, self.filter.vtune, frequency, skews[-1] if skews else None, self.sign, edges))
         events.sort()
         return events
 
-    def compare(self, time, pre, events):
-        """vtune_window's two comparators, each with its hysteresis; the preset gate disables them."""
+    def compare(self, time, events):
+        """vtune_window's two comparators, each with its hysteresis; only en gates them."""
         parameters = self.parameters
         vtune = self.filter.vtune
         half = parameters.window_hysteresis_v / 2
         low = int(vtune < parameters.window_low_v - half or (self.low and vtune < parameters.window_low_v + half))
         high = int(vtune > parameters.window_high_v + half
                    or (self.high and vtune > parameters.window_high_v - half))
-        if pre:
-            low = high = 0
+        self.set_flags(time, low, high, events)
+
+    def set_flags(self, time, low, high, events):
         if low != self.low:
             self.low = low
             events.append((time, "vtune_low", low))
