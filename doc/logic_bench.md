@@ -8,7 +8,13 @@ The plant steps from one falling reference edge to the next, which is the interv
 
 f = f_band + K (vtune − 0.9 V), with f_band = 2700 MHz − 24 MHz × band,
 
-and a divider edge falls where the phase reaches the previous edge's phase plus 4p + s, taken from the logic at that edge. That edge, delayed by d0 + code × LSB, is the DTC output that meets the reference at a tri-state PFD. The pump puts Icp × (PFD state) into C1 plus a static bleed of (bleed − 16) × 27.0 nA, and each completed pair adds the pump's zero-skew charge. The arbiter reports sign = 1 when the DTC edge follows the reference by more than its offset, 2 ns after the later edge. The comparators flag vtune below 0.4 V or above 1.4 V with 5 mV of hysteresis. While pre is high the filter is held at 0.9 V, and while en is low the oscillator is stopped. The pump and filter saturate at 0 V and vdd.
+and a divider edge falls where the phase reaches the previous edge's phase plus 4p + s, taken from the logic at that edge. That edge, delayed by d0 + code × LSB, is the DTC output that meets the reference at a tri-state PFD. The pump puts Icp × (PFD state) into C1 plus a static bleed of (bleed − 16) × 27.0 nA, and each completed pair adds the pump's zero-skew charge. The arbiter reports sign = 1 when the DTC edge follows the reference by more than its offset, 2 ns after the later edge. The comparators flag vtune below 0.4 V or above 1.4 V with 5 mV of hysteresis, whether pre is high or not, and clear while en is low, as vtune_window does. While en is low the oscillator is stopped and the bias is off, so neither the pump nor the bleed drives the filter. The pump and filter saturate at 0 V and vdd.
+
+### Preset
+
+While pre is high the plant follows the circuit as drawn. The PFD is held in reset, so both states are clear and the pump rests on dump. Reference and DTC edges still arrive but set nothing, so no pair completes, no zero-skew charge is added, no skew is recorded, and the arbiter keeps its last sign. When pre falls the PFD starts clear, and the first reference or DTC edge after that starts a pulse.
+
+The preset itself is the Thevenin equivalent of the 90 kΩ/90 kΩ divider, 45 kΩ from vtune to vdd/2, which the filter's modes include exactly while pre is high. It is not a hold. From an even start (every node at the same voltage) vtune falls within 20 ns to 0.76 of its distance from vdd/2, because C1 and C3 discharge ahead of C2, and then returns with a time constant of 1.85 µs (45 kΩ plus R3 against C1 and C3, with R2 and C2 behind them). vtune that rails in ACQUIRE is therefore still 0.1 V above the preset 3.4 µs after FAILED. The bleed DAC is not gated by pre, so while presetting vtune settles (bleed − 16) × 27.0 nA × 45 kΩ, 1.2 mV a code, away from vdd/2. The band table is given at 0.9 V, and the preset is vdd/2 of the plant's supply.
 
 | Parameter | Value | Source |
 |---|---|---|
@@ -18,6 +24,7 @@ and a divider edge falls where the phase reaches the previous edge's phase plus 
 | Icp | 5 µA × (40 + 3 × trim), 260 µA at trim 4 | pump block description |
 | Bleed | 27.0 nA a code, code 16 is zero (23.3 and 31.5 nA in the ss and ff offset cases) | pump bench, bleed_lsb_na_mid at tt, ss and ff |
 | Zero-skew charge | +0.3 fC a cycle | pump bench, tt |
+| Preset | 45 kΩ to vdd/2 (0.9 V) while pre is high | loop filter schematic (90 kΩ/90 kΩ); the search-hold bench reads 0.9038, 0.8597 and 0.9480 V at tt, ss and ff |
 | Filter | C1 0.8 pF, R2 14 kΩ, C2 30 pF, R3 1 kΩ, C3 0.6 pF (0.5 pF fast) | architecture |
 | DTC | d0 681 ps, LSB 0.748 ps | dtc bench, tt |
 | Jitter on each DTC edge | 0.3 ps rms, seed 1 | assumed |
@@ -29,7 +36,9 @@ The true DTC gain at a frequency f is 1 / (80 f LSB) codes a residue step, which
 
 In lock the DTC edge meets the reference at the PFD, so the divider edge reaches the logic d0 + code × LSB + 0.4 ns − 0.1 ns before the logic's rising clock edge, that is 1.0 to 1.4 ns before it at tt. The falling edge, which launches p, s and the code and clocks the lock counter's first stage, is then more than 4.8 ns away from every divider edge.
 
-`tests/test_plant.py` checks the plant against known answers: a locked integer channel holds its skew at −(zero-skew charge) / Icp and its frequency within 2 kHz, one bleed code is 1.3 ps of lock point, ten bleed codes move it by 10 × 27 nA × 12.5 ns / Icp, the counts over 256 cycles at the preset for fixed frequencies (259 at 2428.2 MHz, 252 at 2371 MHz) and for bands 10 and 12, the DTC delay of 400 codes, the fractional lock at 2401 MHz that leaves under 1 ps rms only at the true gain, the comparators' hysteresis, and that a garbled control (band 16, code −1, a ratio under 12) is refused. It also checks the runner's parsing on the inputs in `tests/cases/logic/`, and that it reads each case's figures and picks the largest in either order.
+`tests/test_plant.py` checks the plant against known answers: a locked integer channel holds its skew at −(zero-skew charge) / Icp and its frequency within 2 kHz, one bleed code is 1.3 ps of lock point, ten bleed codes move it by 10 × 27 nA × 12.5 ns / Icp, the counts over 256 cycles at the preset for fixed frequencies (259 at 2428.2 MHz, 252 at 2371 MHz) and for bands 10 and 12, the DTC delay of 400 codes, the fractional lock at 2401 MHz that leaves under 1 ps rms only at the true gain, the comparators' hysteresis, and that a garbled control (band 16, code −1, a ratio under 12, pre of 2 or none) or a preset resistance that is not positive is refused.
+
+For the preset it checks that vtune returns from 1.6 V and from 0.2 V on the side it started, with a fitted time constant within 2 % and a starting share within 1 % of the two-capacitor answer above, and that it ends at vdd/2 for a supply of 1.71, 1.8 and 1.89 V. Bleed codes 26 and 6 must move the preset by +12.2 and −12.2 mV within 2 %. A PFD left at up or down by a preset of 5 MHz off the channel, with a large zero-skew charge, must give no sign event, no skew and no movement of vtune over 300 cycles. With the PFD left set on either side as pre rises, the first pair after pre falls must have exactly the skew of that window's own reference and DTC edges, and the comparators must report vtune below 0.4 V with pre high and clear with en low. The runner's parsing is checked on the inputs in `tests/cases/logic/`, along with reading each case's figures and picking the largest in either order.
 
 ## Running
 
@@ -89,15 +98,19 @@ A second slip, the gain LMS correlating the sign with a fixed centre (39.5) inst
 
 ## Results
 
-The runs below used the bench and the logic of commit dc19793, on one core shared with other work. The third row ran the twelve offset cases of the same bench on the logic of the commit before it (offset shift 2, whole bleed codes), taken through `LOGIC_RTL`.
+The first row ran the bench, the plant and the logic of commit 7db5d4a (the plant with the held PFD and the 45 kΩ preset), from an exported copy of that commit on one core shared with other work. The second ran the same copy with sync_rising applied to its rtl/. The last three rows are the earlier plant with the ideal hold, on the bench and logic of commit dc19793. The third of those ran the twelve offset cases on the logic of the commit before it (offset shift 2, whole bleed codes), taken through `LOGIC_RTL`.
 
 | Run | cases | failures | unknown_outputs | offset_tone_dbc | cpu_s |
 |---|---|---|---|---|---|
-| bench | 36 | 0 | 0 | −61.2 | 132.9 |
-| bench with sync_rising | 36 | 2 (lock_detect_straddle: lock, no loss of lock) | 0 | −61.2 | 142.3 |
-| offset cases on the earlier logic | 12 | 21 (tone in all 12, residual in 9) | 0 | −36.1 | 76.7 |
+| bench, 7db5d4a | 36 | 1 (calibration_fails: loop open) | 0 | −61.2 | 186.8 |
+| bench with sync_rising, 7db5d4a | 36 | 3 (calibration_fails: loop open; lock_detect_straddle: lock, no loss of lock) | 0 | −61.2 | 168.8 |
+| bench, dc19793 | 36 | 0 | 0 | −61.2 | 132.9 |
+| bench with sync_rising, dc19793 | 36 | 2 (lock_detect_straddle: lock, no loss of lock) | 0 | −61.2 | 142.3 |
+| offset cases on the earlier logic, dc19793 | 12 | 21 (tone in all 12, residual in 9) | 0 | −36.1 | 76.7 |
 
-Some figures from the clean run: the cold starts locked 2880 cycles (2401, 2440 and 2479 MHz) and 2624 cycles (2480 and 2483 MHz) after enable, 36.0 µs at most, with the band found 1 to 11 MHz from the channel at 0.9 V. The LMS came within 0.3 % after 5120 to 7168 cycles from 20 % low and after 8192 to 12,288 cycles from 20 % high (the cases with the +5 ps arbiter, where the offset loop must follow the residue pattern), leaving 0.38 to 0.47 ps rms at the PFD. These figures come from the plant at its tt values, and every seed is fixed.
+calibration_fails misses its loop-open check at 7db5d4a, which still asks for vtune within 1 µV of 0.9 V a window after FAILED. In ACQUIRE the pump rails vtune at 1.8 V. After FAILED the preset brings it back with its 1.85 µs pole (1.342, 1.187, 1.086 and 1.021 V at 64-cycle steps, a ratio of 0.649 a step against exp(−0.8 µs / 1.85 µs) = 0.649), so it reads 1.012 V at the check, with pre high. The logic does what it should here, and the check describes the ideal hold that the circuit does not have. It stays as a listed miss until the check is restated for the drawn preset.
+
+Every other figure of the 7db5d4a run equals that of the dc19793 run. The warm starts never raise pre, and the cold starts preset with bleed code 16, so the band search still counts at 0.9 V. In the clean run at 7db5d4a the cold starts locked 2880 cycles (2401, 2440 and 2479 MHz) and 2624 cycles (2480 and 2483 MHz) after enable, 36.0 µs at most, with the band found 1 to 11 MHz from the channel at 0.9 V. The LMS came within 0.3 % after 5120 to 7168 cycles from 20 % low and after 8192 to 12,288 cycles from 20 % high (the cases with the +5 ps arbiter, where the offset loop must follow the residue pattern), leaving 0.38 to 0.47 ps rms at the PFD. These figures come from the plant at its tt values, and every seed is fixed.
 
 The offset cases, with the bleed code read from COUNT:
 
@@ -112,9 +125,11 @@ The offset cases, with the bleed code read from COUNT:
 | 2480 MHz, −5 ps: code (balance) | 19 (19.0) | 19 (19.4) | 19 (18.5) |
 | 2480 MHz, −5 ps: tone, dBc | −79.7 | −79.7 | −79.7 |
 
-Every offset case held the mean skew within 0.09 ps of the arbiter's offset and the skew at 0.31 to 0.46 ps rms. The 2401 MHz tones lie at 470 to 480 kHz, at the top of the block means' range, where the LMS is still trimming the gain. On the earlier logic the same cases showed the hop of finding K4 of the design review: a tone at 156.2 kHz of −38.2, −43.3 and −36.4 dBc at 2401 MHz (tt, ss, ff) and −37.5 to −41.2 dBc at 2480 MHz, with 1.01 to 1.68 ps rms of skew.
+Every offset case held the mean skew within 0.09 ps of the arbiter's offset and the skew at 0.31 to 0.46 ps rms. The 2401 MHz tones lie at 469 to 484 kHz, at the top of the block means' range, where the LMS is still trimming the gain. On the earlier logic the same cases showed the hop of finding K4 of the design review: a tone at 156.2 kHz of −38.2, −43.3 and −36.4 dBc at 2401 MHz (tt, ss, ff) and −37.5 to −41.2 dBc at 2480 MHz, with 1.01 to 1.68 ps rms of skew.
 
 ## Open items
 
 - The clock-tree and div path delays are estimates. They should be replaced by the routed logic's clock insertion delay from the flow and by the counters' and DTC's delays from the transistor run.
 - The plant takes the pump's mismatch as one fixed charge a cycle and does not follow its dependence on vtune that the pump bench shows (−2.6 fC at 0.4 V, +0.7 fC at vdd − 0.4 V at tt).
+- The loop-open check of calibration_fails still asks for the ideal hold. It should ask for pre high and vtune returning to vdd/2 at the preset's pole, or for vtune within a few millivolts of it after about ten time constants (19 µs).
+- A restart goes straight to SEARCH, whose first trial starts counting 64 cycles (0.8 µs) after pre rises. vtune left at a rail is then still 0.44 V off the preset, about 35 MHz at 80 MHz/V. No case runs a restart from a rail yet.
