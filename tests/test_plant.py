@@ -229,7 +229,7 @@ def test_bleed_flows_into_the_preset(bleed):
 
 
 def test_held_pfd_gives_no_sign_and_no_charge():
-    # 5 MHz off the channel with a large zero-skew charge: a running PFD would rail vtune
+    # 5 MHz off the channel and with a large zero-skew charge, a running PFD would rail vtune
     parameters = PlantParameters(stuck_hz=2445e6, zero_skew_charge_c=50e-15, arbiter_offset_s=-1e-9)
     plant = Plant(parameters, channel=40)
     plant.sign = 0
