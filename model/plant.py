@@ -12,7 +12,7 @@ class PlantParameters:
     vdd: float = 1.8
 
     # oscillator
-    band_top_hz: float = 2700e6          # band 0 at the preset vtune
+    band_top_hz: float = 2700e6          # band 0 at band_vtune
     band_step_hz: float = 24e6           # a band bit adds capacitance
     gain_hz_per_v: float = 80e6
     band_vtune: float = 0.9              # vtune of the band table
