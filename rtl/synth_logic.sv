@@ -270,7 +270,12 @@ module synth_logic #(
                else if (timer == LOCK_WAIT_LAST) state_next = FAILED;
       default: ;
     endcase
-    if (restart) state_next = begin_state;
+    // A restart of the search passes through SETTLE, because vtune may sit at a rail and
+    // the preset's 45 kohm takes several 1.85 us poles to bring it back before a count.
+    if (restart) begin
+      if (begin_state == SEARCH) state_next = SETTLE;
+      else                       state_next = begin_state;
+    end
     if (!enable) state_next = IDLE;
   end
 

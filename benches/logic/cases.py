@@ -110,9 +110,12 @@ async def calibration_fails(dut):
     bench.check("failed state", state_of(status) == FAILED, f"state {state_of(status)}")
     bench.check("search failed flag", status & SEARCH_FAILED, f"status {status:#06x}")
     bench.check("never locked", not ever_locked)
-    await bench.run(WINDOW)
-    bench.check("loop open", int(dut.pre.value) == 1 and abs(bench.plant.filter.vtune - 0.9) < 1e-6,
-                f"pre {int(dut.pre.value)}, vtune {bench.plant.filter.vtune:.3f} V")
+    # The preset brings vtune back from the rail ACQUIRE left it at through its 1.85 us pole,
+    # so twelve windows (about 20 poles) pass before it is compared with vdd/2.
+    await bench.run(12 * WINDOW)
+    preset = bench.plant.parameters.vtune_preset
+    bench.check("loop open", int(dut.pre.value) == 1 and abs(bench.plant.filter.vtune - preset) < 1e-3,
+                f"pre {int(dut.pre.value)}, vtune {bench.plant.filter.vtune:.4f} V against the preset {preset:.4f} V")
     bench.finish()
 
 
