@@ -65,7 +65,7 @@ Lock below means STATUS lock with the sequencer in TRACK, and "lock held" means 
 | Case | What it does | Checks |
 |---|---|---|
 | cold_2401, cold_2440, cold_2479, cold_2480, cold_2483 | reset, CHANNEL written, CTRL enable and LMS enable; settling, band search and acquisition | lock within 3200 cycles (40 µs) of enable, lock held, frequency, vtune, the band found within 22 MHz of the channel at 0.9 V |
-| calibration_fails | as a cold start at 2440 MHz with band 0 at 2350 MHz, so no band reaches the channel even with vtune at vdd (2422 MHz) | state FAILED, STATUS band search failed, lock never set, pre high and vtune held at 0.9 V a window later |
+| calibration_fails | as a cold start at 2440 MHz with band 0 at 2350 MHz, so no band reaches the channel even with vtune at vdd (2422 MHz) | state FAILED, STATUS band search failed, lock never set, pre high and vtune within 1 mV of the preset (vdd/2) twelve windows later |
 | lms_2401, lms_2479, lms_2481 (high, low) | warm start with DTC_GAIN 20 % above or below the true gain, LMS on; the high cases use the fast loop (92 MHz/V, 0.5 pF) and a +5 ps arbiter | DTC_GAIN read every 1024 cycles, the last four within 0.3 % of the true gain (at most 32 reads), skew under 1 ps rms over the last window, lock |
 | offset_2401_plus5ps, offset_2440_minus5ps, offset_2479_plus5ps, offset_2480_minus5ps, each with _tt, _ss and _ff | warm start with the arbiter offset at ±5 ps and the bleed LSB of that corner, 44 windows | sign mean 0.3 to 0.7 over 1024 cycles, the bleed code in COUNT within 2.5 codes of the code that balances the pump at that offset, mean skew within 1.5 ps of the offset, skew under 1 ps rms (the residual after the DTC), the offset loop's tone at most −50 dBc, offset limit clear, lock without loss |
 | lock_detect_delays | warm start at 2401 MHz with the delays above | lock within four windows, then no loss of lock over 16 windows |
@@ -108,7 +108,7 @@ The first row ran the bench, the plant and the logic of commit 7db5d4a (the plan
 | bench with sync_rising, dc19793 | 36 | 2 (lock_detect_straddle: lock, no loss of lock) | 0 | −61.2 | 142.3 |
 | offset cases on the earlier logic, dc19793 | 12 | 21 (tone in all 12, residual in 9) | 0 | −36.1 | 76.7 |
 
-calibration_fails misses its loop-open check at 7db5d4a, which still asks for vtune within 1 µV of 0.9 V a window after FAILED. In ACQUIRE the pump rails vtune at 1.8 V. After FAILED the preset brings it back with its 1.85 µs pole (1.342, 1.187, 1.086 and 1.021 V at 64-cycle steps, a ratio of 0.649 a step against exp(−0.8 µs / 1.85 µs) = 0.649), so it reads 1.012 V at the check, with pre high. The logic does what it should here, and the check describes the ideal hold that the circuit does not have. It stays as a listed miss until the check is restated for the drawn preset.
+At 7db5d4a calibration_fails missed its loop-open check, which still asked for vtune within 1 µV of 0.9 V a window after FAILED. In ACQUIRE the pump rails vtune at 1.8 V, and after FAILED the preset brings it back with its 1.85 µs pole (1.342, 1.187, 1.086 and 1.021 V at 64-cycle steps, a ratio of 0.649 a step against exp(−0.8 µs / 1.85 µs) = 0.649), so it read 1.012 V at the check, with pre high. The check described the ideal hold that the circuit does not have. It now waits twelve windows (about 20 poles) and asks for pre high and vtune within 1 mV of vdd/2. The same run showed that a restart went straight to SEARCH, whose first count began 0.8 µs after pre rose, with vtune still up to 0.44 V off the preset. A restart of the search now passes through SETTLE (480 cycles, 3.2 poles). With both changes the bench at commit be8bbc3 gave 36 cases, 0 failures, 0 unknown outputs, offset_tone_dbc −61.16 and 190.6 CPU-seconds (one core).
 
 Every other figure of the 7db5d4a run equals that of the dc19793 run. The warm starts never raise pre, and the cold starts preset with bleed code 16, so the band search still counts at 0.9 V. In the clean run at 7db5d4a the cold starts locked 2880 cycles (2401, 2440 and 2479 MHz) and 2624 cycles (2480 and 2483 MHz) after enable, 36.0 µs at most, with the band found 1 to 11 MHz from the channel at 0.9 V. The LMS came within 0.3 % after 5120 to 7168 cycles from 20 % low and after 8192 to 12,288 cycles from 20 % high (the cases with the +5 ps arbiter, where the offset loop must follow the residue pattern), leaving 0.38 to 0.47 ps rms at the PFD. These figures come from the plant at its tt values, and every seed is fixed.
 
@@ -131,5 +131,4 @@ Every offset case held the mean skew within 0.09 ps of the arbiter's offset and 
 
 - The clock-tree and div path delays are estimates. They should be replaced by the routed logic's clock insertion delay from the flow and by the counters' and DTC's delays from the transistor run.
 - The plant takes the pump's mismatch as one fixed charge a cycle and does not follow its dependence on vtune that the pump bench shows (−2.6 fC at 0.4 V, +0.7 fC at vdd − 0.4 V at tt).
-- The loop-open check of calibration_fails still asks for the ideal hold. It should ask for pre high and vtune returning to vdd/2 at the preset's pole, or for vtune within a few millivolts of it after about ten time constants (19 µs).
-- A restart goes straight to SEARCH, whose first trial starts counting 64 cycles (0.8 µs) after pre rises. vtune left at a rail is then still 0.44 V off the preset, about 35 MHz at 80 MHz/V. No case runs a restart from a rail yet.
+- No case runs a restart of the search from vtune at a rail, which now passes through SETTLE.
