@@ -169,3 +169,27 @@ The model's fractional spur was run by no signoff bench, because two of its inpu
 ## Whole CI run over its time budget
 
 The clean-clone CI run of ec4ca0f took 47.5 minutes and 265 CPU-minutes on 8 cores, against the plan's 35 minutes and 200 CPU-minutes. The loop bench took 147 of them. Its two transistor-level runs take 18 to 20 CPU-minutes each at a corner when the machine is otherwise quiet, but 23 to 27 when every core is busy, as it is under signoff. The dtc bench took 58, because the fractional spur needs the whole vco band table, the dtc delay curve and the pump's charge curve at each corner and at each of the five mismatch samples. The vco deck alone runs in 17 of the run's jobs (blocks, its planted fault, loop and dtc). Cutting the settling run from 224 to 192 cycles, which the wider bandwidth of the two-group oscillator settles in (6.6 kHz at ss against 20), took 14 CPU-minutes off the three settling runs against the CI run of deb338b; the whole run came out 21 CPU-minutes shorter. A cheaper vco deck for the benches that need only part of its table is the next step. Open.
+
+## Start offset read through the residue pattern
+
+The transistor run read its start offset from a line through the PFD errors of cycles 0 to 3, whose residues are 0, 0, 40 and 0 at 2440 MHz, so any error of the DTC that depends on the residue entered the slope (each picosecond at residue 40 moved it by about 20 kHz). The run now reads the offset from the tank's own rising zero crossings over cycles 0 to 3, as the mean frequency less the channel. On the first core (transistor runs of 621bb9f, outside CI) the crossings gave +100.5, +246.5 and +173.8 kHz at tt, ss and ff where the old line gave +56.1, +195.3 and +122.1 kHz. The oscillator is not steady over those cycles: at tt it ran 61, 83, 116 and 136 kHz off in successive cycles while vreg sagged after its release, which the first core's -367 MHz/V of pushing turns into frequency.
+
+## Residual after cancellation fitted through the step
+
+The transistor run fitted a + b·n + c·r(n) over the ten cycles that hold the 100 ps reference step, so part of the step went into the residue term c. It read -14.9 ps at tt with the step late and +18.0 ps with the step early. The errors are now fitted with four of the model's own responses (an initial time error, a start offset, the reference's jump and the loop's correction after the step), each with a free amplitude, together with c·r(n)/80. The residual at residue 40 is then +1.4, -0.1 and +1.9 ps at tt, ss and ff in both step directions, and the DTC's own delay from divider edge to DTC edge agrees within 0.2 ps (transistor runs of 0324af0 and 621bb9f, outside CI).
+
+## Pump ran through the preset and band search
+
+The logic's pre only closed the filter's 90 kΩ/90 kΩ preset onto vtune. The PFD had no hold, so with the divider 164 kHz off the reference the pump averaged about Icp/2 into the 45 kΩ source and vtune went from the 0.904 V preset to 1.75 V within 22 ns (search-hold bench on a copy with the hold tied low, tt). Every band-search trial would have counted its band at a rail. The PFD's reset driver is now a nor2_2 of the delayed reset and hold, driven by the buffered pre, so both flops stay cleared and the pump stays on dump while pre is high. Held, vtune moves 1 to 3 µV over 1 µs at every corner (search-hold bench, deed7a0). The reset pulse moved by at most 3 ps and the reference spur by under 3 dB. The model's cold start and the logic bench's plant assumed a pump stopped while pre was high and an ideal 0.9 V hold. They now hold the PFD, bring vtune in through the 45 kΩ preset at vdd/2 and start the PFD from reset when pre falls (28.8 to 29.8 µs of cold start on the committed case files).
+
+## Failed calibration's check and the restart assumed an ideal preset
+
+With the drawn preset in the logic bench's plant, calibration_fails missed its loop-open check (vtune 1.012 V a window after FAILED), because vtune comes back from the rail that ACQUIRE left it at through the preset's 1.85 µs pole. The same trace showed that a restart of the search went straight to SEARCH and began its first count 0.8 µs after pre rose, with vtune up to 0.44 V (about 35 MHz) off the preset. A restart of the search now passes through SETTLE (480 cycles, 3.2 poles), and the check asks for vtune within 1 mV of vdd/2 twelve windows after FAILED (logic bench at be8bbc3: 36 cases, no failure).
+
+## Offset loop hopped whole bleed codes
+
+The logic bench's plant took 9.3 nA a bleed code, while the pump bench gives 27.0, 23.3 and 31.5 nA at tt, ss and ff, 1.3 ps of lock point a code. At an integer channel the sign keeps one value through a whole 256-cycle window, so with a reset shift of 2 the offset loop hopped between two codes two apart, a 156 kHz tone of about -38 dBc inside the loop bandwidth, above the -40 dBc fractional spur row (dtc bench logs of dc19793 at the old shift, and the logic bench's offset cases on the old logic). The spur model had used an exact continuous bleed and skipped the integer channels. The bleed word now carries four fractional bits, which a first-order noise shaper turns into the code sent each cycle, and the reset shift is 5, so a window moves the lock point by about 0.33 ps and the dither sits at 5 MHz and above. The spur model runs the integer code, its window update and the shaper at every channel, integer ones included, with the pump bench's LSB, and prints the offset loop's tone: -58.1, -57.9 and -58.2 dBc at tt, ss and ff (dtc bench, dc19793).
+
+## Step response looked asymmetric
+
+At tt the reference 100 ps late corrected 25.8 ps over five cycles and 100 ps early 37.5 ps, with model_error_pct 10.1 % against 2.0 %. Taken as half the difference of each late and early pair, the response to the step is symmetric: charge, cp, vtune and the widths at the pump's switch gates change sign and keep their size within a few percent (UP less DN width +104.4 ps early, -104.0 ps late at tt). Half the sum falls by 5.8, 8.1 and 8.4 ps from cycle 4 to cycle 9 at tt, ss and ff, and runs without a step follow it within 0.34 ps, so it is the run's own drift. Most of it is the first core speeding up as vreg sags after its release, and the rest is the residue pattern. The drift adds to the early correction and subtracts from the late one. The model also over-corrects by about 11 % in both directions, because the pump gives 3 to 8 % less charge than Icp times the step, that charge moves vtune 6 to 9 % less than the model's capacitances predict, and the oscillator's gain in the loop is 2 to 12 % below its tuning curve (transistor runs of 0324af0 and 621bb9f, outside CI). No circuit is at fault. The drift belongs to the oscillator's pushing and the LDO's start, and the model's pump charge and capacitances are open.
