@@ -13,7 +13,7 @@ import numpy as np
 
 from benches import measure, rundeck
 from benches.measure import MeasureError
-from model import step
+from model import bands, loop_gain, step
 from model.figures import ModelInputError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -26,6 +26,9 @@ CODE_BITS = 10
 TRIM_CODE = 4
 BLEED_ZERO = 16
 SETTLE_CYCLES = 192
+# Between the edges the settling run's step is bounded only by this; within 0.17 ps of 0.1 ns
+# over 32 cycles at tt with 10 % fewer steps, and 0.39 ps over a whole run at ss.
+SETTLE_MAX_STEP = 0.4e-9
 TRANSISTOR_CYCLES = 10
 STEP_CYCLE = 4
 STEPS_PER_CYCLE = 100
@@ -246,7 +249,7 @@ def settle_deck(fit, gain, vdd, cycles, phase0, start_vtune):
         f".ic v(xcore.xpfd.resetb)=0 v(xcore.cp)={start_vtune} v(xcore.xfilter.mid)={start_vtune} v(vtune)={start_vtune} "
         f"v(xosc.x)={phase0:.6e}",
         ".options trtol=1 reltol=1e-4 klu",
-        f".tran 0.1n {cycles * T_REF:.6e}",
+        f".tran 0.1n {cycles * T_REF:.6e} 0 {SETTLE_MAX_STEP:.1e}",
         ".control",
         "set num_threads=1",
         "save v(refclk) v(xcore.dtcout) v(vtune)",
@@ -858,11 +861,29 @@ def analyse_transistor(rundir, outputs, vdd, expected_reference, held, step_cycl
 
 # block benches
 
-def run_decks(decks, corner, workdir, core):
+def stage_started(name):
+    print(f"{time.strftime('%H:%M:%S')} {name}: started", flush=True)
+
+
+def stage_ended(name, cpu, began):
+    print(f"{time.strftime('%H:%M:%S')} {name}: ended, {cpu:.0f} CPU-s, {time.time() - began:.0f} s", flush=True)
+
+
+def run_decks(decks, corner, workdir, core, progress=False):
     """Each deck in its own folder, as many side by side as the bench has cores; figures and CPU seconds."""
+
+    def one(name, deck):
+        began = time.time()
+        if progress:
+            stage_started(f"{name} deck")
+        outcome = rundeck.run(deck, workdir / name, corner, core)
+        if progress:
+            stage_ended(f"{name} deck", outcome[2], began)
+        return outcome
+
     results, spent = {}, {}
     with concurrent.futures.ThreadPoolExecutor(max_workers=min(len(decks), rundeck.cores())) as pool:
-        jobs = {name: pool.submit(rundeck.run, deck, workdir / name, corner, core) for name, deck in decks.items()}
+        jobs = {name: pool.submit(one, name, deck) for name, deck in decks.items()}
         for name, job in jobs.items():
             code, log, seconds = job.result()
             text = log.read_text()
@@ -873,11 +894,70 @@ def run_decks(decks, corner, workdir, core):
     return results, spent
 
 
+# The loop needs the vco bench's lock band only, so its vco deck runs the bands around the one
+# that locks at every corner. When the nearest of them lies at the edge of that set, the band
+# nearest the channel may lie outside it, and the deck runs again with every band.
+LOCK_BANDS = (7, 8, 9)
+ALL_BANDS = tuple(range(16))
+# figures of the whole band set, which a narrowed deck prints from a partial table
+BAND_SET_FIGURES = ("band_low_mhz", "band_high_mhz", "band_overlap_mhz", "ivreg_ma",
+                    "varactor_vgw_max_v", "varactor_vgw_min_v")
+
+
+def band_line(bands_run):
+    return "foreach band " + " ".join(str(band) for band in bands_run) + "\n"
+
+
+def vco_deck(folder, bands_run=LOCK_BANDS):
+    """A copy of the vco bench that runs only the given bands."""
+    text = (ROOT / "benches/vco.sp").read_text()
+    if text.count(band_line(ALL_BANDS)) != 1:
+        raise BenchError("the vco deck has changed: its band loop is not found once")
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "vco.sp").write_text(text.replace(band_line(ALL_BANDS), band_line(bands_run)))
+    return folder / "vco.sp"
+
+
+def lock_band_inside(vco, bands_run=LOCK_BANDS):
+    """Whether the lock band of a narrowed deck is surely the nearest of all sixteen.
+
+    The frequency at 0.9 V falls with the band code, so its distance from the channel
+    falls and then rises, and a nearest band with a run band on either side is the nearest
+    of all.
+    """
+    if "lock_band" not in vco:
+        raise BenchError("the vco bench printed no lock_band")
+    band = int(vco["lock_band"])
+    if band not in bands_run:
+        raise BenchError(f"the vco bench locked band {band}, which it did not run")
+    return all(neighbour in bands_run for neighbour in (band - 1, band + 1) if neighbour in ALL_BANDS)
+
+
 def block_benches(corner, workdir, core):
-    """vco, dtc, filter and pump current at the corner."""
-    names = ["vco", "dtc", "loop_filter", "pump_current"]
-    results, spent = run_decks({name: ROOT / f"benches/{name}.sp" for name in names}, corner, workdir, core)
-    return results, sum(spent.values())
+    """vco (lock band and its neighbours), dtc, filter and pump current at the corner."""
+    decks = {name: ROOT / f"benches/{name}.sp" for name in ["dtc", "loop_filter", "pump_current"]}
+    decks = {"vco": vco_deck(workdir / "vco_deck"), **decks}
+    results, spent = run_decks(decks, corner, workdir, core, progress=True)
+    if not lock_band_inside(results["vco"]):
+        print(f"lock band {int(results['vco']['lock_band'])} at the edge of bands "
+              f"{LOCK_BANDS[0]} to {LOCK_BANDS[-1]}: the vco deck runs again with every band", flush=True)
+        again, seconds = run_decks({"vco": vco_deck(workdir / "vco_all", ALL_BANDS)}, corner,
+                                   workdir / "all_bands", core, progress=True)
+        results["vco"] = again["vco"]
+        spent["vco_all"] = seconds["vco"]
+    else:
+        results["vco"] = {key: value for key, value in results["vco"].items() if key not in BAND_SET_FIGURES}
+    return results, spent
+
+
+def model_error_pct(values, errors, offset):
+    """The model's comparison in the lock band, which is every band it reads."""
+    band = int(values["lock_band"])
+    own = {f"f_b0_v{m.group(1)}": value for key, value in values.items()
+           for m in [re.match(rf"f_b{band}_v(\d+)$", key)] if m}
+    table = {band: bands.tuning_table(own)[0]}
+    loop = loop_gain.loop_at(values, table, band, CHANNEL_MHZ)[0]
+    return step.model_error_pct(loop, errors, STEP_CYCLE, PHASE_STEP, offset)
 
 
 def report_settle(result):
@@ -929,11 +1009,17 @@ def main(argv=None):
         raise SystemExit(f"{library} is missing: run make cosim")
 
     started = time.time()
-    blocks, cpu_blocks = block_benches(corner, workdir / "blocks", args.core)
+    stage_started("block decks")
+    blocks, spent_blocks = block_benches(corner, workdir / "blocks", args.core)
+    cpu_blocks = sum(spent_blocks.values())
+    stage_ended("block decks", cpu_blocks, started)
     vco, dtc = blocks["vco"], blocks["dtc"]
     if "lsb_ps" not in dtc:
         raise BenchError("the dtc bench printed no lsb_ps")
+    began = time.time()
+    stage_started("LDO start")
     start, fit, cpu_ldo = ldo_start(vco, vdd, corner, workdir, args.core, args.steps)
+    stage_ended("LDO start", cpu_ldo, began)
     vreg, gate, _ = start
     behavioural_fit = oscillator_fit(vco, vdd, vreg, steps=None)
     gain = gain_register(dtc["lsb_ps"] * 1e-12)
@@ -941,24 +1027,37 @@ def main(argv=None):
           f"gain {fit['gain'] / 1e6:.1f} MHz/V, vtune load {fit['cvt'] * 1e15:.0f} fF, "
           f"pushing {vco['pushing_mhz_per_v']:.0f} MHz/V, vreg {vreg:.5f} V, LDO gate {gate:.5f} V, "
           f"DTC LSB {dtc['lsb_ps']:.3f} ps, gain register {gain} ({gain / 256:.3f})")
-    print(f"cpu_blocks_s = {cpu_blocks + cpu_ldo:.0f}")
+    for name, seconds in spent_blocks.items():
+        print(f"cpu_{name}_s = {seconds:.0f}")
+    print(f"cpu_ldo_s = {cpu_ldo:.0f}")
+    print(f"cpu_blocks_s = {cpu_blocks + cpu_ldo:.0f}", flush=True)
 
     if args.full:
         cycles = args.cycles or 160
+        began = time.time()
+        stage_started("full transistor run")
         result = transistor_run(fit, gain, vdd, corner, workdir, args.core, library, start,
                                 cycles=cycles, step_cycle=cycles, initial_error=PHASE_STEP,
                                 steps=args.steps, name="transistor_full")
+        stage_ended("full transistor run", result["cpu"], began)
         report_transistor(result)
         print(f"settle_khz = {measure.settle_khz(result['errors'], T_REF, CHANNEL_MHZ * 1e6):.3f}")
         print(f"cpu_full_s = {result['cpu']:.0f}")
         return 0
 
+    def staged(name, run, *run_args, **run_kwargs):
+        began = time.time()
+        stage_started(name)
+        outcome = run(*run_args, **run_kwargs)
+        stage_ended(name, outcome["cpu"], began)
+        return outcome
+
     # the settling run and the transistor run, side by side where the bench has two cores
     with concurrent.futures.ThreadPoolExecutor(max_workers=min(2, rundeck.cores())) as pool:
-        settle_job = pool.submit(settling_run, behavioural_fit, gain / 256, vdd, corner, workdir, args.core,
-                                 args.cycles or SETTLE_CYCLES)
-        transistor_job = pool.submit(transistor_run, fit, gain, vdd, corner, workdir, args.core, library,
-                                     start, steps=args.steps)
+        settle_job = pool.submit(staged, "settling run", settling_run, behavioural_fit, gain / 256, vdd, corner,
+                                 workdir, args.core, args.cycles or SETTLE_CYCLES)
+        transistor_job = pool.submit(staged, "transistor run", transistor_run, fit, gain, vdd, corner, workdir,
+                                     args.core, library, start, steps=args.steps)
         settle = settle_job.result()
         result = transistor_job.result()
 
@@ -981,8 +1080,9 @@ def main(argv=None):
     values = dict(vco, vdd=vdd, lock_band=fit["band"])
     for name in ("loop_filter", "pump_current"):
         values.update(blocks[name])
+    model_started = time.process_time()
     try:
-        error_pct = step.compare(values, result["errors"], STEP_CYCLE, PHASE_STEP, result["offset"], CHANNEL_MHZ)
+        error_pct = model_error_pct(values, result["errors"], result["offset"])
     except ModelInputError as error:
         raise BenchError(f"the model cannot judge the run: {error}") from None
     print(f"model_error_pct = {error_pct:.2f}")
@@ -990,7 +1090,8 @@ def main(argv=None):
     print(f"sign_errors = {result['sign_errors']}")
     print(f"power_mw = {result['power'] * 1e3:.3f}")
     print(f"cpu_transistor_s = {result['cpu']:.0f}")
-    total = cpu_blocks + cpu_ldo + settle["cpu"] + result["cpu"]
+    print(f"cpu_model_s = {time.process_time() - model_started:.1f}")
+    total = cpu_blocks + cpu_ldo + settle["cpu"] + result["cpu"] + time.process_time()
     print(f"cpu_total_s = {total:.0f}")
     print(f"wall_s = {time.time() - started:.0f}")
     return 0

@@ -232,3 +232,109 @@ def test_control_script_errors_fail_a_deck_and_a_recovered_newton_error_does_not
     assert loop.FATAL.search("Error: RHS \"$&x\" invalid")
     assert loop.FATAL.search("Error(parse.c--checkvalid): charge: no such vector.")
     assert not loop.FATAL.search("Error: exp(800) overflows, result clipped")
+
+
+def test_vco_deck_runs_only_the_given_bands(tmp_path):
+    text = loop.vco_deck(tmp_path, (7, 8, 9)).read_text()
+    assert "foreach band 7 8 9\n" in text
+    assert "foreach band 0 1 2" not in text
+    original = (loop.ROOT / "benches/vco.sp").read_text()
+    assert text.replace("foreach band 7 8 9\n", loop.band_line(loop.ALL_BANDS)) == original
+
+
+def test_vco_deck_fails_when_its_band_loop_has_changed(tmp_path, monkeypatch):
+    (tmp_path / "benches").mkdir()
+    (tmp_path / "benches/vco.sp").write_text("* vco\nforeach band 0 1 2 3\n")
+    monkeypatch.setattr(loop, "ROOT", tmp_path)
+    with pytest.raises(loop.BenchError):
+        loop.vco_deck(tmp_path / "run")
+
+
+@pytest.mark.parametrize("band, inside", [(8, True), (7, False), (9, False)])
+def test_lock_band_needs_a_run_band_on_either_side(band, inside):
+    assert loop.lock_band_inside({"lock_band": band}, (7, 8, 9)) is inside
+
+
+def test_lock_band_at_the_end_of_the_table_needs_one_neighbour():
+    assert loop.lock_band_inside({"lock_band": 0}, (0, 1, 2))
+    assert loop.lock_band_inside({"lock_band": 15}, (13, 14, 15))
+    assert not loop.lock_band_inside({"lock_band": 13}, (13, 14, 15))
+
+
+def test_lock_band_outside_the_run_or_missing_fails():
+    with pytest.raises(loop.BenchError):
+        loop.lock_band_inside({"lock_band": 3}, (7, 8, 9))
+    with pytest.raises(loop.BenchError):
+        loop.lock_band_inside({}, (7, 8, 9))
+
+
+def deck_results(lock_band):
+    vco = {"lock_band": lock_band, "band_low_mhz": 0.0, "band_overlap_mhz": -2376.7, "f_b8_v900": 2450.0}
+    return {"vco": vco, "dtc": {"lsb_ps": 0.75}, "loop_filter": {}, "pump_current": {}}
+
+
+def test_block_benches_drop_the_band_set_figures_of_a_narrowed_deck(tmp_path, monkeypatch):
+    runs = []
+
+    def fake(decks, corner, workdir, core, progress=False):
+        runs.append(sorted(decks))
+        return deck_results(8), {name: 1.0 for name in decks}
+
+    monkeypatch.setattr(loop, "run_decks", fake)
+    results, spent = loop.block_benches("tt", tmp_path, None)
+    assert runs == [["dtc", "loop_filter", "pump_current", "vco"]]
+    assert "band_low_mhz" not in results["vco"] and "band_overlap_mhz" not in results["vco"]
+    assert results["vco"]["f_b8_v900"] == 2450.0 and sum(spent.values()) == 4.0
+
+
+def test_block_benches_run_every_band_when_the_lock_band_is_at_the_edge(tmp_path, monkeypatch):
+    runs = []
+
+    def fake(decks, corner, workdir, core, progress=False):
+        runs.append((sorted(decks), decks["vco"].read_text() if "vco" in decks else ""))
+        return deck_results(9 if len(runs) == 1 else 10), {name: 2.0 for name in decks}
+
+    monkeypatch.setattr(loop, "run_decks", fake)
+    results, spent = loop.block_benches("tt", tmp_path, None)
+    assert len(runs) == 2 and loop.band_line(loop.ALL_BANDS) in runs[1][1]
+    assert results["vco"]["lock_band"] == 10 and "band_low_mhz" in results["vco"]
+    assert spent["vco_all"] == 2.0 and sum(spent.values()) == 10.0
+
+
+def model_case():
+    from model.figures import parse
+    return parse((loop.ROOT / "tests/cases/model/tt.txt").read_text())
+
+
+def test_model_error_in_the_lock_band_equals_the_full_table():
+    from model import step
+    values = model_case()
+    errors = step.SampledLoop(step.lock_loop(values)).errors(10, offset_hz=50e3, reference=step.reference_step(10))
+    errors = errors * 1.1 + 0.5e-12
+    full = step.compare(values, errors, offset_hz=50e3)
+    narrowed = {key: value for key, value in values.items()
+                if not key.startswith("f_b") or key.split("_")[1] in ("b7", "b8", "b9")}
+    assert full > 1
+    assert loop.model_error_pct(narrowed, errors, 50e3) == pytest.approx(full, rel=1e-9)
+
+
+def test_model_error_fails_without_the_lock_band_table():
+    from model.figures import ModelInputError
+    values = {key: value for key, value in model_case().items() if not key.startswith("f_b8_")}
+    with pytest.raises(ModelInputError):
+        loop.model_error_pct(values, np.zeros(10), 0.0)
+
+
+def test_stages_print_their_start_and_their_cpu(capsys):
+    loop.stage_started("settling run")
+    loop.stage_ended("settling run", 1153.4, 0.0)
+    lines = capsys.readouterr().out.splitlines()
+    assert lines[0].endswith("settling run: started")
+    assert "settling run: ended, 1153 CPU-s" in lines[1]
+
+
+def test_settling_run_bounds_its_step_between_edges():
+    fit = {"coefficients": np.array([2.44e9, 76e6, 0.0, 0.0]), "cvt": 0.6e-12}
+    lines = loop.settle_deck(fit, 6.8, 1.8, 3, 0.0, 0.9).splitlines()
+    assert [line for line in lines if line.startswith(".tran")] == [".tran 0.1n 3.750000e-08 0 4.0e-10"]
+    assert ".options trtol=1 reltol=1e-4 klu" in lines
