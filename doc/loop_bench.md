@@ -21,6 +21,33 @@ It prints, for each reference cycle, the PFD time error, the pump's net charge, 
 
 Every run prints its CPU time, and the bench prints the total.
 
+## Run time
+
+Under signoff the bench gets one core, so its stages run one after another and its CPU time is its wall time. A run prints a line as each stage starts and another as it ends, with the stage's CPU seconds and wall time, so a run of `make loop` can be followed from the terminal. The stages are the four block decks (vco, dtc, loop filter, pump current), the LDO start, the settling run and the transistor run. The CPU of each deck and stage is printed again with the figures, with the model's own and the total.
+
+A loop bench run at tt on one core (commit db29a52, on a machine whose other seven cores were busy with other runs) took 3539 CPU-seconds in 3635 s. On that machine the same vco deck took 74 CPU-seconds where it had taken 51 an hour before, so these figures read about 1.4 times those of a quiet machine.
+
+| Stage | CPU (s) | Bounded by |
+|---|---|---|
+| vco deck, bands 7 to 9 | 74 | seven transients of 35 ns at 7.4 ps |
+| dtc deck | 195 | one 608 ns transient at 10 ps, of which the LSB uses the first 440 ns |
+| loop filter and pump current decks | 17 | |
+| LDO start | 4 | three operating points |
+| settling run (two placement passes and 192 cycles) | 1597 | about 570 accepted steps a cycle at the truncation test |
+| transistor run (first pass and run) | 1644 | the truncation test at about 4 ps a step over 150 ns |
+
+The loop reads only the lock band from the vco bench, so its copy of the vco deck runs bands 7 to 9, the bands around band 8 in which every corner has locked so far. The band's frequency at 0.9 V falls with its code, so a nearest band with a run band on either side is the nearest of all sixteen. Should the nearest lie at the edge of the three, the deck runs again with every band. Each band is its own transient from its own operating point, so the three bands print the same figures as in the full deck (compared at tt), in about a quarter of its CPU. The figures of the whole band set (band_low_mhz and the like) are dropped, and the model's comparison reads the lock band's row alone, which is all it used from the full table.
+
+The settling run takes about 570 accepted steps a reference cycle, with a quarter of the attempted steps rejected. Nearly all of them fall in the 1.5 ns around the reference edge and the 1.5 ns around the divider edge and the code change, where the truncation test at trtol 1 sets steps of a few picoseconds. Over the other 9 ns of the cycle only the maximum step bounds it. A bound of 0.4 ns instead of 0.1 ns cut the accepted steps by 10 % (16,326 against 18,194 over 32 cycles at tt, with 6,550 against 6,443 rejected) and moved no cycle's error by more than 0.17 ps; the earlier comparison at ss over a whole run (Simulator notes) moved no cycle by more than 0.39 ps. The run now uses 0.4 ns. In the bench run above settle_khz read 1.06 kHz at tt, against 3.09 kHz in the clean-clone CI run of ec4ca0f at 0.1 ns. A shorter run would not hold: the same run's first 176 cycles give 4.0 kHz and its first 160 give 12.4 kHz at tt, and ss settles more slowly.
+
+The transistor run's steps are held by the truncation test, not by its 100 steps a cycle. Over the start-up from 13 to 20 ns, 50 steps a cycle took 8.7 CPU-seconds a simulated nanosecond against 9.5 at 100, so a coarser bound saves under a tenth and was not taken.
+
+These were tried and not taken:
+
+- The supply spur deck at 16 ps instead of 8 ps has 17,175 time points against 30,066, but the deviation read 116 kHz against 75 kHz (-44.7 against -48.5 dBc at tt).
+- `.option noopiter` in the pump deck: every operating point of that deck ends in dynamic gmin stepping, and skipping the direct Newton iteration gave the same figures in the same CPU.
+- `.options bypass=1` in the settling run cut the CPU of its three-cycle placement pass by about 18 % with the same steps, but moved the edge errors by up to 0.14 ps; it needs a comparison over whole runs at ss before it is used.
+
 ## Steps per cycle
 
 The transistor run takes 100 steps an oscillator cycle. The choice comes from one comparison at tt of 100 against 200 steps, which is recorded in the results of the README. The fit includes the trapezoidal rule's slowing of the tank at the run's own step (0.8 MHz at 100 steps), so the run starts at lock with either.
