@@ -263,3 +263,87 @@ fix in the design as it now stands.
        took 191 CPU-minutes in all, and that of ec4ca0f 265 (the dtc bench's spur alone adds about 45);
        no run on 2 cores is recorded.
      - Partly
+
+Logic and model
+---------------
+
+The logic, the model and the block benches were read by reviewers who had no part in them, with runs of
+their own on the loop bench in both step directions and on the logic bench's plant. They found six faults
+(K1 to K6) that every gate had let pass. The table gives each with the state of its fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 25 20 8
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Exists
+   * - K1
+     - The residual after cancellation was fitted as a + b·n + c·r(n) over cycles that hold the 100 ps
+       step, so the step leaked into c: -14.9 ps at tt with the step late and +18.0 ps with it early.
+     - Misleads design
+     - The errors are fitted with four of the model's own responses (initial error, start offset, the
+       reference's jump, the correction after the step) and c·r(n)/80 together.
+     - Pytest: a step response with no residue term reads under 0.1 ps, and 10 ps·r/80 reads
+       10 ± 0.2 ps in both residue orders. The transistor runs of 0324af0 and 621bb9f give +1.4, -0.1 and
+       +1.9 ps at tt, ss and ff in both directions, and the DTC's own delay agrees within 0.2 ps.
+     - Yes
+   * - K2
+     - The start offset was a line through the PFD errors of cycles 0 to 3, whose residue pattern
+       (0, 0, 40, 0) entered the slope.
+     - start_offset and model_agreement unreliable
+     - The offset is read from the tank's rising crossings over cycles 0 to 3, as the mean frequency
+       less the channel, and the model takes that offset.
+     - Pytest: a tank 60 kHz off reads 60 ± 2 kHz, and a residue pattern in the PFD errors does not enter
+       it. On the first core the tank read +100.5, +246.5 and +173.8 kHz where the line read +56.1,
+       +195.3 and +122.1 kHz (transistor runs of 621bb9f), so start_offset is open at every corner with
+       that core.
+     - Yes
+   * - K3
+     - pre only closed the 45 kΩ preset, and the PFD and pump ran through SETTLE, SEARCH and FAILED, so
+       vtune railed in about 20 ns and every trial counted its band at a rail. The model and the plant
+       assumed a stopped pump and an ideal hold.
+     - Breaks cold start in the product
+     - The PFD's reset driver takes hold from the buffered pre. The model's cold start and the plant hold
+       the PFD, bring vtune in through the 45 kΩ preset at vdd/2 and start the PFD from reset. A restart of
+       the search passes through SETTLE so vtune is back at the preset before the first count.
+     - search_hold, a row of the project's own at every corner (at most 10 mV): 0.0014, 0.0010 and
+       0.0027 mV at tt, ss and ff (bench of deed7a0), 849 mV on a copy without the hold. The logic bench's
+       plant pytests, its 36 cases at be8bbc3, and the model's cold start (28.8 to 29.8 µs on the case
+       files).
+     - Yes
+   * - K4
+     - The plant took 9.3 nA a bleed code against 23 to 32 nA in the pump bench. With whole codes and a
+       shift of 2 the offset loop hopped two codes at integer channels, a 156 kHz tone near -38 dBc, and
+       the spur model skipped the integer channels with a continuous bleed.
+     - Breaks fractional_spur
+     - A first-order noise shaper dithers a bleed word with four fractional bits onto the pump, with a
+       reset shift of 5. The plant and the spur model take the pump current deck's LSB at the corner, and
+       the spur model runs the integer code and its window update at all 84 channels.
+     - offset_tone, a row of the project's own (dtc.offset_tone_dbc, at most -50 dBc): -58.1, -57.9 and
+       -58.2 dBc at tt, ss and ff (dtc bench, dc19793). The logic bench's offset cases on the measured LSB
+       print their tone (-61 to -80 dBc).
+     - Yes
+   * - K5
+     - The first core does not start at ss, -40 °C, 1.71 V and draws 4.01 mA at ff, 85 °C, 1.71 V, and no
+       gate saw it.
+     - A loop that does not start cold
+     - The current-biased core with three AC-coupled varactor groups, and a start bench with rows of the
+       project's own at temp -40 and 85 °C and 1.71 V at every corner.
+     - vco_start_gain (at least 2) and vco_current (at most 3.5 mA): 2.13 to 3.27 and 2.01 to 3.09 mA
+       over the six cases with the new core, 0.59 (no start) at ss, -40 °C with the first core (start
+       bench, 275bbe3 and 781054d).
+     - Yes
+   * - K6
+     - At tt the step late corrects 25.8 ps over five cycles and early 37.5 ps, with model_error_pct
+       10.1 % against 2.0 %.
+     - model_agreement judged one way only
+     - None in a circuit: half the difference of each pair is symmetric within a few percent. Half the
+       sum is the run's own drift (5.8 to 8.4 ps over cycles 4 to 9), mostly the first core's pushing as
+       vreg sags after release, and the model over-corrects by about 11 % in both directions.
+     - The early-step runs at tt, ss and ff of 0324af0, recorded in the loop bench notes. The model's pump
+       charge and vtune capacitances against the transistor run are still open.
+     - Partly
