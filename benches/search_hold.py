@@ -4,11 +4,28 @@ import sys
 from pathlib import Path
 
 from benches import rundeck
+from benches.loop import FATAL
 from benches.pump_spur import read_figures
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches/search_hold.sp"
 FIGURES = ("vtune_preset_v", "vtune_move_mv", "release_state_v", "release_up_delay_ps", "release_dn_delay_ps")
+
+
+class HoldError(Exception):
+    pass
+
+
+def deck_figures(text):
+    """The deck's figures; a control-script slip or a missing figure fails."""
+    slip = FATAL.search(text)
+    if slip:
+        raise HoldError(f"search_hold deck failed: {slip.group(0)}")
+    figures = read_figures(text)
+    missing = [name for name in FIGURES if name not in figures]
+    if missing:
+        raise HoldError(f"search_hold deck printed no {', '.join(missing)}")
+    return figures
 
 
 def main(argv=None):
@@ -23,11 +40,11 @@ def main(argv=None):
         sys.stdout.write(text)
         print(f"search_hold deck failed with exit code {code}", file=sys.stderr)
         return 1
-    figures = read_figures(text)
-    missing = [name for name in FIGURES if name not in figures]
-    if missing:
+    try:
+        figures = deck_figures(text)
+    except HoldError as error:
         sys.stdout.write(text)
-        print(f"search_hold deck printed no {', '.join(missing)}", file=sys.stderr)
+        print(error, file=sys.stderr)
         return 1
 
     for name in FIGURES:
