@@ -32,6 +32,9 @@ BLEED_FIGURES = [f"bleed_lsb_na_{level}" for level in ("lo", "mid", "hi")]
 # sample is run afterwards.
 SPUR_BANDS = tuple(range(4, 13))
 BAND_LOOP = re.compile(r"^foreach band 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15[ \t]*$", re.M)
+# The model reads no supply pushing, so the copy leaves out those two runs (about 7 % of the deck).
+PUSHING = re.compile(r"^\* lock band at 0\.9 V with vreg 50 mV.*?^echo \"vreg_v = \$vreg_nominal\"[ \t]*\n",
+                     re.M | re.S)
 # a deck that counts its own missed measures prints the count under one of these
 FAILURE_COUNTS = ("meas_failures", "failed_measures")
 
@@ -79,10 +82,13 @@ def spur_rows(values):
 
 
 def narrowed_vco(bands):
-    """The vco deck's text with its band loop narrowed to the given bands."""
+    """The vco deck's text with its band loop narrowed to the given bands and without its pushing runs."""
     text, count = BAND_LOOP.subn("foreach band " + " ".join(map(str, bands)), (ROOT / "benches/vco.sp").read_text())
     if count != 1:
         raise BenchError("benches/vco.sp has no band loop over 0 to 15 to narrow")
+    text, count = PUSHING.subn("", text)
+    if count != 1:
+        raise BenchError("benches/vco.sp has no supply pushing runs to leave out")
     return text
 
 

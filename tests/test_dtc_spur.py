@@ -142,7 +142,9 @@ def test_vco_deck_narrowed():
     text = dtc_spur.narrowed_vco([4, 5, 12])
     assert [line for line in text.splitlines() if line.startswith("foreach band")] == ["foreach band 4 5 12"]
     whole = (dtc_spur.ROOT / "benches/vco.sp").read_text()
-    assert text.replace("foreach band 4 5 12", "") == dtc_spur.BAND_LOOP.sub("", whole)
+    assert text.replace("foreach band 4 5 12", "") == dtc_spur.PUSHING.sub("", dtc_spur.BAND_LOOP.sub("", whole))
+    assert "pushing_mhz_per_v" not in text and "vreg_low" not in text
+    assert "foreach level 700 1100" in text and text.rstrip().endswith(".end")
 
 
 def test_vco_deck_without_its_band_loop_fails(monkeypatch, tmp_path):
@@ -151,6 +153,15 @@ def test_vco_deck_without_its_band_loop_fails(monkeypatch, tmp_path):
     (tmp_path / "benches/vco.sp").write_text(whole.replace("foreach band 0 1 2", "foreach band 0 2"))
     monkeypatch.setattr(dtc_spur, "ROOT", tmp_path)
     with pytest.raises(BenchError, match="band loop"):
+        dtc_spur.narrowed_vco([4])
+
+
+def test_vco_deck_without_its_pushing_runs_fails(monkeypatch, tmp_path):
+    (tmp_path / "benches").mkdir()
+    whole = (dtc_spur.ROOT / "benches/vco.sp").read_text()
+    (tmp_path / "benches/vco.sp").write_text(whole.replace("with vreg 50 mV", "with vreg 40 mV"))
+    monkeypatch.setattr(dtc_spur, "ROOT", tmp_path)
+    with pytest.raises(BenchError, match="pushing"):
         dtc_spur.narrowed_vco([4])
 
 
