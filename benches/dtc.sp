@@ -107,6 +107,9 @@ cwire out 0 5f $ estimated wire load
 .options method=trap
 .control
 set num_threads=1
+* Only the vectors the measures read are kept, which saves about a tenth of the run. A new
+* measure needs its vector added here.
+save div out vdd vdd_dtc vmeter#branch vdtc#branch
 tran 10p 608n
 
 let half = v(vdd)[0] / 2
