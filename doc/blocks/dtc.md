@@ -170,7 +170,7 @@ The CPU seconds of each deck in those runs:
 | ss | 183.3 | 179.5 | 125.6 | 17.5 | 0.6 | 3.9 | 513.0 |
 | ff | 187.2 | 155.5 | 111.5 | 21.4 | 0.6 | 2.2 | 481.5 |
 
-A tt run of the bench of the commit before dc19793, with only the bleed LSB added to the pump current deck, took 536.6 s on the same core, of which the whole 16-band vco deck took 226.5 s and the model 9.9 s. The narrowed deck and the model's batched run together saved about 110 s at tt. No second vco run was needed at any corner. The bench is still far from 2 CPU-minutes, because the dtc deck (168 to 187 s) and the charge deck (111 to 126 s) are run whole, and neither belongs to this bench to narrow.
+The bench's time goes almost all into ngspice's time points, and the step rather than the circuit sets their number. Run alone on one core at tt from commit 25b168d, the dtc deck took 184 s for 61,678 time points, none of them rejected, which is the 608 ns run at its 10 ps maximum step, and 71 % of that went into device loading. The charge deck took 95 s for 11,611 points, of which each skew's 4 ns run at its 2 ps step gave 2,020 and the bisection's six runs about 250 each. A coarser step moves the figures much further than their own noise. Perturbing every delay of the tt table by up to 0.01 ps, the spread of the repeated codes, moves frac_spur_dbc by up to 0.15 dB. A 100 ps maximum step with trtol=0.2 cut the dtc deck to 62 s but moved d0_ps by 0.93 ps, the bits by up to 0.23 ps and the spur from -47.66 to -46.37 dBc, and a 25 ps step with trtol=1 gave -38.6 dBc. A 5 ps step on the charge runs moved the charge by up to 0.22 fC and the spur by 0.35 dB. None of these is used. The bench now keeps only the six vectors that the dtc deck's measures read (164 s for the same 61,678 points), and its vco copy leaves out the supply pushing runs, which the model does not read (118 s alone at tt). Both leave every printed figure unchanged. Under `signoff sim` at commit 8fca26b a run took 451.9 s at tt, with every figure equal to that of the tt run of 25b168d, 431.6 s at ss and 504.5 s at ff. At ss and ff frac_spur_dbc and offset_tone_dbc match the runs of 25b168d. range_ps is 1087.56 ps at ss and 527.19 ps at ff, which the dtc deck of 25b168d also gives when run alone at ff. The CPU time of a deck depends heavily on what shares its core, since the unchanged charge deck took 76 s in the tt run of 25b168d and 132 s in that of 8fca26b. The bench therefore stays near 7 CPU-minutes a run. Reaching 2.5 would need fewer dtc edges or a shorter period, both of which change what the figures mean.
 
 The earlier rows below ran the bench before the offset loop was modelled, with the offset loop's bleed as an exact current and without the integer channels. Each is one run of the bench under `signoff sim`, with every deck of a run on one CPU core. The corner rows ran once with the oscillator of f57e8f6 (two varactor groups, the upper one biased from vdd) and once with its first varactor bias of 1cdb183, and the mismatch samples ran with the first cut only. The offset of the worst tone is 1 MHz in every run, and the limit is -40 dBc.
 
