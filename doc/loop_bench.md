@@ -4,7 +4,7 @@ The loop bench (`benches/loop.py`, run by `make loop CORNER=...` and by signoff 
 
 ## Runs
 
-First the vco and dtc benches, the loop filter deck and the pump current deck run at the corner, one ngspice each and in parallel. From the vco bench we take the band nearest 2440 MHz at 0.9 V, its tuning points from 0.7 to 1.1 V, the capacitance it presents on vtune, the static pushing, and the current it draws from vreg at each tuning point and its slope with vreg. The dtc bench gives the LSB, from which the DTC gain register is set to T_vco / 80 / LSB with 8 fractional bits.
+First the vco deck (the lock band and its neighbours), the dtc deck, the loop filter deck and the pump current deck run at the corner, one ngspice each, side by side only up to the cores the bench is given (one under signoff). From the vco bench we take the band nearest 2440 MHz at 0.9 V, its tuning points from 0.7 to 1.1 V, the capacitance it presents on vtune, the static pushing, and the current it draws from vreg at each tuning point and its slope with vreg. The dtc bench gives the LSB, from which the DTC gain register is set to T_vco / 80 / LSB with 8 fractional bits.
 
 An operating point of the bias block and the LDO, loaded by the oscillator's current at the lock voltage, gives vreg and the pass device's gate. The tuning points are corrected from the vco bench's 55 steps a cycle to the true frequency, moved to that vreg by the pushing, and fitted with a cubic, which gives the lock voltage. The lock voltage and vreg depend on each other, so this takes two passes of a deck that runs in about a second.
 
@@ -64,7 +64,7 @@ The transistor run takes 100 steps an oscillator cycle. The choice comes from on
 
 ## Simulator notes
 
-- The settling run keeps trtol 1 and a 0.1 ns maximum step. In one comparison at ss with the same oscillator fit, trtol 7 cut its CPU from 805 to 709 seconds but moved settle_khz from 8.5 to 1.4 kHz and single cycles by up to 3.1 ps; a 0.4 ns maximum step stayed within 0.39 ps of the 0.1 ns run and did not cost less in that comparison.
+- The settling run keeps trtol 1, with a 0.4 ns maximum step (Run time). In one comparison at ss with the same oscillator fit, trtol 7 cut its CPU from 805 to 709 seconds but moved settle_khz from 8.5 to 1.4 kHz and single cycles by up to 3.1 ps; a 0.4 ns maximum step stayed within 0.39 ps of the 0.1 ns run and did not cost less in that comparison.
 - rshunt corrupts the charge of the kit's varactor (the tank ran 3.5 % fast with 1e10), and KLU stops early without it and with a 1e14 ohm one, so the transistor run uses the default solver. It keeps a shunt of 1e14 ohm, because without one the operating point at ff meets a singular matrix at a varactor's inner node and falls back to a transient operating point that had not ended after 40 minutes. At 1e14 the oscillator bench moves by 0.01 MHz. The settling run, which has no varactor, keeps KLU.
 - A larger or shorter kick stops the default solver within the first nanoseconds too.
 - The transistor run sets chgtol to 1e-13 C. At the default 1e-14 C the charge truncation test of the devices' small capacitances held the step below the run's maximum: in the first 10 ns at ff, 3771 steps were kept and 1364 rejected, against 2539 kept and 176 rejected at 1e-13, with 57 % of the Newton iterations. The maximum step of 100 a cycle still bounds the tank's error, and the fit corrects for it. In one comparison at ff with the same first pass (a loop bench run with 1e-13 and the transistor run alone with the default, both on commit ffefc00's code), 1e-13 kept 39,700 time points against 60,700 and took 1095 CPU-seconds against 1930 (the default run shared the machine with a CI run, so its CPU reads high), with the same counts (0) and signs (0) and a residual of -16.70 against -16.92 ps. It also made the simulated oscillator slower by about 0.01 %: the start offset read +327 kHz against +552 kHz, and the error after the reference step, less the mean of the four cycles before it, differed by 3.7 ps in the first cycle and by 8.2 ps in the sixth, mostly the drift of that 225 kHz (1.15 ps a cycle). That is more than the 0.4 ps that 200 steps a cycle against 100 moved it; the run keeps 1e-13 for the time, and the model, which takes the start offset as an initial frequency error, is to judge it.
