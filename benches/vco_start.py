@@ -5,6 +5,7 @@ import sys
 from pathlib import Path
 
 from benches import rundeck
+from benches.loop import FATAL
 
 DECK = Path(__file__).resolve().parent / "vco_start.sp"
 FIGURE = re.compile(r"^\s*([a-z_][a-z_0-9]*) = (\S+)\s*$")
@@ -17,6 +18,9 @@ class StartError(Exception):
 
 def figures(text):
     """Figures the deck printed as name = number; a name printed twice keeps its last value."""
+    slip = FATAL.search(text)
+    if slip:
+        raise StartError(f"the deck failed: {slip.group(0)}")
     values = {}
     for line in text.splitlines():
         match = FIGURE.match(line)
