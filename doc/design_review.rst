@@ -207,7 +207,9 @@ fix in the design as it now stands.
      - Breaks the fractional residual at ss and ff
      - The dtc bench takes its current from the bias block.
      - Done. The old bench's source already followed the corner (17.22 and 23.77 uA against 17.23 and
-       23.79 uA), so the transistor run's -16 to -19 ps residual has another cause, still open.
+       23.79 uA). The residual that seemed to remain was the fit taking the reference step for a residue
+       term (K1). Fitted with the step as a term it is +1.4, -0.1 and +1.9 ps at residue 40 at tt, ss and
+       ff, and the DTC's own delay agrees within 0.2 ps.
      - Yes
    * - G8
      - The band table is measured 10 ns after a kick, off steady state.
@@ -221,9 +223,11 @@ fix in the design as it now stands.
      - No start at ss and -40 C; 4.05 mA at ff, 85 C and 1.71 V.
      - Breaks the crossings
      - Start-up gain of at least 2 and at most 3.5 mA everywhere.
-     - The reworked oscillator starts with a gain of 2.17 to 3.35 and draws at most 3.00 mA at tt, ss, ff
-       and both crossings (its vco bench, one run each); it is not in main, so the first cut's misses stand.
-     - No
+     - The start bench's rows vco_start_gain and vco_current (K5) gate it at temp -40 and 85 °C and 1.71 V
+       at every corner. The reworked core with three varactor groups gives 2.13 to 3.27 and at most 3.09 mA
+       there (start bench, 275bbe3); it is not in main, so the first core's misses stand on the pending
+       list (0.59 at ss, -40 °C and 4.08 mA at ff, 85 °C).
+     - Partly
    * - G10
      - The loop decks drive enable, band, trim and bleed, which the logic owns.
      - Hides logic faults
