@@ -1,0 +1,64 @@
+"""Oscillator start bench: start-up gain and running current from benches/vco_start.sp, with its CPU time."""
+import argparse
+import re
+import sys
+from pathlib import Path
+
+from benches import rundeck
+
+DECK = Path(__file__).resolve().parent / "vco_start.sp"
+FIGURE = re.compile(r"^\s*([a-z_][a-z_0-9]*) = (\S+)\s*$")
+NEEDED = ("start_gain", "start_band", "ivreg_ma", "running", "meas_failures")
+
+
+class StartError(Exception):
+    pass
+
+
+def figures(text):
+    """Figures the deck printed as name = number; a name printed twice keeps its last value."""
+    values = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            try:
+                values[match.group(1)] = float(match.group(2))
+            except ValueError:
+                raise StartError(f"figure {match.group(1)} is not a number: {match.group(2)!r}") from None
+    missing = [name for name in NEEDED if name not in values]
+    if missing:
+        raise StartError(f"the deck printed no {', '.join(missing)}")
+    if values["meas_failures"] != 0:
+        raise StartError(f"{values['meas_failures']:g} measures did not find their edges")
+    return values
+
+
+def main(argv=None):
+    parser = rundeck.bench_arguments(argparse.ArgumentParser(description=__doc__))
+    parser.add_argument("--temp", type=float, help="temperature of a crossing, outside signoff")
+    parser.add_argument("--vdd", type=float, help="supply of a crossing, outside signoff")
+    args = parser.parse_args(argv)
+    corner, workdir = rundeck.bench_place(args, "vco_start")
+    rundir = rundeck.prepare(workdir, corner)
+    if not args.signoff and (args.temp is not None or args.vdd is not None):
+        header = rundeck.kit_header(corner, temp=args.temp, vdd=args.vdd)
+        (rundir / "header.spice").write_text(header + f".include {rundeck.KIT_CELLS}\n")
+
+    code, log, cpu = rundeck.run(DECK, rundir, core=args.core, prepared=True)
+    text = log.read_text()
+    if code != 0:
+        print(f"cpu_s = {cpu:.1f}")
+        raise StartError(f"ngspice exited with {code}, see {log}")
+    values = figures(text)
+    for name, value in values.items():
+        print(f"{name} = {value:.6g}")
+    print(f"cpu_s = {cpu:.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except StartError as error:
+        print(f"vco start bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
