@@ -77,7 +77,7 @@ ikick outp outn pulse(0 1m 0.1n 20p 20p 100p 1)
 * swinging gate's mean also sits above or below the level it starts at, by about 10 mV at
 * the pfet gates, which is worth about 1.8 MHz once it has settled. So the pfet and varactor
 * gates start that far from their bias, where they swing about their bias at once, and the
-* bias nodes are held at their own levels so that the start does not drag them. Two
+* bias nodes are held at their own levels so that the start does not drag them. Three
 * calibration runs of band 8 at 0.9 V measure all of these.
 .param cm_run=0.45 ptail_run=0.9 pgate_start=0.4 var_a_start=0.6 var_c_start=1.2 var_b_start=1.66
 .param pgate_bias=0.4 bias_a=0.6 bias_b=1.66
