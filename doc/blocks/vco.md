@@ -210,9 +210,27 @@ The first core (complementary lvt pair of 400 um devices on a resistor tail, two
 | vtune load in the lock band at tt, ss, ff (fF) | 1165, 998, 1329 | 1161, 1032, 1277 |
 | supply_spur_dbc at tt, ss, ff | -48.5, -46.5, -47.8 | -58.1, -55.1, -59.8 |
 
+### In the loop
+
+The loop bench at tt (`python -m benches.loop --corner tt`, commit 275bbe3, one development run on two cores) started its transistor run with the tank, ptail, the coupled gates and their biases pinned at the vco bench's levels in its first pass.
+
+| Figure | this core | first core (clean-clone CI runs of deb338b and ec4ca0f) |
+|---|---|---|
+| start_offset_khz | 501.9 | 61.6 |
+| count_errors | 0 | 0 |
+| sign_errors | 1 (cycle 3, +5.19 ps with -4.27 fC) | 0 |
+| settle_khz | 0.243 | |
+| model_error_pct | 8.83 | 10.07 |
+| oscillator off the channel in the start-up read (kHz) | -396 | |
+| current that held vreg before release (uA) | 21.4 | |
+| vreg drift over the run (mV) | -1.05 | |
+
+The oscillator ran about 0.5 MHz slow over the four cycles before the step although the start-up read had moved the held filter by its own error, so the frequency fell by about that much between the read (8 to 20 ns) and the release. The time error then rose by about 2.4 ps a cycle and crossed 5 ps in cycle 3 while the pump's net charge was still negative, which counts as a sign error. The cause is not found. The vreg sag (about 40 kHz through the pushing) explains only a small part of it.
+
 ## Limits
 
 - The vco bench feeds vreg from an ideal source, and the LDO's own output is seen only by the start bench and the supply spur bench.
+- In the loop's transistor run at tt this core starts 0.5 MHz off lock and gives one sign error (above), so it does not yet meet the rows start_offset, lock_tt_sign and lock_sign there.
 - The starts of the coupled gates are calibrated in band 8 and corrected for the lock band only, so in other bands the pfet gates may run a few mV off their bias, worth a few hundred kHz.
 - The start bench reads the running current from a tank that starts at rest, so the coupled nodes are not at their running levels. The current is set by the tail, and at tt the start bench reads 2.56 mA in band 15 at 0.4 V where the vco bench, which starts them there, reads 2.48 mA.
 - The kit varactor model has no temperature term, so the gain spread over temperature is likely understated. The well diode is an estimate until the varactor array is drawn.
