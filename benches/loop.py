@@ -35,8 +35,6 @@ STEPS_PER_CYCLE = 100
 START_SETTLE = 24e-9
 # the oscillator's frequency is read over one divider period ending here, with the filter held
 TRIM_AT = 21e-9
-# dump is held at the moved filter voltage this long, many times its 15 ps through the hold
-DUMP_MOVE = 0.2e-9
 
 # ngspice also prints "Error:" for a model expression that overflows during a Newton
 # iteration it then recovers from, so only these lines mean a run has failed
@@ -578,10 +576,6 @@ def transistor_deck(fit, gain, vdd, library, start, outputs, cycles, step_cycle,
             "* the LDO's gate is held beside vreg, and moved by the current that held vreg",
             f"vstart_gate start_gate 0 {gate:.6f}",
             "rstart_gate start_gate xtop.xldo.gate 1",
-            "* The pump's matching loop moves dump after cp over far longer than the run, and every",
-            "* changeover with the two apart puts charge on cp, so dump is moved with the filter.",
-            f"vstart_dump start_dump 0 {fit['vlock']:.5f}",
-            "rstart_dump start_dump xtop.xcore.xpump.dump 1e12",
             "",
         ]
     if first_pass:
@@ -686,12 +680,6 @@ def transistor_deck(fit, gain, vdd, library, start, outputs, cycles, step_cycle,
         "echo \"start_hold_ua = $&start_hold_ua\"",
         "echo \"start_gate_v = $&start_gate\"",
         "alter vstart_gate dc = $&start_gate",
-        "alter vstart_dump dc = $&start_tune",
-        "alter rstart_dump = 1",
-        f"stop when time > {TRIM_AT + DUMP_MOVE:.4e}",
-        "resume",
-        "delete all",
-        "alter rstart_dump = 1e12",
         "",
         f"* on to the fall of the first DTC edge that rises after {START_SETTLE * 1e9:.0f} ns",
         f"stop when time > {START_SETTLE:.4e} when v(xtop.xcore.dtcout) < {0.1 * vdd:.4f}",
@@ -710,7 +698,6 @@ def transistor_deck(fit, gain, vdd, library, start, outputs, cycles, step_cycle,
         "let period_to = -1",
         "let source_edge = -1",
         "let clock_edge = -1",
-        "let dump_lag_mean = 1e3",
         f"meas tran anchor_last when v(xtop.xcore.dtcout)={half:.4f} rise=last",
         "let stopped = time[length(time) - 1]",
         "let window = stopped - 5e-9",
@@ -718,11 +705,9 @@ def transistor_deck(fit, gain, vdd, library, start, outputs, cycles, step_cycle,
         "meas tran period_from when tank=0 rise=1 td=$&window",
         "meas tran period_to when tank=0 rise=11 td=$&window",
         "meas tran hold_current avg i(vhold) from=$&window to=$&stopped",
-        "let dump_lag = v(xtop.xcore.xpump.dump) - v(xtop.xcore.cp)",
-        "meas tran dump_lag_mean avg dump_lag from=$&window to=$&stopped",
         f"meas tran source_edge when v(ref_src)={half:.4f} rise=last",
         f"meas tran clock_edge when v(refclk)={half:.4f} rise=last",
-        "if anchor_last < 0 | period_from < 0 | period_to < 0 | source_edge < 0 | clock_edge < 0 | dump_lag_mean > 1",
+        "if anchor_last < 0 | period_from < 0 | period_to < 0 | source_edge < 0 | clock_edge < 0",
         "  echo \"start-up measures failed\"",
         "  quit",
         "end",
@@ -733,14 +718,12 @@ def transistor_deck(fit, gain, vdd, library, start, outputs, cycles, step_cycle,
         "let release_edge = first_edge + 1e-9",
         f"let end_time = second_edge + path_delay + {last:.6e}",
         "let hold_ua = -hold_current * 1e6",
-        "let dump_lag_mv = dump_lag_mean * 1e3",
         "echo \"anchor_s = $&anchor_last\"",
         "echo \"spacing_s = $&spacing\"",
         "echo \"path_delay_s = $&path_delay\"",
         "echo \"first_edge_s = $&first_edge\"",
         "echo \"second_edge_s = $&second_edge\"",
         "echo \"hold_ua = $&hold_ua\"",
-        "echo \"dump_lag_mv = $&dump_lag_mv\"",
         "",
         "* reference edges from here on, reset released after the first",
         "alter vfirst dc = $&first_edge",
@@ -846,8 +829,7 @@ def transistor_run(fit, gain, vdd, corner, workdir, core, library, start, cycles
     text, seconds = run_deck(rundir / "transistor.sp", rundir, corner, core)
     spent += seconds
     schedule = figures(text)
-    for key in ("first_edge_s", "second_edge_s", "path_delay_s", "spacing_s", "start_trim_khz", "start_tune_v",
-                "dump_lag_mv"):
+    for key in ("first_edge_s", "second_edge_s", "path_delay_s", "spacing_s", "start_trim_khz", "start_tune_v"):
         if key not in schedule:
             raise BenchError(f"the transistor run printed no {key}")
     expected = ([schedule["first_edge_s"]]
@@ -1059,7 +1041,6 @@ def report_transistor(result):
           f"{schedule['spacing_s'] * 1e9:.4f} ns apart in reset, reference path {schedule['path_delay_s'] * 1e12:.1f} ps")
     print(f"start-up: oscillator {schedule['start_trim_khz']:+.1f} kHz off the channel with the filter held at the "
           f"lock voltage, filter moved to {schedule['start_tune_v']:.5f} V")
-    print(f"start-up: pump's dump {schedule['dump_lag_mv']:+.2f} mV from cp over the 5 ns before release")
     print("  cycle  error_ps  charge_fC  residue  up_ps  dn_ps  vreg_V   cp_V     vtune_V")
     last = [float("nan")]
     rows = zip(result["errors"], result["charges"], result["residues"], result["up_widths"], result["dn_widths"],

@@ -198,34 +198,6 @@ def test_run_holds_the_filter_and_ldo_gate_through_the_start_and_releases_them_w
     assert any(line.startswith(f"let start_tune = {fit['vlock']:.6f} - start_khz * 1e3 / ") for line in run)
 
 
-def test_run_moves_the_pumps_dump_with_the_filter_and_lets_it_go_before_the_release():
-    fit = loop.oscillator_fit(bench(), 1.8, steps=None)
-    args = (fit, 1753, 1.8, "lib.so", (1.197, 0.64, -50.0), loop.transistor_outputs(), 10, 4, 0.0)
-    first = loop.transistor_deck(*args, first_pass=True)
-    run = loop.transistor_deck(*args, nodes={"xtop.outp": 0.7}).splitlines()
-    assert "rstart_dump start_dump" not in first
-    assert f"vstart_dump start_dump 0 {fit['vlock']:.5f}" in run
-    assert "rstart_dump start_dump xtop.xcore.xpump.dump 1e12" in run
-    moved = run.index("alter vstart_dump dc = $&start_tune")
-    assert run.index("alter vstart_cp dc = $&start_tune") < moved < run.index("alter rstart_dump = 1")
-    held = run.index("alter rstart_dump = 1")
-    assert run[held + 1] == f"stop when time > {loop.TRIM_AT + 0.2e-9:.4e}"
-    # let go long before the filter, the gate and vreg
-    assert run.index("alter rstart_dump = 1e12") < run.index("alter rhold = 1e12")
-    assert loop.DUMP_MOVE < loop.START_SETTLE - loop.TRIM_AT
-
-
-def test_run_fails_when_the_dump_lag_is_not_measured():
-    fit = loop.oscillator_fit(bench(), 1.8, steps=None)
-    args = (fit, 1753, 1.8, "lib.so", (1.197, 0.64, -50.0), loop.transistor_outputs(), 10, 4, 0.0)
-    run = loop.transistor_deck(*args, nodes={"xtop.outp": 0.7}).splitlines()
-    assert run.index("let dump_lag_mean = 1e3") < run.index(
-        "meas tran dump_lag_mean avg dump_lag from=$&window to=$&stopped")
-    check = next(line for line in run if line.startswith("if anchor_last < 0"))
-    assert "dump_lag_mean > 1" in check
-    assert "v(xtop.xcore.xpump.dump)" in loop.transistor_outputs()
-
-
 def test_transistor_run_fails_when_the_first_pass_falls_back_to_a_transient(tmp_path, monkeypatch):
     fit = loop.oscillator_fit(bench(), 1.8, steps=None)
     decks = []
