@@ -193,3 +193,7 @@ The logic bench's plant took 9.3 nA a bleed code, while the pump bench gives 27.
 ## Step response looked asymmetric
 
 At tt the reference 100 ps late corrected 25.8 ps over five cycles and 100 ps early 37.5 ps, with model_error_pct 10.1 % against 2.0 %. Taken as half the difference of each late and early pair, the response to the step is symmetric: charge, cp, vtune and the widths at the pump's switch gates change sign and keep their size within a few percent (UP less DN width +104.4 ps early, -104.0 ps late at tt). Half the sum falls by 5.8, 8.1 and 8.4 ps from cycle 4 to cycle 9 at tt, ss and ff, and runs without a step follow it within 0.34 ps, so it is the run's own drift. Most of it is the first core speeding up as vreg sags after its release, and the rest is the residue pattern. The drift adds to the early correction and subtracts from the late one. The model also over-corrects by about 11 % in both directions, because the pump gives 3 to 8 % less charge than Icp times the step, that charge moves vtune 6 to 9 % less than the model's capacitances predict, and the oscillator's gain in the loop is 2 to 12 % below its tuning curve (transistor runs of 0324af0 and 621bb9f, outside CI). No circuit is at fault. The drift belongs to the oscillator's pushing and the LDO's start, and the model's pump charge and capacitances are open.
+
+## Oscillator rework merged with the varactor groups
+
+The current-biased core with the first core's two varactor groups (0.63 vreg and 0.88 vdd) dipped to 61 MHz/V near vtune 1.0 V in band 8 at tt (sweeps/vco_gain.sp, a development run), because its tank swings about 0.75 V against the first core's 0.87 V, which narrows each group's slope. Three groups at 0.5 vreg, vreg and 0.92 vdd give 74.1 to 89.8, 68.7 to 87.6 and 72.7 to 90.8 MHz/V at the lock points at tt, ss and ff (vco bench, 275bbe3). The swinging pfet gates sit about 10 mV above their resting level, 1.8 MHz once settled, so the vco bench starts them offset by that much, and it times each level 1.8 ns after a monotone 0.2 V step, because the earlier 0.85 ns read 2.6 MHz off after a 0.5 V step. On the start bench the first core gave 0.59 at ss, -40 °C, 1.71 V (no start, 0.25 mA) and 4.08 mA at ff, 85 °C, 1.71 V, and this core 2.60 and 3.09 mA. Its pushing is -43, -14 and -81 MHz/V against -367, -292 and -451, and the supply spur -58.1, -55.1 and -59.8 dBc against -48.5, -46.5 and -47.8. In its first loop bench run at tt (code of 275bbe3) the pump put -14 to -4 fC on cp in cycles 0 to 3 with the edges under 5 ps apart, which pulled vtune 7 mV low, ran the oscillator 0.5 MHz slow and gave one sign error (cycle 3, +5.19 ps with -4.27 fC). On the code of 6173c2f, with the PFD's hold, the same start read +14.1 kHz with no count or sign error and -0.53 fC in cycle 0 (transistor run at tt, outside CI). Which of the two differences removed the excess charge, the PFD's new reset driver or the first pass's bistable states in the counters and arbiter, is not separated. The core waits for its transistor runs at ss and ff before it goes into main. Open.
