@@ -90,7 +90,7 @@ The transistor run takes 100 steps an oscillator cycle, chosen from one comparis
 | error, cycles 0 to 3 (ps) | -1.90, -1.47, -1.22, -1.86 | 1.70, 2.95, 3.59, 3.12 |
 | error less its pre-step mean, cycles 4 to 9 (ps) | -99.96, -96.07, -87.99, -78.41, -67.03, -55.94 | -99.56, -95.82, -87.95, -78.47, -67.21, -56.10 |
 | count_errors, sign_errors | 0, 0 | 0, 0 |
-| residual after cancellation (ps) | -17.33 | -17.12 |
+| residual after cancellation, the earlier fit through the step (ps) | -17.33 | -17.12 |
 | transistor run CPU (s) | 1869, beside the other two corners | 1646, alone on the machine |
 
 The run also sets chgtol to 1e-13 C, from one comparison at ff on commit ffefc00's code with the same first pass (a loop bench run with 1e-13, the transistor run alone with the default): the time step stays near its maximum, 39,700 time points against 60,700, the same counts and signs, but a simulated oscillator about 0.01 % slower, which moved the start offset from +552 to +327 kHz and the step response, less its pre-step mean, by 3.7 ps in the first cycle after the step and 8.2 ps in the sixth (details in `doc/loop_bench.md`).
@@ -123,6 +123,6 @@ make loop CORNER=tt
 make test
 ```
 
-`make blocks CORNER=ss` (also `make model`) runs the block decks at one corner and prints the model's band, loop and cold-start rows, and `make logic` runs the logic bench. The project needs `signoff`, the group's sign-off tool, on the PATH, with ngspice 45, Verilator, Icarus Verilog and the SKY130 kit under `$PDK_ROOT`. `make test` runs pytest and then `signoff run signoff/synth.toml` whole. Only a last line of `SIGNOFF PASS` from that run is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list `signoff/pending`, which CI prints before the run.
+`make loop` prints each stage (the block decks, the LDO start, the settling run and the transistor run) as it starts and as it ends, with its CPU time. `python3 -m benches.loop --step-direction early` runs the step the other way, and `--transistor-only` skips the settling run while the transistor run is developed. `make blocks CORNER=ss` (also `make model`) runs the block decks at one corner and prints the model's band, loop and cold-start rows, and `make logic` runs the logic bench. The project needs `signoff`, the group's sign-off tool, on the PATH, with ngspice 45, Verilator, Icarus Verilog and the SKY130 kit under `$PDK_ROOT`. `make test` runs pytest and then `signoff run signoff/synth.toml` whole. Only a last line of `SIGNOFF PASS` from that run is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list `signoff/pending`, which CI prints before the run.
 
 `make loop-full CORNER=tt` locks the whole transistor loop from a 100 ps phase error. It is outside CI because of its run time, which is recorded in `doc/loop_full.md`.
