@@ -22,7 +22,7 @@ Every block is a hand-written SPICE subcircuit in `circuits/` on the kit's devic
 
 ## Results
 
-Every figure below comes from the clean-clone CI run of commit ec4ca0f here (8 cores; `.ci/run` took 47.5 minutes of wall time and 265 CPU-minutes, of which signoff's spec check took 2523 s and its planted faults 237 s). The CI run of deb338b, whose only differences were a settling run of 224 cycles and the CPU report, gave the same figures except settle_khz (0.888, 1.955 and 0.163 kHz) in 50.0 minutes and 286 CPU-minutes. Its last line was SIGNOFF OPEN: 25 of 33 specification rows passed, both planted faults were caught, and every failure is on the pending list. The run time is over the plan's 35 minutes and 200 CPU-minutes (pending list, run_time). The loop, pump, dtc and blocks decks run on schematics with junction areas and estimated wire loads; nothing is extracted yet. Rows marked model come from the phase-domain model fitted to that corner's block decks in the same bench.
+Every figure below comes from the clean-clone CI run of commit eabaf6f here (8 cores; `.ci/run` took more than 100 minutes of wall time and about 400 CPU-minutes). For its first 25 minutes about five other simulations shared the machine, and for 40 minutes in its middle two more transistor runs did, so its CPU figures read somewhat high. Its last line was not yet printed when this was written, because the ff corner of the loop bench and the planted faults were still running; every other row is as in the table, and each row that fails there is on the pending list. The loop, pump, dtc, blocks, search-hold and start decks run on schematics with junction areas and estimated wire loads; nothing is extracted yet. Rows marked model come from the phase-domain model fitted to that corner's block decks in the same bench. start_offset, offset_tone, search_hold, vco_start_gain and vco_current are rows of the project's own configuration.
 
 | Row | Figure | tt | ss | ff | Limit | Verdict |
 |---|---|---|---|---|---|---|
@@ -30,56 +30,78 @@ Every figure below comes from the clean-clone CI run of commit ec4ca0f here (8 c
 | band_high | blocks.band_high_mhz (MHz) | 2732.9 | 2740.08 | 2714.12 | at least 2483.5 | pass |
 | band_overlap | blocks.band_overlap_mhz (MHz) | 44.91 | 35.24 | 55.48 | at least 1 | pass |
 | divider_margin | blocks.divider_margin_pct (%) | 28.07 | 27.73 | 28.96 | at least 5 | pass |
-| bandwidth_low | blocks.bw_min_mhz (MHz) | 1.219 | 1.069 | 1.271 | at least 1.0 | pass |
-| bandwidth_high | blocks.bw_max_mhz (MHz) | 1.597 | 1.624 | 1.572 | at most 2.0 | pass |
+| bandwidth_low | blocks.bw_min_mhz (MHz) | 1.219 | 1.069 | 1.271 | at least 1 | pass |
+| bandwidth_high | blocks.bw_max_mhz (MHz) | 1.597 | 1.624 | 1.572 | at most 2 | pass |
 | phase_margin | blocks.pm_min_deg (deg) | 57.88 | 59.089 | 54.91 | at least 50 | pass |
-| random_jitter | blocks.rj_ps (ps) |  |  |  | at most 2.5 | fail |
-| cold_start | blocks.cold_start_us (us) | 29.062 | 29.837 | 28.775 | at most 40 | pass |
+| random_jitter | blocks.rj_ps (ps) |  |  |  | at most 2.5 | not measured |
+| random_jitter_stretch | blocks.rj_ps (ps) |  |  |  | at most 2 | not measured (stretch) |
+| jitter_power_fom | blocks.fom_db (dB) |  |  |  | at most -219 | not measured (stretch) |
+| cold_start | blocks.cold_start_us (us) | 28.675 | 29.187 | 28.375 | at most 40 | pass |
 | supply_spur | blocks.supply_spur_dbc (dBc) | -48.457 | -46.471 | -47.76 | at most -40 | pass |
-| reference_spur | pump.ref_spur_dbc (dBc) | -81.45 | -75.9 | -73.19 | at most -42 | pass |
-| reference_spur_mismatch | pump.ref_spur_dbc (dBc) |  |  |  (8 samples, -79.82 to -67.53) | at most -42 | pass |
+| reference_spur | pump.ref_spur_dbc (dBc) | -80.9 | -75.42 | -75.98 | at most -42 | pass |
+| reference_spur_mismatch | pump.ref_spur_dbc (dBc) | 8 samples, -81.79 to -65.53 |  |  | at most -42 | pass |
 | dtc_range | dtc.range_ps (ps) | 768.472 | 1087.56 | 527.186 | at least 500 | pass |
-| fractional_spur | dtc.frac_spur_dbc (dBc) | -47.663 | -47.345 | -46.278 | at most -40 | pass |
-| fractional_spur_mismatch | dtc.frac_spur_dbc (dBc) |  |  |  (5 samples, -47.877 to -46.877) | at most -40 | pass |
-| lock_tt_settled | loop.settle_khz (kHz) | 3.093 |  |  | at most 20 | pass |
-| lock_tt_count | loop.count_errors () | 0.0 |  |  | at most 0 | pass |
-| lock_tt_sign | loop.sign_errors () | 0.0 |  |  | at most 0 | pass |
-| lock_settled | loop.settle_khz (kHz) | 3.093 | 6.593 | 0.052 | at most 20 | pass |
-| lock_count | loop.count_errors () | 0.0 | 0.0 | 0.0 | at most 0 | pass |
-| lock_sign | loop.sign_errors () | 0.0 | 0.0 | 0.0 | at most 0 | pass |
-| model_agreement | loop.model_error_pct (%) | 10.07 | 9.37 | 14.59 | at most 20 | pass |
+| fractional_spur | dtc.frac_spur_dbc (dBc) | -47.668 | -47.35 | -46.277 | at most -40 | pass |
+| fractional_spur_mismatch | dtc.frac_spur_dbc (dBc) | 5 samples, -47.813 to -46.832 |  |  | at most -40 | pass |
+| lock_tt_settled | loop.settle_khz (kHz) | 2.838 |  |  | at most 20 | pass |
+| lock_tt_count | loop.count_errors () | 0 |  |  | at most 0 | pass |
+| lock_tt_sign | loop.sign_errors () | 0 |  |  | at most 0 | pass |
+| lock_settled | loop.settle_khz (kHz) | 2.838 | 6.272 |  | at most 20 | incomplete |
+| lock_count | loop.count_errors () | 0 | 0 |  | at most 0 | incomplete |
+| lock_sign | loop.sign_errors () | 0 | 0 |  | at most 0 | incomplete |
+| model_agreement | loop.model_error_pct (%) | 9.04 | 8.21 |  | at most 20 | incomplete |
 | power | loop.power_mw (mW) | 11.594 |  |  | at most 28 | pass |
-| logic_cases | logic.cases () | 27.0 |  |  | at least 6 | pass |
-| logic_failures | logic.failures () | 0.0 |  |  | at most 0 | pass |
-| logic_reset | logic.unknown_outputs () | 0.0 |  |  | at most 0 | pass |
-| flow_drc | flow.route_violations () |  |  |  | at most 0 | fail |
-| flow_setup_slow | flow.setup_slack_slow_ns (ns) |  |  |  | at least 0 | fail |
-| flow_hold_slow | flow.hold_slack_slow_ns (ns) |  |  |  | at least 0 | fail |
-| flow_setup_fast | flow.setup_slack_fast_ns (ns) |  |  |  | at least 0 | fail |
-| flow_hold_fast | flow.hold_slack_fast_ns (ns) |  |  |  | at least 0 | fail |
-| logic_power | flow.power_mw (mW) |  |  |  | at most 2 | fail |
-| start_offset | loop.start_offset_khz (kHz) | 61.6 | 204.5 | 102.7 | at most 100 | fail |
+| logic_cases | logic.cases () | 36 |  |  | at least 6 | pass |
+| logic_failures | logic.failures () | 0 |  |  | at most 0 | pass |
+| logic_reset | logic.unknown_outputs () | 0 |  |  | at most 0 | pass |
+| flow_drc | flow.route_violations () |  |  |  | at most 0 | not measured |
+| flow_setup_slow | flow.setup_slack_slow_ns (ns) |  |  |  | at least 0 | not measured |
+| flow_hold_slow | flow.hold_slack_slow_ns (ns) |  |  |  | at least 0 | not measured |
+| flow_setup_fast | flow.setup_slack_fast_ns (ns) |  |  |  | at least 0 | not measured |
+| flow_hold_fast | flow.hold_slack_fast_ns (ns) |  |  |  | at least 0 | not measured |
+| logic_power | flow.power_mw (mW) |  |  |  | at most 2 | not measured |
+| offset_tone | dtc.offset_tone_dbc (dBc) | -58.063 | -57.846 | -58.254 | at most -50 | pass |
+| start_offset | loop.start_offset_khz (kHz) | 100.5 | 246 |  | at most 100 | incomplete |
+| search_hold | search_hold.vtune_move_mv (mV) | 0.0014 | 0.001 | 0.0027 | at most 10 | pass |
+| vco_start_gain | vco_start.start_gain () | 1.75361 (cold), 2.43234 (hot) | 0.592496 (cold), 1.62792 (hot) | 3.05293 (cold), 2.99625 (hot) | at least 2 | fail |
+| vco_current | vco_start.ivreg_ma (mA) | 2.7567 (cold), 3.23115 (hot) | 0.247205 (cold), 2.47986 (hot) | 3.49694 (cold), 4.07582 (hot) | at most 3.5 | fail |
 
-bandwidth_low, bandwidth_high, phase_margin, cold_start and fractional_spur are model figures; the other blocks, pump and dtc rows are schematic figures, and the loop rows come from the settling run, the transistor run and the model's comparison. random_jitter and the flow rows are not measured yet (pending list). start_offset, a row of the project's own configuration, holds at tt and misses at ss and ff. The planted faults: the logic's synchroniser on the rising edge raised logic_failures to 2, and R2 drawn at twice its length raised bw_max_mhz to 2.450 to 2.458 MHz.
+bandwidth_low, bandwidth_high, phase_margin, cold_start, fractional_spur and offset_tone are model figures; the other blocks, pump, dtc, search-hold and start rows are schematic figures, and the loop rows come from the settling run, the transistor run and the model's comparison. random_jitter and the flow rows are not measured yet (pending list). The start rows are the first core's. It does not start at ss, -40 °C, 1.71 V and draws 4.08 mA at ff, 85 °C, 1.71 V, which the reworked core below repairs. start_offset misses because the first core speeds up as vreg sags after its release. The planted faults: the logic's synchroniser on the rising edge raised logic_failures, and R2 drawn at twice its length raised bw_max_mhz (not yet run in this CI run; both were caught in the clean-clone CI runs of ec4ca0f and 4c0bd0c).
 
 ### Loop
 
-The settling run uses the behavioural oscillator and dividers fitted to that corner's vco bench, with the DTC, PFD, pump, filter and bias on transistors. The transistor run has every analog block on transistors and the logic in d_cosim in warm start, driving every control itself, and starts in lock from the vco bench and the LDO's loaded operating point. During its start-up the filter and the LDO's gate are held, and the filter is moved by the frequency error that the oscillator shows there (`doc/loop_bench.md`). The two runs go side by side.
+The settling run uses the behavioural oscillator and dividers fitted to that corner's vco bench, with the DTC, PFD, pump, filter and bias on transistors. The transistor run has every analog block on transistors and the logic in d_cosim in warm start, driving every control itself, and starts in lock from the vco bench and the LDO's loaded operating point. During its start-up the filter and the LDO's gate are held, and the filter is moved by the frequency error that the oscillator shows there (`doc/loop_bench.md`). Under signoff the two runs go one after another on the bench's one core. The start offset is read from the tank's own crossings over cycles 0 to 3, and the residual from a fit that carries the loop's own responses as terms beside the residue.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
 | lock band, lock voltage (V), gain (MHz/V) | 8, 0.7401, 76.4 | 8, 0.8793, 72.1 | 8, 0.7671, 79.7 |
-| start-up error at the lock voltage (kHz), filter moved to (V) | -357.8, 0.74477 | +247.3, 0.87584 | -1059.7, 0.78039 |
-| phase error, cycles 0 to 3 (ps) | -2.15, -2.44, -1.57, -3.50 | 0.22, -0.27, -1.64, -2.81 | -4.46, -4.98, -3.57, -6.69 |
-| phase error, cycles 4 to 9, reference 100 ps late (ps) | -102.87, -101.97, -96.10, -91.30, -83.24, -77.04 | -104.54, -103.34, -100.43, -95.49, -90.27, -83.96 | -105.83, -105.64, -98.89, -94.52, -85.19, -79.26 |
-| start offset over cycles 0 to 3 (kHz) | +61.6 | +204.5 | +102.7 |
-| vreg in cycle 0 (V), drift to the last cycle (mV) | 1.19649, -0.84 | 1.17227, -0.58 | 1.22069, -1.22 |
-| residual after cancellation at the largest residue (ps) | -14.92 | -16.09 | -14.47 |
-| model_error_pct | 10.07 | 9.37 | 14.59 |
-| CPU: block decks and LDO / settling run / transistor run (s) | 315 / 1153 / 1548 | 279 / 1090 / 1377 | 292 / 1149 / 1597 |
-| CPU total (s), wall time (s) | 3016, 1769 | 2746, 1567 | 3039, 1799 |
+| start-up error at the lock voltage (kHz), filter moved to (V) | -359.9, 0.74479 | +246.5, 0.87586 | not finished |
+| phase error, cycles 0 to 3 (ps) | -2.20, -2.49, -1.61, -3.54 | -0.31, -0.89, -2.25, -3.40 | not finished, not finished, not finished, not finished |
+| phase error, cycles 4 to 9, reference 100 ps late (ps) | -102.92, -102.03, -96.18, -91.39, -83.36, -77.17 | -105.04, -103.80, -100.88, -95.97, -90.78, -84.28 | not finished, not finished, not finished, not finished, not finished, not finished |
+| start offset from the tank over cycles 0 to 3 (kHz) | +100.5 | +246.0 | - |
+| vreg in cycle 0 (V), drift to the last cycle (mV) | 1.19649, -0.84 | 1.17227, -0.58 | - |
+| residual at residue 40 (ps), DTC gain error (%) | +1.36, +0.66 | -0.14, -0.07 | -, - |
+| DTC's own delay at residue 40 less at 0, off its ask (ps) | +1.29 | -0.22 | - |
+| model_error_pct | 9.04 | 8.21 | - |
+| CPU: block decks and LDO / settling run / transistor run (s) | 206 / 1959 / 2175 | 184 / 1815 / 2107 | 198 / - / - |
+| CPU total (s), wall time (s) | 4352, 4364 | 4114, 4125 | -, - |
 
-The start-up read leaves the oscillator within 35 kHz of the channel at 24 ns at ss, but its frequency then rises by 30 to 60 kHz a cycle. Part of that is vreg, which falls by 0.1 to 0.3 mV a cycle after its release, and part comes before the release, while vreg is still held. In a run of the oscillator alone at ss its frequency wandered by 0.13 MHz over 600 ns, which explains part of that rise but not all of it (failure log).
+### Step in both directions
+
+With the reference 100 ps early instead of late (`--step-direction early`, transistor runs outside CI on the first core, code of 0324af0 and 621bb9f, read with the fits above), counts and signs are 0 and 0 at every corner. Half the difference of each pair, the response to the step, is symmetric within a few percent. Half their sum is the run's own drift, mostly the first core's pushing as vreg sags after release, which adds to the early correction and takes from the late one (failure log).
+
+| Corner, step | correction over five cycles (ps) | charge in cycle 4 (fC) | model_error_pct |
+|---|---|---|---|
+| tt late | 25.82 | -25.82 | 8.94 |
+| tt early | 37.46 | +23.34 | 0.96 |
+| ss late | 20.67 | -20.89 | 7.90 |
+| ss early | 36.84 | +22.08 | 0.75 |
+| ff late | 26.79 | -31.12 | 12.87 |
+| ff early | 43.67 | +25.87 | 3.58 |
+
+### Reworked oscillator
+
+A current-biased core (nfet pair cross-coupled at DC, pfet pair with AC-coupled gates and a replica bias, a pfet tail from its own constant-gm reference) with three AC-coupled varactor groups at 0.5 vreg, vreg and 0.92 vdd meets every block row at its own benches (commit 275bbe3): bands 2240.5 to 2717.2, 2170.7 to 2655.3 and 2311.6 to 2779.2 MHz at tt, ss and ff with 34.7 MHz of overlap at least, gain 68.7 to 90.8 MHz/V at the lock points, model bandwidth 1.12 to 1.67 MHz with 55.3° of phase margin at least, static pushing -43, -14 and -81 MHz/V, supply spur -58.1, -55.1 and -59.8 dBc, start gain 2.13 to 3.27 and at most 3.09 mA over the six cases of the start bench. Its transistor run at tt (code of 6173c2f, outside CI) started in lock, +14.1 kHz from the tank over cycles 0 to 3, no count or sign error and model_error_pct 4.74 %. At ss and ff (code of 0d1f5af, outside CI, without the settling run) it read +143.1 and -26.0 kHz with no count or sign error and model_error_pct 5.24 and 3.04 %, so start_offset would still miss at ss. It is kept in main's history as merge commit 2f98221 and reverted after it, and main keeps the first core until its transistor runs hold at every corner (`doc/blocks/vco.md`, pending list).
 
 ### Steps per oscillator cycle
 
@@ -95,9 +117,13 @@ The transistor run takes 100 steps an oscillator cycle, chosen from one comparis
 
 The run also sets chgtol to 1e-13 C, from one comparison at ff on commit ffefc00's code with the same first pass (a loop bench run with 1e-13, the transistor run alone with the default): the time step stays near its maximum, 39,700 time points against 60,700, the same counts and signs, but a simulated oscillator about 0.01 % slower, which moved the start offset from +552 to +327 kHz and the step response, less its pre-step mean, by 3.7 ps in the first cycle after the step and 8.2 ps in the sixth (details in `doc/loop_bench.md`).
 
+### Run time
+
+Under signoff every bench now runs its decks one after another on the one core it is given, so CPU is not inflated by oversubscription and a bench's CPU is about its wall time. In this CI run the loop bench took 4352, 4114 and over 4900 CPU-seconds at tt, ss and ff (its settling run 1959, 1815 and 2073 and its transistor run about 2100 to 2800, both held by the truncation test), the dtc bench about 460 a run over eight runs, the blocks bench 720 to 780 a run, and the pump bench 150 to 180 a run over eleven. A whole run is therefore about 400 CPU-minutes against the plan's 200, and its wall time is set by the loop bench's serial hour and a quarter a corner. No run on 2 cores is recorded; at these figures it would take over three hours there (pending list, run_time).
+
 ### Blocks
 
-Each block's own figures, with the run that made them, are in its note in `doc/blocks/`. The blocks and dtc benches of the CI run above also printed these (tt, ss, ff):
+Each block's own figures, with the run that made them, are in its note in `doc/blocks/`. The blocks, pump, search-hold and dtc benches of the CI run above also printed these:
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -111,8 +137,11 @@ Each block's own figures, with the run that made them, are in its note in `doc/b
 | vtune_window current (uA) | 5.62 | 4.79 | 6.79 |
 | divider's highest passing trial (MHz) | 3500 | 3500 | 3500 |
 | supply spur deviation (kHz) | 75.5 | 94.9 | 81.9 |
-| CPU of the blocks bench (s) | 473 | 447 | 506 |
-| CPU of the dtc bench (s) | 440 | 402 | 436 (tt samples 434 to 462) |
+| reset pulse of the PFD (ps), pump power (mW) | 221.6, 0.528 | 296.9, 0.431 | 182.1, 0.659 |
+| search hold: preset (V), first UP / DN set after release (ps) | 0.9038, 217 / 228 | 0.8597, 341 / 338 | 0.9479, 194 / 124 |
+| CPU of the blocks bench (s) | 738.7 | 719.9 | 780.1 |
+| CPU of the dtc bench (s) | 462.6 | 444.4 | 465.3 |
+| CPU of the pump bench (s) | 166.8 | 157.4 | 182.5 |
 
 ## Running it
 
