@@ -166,8 +166,10 @@ fix in the design as it now stands.
      - The first pass holds the filter at the lock voltage and the run starts from it, with the logic in
        warm start. The start-up holds the filter and the LDO's gate and moves the filter by the
        oscillator's own frequency error before release. start_offset_khz is a row of the project's
-       configuration (at most 100 kHz); the CI run of ec4ca0f read 61.6, 204.5 and 102.7 kHz at tt, ss
-       and ff (420.0, 522.4 and 56.8 in that of acdd6de), so the row is pending at ss and ff.
+       configuration (at most 100 kHz), read from the tank's crossings since K2. The CI run of
+       eabaf6f read 100.5, 246.0 and - kHz at tt, ss and ff (ff not finished when this was written) on the first core, whose pushing
+       turns the sag of vreg after release into frequency; the reworked core read 14.1 kHz at tt outside
+       CI and is not yet in main, so the row is pending.
      - Partly
    * - G3
      - The first transistor cycle carries +17 fC at zero skew, so lock_tt_sign fails.
@@ -189,11 +191,10 @@ fix in the design as it now stands.
      - The loop bench takes 45 to 50 minutes a corner; a clean-clone CI run timed out.
      - Breaks CI
      - CPU minutes printed; whole signoff at most 35 minutes on 8 cores.
-     - Every bench prints its CPU time. In the clean-clone CI run of acdd6de the loop bench took 39 to 47
-       CPU-minutes a corner, each run under 25, and the whole CI 36.4 minutes on 8 cores. In that of
-       ec4ca0f, with the dtc bench's spur decks, a longer start-up and a settling run of 192 cycles, the
-       loop bench took 46 to 51 CPU-minutes and 26 to 30 minutes a corner, with transistor runs of 23 to
-       27 CPU-minutes, and the whole CI 47.5 minutes and 265 CPU-minutes (pending list, run_time).
+     - Every bench prints its CPU time, and `make loop` prints each stage as it starts and ends. Under
+       signoff each bench now runs its decks one after another on its one core, so its CPU is not
+       inflated. In the clean-clone CI run of eabaf6f the loop bench took 69 to 73 CPU-minutes a corner and
+       the whole `.ci/run` more than 100 minutes and about 400 CPU-minutes on 8 cores (pending list, run_time).
      - Partly
    * - G6
      - Mismatch of an m-fold device is one unit's.
@@ -263,9 +264,10 @@ fix in the design as it now stands.
      - Breaks the CI budget
      - The transistor run takes its start from the vco bench and runs beside the settling run; the steps
        a cycle from one comparison of 100 against 200.
-     - Both runs go side by side, and the comparison is in the README. The clean-clone CI run of acdd6de
-       took 191 CPU-minutes in all, and that of ec4ca0f 265 (the dtc bench's spur alone adds about 45);
-       no run on 2 cores is recorded.
+     - The comparison is in the README. The settling run and the transistor run each take 27 to 35
+       CPU-minutes a corner, held by the truncation test, so with the runs one after another on signoff's
+       one core the loop bench takes 69 to 73 CPU-minutes and as many minutes of wall time a corner
+       (CI run of eabaf6f); no run on 2 cores is recorded.
      - Partly
 
 Logic and model
