@@ -46,10 +46,10 @@ Every figure below comes from the clean-clone CI run of commit eabaf6f here (8 c
 | lock_tt_settled | loop.settle_khz (kHz) | 2.838 |  |  | at most 20 | pass |
 | lock_tt_count | loop.count_errors () | 0 |  |  | at most 0 | pass |
 | lock_tt_sign | loop.sign_errors () | 0 |  |  | at most 0 | pass |
-| lock_settled | loop.settle_khz (kHz) | 2.838 | 6.272 |  | at most 20 | incomplete |
-| lock_count | loop.count_errors () | 0 | 0 |  | at most 0 | incomplete |
-| lock_sign | loop.sign_errors () | 0 | 0 |  | at most 0 | incomplete |
-| model_agreement | loop.model_error_pct (%) | 9.04 | 8.21 |  | at most 20 | incomplete |
+| lock_settled | loop.settle_khz (kHz) | 2.838 | 6.272 |  | at most 20 | pass at tt and ss, ff still running |
+| lock_count | loop.count_errors () | 0 | 0 |  | at most 0 | pass at tt and ss, ff still running |
+| lock_sign | loop.sign_errors () | 0 | 0 |  | at most 0 | pass at tt and ss, ff still running |
+| model_agreement | loop.model_error_pct (%) | 9.04 | 8.21 |  | at most 20 | pass at tt and ss, ff still running |
 | power | loop.power_mw (mW) | 11.594 |  |  | at most 28 | pass |
 | logic_cases | logic.cases () | 36 |  |  | at least 6 | pass |
 | logic_failures | logic.failures () | 0 |  |  | at most 0 | pass |
@@ -61,7 +61,7 @@ Every figure below comes from the clean-clone CI run of commit eabaf6f here (8 c
 | flow_hold_fast | flow.hold_slack_fast_ns (ns) |  |  |  | at least 0 | not measured |
 | logic_power | flow.power_mw (mW) |  |  |  | at most 2 | not measured |
 | offset_tone | dtc.offset_tone_dbc (dBc) | -58.063 | -57.846 | -58.254 | at most -50 | pass |
-| start_offset | loop.start_offset_khz (kHz) | 100.5 | 246 |  | at most 100 | incomplete |
+| start_offset | loop.start_offset_khz (kHz) | 100.5 | 246 |  | at most 100 | fail (ff still running) |
 | search_hold | search_hold.vtune_move_mv (mV) | 0.0014 | 0.001 | 0.0027 | at most 10 | pass |
 | vco_start_gain | vco_start.start_gain () | 1.75361 (cold), 2.43234 (hot) | 0.592496 (cold), 1.62792 (hot) | 3.05293 (cold), 2.99625 (hot) | at least 2 | fail |
 | vco_current | vco_start.ivreg_ma (mA) | 2.7567 (cold), 3.23115 (hot) | 0.247205 (cold), 2.47986 (hot) | 3.49694 (cold), 4.07582 (hot) | at most 3.5 | fail |
