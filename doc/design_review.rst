@@ -167,7 +167,7 @@ fix in the design as it now stands.
        warm start. The start-up holds the filter and the LDO's gate and moves the filter by the
        oscillator's own frequency error before release. start_offset_khz is a row of the project's
        configuration (at most 100 kHz), read from the tank's crossings since K2. The CI run of
-       eabaf6f read 100.5 and 246.0 kHz at tt and ss (its ff run was not finished when this was written) on the first core, whose pushing
+       eabaf6f read 100.5, 246.0 and 166.9 kHz at tt, ss and ff on the first core, whose pushing
        turns the sag of vreg after release into frequency; the reworked core read 14.1 kHz at tt outside
        CI and is not yet in main, so the row is pending.
      - Partly

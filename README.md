@@ -22,7 +22,7 @@ Every block is a hand-written SPICE subcircuit in `circuits/` on the kit's devic
 
 ## Results
 
-Every figure below comes from the clean-clone CI run of commit eabaf6f here (8 cores; `.ci/run` took more than 100 minutes of wall time and about 400 CPU-minutes). For its first 25 minutes about five other simulations shared the machine, and for 40 minutes in its middle two more transistor runs did, so its CPU figures read somewhat high. Its last line was not yet printed when this was written, because the ff corner of the loop bench and the planted faults were still running; every other row is as in the table, and each row that fails there is on the pending list. The loop, pump, dtc, blocks, search-hold and start decks run on schematics with junction areas and estimated wire loads; nothing is extracted yet. Rows marked model come from the phase-domain model fitted to that corner's block decks in the same bench. start_offset, offset_tone, search_hold, vco_start_gain and vco_current are rows of the project's own configuration.
+Every figure below comes from the clean-clone CI run of commit eabaf6f here (8 cores; `.ci/run` took more than 100 minutes of wall time and about 400 CPU-minutes). For its first 25 minutes about five other simulations shared the machine, and for 40 minutes in its middle two more transistor runs did, so its CPU figures read somewhat high. Its last line was not yet printed when this was written, because its planted faults were still running; every row of the table had been judged, and each row that fails there is on the pending list. The loop, pump, dtc, blocks, search-hold and start decks run on schematics with junction areas and estimated wire loads; nothing is extracted yet. Rows marked model come from the phase-domain model fitted to that corner's block decks in the same bench. start_offset, offset_tone, search_hold, vco_start_gain and vco_current are rows of the project's own configuration.
 
 | Row | Figure | tt | ss | ff | Limit | Verdict |
 |---|---|---|---|---|---|---|
@@ -46,10 +46,10 @@ Every figure below comes from the clean-clone CI run of commit eabaf6f here (8 c
 | lock_tt_settled | loop.settle_khz (kHz) | 2.838 |  |  | at most 20 | pass |
 | lock_tt_count | loop.count_errors () | 0 |  |  | at most 0 | pass |
 | lock_tt_sign | loop.sign_errors () | 0 |  |  | at most 0 | pass |
-| lock_settled | loop.settle_khz (kHz) | 2.838 | 6.272 |  | at most 20 | pass at tt and ss, ff still running |
-| lock_count | loop.count_errors () | 0 | 0 |  | at most 0 | pass at tt and ss, ff still running |
-| lock_sign | loop.sign_errors () | 0 | 0 |  | at most 0 | pass at tt and ss, ff still running |
-| model_agreement | loop.model_error_pct (%) | 9.04 | 8.21 |  | at most 20 | pass at tt and ss, ff still running |
+| lock_settled | loop.settle_khz (kHz) | 2.838 | 6.272 | 0.009 | at most 20 | pass |
+| lock_count | loop.count_errors () | 0 | 0 | 0 | at most 0 | pass |
+| lock_sign | loop.sign_errors () | 0 | 0 | 0 | at most 0 | pass |
+| model_agreement | loop.model_error_pct (%) | 9.04 | 8.21 | 12.83 | at most 20 | pass |
 | power | loop.power_mw (mW) | 11.594 |  |  | at most 28 | pass |
 | logic_cases | logic.cases () | 36 |  |  | at least 6 | pass |
 | logic_failures | logic.failures () | 0 |  |  | at most 0 | pass |
@@ -61,7 +61,7 @@ Every figure below comes from the clean-clone CI run of commit eabaf6f here (8 c
 | flow_hold_fast | flow.hold_slack_fast_ns (ns) |  |  |  | at least 0 | not measured |
 | logic_power | flow.power_mw (mW) |  |  |  | at most 2 | not measured |
 | offset_tone | dtc.offset_tone_dbc (dBc) | -58.063 | -57.846 | -58.254 | at most -50 | pass |
-| start_offset | loop.start_offset_khz (kHz) | 100.5 | 246 |  | at most 100 | fail (ff still running) |
+| start_offset | loop.start_offset_khz (kHz) | 100.5 | 246 | 166.9 | at most 100 | fail |
 | search_hold | search_hold.vtune_move_mv (mV) | 0.0014 | 0.001 | 0.0027 | at most 10 | pass |
 | vco_start_gain | vco_start.start_gain () | 1.75361 (cold), 2.43234 (hot) | 0.592496 (cold), 1.62792 (hot) | 3.05293 (cold), 2.99625 (hot) | at least 2 | fail |
 | vco_current | vco_start.ivreg_ma (mA) | 2.7567 (cold), 3.23115 (hot) | 0.247205 (cold), 2.47986 (hot) | 3.49694 (cold), 4.07582 (hot) | at most 3.5 | fail |
@@ -75,16 +75,16 @@ The settling run uses the behavioural oscillator and dividers fitted to that cor
 | Figure | tt | ss | ff |
 |---|---|---|---|
 | lock band, lock voltage (V), gain (MHz/V) | 8, 0.7401, 76.4 | 8, 0.8793, 72.1 | 8, 0.7671, 79.7 |
-| start-up error at the lock voltage (kHz), filter moved to (V) | -359.9, 0.74479 | +246.5, 0.87586 | not finished |
-| phase error, cycles 0 to 3 (ps) | -2.20, -2.49, -1.61, -3.54 | -0.31, -0.89, -2.25, -3.40 | not finished, not finished, not finished, not finished |
-| phase error, cycles 4 to 9, reference 100 ps late (ps) | -102.92, -102.03, -96.18, -91.39, -83.36, -77.17 | -105.04, -103.80, -100.88, -95.97, -90.78, -84.28 | not finished, not finished, not finished, not finished, not finished, not finished |
-| start offset from the tank over cycles 0 to 3 (kHz) | +100.5 | +246.0 | - |
-| vreg in cycle 0 (V), drift to the last cycle (mV) | 1.19649, -0.84 | 1.17227, -0.58 | - |
-| residual at residue 40 (ps), DTC gain error (%) | +1.36, +0.66 | -0.14, -0.07 | -, - |
-| DTC's own delay at residue 40 less at 0, off its ask (ps) | +1.29 | -0.22 | - |
-| model_error_pct | 9.04 | 8.21 | - |
-| CPU: block decks and LDO / settling run / transistor run (s) | 206 / 1959 / 2175 | 184 / 1815 / 2107 | 198 / - / - |
-| CPU total (s), wall time (s) | 4352, 4364 | 4114, 4125 | -, - |
+| start-up error at the lock voltage (kHz), filter moved to (V) | -359.9, 0.74479 | +246.5, 0.87586 | -1059.3, 0.78038 |
+| phase error, cycles 0 to 3 (ps) | -2.20, -2.49, -1.61, -3.54 | -0.31, -0.89, -2.25, -3.40 | -4.34, -4.97, -3.51, -6.66 |
+| phase error, cycles 4 to 9, reference 100 ps late (ps) | -102.92, -102.03, -96.18, -91.39, -83.36, -77.17 | -105.04, -103.80, -100.88, -95.97, -90.78, -84.28 | -105.83, -105.66, -98.92, -94.54, -85.25, -79.26 |
+| start offset from the tank over cycles 0 to 3 (kHz) | +100.5 | +246.0 | +166.9 |
+| vreg in cycle 0 (V), drift to the last cycle (mV) | 1.19649, -0.84 | 1.17227, -0.58 | 1.22069, -1.22 |
+| residual at residue 40 (ps), DTC gain error (%) | +1.36, +0.66 | -0.14, -0.07 | +2.17, +1.06 |
+| DTC's own delay at residue 40 less at 0, off its ask (ps) | +1.29 | -0.22 | +2.02 |
+| model_error_pct | 9.04 | 8.21 | 12.83 |
+| CPU: block decks and LDO / settling run / transistor run (s) | 206 / 1959 / 2175 | 184 / 1815 / 2107 | 198 / 2073 / 2514 |
+| CPU total (s), wall time (s) | 4352, 4364 | 4114, 4125 | 4794, 4804 |
 
 ### Step in both directions
 
@@ -119,7 +119,7 @@ The run also sets chgtol to 1e-13 C, from one comparison at ff on commit ffefc00
 
 ### Run time
 
-Under signoff every bench now runs its decks one after another on the one core it is given, so CPU is not inflated by oversubscription and a bench's CPU is about its wall time. In this CI run the loop bench took 4352, 4114 and over 4900 CPU-seconds at tt, ss and ff (its settling run 1959, 1815 and 2073 and its transistor run about 2100 to 2800, both held by the truncation test), the dtc bench about 460 a run over eight runs, the blocks bench 720 to 780 a run, and the pump bench 150 to 180 a run over eleven. A whole run is therefore about 400 CPU-minutes against the plan's 200, and its wall time is set by the loop bench's serial hour and a quarter a corner. No run on 2 cores is recorded; at these figures it would take over three hours there (pending list, run_time).
+Under signoff every bench now runs its decks one after another on the one core it is given, so CPU is not inflated by oversubscription and a bench's CPU is about its wall time. In this CI run the loop bench took 4352, 4114 and 4794 CPU-seconds at tt, ss and ff (its settling run 1959, 1815 and 2073 and its transistor run 2175, 2107 and 2514, both held by the truncation test), the dtc bench about 460 a run over eight runs, the blocks bench 720 to 780 a run, and the pump bench 150 to 180 a run over eleven. A whole run is therefore about 400 CPU-minutes against the plan's 200, and its wall time is set by the loop bench's serial hour and a quarter a corner. No run on 2 cores is recorded; at these figures it would take over three hours there (pending list, run_time).
 
 ### Blocks
 
