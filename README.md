@@ -22,7 +22,7 @@ Every block is a hand-written SPICE subcircuit in `circuits/` on the kit's devic
 
 ## Results
 
-Every figure below comes from the clean-clone CI run of commit eabaf6f here (8 cores; `.ci/run` took more than 100 minutes of wall time and about 400 CPU-minutes). For its first 25 minutes about five other simulations shared the machine, and for 40 minutes in its middle two more transistor runs did, so its CPU figures read somewhat high. Its last line was not yet printed when this was written, because its planted faults were still running; every row of the table had been judged, and each row that fails there is on the pending list. The loop, pump, dtc, blocks, search-hold and start decks run on schematics with junction areas and estimated wire loads; nothing is extracted yet. Rows marked model come from the phase-domain model fitted to that corner's block decks in the same bench. start_offset, offset_tone, search_hold, vco_start_gain and vco_current are rows of the project's own configuration.
+Every figure below comes from the clean-clone CI run of commit eabaf6f here (8 cores; `.ci/run` took 114 minutes of wall time and 395 CPU-minutes). For its first 25 minutes about five other simulations shared the machine, and for 40 minutes in its middle two more transistor runs did, so its CPU figures read somewhat high. Its last line was SIGNOFF OPEN: 27 of 37 specification items passed, both planted faults were caught, and every failure is on the pending list. The loop, pump, dtc, blocks, search-hold and start decks run on schematics with junction areas and estimated wire loads; nothing is extracted yet. Rows marked model come from the phase-domain model fitted to that corner's block decks in the same bench. start_offset, offset_tone, search_hold, vco_start_gain and vco_current are rows of the project's own configuration.
 
 | Row | Figure | tt | ss | ff | Limit | Verdict |
 |---|---|---|---|---|---|---|
