@@ -435,7 +435,30 @@ def ldo_start(vco, vdd, corner, workdir, core, steps=STEPS_PER_CYCLE):
     loaded, seconds = loaded_by("ldo_start_slope", fit["vlock"], SLOPE_CURRENT)
     spent += seconds
     gate_per_amp = (loaded["gate"] - values["gate"]) / SLOPE_CURRENT
+
+    # the oscillator's running levels and the starts of its coupled gates
+    fit = dict(fit, slow={name: vco[name] for name in SLOW_LEVELS if name in vco})
     return (values["vreg"], values["gate"], gate_per_amp), fit, spent
+
+
+# The tank's mean falls by about 0.2 V once the nfet pair swings, and the varactor gates and
+# the pfet gates are coupled to it through capacitors whose bias resistors recharge them over
+# microseconds. The tail gate sees ptail through the tail's overlap. A swinging gate's mean
+# also sits off the level it starts at (about 10 mV at the pfet gates, nearly 2 MHz). The
+# first pass therefore pins the tank and ptail at their running means, the gates at the
+# starts from which they swing about their bias, and the bias nodes at their own levels, all
+# from the vco bench's lock band.
+SLOW_LEVELS = {
+    "slow_tank_v": ("xtop.outp", "xtop.outn"),
+    "slow_ptail_v": ("xtop.xvco.ptail",),
+    "slow_pgate_bias_v": ("xtop.xvco.pgate_bias",),
+    "slow_bias_a_v": ("xtop.xvco.bias_a",),
+    "slow_bias_b_v": ("xtop.xvco.bias_b",),
+    "start_pgate_v": ("xtop.xvco.pgate_p", "xtop.xvco.pgate_n"),
+    "start_var_a_v": ("xtop.xvco.var_ap", "xtop.xvco.var_an"),
+    "start_var_c_v": ("xtop.xvco.var_cp", "xtop.xvco.var_cn"),
+    "start_var_b_v": ("xtop.xvco.var_bp", "xtop.xvco.var_bn"),
+}
 
 
 # The transistor run is one ngspice session. During a start-up of START_SETTLE and a little
@@ -595,6 +618,10 @@ def transistor_deck(fit, gain, vdd, library, start, outputs, cycles, step_cycle,
             f"vpin_mid xtop.xcore.xfilter.mid 0 {fit['vlock']:.5f}",
             f"vpin_tune xtop.vtune 0 {fit['vlock']:.5f}",
             "vpin_reset xtop.xcore.xpfd.resetb 0 0",
+            "* tank, ptail, the coupled gates and their biases at the oscillator's running levels",
+            *[f"vpin_slow{index} {node} 0 {level:.5f}"
+              for index, (node, level) in enumerate((node, level) for name, level in fit.get("slow", {}).items()
+                                                    for node in SLOW_LEVELS[name])],
         ] if first_pass else []),
         "* filter at the lock voltage, PFD reset as between edges in lock, LDO under its load",
         f".ic v(xtop.xcore.xpfd.resetb)=0 v(xtop.vtune)={fit['vlock']:.5f} v(xtop.xcore.cp)={fit['vlock']:.5f} "

@@ -93,8 +93,7 @@ foreach band 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let y = 1/v(outp,outn)
   let y_imag = imag(y)
   let y_real = real(y)
-  * the pfet gates are the tank nodes
-  let share = real(v(outp,outn)/v(outp,outn))
+  let share = real((v(xvco.pgate_p) - v(xvco.pgate_n))/v(outn,outp))
   let fres = -1
   meas ac fres when y_imag=0 cross=1
   if fres > 0

@@ -31,6 +31,21 @@ As a check that needs no model, the bench also prints the DTC's own delay (divid
 
 The start offset is read from the tank. A line through the rising zero crossings of outp less outn, from the first reference edge to 1 ns before the step's edge (about 120 oscillator cycles, at the run's 4.1 ps steps), against their count gives the mean period. The PFD errors are not used for this, because they carry the residue: cycles 0 to 3 have residues 0, 0, 40 and 0, and a picosecond of DTC error at residue 40 moves a line through those errors by about 20 kHz. The window ends 1 ns before the step's edge so that the step's first pulse lies outside it in either direction. The oscillator is not steady over those cycles (at tt its frequency rises by about 25 kHz a cycle as vreg falls), so the figure is a mean, which the model takes as its initial frequency error.
 
+## Start-up with the current-biased core
+
+The start-up needs no change for the current-biased core with its three AC-coupled varactor groups. We ran the transistor run alone at tt (`--transistor-only`) on the code of 6173c2f, where that core and the PFD held through pre are both merged. With the filter held at the lock voltage the tank read -366.1 kHz, the filter was moved to 0.91795 V, and over the 8 ns after the move the tank read +9 to +19 kHz. From the release to the step it stayed within +8 to +36 kHz of the channel, so the coupled gates and bias nodes do not drift far between the read and cycles 0 to 3. The LDO's start missed 21.4 uA of the oscillator's load, which the gate's move took up.
+
+| Run (tt, transistor run alone) | Start offset (kHz) | Charge in cycle 0 (fC) | count_errors | sign_errors | model_error_pct |
+|---|---|---|---|---|---|
+| 6173c2f | +14.1 | -0.53 | 0 | 0 | 4.74 |
+| 6173c2f, START_SETTLE 60 ns | -3.0 | -0.27 | 0 | 0 | 4.49 |
+| 6173c2f, dump moved with the filter | +2.3 | -0.77 | 0 | 0 | 4.90 |
+| 6173c2f, both changes | -5.1 | -0.40 | 0 | 0 | 4.56 |
+
+vreg read 1.19694 V in cycle 0 and fell by 1.04 to 1.07 mV over the run, against 1.19712 V from the LDO start, and the residual read +1.26 to +1.28 ps at residue 40. The variants were uncommitted changes to the start-up, run beside the first to test two suspects. A longer hold gives the slow nodes 36 ns more to settle, and moving dump gives the pump's matching loop the filter's new voltage. The loop leaves dump 4.2 mV below cp after the move, but at this lock voltage that costs under 0.5 fC a cycle. A dump moved with the filter was pulled back by the loop, and at the first edge it sat only 1.0 mV above its level in the run without the move. No variant is needed, so the bench keeps the 24 ns start.
+
+An earlier run of this core on the code of 275bbe3, before those merges, ran about 0.5 MHz slow after the release with one sign error. Its saved waveforms show a correct read and move (the held tank read +37 to +47 kHz after the move). At each of the first edges after the release, though, the pump put far more charge on cp than the edges' spacing explains. Cycle 0 took -14.2 fC with the edges 2.07 ps apart, and cycles 1 to 3 took -10.1, -6.7 and -4.3 fC. Net of the pump current times the error, the excess fell by about a quarter a cycle and had gone by cycle 5. That charge lands first on C1 and the varactors (about 2 pF), so cp and vtune fell 7 mV below the zero's node within the first cycle, and the tank followed them at 77 MHz/V. Its first-pass operating point agrees with that of 6173c2f within 0.2 mV at every analog node outside the prescaler. What differs is the PFD's reset driver, which now takes the hold, and the states that the counter, prescaler and sign arbiter settled in. We have not found which of these caused the charge.
+
 ## Run time
 
 Under signoff the bench gets one core, so its stages run one after another and its CPU time is its wall time. A run prints a line as each stage starts and another as it ends, with the stage's CPU seconds and wall time, so a run of `make loop` can be followed from the terminal. The stages are the four block decks (vco, dtc, loop filter, pump current), the LDO start, the settling run and the transistor run. The CPU of each deck and stage is printed again with the figures, with the model's own and the total.
