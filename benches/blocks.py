@@ -6,7 +6,7 @@ import time
 from pathlib import Path
 
 from benches import rundeck, supply_spur
-from benches.loop import BenchError, run_decks
+from benches.loop import BenchError, deck_copy, run_decks
 from model import bands, cold_start, loop_gain
 from model.figures import ModelInputError
 
@@ -23,14 +23,7 @@ DIVIDER_TRIALS = [
 
 
 def divider_deck(rundir):
-    text = (ROOT / "benches/divider.sp").read_text()
-    for old, new in DIVIDER_TRIALS:
-        if text.count(old) != 1:
-            raise BenchError(f"the divider deck has changed: {old.strip()!r} not found once")
-        text = text.replace(old, new)
-    rundir.mkdir(parents=True, exist_ok=True)
-    (rundir / "divider.sp").write_text(text)
-    return rundir / "divider.sp"
+    return deck_copy("divider", rundir, DIVIDER_TRIALS)
 
 
 def need(values, name, deck):

@@ -962,14 +962,21 @@ def band_line(bands_run):
     return "foreach band " + " ".join(str(band) for band in bands_run) + "\n"
 
 
+def deck_copy(name, folder, changes):
+    """A copy of benches/NAME.sp in folder with each old line replaced by its new one."""
+    text = (ROOT / f"benches/{name}.sp").read_text()
+    for old, new in changes:
+        if text.count(old) != 1:
+            raise BenchError(f"the {name} deck has changed: {old.strip()!r} not found once")
+        text = text.replace(old, new)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / f"{name}.sp").write_text(text)
+    return folder / f"{name}.sp"
+
+
 def vco_deck(folder, bands_run=LOCK_BANDS):
     """A copy of the vco bench that runs only the given bands."""
-    text = (ROOT / "benches/vco.sp").read_text()
-    if text.count(band_line(ALL_BANDS)) != 1:
-        raise BenchError("the vco deck has changed: its band loop is not found once")
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "vco.sp").write_text(text.replace(band_line(ALL_BANDS), band_line(bands_run)))
-    return folder / "vco.sp"
+    return deck_copy("vco", folder, [(band_line(ALL_BANDS), band_line(bands_run))])
 
 
 def lock_band_inside(vco, bands_run=LOCK_BANDS):

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from benches import blocks
+from benches import blocks, loop
 from benches.loop import BenchError
 
 
@@ -21,7 +21,7 @@ def test_divider_deck_keeps_only_the_trials(tmp_path):
 def test_divider_deck_fails_when_the_deck_has_changed(tmp_path, monkeypatch):
     (tmp_path / "benches").mkdir()
     (tmp_path / "benches/divider.sp").write_text("* divider\nlet phase = 2\n")
-    monkeypatch.setattr(blocks, "ROOT", tmp_path)
+    monkeypatch.setattr(loop, "ROOT", tmp_path)
     with pytest.raises(BenchError):
         blocks.divider_deck(tmp_path / "run")
 
