@@ -13,7 +13,7 @@ import numpy as np
 
 from benches import measure, rundeck
 from benches.measure import MeasureError
-from model import bands, loop_gain, step
+from model import bands, loop_gain, spur, step
 from model.figures import ModelInputError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -342,12 +342,46 @@ TOP_LOGIC_PINS = (["en", "pre"] + [f"c{b}" for b in range(10)] + [f"t{b}" for b 
 KICK = "pulse(0 2m 50p 200p 200p 600p 1)"
 
 
-def held_levels(band):
+def held_levels(band, bleed):
     levels = {"en": 1}
     levels.update({f"b{b}": (band >> b) & 1 for b in range(4)})
     levels.update({f"t{b}": (TRIM_CODE >> b) & 1 for b in range(3)})
-    levels.update({f"o{b}": (BLEED_ZERO >> b) & 1 for b in range(5)})
+    levels.update({f"o{b}": (bleed >> b) & 1 for b in range(5)})
     return levels
+
+
+# The warm start's bleed is the code that takes up the pump's own charge at zero skew and the
+# lock voltage, so the loop starts at rest with its divider edge on the reference. With code 16
+# at ss the pump's +1.5 fC a cycle moved vtune by 1.5 mV over the four cycles before the step.
+# The offset loop's own lock point, at the arbiter's offset, lies a few codes away and is
+# reached over its 256-cycle windows, far beyond the run.
+def pump_zero_deck(folder, vlock):
+    """The pump charge deck cut to its zero-skew cycle with cp held at the lock voltage."""
+    return deck_copy("pump_charge", folder, [
+        ("lune-synth pump charge against pfd skew at 0.9 V\n",
+         "lune-synth pump charge at zero skew at the lock voltage\n"),
+        ("vhold hold 0 0.9\n", f"vhold hold 0 {vlock:.5f}\n"),
+        (".ic v(xfilter.mid)=0.9 ", f".ic v(xfilter.mid)={vlock:.5f} "),
+        ("set names = ( m100 m10 0 p10 p100 )\n", "set names = ( 0 )\n"),
+        ("foreach skew -100 -10 0 10 100\n", "foreach skew 0\n"),
+        ("if $rising ne 1 or $falling ne 0\n", "quit\nif $rising ne 1 or $falling ne 0\n"),
+    ])
+
+
+def bleed_preset(charge_fc, lsb):
+    """Bleed code whose current (lsb in A a code) cancels a pump charge a reference cycle."""
+    code = round(BLEED_ZERO - charge_fc * 1e-15 / (lsb * T_REF))
+    return min(max(code, 0), 31)
+
+
+def pump_zero(vlock, corner, workdir, core):
+    rundir = prepare_loop_folder(workdir / "pump_zero", corner)
+    pump_zero_deck(rundir, vlock)
+    text, seconds = run_deck(rundir / "pump_charge.sp", rundir, corner, core)
+    values = figures(text)
+    if "charge_fc_0" not in values:
+        raise BenchError("the pump charge deck printed no charge_fc_0")
+    return values["charge_fc_0"], seconds
 
 
 def gain_register(lsb_seconds):
@@ -517,8 +551,8 @@ def transistor_deck(fit, gain, vdd, library, start, outputs, cycles, step_cycle,
                     steps=STEPS_PER_CYCLE, nodes=None, first_pass=False, step=PHASE_STEP):
     vreg, gate, gate_per_amp = start
     time_step = run_step(steps=steps)
-    held = held_levels(fit["band"])
-    bits = {"band": fit["band"], "gain": gain, "blee": BLEED_ZERO, "ctrl": WARM_START}
+    held = held_levels(fit["band"], fit["bleed"])
+    bits = {"band": fit["band"], "gain": gain, "blee": fit["bleed"], "ctrl": WARM_START}
     input_nodes = ["d_clock", "d_rst_n", "d_sign", "d_div", "d_low", "d_high"]
     for name in LOGIC_INPUTS[6:]:
         field, bit = name[:4], int(name[4:])
@@ -835,7 +869,7 @@ def transistor_run(fit, gain, vdd, corner, workdir, core, library, start, cycles
     expected = ([schedule["first_edge_s"]]
                 + [schedule["second_edge_s"] + t for t in reference_schedule(cycles, step_cycle, step)])
     expected = np.array(expected) + schedule["path_delay_s"]
-    result = analyse_transistor(rundir, outputs, vdd, expected, held_levels(fit["band"]), step_cycle)
+    result = analyse_transistor(rundir, outputs, vdd, expected, held_levels(fit["band"], fit["bleed"]), step_cycle)
     result.update(cpu=spent, schedule=schedule)
     return result
 
@@ -949,9 +983,10 @@ def run_decks(decks, corner, workdir, core, progress=False):
 
 
 # The loop needs the vco bench's lock band only, so its vco deck runs the bands around the one
-# that locks at every corner. When the nearest of them lies at the edge of that set, the band
-# nearest the channel may lie outside it, and the deck runs again with every band.
-LOCK_BANDS = (7, 8, 9)
+# that locks at the corner (8, 6 and 11 at tt, ss and ff in the vco bench). When the nearest of
+# them lies at the edge of that set, the band nearest the channel may lie outside it, and the
+# deck runs again with every band.
+LOCK_BANDS = {"tt": (7, 8, 9), "ss": (5, 6, 7), "ff": (10, 11, 12)}
 ALL_BANDS = tuple(range(16))
 # figures of the whole band set, which a narrowed deck prints from a partial table
 BAND_SET_FIGURES = ("band_low_mhz", "band_high_mhz", "band_overlap_mhz", "ivreg_ma",
@@ -974,12 +1009,12 @@ def deck_copy(name, folder, changes):
     return folder / f"{name}.sp"
 
 
-def vco_deck(folder, bands_run=LOCK_BANDS):
+def vco_deck(folder, bands_run):
     """A copy of the vco bench that runs only the given bands."""
     return deck_copy("vco", folder, [(band_line(ALL_BANDS), band_line(bands_run))])
 
 
-def lock_band_inside(vco, bands_run=LOCK_BANDS):
+def lock_band_inside(vco, bands_run):
     """Whether the lock band of a narrowed deck is surely the nearest of all sixteen.
 
     The frequency at 0.9 V falls with the band code, so its distance from the channel
@@ -997,11 +1032,12 @@ def lock_band_inside(vco, bands_run=LOCK_BANDS):
 def block_benches(corner, workdir, core):
     """vco (lock band and its neighbours), dtc, filter and pump current at the corner."""
     decks = {name: ROOT / f"benches/{name}.sp" for name in ["dtc", "loop_filter", "pump_current"]}
-    decks = {"vco": vco_deck(workdir / "vco_deck"), **decks}
+    bands_run = LOCK_BANDS.get(corner, LOCK_BANDS["tt"])
+    decks = {"vco": vco_deck(workdir / "vco_deck", bands_run), **decks}
     results, spent = run_decks(decks, corner, workdir, core, progress=True)
-    if not lock_band_inside(results["vco"]):
+    if not lock_band_inside(results["vco"], bands_run):
         print(f"lock band {int(results['vco']['lock_band'])} at the edge of bands "
-              f"{LOCK_BANDS[0]} to {LOCK_BANDS[-1]}: the vco deck runs again with every band", flush=True)
+              f"{bands_run[0]} to {bands_run[-1]}: the vco deck runs again with every band", flush=True)
         again, seconds = run_decks({"vco": vco_deck(workdir / "vco_all", ALL_BANDS)}, corner,
                                    workdir / "all_bands", core, progress=True)
         results["vco"] = again["vco"]
@@ -1119,16 +1155,24 @@ def main(argv=None):
     start, fit, cpu_ldo = ldo_start(vco, vdd, corner, workdir, args.core, args.steps)
     stage_ended("LDO start", cpu_ldo, began)
     vreg, gate, _ = start
+    began = time.time()
+    stage_started("pump charge at lock")
+    charge_fc, cpu_pump = pump_zero(fit["vlock"], corner, workdir, args.core)
+    stage_ended("pump charge at lock", cpu_pump, began)
+    fit["bleed"] = bleed_preset(charge_fc, spur.bleed_lsb(blocks["pump_current"], fit["vlock"], vdd))
     behavioural_fit = oscillator_fit(vco, vdd, vreg, steps=None)
     gain = gain_register(dtc["lsb_ps"] * 1e-12)
     print(f"corner {corner}: band {fit['band']}, lock at vtune {fit['vlock']:.4f} V, "
           f"gain {fit['gain'] / 1e6:.1f} MHz/V, vtune load {fit['cvt'] * 1e15:.0f} fF, "
           f"pushing {vco['pushing_mhz_per_v']:.0f} MHz/V, vreg {vreg:.5f} V, LDO gate {gate:.5f} V, "
-          f"DTC LSB {dtc['lsb_ps']:.3f} ps, gain register {gain} ({gain / 256:.3f})")
+          f"DTC LSB {dtc['lsb_ps']:.3f} ps, gain register {gain} ({gain / 256:.3f}), "
+          f"pump {charge_fc:+.2f} fC at zero skew, bleed {fit['bleed']}")
     for name, seconds in spent_blocks.items():
         print(f"cpu_{name}_s = {seconds:.0f}")
     print(f"cpu_ldo_s = {cpu_ldo:.0f}")
-    print(f"cpu_blocks_s = {cpu_blocks + cpu_ldo:.0f}", flush=True)
+    print(f"cpu_pump_zero_s = {cpu_pump:.0f}")
+    cpu_blocks += cpu_ldo + cpu_pump
+    print(f"cpu_blocks_s = {cpu_blocks:.0f}", flush=True)
 
     if args.full:
         cycles = args.cycles or 160
@@ -1188,7 +1232,7 @@ def main(argv=None):
     print(f"power_mw = {result['power'] * 1e3:.3f}")
     print(f"cpu_transistor_s = {result['cpu']:.0f}")
     print(f"cpu_model_s = {time.process_time() - model_started:.1f}")
-    total = cpu_blocks + cpu_ldo + settle["cpu"] + result["cpu"] + time.process_time()
+    total = cpu_blocks + settle["cpu"] + result["cpu"] + time.process_time()
     print(f"cpu_total_s = {total:.0f}")
     print(f"wall_s = {time.time() - started:.0f}")
     return 0

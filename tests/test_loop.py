@@ -120,7 +120,7 @@ def test_reference_schedule_steps_early_with_a_negative_step():
 
 
 def test_run_deck_places_the_reference_early_when_asked():
-    fit = loop.oscillator_fit(bench(), 1.8, steps=None)
+    fit = dict(loop.oscillator_fit(bench(), 1.8, steps=None), bleed=16)
     args = (fit, 1753, 1.8, "lib.so", (1.197, 0.64, -50.0), loop.transistor_outputs(), 10, 4, 0.0)
     late = loop.transistor_deck(*args, nodes={})
     early = loop.transistor_deck(*args, nodes={}, step=-100e-12)
@@ -171,7 +171,7 @@ def test_operating_point_keeps_node_voltages_only():
 
 
 def test_first_pass_holds_the_filter_at_lock_and_the_pfd_in_reset():
-    fit = loop.oscillator_fit(bench(), 1.8, steps=None)
+    fit = dict(loop.oscillator_fit(bench(), 1.8, steps=None), bleed=16)
     args = (fit, 1753, 1.8, "lib.so", (1.197, 0.64, -50.0), loop.transistor_outputs(), 10, 4, 0.0)
     first = loop.transistor_deck(*args, first_pass=True).splitlines()
     run = loop.transistor_deck(*args, nodes={"xtop.outp": 0.7}).splitlines()
@@ -183,7 +183,7 @@ def test_first_pass_holds_the_filter_at_lock_and_the_pfd_in_reset():
 
 
 def test_run_holds_the_filter_and_ldo_gate_through_the_start_and_releases_them_with_vreg():
-    fit = loop.oscillator_fit(bench(), 1.8, steps=None)
+    fit = dict(loop.oscillator_fit(bench(), 1.8, steps=None), bleed=16)
     args = (fit, 1753, 1.8, "lib.so", (1.197, 0.64, -50.0), loop.transistor_outputs(), 10, 4, 0.0)
     first = loop.transistor_deck(*args, first_pass=True)
     run = loop.transistor_deck(*args, nodes={"xtop.outp": 0.7}).splitlines()
@@ -198,8 +198,45 @@ def test_run_holds_the_filter_and_ldo_gate_through_the_start_and_releases_them_w
     assert any(line.startswith(f"let start_tune = {fit['vlock']:.6f} - start_khz * 1e3 / ") for line in run)
 
 
+def test_bleed_preset_cancels_the_pump_charge():
+    # ss: +1.5 fC a cycle at 23.3 nA a code is 5.15 codes of sinking
+    assert loop.bleed_preset(1.5, 23.3e-9) == 11
+    assert loop.bleed_preset(-0.67, 31.5e-9) == 18
+    assert loop.bleed_preset(0.0, 27e-9) == 16
+    assert loop.bleed_preset(100.0, 27e-9) == 0 and loop.bleed_preset(-100.0, 27e-9) == 31
+
+
+def test_pump_zero_deck_runs_the_zero_skew_cycle_at_the_lock_voltage(tmp_path):
+    text = loop.pump_zero_deck(tmp_path, 1.0304).read_text()
+    assert "vhold hold 0 1.03040\n" in text and ".ic v(xfilter.mid)=1.03040 " in text
+    assert "foreach skew 0\n" in text and "set names = ( 0 )\n" in text
+    # the arbiter's bisection needs the whole sweep, so the copy stops before it
+    assert text.index("quit\nif $rising ne 1") < text.index("arbiter offset, bisected")
+    assert "0.9" not in text.split(".control")[0].replace("0.9 V through", "")
+
+
+def test_pump_zero_deck_fails_when_the_deck_has_changed(tmp_path, monkeypatch):
+    (tmp_path / "benches").mkdir()
+    (tmp_path / "benches/pump_charge.sp").write_text("* pump\nvhold hold 0 0.8\n")
+    monkeypatch.setattr(loop, "ROOT", tmp_path)
+    with pytest.raises(loop.BenchError):
+        loop.pump_zero_deck(tmp_path / "run", 1.0)
+
+
+def test_warm_start_takes_the_bleed_preset():
+    fit = dict(loop.oscillator_fit(bench(), 1.8, steps=None), bleed=11)
+    args = (fit, 1753, 1.8, "lib.so", (1.197, 0.64, -50.0), loop.transistor_outputs(), 10, 4, 0.0)
+    run = loop.transistor_deck(*args, nodes={"xtop.outp": 0.7}).splitlines()
+    inputs = next(line for line in run if line.startswith("alogic")).split("]")[0].split("[")[1].split()
+    bleed = [inputs[loop.LOGIC_INPUTS.index(f"blee{b}")] for b in range(4, -1, -1)]
+    assert bleed == ["d_zero", "d_one", "d_zero", "d_one", "d_one"]
+    first = loop.transistor_deck(*args, first_pass=True).splitlines()
+    held = {line.split()[0]: float(line.split()[3]) for line in first if line.startswith("vheld_o")}
+    assert held == {"vheld_o0": 1.8, "vheld_o1": 1.8, "vheld_o2": 0.0, "vheld_o3": 1.8, "vheld_o4": 0.0}
+
+
 def test_transistor_run_fails_when_the_first_pass_falls_back_to_a_transient(tmp_path, monkeypatch):
-    fit = loop.oscillator_fit(bench(), 1.8, steps=None)
+    fit = dict(loop.oscillator_fit(bench(), 1.8, steps=None), bleed=16)
     decks = []
     monkeypatch.setattr(loop, "prepare_loop_folder", lambda rundir, corner: tmp_path)
     monkeypatch.setattr(loop, "run_deck", lambda deck, *rest: (decks.append(deck.name) or
@@ -210,7 +247,7 @@ def test_transistor_run_fails_when_the_first_pass_falls_back_to_a_transient(tmp_
 
 
 def test_only_the_first_pass_drives_a_control_that_the_logic_owns():
-    fit = loop.oscillator_fit(bench(), 1.8, steps=None)
+    fit = dict(loop.oscillator_fit(bench(), 1.8, steps=None), bleed=16)
     args = (fit, 1753, 1.8, "lib.so", (1.197, 0.64, -50.0), loop.transistor_outputs(), 10, 4, 0.0)
     first = loop.transistor_deck(*args, first_pass=True).splitlines()
     run = loop.transistor_deck(*args, nodes={"xtop.outp": 0.7}).splitlines()
@@ -286,7 +323,7 @@ def test_vco_deck_fails_when_its_band_loop_has_changed(tmp_path, monkeypatch):
     (tmp_path / "benches/vco.sp").write_text("* vco\nforeach band 0 1 2 3\n")
     monkeypatch.setattr(loop, "ROOT", tmp_path)
     with pytest.raises(loop.BenchError):
-        loop.vco_deck(tmp_path / "run")
+        loop.vco_deck(tmp_path / "run", loop.ALL_BANDS)
 
 
 @pytest.mark.parametrize("band, inside", [(8, True), (7, False), (9, False)])
@@ -378,3 +415,16 @@ def test_settling_run_bounds_its_step_between_edges():
     lines = loop.settle_deck(fit, 6.8, 1.8, 3, 0.0, 0.9).splitlines()
     assert [line for line in lines if line.startswith(".tran")] == [".tran 0.1n 3.750000e-08 0 4.0e-10"]
     assert ".options trtol=1 reltol=1e-4 klu" in lines
+
+
+@pytest.mark.parametrize("corner, bands", [("ss", (5, 6, 7)), ("ff", (10, 11, 12)), ("tt_sample_1", (7, 8, 9))])
+def test_block_benches_run_the_bands_around_the_corner_lock_band(tmp_path, monkeypatch, corner, bands):
+    runs = []
+
+    def fake(decks, corner, workdir, core, progress=False):
+        runs.append(decks["vco"].read_text())
+        return deck_results(bands[1]), {name: 1.0 for name in decks}
+
+    monkeypatch.setattr(loop, "run_decks", fake)
+    loop.block_benches(corner, tmp_path, None)
+    assert len(runs) == 1 and loop.band_line(bands) in runs[0]
