@@ -41,11 +41,22 @@ def divider_margin_pct(fmax_mhz, highest_mhz):
 
 # figures each deck hands on, printed under these names
 PRINTED = {
-    "vco": ["lock_band", "pushing_mhz_per_v", "ivreg_ma"],
+    "vco": ["lock_band", "pushing_mhz_per_v", "pushing_10mhz_mhz_per_v", "ivreg_ma"],
     "ldo": ["dropout_v", "stack_margin_v", "ripple_gain_10mhz", "noise_nv_rthz", "startup_us", "ldo_settle_ns"],
     "vtune_window": ["low_rise_v", "low_fall_v", "high_rise_v", "high_fall_v", "window_ua", "window_delay_ns"],
     "loop_filter": ["filter_c1_pf", "filter_r2_kohm", "filter_c2_pf", "filter_r3_kohm"],
 }
+
+
+def supply_products(vco, ldo):
+    """The oscillator's pushing times the LDO's ripple gain at 10 MHz and its output noise.
+
+    MHz/V times a linear gain is the tuning seen from vdd; MHz/V times nV/rtHz is mHz/rtHz.
+    """
+    push_static = abs(need(vco, "pushing_mhz_per_v", "vco"))
+    push_10mhz = abs(need(vco, "pushing_10mhz_mhz_per_v", "vco"))
+    return dict(pushing_ripple_mhz_per_v=push_10mhz * need(ldo, "ripple_gain_10mhz", "ldo"),
+                pushing_noise_hz_rthz=push_static * need(ldo, "noise_nv_rthz", "ldo") * 1e-3)
 
 
 def spur_figures(rundir, log_figures):
@@ -97,6 +108,8 @@ def main(argv=None):
     print(f"divider_fmax_mhz = {need(divider, 'fmax_mhz', 'divider'):.0f}")
     print(f"divider_margin_pct = {divider_margin_pct(divider['fmax_mhz'], highest):.2f}")
     for name, value in spur_figures(workdir / "supply_spur", results["supply_spur"]).items():
+        print(f"{name} = {value:.3f}")
+    for name, value in supply_products(vco, results["ldo"]).items():
         print(f"{name} = {value:.3f}")
 
     values = dict(vco, vdd=vdd)

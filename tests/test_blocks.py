@@ -26,6 +26,23 @@ def test_divider_deck_fails_when_the_deck_has_changed(tmp_path, monkeypatch):
         blocks.divider_deck(tmp_path / "run")
 
 
+def test_supply_products_take_the_pushing_magnitudes():
+    # ff, first core: -451 MHz/V static and 21.1 nV/rtHz give 9.5 Hz/rtHz
+    vco = {"pushing_mhz_per_v": -451.0, "pushing_10mhz_mhz_per_v": -62.5}
+    products = blocks.supply_products(vco, {"ripple_gain_10mhz": 0.04, "noise_nv_rthz": 21.1})
+    assert products["pushing_noise_hz_rthz"] == pytest.approx(9.516, abs=0.001)
+    assert products["pushing_ripple_mhz_per_v"] == pytest.approx(2.5, abs=1e-9)
+    # static and 10 MHz pushing are not swapped
+    swapped = blocks.supply_products({"pushing_mhz_per_v": -62.5, "pushing_10mhz_mhz_per_v": -451.0},
+                                     {"ripple_gain_10mhz": 0.04, "noise_nv_rthz": 21.1})
+    assert swapped["pushing_ripple_mhz_per_v"] == pytest.approx(18.04, abs=0.01)
+
+
+def test_supply_products_fail_on_a_missing_figure():
+    with pytest.raises(BenchError):
+        blocks.supply_products({"pushing_mhz_per_v": -14.0}, {"ripple_gain_10mhz": 0.04, "noise_nv_rthz": 21.1})
+
+
 def fm_wave(path, deviation=100e3, carrier=2.44e9, tone=10e6):
     time = np.arange(0, 250e-9, 1 / (carrier * 40))
     phase = 2 * np.pi * carrier * time + deviation / tone * np.sin(2 * np.pi * tone * time)
