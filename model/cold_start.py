@@ -1,4 +1,5 @@
 """Cold start at reference-cycle resolution: settling wait, band search and acquisition."""
+import bisect
 import math
 from dataclasses import dataclass
 
@@ -152,17 +153,17 @@ def pfd_period(level, divider, rate):
     positive) in the first and in the second half of the period, and the state at
     the period's end.
     """
-    edges = np.arange(math.floor(divider) + 1, math.floor(divider + rate * T_REF) + 1)
-    times = np.concatenate(([0.0], (edges - divider) / rate, [T_REF]))
+    edges = range(math.floor(divider) + 1, math.floor(divider + rate * T_REF) + 1)
+    times = [0.0] + [(edge - divider) / rate for edge in edges] + [T_REF]
     levels = [min(level + 1, 1)]
     for _ in edges:
         levels.append(max(levels[-1] - 1, -1))
-    halves = [0.0, 0.0]
+    first, second = 0.0, 0.0
+    middle = T_REF / 2
     for start, stop, state in zip(times[:-1], times[1:], levels):
-        middle = T_REF / 2
-        halves[0] += state * max(0.0, min(stop, middle) - start)
-        halves[1] += state * max(0.0, stop - max(start, middle))
-    return halves[0], halves[1], levels[-1]
+        first += state * max(0.0, min(stop, middle) - start)
+        second += state * max(0.0, stop - max(start, middle))
+    return first, second, levels[-1]
 
 
 def pfd_release(divider, rate):
@@ -203,6 +204,11 @@ class Acquisition:
         a[3, 2] = 1.0
         self.transition = expm(a * T_REF)
         self.charge_input = np.array([1 / f.c1, 0.0, 0.0])
+        # the cycle loop runs a million times a bench, so it steps in plain floats
+        self.rows = self.transition[:, :3].tolist()
+        self.c1_inverse = 1 / f.c1
+        self.breaks = self.curve.x.tolist()
+        self.pieces = self.curve.c.T.tolist()
         self.pump_levels = np.linspace(0.0, self.vdd, 19)
         self.pump_currents = np.array([loop_gain.pump_current(figures, level, self.vdd) for level in self.pump_levels])
 
@@ -211,20 +217,27 @@ class Acquisition:
 
         The pump loses its output range near the rails, so C1 is held inside them.
         """
-        kicked = state + self.charge_input * charge
-        kicked[0] = min(max(kicked[0], RAIL_MARGIN), self.vdd - RAIL_MARGIN)
-        return self.transition @ np.append(kicked, 0.0)
+        cp = min(max(state[0] + self.c1_inverse * charge, RAIL_MARGIN), self.vdd - RAIL_MARGIN)
+        kicked = (cp, state[1], state[2])
+        return [row[0] * kicked[0] + row[1] * kicked[1] + row[2] * kicked[2] for row in self.rows]
+
+    def curve_at(self, vtune):
+        """The band curve's cubic piece at vtune, as the interpolator evaluates it."""
+        index = min(max(bisect.bisect_right(self.breaks, vtune) - 1, 0), len(self.pieces) - 1)
+        step = vtune - self.breaks[index]
+        c3, c2, c1, c0 = self.pieces[index]
+        return ((c3 * step + c2) * step + c1) * step + c0
 
     def frequency_hz(self, vtune):
         """Band curve, continued outside the table along its end segments."""
-        volts, low, high = self.curve.x, self.curve.x[0], self.curve.x[-1]
+        volts, low, high = self.breaks, self.breaks[0], self.breaks[-1]
         if vtune < low:
-            slope = (self.curve(volts[1]) - self.curve(low)) / (volts[1] - low)
-            return float(self.curve(low) + slope * (vtune - low)) * 1e6
+            slope = (self.curve_at(volts[1]) - self.curve_at(low)) / (volts[1] - low)
+            return (self.curve_at(low) + slope * (vtune - low)) * 1e6
         if vtune > high:
-            slope = (self.curve(high) - self.curve(volts[-2])) / (high - volts[-2])
-            return float(self.curve(high) + slope * (vtune - high)) * 1e6
-        return float(self.curve(vtune)) * 1e6
+            slope = (self.curve_at(high) - self.curve_at(volts[-2])) / (high - volts[-2])
+            return (self.curve_at(high) + slope * (vtune - high)) * 1e6
+        return self.curve_at(vtune) * 1e6
 
     def run(self, sequence, phase, start=None):
         """Cycles until the frequency stays within the tolerance, and the final vtune.
@@ -234,14 +247,14 @@ class Acquisition:
         The half period from the release to that edge is taken with the filter as it
         stands, and its down charge lands at the edge.
         """
-        state = np.full(3, self.vdd / 2) if start is None else np.array(start, float)
+        state = [self.vdd / 2] * 3 if start is None else [float(node) for node in start]
         rate = self.frequency_hz(state[2]) / self.ratio
         late, pfd = pfd_release(-phase - rate * T_REF / 2, rate)
         carried = np.interp(state[2], self.pump_levels, self.pump_currents) * late
         divider = -phase
         inside = 0
         for cycle in range(sequence.limit_cycles):
-            icp = np.interp(state[2], self.pump_levels, self.pump_currents)
+            icp = float(np.interp(state[2], self.pump_levels, self.pump_currents))
 
             # Charge from the first half of a period lands at its reference edge, and charge
             # from the second half at the next one, which keeps the small-error limit equal
