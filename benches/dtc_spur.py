@@ -8,9 +8,9 @@ import time
 from pathlib import Path
 
 from benches import rundeck
-from benches.loop import SCRIPT_SLIP, BenchError, run_decks
+from benches.loop import BenchError, deck_figures, run_decks
 from model import spur
-from model.figures import Garbled, ModelInputError, parse
+from model.figures import ModelInputError
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -35,25 +35,6 @@ BAND_LOOP = re.compile(r"^foreach band 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15[ \t
 # The model reads no supply pushing, so the copy leaves out those two runs (about 7 % of the deck).
 PUSHING = re.compile(r"^\* lock band at 0\.9 V with vreg 50 mV.*?^echo \"vreg_v = \$vreg_nominal\"[ \t]*\n",
                      re.M | re.S)
-# a deck that counts its own missed measures prints the count under one of these
-FAILURE_COUNTS = ("meas_failures", "failed_measures")
-
-
-def deck_figures(text, deck):
-    """Every `name = value` line of a deck's log; a value that is not a finite number fails."""
-    for line in text.splitlines():
-        if SCRIPT_SLIP.search(line):
-            raise BenchError(f"the {deck} deck's script failed: {line.strip()}")
-    values = parse(text, deck)
-    for name, value in values.items():
-        if isinstance(value, Garbled):
-            raise BenchError(f"the {deck} deck printed a garbled line: {value.text}")
-    for name in FAILURE_COUNTS:
-        if values.get(name, 0) != 0:
-            raise BenchError(f"the {deck} deck missed {values[name]:g} measures")
-    return values
-
-
 def need(values, names, deck):
     missing = [name for name in names if name not in values]
     if missing:

@@ -14,7 +14,7 @@ import numpy as np
 from benches import measure, rundeck
 from benches.measure import MeasureError
 from model import bands, loop_gain, spur, step
-from model.figures import ModelInputError
+from model.figures import Garbled, ModelInputError, parse
 
 ROOT = Path(__file__).resolve().parent.parent
 F_REF = 80e6
@@ -86,6 +86,32 @@ def figures(text):
                 values[match.group(1)] = float(match.group(2))
             except ValueError:
                 continue
+    return values
+
+
+# a deck that counts its own missed measures prints the count under one of these
+FAILURE_COUNTS = ("meas_failures", "failed_measures")
+
+
+def deck_figures(text, deck, needed=()):
+    """Every `name = value` line of a deck's log.
+
+    A fatal or control-script line, a value that is not a finite number, a count of missed
+    measures above zero and a missing needed figure each fail.
+    """
+    for line in text.splitlines():
+        if FATAL.search(line):
+            raise BenchError(f"the {deck} deck failed: {line.strip()}")
+    values = parse(text, deck)
+    for value in values.values():
+        if isinstance(value, Garbled):
+            raise BenchError(f"the {deck} deck printed a garbled line: {value.text}")
+    for name in FAILURE_COUNTS:
+        if values.get(name, 0) != 0:
+            raise BenchError(f"the {deck} deck missed {values[name]:g} measures")
+    missing = [name for name in needed if name not in values]
+    if missing:
+        raise BenchError(f"the {deck} deck printed no {', '.join(missing)}")
     return values
 
 

@@ -3,29 +3,16 @@ import argparse
 import sys
 from pathlib import Path
 
-from benches import rundeck
-from benches.loop import FATAL
-from benches.pump_spur import read_figures
+from benches import loop, rundeck
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches/search_hold.sp"
 FIGURES = ("vtune_preset_v", "vtune_move_mv", "release_state_v", "release_up_delay_ps", "release_dn_delay_ps")
 
 
-class HoldError(Exception):
-    pass
-
-
 def deck_figures(text):
-    """The deck's figures; a control-script slip or a missing figure fails."""
-    slip = FATAL.search(text)
-    if slip:
-        raise HoldError(f"search_hold deck failed: {slip.group(0)}")
-    figures = read_figures(text)
-    missing = [name for name in FIGURES if name not in figures]
-    if missing:
-        raise HoldError(f"search_hold deck printed no {', '.join(missing)}")
-    return figures
+    """The deck's figures; a failed deck, a garbled or missing figure fails."""
+    return loop.deck_figures(text, "search_hold", FIGURES)
 
 
 def main(argv=None):
@@ -42,7 +29,7 @@ def main(argv=None):
         return 1
     try:
         figures = deck_figures(text)
-    except HoldError as error:
+    except loop.BenchError as error:
         sys.stdout.write(text)
         print(error, file=sys.stderr)
         return 1

@@ -1,40 +1,18 @@
 """Oscillator start bench: start-up gain and running current from benches/vco_start.sp, with its CPU time."""
 import argparse
-import re
 import sys
 from pathlib import Path
 
 from benches import rundeck
-from benches.loop import FATAL
+from benches.loop import BenchError, deck_figures
 
 DECK = Path(__file__).resolve().parent / "vco_start.sp"
-FIGURE = re.compile(r"^\s*([a-z_][a-z_0-9]*) = (\S+)\s*$")
 NEEDED = ("start_gain", "start_band", "ivreg_ma", "running", "meas_failures")
 
 
-class StartError(Exception):
-    pass
-
-
 def figures(text):
-    """Figures the deck printed as name = number; a name printed twice keeps its last value."""
-    slip = FATAL.search(text)
-    if slip:
-        raise StartError(f"the deck failed: {slip.group(0)}")
-    values = {}
-    for line in text.splitlines():
-        match = FIGURE.match(line)
-        if match:
-            try:
-                values[match.group(1)] = float(match.group(2))
-            except ValueError:
-                raise StartError(f"figure {match.group(1)} is not a number: {match.group(2)!r}") from None
-    missing = [name for name in NEEDED if name not in values]
-    if missing:
-        raise StartError(f"the deck printed no {', '.join(missing)}")
-    if values["meas_failures"] != 0:
-        raise StartError(f"{values['meas_failures']:g} measures did not find their edges")
-    return values
+    """Figures the deck printed; a failed deck, a garbled or missing figure or a missed measure fails."""
+    return deck_figures(text, "vco start", NEEDED)
 
 
 def main(argv=None):
@@ -52,7 +30,7 @@ def main(argv=None):
     text = log.read_text()
     if code != 0:
         print(f"cpu_s = {cpu:.1f}")
-        raise StartError(f"ngspice exited with {code}, see {log}")
+        raise BenchError(f"ngspice exited with {code}, see {log}")
     values = figures(text)
     for name, value in values.items():
         print(f"{name} = {value:.6g}")
@@ -63,6 +41,6 @@ def main(argv=None):
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except StartError as error:
+    except BenchError as error:
         print(f"vco start bench failed: {error}", file=sys.stderr)
         sys.exit(1)

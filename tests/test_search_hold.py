@@ -1,5 +1,6 @@
 import pytest
 
+from benches.loop import BenchError
 from benches import search_hold
 
 GOOD = """Circuit: * search hold
@@ -18,15 +19,15 @@ def test_figures_of_a_whole_log():
 
 
 def test_a_missing_figure_fails():
-    with pytest.raises(search_hold.HoldError, match="vtune_move_mv"):
+    with pytest.raises(BenchError, match="vtune_move_mv"):
         search_hold.deck_figures(GOOD.replace("vtune_move_mv = 0.0014\n", ""))
 
 
 def test_a_garbled_figure_fails():
-    with pytest.raises(search_hold.HoldError, match="vtune_move_mv"):
+    with pytest.raises(BenchError, match="vtune_move_mv"):
         search_hold.deck_figures(GOOD.replace("0.0014", "0.00.14"))
 
 
 def test_a_control_script_slip_fails():
-    with pytest.raises(search_hold.HoldError, match="no such variable"):
+    with pytest.raises(BenchError, match="no such variable"):
         search_hold.deck_figures(GOOD + "Error: no such variable 'peak'\n")

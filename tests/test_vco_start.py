@@ -1,5 +1,6 @@
 import pytest
 
+from benches.loop import BenchError
 from benches import vco_start
 
 GOOD = """Circuit: * vco start
@@ -19,20 +20,20 @@ def test_figures_of_a_whole_log():
 
 
 def test_a_missing_figure_fails():
-    with pytest.raises(vco_start.StartError, match="ivreg_ma"):
+    with pytest.raises(BenchError, match="ivreg_ma"):
         vco_start.figures(GOOD.replace("ivreg_ma = 3.09\n", ""))
 
 
 def test_a_garbled_figure_fails():
-    with pytest.raises(vco_start.StartError, match="start_gain"):
+    with pytest.raises(BenchError, match="start_gain"):
         vco_start.figures(GOOD.replace("start_gain = 2.13", "start_gain = 2.1.3"))
 
 
 def test_a_measure_that_missed_its_edge_fails():
-    with pytest.raises(vco_start.StartError, match="did not find"):
+    with pytest.raises(BenchError, match="missed 1 measures"):
         vco_start.figures(GOOD.replace("meas_failures = 0", "meas_failures = 1"))
 
 
 def test_a_control_script_slip_fails():
-    with pytest.raises(vco_start.StartError, match="no such variable"):
+    with pytest.raises(BenchError, match="no such variable"):
         vco_start.figures(GOOD + "Error: no such variable 'gains'\n")
