@@ -51,12 +51,13 @@ PRINTED = {
 def supply_products(vco, ldo):
     """The oscillator's pushing times the LDO's ripple gain at 10 MHz and its output noise.
 
-    MHz/V times a linear gain is the tuning seen from vdd; MHz/V times nV/rtHz is mHz/rtHz.
+    The noise from 1 to 10 MHz meets the static pushing at its low end and the 10 MHz one at
+    its top, so it takes the larger. MHz/V times nV/rtHz is mHz/rtHz.
     """
     push_static = abs(need(vco, "pushing_mhz_per_v", "vco"))
     push_10mhz = abs(need(vco, "pushing_10mhz_mhz_per_v", "vco"))
     return dict(pushing_ripple_mhz_per_v=push_10mhz * need(ldo, "ripple_gain_10mhz", "ldo"),
-                pushing_noise_hz_rthz=push_static * need(ldo, "noise_nv_rthz", "ldo") * 1e-3)
+                pushing_noise_hz_rthz=max(push_static, push_10mhz) * need(ldo, "noise_nv_rthz", "ldo") * 1e-3)
 
 
 def spur_figures(rundir, log_figures):

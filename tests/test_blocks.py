@@ -32,10 +32,14 @@ def test_supply_products_take_the_pushing_magnitudes():
     products = blocks.supply_products(vco, {"ripple_gain_10mhz": 0.04, "noise_nv_rthz": 21.1})
     assert products["pushing_noise_hz_rthz"] == pytest.approx(9.516, abs=0.001)
     assert products["pushing_ripple_mhz_per_v"] == pytest.approx(2.5, abs=1e-9)
-    # static and 10 MHz pushing are not swapped
+    # the ripple takes the 10 MHz pushing, the noise the larger of the two, in either order
     swapped = blocks.supply_products({"pushing_mhz_per_v": -62.5, "pushing_10mhz_mhz_per_v": -451.0},
                                      {"ripple_gain_10mhz": 0.04, "noise_nv_rthz": 21.1})
     assert swapped["pushing_ripple_mhz_per_v"] == pytest.approx(18.04, abs=0.01)
+    assert swapped["pushing_noise_hz_rthz"] == pytest.approx(9.516, abs=0.001)
+    reworked = blocks.supply_products({"pushing_mhz_per_v": -14.0, "pushing_10mhz_mhz_per_v": -45.0},
+                                      {"ripple_gain_10mhz": 0.015, "noise_nv_rthz": 13.9})
+    assert reworked["pushing_noise_hz_rthz"] == pytest.approx(0.6255, abs=1e-4)
 
 
 def test_supply_products_fail_on_a_missing_figure():

@@ -196,4 +196,8 @@ At tt the reference 100 ps late corrected 25.8 ps over five cycles and 100 ps ea
 
 ## Oscillator rework merged with the varactor groups
 
-The current-biased core with the first core's two varactor groups (0.63 vreg and 0.88 vdd) dipped to 61 MHz/V near vtune 1.0 V in band 8 at tt (sweeps/vco_gain.sp, a development run), because its tank swings about 0.75 V against the first core's 0.87 V, which narrows each group's slope. Three groups at 0.5 vreg, vreg and 0.92 vdd give 74.1 to 89.8, 68.7 to 87.6 and 72.7 to 90.8 MHz/V at the lock points at tt, ss and ff (vco bench, 275bbe3). The swinging pfet gates sit about 10 mV above their resting level, 1.8 MHz once settled, so the vco bench starts them offset by that much, and it times each level 1.8 ns after a monotone 0.2 V step, because the earlier 0.85 ns read 2.6 MHz off after a 0.5 V step. On the start bench the first core gave 0.59 at ss, -40 °C, 1.71 V (no start, 0.25 mA) and 4.08 mA at ff, 85 °C, 1.71 V, and this core 2.60 and 3.09 mA. Its pushing is -43, -14 and -81 MHz/V against -367, -292 and -451, and the supply spur -58.1, -55.1 and -59.8 dBc against -48.5, -46.5 and -47.8. In its first loop bench run at tt (code of 275bbe3) the pump put -14 to -4 fC on cp in cycles 0 to 3 with the edges under 5 ps apart, which pulled vtune 7 mV low, ran the oscillator 0.5 MHz slow and gave one sign error (cycle 3, +5.19 ps with -4.27 fC). On the code of 6173c2f, with the PFD's hold, the same start read +14.1 kHz with no count or sign error and -0.53 fC in cycle 0 (transistor run at tt, outside CI). Which of the two differences removed the excess charge, the PFD's new reset driver or the first pass's bistable states in the counters and arbiter, is not separated. On the code of 0d1f5af the transistor runs at ss and ff (outside CI, without the settling run) read +143.1 and -26.0 kHz from the tank, again with no count or sign error, and model_error_pct 5.24 and 3.04 %. At ss the start-up read was -52.4 kHz and vreg fell 0.76 mV over the run, so the 143 kHz rise after release is not the pushing (-14 MHz/V there) and is not found yet. The core goes into main with a clean-clone CI run of its own. Open.
+The current-biased core with the first core's two varactor groups (0.63 vreg and 0.88 vdd) dipped to 61 MHz/V near vtune 1.0 V in band 8 at tt (sweeps/vco_gain.sp, a development run), because its tank swings about 0.75 V against the first core's 0.87 V, which narrows each group's slope. Three groups at 0.5 vreg, vreg and 0.92 vdd give 74.1 to 89.8, 68.7 to 87.6 and 72.7 to 90.8 MHz/V at the lock points at tt, ss and ff (vco bench, 275bbe3). The swinging pfet gates sit about 10 mV above their resting level, 1.8 MHz once settled, so the vco bench starts them offset by that much, and it times each level 1.8 ns after a monotone 0.2 V step, because the earlier 0.85 ns read 2.6 MHz off after a 0.5 V step. On the start bench the first core gave 0.59 at ss, -40 °C, 1.71 V (no start, 0.25 mA) and 4.08 mA at ff, 85 °C, 1.71 V, and this core 2.60 and 3.09 mA. Its pushing is -43, -14 and -81 MHz/V against -367, -292 and -451, and the supply spur -58.1, -55.1 and -59.8 dBc against -48.5, -46.5 and -47.8. In its first loop bench run at tt (code of 275bbe3) the pump put -14 to -4 fC on cp in cycles 0 to 3 with the edges under 5 ps apart, which pulled vtune 7 mV low, ran the oscillator 0.5 MHz slow and gave one sign error (cycle 3, +5.19 ps with -4.27 fC). On the code of 6173c2f, with the PFD's hold, the same start read +14.1 kHz with no count or sign error and -0.53 fC in cycle 0 (transistor run at tt, outside CI). Which of the two differences removed the excess charge, the PFD's new reset driver or the first pass's bistable states in the counters and arbiter, is not separated. On the code of 0d1f5af the transistor runs at ss and ff (outside CI, without the settling run) read +143.1 and -26.0 kHz from the tank, again with no count or sign error, and model_error_pct 5.24 and 3.04 %. At ss the start-up read was -52.4 kHz and vreg fell 0.76 mV over the run, so the 143 kHz rise after release is not the pushing (-14 MHz/V there). It was the bleed (next entry). The core is now in main.
+
+## Warm start with the bleed at its zero
+
+The transistor run's warm start held the bleed at code 16, which sources nothing, at every corner. At ss the pump itself leaves +1.85 fC a cycle at zero skew and the lock voltage (1.03 V), so in the ss run of 0d1f5af each of cycles 0 to 3 put +1.3 to +1.6 fC on cp with the edges within 1.5 ps, and vtune rose 1.5 mV over them. At 85.5 MHz/V that is most of the +143.1 kHz read from the tank. In lock the offset loop has long since taken up that charge with the bleed, so a warm start from the registers carries the bleed code as well. The loop bench now runs the pump charge deck's zero-skew cycle with cp held at the lock voltage and starts the logic with the code whose current cancels that charge: 15, 10 and 15 at tt, ss and ff (+0.35, +1.85 and +0.31 fC). The charge in cycles 0 to 3 is then +0.05 to +0.12 fC at ss, and the start offset reads -3.4 and +42.7 kHz at tt and ss where it read +14.1 and +143.1 kHz, with model_error_pct 4.51 and 3.32 % (transistor runs of bda0fd7, outside CI). The offset loop itself settles with the edge at the arbiter's offset, a few codes from this one, over its 256-cycle windows, which the ten-cycle run does not reach. The same charge is likely part of the first core's unexplained rise at ss in the entry "Transistor run started a few hundred kHz off lock", but that core was not run again.

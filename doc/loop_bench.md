@@ -6,13 +6,13 @@ The loop bench (`benches/loop.py`, run by `make loop CORNER=...` and by signoff 
 
 First the vco deck (the lock band and its neighbours), the dtc deck, the loop filter deck and the pump current deck run at the corner, one ngspice each, side by side only up to the cores the bench is given (one under signoff). From the vco bench we take the band nearest 2440 MHz at 0.9 V, its tuning points from 0.7 to 1.1 V, the capacitance it presents on vtune, the static pushing, and the current it draws from vreg at each tuning point and its slope with vreg. The dtc bench gives the LSB, from which the DTC gain register is set to T_vco / 80 / LSB with 8 fractional bits.
 
-An operating point of the bias block and the LDO, loaded by the oscillator's current at the lock voltage, gives vreg and the pass device's gate. The tuning points are corrected from the vco bench's 55 steps a cycle to the true frequency, moved to that vreg by the pushing, and fitted with a cubic, which gives the lock voltage. The lock voltage and vreg depend on each other, so this takes two passes of a deck that runs in about a second.
+An operating point of the bias block and the LDO, loaded by the oscillator's current at the lock voltage, gives vreg and the pass device's gate. The tuning points are corrected from the vco bench's 55 steps a cycle to the true frequency, moved to that vreg by the pushing, and fitted with a cubic, which gives the lock voltage. The lock voltage and vreg depend on each other, so this takes two passes of a deck that runs in about a second. Then the pump charge deck's zero-skew cycle runs with cp held at the lock voltage (`benches/pump_charge.sp` cut to that cycle, about 15 s). Its charge sets the bleed code of the warm start: the code whose current, at the pump current deck's LSB at the lock voltage, cancels that charge over a reference period. In lock the offset loop has taken up the pump's own charge with the bleed long before, so a warm start carries that code in its register, and the run starts at rest with its divider edge on the reference.
 
 The settling run starts at channel 2440 from the preset vtune of 0.9 V and a 100 ps phase error (divider late), and runs 192 reference cycles (2.4 us). The oscillator and dividers are one behavioural element (`benches/behavioural/osc_divider.sp`). It integrates the oscillator's phase from the fitted tuning curve, loads vtune with the fitted capacitance, and emits only the divider edge, early by r/80 of an oscillator period as the real dividers are. Two kit inverters drive the DTC from it. The DTC, PFD, pump, loop filter and bias are transistors, and the DTC code reaches the DTC through kit buffers, launched on the falling reference edge one cycle after the p and s of its step. Two short runs of three cycles first place the start so that the first edge is 100 ps late. The run prints the mean PFD time error of each 16-cycle window and settle_khz, the frequency error from the drift of the mean error over the last two windows.
 
 The transistor run has every analog block on transistors through `circuits/synth_top.sp`, and the logic in d_cosim. It is one ngspice session:
 
-1. A first pass finds the deck's operating point with 1e9 ohm shunts (the bench fails if ngspice falls back to a transient operating point), the filter held at the lock voltage by sources on cp, the zero's node and vtune, and the PFD held in reset. The run then starts with every node set to that point, except the varactors' inner charge nodes, which the solver finds. The filter starts at the lock voltage, the LDO at its loaded operating point, and a 2 mA current pulse of 0.8 ns starts the tank. vreg is held at the operating point through 1 ohm, cp and the zero's node are held at the lock voltage through 1 ohm each, and the logic is held in reset (the channel's integer ratio, code 0). At 21 ns the oscillator's frequency is read over one divider period (30 cycles, from about 8.7 ns, after the tank's amplitude has settled at every corner), and the held filter is moved by that error over the fitted gain. We do this because the vco bench's tuning curve misses the run's own conditions by a few hundred kHz: the vtune_window and the filter's transmission gate load vtune in the loop (22 fF added to a copy of the vco bench moved band 8 by -0.23 to -0.28 MHz at tt, in one run with the first varactor bias), and the tank runs at another time step. The LDO's gate is held beside vreg in the same way. The current that held vreg over that period is the part of the oscillator's load that the LDO's start missed, so the held gate is moved by that current times the gate's slope against load, which the LDO start finds from a second operating point with 10 uA more load. The filter, the gate and vreg are released together with the first reference edge. The logic starts in warm start: its input vector presets CTRL to enable, warm start and the gain LMS, and the band, gain and bleed registers to the run's values, so it tracks from its first event. It drives every control itself, through 200 ohm and 1 pF into each kit buffer. d_cosim's outputs are zero at the operating point, so the first pass pins the buffer inputs at the logic's reset values; the run starts from that point, and the RC holds each buffer input for the 50 ps before the bridges take the logic's values.
+1. A first pass finds the deck's operating point with 1e9 ohm shunts (the bench fails if ngspice falls back to a transient operating point), the filter held at the lock voltage by sources on cp, the zero's node and vtune, and the PFD held in reset. The run then starts with every node set to that point, except the varactors' inner charge nodes, which the solver finds. The filter starts at the lock voltage, the LDO at its loaded operating point, and a 2 mA current pulse of 0.8 ns starts the tank. vreg is held at the operating point through 1 ohm, cp and the zero's node are held at the lock voltage through 1 ohm each, and the logic is held in reset (the channel's integer ratio, code 0). At 21 ns the oscillator's frequency is read over one divider period (30 cycles, from about 8.7 ns, after the tank's amplitude has settled at every corner), and the held filter is moved by that error over the fitted gain. We do this because the vco bench's tuning curve misses the run's own conditions by a few hundred kHz: the vtune_window and the filter's transmission gate load vtune in the loop (22 fF added to a copy of the vco bench moved band 8 by -0.23 to -0.28 MHz at tt, in one run with the first varactor bias), and the tank runs at another time step. The LDO's gate is held beside vreg in the same way. The current that held vreg over that period is the part of the oscillator's load that the LDO's start missed, so the held gate is moved by that current times the gate's slope against load, which the LDO start finds from a second operating point with 10 uA more load. The filter, the gate and vreg are released together with the first reference edge. The logic starts in warm start: its input vector presets CTRL to enable, warm start and the gain LMS, and the band, gain and bleed registers to the run's values (the bleed from the pump charge above), so it tracks from its first event. It drives every control itself, through 200 ohm and 1 pF into each kit buffer. d_cosim's outputs are zero at the operating point, so the first pass pins the buffer inputs at the logic's reset values; the run starts from that point, and the RC holds each buffer input for the 50 ps before the bridges take the logic's values.
 2. Until the first DTC edge that rises after 6 ns has fallen again, the reference source copies the DTC output, so the PFD sees both its edges together.
 3. The run then stops. The control block times that last DTC edge, the oscillator's period over the last 5 ns, and the reference path from the source to the PFD. The next DTC edge is expected one reset ratio of periods later, and so is the one after it; the reference edges are placed there, and then one reference period apart, with every edge from the fifth on 100 ps late (or 100 ps early with `--step-direction early`; CI runs late).
 4. vreg is released, reset is released 1 ns after the first placed edge, and the run resumes for ten reference cycles.
@@ -48,7 +48,7 @@ An earlier run of this core on the code of 275bbe3, before those merges, ran abo
 
 ## Run time
 
-Under signoff the bench gets one core, so its stages run one after another and its CPU time is its wall time. A run prints a line as each stage starts and another as it ends, with the stage's CPU seconds and wall time, so a run of `make loop` can be followed from the terminal. The stages are the four block decks (vco, dtc, loop filter, pump current), the LDO start, the settling run and the transistor run. The CPU of each deck and stage is printed again with the figures, with the model's own and the total.
+Under signoff the bench gets one core, so its stages run one after another and its CPU time is its wall time. A run prints a line as each stage starts and another as it ends, with the stage's CPU seconds and wall time, so a run of `make loop` can be followed from the terminal. The stages are the four block decks (vco, dtc, loop filter, pump current), the LDO start, the pump charge at lock, the settling run and the transistor run. The CPU of each deck and stage is printed again with the figures, with the model's own and the total.
 
 A loop bench run at tt on one core (commit db29a52, on a machine whose other seven cores were busy with other runs) took 3539 CPU-seconds in 3635 s. On that machine the same vco deck took 74 CPU-seconds where it had taken 51 an hour before, so these figures read about 1.4 times those of a quiet machine.
 
@@ -61,11 +61,11 @@ A loop bench run at tt on one core (commit db29a52, on a machine whose other sev
 | settling run (two placement passes and 192 cycles) | 1597 | about 570 accepted steps a cycle at the truncation test |
 | transistor run (first pass and run) | 1644 | the truncation test at about 4 ps a step over 150 ns |
 
-The loop reads only the lock band from the vco bench, so its copy of the vco deck runs bands 7 to 9, the bands around band 8 in which every corner has locked so far. The band's frequency at 0.9 V falls with its code, so a nearest band with a run band on either side is the nearest of all sixteen. Should the nearest lie at the edge of the three, the deck runs again with every band. Each band is its own transient from its own operating point, so the three bands print the same figures as in the full deck (compared at tt), in about a quarter of its CPU. The figures of the whole band set (band_low_mhz and the like) are dropped, and the model's comparison reads the lock band's row alone, which is all it used from the full table.
+The loop reads only the lock band from the vco bench, so its copy of the vco deck runs the lock band that the vco bench gives at the corner and its two neighbours: bands 7 to 9 at tt, 5 to 7 at ss and 10 to 12 at ff (any other corner takes tt's). The band's frequency at 0.9 V falls with its code, so a nearest band with a run band on either side is the nearest of all sixteen. Should the nearest lie at the edge of the three, the deck runs again with every band. Each band is its own transient from its own operating point, so the three bands print the same figures as in the full deck (compared at tt), in about a quarter of its CPU. The figures of the whole band set (band_low_mhz and the like) are dropped, and the model's comparison reads the lock band's row alone, which is all it used from the full table.
 
 The settling run takes about 570 accepted steps a reference cycle, with a quarter of the attempted steps rejected. Nearly all of them fall in the 1.5 ns around the reference edge and the 1.5 ns around the divider edge and the code change, where the truncation test at trtol 1 sets steps of a few picoseconds. Over the other 9 ns of the cycle only the maximum step bounds it. A bound of 0.4 ns instead of 0.1 ns cut the accepted steps by 10 % (16,326 against 18,194 over 32 cycles at tt, with 6,550 against 6,443 rejected) and moved no cycle's error by more than 0.17 ps; the earlier comparison at ss over a whole run (Simulator notes) moved no cycle by more than 0.39 ps. The run now uses 0.4 ns. In the bench run above settle_khz read 1.06 kHz at tt, against 3.09 kHz in the clean-clone CI run of ec4ca0f at 0.1 ns. A shorter run would not hold: the same run's first 176 cycles give 4.0 kHz and its first 160 give 12.4 kHz at tt, and ss settles more slowly.
 
-The transistor run's steps are held by the truncation test, not by its 100 steps a cycle. Over the start-up from 13 to 20 ns, 50 steps a cycle took 8.7 CPU-seconds a simulated nanosecond against 9.5 at 100, so a coarser bound saves under a tenth and was not taken.
+The transistor run's steps are held by the truncation test, not by its 100 steps a cycle. Over the start-up from 13 to 20 ns, 50 steps a cycle took 8.7 CPU-seconds a simulated nanosecond against 9.5 at 100, so a coarser bound saves under a tenth and was not taken. A whole transistor run at 50 steps (tt, code of bda0fd7, beside the 100-step run on another core) took 1680 CPU-seconds against 1751. The fit moves the lock voltage by 31 mV for the slower tank at that step, the start-up read was +1184.5 kHz against -366.1 kHz, and the start offset +73.9 kHz against -3.4 kHz, with no count or sign error in either and model_error_pct 3.77 against 4.51 %. The 4 % saved does not pay for a run that starts further from lock, so the run keeps 100 steps.
 
 These were tried and not taken:
 
