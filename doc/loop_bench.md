@@ -46,6 +46,14 @@ vreg read 1.19694 V in cycle 0 and fell by 1.04 to 1.07 mV over the run, against
 
 An earlier run of this core on the code of 275bbe3, before those merges, ran about 0.5 MHz slow after the release with one sign error. Its saved waveforms show a correct read and move (the held tank read +37 to +47 kHz after the move). At each of the first edges after the release, though, the pump put far more charge on cp than the edges' spacing explains. Cycle 0 took -14.2 fC with the edges 2.07 ps apart, and cycles 1 to 3 took -10.1, -6.7 and -4.3 fC. Net of the pump current times the error, the excess fell by about a quarter a cycle and had gone by cycle 5. That charge lands first on C1 and the varactors (about 2 pF), so cp and vtune fell 7 mV below the zero's node within the first cycle, and the tank followed them at 77 MHz/V. Its first-pass operating point agrees with that of 6173c2f within 0.2 mV at every analog node outside the prescaler. What differs is the PFD's reset driver, which now takes the hold, and the states that the counter, prescaler and sign arbiter settled in. We have not found which of these caused the charge.
 
+With the bleed at 16 in the warm start the same core read +143.1 kHz at ss (code of 0d1f5af): the pump's own +1.85 fC a cycle at zero skew moved vtune 1.5 mV over cycles 0 to 3. With the bleed code that cancels it (failure log) the runs of bda0fd7 read as below, each the transistor run alone on its own core.
+
+| Corner (bleed code, pump charge at zero skew) | Start offset (kHz) | Charge in cycles 0 to 3 (fC) | vreg drift (mV) | count, sign | model_error_pct | residual at residue 40 (ps) |
+|---|---|---|---|---|---|---|
+| tt (15, +0.35 fC) | -3.4 | -0.83 to -0.28 | -1.04 | 0, 0 | 4.51 | +1.28 |
+| ss (10, +1.85 fC) | +42.7 | +0.05 to +0.12 | -0.77 | 0, 0 | 3.32 | -0.24 |
+| ff (15, +0.31 fC) | -44.1 | -1.80 to -0.78 | -2.31 | 0, 0 | 2.82 | +1.74 |
+
 ## Run time
 
 Under signoff the bench gets one core, so its stages run one after another and its CPU time is its wall time. A run prints a line as each stage starts and another as it ends, with the stage's CPU seconds and wall time, so a run of `make loop` can be followed from the terminal. The stages are the four block decks (vco, dtc, loop filter, pump current), the LDO start, the pump charge at lock, the settling run and the transistor run. The CPU of each deck and stage is printed again with the figures, with the model's own and the total.
