@@ -99,9 +99,9 @@ With the reference 100 ps early instead of late (`--step-direction early`, trans
 | ff late | 26.79 | -31.12 | 12.87 |
 | ff early | 43.67 | +25.87 | 3.58 |
 
-### Reworked oscillator
+### Oscillator
 
-A current-biased core (nfet pair cross-coupled at DC, pfet pair with AC-coupled gates and a replica bias, a pfet tail from its own constant-gm reference) with three AC-coupled varactor groups at 0.5 vreg, vreg and 0.92 vdd meets every block row at its own benches (commit 275bbe3): bands 2240.5 to 2717.2, 2170.7 to 2655.3 and 2311.6 to 2779.2 MHz at tt, ss and ff with 34.7 MHz of overlap at least, gain 68.7 to 90.8 MHz/V at the lock points, model bandwidth 1.12 to 1.67 MHz with 55.3° of phase margin at least, static pushing -43, -14 and -81 MHz/V, supply spur -58.1, -55.1 and -59.8 dBc, start gain 2.13 to 3.27 and at most 3.09 mA over the six cases of the start bench. Its transistor run at tt (code of 6173c2f, outside CI) started in lock, +14.1 kHz from the tank over cycles 0 to 3, no count or sign error and model_error_pct 4.74 %. At ss and ff (code of 0d1f5af, outside CI, without the settling run) it read +143.1 and -26.0 kHz with no count or sign error and model_error_pct 5.24 and 3.04 %, so start_offset would still miss at ss. It is kept in main's history as merge commit 2f98221 and reverted after it, and main keeps the first core until its transistor runs hold at every corner (`doc/blocks/vco.md`, pending list).
+The oscillator is a current-biased core (nfet pair cross-coupled at DC, pfet pair with AC-coupled gates and a replica bias, a pfet tail from its own constant-gm reference) with three AC-coupled varactor groups at 0.5 vreg, vreg and 0.92 vdd (`doc/blocks/vco.md`). It replaced the first core, a voltage-biased complementary pair whose -367 to -451 MHz/V of pushing, missing start at ss, -40 °C, 1.71 V and 4.08 mA at ff, 85 °C, 1.71 V are kept in the failure log. Its transistor runs start in lock once the warm start carries the bleed code that cancels the pump's own charge at zero skew: -3.4, +42.7 and -44.1 kHz from the tank over cycles 0 to 3 at tt, ss and ff, no count or sign error, model_error_pct 4.51, 3.32 and 2.82 % (transistor runs of bda0fd7, outside CI; loop bench notes). With the bleed at 16 the same runs had read +14.1, +143.1 and -26.0 kHz.
 
 ### Steps per oscillator cycle
 
@@ -114,6 +114,8 @@ The transistor run takes 100 steps an oscillator cycle, chosen from one comparis
 | count_errors, sign_errors | 0, 0 | 0, 0 |
 | residual after cancellation, the earlier fit through the step (ps) | -17.33 | -17.12 |
 | transistor run CPU (s) | 1869, beside the other two corners | 1646, alone on the machine |
+
+Fifty steps a cycle would save little, because the truncation test holds the step, not the bound: a whole transistor run at tt on the code of bda0fd7 took 1680 CPU-seconds at 50 steps against 1751 at 100, and started further from lock (+73.9 against -3.4 kHz), so the run keeps 100.
 
 The run also sets chgtol to 1e-13 C, from one comparison at ff on commit ffefc00's code with the same first pass (a loop bench run with 1e-13, the transistor run alone with the default): the time step stays near its maximum, 39,700 time points against 60,700, the same counts and signs, but a simulated oscillator about 0.01 % slower, which moved the start offset from +552 to +327 kHz and the step response, less its pre-step mean, by 3.7 ps in the first cycle after the step and 8.2 ps in the sixth (details in `doc/loop_bench.md`).
 
