@@ -5,9 +5,9 @@ import cocotb
 import numpy as np
 
 from benches.logic.harness import (
-    BAND, CHANNEL, COUNT, CTRL, DTC_GAIN, ENABLE, FAILED, GAIN_CAP, GAIN_LIMIT, Harness, LMS, LOCK, LOSS,
-    OFFSET_LIMIT, OVERRIDE, REFUSED, SEARCH, SEARCH_FAILED, STATUS, TRACK, VTUNE_HIGH, VTUNE_LOW, WARM,
-    state_of)
+    ACQUIRE, BAND, CHANNEL, COUNT, CTRL, DTC_GAIN, ENABLE, FAILED, GAIN_CAP, GAIN_LIMIT, Harness, LMS, LOCK,
+    LOSS, OFFSET_LIMIT, OVERRIDE, REFUSED, SEARCH, SEARCH_FAILED, SETTLE, START, STATUS, TRACK, VTUNE_HIGH,
+    VTUNE_LOW, WARM, state_of)
 from model.plant import PlantParameters, channel_frequency
 
 COLD_LIMIT = 3200          # 40 us, the cold-start budget
@@ -20,6 +20,10 @@ TONE_LIMIT_DBC = -50
 # whole periods of the offset loop's two-window cycle and of 80-cycle blocks
 TONE_CYCLES = 20 * WINDOW
 TONE_BLOCK = 80
+
+# vtune within 10 mV of the preset over a count window, as the design review's K3 asks of the pump
+COUNT_VTUNE_V = 10e-3
+RAIL_V = 0.1
 
 
 def locked(status):
@@ -114,6 +118,113 @@ async def calibration_fails(dut):
     # so twelve windows (about 20 poles) pass before it is compared with vdd/2.
     await bench.run(12 * WINDOW)
     preset = bench.plant.parameters.vtune_preset
+    bench.check("loop open", int(dut.pre.value) == 1 and abs(bench.plant.filter.vtune - preset) < 1e-3,
+                f"pre {int(dut.pre.value)}, vtune {bench.plant.filter.vtune:.4f} V against the preset {preset:.4f} V")
+    bench.finish()
+
+
+# restart of the band search with vtune at a rail
+def vtune_now(bench):
+    """vtune at the last falling edge; the plant's filter already stands at the end of the running cycle."""
+    records = bench.plant.records
+    return records[-2].vtune if len(records) > 1 else bench.plant.filter.vtune
+
+
+async def follow(bench, stop, limit):
+    """Every cycle's state, count flag, pre and vtune until stop(status) holds or limit cycles pass."""
+    samples = []
+    for _ in range(limit):
+        await bench.run(1)
+        status = bench.status()
+        samples.append((state_of(status), int(bench.dut.counting.value), int(bench.dut.pre.value),
+                        vtune_now(bench)))
+        if stop(status):
+            break
+    return samples
+
+
+def state_runs(samples):
+    runs = []
+    for state, *_ in samples:
+        if runs and runs[-1][0] == state:
+            runs[-1][1] += 1
+        else:
+            runs.append([state, 1])
+    return runs
+
+
+async def restart_search(bench, stop, limit):
+    """Issue START with vtune at a rail, follow the logic to stop, and check the way to the first count."""
+    preset = bench.parameters.vtune_preset
+    vtune = vtune_now(bench)
+    bench.check("vtune at a rail", min(vtune, bench.parameters.vdd - vtune) < RAIL_V,
+                f"{vtune:.3f} V in state {state_of(bench.status())}")
+    await bench.write(CTRL, ENABLE | START | LMS)
+    samples = await follow(bench, stop, limit)
+    runs = state_runs(samples)
+    dut = bench.dut
+    dut._log.info("%s states after the restart: %s", bench.name, " ".join(f"{state}x{length}" for state, length in runs))
+
+    states = [state for state, _ in runs]
+    searched = SEARCH in states
+    bench.check("settle before the search", searched and SETTLE in states[:states.index(SEARCH)],
+                f"states {states}")
+    first = next((index for index, sample in enumerate(samples) if sample[0] == SETTLE), len(samples))
+    last = max((index for index, sample in enumerate(samples) if sample[0] == SEARCH), default=first)
+    held = all(sample[2] == 1 for sample in samples[first:last + 1])
+    bench.check("preset through settle and search", searched and held,
+                f"pre low in {sum(1 for sample in samples[first:last + 1] if sample[2] != 1)} cycles")
+
+    counts = [index for index, sample in enumerate(samples) if sample[0] == SEARCH and sample[1]]
+    if not counts:
+        bench.check("vtune at the first count", False, "no count in the search")
+        return samples
+    start = samples[counts[0]][3] - preset
+    worst = max(abs(samples[index][3] - preset) for index in counts)
+    bench.figure("restart_count_vtune_mv", 1e3 * worst)
+    bench.check("vtune at the first count", abs(start) < COUNT_VTUNE_V,
+                f"{1e3 * start:+.1f} mV from the preset {counts[0]} cycles after the restart")
+    bench.check("vtune over every count", worst < COUNT_VTUNE_V, f"{1e3 * worst:.1f} mV at most")
+    return samples
+
+
+@cocotb.test()
+async def restart_from_stale_band(dut):
+    """A warm start four bands below the channel rails vtune, and START searches again."""
+    bench = Harness(dut, "restart_from_stale_band", 40)
+    stale = nearest_band(bench) + 4
+    await warm(bench, lms=True, band=stale)
+    await bench.run(8 * WINDOW)
+    status = bench.status()
+    bench.check("railed in track", state_of(status) == TRACK and status & VTUNE_HIGH and not status & LOCK,
+                f"status {status:#06x}, vtune {bench.plant.filter.vtune:.3f} V")
+
+    await restart_search(bench, lambda status: state_of(status) in (ACQUIRE, FAILED), COLD_LIMIT)
+    await settle_check(bench, COLD_LIMIT)
+    band = (await bench.read(BAND)) >> 8 & 15
+    distance = bench.parameters.band_frequency(band) - channel_frequency(bench.channel)
+    bench.check("band found", abs(distance) <= 22e6, f"band {band}, {distance / 1e6:+.1f} MHz at the preset")
+    bench.check("band changed", band != stale, f"band {band}, stale band {stale}")
+    bench.finish()
+
+
+@cocotb.test()
+async def restart_after_failure(dut):
+    """START right after FAILED, while vtune is still at the rail ACQUIRE drove it to; the search fails again."""
+    bench = Harness(dut, "restart_after_failure", 40, PlantParameters(band_top_hz=2350e6))
+    await bench.reset()
+    await bench.write(CTRL, ENABLE | LMS)
+    await bench.wait_for(lambda status: state_of(status) == ACQUIRE, 5000, step=16)
+    failed = await bench.wait_for(lambda status: state_of(status) == FAILED, 5000, step=1)
+    bench.check("first failure", failed is not None, f"state {state_of(bench.status())}")
+
+    samples = await restart_search(bench, lambda status: state_of(status) == FAILED, 5000)
+    status = bench.status()
+    bench.check("failed again", state_of(status) == FAILED, f"state {state_of(status)}")
+    bench.check("search failed flag", status & SEARCH_FAILED, f"status {status:#06x}")
+    bench.check("never locked", not any(sample[0] == TRACK for sample in samples) and not status & LOCK)
+    await bench.run(12 * WINDOW)
+    preset = bench.parameters.vtune_preset
     bench.check("loop open", int(dut.pre.value) == 1 and abs(bench.plant.filter.vtune - preset) < 1e-3,
                 f"pre {int(dut.pre.value)}, vtune {bench.plant.filter.vtune:.4f} V against the preset {preset:.4f} V")
     bench.finish()
