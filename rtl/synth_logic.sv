@@ -10,9 +10,12 @@ module synth_logic #(
   // stays near -58 dBc where the earlier 2 left -38 dBc.
   parameter logic [15:0] LMS_STEP_RESET     = 16'h0502,
   parameter logic [2:0]  ICP_RESET          = 3'd4,
-  parameter int unsigned SETTLE_CYCLES      = 480,
-  parameter int unsigned BAND_SETTLE_CYCLES = 64,
-  parameter int unsigned LOCK_WAIT_CYCLES   = 2048
+  parameter int unsigned SETTLE_CYCLES         = 480,
+  // A restart may find vtune at a rail, 0.9 V from the preset, which the preset's
+  // 1.85 us pole brings within 1 mV in 6.8 poles.
+  parameter int unsigned RESTART_SETTLE_CYCLES = 1024,
+  parameter int unsigned BAND_SETTLE_CYCLES    = 64,
+  parameter int unsigned LOCK_WAIT_CYCLES      = 2048
 ) (
   input  logic        clk,
   input  logic        rst_n,
@@ -53,12 +56,17 @@ module synth_logic #(
     FAILED  = 3'd5
   } state_t;
 
-  localparam int unsigned TIMER_LAST = SETTLE_CYCLES > LOCK_WAIT_CYCLES ?
-      (SETTLE_CYCLES > BAND_SETTLE_CYCLES ? SETTLE_CYCLES : BAND_SETTLE_CYCLES) :
-      (LOCK_WAIT_CYCLES > BAND_SETTLE_CYCLES ? LOCK_WAIT_CYCLES : BAND_SETTLE_CYCLES);
+  function automatic int unsigned larger(int unsigned a, int unsigned b);
+    return a > b ? a : b;
+  endfunction
+
+  localparam int unsigned TIMER_LAST = larger(larger(SETTLE_CYCLES, RESTART_SETTLE_CYCLES),
+                                              larger(LOCK_WAIT_CYCLES, BAND_SETTLE_CYCLES));
   localparam int unsigned TIMER_WIDTH = $clog2(TIMER_LAST + 1);
 
   localparam logic [TIMER_WIDTH-1:0] SETTLE_LAST      = TIMER_WIDTH'(SETTLE_CYCLES > 0 ? SETTLE_CYCLES - 1 : 0);
+  localparam logic [TIMER_WIDTH-1:0] RESTART_SETTLE_LAST =
+      TIMER_WIDTH'(RESTART_SETTLE_CYCLES > 0 ? RESTART_SETTLE_CYCLES - 1 : 0);
   localparam logic [TIMER_WIDTH-1:0] BAND_SETTLE_LAST = TIMER_WIDTH'(BAND_SETTLE_CYCLES > 0 ? BAND_SETTLE_CYCLES - 1 : 0);
   localparam logic [TIMER_WIDTH-1:0] LOCK_WAIT_LAST   = TIMER_WIDTH'(LOCK_WAIT_CYCLES > 0 ? LOCK_WAIT_CYCLES - 1 : 0);
 
@@ -252,6 +260,7 @@ module synth_logic #(
   end
 
   state_t begin_state;
+  logic   restart_settle;
 
   assign restart = start && enable && state != IDLE && state != SETTLE;
 
@@ -264,7 +273,7 @@ module synth_logic #(
     case (state)
       IDLE:    if (enable && warm_start) state_next = TRACK;
                else if (enable) state_next = SETTLE;
-      SETTLE:  if (timer == SETTLE_LAST) state_next = begin_state;
+      SETTLE:  if (timer == (restart_settle ? RESTART_SETTLE_LAST : SETTLE_LAST)) state_next = begin_state;
       SEARCH:  if (search_finish) state_next = ACQUIRE;
       ACQUIRE: if (lock) state_next = TRACK;
                else if (timer == LOCK_WAIT_LAST) state_next = FAILED;
@@ -287,6 +296,12 @@ module synth_logic #(
   always_ff @(negedge clk) begin
     if (!rst_n) state_register <= preset_state;
     else        state_register <= state_next;
+  end
+
+  always_ff @(negedge clk or negedge rst_n) begin
+    if (!rst_n)                    restart_settle <= 1'b0;
+    else if (state_next != SETTLE) restart_settle <= 1'b0;
+    else if (restart)              restart_settle <= 1'b1;
   end
 
   always_ff @(negedge clk or negedge rst_n) begin
