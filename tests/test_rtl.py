@@ -24,8 +24,8 @@ SAMPLE = re.compile(r"sample en (\d+) pre (\d+) band (\d+) p (\d+) s (\d+) code 
 FINAL = re.compile(r"^state (\d+) status (\d+) band (\d+) bleed (\d+) gain (\d+) en (\d+) pre (\d+)$", re.M)
 
 # timing of the short image, and the module defaults
-SHORT = {"SETTLE_CYCLES": 32, "BAND_SETTLE_CYCLES": 16, "LOCK_WAIT_CYCLES": 1024}
-DEFAULT = {"SETTLE_CYCLES": 480, "BAND_SETTLE_CYCLES": 64, "LOCK_WAIT_CYCLES": 2048}
+SHORT = {"SETTLE_CYCLES": 32, "RESTART_SETTLE_CYCLES": 48, "BAND_SETTLE_CYCLES": 16, "LOCK_WAIT_CYCLES": 1024}
+DEFAULT = {"SETTLE_CYCLES": 480, "RESTART_SETTLE_CYCLES": 1024, "BAND_SETTLE_CYCLES": 64, "LOCK_WAIT_CYCLES": 2048}
 
 # plant of the testbench
 TOP_MHZ = 2700.0
@@ -254,9 +254,12 @@ def test_failed_search_leaves_loop_open(simulator):
 
 def test_restart_repeats_search(simulator):
     text = simulator("restart", channel=40, cycles=2500)
-    steps = [state for state, _ in transitions(text)]
-    assert steps.count(SEARCH) == 2
+    steps = transitions(text)
+    assert [state for state, _ in steps].count(SEARCH) == 2
     assert final(text)["lock"] and final(text)["state"] == TRACK
+    # the first settle is the cold one, the one before the second search the restart's
+    settles = [(cycle, steps[index + 1][1]) for index, (state, cycle) in enumerate(steps[:-1]) if state == SETTLE]
+    assert [end - begin for begin, end in settles] == [SHORT["SETTLE_CYCLES"], SHORT["RESTART_SETTLE_CYCLES"]]
 
 
 # lock detection

@@ -32,9 +32,10 @@ module tb_synth_logic;
   logic [15:0] status;
 
   synth_logic #(
-    .SETTLE_CYCLES     (`SETTLE_CYCLES),
-    .BAND_SETTLE_CYCLES(`BAND_SETTLE_CYCLES),
-    .LOCK_WAIT_CYCLES  (`LOCK_WAIT_CYCLES)
+    .SETTLE_CYCLES        (`SETTLE_CYCLES),
+    .RESTART_SETTLE_CYCLES(`RESTART_SETTLE_CYCLES),
+    .BAND_SETTLE_CYCLES   (`BAND_SETTLE_CYCLES),
+    .LOCK_WAIT_CYCLES     (`LOCK_WAIT_CYCLES)
   ) dut (.*);
 
   // case settings
