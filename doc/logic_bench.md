@@ -79,6 +79,8 @@ Lock below means STATUS lock with the sequencer in TRACK, and "lock held" means 
 | bad_channel | in lock at 2440 MHz, CHANNEL written with 84, then COUNT written | refused flag set each time, CHANNEL still 40, the search count unchanged, flag cleared by writing 1, lock kept |
 | bad_band | in lock, BAND written with override and code 16 | refused flag, BAND unchanged, band output unchanged, flag cleared, lock kept |
 | write_during_search | cold start at 2440 MHz, CHANNEL and DTC_GAIN written during the search | refused flag, still searching, CHANNEL and DTC_GAIN unchanged, then a normal lock |
+| restart_from_stale_band | warm start at 2440 MHz from band 15, four bands off, so the pump rails vtune high in TRACK without lock; then a start | vtune within 0.1 V of a rail at the start, SETTLE before SEARCH, pre high through both, vtune within 10 mV of the preset at the first count and over every count, a band other than 15 within 22 MHz of the channel, then the usual lock checks |
+| restart_after_failure | as calibration_fails, with a start as soon as FAILED appears and vtune at 1.8 V | as above for the settle and the counts, then FAILED again with the failed-search flag, never in TRACK, and the loop open with vtune within 1 mV of the preset twelve windows later |
 
 A warm start resets with the band, gain and bleed presets, writes CHANNEL and then CTRL with enable and warm start, because the channel has no preset input.
 
@@ -97,6 +99,8 @@ The straddle case is the placement that finding R2 of the design review warns ab
 A second slip, the gain LMS correlating the sign with a fixed centre (39.5) instead of the mean of the last 16 residues, was tried by hand on a copy and is not kept as a patch: the three LMS cases it was run on all failed, with the gain running away to +70 % (2401 and 2481 MHz, high) and −29 % (2479 MHz, low).
 
 ## Results
+
+The two restart cases first ran on the logic of commit 7f196c0 and failed their vtune checks: a restart settled the cold start's 480 cycles (3.2 of the preset's poles), so the first count began 544 cycles after the start with vtune 17.0 mV (after FAILED) and 19.7 mV (stale band) from the preset, while the band search still picked band 11 for the stale case because 17 mV is 1.4 MHz against 9.4 MHz a count. A restart now settles RESTART_SETTLE_CYCLES (1024), and the bench at commit a4381ff gave 38 cases, 0 failures, 0 unknown outputs, offset_tone_dbc −61.16 and 190.2 CPU-seconds (one core). The rows below are earlier runs.
 
 The first row ran the bench, the plant and the logic of commit 7db5d4a (the plant with the held PFD and the 45 kΩ preset), from an exported copy of that commit on one core shared with other work. The second ran the same copy with sync_rising applied to its rtl/. The last three rows are the earlier plant with the ideal hold, on the bench and logic of commit dc19793. The third of those ran the twelve offset cases on the logic of the commit before it (offset shift 2, whole bleed codes), taken through `LOGIC_RTL`.
 
@@ -131,4 +135,4 @@ Every offset case held the mean skew within 0.09 ps of the arbiter's offset and 
 
 - The clock-tree and div path delays are estimates. They should be replaced by the routed logic's clock insertion delay from the flow and by the counters' and DTC's delays from the transistor run.
 - The plant takes the pump's mismatch as one fixed charge a cycle and does not follow its dependence on vtune that the pump bench shows (−2.6 fC at 0.4 V, +0.7 fC at vdd − 0.4 V at tt).
-- No case runs a restart of the search from vtune at a rail, which now passes through SETTLE.
+- In restart_from_stale_band the offset loop runs in TRACK while vtune is railed and lock was never seen, and walks the bleed from 16 to 18 codes. The bleed is not gated by pre, so about 2.4 mV of it stays on the preset through the restart's counts (inside the 10 mV the case allows). Whether the offset loop should wait for a first lock is open.

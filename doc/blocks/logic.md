@@ -29,7 +29,7 @@ The sources are `rtl/synth_logic.sv` (top level, sequencer and band search), `rt
 | residue | out | 7 | residue r that belongs to the code beside it, for benches |
 | status | out | 16 | the STATUS register |
 
-The module parameters are CHANNEL_RESET (40), LMS_STEP_RESET (0x0502), ICP_RESET (4), SETTLE_CYCLES (480), BAND_SETTLE_CYCLES (64) and LOCK_WAIT_CYCLES (2048). On silicon the presets are meant to be tied off, with CTRL at 0 so that the logic waits for software.
+The module parameters are CHANNEL_RESET (40), LMS_STEP_RESET (0x0502), ICP_RESET (4), SETTLE_CYCLES (480), RESTART_SETTLE_CYCLES (1024), BAND_SETTLE_CYCLES (64) and LOCK_WAIT_CYCLES (2048). On silicon the presets are meant to be tied off, with CTRL at 0 so that the logic waits for software.
 
 ## Registers
 
@@ -85,7 +85,7 @@ CTRL is always accepted, so enable can be cleared or a start given during a sear
 | TRACK | 4 | high | low | running, LMS and offset loop on | enable cleared or start |
 | FAILED | 5 | high | high | stopped, ratio N, code 0 | enable cleared or start |
 
-Clearing enable returns every state to IDLE, and the gain and bleed are kept for a later warm start. A start (CTRL[1] written as 1) acts one edge after the write, with the CTRL bits of that same write. In SEARCH, ACQUIRE, TRACK and FAILED it restarts at SEARCH, or at ACQUIRE when the search is skipped, or at TRACK with warm start, without the settling wait. In IDLE and SETTLE it is ignored.
+Clearing enable returns every state to IDLE, and the gain and bleed are kept for a later warm start. A start (CTRL[1] written as 1) acts one edge after the write, with the CTRL bits of that same write. In SEARCH, ACQUIRE, TRACK and FAILED it restarts the search through SETTLE, which then lasts RESTART_SETTLE_CYCLES (1024, 12.8 µs), because vtune may sit at a rail and the preset's 1.85 µs pole needs 6.8 poles to bring it within 1 mV of vdd/2. With the search skipped it restarts at ACQUIRE, and with warm start at TRACK, without the settling wait. In IDLE and SETTLE it is ignored.
 
 With the defaults a cold start takes 480 cycles of settling (6 µs for the bias, LDO and oscillator, because the LDO takes 5.0 µs to come within 1 % at ss), then 5 × 324 cycles of search (20.25 µs), then the acquisition. Lock needs two full windows after pre is released, so TRACK comes at least 514 cycles (6.4 µs) after ACQUIRE. The bounded wait of 2048 cycles is 25.6 µs. For example, with the earlier wait of 320 cycles `test_cold_start_timing` at 2440 MHz reached TRACK 2710 cycles (33.9 µs) after enable; the wait is now 160 cycles longer. Of these, 770 were in ACQUIRE, because in the testbench's plant the first window after pre is released still holds divider edges of the open loop.
 
