@@ -81,6 +81,25 @@ def spur_from_wave(time, voltage, window=WINDOW, tone_hz=RIPPLE_HZ):
     return deviation, sideband_dbc(deviation, tone_hz), mean
 
 
+def frequency_drift(time, voltage, window=WINDOW):
+    """Mean frequency (Hz) of the window's second half less that of its first.
+
+    Each half holds whole ripple periods, so the tone drops out and what is left is the
+    oscillator's own drift.
+    """
+    time = np.asarray(time, dtype=float)
+    voltage = np.asarray(voltage, dtype=float)
+    if time.size == 0 or time[-1] < window[1] * 0.999:
+        raise SpurError("the waveform ends before the window")
+    keep = (time >= window[0]) & (time <= window[1])
+    middles, frequencies = period_frequencies(rising_crossings(time[keep], voltage[keep]))
+    split = (window[0] + window[1]) / 2
+    first, second = frequencies[middles < split], frequencies[middles >= split]
+    if first.size < 8 or second.size < 8:
+        raise SpurError("too few periods in a half of the window")
+    return float(second.mean() - first.mean())
+
+
 def read_wave(path):
     data = np.loadtxt(path)
     if data.ndim != 2 or data.shape[1] < 2:
@@ -120,11 +139,13 @@ def main(argv=None):
 
     try:
         deviation, dbc, mean = spur_from_wave(*read_wave(wave))
+        drift = frequency_drift(*read_wave(wave))
     except SpurError as error:
         print(f"cpu_s = {cpu:.1f}")
         sys.exit(f"supply spur not measured: {error}")
     print(f"spur_deviation_khz = {deviation / 1e3:.3f}")
     print(f"spur_f_mhz = {mean / 1e6:.3f}")
+    print(f"spur_f_drift_khz = {drift / 1e3:.1f}")
     print(f"supply_spur_dbc = {dbc:.2f}")
     print(f"cpu_s = {cpu:.1f}")
 

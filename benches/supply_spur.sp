@@ -48,68 +48,183 @@ xload_ck ck 0 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
 ikick outp outn pulse(0 1m 0.1n 20p 20p 100p 1)
 
 * start aids
-* A running oscillator draws about 1.3 mA more than one at rest, and the LDO takes
-* microseconds to follow. So the operating point carries that difference in iextra, which
-* ends with the kick, and vreg is held at that point through 10 mohm until trelease while
-* the tank swing builds up (about 4 ns).
+* The LDO takes microseconds to follow a change in its load, so the operating point carries
+* in iextra what the running oscillator draws beyond its own operating point. iextra ends
+* with the kick, and vreg is held at that point through 10 mohm until trelease while the
+* tank swing builds up (about 4 ns).
 iextra vreg 0 pwl(0 {iextra} 0.1n {iextra} 0.2n 0)
 vpin pin 0 dc {vpin}
 spin vreg pin pin_control 0 pin_switch
 vpin_control pin_control 0 pwl(0 0 10p 1 {trelease} 1 {trelease+1n} 0)
 .model pin_switch sw vt=0.5 vh=0.1 ron=0.01 roff=1e13
 
+* running levels of the tank, ptail and the coupled gates
+* The tank's mean falls by about 0.2 V once the pair swings, and the varactor and pfet gates
+* follow it through capacitors that their bias resistors recharge over microseconds. Each run
+* therefore starts the tank and ptail at their running means and each gate at its bias plus
+* the offset from which it swings about that bias, with the bias nodes held at their own levels.
+.param cm_run=0.45 ptail_run=0.9 pgate_start=0.4 var_a_start=0.6 var_c_start=1.2 var_b_start=1.66
+.param pgate_bias=0.4 bias_a=0.6 bias_b=1.66
+.ic v(xvco.pgate_bias)={pgate_bias} v(xvco.bias_a)={bias_a} v(xvco.bias_b)={bias_b}
+.ic v(outp)={cm_run} v(outn)={cm_run} v(xvco.ptail)={ptail_run}
+.ic v(xvco.pgate_p)={pgate_start} v(xvco.pgate_n)={pgate_start} v(xvco.var_ap)={var_a_start} v(xvco.var_an)={var_a_start}
+.ic v(xvco.var_cp)={var_c_start} v(xvco.var_cn)={var_c_start} v(xvco.var_bp)={var_b_start} v(xvco.var_bn)={var_b_start}
+
 .control
 set num_threads=1
 set failed = 0
 
 * oscillator at rest
+* Plain operating points leave out the .ic levels, so they give the bias nodes and the
+* LDO's point for the current in iextra.
 op
-let vreg_rest = v(vreg)
-set vreg_rest = "$&vreg_rest"
+let level = (v(outp) + v(outn))/2
+set hand_tank = "$&level"
+let level = v(xvco.ptail)
+set hand_ptail = "$&level"
+echo "rest: tank $hand_tank V, ptail $hand_ptail V"
+set iextra = 0
+set offset_pgate = 0
+set offset_var_a = 0
+set offset_var_c = 0
+set offset_var_b = 0
 
-* running current over 20 whole cycles, vreg held at rest
-* Part of a cycle in the average moves the current by several microamperes, which the LDO
-* would then correct only over microseconds.
-alterparam vpin = $vreg_rest
+* calibration without ripple, vreg held
+* Each pass starts from the LDO's point under the current found so far and measures the
+* running levels over 20 whole cycles. The first pass only finds the tank's mean, because
+* the rest level it starts from drags every coupled gate. From then on the gates' offsets
+* move by their gaps to their biases, and ptail by the pfet gates' gap as well, since it
+* sits one source-gate voltage above their mean. The last pass keeps the starts of the one
+* before, so that the extra draw it gives through the held vreg belongs to the run's own
+* starts. Part of a cycle in the average moves that current by several microamperes, which
+* the LDO would correct only over microseconds.
+alterparam ripple = 0
 reset
-save vreg vpin#branch outp outn
-tran 8p 14n 0 8p
-let vd = v(outp) - v(outn)
-let cycle_start = -1
-let cycle_end = -1
-meas tran cycle_start when vd=0 rise=1 td=4n
-meas tran cycle_end when vd=0 rise=21 td=4n
-if cycle_start > 0 & cycle_end > cycle_start
-  meas tran pin_current avg vpin#branch from=$&cycle_start to=$&cycle_end
-  meas tran swing max vd from=$&cycle_start to=$&cycle_end
-  if swing < 0.3
-    echo "oscillator not running by 4 ns"
+foreach pass 1 2 3 4 5 6 7
+  op
+  let level = v(vreg)
+  set hand_vreg = "$&level"
+  let level = v(xvco.pgate_bias)
+  set hand_bias_pgate = "$&level"
+  let level = v(xvco.bias_a)
+  set hand_bias_a = "$&level"
+  let level = v(xvco.bias_b)
+  set hand_bias_b = "$&level"
+  let level = v(xvco.pgate_bias) + ($offset_pgate)
+  set hand_pgate = "$&level"
+  let level = v(xvco.bias_a) + ($offset_var_a)
+  set hand_var_a = "$&level"
+  let level = v(vreg) + ($offset_var_c)
+  set hand_var_c = "$&level"
+  let level = v(xvco.bias_b) + ($offset_var_b)
+  set hand_var_b = "$&level"
+  alterparam vpin = $hand_vreg
+  alterparam pgate_bias = $hand_bias_pgate
+  alterparam bias_a = $hand_bias_a
+  alterparam bias_b = $hand_bias_b
+  alterparam cm_run = $hand_tank
+  alterparam ptail_run = $hand_ptail
+  alterparam pgate_start = $hand_pgate
+  alterparam var_a_start = $hand_var_a
+  alterparam var_c_start = $hand_var_c
+  alterparam var_b_start = $hand_var_b
+  reset
+  save outp outn vreg vpin#branch xvco.ptail xvco.pgate_bias xvco.pgate_p xvco.pgate_n xvco.bias_a xvco.bias_b xvco.var_ap xvco.var_an xvco.var_cp xvco.var_cn xvco.var_bp xvco.var_bn
+  tran 8p 16n 0 8p
+  let vd = v(outp) - v(outn)
+  let cycle_start = -1
+  let cycle_end = -1
+  meas tran cycle_start when vd=0 rise=1 td=6n
+  meas tran cycle_end when vd=0 rise=21 td=6n
+  if cycle_start > 0 & cycle_end > cycle_start
+    meas tran swing max vd from=$&cycle_start to=$&cycle_end
+    if swing < 0.3
+      echo "oscillator not running by 6 ns"
+      set failed = 1
+    end
+    let common = (v(outp) + v(outn))/2
+    let gap_pgate = v(xvco.pgate_bias) - (v(xvco.pgate_p) + v(xvco.pgate_n))/2
+    let gap_var_a = v(xvco.bias_a) - (v(xvco.var_ap) + v(xvco.var_an))/2
+    let gap_var_c = v(vreg) - (v(xvco.var_cp) + v(xvco.var_cn))/2
+    let gap_var_b = v(xvco.bias_b) - (v(xvco.var_bp) + v(xvco.var_bn))/2
+    meas tran level_tank avg common from=$&cycle_start to=$&cycle_end
+    meas tran level_ptail avg v(xvco.ptail) from=$&cycle_start to=$&cycle_end
+    meas tran gap_p avg gap_pgate from=$&cycle_start to=$&cycle_end
+    meas tran gap_a avg gap_var_a from=$&cycle_start to=$&cycle_end
+    meas tran gap_c avg gap_var_c from=$&cycle_start to=$&cycle_end
+    meas tran gap_b avg gap_var_b from=$&cycle_start to=$&cycle_end
+    meas tran pin_current avg vpin#branch from=$&cycle_start to=$&cycle_end
+    let pin_ua = -pin_current*1e6
+    let gap_mv = gap_p*1e3
+    echo "pass $pass: pin $&pin_ua uA, tank $&level_tank V, ptail $&level_ptail V, pfet gate gap $&gap_mv mV"
+    if $pass < 7
+      set hand_tank = "$&level_tank"
+    end
+    if $pass > 1 & $pass < 7
+      let level = level_ptail + gap_p
+      set hand_ptail = "$&level"
+      let level = $offset_pgate + gap_p
+      set offset_pgate = "$&level"
+      let level = $offset_var_a + gap_a
+      set offset_var_a = "$&level"
+      let level = $offset_var_c + gap_c
+      set offset_var_c = "$&level"
+      let level = $offset_var_b + gap_b
+      set offset_var_b = "$&level"
+    end
+    let level = $iextra - pin_current
+    set iextra = "$&level"
+    set cycle_start = "$&cycle_start"
+    set cycle_end = "$&cycle_end"
+  else
+    echo "pass $pass: no oscillation over the calibration window"
     set failed = 1
   end
-  set cycle_start = "$&cycle_start"
-  set cycle_end = "$&cycle_end"
-else
-  set failed = 1
-  let pin_current = 0
+  alterparam iextra = $iextra
+  reset
 end
-let iextra_a = -pin_current
-let iextra_ma = iextra_a * 1e3
-set iextra = "$&iextra_a"
-print iextra_ma
+let level = $iextra*1e3
+echo "iextra_ma = $&level"
+echo "cm_run_v = $hand_tank"
+echo "ptail_run_v = $hand_ptail"
+let level = $offset_pgate*1e3
+echo "pgate_offset_mv = $&level"
 
 * LDO point under the running oscillator
-alterparam iextra = $iextra
-reset
 op
 let vreg_start = v(vreg)
 set vreg_start = "$&vreg_start"
 print vreg_start
+let level = v(xvco.pgate_bias)
+set hand_bias_pgate = "$&level"
+let level = v(xvco.bias_a)
+set hand_bias_a = "$&level"
+let level = v(xvco.bias_b)
+set hand_bias_b = "$&level"
+let level = v(xvco.pgate_bias) + ($offset_pgate)
+set hand_pgate = "$&level"
+let level = v(xvco.bias_a) + ($offset_var_a)
+set hand_var_a = "$&level"
+let level = v(vreg) + ($offset_var_c)
+set hand_var_c = "$&level"
+let level = v(xvco.bias_b) + ($offset_var_b)
+set hand_var_b = "$&level"
 
-* run: held to 30 ns, free from 31 ns, two ripple periods from 40 ns
+* run with ripple: held to 30 ns, free from 31 ns, two ripple periods from 40 ns
+alterparam ripple = 0.02
 alterparam vpin = $vreg_start
 alterparam trelease = 30n
+alterparam pgate_bias = $hand_bias_pgate
+alterparam bias_a = $hand_bias_a
+alterparam bias_b = $hand_bias_b
+alterparam cm_run = $hand_tank
+alterparam ptail_run = $hand_ptail
+alterparam pgate_start = $hand_pgate
+alterparam var_a_start = $hand_var_a
+alterparam var_c_start = $hand_var_c
+alterparam var_b_start = $hand_var_b
 reset
-save vreg outp outn vpin#branch
+save vreg outp outn vpin#branch xvco.pgate_bias xvco.pgate_p xvco.pgate_n xvco.var_ap xvco.var_an xvco.bias_a xvco.ptail xvco.tail_gate
 tran 8p 240n 0 8p
 meas tran pin_residual avg vpin#branch from=$cycle_start to=$cycle_end
 meas tran vreg_first avg v(vreg) from=40n to=140n
@@ -118,11 +233,23 @@ let vreg_sin = v(vreg) * sin(2 * pi * 10meg * time)
 let vreg_cos = v(vreg) * cos(2 * pi * 10meg * time)
 meas tran ripple_sin integ vreg_sin from=140n to=240n
 meas tran ripple_cos integ vreg_cos from=140n to=240n
+let gap_pgate = v(xvco.pgate_bias) - (v(xvco.pgate_p) + v(xvco.pgate_n))/2
+let gap_var_a = v(xvco.bias_a) - (v(xvco.var_ap) + v(xvco.var_an))/2
+meas tran pgate_gap avg gap_pgate from=140n to=240n
+meas tran var_a_gap avg gap_var_a from=140n to=240n
+meas tran ptail_first avg v(xvco.ptail) from=40n to=140n
+meas tran ptail_last avg v(xvco.ptail) from=140n to=240n
+meas tran tail_gate_first avg v(xvco.tail_gate) from=40n to=140n
+meas tran tail_gate_last avg v(xvco.tail_gate) from=140n to=240n
 let pin_residual_ua = -pin_residual * 1e6
 let vreg_drift_mv = (vreg_last - vreg_first) * 1e3
 let vreg_offset_mv = (vreg_first - $vreg_start) * 1e3
 let vreg_ripple_10mhz_mv_pp = 4 * sqrt(ripple_sin^2 + ripple_cos^2) / 100n * 1e3
-print pin_residual_ua vreg_offset_mv vreg_drift_mv vreg_ripple_10mhz_mv_pp
+let pgate_gap_mv = pgate_gap * 1e3
+let var_a_gap_mv = var_a_gap * 1e3
+let ptail_drift_mv = (ptail_last - ptail_first) * 1e3
+let tail_gate_drift_mv = (tail_gate_last - tail_gate_first) * 1e3
+print pin_residual_ua vreg_offset_mv vreg_drift_mv vreg_ripple_10mhz_mv_pp pgate_gap_mv var_a_gap_mv ptail_drift_mv tail_gate_drift_mv
 let vd = v(outp) - v(outn)
 wrdata spur_wave.txt vd
 echo "failed_measures = $failed"

@@ -41,6 +41,23 @@ def test_drift_does_not_leak_into_tone():
     assert deviation == pytest.approx(80e3, rel=0.05)
 
 
+def test_frequency_drift_and_its_sign():
+    # 1e13 Hz/s moves the mean by 1 MHz from one 100 ns half to the next
+    rising = supply_spur.frequency_drift(*fm_wave(100e3, drift=1e13))
+    falling = supply_spur.frequency_drift(*fm_wave(100e3, drift=-5e12))
+    assert rising == pytest.approx(1e6, rel=0.02)
+    assert falling == pytest.approx(-0.5e6, rel=0.02)
+
+
+def test_tone_is_not_drift():
+    assert abs(supply_spur.frequency_drift(*fm_wave(200e3, tone_phase=0.7))) < 2e3
+
+
+def test_drift_of_a_short_wave_fails():
+    with pytest.raises(SpurError):
+        supply_spur.frequency_drift(*fm_wave(100e3, end=200e-9))
+
+
 def test_harmonic_is_not_counted():
     deviation, _, _ = supply_spur.spur_from_wave(*fm_wave(100e3, tone=20e6))
     assert deviation < 5e3
