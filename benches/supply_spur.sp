@@ -62,7 +62,9 @@ vpin_control pin_control 0 pwl(0 0 10p 1 {trelease} 1 {trelease+1n} 0)
 * The tank's mean falls by about 0.2 V once the pair swings, and the varactor and pfet gates
 * follow it through capacitors that their bias resistors recharge over microseconds. Each run
 * therefore starts the tank and ptail at their running means and each gate at its bias plus
-* the offset from which it swings about that bias, with the bias nodes held at their own levels.
+* the offset from which it swings about that bias. The bias nodes start off their own levels
+* by what the start-up puts on them, about 1 mV at pgate_bias while the pfet gates' mean
+* jumps for a few nanoseconds.
 .param cm_run=0.45 ptail_run=0.9 pgate_start=0.4 var_a_start=0.6 var_c_start=1.2 var_b_start=1.66
 .param pgate_bias=0.4 bias_a=0.6 bias_b=1.66
 .ic v(xvco.pgate_bias)={pgate_bias} v(xvco.bias_a)={bias_a} v(xvco.bias_b)={bias_b}
@@ -75,48 +77,58 @@ set num_threads=1
 set failed = 0
 
 * oscillator at rest
-* Plain operating points leave out the .ic levels, so they give the bias nodes and the
-* LDO's point for the current in iextra.
+* Once a transient has run, op holds the .ic levels too, so the bias nodes' own levels come
+* from this first operating point only. The pfet gates' bias is the replica's gate level,
+* which no .ic holds.
 op
 let level = (v(outp) + v(outn))/2
 set hand_tank = "$&level"
 let level = v(xvco.ptail)
 set hand_ptail = "$&level"
+let level = v(xvco.bias_a)
+set rest_bias_a = "$&level"
+let level = v(xvco.bias_b)
+set rest_bias_b = "$&level"
 echo "rest: tank $hand_tank V, ptail $hand_ptail V"
 set iextra = 0
 set offset_pgate = 0
 set offset_var_a = 0
 set offset_var_c = 0
 set offset_var_b = 0
+set offset_bias_pgate = 0
+set offset_bias_a = 0
+set offset_bias_b = 0
 
 * calibration without ripple, vreg held
 * Each pass starts from the LDO's point under the current found so far and measures the
 * running levels over 20 whole cycles. The first pass only finds the tank's mean, because
-* the rest level it starts from drags every coupled gate. From then on the gates' offsets
-* move by their gaps to their biases, and ptail by the pfet gates' gap as well, since it
-* sits one source-gate voltage above their mean. The last pass keeps the starts of the one
-* before, so that the extra draw it gives through the held vreg belongs to the run's own
-* starts. Part of a cycle in the average moves that current by several microamperes, which
-* the LDO would correct only over microseconds.
+* the rest level it starts from drags every coupled node. From then on the offsets move by
+* each node's gap between its own level and its mean, and ptail by the pfet gates' gap as
+* well, since it sits one source-gate voltage above their mean. The last pass keeps the
+* starts of the one before, so that the extra draw it gives through the held vreg belongs
+* to the run's own starts. Part of a cycle in the average moves that current by several
+* microamperes, which the LDO would correct only over microseconds.
 alterparam ripple = 0
 reset
 foreach pass 1 2 3 4 5 6 7
   op
   let level = v(vreg)
   set hand_vreg = "$&level"
-  let level = v(xvco.pgate_bias)
+  let level = v(xvco.replica_gate)
+  set own_pgate = "$&level"
+  let level = $own_pgate + ($offset_bias_pgate)
   set hand_bias_pgate = "$&level"
-  let level = v(xvco.bias_a)
+  let level = $rest_bias_a + ($offset_bias_a)
   set hand_bias_a = "$&level"
-  let level = v(xvco.bias_b)
+  let level = $rest_bias_b + ($offset_bias_b)
   set hand_bias_b = "$&level"
-  let level = v(xvco.pgate_bias) + ($offset_pgate)
+  let level = $own_pgate + ($offset_pgate)
   set hand_pgate = "$&level"
-  let level = v(xvco.bias_a) + ($offset_var_a)
+  let level = $rest_bias_a + ($offset_var_a)
   set hand_var_a = "$&level"
-  let level = v(vreg) + ($offset_var_c)
+  let level = $hand_vreg + ($offset_var_c)
   set hand_var_c = "$&level"
-  let level = v(xvco.bias_b) + ($offset_var_b)
+  let level = $rest_bias_b + ($offset_var_b)
   set hand_var_b = "$&level"
   alterparam vpin = $hand_vreg
   alterparam pgate_bias = $hand_bias_pgate
@@ -143,34 +155,47 @@ foreach pass 1 2 3 4 5 6 7
       set failed = 1
     end
     let common = (v(outp) + v(outn))/2
-    let gap_pgate = v(xvco.pgate_bias) - (v(xvco.pgate_p) + v(xvco.pgate_n))/2
-    let gap_var_a = v(xvco.bias_a) - (v(xvco.var_ap) + v(xvco.var_an))/2
-    let gap_var_c = v(vreg) - (v(xvco.var_cp) + v(xvco.var_cn))/2
-    let gap_var_b = v(xvco.bias_b) - (v(xvco.var_bp) + v(xvco.var_bn))/2
+    let diff_pgate = $own_pgate - (v(xvco.pgate_p) + v(xvco.pgate_n))/2
+    let diff_var_a = $rest_bias_a - (v(xvco.var_ap) + v(xvco.var_an))/2
+    let diff_var_c = v(vreg) - (v(xvco.var_cp) + v(xvco.var_cn))/2
+    let diff_var_b = $rest_bias_b - (v(xvco.var_bp) + v(xvco.var_bn))/2
+    let diff_bias_pgate = $own_pgate - v(xvco.pgate_bias)
+    let diff_bias_a = $rest_bias_a - v(xvco.bias_a)
+    let diff_bias_b = $rest_bias_b - v(xvco.bias_b)
     meas tran level_tank avg common from=$&cycle_start to=$&cycle_end
     meas tran level_ptail avg v(xvco.ptail) from=$&cycle_start to=$&cycle_end
-    meas tran gap_p avg gap_pgate from=$&cycle_start to=$&cycle_end
-    meas tran gap_a avg gap_var_a from=$&cycle_start to=$&cycle_end
-    meas tran gap_c avg gap_var_c from=$&cycle_start to=$&cycle_end
-    meas tran gap_b avg gap_var_b from=$&cycle_start to=$&cycle_end
     meas tran pin_current avg vpin#branch from=$&cycle_start to=$&cycle_end
+    meas tran gap_pgate avg diff_pgate from=$&cycle_start to=$&cycle_end
+    meas tran gap_var_a avg diff_var_a from=$&cycle_start to=$&cycle_end
+    meas tran gap_var_c avg diff_var_c from=$&cycle_start to=$&cycle_end
+    meas tran gap_var_b avg diff_var_b from=$&cycle_start to=$&cycle_end
+    meas tran gap_bias_pgate avg diff_bias_pgate from=$&cycle_start to=$&cycle_end
+    meas tran gap_bias_a avg diff_bias_a from=$&cycle_start to=$&cycle_end
+    meas tran gap_bias_b avg diff_bias_b from=$&cycle_start to=$&cycle_end
     let pin_ua = -pin_current*1e6
-    let gap_mv = gap_p*1e3
-    echo "pass $pass: pin $&pin_ua uA, tank $&level_tank V, ptail $&level_ptail V, pfet gate gap $&gap_mv mV"
+    let gate_mv = gap_pgate*1e3
+    let bias_mv = gap_bias_pgate*1e3
+    echo "pass $pass: pin $&pin_ua uA, tank $&level_tank V, ptail $&level_ptail V, pfet gate gap $&gate_mv mV, its bias $&bias_mv mV"
     if $pass < 7
       set hand_tank = "$&level_tank"
     end
     if $pass > 1 & $pass < 7
-      let level = level_ptail + gap_p
+      let level = level_ptail + gap_pgate
       set hand_ptail = "$&level"
-      let level = $offset_pgate + gap_p
+      let level = $offset_pgate + gap_pgate
       set offset_pgate = "$&level"
-      let level = $offset_var_a + gap_a
+      let level = $offset_var_a + gap_var_a
       set offset_var_a = "$&level"
-      let level = $offset_var_c + gap_c
+      let level = $offset_var_c + gap_var_c
       set offset_var_c = "$&level"
-      let level = $offset_var_b + gap_b
+      let level = $offset_var_b + gap_var_b
       set offset_var_b = "$&level"
+      let level = $offset_bias_pgate + gap_bias_pgate
+      set offset_bias_pgate = "$&level"
+      let level = $offset_bias_a + gap_bias_a
+      set offset_bias_a = "$&level"
+      let level = $offset_bias_b + gap_bias_b
+      set offset_bias_b = "$&level"
     end
     let level = $iextra - pin_current
     set iextra = "$&level"
@@ -189,42 +214,22 @@ echo "cm_run_v = $hand_tank"
 echo "ptail_run_v = $hand_ptail"
 let level = $offset_pgate*1e3
 echo "pgate_offset_mv = $&level"
+let level = $offset_bias_pgate*1e3
+echo "pgate_bias_offset_mv = $&level"
 
 * LDO point under the running oscillator
 op
 let vreg_start = v(vreg)
 set vreg_start = "$&vreg_start"
 print vreg_start
-let level = v(xvco.pgate_bias)
-set hand_bias_pgate = "$&level"
-let level = v(xvco.bias_a)
-set hand_bias_a = "$&level"
-let level = v(xvco.bias_b)
-set hand_bias_b = "$&level"
-let level = v(xvco.pgate_bias) + ($offset_pgate)
-set hand_pgate = "$&level"
-let level = v(xvco.bias_a) + ($offset_var_a)
-set hand_var_a = "$&level"
-let level = v(vreg) + ($offset_var_c)
-set hand_var_c = "$&level"
-let level = v(xvco.bias_b) + ($offset_var_b)
-set hand_var_b = "$&level"
 
 * run with ripple: held to 30 ns, free from 31 ns, two ripple periods from 40 ns
+* The starts are those of the last pass.
 alterparam ripple = 0.02
 alterparam vpin = $vreg_start
 alterparam trelease = 30n
-alterparam pgate_bias = $hand_bias_pgate
-alterparam bias_a = $hand_bias_a
-alterparam bias_b = $hand_bias_b
-alterparam cm_run = $hand_tank
-alterparam ptail_run = $hand_ptail
-alterparam pgate_start = $hand_pgate
-alterparam var_a_start = $hand_var_a
-alterparam var_c_start = $hand_var_c
-alterparam var_b_start = $hand_var_b
 reset
-save vreg outp outn vpin#branch xvco.pgate_bias xvco.pgate_p xvco.pgate_n xvco.var_ap xvco.var_an xvco.bias_a xvco.ptail xvco.tail_gate
+save vreg outp outn vpin#branch xvco.replica_gate xvco.pgate_p xvco.pgate_n xvco.var_ap xvco.var_an xvco.ptail xvco.tail_gate
 tran 8p 240n 0 8p
 meas tran pin_residual avg vpin#branch from=$cycle_start to=$cycle_end
 meas tran vreg_first avg v(vreg) from=40n to=140n
@@ -233,8 +238,8 @@ let vreg_sin = v(vreg) * sin(2 * pi * 10meg * time)
 let vreg_cos = v(vreg) * cos(2 * pi * 10meg * time)
 meas tran ripple_sin integ vreg_sin from=140n to=240n
 meas tran ripple_cos integ vreg_cos from=140n to=240n
-let gap_pgate = v(xvco.pgate_bias) - (v(xvco.pgate_p) + v(xvco.pgate_n))/2
-let gap_var_a = v(xvco.bias_a) - (v(xvco.var_ap) + v(xvco.var_an))/2
+let gap_pgate = v(xvco.replica_gate) - (v(xvco.pgate_p) + v(xvco.pgate_n))/2
+let gap_var_a = $rest_bias_a - (v(xvco.var_ap) + v(xvco.var_an))/2
 meas tran pgate_gap avg gap_pgate from=140n to=240n
 meas tran var_a_gap avg gap_var_a from=140n to=240n
 meas tran ptail_first avg v(xvco.ptail) from=40n to=140n
