@@ -77,9 +77,9 @@ set num_threads=1
 set failed = 0
 
 * oscillator at rest
-* Once a transient has run, op holds the .ic levels too, so the bias nodes' own levels come
-* from this first operating point only. The pfet gates' bias is the replica's gate level,
-* which no .ic holds.
+* The later operating points of this deck hold the .ic levels as well, so the varactor
+* biases' own levels come from this first one. The pfet gates' own level is the replica's
+* gate, which no .ic holds.
 op
 let level = (v(outp) + v(outn))/2
 set hand_tank = "$&level"
