@@ -65,10 +65,14 @@ def spur_figures(rundir, log_figures):
     if log_figures.get("failed_measures") != 0:
         raise BenchError(f"the supply spur deck failed {log_figures.get('failed_measures')} measures")
     try:
-        deviation, dbc, mean = supply_spur.spur_from_wave(*supply_spur.read_wave(rundir / "spur_wave.txt"))
+        wave = supply_spur.read_wave(rundir / "spur_wave.txt")
+        deviation, dbc, mean = supply_spur.spur_from_wave(*wave)
+        drift = supply_spur.frequency_drift(*wave)
     except (OSError, ValueError, supply_spur.SpurError) as error:
         raise BenchError(f"supply spur not measured: {error}") from None
-    return dict(spur_deviation_khz=deviation / 1e3, spur_f_mhz=mean / 1e6, supply_spur_dbc=dbc)
+    # the spur is read in steady state only if vreg and the oscillator hold still over the window
+    return dict(spur_deviation_khz=deviation / 1e3, spur_f_mhz=mean / 1e6, supply_spur_dbc=dbc,
+                spur_vreg_drift_mv=need(log_figures, "vreg_drift_mv", "supply spur"), spur_f_drift_khz=drift / 1e3)
 
 
 def model_figures(values):

@@ -55,20 +55,23 @@ def fm_wave(path, deviation=100e3, carrier=2.44e9, tone=10e6):
 
 def test_spur_figures_of_a_known_tone(tmp_path):
     fm_wave(tmp_path / "spur_wave.txt")
-    figures = blocks.spur_figures(tmp_path, {"failed_measures": 0})
+    figures = blocks.spur_figures(tmp_path, {"failed_measures": 0, "vreg_drift_mv": -0.1})
     assert figures["spur_deviation_khz"] == pytest.approx(100, rel=0.05)
     # 20 log10(100 kHz / 20 MHz)
     assert figures["supply_spur_dbc"] == pytest.approx(-46.02, abs=0.5)
+    assert figures["spur_vreg_drift_mv"] == -0.1 and abs(figures["spur_f_drift_khz"]) < 5
 
 
 def test_spur_figures_fail_without_the_deck_or_its_measures(tmp_path):
     with pytest.raises(BenchError):
-        blocks.spur_figures(tmp_path, {"failed_measures": 0})
+        blocks.spur_figures(tmp_path, {"failed_measures": 0, "vreg_drift_mv": 0.0})
     fm_wave(tmp_path / "spur_wave.txt")
     with pytest.raises(BenchError):
         blocks.spur_figures(tmp_path, {})
     with pytest.raises(BenchError):
-        blocks.spur_figures(tmp_path, {"failed_measures": 2})
+        blocks.spur_figures(tmp_path, {"failed_measures": 2, "vreg_drift_mv": 0.0})
+    with pytest.raises(BenchError, match="vreg_drift_mv"):
+        blocks.spur_figures(tmp_path, {"failed_measures": 0})
     (tmp_path / "spur_wave.txt").write_text("0 garbled\n")
     with pytest.raises(BenchError):
-        blocks.spur_figures(tmp_path, {"failed_measures": 0})
+        blocks.spur_figures(tmp_path, {"failed_measures": 0, "vreg_drift_mv": 0.0})
