@@ -89,19 +89,23 @@ With the first oscillator's -428 MHz/V (static, tt), the ripple product is 6.4 t
 
 The testbench `benches/supply_spur.sp` puts 20 mV peak-to-peak at 10 MHz on vdd (behind 0.1 ohm) and runs the bias block, the LDO, the oscillator with its coil, and the LO buffer with the loads of the vco bench. The bias block feeds the LDO's ib as the top level does, and its other outputs go into diodes like their consumers'. Band 8 and vtune 0.9 V (through a resistor equal to the filter's R3) are used at every corner. Band 8 is the lock band of the vco bench at tt and ff, and at ss it runs 22 MHz below 2440 MHz. The deck uses only the oscillator's ports, so it runs unchanged on a reworked oscillator.
 
-At tt, ss and ff a running oscillator draws 1.2 to 1.3 mA more than one at rest, and the LDO needs microseconds to follow, so the deck starts from a steady state in three steps:
+A running oscillator draws 1.2 to 1.3 mA more than one at rest, the LDO needs microseconds to follow, and the current-biased oscillator's coupled gates recharge through their bias resistors over microseconds. The deck therefore starts every slow node at its running level, found in seven short held runs (16 ns each, vreg held through 10 mohm, no ripple, each read over 20 whole cycles). The first finds the tank's mean. The next five move the start of ptail, the pfet and varactor gates, pgate_bias, bias_a and bias_b by the gap between each node's mean and its own level (the replica gate for the pfet gates, the first operating point for the varactor biases), and ptail by the pfet gates' gap as well. The seventh measures the held vreg's current with those starts, which sets the LDO's extra load, so its operating point matches the running oscillator. The ripple run then holds vreg until 30 ns and reads from 40 to 240 ns.
 
-1. An operating point with the oscillator at rest.
-2. A 14 ns run with vreg held at that point through 10 mohm, which gives the extra current of the running oscillator, averaged over 20 whole cycles.
-3. An operating point with that current as an extra load, and then the run. vreg is held until 30 ns while the tank swing builds up (about 4 ns), and is free from 31 ns.
-
-The deck prints how far vreg moves after the release (vreg_offset_mv, the mean from 40 to 140 ns less the start, and vreg_drift_mv, the mean from 140 to 240 ns less that from 40 to 140 ns). Both stay within 0.5 mV at every corner that was run. The script `benches/supply_spur.py` runs the deck, takes the frequency of every period from the rising zero crossings of outp - outn between 40 and 240 ns (two ripple periods), and fits a quadratic drift and a 10 MHz tone to it. The tone's amplitude is the peak deviation, and the narrow-band FM sideband is supply_spur_dbc = 20 log10(deviation / (2 x 10 MHz)). For example, 200 kHz of deviation gives -40 dBc. Run it with:
+The deck prints how far vreg moves after the release (vreg_offset_mv, the mean from 40 to 140 ns less the start, and vreg_drift_mv, the mean from 140 to 240 ns less that from 40 to 140 ns). With the steady start vreg_drift_mv reads -0.10, -0.37 and -0.56 mV at ss, tt and ff, where the deck's earlier start from rest gave 2.9 to 4.3 mV with the current-biased oscillator (commits 115073d and e6f19d8 of the deck against bda0fd7). The oscillator still drifts by -0.27 to -0.46 MHz over 100 ns as its pfet gates' mean falls at about 18 mV/µs, with or without ripple, for a cause not found; the fit's quadratic takes it out of the spur. The script `benches/supply_spur.py` runs the deck, takes the frequency of every period from the rising zero crossings of outp - outn between 40 and 240 ns (two ripple periods), and fits a quadratic drift and a 10 MHz tone to it. The tone's amplitude is the peak deviation, and the narrow-band FM sideband is supply_spur_dbc = 20 log10(deviation / (2 x 10 MHz)). For example, 200 kHz of deviation gives -40 dBc. Run it with:
 
 ```
 python3 benches/supply_spur.py tt build/work/supply_spur/tt 2
 ```
 
-It also takes --temp, --vdd and --vbg for the crossings and the reference offset. The table comes from one run at each case on commit a9e01c1, with the first oscillator.
+It also takes --temp, --vdd and --vbg for the crossings and the reference offset. With the current-biased oscillator and the steady start (one run a corner, deck of 115073d, ff of e6f19d8) the deck gives:
+
+| Case | supply_spur_dbc | Deviation (kHz) | Carrier (MHz) | vreg ripple at 10 MHz (mV pp) | cpu_s |
+|---|---|---|---|---|---|
+| tt | -57.9 | 25.4 | 2435.9 | 0.42 | 237 |
+| ss | -53.0 | 45.0 | 2371.4 | 0.25 | 289 |
+| ff | -57.1 | 28.0 | 2500.3 | 0.56 | 299 |
+
+The table below comes from one run at each case on commit a9e01c1, with the first oscillator and the earlier start from rest.
 
 | Case | supply_spur_dbc | Deviation (kHz) | Carrier (MHz) | vreg ripple at 10 MHz (mV pp) | cpu_s |
 |---|---|---|---|---|---|

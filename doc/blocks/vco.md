@@ -183,16 +183,14 @@ Start bench (same netlist as commit 275bbe3, `signoff sim signoff/synth.toml vco
 | ff, -40 C, 1.71 V | 3.27 | 2.55 | 766 |
 | ff, 85 C, 1.71 V | 2.62 | 3.09 | 700 |
 
-Supply spur (same netlist as commit 275bbe3, `python3 benches/supply_spur.py CORNER RUNDIR`, band 8 at vtune 0.9 V, 20 mV peak-to-peak at 10 MHz on vdd through the bias block and the transistor LDO):
+Supply spur (`python3 benches/supply_spur.py CORNER RUNDIR`, band 8 at vtune 0.9 V, 20 mV peak-to-peak at 10 MHz on vdd through the bias block and the transistor LDO). The deck now starts the tank, ptail, the coupled gates and their biases at their running levels (LDO note), so vreg holds within 0.6 mV over the window. The first two rows are that deck (115073d at tt and ss, e6f19d8 at ff), the third the earlier start from rest on the netlist of 275bbe3.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| supply_spur_dbc (at most -40) | -58.1 | -55.1 | -59.8 |
-| spur_deviation_khz | 24.8 | 35.1 | 20.5 |
+| supply_spur_dbc (at most -40), steady start | -57.9 | -53.0 | -57.1 |
+| vreg_drift_mv over the window, steady start | -0.37 | -0.10 | -0.56 |
+| supply_spur_dbc, start from rest | -58.1 | -55.1 | -59.8 |
 | first core, supply_spur_dbc | -48.5 | -46.5 | -47.8 |
-| vreg_drift_mv over the window | 3.7 | 2.9 | 4.3 |
-
-The supply spur deck starts the tank at rest, so the coupled nodes of this core recharge during its 240 ns run and vreg drifts by 3 to 4 mV, where the first core drifted by under 0.5 mV. The deck's fit takes out a quadratic drift, so the spur figure stands, but the deck's start should follow the vco bench's.
 
 ### Against the first core
 
