@@ -88,16 +88,16 @@ The settling run uses the behavioural oscillator and dividers fitted to that cor
 
 ### Step in both directions
 
-With the reference 100 ps early instead of late (`--step-direction early`, transistor runs outside CI on the first core, code of 0324af0 and 621bb9f, read with the fits above), counts and signs are 0 and 0 at every corner. Half the difference of each pair, the response to the step, is symmetric within a few percent. Half their sum is the run's own drift, mostly the first core's pushing as vreg sags after release, which adds to the early correction and takes from the late one (failure log).
+With the reference 100 ps early instead of late (`--step-direction early`, transistor runs outside CI, late on bda0fd7 and early on 7f196c0, the same loop bench code), counts and signs are 0 and 0 at every corner, and the corrections of a pair agree within 3.1 ps. On the first core they had differed by 11.6 to 16.9 ps, because its frequency rose as vreg sagged after release (loop bench notes, failure log).
 
 | Corner, step | correction over five cycles (ps) | charge in cycle 4 (fC) | model_error_pct |
 |---|---|---|---|
-| tt late | 25.82 | -25.82 | 8.94 |
-| tt early | 37.46 | +23.34 | 0.96 |
-| ss late | 20.67 | -20.89 | 7.90 |
-| ss early | 36.84 | +22.08 | 0.75 |
-| ff late | 26.79 | -31.12 | 12.87 |
-| ff early | 43.67 | +25.87 | 3.58 |
+| tt late | 32.38 | -24.17 | 4.51 |
+| tt early | 35.45 | +25.13 | 2.37 |
+| ss late | 33.18 | -19.96 | 3.32 |
+| ss early | 33.70 | +20.53 | 4.36 |
+| ff late | 37.71 | -29.83 | 2.82 |
+| ff early | 38.11 | +28.34 | 1.42 |
 
 ### Oscillator
 

@@ -97,7 +97,20 @@ The transistor run takes 100 steps an oscillator cycle. The choice comes from on
 
 ## Step direction
 
-The CI bench steps the reference 100 ps late, so the DTC edge leads and the DN switch carries the step. `--step-direction early` steps it 100 ps early instead, so that the UP switch carries it. We ran the transistor run both ways at each corner on commits 0324af0 (early) and 621bb9f (late), with `--transistor-only`, outside CI, and read every figure below from their saved waveforms with the analysis of commit c3e61d9. Up to the step's edge the two runs of a corner are the same run, so their first four cycles agree within 0.01 ps. The correction is the error of cycle 4 less that of cycle 9, and the charge is that of cycle 4.
+The CI bench steps the reference 100 ps late, so the DTC edge leads and the DN switch carries the step. `--step-direction early` steps it 100 ps early instead, so that the UP switch carries it.
+
+With the current-biased oscillator and the bleed warm start the two directions agree. We ran the transistor run late on commit bda0fd7 and early on 7f196c0 (the same loop bench code), with `--transistor-only`, outside CI, one core each. The first four cycles of a pair are the same run, so they agree exactly.
+
+| Corner, step | Correction (ps) | First-cycle charge (fC) | model_error_pct | Residual at residue 40 (ps) | Counts, signs |
+|---|---|---|---|---|---|
+| tt, late | 32.38 | -24.17 | 4.51 | +1.28 | 0, 0 |
+| tt, early | 35.45 | +25.13 | 2.37 | +1.34 | 0, 0 |
+| ss, late | 33.18 | -19.96 | 3.32 | -0.24 | 0, 0 |
+| ss, early | 33.70 | +20.53 | 4.36 | -0.21 | 0, 0 |
+| ff, late | 37.71 | -29.83 | 2.82 | +1.74 | 0, 0 |
+| ff, early | 38.11 | +28.34 | 1.42 | +1.83 | 0, 0 |
+
+The corrections of a pair differ by 3.1, 0.5 and 0.4 ps, against 11.6, 16.2 and 16.9 ps on the first core, whose frequency rose after vreg's release. The model's excess of correction was not decomposed again on these runs. The rest of this section is the first core's. Those runs were made on commits 0324af0 (early) and 621bb9f (late) with `--transistor-only`, outside CI, and every figure below was read from their saved waveforms with the analysis of commit c3e61d9. Up to the step's edge the two runs of a corner are the same run, so their first four cycles agree within 0.01 ps. The correction is the error of cycle 4 less that of cycle 9, and the charge is that of cycle 4.
 
 | Corner, step | Correction (ps) | First-cycle charge (fC) | model_error_pct | Residual at residue 40 (ps) | Counts, signs |
 |---|---|---|---|---|---|
