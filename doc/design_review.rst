@@ -152,13 +152,12 @@ fix in the design as it now stands.
      - Supply pushing of -428 MHz/V, nine times the 50 MHz/V that the budgets assumed.
      - Breaks supply_spur and random_jitter
      - A budget on pushing times the LDO's ripple gain and output noise; the oscillator or the LDO changes.
-     - A current-biased core with a vss-referenced tank and filtered bias paths gives -86, -58 and
-       -119 MHz/V static and -42, -37 and -50 MHz/V at 10 MHz (tt, ss, ff, its vco bench), against -429 and
-       -393 for the first cut, but it is not in main (pending list): in the loop its gain falls to 21 MHz/V
-       near 0.43 V. The LDO's ripple gain at 10 MHz is now -36 dB at tt (ldo bench), and the blocks bench
-       prints pushing and supply_spur: -367, -292 and -451 MHz/V and -48.5, -46.5 and -47.8 dBc at tt, ss
-       and ff with the first core and its two varactor groups (CI run of ec4ca0f).
-     - Partly
+     - The current-biased core with three AC-coupled varactor groups is in main: -43, -14 and -81 MHz/V
+       static in the lock band at tt, ss and ff (vco bench, 275bbe3) against -367, -292 and -451 for the
+       first core. The blocks bench prints both budgets as rows of the project's own, pushing_ripple (at
+       most 10 MHz/V) and pushing_noise (at most 8 Hz/√Hz): 0.67 MHz/V and 0.62 Hz/√Hz at ss (blocks bench
+       of 455e618, outside CI). The supply spur deck now starts the coupled nodes at their running levels.
+     - Yes
    * - G2
      - The transistor run does not start in lock: vreg moves by 0.21 V and the divider drifts 67 ps a cycle.
      - Breaks model_agreement, weakens every lock row
@@ -166,11 +165,12 @@ fix in the design as it now stands.
      - The first pass holds the filter at the lock voltage and the run starts from it, with the logic in
        warm start. The start-up holds the filter and the LDO's gate and moves the filter by the
        oscillator's own frequency error before release. start_offset_khz is a row of the project's
-       configuration (at most 100 kHz), read from the tank's crossings since K2. The CI run of
-       eabaf6f read 100.5, 246.0 and 166.9 kHz at tt, ss and ff on the first core, whose pushing
-       turns the sag of vreg after release into frequency; the reworked core read 14.1 kHz at tt outside
-       CI and is not yet in main, so the row is pending.
-     - Partly
+       configuration (at most 100 kHz), read from the tank's crossings since K2. The first core read
+       100.5, 246.0 and 166.9 kHz at tt, ss and ff (CI run of eabaf6f), because its pushing turned the
+       sag of vreg after release into frequency. The current-biased core with the warm start's bleed set
+       to cancel the pump's own charge at zero skew reads -3.4, +42.7 and -44.1 kHz (transistor runs of
+       bda0fd7, outside CI).
+     - Yes
    * - G3
      - The first transistor cycle carries +17 fC at zero skew, so lock_tt_sign fails.
      - Breaks lock_tt_sign
@@ -216,19 +216,18 @@ fix in the design as it now stands.
      - The band table is measured 10 ns after a kick, off steady state.
      - Shifts band rows by a few MHz
      - Slow nodes start at steady values; the table is taken on the LDO.
-     - The reworked oscillator's bench runs on the transistor LDO and starts the tank and pfet sources at
-       their running means, but it is not in main. The vco bench in main drives vtune through R3 as the loop
-       does; its table is still taken off steady state.
+     - The vco bench starts the tank, the coupled gates and their biases at their running levels and
+       drives vtune through R3 as the loop does, but it feeds vreg from an ideal source, so the LDO's own
+       output is seen only by the start, supply spur and loop benches.
      - Partly
    * - G9
      - No start at ss and -40 C; 4.05 mA at ff, 85 C and 1.71 V.
      - Breaks the crossings
      - Start-up gain of at least 2 and at most 3.5 mA everywhere.
      - The start bench's rows vco_start_gain and vco_current (K5) gate it at temp -40 and 85 °C and 1.71 V
-       at every corner. The reworked core with three varactor groups gives 2.13 to 3.27 and at most 3.09 mA
-       there (start bench, 275bbe3); it is not in main, so the first core's misses stand on the pending
-       list (0.59 at ss, -40 °C and 4.08 mA at ff, 85 °C).
-     - Partly
+       at every corner. The current-biased core in main gives 2.13 to 3.27 and at most 3.09 mA there
+       (start bench, 275bbe3), where the first core gave 0.59 at ss, -40 °C and 4.08 mA at ff, 85 °C.
+     - Yes
    * - G10
      - The loop decks drive enable, band, trim and bleed, which the logic owns.
      - Hides logic faults
@@ -315,11 +314,13 @@ their own on the loop bench in both step directions and on the logic bench's pla
      - Breaks cold start in the product
      - The PFD's reset driver takes hold from the buffered pre. The model's cold start and the plant hold
        the PFD, bring vtune in through the 45 kΩ preset at vdd/2 and start the PFD from reset. A restart of
-       the search passes through SETTLE so vtune is back at the preset before the first count.
+       the search passes through SETTLE, which then lasts 1024 cycles (6.9 poles), so vtune is back
+       within 1 mV of the preset before the first count.
      - search_hold, a row of the project's own at every corner (at most 10 mV): 0.0014, 0.0010 and
        0.0027 mV at tt, ss and ff (bench of deed7a0), 849 mV on a copy without the hold. The logic bench's
-       plant pytests, its 36 cases at be8bbc3, and the model's cold start (28.8 to 29.8 µs on the case
-       files).
+       plant pytests, its 38 cases at a4381ff (two restart cases from a rail, which failed at 17.0 and
+       19.7 mV with the cold start's 480 cycles of settling), and the model's cold start (28.8 to 29.8 µs
+       on the case files).
      - Yes
    * - K4
      - The plant took 9.3 nA a bleed code against 23 to 32 nA in the pump bench. With whole codes and a
@@ -341,7 +342,8 @@ their own on the loop bench in both step directions and on the logic bench's pla
        project's own at temp -40 and 85 °C and 1.71 V at every corner.
      - vco_start_gain (at least 2) and vco_current (at most 3.5 mA): 2.13 to 3.27 and 2.01 to 3.09 mA
        over the six cases with the new core, 0.59 (no start) at ss, -40 °C with the first core (start
-       bench, 275bbe3 and 781054d).
+       bench, 275bbe3 and 781054d). The core is in main, and its transistor runs start in lock at every
+       corner.
      - Yes
    * - K6
      - At tt the step late corrects 25.8 ps over five cycles and early 37.5 ps, with model_error_pct
@@ -350,6 +352,8 @@ their own on the loop bench in both step directions and on the logic bench's pla
      - None in a circuit: half the difference of each pair is symmetric within a few percent. Half the
        sum is the run's own drift (5.8 to 8.4 ps over cycles 4 to 9), mostly the first core's pushing as
        vreg sags after release, and the model over-corrects by about 11 % in both directions.
-     - The early-step runs at tt, ss and ff of 0324af0, recorded in the loop bench notes. The model's pump
-       charge and vtune capacitances against the transistor run are still open.
+     - The early-step runs at tt, ss and ff of 0324af0, recorded in the loop bench notes. On the
+       current-biased core the corrections of each pair agree within 3.1 ps, and model_error_pct is 1.4 to
+       4.5 % in either direction (bda0fd7 late, 7f196c0 early). The model's pump charge and vtune
+       capacitances against the transistor run were not compared again.
      - Partly
