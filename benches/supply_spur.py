@@ -69,14 +69,19 @@ def sideband_dbc(deviation_hz, tone_hz):
     return 20 * math.log10(deviation_hz / (2 * tone_hz))
 
 
-def spur_from_wave(time, voltage, window=WINDOW, tone_hz=RIPPLE_HZ):
-    """Deviation (Hz), sideband (dBc) and mean frequency (Hz) of a tank waveform."""
+def window_frequencies(time, voltage, window=WINDOW):
+    """Frequency of each period of a tank waveform inside the window, and the time of its middle."""
     time = np.asarray(time, dtype=float)
     voltage = np.asarray(voltage, dtype=float)
     if time.size == 0 or time[-1] < window[1] * 0.999:
         raise SpurError("the waveform ends before the window")
     keep = (time >= window[0]) & (time <= window[1])
-    middles, frequencies = period_frequencies(rising_crossings(time[keep], voltage[keep]))
+    return period_frequencies(rising_crossings(time[keep], voltage[keep]))
+
+
+def spur_from_wave(time, voltage, window=WINDOW, tone_hz=RIPPLE_HZ):
+    """Deviation (Hz), sideband (dBc) and mean frequency (Hz) of a tank waveform."""
+    middles, frequencies = window_frequencies(time, voltage, window)
     deviation, mean = tone_fit(middles, frequencies, tone_hz)
     return deviation, sideband_dbc(deviation, tone_hz), mean
 
@@ -87,12 +92,7 @@ def frequency_drift(time, voltage, window=WINDOW):
     Each half holds whole ripple periods, so the tone drops out and what is left is the
     oscillator's own drift.
     """
-    time = np.asarray(time, dtype=float)
-    voltage = np.asarray(voltage, dtype=float)
-    if time.size == 0 or time[-1] < window[1] * 0.999:
-        raise SpurError("the waveform ends before the window")
-    keep = (time >= window[0]) & (time <= window[1])
-    middles, frequencies = period_frequencies(rising_crossings(time[keep], voltage[keep]))
+    middles, frequencies = window_frequencies(time, voltage, window)
     split = (window[0] + window[1]) / 2
     first, second = frequencies[middles < split], frequencies[middles >= split]
     if first.size < 8 or second.size < 8:
