@@ -29,6 +29,11 @@ SETTLE_CYCLES = 192
 # Between the edges the settling run's step is bounded only by this; within 0.17 ps of 0.1 ns
 # over 32 cycles at tt with 10 % fewer steps, and 0.39 ps over a whole run at ss.
 SETTLE_MAX_STEP = 0.4e-9
+# The placement passes read only the first edge, which a pass of one cycle gives exactly as a
+# pass of three does (853.699 ps both at tt), because the first step and the step bound do not
+# depend on the stop time. One cycle a pass saves 9,300 of the run's 465,000 Newton iterations.
+# The reference path is checked over the long run's edges instead (within 0.12 ps over 192).
+SETTLE_PLACE_CYCLES = 1
 TRANSISTOR_CYCLES = 10
 STEP_CYCLE = 4
 STEPS_PER_CYCLE = 100
@@ -203,11 +208,8 @@ def settle_deck(fit, gain, vdd, cycles, phase0, start_vtune):
     f0 = CHANNEL_MHZ * 1e6
     ratios, residues = accumulator(CHANNEL_MHZ - 2400, cycles)
     edge_residue = [0] + residues[:cycles - 1]
-    rho_points, code_times, codes = [(0.0, 0.0)], [], [0]
+    code_times, codes = [], [0]
     for m in range(1, cycles):
-        change = m * T_REF - T_REF / 2
-        rho_points += [(change, edge_residue[m - 1] / MODULUS),
-                       (change + 50e-12, edge_residue[m] / MODULUS)]
         code_times.append(m * T_REF - QUARTER)
         codes.append(dtc_code(gain, edge_residue[m]))
     k = fit["coefficients"]
@@ -236,9 +238,9 @@ def settle_deck(fit, gain, vdd, cycles, phase0, start_vtune):
     lines += [
         "",
         "* oscillator and dividers",
-        f"vrho rho 0 {pwl(rho_points)}",
-        f"xosc vtune rho rawdiv 0 osc_divider f0={f0:.6e} fref={F_REF:.6e} vc=0.9 "
-        f"k0={k[0]:.6e} k1={k[1]:.6e} k2={k[2]:.6e} k3={k[3]:.6e} cvt={fit['cvt']:.4e} vhigh={{vdd}} tdel={QUARTER:.6e}",
+        f"xosc vtune rawdiv 0 osc_divider f0={f0:.6e} fref={F_REF:.6e} vc=0.9 "
+        f"k0={k[0]:.6e} k1={k[1]:.6e} k2={k[2]:.6e} k3={k[3]:.6e} cvt={fit['cvt']:.4e} vhigh={{vdd}} tdel={QUARTER:.6e} "
+        f"increment={residues[0]} modulus={MODULUS}",
         "xdiva rawdiv 0 0 vdd vdd divb sky130_fd_sc_hd__inv_2",
         "xdivb divb 0 0 vdd vdd div sky130_fd_sc_hd__inv_2",
         "",
@@ -287,18 +289,18 @@ def settling_run(fit, gain, vdd, corner, workdir, core, cycles=SETTLE_CYCLES, be
     for attempt in range(2):
         rundir = workdir / f"settle_place{attempt}"
         prepare_loop_folder(rundir, corner, behavioural)
-        (rundir / "settle.sp").write_text(settle_deck(fit, gain, vdd, 3, phase0, start))
+        (rundir / "settle.sp").write_text(settle_deck(fit, gain, vdd, SETTLE_PLACE_CYCLES, phase0, start))
         _, seconds = run_deck(rundir / "settle.sp", rundir, corner, core)
         spent += seconds
-        edges, errors, _ = settle_errors(rundir, vdd)
+        _, errors, _ = settle_errors(rundir, vdd)
         phase0 += (errors[0] - PHASE_STEP) * f0
-        path_delay = reference_path_delay(edges)
     rundir = workdir / "settle"
     prepare_loop_folder(rundir, corner, behavioural)
     (rundir / "settle.sp").write_text(settle_deck(fit, gain, vdd, cycles, phase0, start))
     _, seconds = run_deck(rundir / "settle.sp", rundir, corner, core)
     spent += seconds
     edges, errors, final_vtune = settle_errors(rundir, vdd)
+    path_delay = reference_path_delay(edges)
     settled = measure.settle_khz(errors, T_REF, f0) if errors.size >= 32 else None
     return dict(errors=errors, vtune=final_vtune, cpu=spent, path_delay=path_delay, settle_khz=settled)
 

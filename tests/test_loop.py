@@ -1,3 +1,6 @@
+import math
+import re
+
 import numpy as np
 import pytest
 
@@ -415,6 +418,33 @@ def test_settling_run_bounds_its_step_between_edges():
     lines = loop.settle_deck(fit, 6.8, 1.8, 3, 0.0, 0.9).splitlines()
     assert [line for line in lines if line.startswith(".tran")] == [".tran 0.1n 3.750000e-08 0 4.0e-10"]
     assert ".options trtol=1 reltol=1e-4 klu" in lines
+
+
+def element_residue(increment, time):
+    """The behavioural element's residue function, evaluated as its deck writes it."""
+    text = (loop.ROOT / "benches/behavioural/osc_divider.sp").read_text()
+    body = re.search(r"^\.func residue\(t\) \{(.*)\}$", text, re.M).group(1)
+    names = {"t": time, "fref": loop.F_REF, "increment": increment, "modulus": loop.MODULUS}
+    return eval(body, {"floor": math.floor, "__builtins__": {}}, names)
+
+
+@pytest.mark.parametrize("channel", [2401, 2440, 2479])
+def test_element_residue_follows_the_accumulator(channel):
+    _, residues = loop.accumulator(channel - 2400, 192)
+    edge_residue = [0] + residues[:-1]
+    rising = [element_residue(residues[0], m * loop.T_REF + 2.3e-9) for m in range(192)]
+    falling = [element_residue(residues[0], m * loop.T_REF + 8.7e-9) for m in range(191)]
+    assert rising == [r / loop.MODULUS for r in edge_residue]
+    assert falling == [r / loop.MODULUS for r in edge_residue[1:]]
+
+
+def test_settling_deck_gives_the_element_its_increment():
+    fit = {"coefficients": np.array([2.44e9, 76e6, 0.0, 0.0]), "cvt": 0.6e-12}
+    text = loop.settle_deck(fit, 6.8, 1.8, loop.SETTLE_PLACE_CYCLES, 0.0, 0.9)
+    element = [line for line in text.splitlines() if line.startswith("xosc ")]
+    assert len(element) == 1 and element[0].endswith(" increment=40 modulus=80")
+    assert "1.250000e-08 0 4.0e-10" in text
+    assert not re.search(r"^vrho ", text, re.M)
 
 
 @pytest.mark.parametrize("corner, bands", [("ss", (5, 6, 7)), ("ff", (10, 11, 12)), ("tt_sample_1", (7, 8, 9))])
