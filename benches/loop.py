@@ -33,6 +33,8 @@ SETTLE_MAX_STEP = 0.4e-9
 # pass of three does (853.699 ps both at tt), because the first step and the step bound do not
 # depend on the stop time. One cycle a pass saves 9,300 of the run's 465,000 Newton iterations.
 # The reference path is checked over the long run's edges instead (within 0.12 ps over 192).
+# With the residue inside the behavioural element, a whole run at tt took 3 % fewer Newton
+# iterations, its 16-cycle means stayed within 0.04 ps and settle_khz read 0.06 for 0.22 kHz.
 SETTLE_PLACE_CYCLES = 1
 TRANSISTOR_CYCLES = 10
 STEP_CYCLE = 4
@@ -250,6 +252,10 @@ def settle_deck(fit, gain, vdd, cycles, phase0, start_vtune):
         "",
         f".ic v(xcore.xpfd.resetb)=0 v(xcore.cp)={start_vtune} v(xcore.xfilter.mid)={start_vtune} v(vtune)={start_vtune} "
         f"v(xosc.x)={phase0:.6e}",
+        # The truncation test holds the step at its charge floor (reltol times chgtol) on the
+        # DTC, PFD and pump edges, not on the phase integrator. chgtol 1e-13 halved the Newton
+        # iterations of a whole run at tt, but moved the DTC edge at residue 40 against residue 0
+        # by 1.5 ps, the 16-cycle means by up to 1.0 ps and settle_khz from 0.22 to 0.94 kHz.
         ".options trtol=1 reltol=1e-4 klu",
         f".tran 0.1n {cycles * T_REF:.6e} 0 {SETTLE_MAX_STEP:.1e}",
         ".control",
