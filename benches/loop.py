@@ -25,7 +25,10 @@ PHASE_STEP = 100e-12
 CODE_BITS = 10
 TRIM_CODE = 4
 BLEED_ZERO = 16
-SETTLE_CYCLES = 192
+# The run starts at the 0.9 V preset, and at ss the current-biased core locks at 1.03 V, about
+# 11 MHz away. In 192 cycles that pull-in was still moving the mean error by 2.2 ps a window
+# (26.3 kHz), and the windows' steps fall by about 0.7 a window, which leaves about 6 kHz at 256.
+SETTLE_CYCLES = 256
 # Between the edges the settling run's step is bounded only by this; within 0.17 ps of 0.1 ns
 # over 32 cycles at tt with 10 % fewer steps, and 0.39 ps over a whole run at ss.
 SETTLE_MAX_STEP = 0.4e-9
