@@ -8,7 +8,7 @@ First the vco deck (the lock band and its neighbours), the dtc deck, the loop fi
 
 An operating point of the bias block and the LDO, loaded by the oscillator's current at the lock voltage, gives vreg and the pass device's gate. The tuning points are corrected from the vco bench's 55 steps a cycle to the true frequency, moved to that vreg by the pushing, and fitted with a cubic, which gives the lock voltage. The lock voltage and vreg depend on each other, so this takes two passes of a deck that runs in about a second. Then the pump charge deck's zero-skew cycle runs with cp held at the lock voltage (`benches/pump_charge.sp` cut to that cycle, about 15 s). Its charge sets the bleed code of the warm start: the code whose current, at the pump current deck's LSB at the lock voltage, cancels that charge over a reference period. In lock the offset loop has taken up the pump's own charge with the bleed long before, so a warm start carries that code in its register, and the run starts at rest with its divider edge on the reference.
 
-The settling run starts at channel 2440 from the preset vtune of 0.9 V and a 100 ps phase error (divider late), and runs 192 reference cycles (2.4 us). The oscillator and dividers are one behavioural element (`benches/behavioural/osc_divider.sp`). It integrates the oscillator's phase from the fitted tuning curve, loads vtune with the fitted capacitance, and emits only the divider edge, early by r/80 of an oscillator period as the real dividers are. Two kit inverters drive the DTC from it. The DTC, PFD, pump, loop filter and bias are transistors, and the DTC code reaches the DTC through kit buffers, launched on the falling reference edge one cycle after the p and s of its step. Two short runs of three cycles first place the start so that the first edge is 100 ps late. The run prints the mean PFD time error of each 16-cycle window and settle_khz, the frequency error from the drift of the mean error over the last two windows.
+The settling run starts at channel 2440 from the preset vtune of 0.9 V and a 100 ps phase error (divider late), and runs 256 reference cycles (3.2 us). The oscillator and dividers are one behavioural element (`benches/behavioural/osc_divider.sp`). It integrates the oscillator's phase from the fitted tuning curve, loads vtune with the fitted capacitance, and emits only the divider edge, early by r/80 of an oscillator period as the real dividers are. It computes the residue itself from the accumulator's increment, so the deck has no stepped residue source. Two kit inverters drive the DTC from it. The DTC, PFD, pump, loop filter and bias are transistors, and the DTC code reaches the DTC through kit buffers, launched on the falling reference edge one cycle after the p and s of its step. Two short runs of one cycle first place the start so that the first edge is 100 ps late. With the current-biased core the ss lock voltage is 1.03 V, about 11 MHz from the preset, and 192 cycles left that pull-in still moving by 2.2 ps a window, 26.3 kHz (a run of the settling run alone on the code of 8d4a1ca), so the run is now 256 cycles. The run prints the mean PFD time error of each 16-cycle window and settle_khz, the frequency error from the drift of the mean error over the last two windows.
 
 The transistor run has every analog block on transistors through `circuits/synth_top.sp`, and the logic in d_cosim. It is one ngspice session:
 
@@ -71,7 +71,7 @@ A loop bench run at tt on one core (commit db29a52, on a machine whose other sev
 
 The loop reads only the lock band from the vco bench, so its copy of the vco deck runs the lock band that the vco bench gives at the corner and its two neighbours: bands 7 to 9 at tt, 5 to 7 at ss and 10 to 12 at ff (any other corner takes tt's). The band's frequency at 0.9 V falls with its code, so a nearest band with a run band on either side is the nearest of all sixteen. Should the nearest lie at the edge of the three, the deck runs again with every band. Each band is its own transient from its own operating point, so the three bands print the same figures as in the full deck (compared at tt), in about a quarter of its CPU. The figures of the whole band set (band_low_mhz and the like) are dropped, and the model's comparison reads the lock band's row alone, which is all it used from the full table.
 
-The settling run takes about 570 accepted steps a reference cycle, with a quarter of the attempted steps rejected. Nearly all of them fall in the 1.5 ns around the reference edge and the 1.5 ns around the divider edge and the code change, where the truncation test at trtol 1 sets steps of a few picoseconds. Over the other 9 ns of the cycle only the maximum step bounds it. A bound of 0.4 ns instead of 0.1 ns cut the accepted steps by 10 % (16,326 against 18,194 over 32 cycles at tt, with 6,550 against 6,443 rejected) and moved no cycle's error by more than 0.17 ps; the earlier comparison at ss over a whole run (Simulator notes) moved no cycle by more than 0.39 ps. The run now uses 0.4 ns. In the bench run above settle_khz read 1.06 kHz at tt, against 3.09 kHz in the clean-clone CI run of ec4ca0f at 0.1 ns. A shorter run would not hold: the same run's first 176 cycles give 4.0 kHz and its first 160 give 12.4 kHz at tt, and ss settles more slowly.
+The settling run takes about 570 accepted steps a reference cycle, with a quarter of the attempted steps rejected (about 468 on the code of bda0fd7 at tt, where a whole run took 89,805 accepted and 34,539 rejected steps and 465,487 Newton iterations). Nearly all of them fall in the 1.5 ns around the reference edge and the 1.5 ns around the divider edge and the code change, where the truncation test at trtol 1 sets steps of a few picoseconds. Over the other 9 ns of the cycle only the maximum step bounds it. A bound of 0.4 ns instead of 0.1 ns cut the accepted steps by 10 % (16,326 against 18,194 over 32 cycles at tt, with 6,550 against 6,443 rejected) and moved no cycle's error by more than 0.17 ps; the earlier comparison at ss over a whole run (Simulator notes) moved no cycle by more than 0.39 ps. The run now uses 0.4 ns. In the bench run above settle_khz read 1.06 kHz at tt, against 3.09 kHz in the clean-clone CI run of ec4ca0f at 0.1 ns. A shorter run would not hold: the same run's first 176 cycles give 4.0 kHz and its first 160 give 12.4 kHz at tt, and ss settles more slowly.
 
 The transistor run's steps are held by the truncation test, not by its 100 steps a cycle. Over the start-up from 13 to 20 ns, 50 steps a cycle took 8.7 CPU-seconds a simulated nanosecond against 9.5 at 100, so a coarser bound saves under a tenth and was not taken. A whole transistor run at 50 steps (tt, code of bda0fd7, beside the 100-step run on another core) took 1680 CPU-seconds against 1751. The fit moves the lock voltage by 31 mV for the slower tank at that step, the start-up read was +1184.5 kHz against -366.1 kHz, and the start offset +73.9 kHz against -3.4 kHz, with no count or sign error in either and model_error_pct 3.77 against 4.51 %. The 4 % saved does not pay for a run that starts further from lock, so the run keeps 100 steps.
 
@@ -79,7 +79,9 @@ These were tried and not taken:
 
 - The supply spur deck at 16 ps instead of 8 ps has 17,175 time points against 30,066, but the deviation read 116 kHz against 75 kHz (-44.7 against -48.5 dBc at tt).
 - `.option noopiter` in the pump deck: every operating point of that deck ends in dynamic gmin stepping, and skipping the direct Newton iteration gave the same figures in the same CPU.
-- `.options bypass=1` in the settling run cut the CPU of its three-cycle placement pass by about 18 % with the same steps, but moved the edge errors by up to 0.14 ps; it needs a comparison over whole runs at ss before it is used.
+- `.options bypass=1` in the settling run cut the CPU of its three-cycle placement pass by about 18 % with the same steps in an early screen, but moved the edge errors by up to 0.14 ps; a later three-cycle screen on bda0fd7 changed neither the Newton iterations (7280 against 7367) nor the device load time.
+- The steps are held by the charge floor of the truncation test (reltol times chgtol) on the DTC, PFD and pump edges, not by the phase integrator: scaling the integrator's capacitor and current by 1e9 gave the same steps. chgtol 1e-13 halved the Newton iterations of a whole run at tt (240,584 against 451,410) but moved the DTC's delay at residue 40 against residue 0 by 1.5 ps, the 16-cycle means by up to 1.0 ps and settle_khz from 0.22 to 0.94 kHz, and trtol 7 moved single cycles by up to 3.4 ps over 32 cycles, so neither was taken. `method=gear` took 27 % more iterations.
+- Computing the residue inside the behavioural element and placing the start with one-cycle passes took 3 % off the Newton iterations of a whole run at tt, with the 16-cycle means within 0.04 ps and no cycle moved by more than 0.24 ps (code of 8d4a1ca against bda0fd7).
 
 ## Steps per cycle
 
