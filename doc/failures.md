@@ -206,3 +206,7 @@ The transistor run's warm start held the bleed at code 16, which sources nothing
 
 A restart of the band search passes through SETTLE, but SETTLE lasted the cold start's 480 cycles, 3.2 of the preset's 1.85 µs poles, which suits a start from the preset and not from a rail. In the logic bench's restart cases (commit 7f196c0) the first count began 544 cycles after the start with vtune 17.0 mV from the preset after FAILED and 19.7 mV after a stale band had railed it, against the 10 mV that finding K3 of the design review sets for a count. A restart now settles RESTART_SETTLE_CYCLES (1024, 6.9 poles), and both cases pass (logic bench at a4381ff). A cold start keeps 480 cycles, so the cold_start row does not move.
 
+## Settling run too short for the ss pull-in
+
+The settling run starts at the 0.9 V preset, and the current-biased core locks at 1.03 V at ss (band 6, 85.5 MHz/V), about 11 MHz from the preset, where the first core had locked 21 mV from it. In 192 cycles the pull-in was not over: the 16-cycle means ran 312.9, 345.4, 209.6, 119.6, 68.1, 39.1, 21.5, 10.3, 3.2, -1.4, -4.7 and -6.9 ps, and the last two windows gave settle_khz 26.3 kHz against the 20 kHz of lock_settled (the settling run alone on the code of 8d4a1ca, outside CI). The run now takes 256 cycles. The tail's steps fall by about 0.7 a window, which leaves about 6 kHz at the end. Each settling run costs a third more CPU for it.
+
