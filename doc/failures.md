@@ -208,5 +208,5 @@ A restart of the band search passes through SETTLE, but SETTLE lasted the cold s
 
 ## Settling run too short for the ss pull-in
 
-The settling run starts at the 0.9 V preset, and the current-biased core locks at 1.03 V at ss (band 6, 85.5 MHz/V), about 11 MHz from the preset, where the first core had locked 21 mV from it. In 192 cycles the pull-in was not over: the 16-cycle means ran 312.9, 345.4, 209.6, 119.6, 68.1, 39.1, 21.5, 10.3, 3.2, -1.4, -4.7 and -6.9 ps, and the last two windows gave settle_khz 26.3 kHz against the 20 kHz of lock_settled (the settling run alone on the code of 8d4a1ca, outside CI). The run now takes 256 cycles. The tail's steps fall by about 0.7 a window, which leaves about 6 kHz at the end. Each settling run costs a third more CPU for it.
+The settling run starts at the 0.9 V preset, and the current-biased core locks at 1.03 V at ss (band 6, 85.5 MHz/V), about 11 MHz from the preset, where the first core had locked 21 mV from it. In 192 cycles the pull-in was not over: the 16-cycle means ran 312.9, 345.4, 209.6, 119.6, 68.1, 39.1, 21.5, 10.3, 3.2, -1.4, -4.7 and -6.9 ps, and the last two windows gave settle_khz 26.3 kHz against the 20 kHz of lock_settled (the settling run alone on the code of 8d4a1ca, outside CI). The run now takes 256 cycles, and the same run continued to 256 (code of f621e96, outside CI) ended with windows of -7.86, -8.47, -8.76 and -8.98 ps and settle_khz 2.76 kHz. Each settling run costs a third more CPU for it (1896 CPU-seconds at ss).
 
