@@ -155,8 +155,9 @@ fix in the design as it now stands.
      - The current-biased core with three AC-coupled varactor groups is in main: -43, -14 and -81 MHz/V
        static in the lock band at tt, ss and ff (vco bench, 275bbe3) against -367, -292 and -451 for the
        first core. The blocks bench prints both budgets as rows of the project's own, pushing_ripple (at
-       most 10 MHz/V) and pushing_noise (at most 8 Hz/√Hz): 0.67 MHz/V and 0.62 Hz/√Hz at ss (blocks bench
-       of 455e618, outside CI). The supply spur deck now starts the coupled nodes at their running levels.
+       most 10 MHz/V) and pushing_noise (at most 8 Hz/√Hz): 0.67 to 1.12 MHz/V and 0.62 to 1.65 Hz/√Hz at
+       tt, ss and ff, and supply_spur reads -57.9, -53.0 and -63.0 dBc (CI run of 4af98a6). The supply spur
+       deck now starts the coupled nodes at their running levels.
      - Yes
    * - G2
      - The transistor run does not start in lock: vreg moves by 0.21 V and the divider drifts 67 ps a cycle.
@@ -168,8 +169,7 @@ fix in the design as it now stands.
        configuration (at most 100 kHz), read from the tank's crossings since K2. The first core read
        100.5, 246.0 and 166.9 kHz at tt, ss and ff (CI run of eabaf6f), because its pushing turned the
        sag of vreg after release into frequency. The current-biased core with the warm start's bleed set
-       to cancel the pump's own charge at zero skew reads -3.4, +42.7 and -44.1 kHz (transistor runs of
-       bda0fd7, outside CI).
+       to cancel the pump's own charge at zero skew reads -3.4, +40.2 and -35.8 kHz (CI run of 4af98a6).
      - Yes
    * - G3
      - The first transistor cycle carries +17 fC at zero skew, so lock_tt_sign fails.
@@ -193,8 +193,8 @@ fix in the design as it now stands.
      - CPU minutes printed; whole signoff at most 35 minutes on 8 cores.
      - Every bench prints its CPU time, and `make loop` prints each stage as it starts and ends. Under
        signoff each bench now runs its decks one after another on its one core, so its CPU is not
-       inflated. In the clean-clone CI run of eabaf6f the loop bench took 69 to 73 CPU-minutes a corner and
-       the whole `.ci/run` more than 100 minutes and about 400 CPU-minutes on 8 cores (pending list, run_time).
+       inflated. In the clean-clone CI run of 4af98a6 the loop bench took 70 to 78 CPU-minutes a corner and
+       the whole `.ci/run` 115 minutes and about 420 CPU-minutes on 8 cores (pending list, run_time).
      - Partly
    * - G6
      - Mismatch of an m-fold device is one unit's.

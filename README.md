@@ -22,69 +22,73 @@ Every block is a hand-written SPICE subcircuit in `circuits/` on the kit's devic
 
 ## Results
 
-Every figure below comes from the clean-clone CI run of commit eabaf6f here (8 cores; `.ci/run` took 114 minutes of wall time and 395 CPU-minutes). For its first 25 minutes about five other simulations shared the machine, and for 40 minutes in its middle two more transistor runs did, so its CPU figures read somewhat high. Its last line was SIGNOFF OPEN: 27 of 37 specification items passed, both planted faults were caught, and every failure is on the pending list. The loop, pump, dtc, blocks, search-hold and start decks run on schematics with junction areas and estimated wire loads; nothing is extracted yet. Rows marked model come from the phase-domain model fitted to that corner's block decks in the same bench. start_offset, offset_tone, search_hold, vco_start_gain and vco_current are rows of the project's own configuration.
+Every figure below comes from the clean-clone CI run of commit 4af98a6 here (8 cores, with one settling run of our own beside it for its first 30 minutes; `.ci/run` took 115 minutes of wall time and 420 CPU-minutes). Its last line was SIGNOFF OPEN: 32 of 39 specification items passed, both planted faults were caught, and every failure is on the pending list. The loop, pump, dtc, blocks, search-hold and start decks run on schematics with junction areas and estimated wire loads; nothing is extracted yet. Rows marked model come from the phase-domain model fitted to that corner's block decks in the same bench. pushing_ripple, pushing_noise, offset_tone, start_offset, search_hold, vco_start_gain and vco_current are rows of the project's own configuration.
 
 | Row | Figure | tt | ss | ff | Limit | Verdict |
 |---|---|---|---|---|---|---|
-| band_low | blocks.band_low_mhz (MHz) | 2254.91 | 2227.82 | 2270.87 | at most 2400 | pass |
-| band_high | blocks.band_high_mhz (MHz) | 2732.9 | 2740.08 | 2714.12 | at least 2483.5 | pass |
-| band_overlap | blocks.band_overlap_mhz (MHz) | 44.91 | 35.24 | 55.48 | at least 1 | pass |
-| divider_margin | blocks.divider_margin_pct (%) | 28.07 | 27.73 | 28.96 | at least 5 | pass |
-| bandwidth_low | blocks.bw_min_mhz (MHz) | 1.219 | 1.069 | 1.271 | at least 1 | pass |
-| bandwidth_high | blocks.bw_max_mhz (MHz) | 1.597 | 1.624 | 1.572 | at most 2 | pass |
-| phase_margin | blocks.pm_min_deg (deg) | 57.88 | 59.089 | 54.91 | at least 50 | pass |
-| random_jitter | blocks.rj_ps (ps) |  |  |  | at most 2.5 | not measured |
+| band_low | blocks.band_low_mhz (MHz) | 2240.54 | 2171.75 | 2310.82 | at most 2400 | pass |
+| band_high | blocks.band_high_mhz (MHz) | 2717.21 | 2657.37 | 2778.47 | at least 2483.5 | pass |
+| band_overlap | blocks.band_overlap_mhz (MHz) | 48.04 | 34.85 | 61.52 | at least 1 | pass |
+| divider_margin | blocks.divider_margin_pct (%) | 28.81 | 31.71 | 25.97 | at least 5 | pass |
+| bandwidth_low | blocks.bw_min_mhz (MHz) | 1.279 | 1.12 | 1.308 | at least 1 | pass |
+| bandwidth_high | blocks.bw_max_mhz (MHz) | 1.588 | 1.519 | 1.716 | at most 2 | pass |
+| phase_margin | blocks.pm_min_deg (deg) | 57.956 | 59.396 | 55.274 | at least 50 | pass |
+| random_jitter | blocks.rj_ps (ps) |  |  |  | at most 2.5 | not measured (pending) |
 | random_jitter_stretch | blocks.rj_ps (ps) |  |  |  | at most 2 | not measured (stretch) |
 | jitter_power_fom | blocks.fom_db (dB) |  |  |  | at most -219 | not measured (stretch) |
-| cold_start | blocks.cold_start_us (us) | 28.675 | 29.187 | 28.375 | at most 40 | pass |
-| supply_spur | blocks.supply_spur_dbc (dBc) | -48.457 | -46.471 | -47.76 | at most -40 | pass |
+| cold_start | blocks.cold_start_us (us) | 28.775 | 29.312 | 28.362 | at most 40 | pass |
+| supply_spur | blocks.supply_spur_dbc (dBc) | -57.919 | -53.034 | -63.02 | at most -40 | pass |
 | reference_spur | pump.ref_spur_dbc (dBc) | -80.9 | -75.42 | -75.98 | at most -42 | pass |
 | reference_spur_mismatch | pump.ref_spur_dbc (dBc) | 8 samples, -81.79 to -65.53 |  |  | at most -42 | pass |
 | dtc_range | dtc.range_ps (ps) | 768.472 | 1087.56 | 527.186 | at least 500 | pass |
-| fractional_spur | dtc.frac_spur_dbc (dBc) | -47.668 | -47.35 | -46.277 | at most -40 | pass |
-| fractional_spur_mismatch | dtc.frac_spur_dbc (dBc) | 5 samples, -47.813 to -46.832 |  |  | at most -40 | pass |
-| lock_tt_settled | loop.settle_khz (kHz) | 2.838 |  |  | at most 20 | pass |
+| fractional_spur | dtc.frac_spur_dbc (dBc) | -47.583 | -47.11 | -46.27 | at most -40 | pass |
+| fractional_spur_mismatch | dtc.frac_spur_dbc (dBc) | 5 samples, -47.721 to -46.78 |  |  | at most -40 | pass |
+| lock_tt_settled | loop.settle_khz (kHz) | 0.33 |  |  | at most 20 | pass |
 | lock_tt_count | loop.count_errors () | 0 |  |  | at most 0 | pass |
 | lock_tt_sign | loop.sign_errors () | 0 |  |  | at most 0 | pass |
-| lock_settled | loop.settle_khz (kHz) | 2.838 | 6.272 | 0.009 | at most 20 | pass |
+| lock_settled | loop.settle_khz (kHz) | 0.33 | 2.763 | 0.092 | at most 20 | pass |
 | lock_count | loop.count_errors () | 0 | 0 | 0 | at most 0 | pass |
 | lock_sign | loop.sign_errors () | 0 | 0 | 0 | at most 0 | pass |
-| model_agreement | loop.model_error_pct (%) | 9.04 | 8.21 | 12.83 | at most 20 | pass |
-| power | loop.power_mw (mW) | 11.594 |  |  | at most 28 | pass |
-| logic_cases | logic.cases () | 36 |  |  | at least 6 | pass |
+| model_agreement | loop.model_error_pct (%) | 4.52 | 3.49 | 2.85 | at most 20 | pass |
+| power | loop.power_mw (mW) | 10.777 |  |  | at most 28 | pass |
+| logic_cases | logic.cases () | 38 |  |  | at least 6 | pass |
 | logic_failures | logic.failures () | 0 |  |  | at most 0 | pass |
 | logic_reset | logic.unknown_outputs () | 0 |  |  | at most 0 | pass |
-| flow_drc | flow.route_violations () |  |  |  | at most 0 | not measured |
-| flow_setup_slow | flow.setup_slack_slow_ns (ns) |  |  |  | at least 0 | not measured |
-| flow_hold_slow | flow.hold_slack_slow_ns (ns) |  |  |  | at least 0 | not measured |
-| flow_setup_fast | flow.setup_slack_fast_ns (ns) |  |  |  | at least 0 | not measured |
-| flow_hold_fast | flow.hold_slack_fast_ns (ns) |  |  |  | at least 0 | not measured |
-| logic_power | flow.power_mw (mW) |  |  |  | at most 2 | not measured |
-| offset_tone | dtc.offset_tone_dbc (dBc) | -58.063 | -57.846 | -58.254 | at most -50 | pass |
-| start_offset | loop.start_offset_khz (kHz) | 100.5 | 246 | 166.9 | at most 100 | fail |
+| flow_drc | flow.route_violations () |  |  |  | at most 0 | not measured (pending) |
+| flow_setup_slow | flow.setup_slack_slow_ns (ns) |  |  |  | at least 0 | not measured (pending) |
+| flow_hold_slow | flow.hold_slack_slow_ns (ns) |  |  |  | at least 0 | not measured (pending) |
+| flow_setup_fast | flow.setup_slack_fast_ns (ns) |  |  |  | at least 0 | not measured (pending) |
+| flow_hold_fast | flow.hold_slack_fast_ns (ns) |  |  |  | at least 0 | not measured (pending) |
+| logic_power | flow.power_mw (mW) |  |  |  | at most 2 | not measured (pending) |
+| pushing_ripple | blocks.pushing_ripple_mhz_per_v (MHz/V) | 0.838 | 0.672 | 1.117 | at most 10 | pass |
+| pushing_noise | blocks.pushing_noise_hz_rthz (Hz/rtHz) | 0.897 | 0.621 | 1.654 | at most 8 | pass |
+| offset_tone | dtc.offset_tone_dbc (dBc) | -58.122 | -57.87 | -58.282 | at most -50 | pass |
+| start_offset | loop.start_offset_khz (kHz) | 3.4 | 40.2 | 35.8 | at most 100 | pass |
 | search_hold | search_hold.vtune_move_mv (mV) | 0.0014 | 0.001 | 0.0027 | at most 10 | pass |
-| vco_start_gain | vco_start.start_gain () | 1.75361 (cold), 2.43234 (hot) | 0.592496 (cold), 1.62792 (hot) | 3.05293 (cold), 2.99625 (hot) | at least 2 | fail |
-| vco_current | vco_start.ivreg_ma (mA) | 2.7567 (cold), 3.23115 (hot) | 0.247205 (cold), 2.47986 (hot) | 3.49694 (cold), 4.07582 (hot) | at most 3.5 | fail |
+| vco_start_gain | vco_start.start_gain () | 2.92362 (cold), 2.36606 (hot) | 2.59667 (cold), 2.13303 (hot) | 3.27237 (cold), 2.61588 (hot) | at least 2 | pass |
+| vco_current | vco_start.ivreg_ma (mA) | 2.27583 (cold), 2.79727 (hot) | 2.01089 (cold), 2.53543 (hot) | 2.55445 (cold), 3.09283 (hot) | at most 3.5 | pass |
 
-bandwidth_low, bandwidth_high, phase_margin, cold_start, fractional_spur and offset_tone are model figures; the other blocks, pump, dtc, search-hold and start rows are schematic figures, and the loop rows come from the settling run, the transistor run and the model's comparison. random_jitter and the flow rows are not measured yet (pending list). The start rows are the first core's. It does not start at ss, -40 °C, 1.71 V and draws 4.08 mA at ff, 85 °C, 1.71 V, which the reworked core below repairs. start_offset misses because the first core speeds up as vreg sags after its release. The planted faults: the logic's synchroniser on the rising edge raised logic_failures, and R2 drawn at twice its length raised bw_max_mhz (not yet run in this CI run; both were caught in the clean-clone CI runs of ec4ca0f and 4c0bd0c).
+bandwidth_low, bandwidth_high, phase_margin, cold_start, fractional_spur and offset_tone are model figures; the other blocks, pump, dtc, search-hold and start rows are schematic figures, and the loop rows come from the settling run, the transistor run and the model's comparison. random_jitter and the flow rows are not measured yet (pending list). The start rows were taken at -40 °C (cold) and 85 °C (hot) with vdd at 1.71 V. The planted faults: the logic's synchroniser on the rising edge raised logic_failures to 2, and R2 drawn at twice its length raised bw_max_mhz to 2.315 to 2.656 MHz.
 
 ### Loop
 
-The settling run uses the behavioural oscillator and dividers fitted to that corner's vco bench, with the DTC, PFD, pump, filter and bias on transistors. The transistor run has every analog block on transistors and the logic in d_cosim in warm start, driving every control itself, and starts in lock from the vco bench and the LDO's loaded operating point. During its start-up the filter and the LDO's gate are held, and the filter is moved by the frequency error that the oscillator shows there (`doc/loop_bench.md`). Under signoff the two runs go one after another on the bench's one core. The start offset is read from the tank's own crossings over cycles 0 to 3, and the residual from a fit that carries the loop's own responses as terms beside the residue.
+The settling run uses the behavioural oscillator and dividers fitted to that corner's vco bench, with the DTC, PFD, pump, filter and bias on transistors, and runs 256 cycles from the 0.9 V preset and a 100 ps error. The transistor run has every analog block on transistors and the logic in d_cosim in warm start, driving every control itself, and starts in lock from the vco bench and the LDO's loaded operating point, with the bleed code that cancels the pump's own charge at zero skew. During its start-up the filter and the LDO's gate are held, and the filter is moved by the frequency error that the oscillator shows there (`doc/loop_bench.md`). Under signoff the two runs go one after another on the bench's one core. The start offset is read from the tank's own crossings over cycles 0 to 3, and the residual from a fit that carries the loop's own responses as terms beside the residue.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| lock band, lock voltage (V), gain (MHz/V) | 8, 0.7401, 76.4 | 8, 0.8793, 72.1 | 8, 0.7671, 79.7 |
-| start-up error at the lock voltage (kHz), filter moved to (V) | -359.9, 0.74479 | +246.5, 0.87586 | -1059.3, 0.78038 |
-| phase error, cycles 0 to 3 (ps) | -2.20, -2.49, -1.61, -3.54 | -0.31, -0.89, -2.25, -3.40 | -4.34, -4.97, -3.51, -6.66 |
-| phase error, cycles 4 to 9, reference 100 ps late (ps) | -102.92, -102.03, -96.18, -91.39, -83.36, -77.17 | -105.04, -103.80, -100.88, -95.97, -90.78, -84.28 | -105.83, -105.66, -98.92, -94.54, -85.25, -79.26 |
-| start offset from the tank over cycles 0 to 3 (kHz) | +100.5 | +246.0 | +166.9 |
-| vreg in cycle 0 (V), drift to the last cycle (mV) | 1.19649, -0.84 | 1.17227, -0.58 | 1.22069, -1.22 |
-| residual at residue 40 (ps), DTC gain error (%) | +1.36, +0.66 | -0.14, -0.07 | +2.17, +1.06 |
-| DTC's own delay at residue 40 less at 0, off its ask (ps) | +1.29 | -0.22 | +2.02 |
-| model_error_pct | 9.04 | 8.21 | 12.83 |
-| CPU: block decks and LDO / settling run / transistor run (s) | 206 / 1959 / 2175 | 184 / 1815 / 2107 | 198 / 2073 / 2514 |
-| CPU total (s), wall time (s) | 4352, 4364 | 4114, 4125 | 4794, 4804 |
+| lock band, lock voltage (V), gain (MHz/V) | 8, 0.9132, 77.4 | 6, 1.0108, 84.5 | 11, 0.9864, 76.6 |
+| pump charge at zero skew (fC), bleed code | +0.35, 15 | +1.86, 10 | +0.33, 15 |
+| start-up error at the lock voltage (kHz), filter moved to (V) | -366.1, 0.91795 | -192.5, 1.01306 | +1209.4, 0.97056 |
+| phase error, cycles 0 to 3 (ps) | -2.24, -2.14, -0.81, -2.04 | 0.34, 0.34, 0.01, 0.04 | -4.06, -4.09, -1.89, -3.72 |
+| phase error, cycles 4 to 9, reference 100 ps late (ps) | -100.74, -98.76, -91.73, -85.53, -75.96, -68.37 | -100.38, -97.32, -91.98, -84.46, -76.62, -67.67 | -101.41, -99.25, -90.27, -83.60, -72.22, -64.39 |
+| start offset from the tank over cycles 0 to 3 (kHz) | -3.4 | +40.2 | -35.8 |
+| vreg in cycle 0 (V), drift to the last cycle (mV) | 1.19694, -1.04 | 1.17231, -0.76 | 1.22133, -2.47 |
+| residual at residue 40 (ps), DTC gain error (%) | +1.28, +0.62 | -0.20, -0.10 | +2.01, +0.98 |
+| DTC's own delay at residue 40 less at 0, off its ask (ps) | +1.30 | -0.22 | +2.04 |
+| settling run, last four 16-cycle means (ps) | -1.02, -0.97, -1.00, -0.97 | -8.02, -8.48, -8.74, -8.97 | -0.42, -0.43, -0.44, -0.43 |
+| model_error_pct | 4.52 | 3.49 | 2.85 |
+| CPU: block decks, LDO and pump charge / settling run / transistor run (s) | 295 / 1896 / 2083 | 295 / 1911 / 2010 | 305 / 2166 / 2223 |
+| CPU total (s), wall time (s) | 4283, 4343 | 4224, 4283 | 4701, 4749 |
 
 ### Step in both directions
 
@@ -101,7 +105,7 @@ With the reference 100 ps early instead of late (`--step-direction early`, trans
 
 ### Oscillator
 
-The oscillator is a current-biased core (nfet pair cross-coupled at DC, pfet pair with AC-coupled gates and a replica bias, a pfet tail from its own constant-gm reference) with three AC-coupled varactor groups at 0.5 vreg, vreg and 0.92 vdd (`doc/blocks/vco.md`). It replaced the first core, a voltage-biased complementary pair whose -367 to -451 MHz/V of pushing, missing start at ss, -40 °C, 1.71 V and 4.08 mA at ff, 85 °C, 1.71 V are kept in the failure log. Its transistor runs start in lock once the warm start carries the bleed code that cancels the pump's own charge at zero skew: -3.4, +42.7 and -44.1 kHz from the tank over cycles 0 to 3 at tt, ss and ff, no count or sign error, model_error_pct 4.51, 3.32 and 2.82 % (transistor runs of bda0fd7, outside CI; loop bench notes). With the bleed at 16 the same runs had read +14.1, +143.1 and -26.0 kHz.
+The oscillator is a current-biased core (nfet pair cross-coupled at DC, pfet pair with AC-coupled gates and a replica bias, a pfet tail from its own constant-gm reference) with three AC-coupled varactor groups at 0.5 vreg, vreg and 0.92 vdd (`doc/blocks/vco.md`). It replaced the first core, a voltage-biased complementary pair whose -367 to -451 MHz/V of pushing, missing start at ss, -40 °C, 1.71 V and 4.08 mA at ff, 85 °C, 1.71 V are kept in the failure log. Its transistor runs start in lock once the warm start carries the bleed code that cancels the pump's own charge at zero skew: -3.4, +40.2 and -35.8 kHz from the tank over cycles 0 to 3 at tt, ss and ff in the CI run above, with no count or sign error and model_error_pct 4.52, 3.49 and 2.85 %. With the bleed at 16 the same core had read +14.1, +143.1 and -26.0 kHz (transistor runs of 0d1f5af and 6173c2f, outside CI).
 
 ### Steps per oscillator cycle
 
@@ -121,7 +125,7 @@ The run also sets chgtol to 1e-13 C, from one comparison at ff on commit ffefc00
 
 ### Run time
 
-Under signoff every bench now runs its decks one after another on the one core it is given, so CPU is not inflated by oversubscription and a bench's CPU is about its wall time. In this CI run the loop bench took 4352, 4114 and 4794 CPU-seconds at tt, ss and ff (its settling run 1959, 1815 and 2073 and its transistor run 2175, 2107 and 2514, both held by the truncation test), the dtc bench about 460 a run over eight runs, the blocks bench 720 to 780 a run, and the pump bench 150 to 180 a run over eleven. A whole run is therefore about 400 CPU-minutes against the plan's 200, and its wall time is set by the loop bench's serial hour and a quarter a corner. No run on 2 cores is recorded; at these figures it would take over three hours there (pending list, run_time).
+Under signoff every bench runs its decks one after another on the one core it is given, so a bench's CPU is about its wall time. In this CI run the loop bench took 4283, 4224 and 4701 CPU-seconds at tt, ss and ff (settling run 1896, 1911 and 2166 for its 256 cycles, transistor run 2083, 2010 and 2223, both held by the truncation test), the dtc bench 460 to 690 a run over eight runs, the blocks bench 760 to 900 a run over six with its planted fault, and the pump bench 140 to 180 a run over eleven. The specification rows took 371 CPU-minutes (loop 220, dtc 72, blocks 41, pump 30) and the faults about 45 more. The whole run is about 420 CPU-minutes against the plan's 200, and its wall time is set by the loop bench's serial 70 to 80 minutes a corner, which signoff starts about 20 minutes into the run. The current-biased core made the vco deck and the supply spur deck dearer and the settling run needed 256 cycles, which outweighed what this session saved (the model's cold start, the loop's lock bands, the settling run's residue source). No run on 2 cores is recorded; at these figures it would take over three hours there (pending list, run_time).
 
 ### Blocks
 
@@ -129,8 +133,9 @@ Each block's own figures, with the run that made them, are in its note in `doc/b
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| static pushing in the lock band (MHz/V) | -367.1 | -291.6 | -451.1 |
-| oscillator current from vreg, worst band (mA) | 2.99 | 2.50 | 3.45 |
+| static pushing in the lock band (MHz/V), at 10 MHz (MHz/V) | -43.2, -53.0 | -14.1, -44.8 | -78.3, -61.1 |
+| pushing times LDO ripple gain (MHz/V), times LDO noise (Hz/rtHz) | 0.838, 0.897 | 0.672, 0.621 | 1.117, 1.654 |
+| oscillator current from vreg, worst band (mA) | 2.48 | 2.47 | 2.47 |
 | LDO dropout at 4 mA (V), stack margin (V) | 0.278, 0.098 | 0.273, 0.103 | 0.284, 0.092 |
 | LDO ripple gain at 10 MHz | 0.0158 | 0.0150 | 0.0183 |
 | LDO output noise, worst 1 to 10 MHz (nV/rtHz) | 16.9 | 13.9 | 21.1 |
@@ -138,12 +143,13 @@ Each block's own figures, with the run that made them, are in its note in `doc/b
 | vtune_window thresholds, low rising / high falling (V) | 0.397 / 1.397 | 0.377 / 1.328 | 0.417 / 1.467 |
 | vtune_window current (uA) | 5.62 | 4.79 | 6.79 |
 | divider's highest passing trial (MHz) | 3500 | 3500 | 3500 |
-| supply spur deviation (kHz) | 75.5 | 94.9 | 81.9 |
+| supply spur deviation (kHz), vreg drift over its window (mV), oscillator drift (kHz) | 25.4, -0.37, -413 | 44.6, -0.09, -271 | 14.1, -0.54, -533 |
 | reset pulse of the PFD (ps), pump power (mW) | 221.6, 0.528 | 296.9, 0.431 | 182.1, 0.659 |
 | search hold: preset (V), first UP / DN set after release (ps) | 0.9038, 217 / 228 | 0.8597, 341 / 338 | 0.9479, 194 / 124 |
-| CPU of the blocks bench (s) | 738.7 | 719.9 | 780.1 |
-| CPU of the dtc bench (s) | 462.6 | 444.4 | 465.3 |
-| CPU of the pump bench (s) | 166.8 | 157.4 | 182.5 |
+| DTC power (uW) | 428 | 349 | 535 |
+| CPU of the blocks bench (s) | 824.0 | 762.0 | 898.1 |
+| CPU of the dtc bench (s) | 527.2 | 613.1 | 691.3 |
+| CPU of the pump bench (s) | 168.6 | 158.6 | 182.7 |
 
 ## Running it
 
