@@ -168,7 +168,7 @@ The model's fractional spur was run by no signoff bench, because two of its inpu
 
 ## Whole CI run over its time budget
 
-The clean-clone CI run of ec4ca0f took 47.5 minutes and 265 CPU-minutes on 8 cores, against the plan's 35 minutes and 200 CPU-minutes. The loop bench took 147 of them. Its two transistor-level runs take 18 to 20 CPU-minutes each at a corner when the machine is otherwise quiet, but 23 to 27 when every core is busy, as it is under signoff. The dtc bench took 58, because the fractional spur needs the whole vco band table, the dtc delay curve and the pump's charge curve at each corner and at each of the five mismatch samples. The vco deck alone runs in 17 of the run's jobs (blocks, its planted fault, loop and dtc). Cutting the settling run from 224 to 192 cycles, which the wider bandwidth of the two-group oscillator settles in (6.6 kHz at ss against 20), took 14 CPU-minutes off the three settling runs against the CI run of deb338b; the whole run came out 21 CPU-minutes shorter. A cheaper vco deck for the benches that need only part of its table is the next step. Open.
+The clean-clone CI run of ec4ca0f took 47.5 minutes and 265 CPU-minutes on 8 cores, against the plan's 35 minutes and 200 CPU-minutes. The loop bench took 147 of them. Its two transistor-level runs take 18 to 20 CPU-minutes each at a corner when the machine is otherwise quiet, but 23 to 27 when every core is busy, as it is under signoff. The dtc bench took 58, because the fractional spur needs the whole vco band table, the dtc delay curve and the pump's charge curve at each corner and at each of the five mismatch samples. The vco deck alone runs in 17 of the run's jobs (blocks, its planted fault, loop and dtc). Cutting the settling run from 224 to 192 cycles, which the wider bandwidth of the two-group oscillator settles in (6.6 kHz at ss against 20), took 14 CPU-minutes off the three settling runs against the CI run of deb338b; the whole run came out 21 CPU-minutes shorter. A cheaper vco deck for the benches that need only part of its table is the next step. The clean-clone CI run of 4af98a6, with the current-biased core, whose vco and supply spur decks cost more, and a settling run of 256 cycles, took 115 minutes and about 420 CPU-minutes. Open.
 
 ## Start offset read through the residue pattern
 
