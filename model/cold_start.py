@@ -203,7 +203,6 @@ class Acquisition:
         a[2, [0, 2]] = [1 / (f.r3 * f.c3), -1 / (f.r3 * f.c3)]
         a[3, 2] = 1.0
         self.transition = expm(a * T_REF)
-        self.charge_input = np.array([1 / f.c1, 0.0, 0.0])
         # the cycle loop runs a million times a bench, so it steps in plain floats
         self.rows = self.transition[:, :3].tolist()
         self.c1_inverse = 1 / f.c1
