@@ -415,10 +415,7 @@ def pump_zero(vlock, corner, workdir, core):
     rundir = prepare_loop_folder(workdir / "pump_zero", corner)
     pump_zero_deck(rundir, vlock)
     text, seconds = run_deck(rundir / "pump_charge.sp", rundir, corner, core)
-    values = figures(text)
-    if "charge_fc_0" not in values:
-        raise BenchError("the pump charge deck printed no charge_fc_0")
-    return values["charge_fc_0"], seconds
+    return deck_figures(text, "pump charge", ("charge_fc_0",))["charge_fc_0"], seconds
 
 
 def gain_register(lsb_seconds):
