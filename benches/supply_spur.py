@@ -138,8 +138,9 @@ def main(argv=None):
         sys.exit(f"supply spur deck failed (exit {code}), see {log}")
 
     try:
-        deviation, dbc, mean = spur_from_wave(*read_wave(wave))
-        drift = frequency_drift(*read_wave(wave))
+        samples = read_wave(wave)
+        deviation, dbc, mean = spur_from_wave(*samples)
+        drift = frequency_drift(*samples)
     except SpurError as error:
         print(f"cpu_s = {cpu:.1f}")
         sys.exit(f"supply spur not measured: {error}")
