@@ -29,6 +29,13 @@ BLEED_ZERO = 16
 # 11 MHz away. In 192 cycles that pull-in was still moving the mean error by 2.2 ps a window
 # (26.3 kHz), and the windows' steps fall by about 0.7 a window, which leaves about 6 kHz at 256.
 SETTLE_CYCLES = 256
+# Below that the run lasts until the model's loop, started as the run starts, has settled to
+# SETTLED_KHZ over its last two windows and stays there. The transistor loop can trail the
+# model (tt in the CI run of 4af98a6: 8.0 kHz at 128 cycles against the model's 4.8 kHz),
+# so the model's bar sits at a twentieth of the row's.
+SETTLED_KHZ = 1.0
+SETTLE_WINDOW = 16
+SETTLE_SHORTEST = 64
 # Between the edges the settling run's step is bounded only by this; within 0.17 ps of 0.1 ns
 # over 32 cycles at tt with 10 % fewer steps, and 0.39 ps over a whole run at ss.
 SETTLE_MAX_STEP = 0.4e-9
@@ -313,6 +320,20 @@ def reference_path_delay(reference_edges):
     if np.ptp(delays) > 2e-12 or delays.mean() > 1e-9:
         raise BenchError("reference path delay is not constant")
     return float(delays.mean())
+
+
+def settle_cycles(loop_model, fit, longest=SETTLE_CYCLES):
+    """Cycles after which the model, from the preset and 100 ps late, stays within SETTLED_KHZ."""
+    offset = fit["coefficients"][0] - CHANNEL_MHZ * 1e6
+    errors = step.SampledLoop(loop_model).errors(longest, offset_hz=offset, error=PHASE_STEP)
+    lengths = range(SETTLE_SHORTEST, longest + 1, SETTLE_WINDOW)
+    figures = [measure.settle_khz(errors[:n], T_REF, CHANNEL_MHZ * 1e6, SETTLE_WINDOW) for n in lengths]
+    cycles = longest
+    for n, figure in zip(reversed(lengths), reversed(figures)):
+        if figure > SETTLED_KHZ:
+            break
+        cycles = n
+    return cycles, offset, dict(zip(lengths, figures))
 
 
 def settling_run(fit, gain, vdd, corner, workdir, core, cycles=SETTLE_CYCLES, behavioural=None):
@@ -1228,11 +1249,25 @@ def main(argv=None):
         stage_ended(name, outcome["cpu"], began)
         return outcome
 
+    values = dict(vco, vdd=vdd, lock_band=fit["band"])
+    for name in ("loop_filter", "pump_current"):
+        values.update(blocks[name])
+    try:
+        loop_model = lock_band_loop(values)
+    except ModelInputError as error:
+        raise BenchError(f"the model cannot run at this corner: {error}") from None
+    settle_length = args.cycles
+    if not settle_length and not args.transistor_only:
+        settle_length, preset_offset, predicted = settle_cycles(loop_model, behavioural_fit)
+        print(f"settling run: {settle_length} cycles, where the model from the preset "
+              f"({preset_offset / 1e6:+.2f} MHz) and 100 ps late reads {predicted[settle_length]:.3f} kHz "
+              f"(at most {SETTLED_KHZ} kHz from there on, or the longest run, {SETTLE_CYCLES})", flush=True)
+
     # the settling run and the transistor run, side by side where the bench has two cores
     with concurrent.futures.ThreadPoolExecutor(max_workers=min(2, rundeck.cores())) as pool:
         settle_job = None if args.transistor_only else pool.submit(
             staged, "settling run", settling_run, behavioural_fit, gain / 256, vdd, corner, workdir, args.core,
-            args.cycles or SETTLE_CYCLES)
+            settle_length)
         transistor_job = pool.submit(staged, "transistor run", transistor_run, fit, gain, vdd, corner, workdir,
                                      args.core, library, start, steps=args.steps, step=phase_step)
         settle = settle_job.result() if settle_job else dict(cpu=0.0)
@@ -1254,9 +1289,6 @@ def main(argv=None):
           f"(LDO start {vreg:.5f} V)")
     print(f"start offset: {result['offset'] / 1e3:+.1f} kHz from the tank over cycles 0 to {STEP_CYCLE - 1}")
     print(f"start_offset_khz = {abs(result['offset']) / 1e3:.1f}")
-    values = dict(vco, vdd=vdd, lock_band=fit["band"])
-    for name in ("loop_filter", "pump_current"):
-        values.update(blocks[name])
     model_started = time.process_time()
     error_pct, residue_error = judge_transistor(values, result, phase_step)
     report_residue(residue_error, result["residues"], result["dtc_delays"])

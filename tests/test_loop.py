@@ -5,6 +5,7 @@ import numpy as np
 import pytest
 
 from benches import loop
+from model.loop_gain import Loop, LoopFilter
 
 
 def test_accumulator_at_2440():
@@ -458,3 +459,32 @@ def test_block_benches_run_the_bands_around_the_corner_lock_band(tmp_path, monke
     monkeypatch.setattr(loop, "run_decks", fake)
     loop.block_benches(corner, tmp_path, None)
     assert len(runs) == 1 and loop.band_line(bands) in runs[0]
+
+
+def settle_loop(icp=260e-6):
+    return Loop(icp=icp, kvco_hz_per_v=80e6, ratio=30.5,
+                loop_filter=LoopFilter(c1=0.8e-12, r2=14e3, c2=30e-12, r3=1e3, c3=1.1e-12))
+
+
+def preset_fit(offset_hz):
+    return dict(coefficients=np.array([loop.CHANNEL_MHZ * 1e6 + offset_hz, 80e6, 0.0, 0.0]))
+
+
+def test_settle_cycles_stops_where_the_model_stays_settled():
+    cycles, offset, figures = loop.settle_cycles(settle_loop(), preset_fit(-1e6))
+    assert offset == pytest.approx(-1e6)
+    assert cycles % loop.SETTLE_WINDOW == 0 and loop.SETTLE_SHORTEST <= cycles < loop.SETTLE_CYCLES
+    assert all(figure <= loop.SETTLED_KHZ for n, figure in figures.items() if n >= cycles)
+    assert figures[cycles - loop.SETTLE_WINDOW] > loop.SETTLED_KHZ
+
+
+def test_settle_cycles_runs_longer_for_a_larger_pull_in_and_a_slower_loop():
+    near, _, _ = loop.settle_cycles(settle_loop(), preset_fit(-1e6))
+    far, _, _ = loop.settle_cycles(settle_loop(), preset_fit(-10e6))
+    slow, _, _ = loop.settle_cycles(settle_loop(icp=130e-6), preset_fit(-1e6))
+    assert far > near and slow > near
+
+
+def test_settle_cycles_keeps_the_longest_run_when_the_model_has_not_settled():
+    cycles, _, figures = loop.settle_cycles(settle_loop(icp=20e-6), preset_fit(-10e6))
+    assert cycles == loop.SETTLE_CYCLES and figures[cycles] > loop.SETTLED_KHZ
