@@ -1,6 +1,7 @@
 """Blocks bench at one corner: the block decks in their steady state, then the model."""
 import argparse
 import os
+import re
 import sys
 import time
 from pathlib import Path
@@ -42,10 +43,30 @@ def divider_margin_pct(fmax_mhz, highest_mhz):
 # figures each deck hands on, printed under these names
 PRINTED = {
     "vco": ["lock_band", "pushing_mhz_per_v", "pushing_10mhz_mhz_per_v", "ivreg_ma"],
-    "ldo": ["dropout_v", "stack_margin_v", "ripple_gain_10mhz", "noise_nv_rthz", "startup_us", "ldo_settle_ns"],
+    "ldo": ["dropout_v", "stack_margin_v", "ripple_gain_10mhz", "noise_nv_rthz", "startup_us", "ldo_settle_ns",
+            "phase_margin_deg"],
     "vtune_window": ["low_rise_v", "low_fall_v", "high_rise_v", "high_fall_v", "window_ua", "window_delay_ns"],
     "loop_filter": ["filter_c1_pf", "filter_r2_kohm", "filter_c2_pf", "filter_r3_kohm"],
 }
+
+
+def lo_power(vco):
+    """Largest power from vdd at a tuning point of the vco deck inside the channels, and its frequency.
+
+    The vco deck's vdd feeds the LO buffer, the band bits' buffers and group B's bias divider,
+    so this is the LO buffer with a few microwatts more.
+    """
+    points = []
+    for key, power in vco.items():
+        match = re.match(r"vdd_b(\d+)_v(\d+)_mw$", key)
+        if not match:
+            continue
+        frequency = need(vco, f"f_b{match.group(1)}_v{match.group(2)}", "vco")
+        if bands.CHANNELS_MHZ[0] <= frequency <= bands.CHANNELS_MHZ[-1]:
+            points.append((power, frequency))
+    if not points:
+        raise BenchError("no tuning point of the vco deck with its vdd power lies inside the channels")
+    return max(points)
 
 
 def supply_products(vco, ldo):
@@ -116,6 +137,9 @@ def main(argv=None):
         print(f"{name} = {value:.3f}")
     for name, value in supply_products(vco, results["ldo"]).items():
         print(f"{name} = {value:.3f}")
+    power, frequency = lo_power(vco)
+    print(f"lo_power_mw = {power:.3f}")
+    print(f"lo_power_f_mhz = {frequency:.1f}")
 
     values = dict(vco, vdd=vdd)
     for deck in ("loop_filter", "pump_current"):

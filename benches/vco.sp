@@ -102,6 +102,7 @@ let failures = 0
 let lock_band = 0
 let lock_error = 1e9
 let supply = @vvdd[dc]
+set supply_v = "$&supply"
 
 * running levels from band 8 at 0.9 V
 * The gates start at their bias levels from the operating point, and each pass moves their
@@ -205,7 +206,7 @@ foreach band 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   alter vbit1 dc = $&bit1
   alter vbit2 dc = $&bit2
   alter vbit3 dc = $&bit3
-  save outp outn charge vldo#branch vtune xvco.var_ap xvco.var_bp
+  save outp outn charge vldo#branch vvdd#branch vtune xvco.var_ap xvco.var_bp
   tran 7.4p 39.6n 0 7.4p
   set run = $curplot
   let vd = v(outp) - v(outn)
@@ -230,16 +231,20 @@ foreach band 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
       let f{$level} = 4/(tb - ta)/1e6
       meas tran q{$level} avg v(charge) from=$&ta to=$&tb
       meas tran ilevel avg vldo#branch from=$&ta to=$&tb
+      meas tran isupply avg vvdd#branch from=$&ta to=$&tb
     else
       let f{$level} = 0
       let q{$level} = 0
       let ilevel = 0
+      let isupply = 0
       let missed = missed + 1
     end
     let fnow = f{$level}
     let inow = -ilevel*1e3
+    let pnow = -isupply*$supply_v*1e3
     echo "f_b{$band}_v{$level} = $&fnow"
     echo "ivreg_b{$band}_v{$level}_ma = $&inow"
+    echo "vdd_b{$band}_v{$level}_mw = $&pnow"
     if $level = 900
       meas tran iavg avg vldo#branch from=$&ta to=$&tb
       meas tran peak max vd from=$&ta to=$&tb

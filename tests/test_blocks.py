@@ -75,3 +75,29 @@ def test_spur_figures_fail_without_the_deck_or_its_measures(tmp_path):
     (tmp_path / "spur_wave.txt").write_text("0 garbled\n")
     with pytest.raises(BenchError):
         blocks.spur_figures(tmp_path, {"failed_measures": 0, "vreg_drift_mv": 0.0})
+
+
+def lo_points(*points):
+    values = {}
+    for band, level, frequency, power in points:
+        values[f"f_b{band}_v{level}"] = frequency
+        values[f"vdd_b{band}_v{level}_mw"] = power
+    return values
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_lo_power_takes_the_largest_inside_the_channels(order):
+    points = [(8, 900, 2441.0, 4.8), (6, 400, 2482.0, 5.1), (9, 1400, 2520.0, 6.0), (11, 900, 2390.0, 4.5)]
+    assert blocks.lo_power(lo_points(*points[::order])) == (5.1, 2482.0)
+
+
+def test_lo_power_fails_without_a_point_inside_the_channels():
+    with pytest.raises(BenchError, match="inside the channels"):
+        blocks.lo_power(lo_points((9, 1400, 2520.0, 6.0)))
+
+
+def test_lo_power_fails_on_a_power_without_its_frequency():
+    values = lo_points((8, 900, 2441.0, 4.8))
+    values["vdd_b5_v900_mw"] = 5.0
+    with pytest.raises(BenchError, match="f_b5_v900"):
+        blocks.lo_power(values)
