@@ -8,7 +8,7 @@ First the vco deck (the lock band and its neighbours), the dtc deck, the loop fi
 
 An operating point of the bias block and the LDO, loaded by the oscillator's current at the lock voltage, gives vreg and the pass device's gate. The tuning points are corrected from the vco bench's 55 steps a cycle to the true frequency, moved to that vreg by the pushing, and fitted with a cubic, which gives the lock voltage. The lock voltage and vreg depend on each other, so this takes two passes of a deck that runs in about a second. Then the pump charge deck's zero-skew cycle runs with cp held at the lock voltage (`benches/pump_charge.sp` cut to that cycle, about 15 s). Its charge sets the bleed code of the warm start: the code whose current, at the pump current deck's LSB at the lock voltage, cancels that charge over a reference period. In lock the offset loop has taken up the pump's own charge with the bleed long before, so a warm start carries that code in its register, and the run starts at rest with its divider edge on the reference.
 
-The settling run starts at channel 2440 from the preset vtune of 0.9 V and a 100 ps phase error (divider late), and runs 256 reference cycles (3.2 us). The oscillator and dividers are one behavioural element (`benches/behavioural/osc_divider.sp`). It integrates the oscillator's phase from the fitted tuning curve, loads vtune with the fitted capacitance, and emits only the divider edge, early by r/80 of an oscillator period as the real dividers are. It computes the residue itself from the accumulator's increment, so the deck has no stepped residue source. Two kit inverters drive the DTC from it. The DTC, PFD, pump, loop filter and bias are transistors, and the DTC code reaches the DTC through kit buffers, launched on the falling reference edge one cycle after the p and s of its step. Two short runs of one cycle first place the start so that the first edge is 100 ps late. With the current-biased core the ss lock voltage is 1.03 V, about 11 MHz from the preset, and 192 cycles left that pull-in still moving by 2.2 ps a window, 26.3 kHz (a run of the settling run alone on the code of 8d4a1ca), so the run is now 256 cycles. The run prints the mean PFD time error of each 16-cycle window and settle_khz, the frequency error from the drift of the mean error over the last two windows.
+The settling run starts at channel 2440 from the preset vtune of 0.9 V and a 100 ps phase error (divider late), and runs until the model says it has settled, at most 256 reference cycles (3.2 us). The oscillator and dividers are one behavioural element (`benches/behavioural/osc_divider.sp`). It integrates the oscillator's phase from the fitted tuning curve, loads vtune with the fitted capacitance, and emits only the divider edge, early by r/80 of an oscillator period as the real dividers are. It computes the residue itself from the accumulator's increment, so the deck has no stepped residue source. Two kit inverters drive the DTC from it. The DTC, PFD, pump, loop filter and bias are transistors, and the DTC code reaches the DTC through kit buffers, launched on the falling reference edge one cycle after the p and s of its step. Two short runs of one cycle first place the start so that the first edge is 100 ps late. With the current-biased core the ss lock voltage is 1.03 V, about 11 MHz from the preset, and 192 cycles left that pull-in still moving by 2.2 ps a window, 26.3 kHz (a run of the settling run alone on the code of 8d4a1ca), so the run may take 256 cycles. Before it starts, the model's sampled loop at the corner runs the same start (the behavioural tuning curve's frequency at the preset against the channel, and 100 ps late), and the run takes the shortest length, in whole 16-cycle windows from 64 on, from which the model's settle_khz stays at or under 1 kHz, a twentieth of the row's limit. The transistor loop can trail the model in its tail (at tt in the CI run of 4af98a6 it read 8.0 kHz at 128 cycles where the model reads 4.8 kHz), hence the margin. On that run's figures this gives 160 cycles at tt, 256 at ss and 176 at ff, and the windows of that run give 0.37 kHz at 160 cycles at tt and 0.73 kHz at 176 at ff, against 0.33 and 0.09 at 256. The run prints the mean PFD time error of each 16-cycle window and settle_khz, the frequency error from the drift of the mean error over the last two windows.
 
 The transistor run has every analog block on transistors through `circuits/synth_top.sp`, and the logic in d_cosim. It is one ngspice session:
 
