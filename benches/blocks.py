@@ -27,6 +27,20 @@ def divider_deck(rundir):
     return deck_copy("divider", rundir, DIVIDER_TRIALS)
 
 
+# The supply spur deck drives band 8 through kit buffers from the rippled supply, so a copy
+# drives the band that the vco deck finds nearest the channel instead. Its ones carry the ripple.
+SPUR_BAND_LINES = ["* enable and band 8 through kit buffers\n"] + [
+    f"xbuf_b{bit} {'sup' if bit == 3 else '0'} 0 0 vdd vdd b{bit} sky130_fd_sc_hd__buf_2\n" for bit in range(4)]
+
+
+def supply_spur_deck(rundir, band):
+    if not 0 <= band <= 15:
+        raise BenchError(f"band {band} is not a band of the oscillator")
+    new = ["* enable and the lock band through kit buffers\n"] + [
+        f"xbuf_b{bit} {'sup' if (band >> bit) & 1 else '0'} 0 0 vdd vdd b{bit} sky130_fd_sc_hd__buf_2\n" for bit in range(4)]
+    return deck_copy("supply_spur", rundir, list(zip(SPUR_BAND_LINES, new)))
+
+
 def need(values, name, deck):
     if name not in values:
         raise BenchError(f"the {deck} deck printed no {name}")
@@ -121,10 +135,15 @@ def main(argv=None):
     vdd = float(os.environ.get("SIGNOFF_VDD", rundeck.CORNERS[corner]["vdd"]))
     started = time.time()
 
-    decks = {name: ROOT / f"benches/{name}.sp"
-             for name in ("vco", "ldo", "loop_filter", "pump_current", "supply_spur", "vtune_window")}
+    # the supply spur deck runs in the vco deck's lock band
+    results, spent = run_decks({"vco": ROOT / "benches/vco.sp"}, corner, workdir, args.core)
+    band = int(need(results["vco"], "lock_band", "vco"))
+    decks = {name: ROOT / f"benches/{name}.sp" for name in ("ldo", "loop_filter", "pump_current", "vtune_window")}
+    decks["supply_spur"] = supply_spur_deck(workdir / "supply_spur_deck", band)
     decks["divider"] = divider_deck(workdir / "divider_deck")
-    results, spent = run_decks(decks, corner, workdir, args.core)
+    more, seconds = run_decks(decks, corner, workdir, args.core)
+    results.update(more)
+    spent.update(seconds)
 
     for deck, names in PRINTED.items():
         for name in names:

@@ -101,3 +101,28 @@ def test_lo_power_fails_on_a_power_without_its_frequency():
     values["vdd_b5_v900_mw"] = 5.0
     with pytest.raises(BenchError, match="f_b5_v900"):
         blocks.lo_power(values)
+
+
+def test_supply_spur_deck_drives_the_lock_band_from_the_rippled_supply(tmp_path):
+    text = blocks.supply_spur_deck(tmp_path, 6).read_text()
+    assert "xbuf_b0 0 0 0 vdd vdd b0 " in text and "xbuf_b3 0 0 0 vdd vdd b3 " in text
+    assert "xbuf_b1 sup 0 0 vdd vdd b1 " in text and "xbuf_b2 sup 0 0 vdd vdd b2 " in text
+    assert "band 8" not in text
+
+
+def test_supply_spur_deck_in_band_8_is_the_deck_itself(tmp_path):
+    text = blocks.supply_spur_deck(tmp_path, 8).read_text()
+    original = (blocks.ROOT / "benches/supply_spur.sp").read_text()
+    assert text.replace("the lock band", "band 8") == original
+
+
+@pytest.mark.parametrize("band", [-1, 16])
+def test_supply_spur_deck_refuses_a_band_the_oscillator_lacks(tmp_path, band):
+    with pytest.raises(BenchError, match="not a band"):
+        blocks.supply_spur_deck(tmp_path, band)
+
+
+def test_supply_spur_deck_fails_when_the_deck_has_changed(tmp_path, monkeypatch):
+    monkeypatch.setattr(blocks, "SPUR_BAND_LINES", ["* enable and band 9 through kit buffers\n"] * 5)
+    with pytest.raises(BenchError, match="has changed"):
+        blocks.supply_spur_deck(tmp_path, 6)

@@ -87,7 +87,7 @@ With the first oscillator's -428 MHz/V (static, tt), the ripple product is 6.4 t
 
 ## Supply spur
 
-The testbench `benches/supply_spur.sp` puts 20 mV peak-to-peak at 10 MHz on vdd (behind 0.1 ohm) and runs the bias block, the LDO, the oscillator with its coil, and the LO buffer with the loads of the vco bench. The bias block feeds the LDO's ib as the top level does, and its other outputs go into diodes like their consumers'. Band 8 and vtune 0.9 V (through a resistor equal to the filter's R3) are used at every corner. Band 8 is the lock band of the vco bench at tt and ff, and at ss it runs 22 MHz below 2440 MHz. The deck uses only the oscillator's ports, so it runs unchanged on a reworked oscillator.
+The testbench `benches/supply_spur.sp` puts 20 mV peak-to-peak at 10 MHz on vdd (behind 0.1 ohm) and runs the bias block, the LDO, the oscillator with its coil, and the LO buffer with the loads of the vco bench. The bias block feeds the LDO's ib as the top level does, and its other outputs go into diodes like their consumers'. The deck drives band 8 and vtune 0.9 V (through a resistor equal to the filter's R3). The blocks bench runs a copy that drives the band which its vco deck finds nearest 2440 MHz at 0.9 V (8, 6 and 11 at tt, ss and ff), because band 8 runs 22 MHz below the channel at ss and its ones reach the band switches with the ripple (below). The deck uses only the oscillator's ports, so it runs unchanged on a reworked oscillator.
 
 A running oscillator draws 1.2 to 1.3 mA more than one at rest, the LDO needs microseconds to follow, and the current-biased oscillator's coupled gates recharge through their bias resistors over microseconds. The deck therefore starts every slow node at its running level, found in seven short held runs (16 ns each, vreg held through 10 mohm, no ripple, each read over 20 whole cycles). The first finds the tank's mean. The next five move the start of ptail, the pfet and varactor gates, pgate_bias, bias_a and bias_b by the gap between each node's mean and its own level (the replica gate for the pfet gates, the first operating point for the varactor biases), and ptail by the pfet gates' gap as well. The seventh measures the held vreg's current with those starts, which sets the LDO's extra load, so its operating point matches the running oscillator. The ripple run then holds vreg until 30 ns and reads from 40 to 240 ns.
 
