@@ -200,7 +200,7 @@ The current-biased core with the first core's two varactor groups (0.63 vreg and
 
 ## Warm start with the bleed at its zero
 
-The transistor run's warm start held the bleed at code 16, which sources nothing, at every corner. At ss the pump itself leaves +1.85 fC a cycle at zero skew and the lock voltage (1.03 V), so in the ss run of 0d1f5af each of cycles 0 to 3 put +1.3 to +1.6 fC on cp with the edges within 1.5 ps, and vtune rose 1.5 mV over them. At 85.5 MHz/V that is most of the +143.1 kHz read from the tank. In lock the offset loop has long since taken up that charge with the bleed, so a warm start from the registers carries the bleed code as well. The loop bench now runs the pump charge deck's zero-skew cycle with cp held at the lock voltage and starts the logic with the code whose current cancels that charge: 15, 10 and 15 at tt, ss and ff (+0.35, +1.85 and +0.31 fC). The charge in cycles 0 to 3 is then +0.05 to +0.12 fC at ss, and the start offset reads -3.4, +42.7 and -44.1 kHz at tt, ss and ff where it read +14.1, +143.1 and -26.0 kHz, with no count or sign error and model_error_pct 4.51, 3.32 and 2.82 % (transistor runs of bda0fd7, outside CI). At ff the divider's edges sit about 4 ps ahead of the reference's from cycle 0, where the pump leaves about -1 fC a cycle, and the one code of bleed sinks a little more, so ff moved from -26.0 to -44.1 kHz. That 4 ps placement is not explained yet. The offset loop itself settles with the edge at the arbiter's offset, a few codes from this one, over its 256-cycle windows, which the ten-cycle run does not reach. The same charge is likely part of the first core's unexplained rise at ss in the entry "Transistor run started a few hundred kHz off lock", but that core was not run again.
+The transistor run's warm start held the bleed at code 16, which sources nothing, at every corner. At ss the pump itself leaves +1.85 fC a cycle at zero skew and the lock voltage (1.03 V), so in the ss run of 0d1f5af each of cycles 0 to 3 put +1.3 to +1.6 fC on cp with the edges within 1.5 ps, and vtune rose 1.5 mV over them. At 85.5 MHz/V that is most of the +143.1 kHz read from the tank. In lock the offset loop has long since taken up that charge with the bleed, so a warm start from the registers carries the bleed code as well. The loop bench now runs the pump charge deck's zero-skew cycle with cp held at the lock voltage and starts the logic with the code whose current cancels that charge: 15, 10 and 15 at tt, ss and ff (+0.35, +1.85 and +0.31 fC). The charge in cycles 0 to 3 is then +0.05 to +0.12 fC at ss, and the start offset reads -3.4, +42.7 and -44.1 kHz at tt, ss and ff where it read +14.1, +143.1 and -26.0 kHz, with no count or sign error and model_error_pct 4.51, 3.32 and 2.82 % (transistor runs of bda0fd7, outside CI). At ff the divider's edges sit about 4 ps ahead of the reference's from cycle 0, where the pump leaves about -1 fC a cycle, and the one code of bleed sinks a little more, so ff moved from -26.0 to -44.1 kHz. That 4 ps placement is the reference path, as the waveforms of the clean-clone CI run of 4af98a6 show: the run places each edge with the path delay it measured on the start-up's copied DTC edge (34.3 ps at ff), while the table's 50 ps ramp takes 3.81 ps longer through the two kit inverters (2.19 at tt and -0.40 at ss), and cycle 0's error is minus that within 0.3 ps at every corner. The edges are not yet placed with the table edge's own delay. The offset loop itself settles with the edge at the arbiter's offset, a few codes from this one, over its 256-cycle windows, which the ten-cycle run does not reach. The same charge is likely part of the first core's unexplained rise at ss in the entry "Transistor run started a few hundred kHz off lock", but that core was not run again.
 
 ## Restart settled for a cold start only
 
