@@ -10,7 +10,7 @@ RTL := $(wildcard rtl/*.sv rtl/cosim/*.sv rtl/cosim/*.cpp)
 
 export TMPDIR := /tmp
 
-.PHONY: all venv cosim tables loop loop-full blocks model logic test pytest signoff clean
+.PHONY: all venv cosim tables loop loop-full blocks model budget logic test pytest signoff clean
 
 all: venv cosim
 
@@ -42,6 +42,11 @@ loop-full: all
 # block decks at one corner, then the model's band, loop and cold-start rows
 blocks model: all
 	$(PYTHON) -m benches.blocks --corner $(CORNER) --workdir build/blocks/$(CORNER)
+
+# random jitter by source from the blocks bench's figures, an estimate, and its plot
+budget: all
+	test -f build/blocks/$(CORNER)/jitter_inputs.txt || $(MAKE) blocks CORNER=$(CORNER)
+	$(PYTHON) -m benches.jitter_budget --corner $(CORNER) --channel $(CH)
 
 # cocotb cases around the reference-cycle plant and the reset test
 logic: all

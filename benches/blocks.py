@@ -5,9 +5,11 @@ import sys
 import time
 from pathlib import Path
 
-from benches import rundeck, supply_spur
+import numpy as np
+
+from benches import measure, rundeck, supply_spur
 from benches.loop import BenchError, deck_copy, run_decks
-from model import bands, cold_start, loop_gain
+from model import bands, cold_start, jitter, loop_gain
 from model.figures import ModelInputError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -75,6 +77,69 @@ def spur_figures(rundir, log_figures):
                 spur_vreg_drift_mv=need(log_figures, "vreg_drift_mv", "supply spur"), spur_f_drift_khz=drift / 1e3)
 
 
+# the oscillator's running levels in the lock band, as the vco deck prints them
+ISF_LEVELS = [("cm_run", "slow_tank_v"), ("ptail_run", "slow_ptail_v"), ("pgate_start", "start_pgate_v"),
+              ("var_a_start", "start_var_a_v"), ("var_c_start", "start_var_c_v"), ("var_b_start", "start_var_b_v")]
+ISF_BIASES = [("pgate_bias", "slow_pgate_bias_v"), ("bias_a", "slow_bias_a_v"), ("bias_b", "slow_bias_b_v")]
+JITTER_INPUTS = ("isf_rms_rad_per_fc", "vco_noise_pa_rthz", "pfd_on_ps", "noise_nv_rthz",
+                 "pushing_mhz_per_v", "pushing_10mhz_mhz_per_v") + tuple(
+                     f"pump_noise_pa_rthz_{name}" for name, _ in jitter.PUMP_NOISE_POINTS)
+
+
+def lock_decks(folder, vco, vtune):
+    """The ISF and pump noise decks at the lock band and vtune of 2440 MHz."""
+    band = int(need(vco, "lock_band", "vco"))
+    levels = " ".join(f"{name}={need(vco, figure, 'vco'):.4f}" for name, figure in ISF_LEVELS)
+    biases = " ".join(f"{name}={need(vco, figure, 'vco'):.4f}" for name, figure in ISF_BIASES)
+    isf = deck_copy("vco_isf", folder / "vco_isf_deck", [
+        (".param lock_code=8 lock_vtune=0.9\n", f".param lock_code={band} lock_vtune={vtune:.4f}\n"),
+        (".param cm_run=0.45 ptail_run=0.9 pgate_start=0.4 var_a_start=0.6 var_c_start=1.2 var_b_start=1.66\n",
+         f".param {levels}\n"),
+        (".param pgate_bias=0.4 bias_a=0.6 bias_b=1.66\n", f".param {biases}\n")])
+    pump = deck_copy("noise_pump", folder / "noise_pump_deck",
+                     [(".param lock_vtune=0.9\n", f".param lock_vtune={vtune:.4f}\n")])
+    return dict(vco_isf=isf, noise_pump=pump)
+
+
+def isf_figures(rundir, log_figures):
+    """The ISF's rms and mean from the kicks in the tank voltage that the ISF deck wrote."""
+    if log_figures.get("isf_failures") != 0:
+        raise BenchError(f"the ISF deck failed {log_figures.get('isf_failures')} measures")
+    charge = need(log_figures, "kick_charge_fc", "vco_isf") * 1e-15
+    first = need(log_figures, "kick_first_ns", "vco_isf") * 1e-9
+    period = need(log_figures, "kick_period_ns", "vco_isf") * 1e-9
+    count = int(need(log_figures, "kick_count", "vco_isf"))
+    try:
+        time_axis, (tank,) = measure.read_table(rundir / "isf_wave.txt", 1)
+        edges = measure.crossings(time_axis, tank, 0.0)
+        kicks = first + period * np.arange(count)
+        # the crossings of the start-up, 2 ns and more before the first kick, are left out
+        phases, sensitivity = jitter.kick_sensitivity(edges[edges > first - 2e-9], kicks, charge)
+        rms, mean = jitter.isf_moments(phases, sensitivity)
+    except (measure.MeasureError, ModelInputError) as error:
+        raise BenchError(f"ISF not measured: {error}") from None
+    inside = edges[(edges > first) & (edges < kicks[-1])]
+    frequency = (inside.size - 1) / (inside[-1] - inside[0])
+    charge_tank = jitter.tank_charge(frequency, need(log_figures, "isf_amplitude_v", "vco_isf"))
+    result = dict(isf_rms_rad_per_fc=rms * 1e-15, isf_dc_rad_per_fc=mean * 1e-15, isf_f_mhz=frequency / 1e6,
+                  isf_tank_charge_pc=charge_tank * 1e12, isf_gamma_rms=rms * charge_tank,
+                  isf_gamma_dc=mean * charge_tank)
+    return {name: float(value) for name, value in result.items()}
+
+
+def jitter_figures(values, power_mw, workdir):
+    """Random jitter by source at 2440 MHz and the jitter-power figure of merit, an estimate."""
+    result = jitter.budget(values)
+    total = result["total"]
+    rows = dict(rj_ps=total * 1e12, fom_db=jitter.figure_of_merit_db(total, power_mw * 1e-3))
+    for name, share in result["shares"].items():
+        rows[f"rj_{name}_ps"] = share * 1e12
+        rows[f"rj_{name}_pct"] = 100 * share ** 2 / total ** 2
+    # make budget reads the inputs back to draw the spectra
+    (workdir / "jitter_inputs.txt").write_text("".join(f"{name} = {float(value)!r}\n" for name, value in values.items()))
+    return rows
+
+
 def model_figures(values):
     """Band, loop and cold-start rows of the model from this corner's deck figures."""
     table = bands.tuning_table(values)
@@ -124,11 +189,42 @@ def main(argv=None):
     model_started = time.process_time()
     try:
         rows = model_figures(values)
+        table = bands.tuning_table(values)
+        lock_vtune, _ = bands.lock_point(table, int(need(vco, "lock_band", "vco")), jitter.CHANNEL_MHZ, vdd)
     except ModelInputError as error:
         raise BenchError(f"the model cannot run: {error}") from None
     for name, value in rows.items():
         print(f"{name} = {value:.3f}")
-    rundeck.report_cpu(spent, time.process_time() - model_started, started)
+    model_seconds = time.process_time() - model_started
+
+    # random jitter, an estimate: ISF kicks and .noise at the lock point, then the model
+    noise_results, noise_spent = run_decks(lock_decks(workdir, vco, lock_vtune), corner, workdir, args.core)
+    spent.update(noise_spent)
+    model_started = time.process_time()
+    isf = isf_figures(workdir / "vco_isf", noise_results["vco_isf"])
+    for name, value in isf.items():
+        print(f"{name} = {value:.6g}")
+    if noise_results["noise_pump"].get("noise_pump_failures") != 0:
+        raise BenchError("the pump noise deck failed a measure")
+    values.update(isf)
+    values.update(noise_results["noise_pump"])
+    values["vco_noise_pa_rthz"] = need(noise_results["vco_isf"], "vco_noise_pa_rthz", "vco_isf")
+    values["noise_nv_rthz"] = need(results["ldo"], "noise_nv_rthz", "ldo")
+    # The figure of merit takes the oscillator core (drawn from vdd through the LDO) and its
+    # LO buffer as measured in the ISF run. The rest of the synthesizer is not in this bench,
+    # so the figure is optimistic by that share of the power.
+    power = need(noise_results["vco_isf"], "isf_power_mw", "vco_isf")
+    try:
+        rows = jitter_figures(values, power, workdir)
+    except ModelInputError as error:
+        raise BenchError(f"the jitter estimate cannot run: {error}") from None
+    print(f"random jitter below is an estimate from ISF kicks and .noise at the lock point, "
+          f"{jitter.CHANNEL_MHZ} MHz, {jitter.F_LOW / 1e3:.0f} kHz to {jitter.F_HIGH / 1e6:.0f} MHz")
+    print(f"fom_power_mw = {power:.3f}")
+    for name, value in rows.items():
+        print(f"{name} = {value:.3f}")
+    model_seconds += time.process_time() - model_started
+    rundeck.report_cpu(spent, model_seconds, started)
     return 0
 
 
