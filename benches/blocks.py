@@ -81,13 +81,10 @@ def spur_figures(rundir, log_figures):
 ISF_LEVELS = [("cm_run", "slow_tank_v"), ("ptail_run", "slow_ptail_v"), ("pgate_start", "start_pgate_v"),
               ("var_a_start", "start_var_a_v"), ("var_c_start", "start_var_c_v"), ("var_b_start", "start_var_b_v")]
 ISF_BIASES = [("pgate_bias", "slow_pgate_bias_v"), ("bias_a", "slow_bias_a_v"), ("bias_b", "slow_bias_b_v")]
-JITTER_INPUTS = ("isf_rms_rad_per_fc", "vco_noise_pa_rthz", "pfd_on_ps", "noise_nv_rthz",
-                 "pushing_mhz_per_v", "pushing_10mhz_mhz_per_v") + tuple(
-                     f"pump_noise_pa_rthz_{name}" for name, _ in jitter.PUMP_NOISE_POINTS)
 
 
 def lock_decks(folder, vco, vtune):
-    """The ISF and pump noise decks at the lock band and vtune of 2440 MHz."""
+    """The ISF and pump noise decks at the lock band and vtune of 2440 MHz, and the DTC noise deck."""
     band = int(need(vco, "lock_band", "vco"))
     levels = " ".join(f"{name}={need(vco, figure, 'vco'):.4f}" for name, figure in ISF_LEVELS)
     biases = " ".join(f"{name}={need(vco, figure, 'vco'):.4f}" for name, figure in ISF_BIASES)
@@ -98,7 +95,7 @@ def lock_decks(folder, vco, vtune):
         (".param pgate_bias=0.4 bias_a=0.6 bias_b=1.66\n", f".param {biases}\n")])
     pump = deck_copy("noise_pump", folder / "noise_pump_deck",
                      [(".param lock_vtune=0.9\n", f".param lock_vtune={vtune:.4f}\n")])
-    return dict(vco_isf=isf, noise_pump=pump)
+    return dict(vco_isf=isf, noise_pump=pump, noise_dtc=ROOT / "benches/noise_dtc.sp")
 
 
 def isf_figures(rundir, log_figures):
@@ -204,10 +201,11 @@ def main(argv=None):
     isf = isf_figures(workdir / "vco_isf", noise_results["vco_isf"])
     for name, value in isf.items():
         print(f"{name} = {value:.6g}")
-    if noise_results["noise_pump"].get("noise_pump_failures") != 0:
-        raise BenchError("the pump noise deck failed a measure")
+    for deck in ("noise_pump", "noise_dtc"):
+        if noise_results[deck].get(f"{deck}_failures") != 0:
+            raise BenchError(f"the {deck} deck failed a measure")
+        values.update(noise_results[deck])
     values.update(isf)
-    values.update(noise_results["noise_pump"])
     values["vco_noise_pa_rthz"] = need(noise_results["vco_isf"], "vco_noise_pa_rthz", "vco_isf")
     values["noise_nv_rthz"] = need(results["ldo"], "noise_nv_rthz", "ldo")
     # The figure of merit takes the oscillator core (drawn from vdd through the LDO) and its

@@ -12,8 +12,9 @@ F_HIGH = 40e6
 CHANNEL_MHZ = 2440
 # differential inductance of the coil cell, for the tank charge that normalizes the ISF
 COIL_H = 2e-9
-PUMP_NOISE_POINTS = (("10k", 1e4), ("100k", 1e5), ("1m", 1e6), ("10m", 1e7), ("100m", 1e8))
-SOURCES = ("oscillator", "pump", "ldo")
+# the points of the pump and DTC noise decks
+NOISE_POINTS = (("10k", 1e4), ("100k", 1e5), ("1m", 1e6), ("10m", 1e7), ("100m", 1e8))
+SOURCES = ("oscillator", "pump", "dtc", "ldo")
 
 
 class JitterInputError(ModelInputError):
@@ -162,19 +163,20 @@ def oscillator_phase_noise(f, sensitivity_rms, current_density):
     return sensitivity_rms ** 2 * current_density / (2 * math.pi * f) ** 2
 
 
-def pump_time_noise(f, points, densities, duty, icp):
-    """Time error density at the PFD (s^2/Hz) of the pump's noise, on only while it pulses.
+def gated_time_noise(f, points, densities, duty, current):
+    """Time error density at the PFD (s^2/Hz) of a current noise that counts only in a window.
 
-    A noise gated with duty d keeps d^2 of its slow part and d of its white floor, taken
-    here as the highest point. The charge per cycle then stands for a time error of
-    T_ref / Icp per ampere.
+    The pump's noise reaches the filter only while it pulses, and the DTC's ramp current
+    only while it charges the ramp. A noise gated with duty d keeps d^2 of its slow part
+    and d of its white floor, taken here as the highest point. A charge error per cycle
+    is then a time error of T_ref / current per ampere.
     """
     points, densities = _spectrum(points, densities)
-    if not 0 < duty < 1 or not icp > 0:
-        raise JitterInputError(f"pump duty {duty} or current {icp} A")
-    current = np.array([_at(points, densities, min(max(x, points[0]), points[-1])) for x in f])
-    gated = duty ** 2 * current + (duty - duty ** 2) * densities[-1]
-    return gated * (T_REF / icp) ** 2
+    if not 0 < duty < 1 or not current > 0:
+        raise JitterInputError(f"duty {duty} or current {current} A")
+    density = np.array([_at(points, densities, min(max(x, points[0]), points[-1])) for x in f])
+    gated = duty ** 2 * density + (duty - duty ** 2) * densities[-1]
+    return gated * (T_REF / current) ** 2
 
 
 def supply_phase_noise(f, pushing_hz_per_v, voltage_density):
@@ -203,19 +205,25 @@ def output_spectra(figures, loop, f, carrier_hz):
     if sensitivity <= 0 or tank_noise <= 0:
         raise JitterInputError("the oscillator's ISF or noise is not positive")
 
-    pump_points = [value for _, value in PUMP_NOISE_POINTS]
+    points = [value for _, value in NOISE_POINTS]
     pump_densities = [(need(figures, f"pump_noise_pa_rthz_{name}", "the pump's jitter") * 1e-12) ** 2
-                      for name, _ in PUMP_NOISE_POINTS]
-    duty = need(figures, "pfd_on_ps", "the pump's jitter") * 1e-12 / T_REF
+                      for name, _ in NOISE_POINTS]
+    pump_duty = need(figures, "pfd_on_ps", "the pump's jitter") * 1e-12 / T_REF
+
+    dtc_densities = [(need(figures, f"dtc_noise_pa_rthz_{name}", "the DTC's jitter") * 1e-12) ** 2
+                     for name, _ in NOISE_POINTS]
+    dtc_duty = need(figures, "dtc_ramp_ps", "the DTC's jitter") * 1e-12 / T_REF
+    ramp = need(figures, "dtc_ramp_ua", "the DTC's jitter") * 1e-6
 
     pushing = 1e6 * max(abs(need(figures, "pushing_mhz_per_v", "the LDO's jitter")),
                         abs(need(figures, "pushing_10mhz_mhz_per_v", "the LDO's jitter")))
     supply_noise = (need(figures, "noise_nv_rthz", "the LDO's jitter") * 1e-9) ** 2
 
+    to_phase = reference * (2 * math.pi * carrier_hz) ** 2
     return dict(
         oscillator=oscillator * oscillator_phase_noise(f, sensitivity, tank_noise),
-        pump=reference * (2 * math.pi * carrier_hz) ** 2 * pump_time_noise(f, pump_points, pump_densities,
-                                                                              duty, loop.icp),
+        pump=to_phase * gated_time_noise(f, points, pump_densities, pump_duty, loop.icp),
+        dtc=to_phase * gated_time_noise(f, points, dtc_densities, dtc_duty, ramp),
         ldo=oscillator * supply_phase_noise(f, pushing, supply_noise))
 
 
