@@ -188,7 +188,8 @@ def test_budget_from_bench_figures():
     assert 0.05e-12 < result["total"] < 20e-12
 
 
-@pytest.mark.parametrize("name", ["isf_rms_rad_per_fc", "pump_noise_pa_rthz_1m", "pfd_on_ps", "noise_nv_rthz"])
+@pytest.mark.parametrize("name", ["isf_rms_rad_per_fc", "pump_noise_pa_rthz_1m", "pfd_on_ps", "noise_nv_rthz",
+                                  "dtc_ramp_ps", "vco_noise_pa_rthz"])
 def test_missing_figure_fails(name):
     values = figures.read([CASES / "ss_figures.txt"])
     del values[name]
@@ -200,3 +201,48 @@ def test_garbled_figure_fails():
     text = (CASES / "ss_figures.txt").read_text().replace("vco_noise_pa_rthz = ", "vco_noise_pa_rthz = 1.2.3")
     with pytest.raises(ModelInputError, match="garbled"):
         jitter.budget(figures.parse(text))
+
+
+# the blocks bench's reading of the ISF deck
+
+DECK_FIGURES = dict(isf_failures=0, kick_charge_fc=-5.0, kick_first_ns=5.01, kick_period_ns=2.069672,
+                    kick_count=20, isf_amplitude_v=0.75)
+
+
+def write_tank(path, frequency=2.44e9, amplitude=0.75):
+    """A sine whose phase jumps by isf(theta) dq / q_max at each of the deck's kicks."""
+    tank = jitter.tank_charge(frequency, amplitude)
+    kicks = DECK_FIGURES["kick_first_ns"] * 1e-9 + DECK_FIGURES["kick_period_ns"] * 1e-9 * np.arange(20)
+    time = np.arange(0, 46.35e-9, 2e-12)
+    phase = np.zeros_like(time)
+    for kick in kicks:
+        theta = (2 * math.pi * frequency * kick + phase[np.searchsorted(time, kick)]) % (2 * math.pi)
+        phase[time >= kick] += isf(theta) * DECK_FIGURES["kick_charge_fc"] * 1e-15 / tank
+    value = amplitude * np.sin(2 * math.pi * frequency * time + phase)
+    path.write_text("".join(f" {t:.9e} {v:.9e}\n" for t, v in zip(time, value)))
+
+
+def test_bench_reads_the_isf_of_a_known_tank(tmp_path):
+    from benches import blocks
+    write_tank(tmp_path / "isf_wave.txt")
+    result = blocks.isf_figures(tmp_path, DECK_FIGURES)
+    assert result["isf_f_mhz"] == pytest.approx(2440, abs=0.5)
+    assert result["isf_gamma_rms"] == pytest.approx(math.sqrt(0.8 ** 2 / 2 + 0.2 ** 2), rel=0.02)
+    assert result["isf_gamma_dc"] == pytest.approx(0.2, rel=0.05)
+
+
+@pytest.mark.parametrize("damage", ["missing", "garbled", "failed"])
+def test_bench_fails_on_a_broken_isf_run(tmp_path, damage):
+    from benches import blocks
+    from benches.loop import BenchError
+    figures_of_run = dict(DECK_FIGURES)
+    if damage != "missing":
+        write_tank(tmp_path / "isf_wave.txt")
+    if damage == "garbled":
+        lines = (tmp_path / "isf_wave.txt").read_text().splitlines()
+        lines[3000] = " 6.0e-09 nan"
+        (tmp_path / "isf_wave.txt").write_text("\n".join(lines) + "\n")
+    if damage == "failed":
+        figures_of_run["isf_failures"] = 1
+    with pytest.raises(BenchError):
+        blocks.isf_figures(tmp_path, figures_of_run)
