@@ -57,7 +57,7 @@ let ramp_ua = (-i(vdtc) - i(vmeter))*1e6
 echo "dtc_ramp_ua = $&ramp_ua"
 
 * supply current noise, one point a decade
-noise v(sense) vbgpin dec 10 1k 100meg
+noise v(sense) vbgpin dec 1 10k 100meg
 setplot previous
 foreach point 10k 100k 1m 10m 100m
   if $point = 10k

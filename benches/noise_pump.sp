@@ -64,8 +64,8 @@ vforce_load out_load 0 {lock_vtune}
 .control
 set num_threads=1
 
-* output current noise, one point a decade and 40 MHz
-noise v(sense) vbgsource dec 10 1k 100meg
+* output current noise, one point a decade
+noise v(sense) vbgsource dec 1 10k 100meg
 setplot previous
 foreach point 10k 100k 1m 10m 100m
   if $point = 10k

@@ -122,7 +122,7 @@ def test_missed_crossing_fails():
 
 def test_kicks_too_close_fail():
     charge, tank = 10e-15, 2e-12
-    kicks = kick_times(spacing=3)
+    kicks = kick_times(spacing=2)
     with pytest.raises(ModelInputError):
         jitter.kick_sensitivity(synthetic_crossings(kicks, charge, tank)[0], kicks, charge)
 
