@@ -16,7 +16,7 @@ def plot(result, channel_mhz, corner, path):
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    figure, axes = plt.subplots(figsize=(6, 4), dpi=100)
+    figure, axes = plt.subplots(figsize=(6, 4), dpi=80)
     for name, density in result["spectra"].items():
         axes.semilogx(result["f"], 10 * np.log10(density / 2),
                       label=f"{name} {result['shares'][name] * 1e12:.2f} ps")
