@@ -160,6 +160,7 @@ def main(argv=None):
     args = rundeck.bench_arguments(argparse.ArgumentParser(description=__doc__)).parse_args(argv)
     corner, workdir = rundeck.bench_place(args, "blocks")
     vdd = float(os.environ.get("SIGNOFF_VDD", rundeck.CORNERS[corner]["vdd"]))
+    temp = float(os.environ.get("SIGNOFF_TEMP", rundeck.CORNERS[corner]["temp"]))
     started = time.time()
 
     decks = {name: ROOT / f"benches/{name}.sp"
@@ -208,6 +209,7 @@ def main(argv=None):
     values.update(isf)
     values["vco_noise_pa_rthz"] = need(noise_results["vco_isf"], "vco_noise_pa_rthz", "vco_isf")
     values["noise_nv_rthz"] = need(results["ldo"], "noise_nv_rthz", "ldo")
+    values["temp_c"] = temp
     # The figure of merit takes the oscillator core (drawn from vdd through the LDO) and its
     # LO buffer as measured in the ISF run. The rest of the synthesizer is not in this bench,
     # so the figure is optimistic by that share of the power.

@@ -58,7 +58,7 @@ def main(argv=None):
         print(f"{name:<12}{share * 1e12:>8.3f}{100 * share ** 2 / total ** 2:>10.1f}")
     print(f"{'total':<12}{total * 1e12:>8.3f}{100.0:>10.1f}")
     print("not estimated: the reference buffer, the dividers, the PFD's own edges "
-          "and the loop filter's resistors")
+          "and the DTC's threshold stage")
     plot(result, arguments.channel, arguments.corner, target)
     print(f"wrote {target}")
     return 0

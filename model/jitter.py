@@ -12,9 +12,10 @@ F_HIGH = 40e6
 CHANNEL_MHZ = 2440
 # differential inductance of the coil cell, for the tank charge that normalizes the ISF
 COIL_H = 2e-9
+BOLTZMANN = 1.380649e-23
 # the points of the pump and DTC noise decks
 NOISE_POINTS = (("10k", 1e4), ("100k", 1e5), ("1m", 1e6), ("10m", 1e7), ("100m", 1e8))
-SOURCES = ("oscillator", "pump", "dtc", "ldo")
+SOURCES = ("oscillator", "pump", "dtc", "ldo", "filter")
 
 
 class JitterInputError(ModelInputError):
@@ -184,6 +185,33 @@ def supply_phase_noise(f, pushing_hz_per_v, voltage_density):
     return pushing_hz_per_v ** 2 * voltage_density / f ** 2
 
 
+def filter_noise_gain(loop_filter, f):
+    """vtune over the thermal noise voltage of R2 and of R3, each in series with its resistor.
+
+    The pump is a current source, so it leaves the filter's nodes unloaded.
+    """
+    s = 2j * math.pi * np.asarray(f, float)
+    shunt = 1 / (s * loop_filter.c1)
+    zero_branch = loop_filter.r2 + 1 / (s * loop_filter.c2)
+    output_branch = loop_filter.r3 + 1 / (s * loop_filter.c3)
+    vtune_share = 1 / (s * loop_filter.c3) / output_branch
+
+    def parallel(a, b):
+        return a * b / (a + b)
+
+    from_r2 = parallel(shunt, output_branch) / (parallel(shunt, output_branch) + zero_branch) * vtune_share
+    from_r3 = 1 / (s * loop_filter.c3) / (parallel(shunt, zero_branch) + output_branch)
+    return from_r2, from_r3
+
+
+def filter_phase_noise(f, loop, kelvin):
+    """Free-running S_phi of R2's and R3's thermal noise on vtune, through the oscillator's gain."""
+    from_r2, from_r3 = filter_noise_gain(loop.loop_filter, f)
+    vtune_density = 4 * BOLTZMANN * kelvin * (loop.loop_filter.r2 * np.abs(from_r2) ** 2
+                                              + loop.loop_filter.r3 * np.abs(from_r3) ** 2)
+    return loop.kvco_hz_per_v ** 2 * vtune_density / f ** 2
+
+
 def loop_shapes(loop, f):
     """|H|^2 for reference-side time error and |1 - H|^2 for the oscillator, H = G / (1 + G)."""
     gain = loop(f)
@@ -218,13 +246,15 @@ def output_spectra(figures, loop, f, carrier_hz):
     pushing = 1e6 * max(abs(need(figures, "pushing_mhz_per_v", "the LDO's jitter")),
                         abs(need(figures, "pushing_10mhz_mhz_per_v", "the LDO's jitter")))
     supply_noise = (need(figures, "noise_nv_rthz", "the LDO's jitter") * 1e-9) ** 2
+    kelvin = need(figures, "temp_c", "the loop filter's jitter") + 273.15
 
     to_phase = reference * (2 * math.pi * carrier_hz) ** 2
     return dict(
         oscillator=oscillator * oscillator_phase_noise(f, sensitivity, tank_noise),
         pump=to_phase * gated_time_noise(f, points, pump_densities, pump_duty, loop.icp),
         dtc=to_phase * gated_time_noise(f, points, dtc_densities, dtc_duty, ramp),
-        ldo=oscillator * supply_phase_noise(f, pushing, supply_noise))
+        ldo=oscillator * supply_phase_noise(f, pushing, supply_noise),
+        filter=oscillator * filter_phase_noise(f, loop, kelvin))
 
 
 def budget(figures, channel_mhz=CHANNEL_MHZ):

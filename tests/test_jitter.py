@@ -172,6 +172,19 @@ def test_slow_noise_keeps_the_square_of_the_duty():
     assert density[0] == pytest.approx((0.01 * 1e-20 + 0.09 * 1e-22) * (12.5e-9 / 100e-6) ** 2, rel=1e-9)
 
 
+def test_filter_noise_at_low_frequency():
+    # below every pole R2's noise reaches vtune by C2 / (C1 + C2 + C3), R3's by (C1 + C2) / (C1 + C2 + C3)
+    from_r2, from_r3 = jitter.filter_noise_gain(LOOP.loop_filter, np.array([10.0]))
+    assert abs(from_r2[0]) == pytest.approx(30 / 31.4, rel=1e-4)
+    assert abs(from_r3[0]) == pytest.approx(30.8 / 31.4, rel=1e-4)
+
+
+def test_filter_phase_noise_by_hand():
+    # at 10 Hz: 4 k T (R2 (30/31.4)^2 + R3 (30.8/31.4)^2) at 300 K, times (80 MHz/V / 10 Hz)^2
+    expected = 4 * 1.380649e-23 * 300 * (14e3 * (30 / 31.4) ** 2 + 1e3 * (30.8 / 31.4) ** 2) * (80e6 / 10) ** 2
+    assert jitter.filter_phase_noise(np.array([10.0]), LOOP, 300)[0] == pytest.approx(expected, rel=1e-3)
+
+
 def test_figure_of_merit():
     # 1 ps and 10 mW: -240 + 10 dB
     assert jitter.figure_of_merit_db(1e-12, 10e-3) == pytest.approx(-230, abs=1e-9)
@@ -189,7 +202,7 @@ def test_budget_from_bench_figures():
 
 
 @pytest.mark.parametrize("name", ["isf_rms_rad_per_fc", "pump_noise_pa_rthz_1m", "pfd_on_ps", "noise_nv_rthz",
-                                  "dtc_ramp_ps", "vco_noise_pa_rthz"])
+                                  "dtc_ramp_ps", "vco_noise_pa_rthz", "temp_c"])
 def test_missing_figure_fails(name):
     values = figures.read([CASES / "ss_figures.txt"])
     del values[name]

@@ -10,8 +10,9 @@ ngspice has no periodic noise analysis and its devices are silent in transient, 
 | pump | noise_pump | output current noise with both switches on, PFD on-time at zero skew | gated by the on-time, referred to time by T_ref/Icp, shaped by G/(1+G) |
 | DTC | noise_dtc | ramp current and its noise, ramp length at code 1023 | gated by the ramp, referred to time by T_ref/I_ramp, shaped by G/(1+G) |
 | LDO | ldo, vco | output noise (worst from 1 to 10 MHz) and the larger of static and 10 MHz pushing | frequency noise, shaped by 1/(1+G) |
+| loop filter | loop_filter, vco | R2 and R3 at the corner, the lock band's gain and vtune load | 4kTR on vtune through the filter, frequency noise, shaped by 1/(1+G) |
 
-The reference buffer, the dividers, the PFD's own edges, the DTC's threshold stage and the loop filter's resistors are not estimated yet. Their allowances in the architecture's jitter budget add up to 0.71 ps rms of its 1.8 ps, so the total printed today is a lower bound.
+The reference buffer, the dividers, the PFD's own edges and the DTC's threshold stage are not estimated yet. Their allowances in the architecture's jitter budget add up to 0.71 ps rms of its 1.8 ps, so the total printed today is a lower bound.
 
 ## Impulse sensitivity
 
@@ -43,6 +44,10 @@ The model treats the ramp like the pump's pulse. The ramp counts for a duty d = 
 
 The LDO's output noise moves the oscillator's frequency through its pushing. We take the LDO noise flat at its worst from 1 to 10 MHz, as the ldo deck prints it, and the larger of the static and 10 MHz pushing, as the pushing_noise row does. The frequency noise K²S_v becomes phase noise K²S_v/f², shaped by 1/(1+G).
 
+## Loop filter
+
+The thermal noise of R2 and R3 reaches vtune through the filter itself, with the pump as an open circuit. Below every pole R2's noise arrives scaled by C2/(C1 + C2 + C3) and R3's by (C1 + C2)/(C1 + C2 + C3). The oscillator's gain turns it into frequency noise, which the loop shapes as it does the oscillator's own. The model takes 4kTR at the corner's temperature.
+
 ## Figures
 
 The blocks bench prints these at every corner:
@@ -50,7 +55,7 @@ The blocks bench prints these at every corner:
 | Figure | Meaning |
 |---|---|
 | rj_ps | total random jitter, 10 kHz to 40 MHz at 2440 MHz, estimate |
-| rj_oscillator_ps, rj_pump_ps, rj_ldo_ps | each source's share, estimate |
+| rj_oscillator_ps, rj_pump_ps, rj_dtc_ps, rj_ldo_ps, rj_filter_ps | each source's share, estimate |
 | rj_*_pct | each source's share of the variance |
 | fom_db | 10 log10((rj / 1 s)² (P / 1 mW)) |
 | fom_power_mw | P in fom_db |
