@@ -45,9 +45,13 @@ def main(argv=None):
 
     try:
         values = figures.read([inputs])
+    except ModelInputError as error:
+        print(f"budget: {error} (make blocks CORNER={arguments.corner} writes it)", file=sys.stderr)
+        return 1
+    try:
         result = jitter.budget(values, arguments.channel)
     except ModelInputError as error:
-        print(f"budget: {error} (run make blocks CORNER={arguments.corner} first)", file=sys.stderr)
+        print(f"budget: {error}", file=sys.stderr)
         return 1
 
     total = result["total"]

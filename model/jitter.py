@@ -3,7 +3,7 @@ import math
 
 import numpy as np
 
-from model import step
+from model import bands, loop_gain, step
 from model.figures import ModelInputError, need
 from model.loop_gain import T_REF
 
@@ -258,8 +258,15 @@ def output_spectra(figures, loop, f, carrier_hz):
 
 
 def budget(figures, channel_mhz=CHANNEL_MHZ):
-    """RMS jitter (s) of each source and of all together at the lock band's loop, an estimate."""
-    loop = step.lock_loop(figures, channel_mhz)
+    """RMS jitter (s) of each source and of all together at the lock band's loop, an estimate.
+
+    The benches measure the sources at 2440 MHz. Another channel takes the band nearest
+    its middle vtune and that band's loop, with the same sources.
+    """
+    band = None
+    if channel_mhz != CHANNEL_MHZ:
+        band = step.nearest_band(bands.tuning_table(figures), channel_mhz, loop_gain.supply(figures))
+    loop = step.lock_loop(figures, channel_mhz, band)
     carrier = channel_mhz * 1e6
     f = frequency_grid()
     spectra = output_spectra(figures, loop, f, carrier)

@@ -259,3 +259,11 @@ def test_bench_fails_on_a_broken_isf_run(tmp_path, damage):
         figures_of_run["isf_failures"] = 1
     with pytest.raises(BenchError):
         blocks.isf_figures(tmp_path, figures_of_run)
+
+
+def test_budget_at_another_channel_takes_its_own_band():
+    values = figures.read([CASES / "ss_figures.txt"])
+    # band 6 locks 2440 MHz at ss but does not reach 2480 MHz
+    result = jitter.budget(values, 2480)
+    assert result["loop"].ratio == pytest.approx(31)
+    assert 0.05e-12 < result["total"] < 20e-12
