@@ -67,14 +67,15 @@ fom_power_mw is the power that the ISF run draws from vdd for the oscillator cor
 
 ## Results at ss
 
-From `signoff sim signoff/synth.toml blocks --corner ss` at commit 6b2b6e4 (lock band 6, vtune 1.032 V, Icp 223 uA, bandwidth 1.12 to 1.52 MHz):
+From `signoff sim signoff/synth.toml blocks --corner ss` at commit c622470 (lock band 6, vtune 1.032 V, Icp 223 uA, bandwidth 1.12 to 1.52 MHz):
 
 | Figure | Value |
 |---|---|
-| rj_ps (estimate) | 1.574 ps |
-| rj_dtc_ps | 1.552 ps (97.3 %) |
+| rj_ps (estimate) | 1.577 ps |
+| rj_dtc_ps | 1.552 ps (96.8 %) |
 | rj_pump_ps | 0.223 ps (2.0 %) |
 | rj_oscillator_ps | 0.123 ps (0.6 %) |
+| rj_filter_ps | 0.108 ps (0.5 %) |
 | rj_ldo_ps | 0.050 ps (0.1 %) |
 | fom_db (8.39 mW) | -226.8 dB |
 | isf_gamma_rms, isf_gamma_dc | 0.699, -0.002 |
@@ -86,4 +87,4 @@ The DTC sets the total. Its in-band phase noise is about -98 dBc/Hz, some 17 dB 
 
 ## Cost
 
-In that run the ISF deck took 89 CPU-seconds, the pump noise deck 32 and the DTC noise deck 8, on a loaded machine. On a quieter one the ISF deck took 54 and the pump deck 20. The estimate adds 1.3 to 2.2 CPU-minutes to each blocks bench run.
+In that run the ISF deck took 85 CPU-seconds, the pump noise deck 25 and the DTC noise deck 9, on a loaded machine. On a quieter one the ISF deck took 54 and the pump deck 20. The estimate adds 1.4 to 2 CPU-minutes to each blocks bench run.
