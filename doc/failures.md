@@ -210,3 +210,7 @@ A restart of the band search passes through SETTLE, but SETTLE lasted the cold s
 
 The settling run starts at the 0.9 V preset, and the current-biased core locks at 1.03 V at ss (band 6, 85.5 MHz/V), about 11 MHz from the preset, where the first core had locked 21 mV from it. In 192 cycles the pull-in was not over: the 16-cycle means ran 312.9, 345.4, 209.6, 119.6, 68.1, 39.1, 21.5, 10.3, 3.2, -1.4, -4.7 and -6.9 ps, and the last two windows gave settle_khz 26.3 kHz against the 20 kHz of lock_settled (the settling run alone on the code of 8d4a1ca, outside CI). The run now takes 256 cycles, and the same run continued to 256 (code of f621e96, outside CI) ended with windows of -7.86, -8.47, -8.76 and -8.98 ps and settle_khz 2.76 kHz. Each settling run costs a third more CPU for it (1896 CPU-seconds at ss).
 
+
+## DTC sets the random jitter estimate at ss
+
+The first random jitter estimate (blocks bench at ss, commit c622470) gives 1.58 ps, of which the DTC gives 1.55 ps against its 0.8 ps allowance, with its in-band phase noise about 17 dB above the pump's. The slow noise of the ramp current (64 pA/√Hz at 1 MHz on 166 µA) turns into delay error over a ramp of about 2 ns. With the bias block's idtc replaced by a noiseless 16.6 µA source in a copy of the DTC noise deck (outside the bench) the ramp noise fell to 15 pA/√Hz, so most of it is idtc's own noise copied ten times by the DTC's mirror. A quieter idtc (the switched-capacitor reference the architecture prefers) or a shorter ramp would bring it down. The row is met, so this stays open on the pending list with the sources the estimate leaves out.
