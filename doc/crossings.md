@@ -71,7 +71,7 @@ The LDO deck loads vreg with 300 ohm (4 mA). The dropout is vdd less vreg where 
 
 With vbg 2 % high at 1.71 V the dropout is 0.273 V (slow cold) and 0.251 V (slow hot), and the ripple stays at 0.35 mV peak-to-peak, so the case that the reserve was sized for holds.
 
-The misses at 85 °C are not the pass device. The LDO's start-up detector (the kick inverter, a pfet from vdd with its gate on vreg) conducts once vdd - vreg exceeds the pfet's threshold, and at 85 °C that happens inside the supply range. The kick node then rises, the boost pair stays partly on and pulls the pass gate, so vreg rests above its regulated value and the supply draws 56 to 64 uA of quiescent current instead of 14 to 35 uA. The deck takes the vreg at the crossing's own supply as the regulated value, so as vdd falls and the detector lets go, vreg drops 1 % under that value long before the pass device runs out of headroom, and the dropout figure reads 0.49 to 0.66 V. A DC sweep of vreg against vdd (probe copy of the deck, same crossings) shows the step:
+The misses at 85 °C are not the pass device. The LDO's start-up detector (the kick inverter, a pfet from vdd with its gate on vreg) conducts once vdd - vreg exceeds the pfet's threshold, and at 85 °C that happens inside the supply range. The kick node then rises, the boost pair stays partly on and pulls the pass gate, so vreg rests above its regulated value and the supply draws 56 to 64 uA of quiescent current against 14 to 23 uA at the corners. The deck takes the vreg at the crossing's own supply as the regulated value, so as vdd falls and the detector lets go, vreg drops 1 % under that value long before the pass device runs out of headroom, and the dropout figure reads 0.49 to 0.66 V. A DC sweep of vreg against vdd (probe copy of the deck, same crossings) shows the step:
 
 | Crossing | vreg at 1.62 V | vreg at 1.90 V | step between | Run |
 |---|---|---|---|---|
