@@ -2,15 +2,15 @@
 
 .subckt dtc vdd vss in c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 iref out lbit=0.2
 
-* ramp current, 10 x iref
+* ramp current, 8 x iref
 xpref iref iref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=1 m=2 mult=2 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ lvt at l = 1 stays saturated with 0.48 V across the mirror at ss
-xpsrc src iref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=1 m=20 mult=20 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ 20 units of the diode, ratio 10, src at 1.23 V at ss
+xpsrc src iref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=1 m=16 mult=16 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ ratio 8, the most the 0.5 mW budget allows at ff
 
 * current steering
-* Both switches are regular pfets with the body at vdd, so at 200 uA they sit in saturation with
-* src at 1.26 V. The feed switch then acts as a cascode up to the trip point, and src does not
+* Both switches are regular pfets with the body at vdd, so at 160 uA they sit in saturation with
+* src at 1.24 V (ff). The feed switch then acts as a cascode up to the trip point, and src does not
 * move when the current changes path.
-xpfeed ramp feed_b src vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ saturated at 200 uA, cascodes the mirror
+xpfeed ramp feed_b src vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ saturated at 160 uA, cascodes the mirror
 xpdump vss feed src vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ same as the feed switch, so src holds still
 
 * The current feeds the ramp at all times except between out rising and in falling. While in is
@@ -23,8 +23,16 @@ xnfi feed_b feed vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 
 xpfi feed_b feed vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 2:1 for a balanced trip
 
 * plate clear
+* clear rises only once in is low and out has fired (latch of xncla to xpfc). At ss the top codes
+* fire after the 2 ns minimum high time of in, and their ramp must run on until out rises.
 xncl clear in vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 93 plate switches, 39 um of gate, 46 ps fall at tt
-xpcl clear in vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ 2:1 of xncl
+xncla clear fired_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ only holds clear low
+xpcla clear_p fired_b vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ in series with xpcl
+xpcl clear in clear_p vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ the rise is not timed
+xnfo fired_b out vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ minimum
+xnfc fired_b clear vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ minimum
+xpfo fired_p out vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ minimum
+xpfc fired_b clear fired_p vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ minimum
 
 * ramp hold
 * hold is released four gate delays (140 ps) after clear. Releasing the plates kicks the ramp by
