@@ -1,6 +1,6 @@
 # DTC
 
-The DTC delays each divider edge by d0 + code · LSB. A rising edge on in lets a constant current charge a node (ramp) whose capacitance is a fixed part plus a binary bank of MIM cells selected by c0 to c9. A four-inverter threshold stage fires out when the ramp crosses about 0.85 V, so the delay grows with the capacitance switched in. The ramp current is ten times iref, which the bias block's vbg/R branch sinks from our diode (20 uA at tt, so 200 uA on the ramp). For example, at tt code 0 gives 681 ps, code 527 gives 1080 ps and code 1023 gives 1450 ps.
+The DTC delays each divider edge by d0 + code · LSB. A rising edge on in lets a constant current charge a node (ramp) whose capacitance is a fixed part plus a binary bank of MIM cells selected by c0 to c9. A four-inverter threshold stage fires out when the ramp crosses about 0.85 V, so the delay grows with the capacitance switched in. The ramp current is eight times iref, which the bias block's vbg/R branch sinks from our diode (20 uA at tt, so 160 uA on the ramp). For example, at tt code 0 gives 761 ps and code 1023 gives 1716 ps.
 
 ## Ports
 
@@ -11,27 +11,29 @@ The DTC delays each divider edge by d0 + code · LSB. A rising edge on in lets a
 | in | in | divider output, high 2 to 6 ns every 12.5 ns |
 | c0 to c9 | in | code, c9 is the MSB, from kit buffers, stable from 6 ns before to 6 ns after the rising edge of in |
 | iref | in | the bias block's idtc output sinks its current from our diode-connected lvt PMOS (17.2 to 23.8 uA over the corners), port at vdd - 0.73 V (tt) and vdd - 0.70 V (ss) in the operating points of the runs below |
-| out | out | rises d0 + code · LSB after in rises, falls after in falls, drives the PFD's div input |
+| out | out | rises d0 + code · LSB after in rises, falls once in is low and out has fired, drives the PFD's div input |
 
 ## Operation
 
 ### Ramp current
 
-The iref diode (two lvt units, 5 um by 1 um) feeds a mirror of twenty units, so the ramp current is ten times iref. The mirror drain (src) goes through one of two regular PMOS switches, either to the ramp (feed switch) or to ground (dump switch). Both switches run in saturation at 200 uA, so src stays at 1.26 V whichever path the current takes, and the feed switch acts as a cascode while the ramp rises towards the trip point.
+The iref diode (two lvt units, 5 um by 1 um) feeds a mirror of sixteen units, so the ramp current is eight times iref. The mirror drain (src) goes through one of two regular PMOS switches, either to the ramp (feed switch) or to ground (dump switch). Both switches run in saturation at 160 uA, so src stays at 1.24 V (ff) whichever path the current takes, and the feed switch acts as a cascode while the ramp rises towards the trip point.
 
-The current feeds the ramp at all times except between out rising and in falling. We stop it once out has fired so the mirror never collapses against vdd, because the recovery of its gate would otherwise carry one edge's code into the next. While in is low the current flows through the hold switch, which holds the ramp at about 40 mV.
+The current feeds the ramp at all times except between out rising and in falling. We stop it once out has fired so the mirror never collapses against vdd, because the recovery of its gate would otherwise carry one edge's code into the next. While in is low the current flows through the hold switch, which holds the ramp at about 30 mV.
 
 ### Capacitor bank
 
 Every bit is built from the same unit cell: a 1.6 um by 1.6 um MIM (6.1 fF at tt), a bit switch (0.42 um by 0.2 um) from its bottom plate to vss, and a minimum plate-clear switch. A cell adds 5.4 fF to the ramp when its bit is set (6.12 fF on against 0.71 fF off in `sweeps/dtc_cell.sp` at tt). The five upper bits use 1, 2, 4, 8 and 16 cells with their top plates on the ramp. The five lower bits would need cells smaller than the smallest useful MIM, so each is a group of n = 2, 4, 8, 16 or 32 cells with one shared bottom plate. One cell of the group faces the ramp and the other n - 1 face vss, which makes the group weigh 1/n of a cell. Because the group also carries n switches, the switch parasitics scale the same way. The bank holds 93 cells in all, and every multiplied cell and switch carries mult equal to its m, so a mismatch run draws each array's spread from its whole area.
 
-The bottom plate of a cell whose bit is off floats. Charge injected when a bit turns off would stay on that plate and shift the next delays by about 1 ps, so the clear switches ground every plate while in is low. They open as in rises, and that kicks the ramp by up to 40 mV through the off cells. The hold switch (190 ohm) opens 140 ps after the clear switches, once the ramp has settled back, because otherwise the start voltage would depend on the code.
+The bottom plate of a cell whose bit is off floats. Charge injected when a bit turns off would stay on that plate and shift the next delays by about 1 ps, so the clear switches ground every plate while in is low and out has fired. They open as in rises, and that kicks the ramp by up to 40 mV through the off cells. The hold switch (190 ohm) opens 140 ps after the clear switches, once the ramp has settled back, because otherwise the start voltage would depend on the code.
+
+The clear signal therefore comes from a latch of two cross-coupled NOR gates, set by out and reset by in, rather than from an inverter on in. It rises once in is low and out has fired, and it falls as in rises. At ss the top codes fire after the 2 ns minimum high time of in (code 1023 at 2.34 ns). A clear that followed in would ground the off plates and pull the ramp down before it trips, so that edge would be lost. When out fires inside the high time, as every code in use does at every corner, clear rises as in falls and the latch changes nothing.
 
 ### Threshold and bow
 
 The first stage (3 um over 6 um) trips at 0.85 V and drives a minimum inverter, so it stays fast. It fires relatively earlier on a slow ramp, which bends the delay curve downwards at high codes (1.69 ps alone over 90 to 270 fF at 200 uA, `sweeps/dtc_threshold.sp` at tt). The bit switches bend it the other way. An on cell lags the ramp by its plate time constant (17 ps at tt, from the 2.7 kohm that `sweeps/dtc_cell.sp` gives at tt), so it takes less charge than its capacitance suggests, and the loss is largest on the fast ramps of low codes.
 
-The switch length (the subcircuit parameter lbit, 0.2 um) sets the balance, and we set it over the codes in use rather than the whole range. The largest residue delays an edge by 79/80 of the longest period (411 ps at 2400 MHz), which is code 386 at ss and code 798 at ff in the results below. `sweeps/dtc_switch_length.sp` runs a short code sequence at four lengths, and its results are in the table below. Codes above those in use bend more (up to 3.2 ps at ss over the whole range), which the LMS never reaches unless the gain saturates.
+The switch length (the subcircuit parameter lbit, 0.2 um) sets the balance, and we set it over the codes in use rather than the whole range. The largest residue delays an edge by 79/80 of the longest period (411 ps at 2400 MHz), which is code 311 at ss and code 643 at ff in the results below. `sweeps/dtc_switch_length.sp` runs a short code sequence at four lengths, and its results are in the table below. Codes above those in use bend more (up to 3.9 ps at ss over the whole range), which the LMS never reaches unless the gain saturates.
 
 | lbit, um | 0.15 | 0.2 | 0.25 | 0.3 |
 |---|---|---|---|---|
@@ -40,13 +42,35 @@ The switch length (the subcircuit parameter lbit, 0.2 um) sets the balance, and 
 | bow over codes in use, ff, ps | 0.88 | 0.73 | 0.57 | 0.51 |
 | span at ff, ps | 528.5 | 527.6 | 526.6 | 525.3 |
 
-These are one run of the sweep at each corner, at commit 43bc034. A longer switch helps ff, whose codes in use reach far into the bend of the threshold stage, and hurts ss, whose codes in use are all low. 0.2 um gives the smallest worst case (0.84 ps at ss), and the earlier 0.3 um missed the 1.5 ps budget at ss.
+These are one run of the sweep at each corner, at commit 43bc034, with the ramp current at ten times iref. The sweep has not been repeated at eight times iref, where 0.2 um gives 0.26, 0.78 and 0.54 ps over the codes in use at tt, ss and ff (results below). A longer switch helps ff, whose codes in use reach far into the bend of the threshold stage, and hurts ss, whose codes in use are all low. 0.2 um gives the smallest worst case (0.84 ps at ss), and the earlier 0.3 um missed the 1.5 ps budget at ss.
 
 The five lower bits come out 0.7 to 2.2 % lighter than their share of the cells (0.24 ps at ss to 0.37 ps at ff for code 31, against bit 5's slope). The likely cause is that the grouped plates hardly move, so their switch junctions stay at zero bias, where the junction capacitance is largest. That leaves a small sawtooth every 32 codes, which the 31-step grid samples.
 
 ### Current and span
 
-The span scales as C · Vtrip / I with I = 10 vbg / R, that is as R · C / vbg. The MIM (a 1.6 um cell loses 20 % at ff through edge shrink) and the high_po resistor move the same way at a corner, so the span runs from 528 ps at ff to 1087 ps at ss (results below). A switched-capacitor current reference, which would make the span a capacitor ratio, is not built yet. The tt span is set to 768 ps so that at least 500 ps remains at ff and at the fast, hot, low-supply crossing.
+The span scales as C · Vtrip / I with I = 8 vbg / R, that is as R · C / vbg. The MIM (a 1.6 um cell loses 20 % at ff through edge shrink) and the high_po resistor move the same way at a corner, so the span runs from 654 ps at ff to 1352 ps at ss (results below). That ratio of about 2.1 does not depend on the current. The current is set by the power budget at ff, and the span at ff then lies 154 ps above its 500 ps limit.
+
+A switched-capacitor current reference would make the span a capacitor ratio, the same at every corner. It would not by itself cut the power at ff, because ff already has the shortest span and the reference would have to give about the same current there. Its gain is a tt and ss span close to the ff one, so a finer LSB and a steeper ramp at those corners. It is not built. It needs a clock (in, at 80 MHz), a reference voltage (vbg is not a DTC port, but vdd would do, because the trip point of the threshold stage scales with vdd) and an amplifier that servos the mirror gate to the switched capacitor's current, settling over many reference cycles.
+
+### Power
+
+Nearly all of the power is the ramp current. It runs all the time but charges the ramp only for the 0.5 to 2.3 ns between in rising and out firing, and for the rest of the period it flows through the dump switch or the hold switch, because the mirror must stay settled from one edge to the next. The iref diode's own current also comes from our vdd. A copy of the testbench with each group's pull-up devices on their own supply gave the split below at ff, one run each, at commit a1091b1 (ratio 10) and on the netlist of commit a2cd220 (ratio 8). The bit switch gates are driven by the kit buffers outside the block and are not counted.
+
+| Group | Devices | Ratio 10, uW | Ratio 8, uW |
+|---|---|---|---|
+| iref diode | xpref | 45.0 | 45.0 |
+| ramp mirror and current steering | xpsrc, xpfeed, xpdump | 439.2 | 354.1 |
+| plate clear and its latch | xpcl, xpcla, xpfo, xpfc | 17.8 | 21.7 |
+| threshold first stage | xp1 | 12.8 | 15.5 |
+| output stages | xp3, xp4 | 10.0 | 10.4 |
+| hold delay | xph1 to xph4 | 5.2 | 5.2 |
+| feed logic | xpfa, xpfb, xpfi | 3.6 | 3.5 |
+| second stage | xp2 | 1.4 | 1.4 |
+| total (power_uw) | | 534.8 | 456.8 |
+
+The first stage draws more at ratio 8 because the slower ramp keeps it longer in its crossing region.
+
+At ratio 10 the block drew 535 uW at ff against its 0.5 mW budget, because the current was sized for the 500 ps span at ff while code 1023 had to fire inside the 2 ns high time of in at ss. We first tried to keep every delay by shrinking the current and the bank together (ratio 8 with a 1.43 um or 1.45 um cell). The bit and clear switches and the off cells do not shrink with the MIM, so d0 at ss grew by 35 ps and code 1023 fired at 2.02 ns. Winning that back with a shorter hold delay, a faster plate clear or a two-inverter threshold stage raised the bow over the codes in use at ff to between 1.04 and 1.68 ps. Those were runs of the testbench on netlists that were not committed. We therefore kept the bank as it was, lowered only the current, and let the top codes at ss fire after in falls (section Capacitor bank).
 
 ## Testbench
 
@@ -76,29 +100,29 @@ rundeck.py prints the log and then cpu_s, the CPU time of the ngspice run.
 
 ## Results
 
-Every figure below comes from one run of `benches/dtc.sp` at commit df51cdb, one run a column. The tt, ss and ff columns are the corners of rundeck.py. The crossing was run with the ff models at 85 C and 1.71 V, from a header that rundeck.py's kit_header wrote with those arguments and passed in as SIGNOFF_HEADER.
+The tt, ss and ff columns come from one run each of the spur bench of commit a2cd220 under `signoff sim`, which prints every figure of `benches/dtc.sp`. The crossing column is one run of `benches/dtc.sp` at the same commit with the ff models at 85 C and 1.71 V, from a header that rundeck.py's kit_header wrote with those arguments and passed in as SIGNOFF_HEADER. The cpu_s row is the dtc deck's own CPU time in each run.
 
 | Figure | tt | ss | ff | ff, 85 C, 1.71 V |
 |---|---|---|---|---|
 | idtc_ua | 20.01 | 17.23 | 23.79 | 22.42 |
-| range_ps (at least 500) | 768.5 | 1087.5 | 527.6 | 527.0 |
-| lsb_ps | 0.7522 | 1.0658 | 0.5157 | 0.5159 |
-| d0_ps | 681.0 | 881.7 | 523.5 | 588.7 |
-| code 1023 delay, ps | 1449.5 | 1969.2 | 1051.2 | 1115.7 |
-| top_code_in_use | 547 | 386 | 798 | 798 |
-| bow_ps, codes in use (at most 1.5) | 0.44 | 0.84 | 0.73 | 0.87 |
-| bow_full_ps | 2.26 | 3.19 | 1.17 | 1.80 |
-| bit_ps_9 | 387.45 | 547.57 | 266.03 | 266.02 |
-| code 0 repeats, ps | 681.04 / 681.04 | 881.75 / 881.74 | 523.55 / 523.55 | 588.66 / 588.65 |
-| code 1023 repeats, ps | 1449.55 / 1449.55 | 1969.25 / 1969.25 | 1051.16 / 1051.16 | 1115.69 / 1115.69 |
-| power_uw (at most 500) | 428 | 349 | 535 | 467 |
-| cpu_s | 113 | 77 | 91 | 88 |
+| range_ps (at least 500) | 955.2 | 1352.1 | 654.3 | 654.7 |
+| lsb_ps | 0.9351 | 1.3248 | 0.6398 | 0.6409 |
+| d0_ps | 761.1 | 985.6 | 583.2 | 653.4 |
+| code 1023 delay, ps | 1716.3 | 2337.7 | 1237.4 | 1308.1 |
+| top_code_in_use | 440 | 311 | 643 | 642 |
+| bow_ps, codes in use (at most 1.5) | 0.26 | 0.78 | 0.54 | 0.55 |
+| bow_full_ps | 2.72 | 3.92 | 1.54 | 2.12 |
+| bit_ps_9 | 481.56 | 681.07 | 329.71 | 330.33 |
+| code 0 repeats, ps | 761.09 / 761.08 | 985.57 / 985.55 | 583.15 / 583.15 | 653.36 / 653.35 |
+| code 1023 repeats, ps | 1716.35 / 1716.35 | 2337.77 / 2337.77 | 1237.41 / 1237.41 | 1308.09 / 1308.09 |
+| power_uw (at most 500) | 365 | 298 | 457 | 400 |
+| cpu_s | 156 | 134 | 144 | 118 |
 
 These currents agree with the bias block's own testbench to within 0.02 uA, so the gain preset that the loop bench takes from lsb_ps belongs to the DTC as the loop runs it.
 
 ### Mismatch
 
-Under signoff each mismatch sample is one run of the testbench with mismatch switched on in the header. We mimicked that by setting MC_MM_SWITCH=1 and `.option seed=N` in the header that kit_header writes, passed in as SIGNOFF_HEADER. Each row is one run of `benches/dtc.sp`, at commit df51cdb for the first five rows and at 90c0f0c (the same netlist) for ff seeds 2 to 5.
+Under signoff each mismatch sample is one run of the testbench with mismatch switched on in the header. We mimicked that by setting MC_MM_SWITCH=1 and `.option seed=N` in the header that kit_header writes, passed in as SIGNOFF_HEADER. Each row is one run of `benches/dtc.sp` at ratio 10, at commit df51cdb for the first five rows and at 90c0f0c (the same netlist) for ff seeds 2 to 5. At ratio 8 only the first mismatch sample of the spur bench at tt has been run (commit a2cd220, under `signoff sim`): idtc_ua 20.13, range_ps 967.5, lsb_ps 0.9470, bow_ps 0.33, power_uw 362 and frac_spur_dbc -47.47.
 
 | Corner, seed | idtc_ua | range_ps | lsb_ps | bow_ps | power_uw |
 |---|---|---|---|---|---|
@@ -112,7 +136,7 @@ Under signoff each mismatch sample is one run of the testbench with mismatch swi
 | ff, 4 | 23.82 | 547.5 | 0.5351 | 0.92 | 522 |
 | ff, 5 | 23.77 | 528.9 | 0.5170 | 0.84 | 531 |
 
-Seed 1 shortens the span by 2.7 % at tt and at ff, about half of it through the bias current and half through the DTC's own two-unit mirror reference and the bank. At ff that leaves 512.7 ps, the shortest span of the five ff samples, and every ff sample keeps its bow under 1 ps. Only one seed was run at ss.
+At ratio 10, seed 1 shortened the span by 2.7 % at tt and at ff, about half of it through the bias current and half through the DTC's own two-unit mirror reference and the bank. At ff that left 512.7 ps, the shortest span of the five ff samples, and every ff sample kept its bow under 1 ps. Only one seed was run at ss.
 
 ## Spur bench
 
@@ -152,7 +176,15 @@ and works in build/dtc/tt.
 
 ### Spur results
 
-The rows below are one run each of the bench of commit dc19793 under `signoff sim`, with every deck on one CPU core that other work shared, so the CPU seconds vary by up to about 20 % between like runs. frac_spur_dbc now holds the offset loop's own tone and every channel, the integer ones included. The offset loop's tone is always the hop at 2480 MHz, at 156.25 kHz.
+At ratio 8 the bench of commit a2cd220 gave the rows below, one run each under `signoff sim` with every deck on core 3 (no mismatch samples). The coarser LSB costs 0.5 dB at ss against ratio 10, and tt and ff come out 0.2 and 0.1 dB better.
+
+| Corner | frac_spur_dbc | Channel, MHz | Band | LMS gain error | offset_tone_dbc | bleed_lsb_na_mid | range_ps | cpu_s |
+|---|---|---|---|---|---|---|---|---|
+| tt | -47.83 | 2479 | 6 | +0.3 % | -58.12 | 27.00 | 955.2 | 447 |
+| ss | -46.80 | 2401 | 7 | +0.3 % | -57.87 | 23.31 | 1352.1 | 567 |
+| ff | -46.42 | 2401 | 12 | -0.3 % | -58.28 | 31.48 | 654.3 | 601 |
+
+At ratio 10 the rows below are one run each of the bench of commit dc19793 under `signoff sim`, with every deck on one CPU core that other work shared, so the CPU seconds vary by up to about 20 % between like runs. frac_spur_dbc now holds the offset loop's own tone and every channel, the integer ones included. The offset loop's tone is always the hop at 2480 MHz, at 156.25 kHz.
 
 | Corner | frac_spur_dbc | Channel, MHz | Band | LMS gain error | offset_tone_dbc | bleed_lsb_na_mid | range_ps | cpu_s |
 |---|---|---|---|---|---|---|---|---|
@@ -202,8 +234,7 @@ The CPU time of a deck depends on what shares its core. In an earlier run of the
 
 ## Limits
 
-- At ss, code 1023 fires 1.97 ns after in rises, so the 2 ns minimum high time of in leaves 31 ps. Codes in use end at 386 there (1.29 ns). A shorter d0 or a switched-capacitor reference, which would cut the ss span to about the tt span, is the fix.
-- At ff the block draws 535 uW, above the 0.5 mW budget, because iref rises by 19 % there. The budget is met at tt (428 uW) and at the crossing (467 uW).
-- Random jitter has not been estimated. The budget is 0.3 ps rms, and the estimate needs .noise of the mirror, the ramp and the threshold stage at the ramp's bias points.
-- The ff span is 27.6 ps above its 500 ps limit, and the worst of five mismatch samples at ff (seed 1) took 14.9 ps of that.
+- At ss, codes above 765 fire after the 2 ns minimum high time of in (code 1023 at 2.34 ns), which the clear latch allows. Codes in use end at 311 there (1.40 ns), so the loop reaches them only if the LMS gain saturates.
+- At ff the block draws 457 uW against its 0.5 mW budget. At ratio 10 five mismatch samples at ff moved the power by -2.4 % to +2.2 %, which would give at most about 467 uW here. The samples have not been repeated at ratio 8.
+- Random jitter has not been estimated. The budget is 0.3 ps rms, and the estimate needs .noise of the mirror, the ramp and the threshold stage at the ramp's bias points. The ramp is 20 % slower than at ratio 10, which raises the threshold stage's share of the jitter by about as much.
 - The bow is a balance of two device effects and must be checked again on the extracted netlist once the DTC is drawn.
