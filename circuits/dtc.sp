@@ -4,7 +4,7 @@
 
 * ramp current, 8 x iref
 xpref iref iref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=1 m=2 mult=2 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ lvt at l = 1 stays saturated with 0.48 V across the mirror at ss
-xpsrc src iref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=1 m=16 mult=16 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ ratio 8, the most the 0.5 mW budget allows at ff
+xpsrc src iref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=1 m=16 mult=16 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ ratio 8 leaves margin under the 0.5 mW budget at ff
 
 * current steering
 * Both switches are regular pfets with the body at vdd, so at 160 uA they sit in saturation with
