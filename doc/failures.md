@@ -44,7 +44,7 @@ At ss and ff the transistor run stops on its held-control check: the logic's ban
 
 ## DTC runs from vbg/R, not a switched-capacitor reference
 
-The DTC's ramp current is ten times iref (200 uA at tt), so its span scales as R C / vbg: 764 ps at tt, 1079 ps at ss and 526 ps at ff (dtc bench). The span holds above 500 ps everywhere, but the spread costs power and timing. At ff the DTC draws 534 uW against 500 uW, and at ss code 1023 fires 1.96 ns after its input rises, inside the 2 ns that the input is high but with only the reset path as margin. The fix is a reference clocked by the DTC input whose mirror gate is sampled and held during the ramp, so that the span becomes a capacitor ratio. Open.
+The DTC's ramp current is ten times iref (200 uA at tt), so its span scales as R C / vbg: 764 ps at tt, 1079 ps at ss and 526 ps at ff (dtc bench). The span holds above 500 ps everywhere, but the spread costs power and timing. At ff the DTC draws 534 uW against 500 uW, and at ss code 1023 fires 1.96 ns after its input rises, inside the 2 ns that the input is high but with only the reset path as margin. The fix is a reference clocked by the DTC input whose mirror gate is sampled and held during the ramp, so that the span becomes a capacitor ratio. It would narrow the spread of the span over the corners (and allow a finer LSB and a steeper ramp at tt and ss), but it would not by itself cut the power at ff, which already has the shortest span; the power is mended in the entry below. Open.
 
 ## DTC bow balanced between two effects
 
@@ -214,3 +214,8 @@ The settling run starts at the 0.9 V preset, and the current-biased core locks a
 ## DTC sets the random jitter estimate at ss
 
 The first random jitter estimate (blocks bench at ss, commit c622470) gives 1.58 ps, of which the DTC gives 1.55 ps against its 0.8 ps allowance, with its in-band phase noise about 17 dB above the pump's. The slow noise of the ramp current (64 pA/√Hz at 1 MHz on 166 µA) turns into delay error over a ramp of about 2 ns. With the bias block's idtc replaced by a noiseless 16.6 µA source in a copy of the DTC noise deck (outside the bench) the ramp noise fell to 15 pA/√Hz, so most of it is idtc's own noise copied ten times by the DTC's mirror. A quieter idtc (the switched-capacitor reference the architecture prefers) or a shorter ramp would bring it down. The row is met, so this stays open on the pending list with the sources the estimate leaves out.
+
+## DTC power over budget at ff
+
+With a ramp current of ten times iref the DTC drew 535 uW at ff against 500 uW (dtc bench, a1091b1). A copy of the deck with each group of devices on its own supply put 484 uW in the ramp mirror and its diode: the ramp current runs the whole period and charges the ramp for only about 1 ns of it. The current was held up by ss, where code 1023 had to fire within the 2 ns that the DTC input is high, while the ss span is 2.1 times the ff span. Scaling the bank down with the current lengthened the delay at code 0 at ss, and winning that time back raised the ff bow to 1.04 to 1.68 ps. The DTC now runs at eight times iref with the bank unchanged, and its plate clear is a latch that rises once the input is low and the output has fired, so the top codes at ss may fire after the input falls (code 1023 at 2.34 ns). At a2cd220 the dtc bench gives 457 uW at ff, a span of 654 ps there and a bow of at most 0.78 ps over the codes in use at every corner. Closed.
+
