@@ -8,22 +8,23 @@ xflopup ref vdd resetb vss vss vdd vdd upstate sky130_fd_sc_hd__dfrtp_1
 xflopdn div vdd resetb vss vss vdd vdd dnstate sky130_fd_sc_hd__dfrtp_1
 
 * reset
-* The drive pulses end on resetb itself (gated below), so this path alone sets
-* the pulse width, about 220 ps. The flops clear 160 ps after resetb falls and
-* resetb then stays low for the and2 and buffer delay, 350 ps in all. A plain
-* NAND into RESET_B lets go after 200 ps, before the flop masters have
-* cleared, and the up flop comes back for a second pulse.
-* and2 pairs with swapped pins keep the upstate and dnstate loads equal
-xbothup upstate dnstate vss vss vdd vdd both sky130_fd_sc_hd__and2_1
-xbothdn dnstate upstate vss vss vdd vdd both sky130_fd_sc_hd__and2_1
-* buf_1: 60 ps, brings the pulse into 150 to 250 ps
-xresetdelay both vss vss vdd vdd bothlate sky130_fd_sc_hd__buf_1
-* nor2_2 in place of an inv_2: drives two RESET_B pins and both gates, and hold
-* keeps both flops cleared and both gated states off, so the pump stays on dump.
-* Its pull-down from bothlate is the inv_2's, so the pulse ends within 3 ps of before.
-* bothlate sits on the stack's output side and hold on its supply side, so in
-* lock the inner stack node stays charged and the release edge is not slowed.
-xresetdrv hold bothlate vss vss vdd vdd resetb sky130_fd_sc_hd__nor2_2
+* The pulse ends one inversion after resetb falls, because the states are
+* gated with resetb below. Kit gates alone made it 297 ps at ss and 182 ps at
+* ff, as every stage follows the NMOS corner. Here most of the pulse is the
+* rise of bothlate through a single core PFET of 1 um by 0.15 um, whose
+* drive moves least over the corners (ss/tt 1.15, ff/tt 1.0). The fall of
+* bothlate through the 0.42 um NMOS keeps resetb low for 280 to 520 ps, so
+* the flop masters have cleared before it lets go.
+* a21oi pair with swapped pins keeps the upstate and dnstate loads equal, and
+* hold clears both flops and both gated states, so the pump stays on dump
+xresetup upstate dnstate hold vss vss vdd vdd bothb sky130_fd_sc_hd__a21oi_1
+xresetdn dnstate upstate hold vss vss vdd vdd bothb sky130_fd_sc_hd__a21oi_1
+xdelayp bothlate bothb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdelayn bothlate bothb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* gate capacitor, 0.75 by 0.75 um: sets the pulse near 190 ps at tt
+xdelaycap vss bothlate vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.75 ad=0.22 as=0.22 pd=2.08 ps=2.08
+* inv_4: sharp resetb into two RESET_B pins and both gates
+xresetdrv bothlate vss vss vdd vdd resetb sky130_fd_sc_hd__inv_4
 
 * gated states and complement pairs
 * nand2_2 and inv_2: 40 ps edges into the pass gates and drivers
