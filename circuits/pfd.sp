@@ -21,8 +21,8 @@ xresetup upstate dnstate hold vss vss vdd vdd bothb sky130_fd_sc_hd__a21oi_1
 xresetdn dnstate upstate hold vss vss vdd vdd bothb sky130_fd_sc_hd__a21oi_1
 xdelayp bothlate bothb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xdelayn bothlate bothb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* gate capacitor, 0.75 by 0.75 um: sets the pulse near 190 ps at tt
-xdelaycap vss bothlate vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.75 ad=0.22 as=0.22 pd=2.08 ps=2.08
+* gate capacitor, 0.8 by 0.8 um: centres the pulse between its limits at ss and ff
+xdelaycap vss bothlate vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.8 ad=0.23 as=0.23 pd=2.18 ps=2.18
 * inv_4: sharp resetb into two RESET_B pins and both gates
 xresetdrv bothlate vss vss vdd vdd resetb sky130_fd_sc_hd__inv_4
 
