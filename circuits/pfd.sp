@@ -13,7 +13,7 @@ xflopdn div vdd resetb vss vss vdd vdd dnstate sky130_fd_sc_hd__dfrtp_1
 * ff, as every stage follows the NMOS corner. Here most of the pulse is the
 * rise of bothlate through a single core PFET of 1 um by 0.15 um, whose
 * drive moves least over the corners (ss/tt 1.15, ff/tt 1.0). The fall of
-* bothlate through the 0.42 um NMOS keeps resetb low for 280 to 520 ps, so
+* bothlate through the 0.42 um NMOS keeps resetb low for 290 to 530 ps, so
 * the flop masters have cleared before it lets go.
 * a21oi pair with swapped pins keeps the upstate and dnstate loads equal, and
 * hold clears both flops and both gated states, so the pump stays on dump

@@ -1,6 +1,6 @@
 # PFD
 
-The PFD is the usual tri-state detector built from two kit flip-flops (sky130_fd_sc_hd__dfrtp_1) with D tied high. The reference clocks the up flop and the divider clocks the down flop. Once both are set, an AND of the two states, delayed by a buffer, pulls the shared RESET_B low. Next to it sits a symmetric arbiter that reports which of the two states rose first, for the LMS and offset loops in the logic. While the logic's pre is high the detector is held in reset, so the pump stays quiet during the preset, the band search and FAILED.
+The PFD is the usual tri-state detector built from two kit flip-flops (sky130_fd_sc_hd__dfrtp_1) with D tied high. The reference clocks the up flop and the divider clocks the down flop. Once both are set, a delay stage pulls the shared RESET_B low about 190 ps later. Next to it sits a symmetric arbiter that reports which of the two states rose first, for the LMS and offset loops in the logic. While the logic's pre is high the detector is held in reset, so the pump stays quiet during the preset, the band search and FAILED.
 
 ## Ports
 
@@ -20,17 +20,28 @@ The pump's up current flows to out while upb is low, and its down current while 
 
 ### Reset
 
-The reset is an and2 of the two states, a buf_1 and an inv_2 into RESET_B. The flops themselves are too slow to define the pulse, because RESET_B to Q takes about 160 ps. So the states are gated with resetb (a nand2 per side) before the drivers, and the pulse ends one gate after resetb falls. At tt the time both gated states are high is 219 ps. The flops clear afterwards and resetb stays low for another and2 plus buffer delay, 350 ps in all.
+The flops are too slow to define the pulse themselves, because RESET_B to Q takes about 160 ps. So the states are gated with resetb (a nand2 per side) before the drivers, and the pulse ends one gate after resetb falls. The time from the later state's rise to the fall of resetb therefore sets the pulse width, and that path is built to move as little as possible over the corners.
 
-We first tried a plain NAND into RESET_B with no delay. It released RESET_B after about 200 ps, after the flop's slave had flipped but before its master had, and the up flop came back for a second pulse in the same cycle. The extra hold on RESET_B is what fixes that, and gating the outputs is what keeps the pulse short in spite of it.
+The path has four parts:
 
-The and2 cells sit in a pair with swapped pins so that upstate and dnstate see the same load. The arbiter depends on that.
+| Stage | Cell or device | Role |
+|---|---|---|
+| bothb | two a21oi_1, A pins swapped, outputs tied | falls when both states are high or hold is high |
+| bothlate | core PFET 1/0.15 um up, core NFET 0.42/0.15 um down | the delay, a slow rise into 0.8 by 0.8 um of NFET gate capacitance |
+| resetb | inv_4 | sharp edge into both RESET_B pins and both gating nand2 |
+| upinv, dninv | nand2_2 (unchanged) | gated states, end one gate after resetb |
+
+The first cut used an and2, a buf_1 and an inverter, and every one of those stages follows the NMOS corner. The pulse came out at 222, 297 and 182 ps at tt, ss and ff, a spread of 1.63 from ss to ff against the 1.67 the 150 to 250 ps window allows. We looked for an element that spreads less and found it in the core PFET at minimum length. Charging a gate load through a pfet_01v8 of 1 um by 0.15 um takes 1.15 times as long at ss as at tt and about the same at ff (-40 °C, 1.89 V), whereas a minimum NFET takes 1.31 and 0.77 times as long. The kit's own PFET (hvt) spreads by 1.21 and 0.96, and longer devices of any kind spread more, up to 2.1 from ss to ff for an NFET of 2 um length. An RC of poly resistor and MIM is no better, because the ss corner raises both R (+15 %) and C (+11.5 %) and the kit's xhigh_po resistor shows no temperature coefficient in ngspice. So the rise of bothlate carries about 85 ps of the pulse, and the gate stages around it are kept few and fast. The pulse now spreads by 1.40 from ss to ff, which leaves room on both sides.
+
+The delay stage's NFET is a minimum device, so bothlate also falls slowly once a flop has cleared. resetb then stays low for 290 ps at ff and 530 ps at ss at zero skew, while the flop outputs clear 120 and 220 ps after it falls, so the masters have cleared well before the release. We first tried a plain NAND into RESET_B with no delay. It released RESET_B after about 200 ps, after the flop's slave had flipped but before its master had, and the up flop came back for a second pulse in the same cycle. With the divider 1 ns early, 1 ns late and 100 ps early, the deck of the PFD alone (see Results) shows exactly one pulse a cycle on each side at every corner.
+
+The a21oi cells sit in a pair with swapped A pins so that upstate and dnstate see the same load. The arbiter depends on that.
 
 ### Hold
 
 The loop filter's preset closes a 90 kΩ/90 kΩ divider onto vtune, which is a 45 kΩ source at vdd/2. Left running at a frequency error, the detector would drive the pump at about Icp/2 (130 µA) on average, several volts' worth against that source, so vtune would rail and every band-search trial would count the band at a rail. So hold takes RESET_B over while pre is high.
 
-The inverter that drives resetb is a nor2_2 of bothlate and hold, in place of the inv_2 of the first cut. Its pull-down from bothlate is the inv_2's, so the edge that ends each pulse is unchanged. bothlate sits on the output side of the PMOS stack and hold on the supply side, which keeps the inner stack node charged in lock, so the release of resetb is not slowed either. Because resetb is shared, both flops, both gated states and both driver chains are held the same way, and the UP and DN paths stay symmetric. While hold is high both gated states are off, so every pump switch rests on dump, and the arbiter's latch keeps its last sign because neither state rises.
+hold enters the reset at the a21oi's B1 pin, so a high hold pulls bothb low and resetb low exactly as a pair of set states does. Because resetb is shared, both flops, both gated states and both driver chains are held the same way, and the UP and DN paths stay symmetric. While hold is high both gated states are off, so every pump switch rests on dump, and the arbiter's latch keeps its last sign because neither state rises.
 
 The logic moves pre on the falling reference edge, so resetb is released about 6 ns before the next reference edge. Both flops are clear at that point. Each side's first pulse after the release then starts at its own input edge with the same delay as in later cycles (search-hold bench, below), so the release adds no pulse of its own. A divider edge that lands right on the release may or may not be taken. That only shifts the detector's first view of the divider by one period, as any start at an unknown phase does.
 
@@ -56,17 +67,19 @@ The latch changes only when the first edge of the next cycle arrives, so sign is
 
 ## Results
 
-The PFD is measured together with the pump in `benches/pump.sp` (see the pump page for the bench), with hold tied to the bench's low pre. The figures below come from the pump bench under `signoff sim` on the schematics without mismatch, for the detector with the hold (commit baca84d) and, in brackets, for the first cut without it (commit 66c177d).
+The PFD is measured together with the pump in `benches/pump.sp` (see the pump page for the bench), with hold tied to the bench's low pre. The figures below come from the pump bench under `signoff sim`, one corner at a time, on the schematics without mismatch, for the delay stage (commit a74d3bd) and, in brackets, for the and2 and buf_1 reset before it (commit a1091b1).
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| reset_pulse_ps | 221.6 (219.7) | 296.9 (294.2) | 182.1 (180.9) | 150 to 250 |
+| reset_pulse_ps | 188.3 (221.6) | 232.7 (296.9) | 166.0 (182.1) | 150 to 250 |
 | arbiter_offset_ps | -0.16 (-0.16) | -0.16 (-0.16) | -0.16 (-0.16) | |
-| pfd_power_mw | 0.053 (0.052) | 0.047 (0.047) | 0.058 (0.058) | 0.2 |
-| ref_spur_dbc | -80.90 (-81.45) | -75.42 (-75.90) | -75.98 (-73.19) | at most -42 |
-| bleed_code | 15 (16) | 11 (11) | 18 (18) | |
+| pfd_power_mw | 0.053 (0.053) | 0.047 (0.047) | 0.060 (0.058) | 0.2 |
+| ref_spur_dbc | -82.93 (-80.90) | -74.00 (-75.42) | -82.93 (-75.98) | at most -42 |
+| bleed_code | 15 (15) | 9 (11) | 18 (18) | |
 
-reset_pulse_ps is the time both gated states (upinv and dninv low) overlap at zero skew. The nor2_2 lengthens it by 1.2 to 2.8 ps, from the extra drain and overlap capacitance on resetb. That also raises the zero-skew charge by 0.03 fC, which at tt is just enough to move the bleed code that the offset loop settles on from 16 to 15, and the spur moves with the lock state (by 0.5 dB at tt and ss and 2.8 dB the other way at ff). Note that the pulse at ss is over 250 ps with and without the hold. arbiter_offset_ps is the skew (divider edge minus reference edge) at which sign flips, from an eight-step bisection of ±10 ps, so it is resolved to 0.08 ps. The figures are schematic simulations without mismatch. With mismatch the offset will be set by the flops and the mutex, and the offset loop in the logic cancels it.
+reset_pulse_ps is the time both gated states (upinv and dninv low) overlap at zero skew. It now sits 16 ps inside the window at ff and 17 ps at ss. The pulse also covers the pump's dead zone, so it is not taken any shorter than that. The shorter pulse moves the zero-skew charge by up to 0.6 fC at ss (see the pump page), so the bleed code at ss moves from 11 to 9 and the spur moves with the lock state. arbiter_offset_ps is the skew (divider edge minus reference edge) at which sign flips, from an eight-step bisection of ±10 ps, so it is resolved to 0.08 ps. With mismatch the offset will be set by the flops and the mutex, and the offset loop in the logic cancels it.
+
+The corner spread of each stage was found with a deck of the PFD alone (not kept in the project), loaded by 40 fF on up and upb and 25 fF on dn and dnb, at zero skew. At tt the rise of bothlate takes about 83 ps, the inv_4 43 ps and the nand2_2 69 ps, and the inv_4 is the stage that spreads most (1.4 at ss, 0.65 at ff) because its input ramps slowly.
 
 ### Search-hold testbench
 
@@ -74,13 +87,13 @@ reset_pulse_ps is the time both gated states (upinv and dninv low) overlap at ze
 
 After the window pre falls 0.7 ns after a falling reference edge, as the logic drops it. The bench then prints the higher of the two flop outputs at the release (release_state_v) and the delay from each side's first input edge after the release to its flop's set. A flop left set would read near vdd, and a flop set by the release itself would lead its edge by about 5 ns. At the bench's 500 ps step these delays are good to about 100 ps, so they show a clean start but not the clock-to-Q time.
 
-| Figure (commit deed7a0, signoff sim) | tt | ss | ff |
+| Figure (signoff sim, commit a74d3bd, in brackets a1091b1) | tt | ss | ff |
 |---|---|---|---|
-| vtune_move_mv | 0.0014 | 0.0010 | 0.0027 |
+| vtune_move_mv | 0.0014 (0.0014) | 0.0010 (0.0010) | 0.0025 (0.0027) |
 | preset vtune (V) | 0.9038 | 0.8597 | 0.9480 |
-| release_state_v (V) | -0.0004 | -0.0000 | -0.0001 |
-| first up / dn set after the release (ps) | 217 / 228 | 341 / 338 | 194 / 124 |
-| CPU (s) | 64 | 69 | 91 |
+| release_state_v (V) | -0.0028 (-0.0004) | -0.0008 (-0.0000) | -0.0009 (-0.0001) |
+| first up / dn set after the release (ps) | 238 / 240 (217 / 228) | 357 / 355 (341 / 338) | 123 / 113 (194 / 124) |
+| CPU (s) | 70 | 65 | 81 |
 
 An earlier version of the bench with 200 ps source edges, whose breakpoints force finer steps (commit 1ace0ad), read the gated states instead. There the first pulses after the release started 222 to 450 ps after their input edges and matched those of the third cycle within 16 ps at every corner, at 69 to 129 CPU-seconds a corner. The 500 ps edges cut the Newton iterations at ff by a third.
 

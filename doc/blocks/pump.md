@@ -70,7 +70,7 @@ Under signoff the command is `python3 -m benches.pump_spur --signoff`, which tak
 
 ## Results
 
-Every figure below comes from one run of the schematic on commit cb7d7a7. The lock bench and the sweeps ran at each corner, the sweeps with the bias block replaced by an ideal 20 uA, and the mismatch samples at tt. Icp in the lock bench follows the bias block's vbg/R (224 uA at ss, 309 uA at ff), and the bleed LSB follows it.
+The lock bench figures come from `signoff sim` on the schematics of commit a74d3bd, one corner at a time, which carries the PFD's reset delay of the PFD page. The sweeps and the mismatch samples come from one run of commit cb7d7a7. The lock bench and the sweeps ran at each corner, the sweeps with the bias block replaced by an ideal 20 uA, and the mismatch samples at tt. Icp in the lock bench follows the bias block's vbg/R (224 uA at ss, 309 uA at ff), and the bleed LSB follows it.
 
 Lock bench, `python3 -m benches.pump_spur --corner C`:
 
@@ -78,21 +78,21 @@ Lock bench, `python3 -m benches.pump_spur --corner C`:
 |---|---|---|---|
 | icp_ua | 260.1 | 224.1 | 309.3 |
 | arbiter_offset_ps | -0.16 | -0.16 | -0.16 |
-| reset_pulse_ps | 220 | 294 | 183 |
-| charge_fc_lo / mid / hi | -1.99 / 0.20 / 1.09 | -1.06 / 1.39 / 1.42 | -3.31 / -0.66 / 1.23 |
-| bleed_reach_up_fc / down_fc (0.9 V) | 5.06 / 5.40 | 4.37 / 4.66 | 5.91 / 6.30 |
+| reset_pulse_ps | 188 | 233 | 166 |
+| charge_fc_lo / mid / hi | -1.58 / 0.34 / 1.34 | -0.28 / 2.05 / 2.29 | -3.31 / -0.84 / 0.90 |
+| bleed_reach_up_fc / down_fc (0.9 V) | 5.06 / 5.40 | 4.37 / 4.66 | 5.90 / 6.30 |
 | bleed_lsb_na_mid | 27.0 | 23.3 | 31.5 |
-| bleed_margin_fc | 3.08 | 3.20 | 2.60 |
-| bleed_margin_lock_fc | 3.04 | 3.23 | 2.56 |
-| bleed_code | 16 | 11 | 18 |
-| lock_skew_ps | -0.77 | 0.29 | -0.42 |
-| vtune_80mhz_uv | 147 | 267 | 182 |
-| ref_spur_dbc | -81.5 | -76.3 | -79.6 |
+| bleed_margin_fc | 3.49 | 2.32 | 2.60 |
+| bleed_margin_lock_fc | 3.45 | 2.36 | 2.56 |
+| bleed_code | 15 | 9 | 18 |
+| lock_skew_ps | -0.02 | -0.07 | 0.18 |
+| vtune_80mhz_uv | 124 | 347 | 124 |
+| ref_spur_dbc | -82.9 | -74.0 | -82.9 |
 | pump_power_mw | 0.528 | 0.431 | 0.659 |
-| pfd_power_mw | 0.052 | 0.047 | 0.058 |
-| cpu_s | 63 | 58 | 61 |
+| pfd_power_mw | 0.053 | 0.047 | 0.060 |
+| cpu_s | 126 | 110 | 133 |
 
-The arbiter offset is the bisection's last interval (-0.31 to 0 ps) at every corner, as the nominal PFD is symmetric. reset_pulse_ps is the time that both gated states of the PFD (upinv and dninv low) overlap at zero skew with out at 0.9 V. The LSB is 1.30 ps of equivalent time error at tt and ss and 1.27 ps at ff, because it scales with Icp.
+The arbiter offset is the bisection's last interval (-0.31 to 0 ps) at every corner, as the nominal PFD is symmetric. reset_pulse_ps is the time that both gated states of the PFD (upinv and dninv low) overlap at zero skew with out at 0.9 V. The LSB is 1.30 ps of equivalent time error at tt and ss and 1.27 ps at ff, because it scales with Icp. With the reset of commit a1091b1 (222, 297 and 182 ps) the zero-skew charge at 0.9 V was 0.23, 1.47 and -0.71 fC and bleed_margin_fc 3.09, 3.18 and 2.63 fC. At ss the pulse is 64 ps shorter and the charge rose by 0.6 to 0.9 fC at the three levels, so during the overlap the sink on out carries about 10 uA (4 %) more than the source there. That was read from the two runs, not traced further. The margin at ss fell to 2.32 fC.
 
 Sweeps, `sweeps/pump_static.sp` and `sweeps/pump_dump.sp` through `benches/rundeck.py`:
 
@@ -131,6 +131,5 @@ Every sample locks with the bleed inside its range, and the worst spur is -69.6 
 - The bleed covers the zero-skew charge with 2.6 fC to spare at every corner, but not in one of the eight samples. The arbiter offset of the PFD spreads from -7.7 to +17.3 ps over the samples, and the zero-skew charge carries the same skew.
 - The lock is placed at 0.9 V only. The ends of the tuning range are covered by the zero-skew charge and the reach at 0.4 V and vdd - 0.4 V, not by a lock run.
 - The spur uses 92 MHz/V at every corner rather than the corner's own gain, and vtune is loaded by a MIM of the smallest varactor load rather than by the varactors.
-- The PFD's reset pulse is 294 ps at ss against 150 to 250 ps.
-- The pump draws 0.66 mW at ff with the bias block's 23.8 uA of icp. The budget of 0.6 mW is set at tt, where it draws 0.53 mW.
+- The pump draws 0.659 mW at ff against 0.6 mW (0.528 mW at tt, where the architecture sets the budget). At ff the pump's supply carries 349 uA: the steered current of 309 uA, which flows all the time, the bias block's icp of 23.8 uA through the reference diode, 12.4 uA in the matching amplifier and its bias, and 2.3 uA in the bleed (operating point at ff with out at 0.9 V, commit a1091b1). Icp and the reference alone draw 0.629 mW at 1.89 V, so no saving in the amplifier or the bleed brings the pump to 0.6 mW. That needs Icp at ff under about 290 uA, 1.12 times its tt value, while vbg/R gives 1.19 times to keep Icp·R2 constant.
 - The crossings of the corners were not run.
