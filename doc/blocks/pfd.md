@@ -41,7 +41,7 @@ The a21oi cells sit in a pair with swapped A pins so that upstate and dnstate se
 
 The loop filter's preset closes a 90 kΩ/90 kΩ divider onto vtune, which is a 45 kΩ source at vdd/2. Left running at a frequency error, the detector would drive the pump at about Icp/2 (130 µA) on average, several volts' worth against that source, so vtune would rail and every band-search trial would count the band at a rail. So hold takes RESET_B over while pre is high.
 
-hold enters the reset at the a21oi's B1 pin, so a high hold pulls bothb low and resetb low exactly as a pair of set states does. Because resetb is shared, both flops, both gated states and both driver chains are held the same way, and the UP and DN paths stay symmetric. While hold is high both gated states are off, so every pump switch rests on dump, and the arbiter's latch keeps its last sign because neither state rises.
+The hold input enters the reset at the a21oi's B1 pin, so a high hold pulls bothb and resetb low as a pair of set states does. Because resetb is shared, both flops, both gated states and both driver chains are held the same way, and the UP and DN paths stay symmetric. While hold is high both gated states are off, so every pump switch rests on dump, and the arbiter's latch keeps its last sign because neither state rises.
 
 The logic moves pre on the falling reference edge, so resetb is released about 6 ns before the next reference edge. Both flops are clear at that point. Each side's first pulse after the release then starts at its own input edge with the same delay as in later cycles (search-hold bench, below), so the release adds no pulse of its own. A divider edge that lands right on the release may or may not be taken. That only shifts the detector's first view of the divider by one period, as any start at an unknown phase does.
 
