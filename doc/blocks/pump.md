@@ -126,6 +126,17 @@ Mismatch samples, the lock bench and the static sweep at tt with MC_MM_SWITCH = 
 
 Every sample locks with the bleed inside its range, and the worst spur is -69.6 dBc against the -42 dBc of the specification. The zero-skew charge is out of reach in sample 1 (by 0.92 fC at 0.9 V). 4.0 fC of it there matches that sample's arbiter offset of 15.8 ps, a skew of the PFD's own up and down paths, which the arbiter sees as well. At the arbiter offset the charge left for the bleed is within reach in every sample, with 0.52 fC to spare at the least (sample 6, out 0.4 V).
 
+The eight samples were run again at tt under `signoff sim` (`--samples 8`) on commit a1091b1 and on the circuit of commit a74d3bd. The PFD's new devices change the order of the mismatch draws, so sample n is a different chip in the two runs and only the sets can be compared.
+
+| Figure over the eight samples | a1091b1 | a74d3bd |
+|---|---|---|
+| reset_pulse_ps | 215.4 to 230.0 | 173.5 to 188.4 |
+| ref_spur_dbc, worst | -65.5 | -64.0 |
+| bleed_margin_fc below zero | 3 samples, least -1.87 | 3 samples, least -4.16 |
+| bleed_margin_lock_fc below zero | 1 sample, -0.54 | 1 sample, -4.80 |
+
+In the worst sample of the second set (sample 4, arbiter offset -4.5 ps) the zero-skew charge is -8.5 fC at 0.4 V, beyond the bleed's reach even at the arbiter offset. Whether the PFD change adds to that or the draw alone does was not found.
+
 ## Limits of this cut
 
 - The bleed covers the zero-skew charge with 2.6 fC to spare at every corner, but not in one of the eight samples. The arbiter offset of the PFD spreads from -7.7 to +17.3 ps over the samples, and the zero-skew charge carries the same skew.
