@@ -130,7 +130,7 @@ The eight samples were run again at tt under `signoff sim` (`--samples 8`) on co
 
 | Figure over the eight samples | a1091b1 | a74d3bd |
 |---|---|---|
-| reset_pulse_ps | 215.4 to 230.0 | 173.5 to 188.4 |
+| reset_pulse_ps | 215.4 to 229.9 | 173.5 to 188.4 |
 | ref_spur_dbc, worst | -65.5 | -64.0 |
 | bleed_margin_fc below zero | 3 samples, least -1.87 | 3 samples, least -4.16 |
 | bleed_margin_lock_fc below zero | 1 sample, -0.54 | 1 sample, -4.80 |
