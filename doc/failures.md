@@ -219,3 +219,7 @@ The first random jitter estimate (blocks bench at ss, commit c622470) gives 1.58
 
 With a ramp current of ten times iref the DTC drew 535 uW at ff against 500 uW (dtc bench, a1091b1). A copy of the deck with each group of devices on its own supply put 484 uW in the ramp mirror and its diode: the ramp current runs the whole period and charges the ramp for only about 1 ns of it. The current was held up by ss, where code 1023 had to fire within the 2 ns that the DTC input is high, while the ss span is 2.1 times the ff span. Scaling the bank down with the current lengthened the delay at code 0 at ss, and winning that time back raised the ff bow to 1.04 to 1.68 ps. The DTC now runs at eight times iref with the bank unchanged, and its plate clear is a latch that rises once the input is low and the output has fired, so the top codes at ss may fire after the input falls (code 1023 at 2.34 ns). At a2cd220 the dtc bench gives 457 uW at ff, a span of 654 ps there and a bow of at most 0.78 ps over the codes in use at every corner. Closed.
 
+## PFD reset pulse over its window at ss
+
+The reset pulse was 296.9 ps at ss against 150 to 250 ps (pump bench, a1091b1), with 221.6 ps at tt and 182.1 ps at ff. Every stage of the reset path (and2, buf_1, nor2_2 and the gating nand2) follows the NMOS corner, and kit logic spreads by 1.63 from ss to ff against the 1.67 that the window allows. Most of the pulse is now the rise of one core pfet_01v8 of 1 by 0.15 um into 0.8 by 0.8 um of NFET gate capacitance, behind an a21oi pair that also takes the hold and ahead of an inv_4; that device's delay spreads by 1.15 at ss and 1.0 at ff. A poly resistor into a MIM capacitor was not taken, because at ss the kit raises both. The pulse is 188.3, 232.7 and 166.0 ps at tt, ss and ff (a74d3bd), with the spur, the bleed's reach and the search hold kept. The pump's 0.6 mW at ff stays open (pending list).
+
