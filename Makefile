@@ -10,7 +10,7 @@ RTL := $(wildcard rtl/*.sv rtl/cosim/*.sv rtl/cosim/*.cpp)
 
 export TMPDIR := /tmp
 
-.PHONY: all venv cosim tables loop loop-full blocks model budget logic test pytest signoff clean
+.PHONY: all venv cosim tables loop loop-full blocks model budget logic flow test pytest signoff clean
 
 all: venv cosim
 
@@ -51,6 +51,10 @@ budget: all
 # cocotb cases around the reference-cycle plant and the reset test
 logic: all
 	$(PYTHON) -m benches.logic.run
+
+# the kit's stock OpenROAD flow on the logic, slack at slow and fast, power at typical
+flow: all
+	$(PYTHON) -m benches.flow
 
 pytest: all
 	$(PYTHON) -m pytest -q tests
