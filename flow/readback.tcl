@@ -21,9 +21,12 @@ foreach corner {slow fast} {
 }
 
 # activity
-# Every input toggles in half the cycles, the rate of the PFD's sign in the
-# logic bench's offset cases, and the registers carry it on.
-set_power_activity -input -activity 0.5
+# Every net switches in a tenth of the cycles. The host's pins and the presets
+# are steady while the loop tracks, and the PFD's sign changes in half the
+# cycles, as the logic bench's offset cases find it balanced.
+set_power_activity -global -activity 0.1
+set_power_activity -input -activity 0.0
+set_power_activity -input_ports [get_ports sign] -activity 0.5
 array set keys {-corner typical}
 lassign [sta::design_power [sta::parse_scene keys]] internal switching leakage total
 puts [format "power_mw = %.4f" [expr {$total * 1e3}]]
