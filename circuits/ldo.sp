@@ -20,8 +20,19 @@ xboost_on boost_a en boost_b vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2
 xboost_kick boost_tail kick boost_a vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xboost_tap vdd tap boost_tail vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58   $ wide lvt so the pair still steers 40 uA at vbg 0.588 V
 xboost_ref gate vbg boost_tail vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xkick_p kick vreg vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ strong pull-up, weak pull-down: trips at vreg 1.06 to 1.09 V
-xkick_n kick vreg vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* start-up detector, 0.6 vreg against vbg
+* The detector compares the 0.6 vreg tap with vbg, so its trip does not move with vdd. An inverter
+* on vreg against vdd came back on at 85 C once vdd - vreg passed a pfet threshold.
+xdet_tail det_sw ib vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42   $ about 0.5 uA, the detector's only standing current
+xdet_on det_tail en det_sw vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdet_tap det_mirror mid_1 det_tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ lvt in weak inversion, as the amplifier pair, for vbg 0.588 V at -40 C
+xdet_ref ready vbg det_tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 m=4 mult=4 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ 4 units against 1 move the trip above vbg, to vreg about 1.1 V
+xdet_load_d det_mirror det_mirror vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdet_load_o ready det_mirror vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xready_off ready en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42   $ holds ready high while disabled, so the inverter draws nothing
+xkick_p kick ready vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xkick_n kick ready vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * start-up pull-down, fast, until the pass device conducts
 xrep live gate vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 m=8 mult=8 ad=1.45 as=1.45 pd=10.58 ps=10.58   $ 1/75 of the pass device, trips at 94 uA of pass current
@@ -35,7 +46,7 @@ xfast_on fast_a en vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd
 xpass vreg gate vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 m=600 mult=600 ad=1.45 as=1.45 pd=10.58 ps=10.58   $ 3000/1: 4 mA at vsg 1.15 V, vdsat 0.22 V, gds 0.3 mS at ss 85 C
 xoff gate en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* feedback divider, tap at 0.7 vreg for the start-up pair
+* feedback divider, taps at 0.7 and 0.6 vreg for the start-up pair and its detector
 xr_top1 vreg top_1 vss sky130_fd_pr__res_high_po_0p35 l=10   $ ten 10.9 k units, 11 uA at tt
 xr_top2 top_1 top_2 vss sky130_fd_pr__res_high_po_0p35 l=10
 xr_top3 top_2 tap vss sky130_fd_pr__res_high_po_0p35 l=10
