@@ -17,14 +17,27 @@ The gate node is the dominant pole of the loop. We put it there because the outp
 
 ## Operation
 
-With en high, the ib diode (eight units) sets a bias unit of 1.25 uA. One unit feeds the amplifier tail and one feeds the start-up detector, and the rest of the standing current is the divider (11 uA at tt). The amplifier's input pair is wide lvt devices in weak inversion, because vbg is only 0.588 V at ss and the tail still needs about 0.1 V at -40 C.
+With en high, the ib diode (eight units) sets a bias unit of 1.25 uA. One unit feeds the amplifier tail, one feeds the fast start-up path and about 0.5 uA feeds the start-up detector. The rest of the standing current is the divider (11 uA at tt). The amplifier's input pair is wide lvt devices in weak inversion, because vbg is only 0.588 V at ss and the tail still needs about 0.1 V at -40 C.
 
 Start-up needs help, because a 1.25 uA amplifier would take tens of microseconds to pull the 80 pF gate from vdd down to the pass threshold. Two pull-downs act on the gate after en rises:
 
 - A fast NMOS pulls the gate until a replica PMOS (1/75 of the pass device) carries more than one bias unit, which is about 94 uA of pass current. This removes the dead time in about 0.15 us.
-- A differential pair steers 40 uA from the gate while a divider tap at 0.7 vreg is below vbg, so it fades out as vreg passes about 0.85 V. Its tail is cut by an inverter on vreg once vreg is above about 1.07 V, so it draws nothing in regulation.
+- A differential pair steers 40 uA from the gate while a divider tap at 0.7 vreg is below vbg, so it fades out as vreg passes about 0.85 V. Its tail is cut once the start-up detector sees vreg above about 1.1 V, so it draws nothing in regulation.
 
 The amplifier then settles the remainder on its own, which sets the start-up time (see the open points). Neither helper overshoots vreg at any corner.
+
+The start-up detector is a small comparator of the 0.6 vreg divider tap against vbg, followed by an inverter (kick) that switches the boost pair's tail. Its reference side has four units against one, which moves the trip to about 70 mV above vbg at 85 C (vreg 1.09 V at ss and at ff with vbg 0.588 V, 1.13 V at ff with vbg 0.612 V, from a DC sweep of vdd at 85 C on b41fba3). In regulation the tap then sits 45 to 50 mV above the trip, and more when cold, so the boost stays off at any supply. A load step that pulls vreg more than about 6 % low brings it back. While en is low a PMOS holds the comparator output high, so the inverter draws nothing.
+
+An earlier detector was an inverter with its gate on vreg against vdd. At 85 C and above about 1.64 to 1.80 V of vdd, vdd - vreg exceeded the hot pfet threshold, the kick node rose and the boost pair stayed partly on. It lifted vreg by 17 to 21 mV, raised the quiescent current to 56 to 64 uA and made the dropout figure read 0.49 to 0.66 V, because the lift went away as vdd fell. The comparator's trip does not move with vdd. The table gives the LDO deck at 85 C, with the header of each corner changed to that temperature and supply, on the old block (a1091b1) and on the comparator.
+
+| Case | vreg_v (V), old / new | iq_ua, old / new | dropout_v, old / new | startup_us, old / new |
+|---|---|---|---|---|
+| ff, 85 C, 1.89 V, vbg 0.612 V | 1.234 / 1.217 | 64.0 / 15.5 | 0.492 / 0.264 | 2.65 / 3.18 |
+| tt, 85 C, 1.89 V, vbg 0.6 V | 1.214 / 1.195 | 59.8 / 13.7 | 0.585 / 0.268 | 3.15 / 3.83 |
+| ss, 85 C, 1.89 V, vbg 0.588 V | 1.192 / 1.171 | 56.2 / 12.4 | 0.655 / 0.274 | 3.76 / 4.56 |
+| ff, 85 C, 1.71 V, vbg 0.588 V | 1.187 / 1.169 | 57.4 / 14.9 | 0.490 / 0.285 | 2.63 / 3.33 |
+
+The start-up times at 85 C are longer than before only because the old detector's boost kept pulling the gate until regulation there. At the three corners the new detector is faster (below, against 3.51, 5.03 and 2.20 us at tt, ss and ff on a1091b1). The remaining figures of the corners are unchanged to the precision of the table, except the phase margin at ff (48.36 to 48.35 degrees). The old inverter also drew about 3 uA more at tt and 7 uA more at ff in regulation (the change in iq_ua). The signoff row ldo_dropout_hot holds the dropout to 0.35 V at 85 C and 1.89 V at every corner.
 
 With en low, a PMOS ties the gate to vdd and the amplifier and both helpers lose their tails, so the block draws only leakage from vdd. Note that the ib diode still takes whatever the bias block sources.
 
@@ -49,21 +62,21 @@ The testbench is `benches/ldo.sp` with a 300 ohm load (4 mA), vdd behind 0.1 ohm
 python3 benches/rundeck.py tt benches/ldo.sp build/work/ldo/tt 2
 ```
 
-The table comes from one run of that deck at each corner on commit a9e01c1.
+The table comes from one run of that deck at each corner on commit b41fba3.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
 | vreg_v (V) | 1.196 | 1.171 | 1.221 |
-| iq_ua, vdd current less the load | 17 | 14 | 23 |
+| iq_ua, vdd current less the load | 14.0 | 12.4 | 16.2 |
 | vreg_drop_mv, 0.5 to 5 mA | 5.1 | 5.9 | 4.2 |
 | dropout_v at 4 mA | 0.278 | 0.273 | 0.284 |
 | stack_margin_v | 0.098 | 0.103 | 0.092 |
 | ripple_gain_10mhz | 0.0158 | 0.0150 | 0.0183 |
 | ripple_gain_10mhz_db | -36.0 | -36.5 | -34.8 |
 | noise_nv_rthz, worst of 1 to 10 MHz | 16.9 | 13.9 | 21.1 |
-| phase_margin_deg, worst of 0.5, 4 and 5 mA | 55.2 | 60.5 | 48.4 |
-| startup_us, en to within 1 % | 3.51 | 5.03 | 2.20 |
-| ldo_settle_ns, en to within 1 mV | 6313 | 8629 | 3965 |
+| phase_margin_deg, worst of 0.5, 4 and 5 mA | 55.2 | 60.5 | 48.3 |
+| startup_us, en to within 1 % | 3.47 | 4.76 | 2.18 |
+| ldo_settle_ns, en to within 1 mV | 6267 | 8431 | 3942 |
 | vreg_ripple_mv_pp, 20 mV pp at 10 MHz | 0.32 | 0.30 | 0.37 |
 | vreg_hi_v, vbg 0.612 V with the ripple | 1.220 | 1.219 | 1.221 |
 | vreg_hi_ripple_mv_pp | 0.33 | 0.35 | 0.37 |
@@ -121,7 +134,7 @@ Not all of the spur comes through the LDO. In a copy of the deck that holds vreg
 
 ## Limits and open points
 
-- Start-up is slower than in the first cut, because the amplifier alone settles the last part against a gate capacitor twice as large. Within 1 % it takes 5.0 us at ss against 2.6 us before, and within 1 mV 8.6 us. The cold-start budget gives 4 us to bias, LDO and oscillator together. If the reworked oscillator's pushing is far below -428 MHz/V, the gate capacitor can go back towards 40 pF and win most of that time back.
+- Start-up is slower than in the first cut, because the amplifier alone settles the last part against a gate capacitor twice as large. Within 1 % it takes 4.8 us at ss against 2.6 us before, and within 1 mV 8.4 us. The cold-start budget gives 4 us to bias, LDO and oscillator together. If the reworked oscillator's pushing is far below -428 MHz/V, the gate capacitor can go back towards 40 pF and win most of that time back.
 - The noise product exceeds its budget at ff with the first oscillator (above).
 - The phase margin at ff is 48 degrees at 0.5 mA, a few degrees above the 45 degree limit.
 - The output is 3 to 5 mV below 2 vbg because of the amplifier's systematic offset.
