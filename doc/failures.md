@@ -223,3 +223,7 @@ With a ramp current of ten times iref the DTC drew 535 uW at ff against 500 uW (
 
 The reset pulse was 296.9 ps at ss against 150 to 250 ps (pump bench, a1091b1), with 221.6 ps at tt and 182.1 ps at ff. Every stage of the reset path (and2, buf_1, nor2_2 and the gating nand2) follows the NMOS corner, and kit logic spreads by 1.63 from ss to ff against the 1.67 that the window allows. Most of the pulse is now the rise of one core pfet_01v8 of 1 by 0.15 um into 0.8 by 0.8 um of NFET gate capacitance, behind an a21oi pair that also takes the hold and ahead of an inv_4; that device's delay spreads by 1.15 at ss and 1.0 at ff. A poly resistor into a MIM capacitor was not taken, because at ss the kit raises both. The pulse is 188.3, 232.7 and 166.0 ps at tt, ss and ff (a74d3bd), with the spur, the bleed's reach and the search hold kept. The pump's 0.6 mW at ff stays open (pending list).
 
+## LDO start-up detector back on at 85 °C
+
+In the crossings run on a1091b1, at 85 °C with vdd above 1.64 to 1.80 V, vreg rose by 17 to 21 mV, the LDO's quiescent current was 56 to 64 uA and the dropout read 0.49 to 0.66 V (stack margin negative), on ff, tt and ss at 1.89 V and at the fast hot crossing with vbg 2 % low. The start-up detector was an inverter with its gate on vreg, so once vdd - vreg passed a hot pfet's threshold it turned back on and the boost pair pulled the pass gate; as vdd fell it let go, so vreg's 1 % point came early. The detector now compares the divider's 0.6 vreg tap with vbg through a 4:1 lvt pair, so its trip no longer follows vdd. At b41fba3 the dropout is 0.264 to 0.285 V at those crossings and the corners' figures are unchanged. The row ldo_dropout_hot (ldo deck at 85 °C and 1.89 V at every corner) keeps the case.
+
