@@ -4,7 +4,7 @@ import sys
 from pathlib import Path
 
 from benches import rundeck
-from benches.loop import FATAL, figures
+from benches.loop import FAILURE_COUNTS, FATAL, figures
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -24,7 +24,8 @@ def main(argv=None):
     for name, value in values.items():
         print(f"{name} = {value:.6g}")
     print(f"cpu_s = {seconds:.1f}")
-    if code != 0 or FATAL.search(text) or not values:
+    failed = [name for name in FAILURE_COUNTS if values.get(name, 0) != 0]
+    if code != 0 or FATAL.search(text) or not values or failed:
         print(f"deck {argv[0]} failed, see {log}", file=sys.stderr)
         return 1
     return 0
