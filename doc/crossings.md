@@ -197,3 +197,7 @@ The thresholds follow the supply through the resistor divider and move by less t
 | vtune window | none | |
 
 The long loop bench and the sixteen-band vco deck were not run at the crossings.
+
+## Since this record
+
+Three of the blocks changed after these runs. The LDO's start-up detector now compares the feedback tap with vbg, and at b41fba3 its ldo deck gives 0.264 to 0.285 V of dropout at the hot, high-supply crossings and at fast hot (the row ldo_dropout_hot keeps the case). The PFD's reset now times on a core pfet into a gate capacitor (188, 233 and 166 ps at tt, ss and ff, a74d3bd), and the DTC runs at eight times iref with a clear latch (654 ps of span at ff, a2cd220). The PFD and the DTC were not run at these crossings again, so their rows above stand for the earlier circuits.
