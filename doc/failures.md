@@ -227,3 +227,7 @@ The reset pulse was 296.9 ps at ss against 150 to 250 ps (pump bench, a1091b1), 
 
 In the crossings run on a1091b1, at 85 °C with vdd above 1.64 to 1.80 V, vreg rose by 17 to 21 mV, the LDO's quiescent current was 56 to 64 uA and the dropout read 0.49 to 0.66 V (stack margin negative), on ff, tt and ss at 1.89 V and at the fast hot crossing with vbg 2 % low. The start-up detector was an inverter with its gate on vreg, so once vdd - vreg passed a hot pfet's threshold it turned back on and the boost pair pulled the pass gate; as vdd fell it let go, so vreg's 1 % point came early. The detector now compares the divider's 0.6 vreg tap with vbg through a 4:1 lvt pair, so its trip no longer follows vdd. At b41fba3 the dropout is 0.264 to 0.285 V at those crossings and the corners' figures are unchanged. The row ldo_dropout_hot (ldo deck at 85 °C and 1.89 V at every corner) keeps the case.
 
+
+## Full transistor lock drifts after the phase is taken out
+
+The first full transistor lock with the current-biased oscillator (tt, 80 cycles from a 100 ps error, commit dc13484, loop-full note) took the error out in about 16 cycles, undershot to -16.7 ps, and then did not settle: the error crossed zero near cycle 50 and rose to +12.1 ps by cycle 78 while the pump kept adding charge and vtune kept climbing, so settle_khz read 82.9 kHz. The oscillator's frequency drifts against a rising vtune by itself. The likely cause is the AC-coupled varactor gates, whose 600 kohm bias resistors and 3.2 to 4 pF coupling capacitors relax over about 2.5 us, so part of each tuning move arrives late. Neither the settling run (behavioural oscillator with a static tuning curve) nor the ten-cycle transistor run can show it. The slow share of a vtune step on the oscillator alone is the next measurement. Open.
