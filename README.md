@@ -151,6 +151,22 @@ Each block's own figures, with the run that made them, are in its note in `doc/b
 | CPU of the dtc bench (s) | 527.2 | 613.1 | 691.3 |
 | CPU of the pump bench (s) | 168.6 | 158.6 | 182.7 |
 
+### Random jitter, an estimate
+
+ngspice has no periodic noise analysis and its devices are silent in transient, so the blocks bench estimates random jitter from the oscillator's impulse sensitivity (20 charge kicks in one transient) and `.noise` of the pump, the DTC's ramp current, the LDO (through the pushing) and the loop filter's resistors, each shaped by the model's closed loop and integrated from 10 kHz to 40 MHz at 2440 MHz (`doc/blocks/jitter.md`). At ss it reads 1.95 ps, 1.93 ps of it from the DTC's ramp current, and 1.40 and 1.02 ps at tt and ff (`signoff sim` of the blocks bench at the three corners on 3308b83, where every blocks row passed; the DTC's slower ramp at eight times iref raised it from the 1.58 ps of c622470); the reference buffer, the dividers, the PFD's edges and the DTC's threshold stage are not in it yet. `make budget CORNER=ss CH=2440` prints the shares and draws `doc/blocks/jitter_ss.png`.
+
+### Planted faults
+
+Three planted slips, each a patch that signoff applies to a copy: R2 of the loop filter at twice its length (caught by bandwidth_high_tt, the bandwidth row at tt), the PFD's hold left off its reset gates (caught by search_hold: 849.7 mV against 10 mV at tt, bench run outside signoff on the patched copy of f61e3f6), and the logic's synchroniser on the wrong edge (caught by logic_failures).
+
+### Crossings and the full lock
+
+The blocks' shortest benches ran once at the crossings of the specification's ranges (`doc/crossings.md`, on a1091b1). They found the LDO's start-up detector coming back on at 85 °C above about 1.7 V, now mended and kept as the row ldo_dropout_hot, and the DTC's bow and the PFD's reset pulse at slow, cold or low-capacitor crossings on their earlier circuits (pending list). `make loop-full CORNER=tt` ran once over 80 cycles (1 us of the full transistor loop, 2.5 CPU-hours): the 100 ps error is out in about 16 cycles, and the error then drifts by about 0.3 ps a cycle with no count error (`doc/loop_full.md`, failure log).
+
+### Logic flow
+
+The logic goes through the kit's stock OpenROAD flow on sky130hd at 80 MHz with its slow and fast corners and a 5 % derate (`make flow`, `doc/blocks/flow.md`). On its own run (04be2f6) it routed with no violation and met setup and hold at both corners (0.255 and 0.430 ns slow, 3.385 and 0.056 ns fast), and the logic draws 4.42 mW against 2 mW, most of it the clock tree and the clock pins of 518 registers (pending list).
+
 ## Running it
 
 Two commands on a fresh machine, from the repository root. The first runs the main job, the loop bench at one corner, and prints the phase error of every reference cycle. The second runs the tests and the whole sign-off.

@@ -213,7 +213,7 @@ The settling run starts at the 0.9 V preset, and the current-biased core locks a
 
 ## DTC sets the random jitter estimate at ss
 
-The first random jitter estimate (blocks bench at ss, commit c622470) gives 1.58 ps, of which the DTC gives 1.55 ps against its 0.8 ps allowance, with its in-band phase noise about 17 dB above the pump's. The slow noise of the ramp current (64 pA/√Hz at 1 MHz on 166 µA) turns into delay error over a ramp of about 2 ns. With the bias block's idtc replaced by a noiseless 16.6 µA source in a copy of the DTC noise deck (outside the bench) the ramp noise fell to 15 pA/√Hz, so most of it is idtc's own noise copied ten times by the DTC's mirror. A quieter idtc (the switched-capacitor reference the architecture prefers) or a shorter ramp would bring it down. The row is met, so this stays open on the pending list with the sources the estimate leaves out.
+The first random jitter estimate (blocks bench at ss, commit c622470) gives 1.58 ps, of which the DTC gives 1.55 ps against its 0.8 ps allowance, with its in-band phase noise about 17 dB above the pump's. The slow noise of the ramp current (64 pA/√Hz at 1 MHz on 166 µA) turns into delay error over a ramp of about 2 ns. With the bias block's idtc replaced by a noiseless 16.6 µA source in a copy of the DTC noise deck (outside the bench) the ramp noise fell to 15 pA/√Hz, so most of it is idtc's own noise copied ten times by the DTC's mirror. A quieter idtc (the switched-capacitor reference the architecture prefers) or a shorter ramp would bring it down. With the DTC at eight times iref (its power mend) the ramp is slower, and the estimate at ss rose to 1.95 ps, 1.93 ps of it the DTC (blocks bench under `signoff sim` on 3308b83), still inside the 2.5 ps row and just inside the 2.0 ps stretch. The row is met, so this stays open on the pending list with the sources the estimate leaves out.
 
 ## DTC power over budget at ff
 
