@@ -85,6 +85,8 @@ From `signoff sim signoff/synth.toml blocks --corner ss` at commit c622470 (lock
 
 The DTC sets the total. Its in-band phase noise is about -98 dBc/Hz, some 17 dB above the pump's. In a run of the same deck with the bias block's idtc replaced by a noiseless 16.6 uA source, the ramp current noise at 1 MHz fell from 64 to 15 pA/√Hz, so most of it is the bias block's idtc noise copied ten times by the DTC's mirror. That run was made outside the bench and is not kept. `doc/blocks/jitter_ss.png` shows the spectra (from make budget on the same run's figures).
 
+The DTC then moved to eight times iref for its power at ff, which slows its ramp. On that circuit the blocks bench under `signoff sim` (commit 3308b83) gives 1.40, 1.95 and 1.02 ps at tt, ss and ff, with the DTC at 1.38, 1.93 and 1.00 ps and every other source within a few hundredths of a picosecond of the table above. fom_db reads -227.5, -225.0 and -230.1 dB.
+
 ## Cost
 
 In that run the ISF deck took 85 CPU-seconds, the pump noise deck 25 and the DTC noise deck 9, on a loaded machine. On a quieter one the ISF deck took 54 and the pump deck 20. The estimate adds 1.4 to 2 CPU-minutes to each blocks bench run.
