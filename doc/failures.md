@@ -168,7 +168,7 @@ The model's fractional spur was run by no signoff bench, because two of its inpu
 
 ## Whole CI run over its time budget
 
-The clean-clone CI run of ec4ca0f took 47.5 minutes and 265 CPU-minutes on 8 cores, against the plan's 35 minutes and 200 CPU-minutes. The loop bench took 147 of them. Its two transistor-level runs take 18 to 20 CPU-minutes each at a corner when the machine is otherwise quiet, but 23 to 27 when every core is busy, as it is under signoff. The dtc bench took 58, because the fractional spur needs the whole vco band table, the dtc delay curve and the pump's charge curve at each corner and at each of the five mismatch samples. The vco deck alone runs in 17 of the run's jobs (blocks, its planted fault, loop and dtc). Cutting the settling run from 224 to 192 cycles, which the wider bandwidth of the two-group oscillator settles in (6.6 kHz at ss against 20), took 14 CPU-minutes off the three settling runs against the CI run of deb338b; the whole run came out 21 CPU-minutes shorter. A cheaper vco deck for the benches that need only part of its table is the next step. The clean-clone CI run of 4af98a6, with the current-biased core, whose vco and supply spur decks cost more, and a settling run of 256 cycles, took 115 minutes and about 420 CPU-minutes. Open.
+The clean-clone CI run of ec4ca0f took 47.5 minutes and 265 CPU-minutes on 8 cores, against the plan's 35 minutes and 200 CPU-minutes. The loop bench took 147 of them. Its two transistor-level runs take 18 to 20 CPU-minutes each at a corner when the machine is otherwise quiet, but 23 to 27 when every core is busy, as it is under signoff. The dtc bench took 58, because the fractional spur needs the whole vco band table, the dtc delay curve and the pump's charge curve at each corner and at each of the five mismatch samples. The vco deck alone runs in 17 of the run's jobs (blocks, its planted fault, loop and dtc). Cutting the settling run from 224 to 192 cycles, which the wider bandwidth of the two-group oscillator settles in (6.6 kHz at ss against 20), took 14 CPU-minutes off the three settling runs against the CI run of deb338b; the whole run came out 21 CPU-minutes shorter. A cheaper vco deck for the benches that need only part of its table is the next step. The clean-clone CI run of 4af98a6, with the current-biased core, whose vco and supply spur decks cost more, and a settling run of 256 cycles, took 115 minutes and about 420 CPU-minutes. We then let the model choose the settling run's length (160, 256 and 176 cycles at tt, ss and ff, where settle_khz read 0.29, 2.76 and 0.69 kHz) and tried the planted R2 slip at tt alone, one blocks run in place of three. A profile of the transistor run at tt (a copy of the CI deck on one core) counted 39,229 time points at the 4.1 ps bound and 147,734 Newton iterations, 3.8 a point at 8.9 ms each, 69 % of it device evaluation of 1119 BSIM4 transistors and 16 % factorisation, 1349 CPU-seconds in all: three corners of transistor runs alone are about 70 CPU-minutes, and the settling runs 60 to 75 more, so the loop bench cannot come under about 150 CPU-minutes with the present tolerances, and the dtc, blocks and pump benches and the faults need about 150 more. The one recorded run on 2 cores (`taskset -c 0,1`, commit 046eb93, with the machine's other six cores busy with our own runs) is in the README's run-time section. Reaching 200 CPU-minutes would take a looser tolerance in the two loop runs, each of which halves its run but moved the figures (reltol 1e-3 moved the step response by up to 5 ps, chgtol 1e-13 in the settling run the DTC's residue-dependent delay by 1.5 ps), or a different split of the specification's loop runs. Open, with these three recorded attempts (the first loop's restructuring, ec4ca0f's shorter settling run and narrowed decks, and this one).
 
 ## Start offset read through the residue pattern
 
