@@ -22,73 +22,82 @@ Every block is a hand-written SPICE subcircuit in `circuits/` on the kit's devic
 
 ## Results
 
-Every figure below comes from the clean-clone CI run of commit 4af98a6 here (8 cores, with one settling run of our own beside it for its first 30 minutes; `.ci/run` took 115 minutes of wall time and 420 CPU-minutes). Its last line was SIGNOFF OPEN: 32 of 39 specification items passed, both planted faults were caught, and every failure is on the pending list. The loop, pump, dtc, blocks, search-hold and start decks run on schematics with junction areas and estimated wire loads; nothing is extracted yet. Rows marked model come from the phase-domain model fitted to that corner's block decks in the same bench. pushing_ripple, pushing_noise, offset_tone, start_offset, search_hold, vco_start_gain and vco_current are rows of the project's own configuration.
+The figures below come from the clean-clone CI run of commit bf49bb5 here (`taskset -c 2-7`, six cores, with a 2-core `.ci/run` of 046eb93 and one full transistor lock of our own beside it, so every core was busy). That run did not pass: the blocks bench passed its 20 minutes at all three corners and the dtc bench its 15 minutes at ss and ff under that load, so their rows have no value and the spec check ended in ERROR (24 of 46 items passed). Every row that ran met its limit or is on the pending list. The blocks bench now has 35 minutes and the dtc bench 30. The blocks rows at tt, ss and ff are filled from `signoff sim signoff/synth.toml blocks --corner tt,ss,ff` on 3308b83, where each of them passed (marked sim), and the dtc rows at ss and ff from the dtc bench's own runs under `signoff sim` on a2cd220 (marked helper run); no whole run of the final main has passed. The loop, pump, dtc, blocks, search-hold, start, ldo and flow benches run on schematics with junction areas and estimated wire loads; nothing is extracted yet. Rows marked model come from the phase-domain model fitted to that corner's block decks in the same bench. pushing_ripple, pushing_noise, ldo_phase_margin, ldo_dropout_hot, lo_buffer_power, bandwidth_high_tt, pfd_reset_pulse, pump_power, dtc_power, offset_tone, start_offset, search_hold, vco_start_gain and vco_current are rows of the project's own configuration.
 
 | Row | Figure | tt | ss | ff | Limit | Verdict |
 |---|---|---|---|---|---|---|
-| band_low | blocks.band_low_mhz (MHz) | 2240.54 | 2171.75 | 2310.82 | at most 2400 | pass |
-| band_high | blocks.band_high_mhz (MHz) | 2717.21 | 2657.37 | 2778.47 | at least 2483.5 | pass |
-| band_overlap | blocks.band_overlap_mhz (MHz) | 48.04 | 34.85 | 61.52 | at least 1 | pass |
-| divider_margin | blocks.divider_margin_pct (%) | 28.81 | 31.71 | 25.97 | at least 5 | pass |
-| bandwidth_low | blocks.bw_min_mhz (MHz) | 1.279 | 1.12 | 1.308 | at least 1 | pass |
-| bandwidth_high | blocks.bw_max_mhz (MHz) | 1.588 | 1.519 | 1.716 | at most 2 | pass |
-| phase_margin | blocks.pm_min_deg (deg) | 57.956 | 59.396 | 55.274 | at least 50 | pass |
-| random_jitter | blocks.rj_ps (ps) |  |  |  | at most 2.5 | not measured (pending) |
-| random_jitter_stretch | blocks.rj_ps (ps) |  |  |  | at most 2 | not measured (stretch) |
-| jitter_power_fom | blocks.fom_db (dB) |  |  |  | at most -219 | not measured (stretch) |
-| cold_start | blocks.cold_start_us (us) | 28.775 | 29.312 | 28.362 | at most 40 | pass |
-| supply_spur | blocks.supply_spur_dbc (dBc) | -57.919 | -53.034 | -63.02 | at most -40 | pass |
-| reference_spur | pump.ref_spur_dbc (dBc) | -80.9 | -75.42 | -75.98 | at most -42 | pass |
-| reference_spur_mismatch | pump.ref_spur_dbc (dBc) | 8 samples, -81.79 to -65.53 |  |  | at most -42 | pass |
-| dtc_range | dtc.range_ps (ps) | 768.472 | 1087.56 | 527.186 | at least 500 | pass |
-| fractional_spur | dtc.frac_spur_dbc (dBc) | -47.583 | -47.11 | -46.27 | at most -40 | pass |
-| fractional_spur_mismatch | dtc.frac_spur_dbc (dBc) | 5 samples, -47.721 to -46.78 |  |  | at most -40 | pass |
-| lock_tt_settled | loop.settle_khz (kHz) | 0.33 |  |  | at most 20 | pass |
+| band_low | blocks.band_low_mhz (MHz) | 2240.54 (sim) | 2171.75 (sim) | 2310.82 (sim) | at most 2400 | pass |
+| band_high | blocks.band_high_mhz (MHz) | 2717.21 (sim) | 2657.37 (sim) | 2778.47 (sim) | at least 2483.5 | pass |
+| band_overlap | blocks.band_overlap_mhz (MHz) | 48.04 (sim) | 34.85 (sim) | 61.52 (sim) | at least 1 | pass |
+| divider_margin | blocks.divider_margin_pct (%) | 28.81 (sim) | 31.71 (sim) | 25.97 (sim) | at least 5 | pass |
+| bandwidth_low | blocks.bw_min_mhz (MHz) | 1.279 (sim) | 1.12 (sim) | 1.308 (sim) | at least 1 | pass |
+| bandwidth_high | blocks.bw_max_mhz (MHz) | 1.588 (sim) | 1.519 (sim) | 1.716 (sim) | at most 2 | pass |
+| phase_margin | blocks.pm_min_deg (deg) | 57.956 (sim) | 59.396 (sim) | 55.274 (sim) | at least 50 | pass |
+| random_jitter | blocks.rj_ps (ps) |  | 1.95 (sim) |  | at most 2.5 | pass |
+| random_jitter_stretch | blocks.rj_ps (ps) |  | 1.95 (sim) |  | at most 2 | met (stretch) |
+| jitter_power_fom | blocks.fom_db (dB) | -227.521 (sim) | -224.963 (sim) | -230.073 (sim) | at most -219 | met (stretch) |
+| cold_start | blocks.cold_start_us (us) | 28.775 (sim) | 29.312 (sim) | 28.362 (sim) | at most 40 | pass |
+| supply_spur | blocks.supply_spur_dbc (dBc) | -58.058 (sim) | -53.88 (sim) | -59.058 (sim) | at most -40 | pass |
+| reference_spur | pump.ref_spur_dbc (dBc) | -82.93 | -74 | -82.93 | at most -42 | pass |
+| reference_spur_mismatch | pump.ref_spur_dbc (dBc) | 8 samples, -81.66 to -63.95 (worst tt sample 4, seed 4) |  |  | at most -42 | pass |
+| dtc_range | dtc.range_ps (ps) | 955.25 | 1352.1 (helper run) | 654.3 (helper run) | at least 500 | pass |
+| fractional_spur | dtc.frac_spur_dbc (dBc) | -47.758 | -46.80 (helper run) | -46.42 (helper run) | at most -40 | pass |
+| fractional_spur_mismatch | dtc.frac_spur_dbc (dBc) | 3 of 5 samples, -47.814 to -47.189 (worst sample 5, seed 5) |  |  | at most -40 | pass |
+| lock_tt_settled | loop.settle_khz (kHz) | 1.286 |  |  | at most 20 | pass |
 | lock_tt_count | loop.count_errors () | 0 |  |  | at most 0 | pass |
 | lock_tt_sign | loop.sign_errors () | 0 |  |  | at most 0 | pass |
-| lock_settled | loop.settle_khz (kHz) | 0.33 | 2.763 | 0.092 | at most 20 | pass |
+| lock_settled | loop.settle_khz (kHz) | 1.286 | 1.911 | 0.184 | at most 20 | pass |
 | lock_count | loop.count_errors () | 0 | 0 | 0 | at most 0 | pass |
 | lock_sign | loop.sign_errors () | 0 | 0 | 0 | at most 0 | pass |
-| model_agreement | loop.model_error_pct (%) | 4.52 | 3.49 | 2.85 | at most 20 | pass |
-| power | loop.power_mw (mW) | 10.777 |  |  | at most 28 | pass |
+| model_agreement | loop.model_error_pct (%) | 2.2 | 2.75 | 1.49 | at most 20 | pass |
+| power | loop.power_mw (mW) | 10.717 |  |  | at most 28 | pass |
 | logic_cases | logic.cases () | 38 |  |  | at least 6 | pass |
 | logic_failures | logic.failures () | 0 |  |  | at most 0 | pass |
 | logic_reset | logic.unknown_outputs () | 0 |  |  | at most 0 | pass |
-| flow_drc | flow.route_violations () |  |  |  | at most 0 | not measured (pending) |
-| flow_setup_slow | flow.setup_slack_slow_ns (ns) |  |  |  | at least 0 | not measured (pending) |
-| flow_hold_slow | flow.hold_slack_slow_ns (ns) |  |  |  | at least 0 | not measured (pending) |
-| flow_setup_fast | flow.setup_slack_fast_ns (ns) |  |  |  | at least 0 | not measured (pending) |
-| flow_hold_fast | flow.hold_slack_fast_ns (ns) |  |  |  | at least 0 | not measured (pending) |
-| logic_power | flow.power_mw (mW) |  |  |  | at most 2 | not measured (pending) |
-| pushing_ripple | blocks.pushing_ripple_mhz_per_v (MHz/V) | 0.838 | 0.672 | 1.117 | at most 10 | pass |
-| pushing_noise | blocks.pushing_noise_hz_rthz (Hz/rtHz) | 0.897 | 0.621 | 1.654 | at most 8 | pass |
-| offset_tone | dtc.offset_tone_dbc (dBc) | -58.122 | -57.87 | -58.282 | at most -50 | pass |
-| start_offset | loop.start_offset_khz (kHz) | 3.4 | 40.2 | 35.8 | at most 100 | pass |
-| search_hold | search_hold.vtune_move_mv (mV) | 0.0014 | 0.001 | 0.0027 | at most 10 | pass |
-| vco_start_gain | vco_start.start_gain () | 2.92362 (cold), 2.36606 (hot) | 2.59667 (cold), 2.13303 (hot) | 3.27237 (cold), 2.61588 (hot) | at least 2 | pass |
-| vco_current | vco_start.ivreg_ma (mA) | 2.27583 (cold), 2.79727 (hot) | 2.01089 (cold), 2.53543 (hot) | 2.55445 (cold), 3.09283 (hot) | at most 3.5 | pass |
+| flow_drc | flow.route_violations () | 0 |  |  | at most 0 | pass |
+| flow_setup_slow | flow.setup_slack_slow_ns (ns) | 0.255 |  |  | at least 0 | pass |
+| flow_hold_slow | flow.hold_slack_slow_ns (ns) | 0.4296 |  |  | at least 0 | pass |
+| flow_setup_fast | flow.setup_slack_fast_ns (ns) | 3.3846 |  |  | at least 0 | pass |
+| flow_hold_fast | flow.hold_slack_fast_ns (ns) | 0.0559 |  |  | at least 0 | pass |
+| logic_power | flow.power_mw (mW) | 4.4211 |  |  | at most 2 | fail (pending) |
+| pushing_ripple | blocks.pushing_ripple_mhz_per_v (MHz/V) | 0.837 (sim) | 0.671 (sim) | 1.116 (sim) | at most 10 | pass |
+| pushing_noise | blocks.pushing_noise_hz_rthz (Hz/rtHz) | 0.897 (sim) | 0.621 (sim) | 1.655 (sim) | at most 8 | pass |
+| ldo_phase_margin | blocks.phase_margin_deg (deg) | 55.1827 (sim) | 60.5336 (sim) | 48.3586 (sim) | at least 45 | pass |
+| ldo_dropout_hot | ldo.dropout_v (V) | 0.268118 | 0.274278 | 0.263547 | at most 0.35 | pass |
+| lo_buffer_power | blocks.lo_power_mw (mW) | 4.667 (sim) | 4.222 (sim) | 4.866 (sim) | at most 5 | pass |
+| bandwidth_high_tt | blocks.bw_max_mhz (MHz) | 1.588 (sim) |  |  | at most 2 | pass |
+| pfd_reset_pulse | pump.reset_pulse_ps (ps) | 188.253 | 232.666 | 166.005 | 150 to 250 | pass |
+| pump_power | pump.pump_power_mw (mW) | 0.527816 | 0.430552 | 0.659473 | at most 0.6 | fail (pending) |
+| dtc_power | dtc.power_uw (uW) | 365.488 | 298 (helper run) | 457 (helper run) | at most 500 | pass |
+| offset_tone | dtc.offset_tone_dbc (dBc) | -62.091 | -57.87 (helper run) | -58.28 (helper run) | at most -50 | pass |
+| start_offset | loop.start_offset_khz (kHz) | 16.7 | 64.3 | 52.6 | at most 100 | pass |
+| search_hold | search_hold.vtune_move_mv (mV) | 0.0014 | 0.001 | 0.0025 | at most 10 | pass |
+| vco_start_gain | vco_start.start_gain () | 2.92362 (cold), 2.36606 (hot) | 2.59667 (cold), 2.13303 (hot) | 3.27237 (cold), 2.60948 (hot) | at least 2 | pass |
+| vco_current | vco_start.ivreg_ma (mA) | 2.27583 (cold), 2.79727 (hot) | 2.01089 (cold), 2.53543 (hot) | 2.55445 (cold), 3.08935 (hot) | at most 3.5 | pass |
 
 bandwidth_low, bandwidth_high, phase_margin, cold_start, fractional_spur and offset_tone are model figures; the other blocks, pump, dtc, search-hold and start rows are schematic figures, and the loop rows come from the settling run, the transistor run and the model's comparison. random_jitter and the flow rows are not measured yet (pending list). The start rows were taken at -40 °C (cold) and 85 °C (hot) with vdd at 1.71 V. The planted faults: the logic's synchroniser on the rising edge raised logic_failures to 2, and R2 drawn at twice its length raised bw_max_mhz to 2.315 to 2.656 MHz.
 
 ### Loop
 
-The settling run uses the behavioural oscillator and dividers fitted to that corner's vco bench, with the DTC, PFD, pump, filter and bias on transistors, and runs 256 cycles from the 0.9 V preset and a 100 ps error. The transistor run has every analog block on transistors and the logic in d_cosim in warm start, driving every control itself, and starts in lock from the vco bench and the LDO's loaded operating point, with the bleed code that cancels the pump's own charge at zero skew. During its start-up the filter and the LDO's gate are held, and the filter is moved by the frequency error that the oscillator shows there (`doc/loop_bench.md`). Under signoff the two runs go one after another on the bench's one core. The start offset is read from the tank's own crossings over cycles 0 to 3, and the residual from a fit that carries the loop's own responses as terms beside the residue.
+The settling run uses the behavioural oscillator and dividers fitted to that corner's vco bench, with the DTC, PFD, pump, filter and bias on transistors, and runs from the 0.9 V preset and a 100 ps error for as many cycles as the model at the corner takes to settle within 1 kHz (at most 256). The transistor run has every analog block on transistors and the logic in d_cosim in warm start, driving every control itself, and starts in lock from the vco bench and the LDO's loaded operating point, with the bleed code that cancels the pump's own charge at zero skew. During its start-up the filter and the LDO's gate are held, and the filter is moved by the frequency error that the oscillator shows there (`doc/loop_bench.md`). Under signoff the two runs go one after another on the bench's one core. The start offset is read from the tank's own crossings over cycles 0 to 3, and the residual from a fit that carries the loop's own responses as terms beside the residue.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
 | lock band, lock voltage (V), gain (MHz/V) | 8, 0.9132, 77.4 | 6, 1.0108, 84.5 | 11, 0.9864, 76.6 |
-| pump charge at zero skew (fC), bleed code | +0.35, 15 | +1.86, 10 | +0.33, 15 |
-| start-up error at the lock voltage (kHz), filter moved to (V) | -366.1, 0.91795 | -192.5, 1.01306 | +1209.4, 0.97056 |
-| phase error, cycles 0 to 3 (ps) | -2.24, -2.14, -0.81, -2.04 | 0.34, 0.34, 0.01, 0.04 | -4.06, -4.09, -1.89, -3.72 |
-| phase error, cycles 4 to 9, reference 100 ps late (ps) | -100.74, -98.76, -91.73, -85.53, -75.96, -68.37 | -100.38, -97.32, -91.98, -84.46, -76.62, -67.67 | -101.41, -99.25, -90.27, -83.60, -72.22, -64.39 |
-| start offset from the tank over cycles 0 to 3 (kHz) | -3.4 | +40.2 | -35.8 |
-| vreg in cycle 0 (V), drift to the last cycle (mV) | 1.19694, -1.04 | 1.17231, -0.76 | 1.22133, -2.47 |
-| residual at residue 40 (ps), DTC gain error (%) | +1.28, +0.62 | -0.20, -0.10 | +2.01, +0.98 |
-| DTC's own delay at residue 40 less at 0, off its ask (ps) | +1.30 | -0.22 | +2.04 |
-| settling run, last four 16-cycle means (ps) | -1.02, -0.97, -1.00, -0.97 | -8.02, -8.48, -8.74, -8.97 | -0.42, -0.43, -0.44, -0.43 |
-| model_error_pct | 4.52 | 3.49 | 2.85 |
-| CPU: block decks, LDO and pump charge / settling run / transistor run (s) | 295 / 1896 / 2083 | 295 / 1911 / 2010 | 305 / 2166 / 2223 |
-| CPU total (s), wall time (s) | 4283, 4343 | 4224, 4283 | 4701, 4749 |
+| DTC LSB (ps), gain register | 0.935, 1403 | 1.325, 990 | 0.640, 2050 |
+| pump charge at zero skew (fC), bleed code | +0.48, 15 | +2.72, 7 | +0.15, 16 |
+| start-up error at the lock voltage (kHz), filter moved to (V) | -368.1, 0.91798 | -192.7, 1.01306 | +1209.2, 0.97056 |
+| phase error, cycles 0 to 3 (ps) | -1.66, -1.63, -0.53, -1.77 | 0.47, 0.61, 0.61, 0.03 | -3.80, -3.74, -1.87, -3.21 |
+| phase error, cycles 4 to 9, reference 100 ps late (ps) | -100.69, -98.58, -91.25, -84.46, -74.44, -66.08 | -100.10, -97.08, -90.27, -81.81, -72.17, -62.09 | -101.13, -98.26, -89.21, -81.59, -70.02, -61.19 |
+| start offset from the tank over cycles 0 to 3 (kHz) | +16.7 | +64.3 | -52.6 |
+| vreg in cycle 0 (V), drift to the last cycle (mV) | 1.19689, -1.26 | 1.17233, -0.65 | 1.22155, -1.33 |
+| residual at residue 40 (ps), DTC gain error (%) | +1.19, +0.58 | +0.27, +0.13 | +1.61, +0.78 |
+| DTC's own delay at residue 40 less at 0, off its ask (ps) | +1.20 | +0.24 | +1.64 |
+| settling run: cycles, last four 16-cycle means (ps) | 160: -3.17, -2.84, -2.65, -2.55 | 256: -11.08, -11.51, -11.86, -12.02 | 176: -0.28, -0.23, -0.16, -0.14 |
+| settle_khz, model_error_pct, count and sign errors | 1.286, 2.20, 0 and 0 | 1.911, 2.75, 0 and 0 | 0.184, 1.49, 0 and 0 |
+| power (mW) | 10.717 | 9.803 | 11.409 |
+| CPU: block decks, LDO and pump charge / settling run / transistor run (s) | 464 / 1588 / 2258 | 318 / 2238 / 2202 | 335 / 1752 / 2572 |
+| CPU total (s), wall time (s) | 4320, 4369 | 4768, 4776 | 4670, 4677 |
 
 ### Step in both directions
 
@@ -125,11 +134,13 @@ The run also sets chgtol to 1e-13 C, from one comparison at ff on commit ffefc00
 
 ### Run time
 
-Under signoff every bench runs its decks one after another on the one core it is given, so a bench's CPU is about its wall time. In this CI run the loop bench took 4283, 4224 and 4701 CPU-seconds at tt, ss and ff (settling run 1896, 1911 and 2166 for its 256 cycles, transistor run 2083, 2010 and 2223, both held by the truncation test), the dtc bench 460 to 690 a run over eight runs, the blocks bench 760 to 900 a run over six with its planted fault, and the pump bench 140 to 180 a run over eleven. The specification rows took 371 CPU-minutes (loop 220, dtc 72, blocks 41, pump 30) and the faults about 45 more. The whole run is about 420 CPU-minutes against the plan's 200, and its wall time is set by the loop bench's serial 70 to 80 minutes a corner, which signoff starts about 20 minutes into the run. The current-biased core made the vco deck and the supply spur deck dearer and the settling run needed 256 cycles, which outweighed what this session saved (the model's cold start, the loop's lock bands, the settling run's residue source). No run on 2 cores is recorded; at these figures it would take over three hours there (pending list, run_time).
+Under signoff every bench runs its decks one after another on the one core it is given. In the CI run of bf49bb5 the loop bench took 4320, 4768 and 4670 CPU-seconds at tt, ss and ff. Its settling run now lasts as long as the model says it takes to settle (160, 256 and 176 cycles, 1588, 2238 and 1752 CPU-seconds) and its transistor run took 2258, 2202 and 2572. The flow bench took 1639, the dtc bench 636 to 767 a run where it finished, and the pump bench 130 to 170 over eleven. Every core was busy with other runs of ours, so these read high: a copy of the tt transistor run alone on one core of a busy machine took 1349 CPU-seconds (39,229 time points, 147,734 Newton iterations, failure log).
+
+The one recorded `.ci/run` on 2 cores (`taskset -c 0,1`, commit 046eb93, started 00:11 with the other six cores busy with our own runs all the while) reached SIGNOFF OPEN in its spec check (32 of 39 items) after 12,824 s (214 minutes), against the plan's 110 minutes for the whole run; its spec benches took about 368 CPU-minutes (loop 237, dtc 68, blocks 32, pump 18, search-hold 6, start 4, logic 4), and its three planted faults took more after that. The 200 CPU-minutes of the plan are out of reach with the present tolerances: the loop bench alone needs about 150 CPU-minutes on a quiet machine (failure log, pending list run_time).
 
 ### Blocks
 
-Each block's own figures, with the run that made them, are in its note in `doc/blocks/`. The blocks, pump, search-hold and dtc benches of the CI run above also printed these:
+Each block's own figures, with the run that made them, are in its note in `doc/blocks/`. The rows below come from the clean-clone CI run of 4af98a6, except those marked, which come from the CI run of bf49bb5 (pump, search hold, CPU) and from its helpers' and `signoff sim` runs on the present circuits (DTC on a2cd220, blocks on 3308b83):
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -144,12 +155,12 @@ Each block's own figures, with the run that made them, are in its note in `doc/b
 | vtune_window current (uA) | 5.62 | 4.79 | 6.79 |
 | divider's highest passing trial (MHz) | 3500 | 3500 | 3500 |
 | supply spur deviation (kHz), vreg drift over its window (mV), oscillator drift (kHz) | 25.4, -0.37, -413 | 44.6, -0.09, -271 | 14.1, -0.54, -533 |
-| reset pulse of the PFD (ps), pump power (mW) | 221.6, 0.528 | 296.9, 0.431 | 182.1, 0.659 |
+| reset pulse of the PFD (ps), pump power (mW), bf49bb5 | 188.3, 0.528 | 232.7, 0.431 | 166.0, 0.659 |
 | search hold: preset (V), first UP / DN set after release (ps) | 0.9038, 217 / 228 | 0.8597, 341 / 338 | 0.9479, 194 / 124 |
-| DTC power (uW) | 428 | 349 | 535 |
-| CPU of the blocks bench (s) | 824.0 | 762.0 | 898.1 |
-| CPU of the dtc bench (s) | 527.2 | 613.1 | 691.3 |
-| CPU of the pump bench (s) | 168.6 | 158.6 | 182.7 |
+| DTC power (uW), a2cd220 | 365 | 298 | 457 |
+| CPU of the blocks bench (s), signoff sim on 3308b83 | 889.8 | 827.8 | 990.8 |
+| CPU of the dtc bench (s), bf49bb5 (ss and ff timed out) | 728.9 | | |
+| CPU of the pump bench (s), bf49bb5 | 151.3 | 133.3 | 165.8 |
 
 ### Random jitter, an estimate
 
