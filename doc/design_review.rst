@@ -193,8 +193,11 @@ fix in the design as it now stands.
      - CPU minutes printed; whole signoff at most 35 minutes on 8 cores.
      - Every bench prints its CPU time, and `make loop` prints each stage as it starts and ends. Under
        signoff each bench now runs its decks one after another on its one core, so its CPU is not
-       inflated. In the clean-clone CI run of 4af98a6 the loop bench took 70 to 78 CPU-minutes a corner and
-       the whole `.ci/run` 115 minutes and about 420 CPU-minutes on 8 cores (pending list, run_time).
+       inflated. The settling run's length now comes from the model at the corner (160, 256 and 176 cycles)
+       and the planted R2 slip runs at tt alone. In the clean-clone CI run of bf49bb5, on six cores that were
+       all busy, the loop bench took 72 to 80 CPU-minutes a corner, and the blocks and dtc benches passed
+       their time-outs; the recorded 2-core run of 046eb93 reached its spec verdict after 214 minutes. The
+       200 CPU-minutes are out of reach with the present tolerances (failure log, pending list run_time).
      - Partly
    * - G6
      - Mismatch of an m-fold device is one unit's.
@@ -266,7 +269,8 @@ fix in the design as it now stands.
      - The comparison is in the README. The settling run and the transistor run each take 27 to 35
        CPU-minutes a corner, held by the truncation test, so with the runs one after another on signoff's
        one core the loop bench takes 69 to 73 CPU-minutes and as many minutes of wall time a corner
-       (CI run of eabaf6f); no run on 2 cores is recorded.
+       (CI run of eabaf6f). One run on 2 cores is recorded in the README (046eb93, 214 minutes to its spec
+       verdict against 110).
      - Partly
 
 Logic and model
