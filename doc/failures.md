@@ -231,3 +231,7 @@ In the crossings run on a1091b1, at 85 °C with vdd above 1.64 to 1.80 V, vreg r
 ## Full transistor lock drifts after the phase is taken out
 
 The first full transistor lock with the current-biased oscillator (tt, 80 cycles from a 100 ps error, commit dc13484, loop-full note) took the error out in about 16 cycles, undershot to -16.7 ps, and then did not settle: the error crossed zero near cycle 50 and rose to +12.1 ps by cycle 78 while the pump kept adding charge and vtune kept climbing, so settle_khz read 82.9 kHz. The oscillator's frequency drifts against a rising vtune by itself. The likely cause is the AC-coupled varactor gates, whose 600 kohm bias resistors and 3.2 to 4 pF coupling capacitors relax over about 2.5 us, so part of each tuning move arrives late. Neither the settling run (behavioural oscillator with a static tuning curve) nor the ten-cycle transistor run can show it. The slow share of a vtune step on the oscillator alone is the next measurement. Open.
+
+## Blocks and dtc benches over their time-outs
+
+In the clean-clone CI run of bf49bb5 the blocks bench (now with the jitter decks, about 14 CPU-minutes on a busy core) passed its 20 minutes at all three corners, and the dtc bench (the DTC at ratio 8) its 15 minutes at ss and ff, because a 2-core CI run and a full transistor lock of our own shared the machine, so every core was busy. Their rows got no value and the spec check ended in ERROR. The blocks bench now has 35 minutes and the dtc bench 30; the blocks rows passed at tt, ss and ff under `signoff sim` on 3308b83, and no whole run with the new time-outs has been made.
