@@ -196,7 +196,7 @@ fix in the design as it now stands.
        inflated. The settling run's length now comes from the model at the corner (160, 256 and 176 cycles)
        and the planted R2 slip runs at tt alone. In the clean-clone CI run of bf49bb5, on six cores that were
        all busy, the loop bench took 72 to 80 CPU-minutes a corner, and the blocks and dtc benches passed
-       their time-outs; the recorded 2-core run of 046eb93 reached its spec verdict after 214 minutes. The
+       their time-outs; the recorded 2-core run of 046eb93 took 255 minutes and 412 CPU-minutes. The
        200 CPU-minutes are out of reach with the present tolerances (failure log, pending list run_time).
      - Partly
    * - G6
@@ -269,8 +269,8 @@ fix in the design as it now stands.
      - The comparison is in the README. The settling run and the transistor run each take 27 to 35
        CPU-minutes a corner, held by the truncation test, so with the runs one after another on signoff's
        one core the loop bench takes 69 to 73 CPU-minutes and as many minutes of wall time a corner
-       (CI run of eabaf6f). One run on 2 cores is recorded in the README (046eb93, 214 minutes to its spec
-       verdict against 110).
+       (CI run of eabaf6f). One run on 2 cores is recorded in the README (046eb93, 255 minutes against
+       110).
      - Partly
 
 Logic and model

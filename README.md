@@ -136,7 +136,7 @@ The run also sets chgtol to 1e-13 C, from one comparison at ff on commit ffefc00
 
 Under signoff every bench runs its decks one after another on the one core it is given. In the CI run of bf49bb5 the loop bench took 4320, 4768 and 4670 CPU-seconds at tt, ss and ff. Its settling run now lasts as long as the model says it takes to settle (160, 256 and 176 cycles, 1588, 2238 and 1752 CPU-seconds) and its transistor run took 2258, 2202 and 2572. The flow bench took 1639, the dtc bench 636 to 767 a run where it finished, and the pump bench 130 to 170 over eleven. Every core was busy with other runs of ours, so these read high: a copy of the tt transistor run alone on one core of a busy machine took 1349 CPU-seconds (39,229 time points, 147,734 Newton iterations, failure log).
 
-The one recorded `.ci/run` on 2 cores (`taskset -c 0,1`, commit 046eb93, started 00:11 with the other six cores busy with our own runs all the while) reached SIGNOFF OPEN in its spec check (32 of 39 items) after 12,824 s (214 minutes), against the plan's 110 minutes for the whole run; its spec benches took about 368 CPU-minutes (loop 237, dtc 68, blocks 32, pump 18, search-hold 6, start 4, logic 4), and its three planted faults took more after that. The 200 CPU-minutes of the plan are out of reach with the present tolerances: the loop bench alone needs about 150 CPU-minutes on a quiet machine (failure log, pending list run_time).
+The one recorded `.ci/run` on 2 cores (`taskset -c 0,1`, commit 046eb93, started 00:11 with the other six cores busy with our own runs all the while) ended SIGNOFF OPEN (32 of 39 specification items, both of its planted faults caught) after 15,326 s of wall time (255 minutes) and 24,741 CPU-seconds (412 CPU-minutes), against the plan's 110 minutes and 200 CPU-minutes. Its spec check took 214 minutes, with its spec benches at about 368 CPU-minutes (loop 237, dtc 68, blocks 32, pump 18, search-hold 6, start 4, logic 4), and the faults (R2 still at three corners on that commit) 39 more. The 200 CPU-minutes of the plan are out of reach with the present tolerances: the loop bench alone needs about 150 CPU-minutes on a quiet machine (failure log, pending list run_time).
 
 ### Blocks
 
