@@ -22,7 +22,7 @@ Every block is a hand-written SPICE subcircuit in `circuits/` on the kit's devic
 
 ## Results
 
-The figures below come from the clean-clone CI run of commit bf49bb5 here (`taskset -c 2-7`, six cores, with a 2-core `.ci/run` of 046eb93 and one full transistor lock of our own beside it, so every core was busy). That run did not pass: the blocks bench passed its 20 minutes at all three corners and the dtc bench its 15 minutes at ss and ff under that load, so their rows have no value and the spec check ended in ERROR (24 of 46 items passed). Every row that ran met its limit or is on the pending list. The blocks bench now has 35 minutes and the dtc bench 30. The blocks rows at tt, ss and ff are filled from `signoff sim signoff/synth.toml blocks --corner tt,ss,ff` on 3308b83, where each of them passed (marked sim), and the dtc rows at ss and ff from the dtc bench's own runs under `signoff sim` on a2cd220 (marked helper run); no whole run of the final main has passed. The loop, pump, dtc, blocks, search-hold, start, ldo and flow benches run on schematics with junction areas and estimated wire loads; nothing is extracted yet. Rows marked model come from the phase-domain model fitted to that corner's block decks in the same bench. pushing_ripple, pushing_noise, ldo_phase_margin, ldo_dropout_hot, lo_buffer_power, bandwidth_high_tt, pfd_reset_pulse, pump_power, dtc_power, offset_tone, start_offset, search_hold, vco_start_gain and vco_current are rows of the project's own configuration.
+The figures below come from the clean-clone CI run of commit bf49bb5 here (`taskset -c 2-7`, six cores, with a 2-core `.ci/run` of 046eb93 and one full transistor lock of our own beside it, so every core was busy). That run did not pass: the blocks bench passed its 20 minutes at all three corners and the dtc bench its 15 minutes at ss and ff under that load, so their rows have no value and the spec check ended in ERROR (24 of 46 items passed). Two of the three planted faults were caught (the PFD's hold and the logic's synchroniser); the R2 slip could not be judged because its tt row had no value in the clean run. The last line was SIGNOFF FAIL, and `.ci/run` took 7965 s of wall time and 27,712 CPU-seconds. Every row that ran met its limit or is on the pending list. The blocks bench now has 35 minutes and the dtc bench 30. The blocks rows at tt, ss and ff are filled from `signoff sim signoff/synth.toml blocks --corner tt,ss,ff` on 3308b83, where each of them passed (marked sim), and the dtc rows at ss and ff from the dtc bench's own runs under `signoff sim` on a2cd220 (marked helper run); no whole run of the final main has passed. The loop, pump, dtc, blocks, search-hold, start, ldo and flow benches run on schematics with junction areas and estimated wire loads; nothing is extracted yet. Rows marked model come from the phase-domain model fitted to that corner's block decks in the same bench. pushing_ripple, pushing_noise, ldo_phase_margin, ldo_dropout_hot, lo_buffer_power, bandwidth_high_tt, pfd_reset_pulse, pump_power, dtc_power, offset_tone, start_offset, search_hold, vco_start_gain and vco_current are rows of the project's own configuration.
 
 | Row | Figure | tt | ss | ff | Limit | Verdict |
 |---|---|---|---|---|---|---|
