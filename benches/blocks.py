@@ -31,16 +31,18 @@ def divider_deck(rundir):
 
 # The supply spur deck drives band 8 through kit buffers from the rippled supply, so a copy
 # drives the band that the vco deck finds nearest the channel instead. Its ones carry the ripple.
-SPUR_BAND_LINES = ["* enable and band 8 through kit buffers\n"] + [
-    f"xbuf_b{bit} {'sup' if bit == 3 else '0'} 0 0 vdd vdd b{bit} sky130_fd_sc_hd__buf_2\n" for bit in range(4)]
+def band_buffer_lines(band, label):
+    return [f"* enable and {label} through kit buffers\n"] + [
+        f"xbuf_b{bit} {'sup' if (band >> bit) & 1 else '0'} 0 0 vdd vdd b{bit} sky130_fd_sc_hd__buf_2\n" for bit in range(4)]
+
+
+SPUR_BAND_LINES = band_buffer_lines(8, "band 8")
 
 
 def supply_spur_deck(rundir, band):
     if not 0 <= band <= 15:
         raise BenchError(f"band {band} is not a band of the oscillator")
-    new = ["* enable and the lock band through kit buffers\n"] + [
-        f"xbuf_b{bit} {'sup' if (band >> bit) & 1 else '0'} 0 0 vdd vdd b{bit} sky130_fd_sc_hd__buf_2\n" for bit in range(4)]
-    return deck_copy("supply_spur", rundir, list(zip(SPUR_BAND_LINES, new)))
+    return deck_copy("supply_spur", rundir, list(zip(SPUR_BAND_LINES, band_buffer_lines(band, "the lock band"))))
 
 
 def need(values, name, deck):

@@ -1150,11 +1150,10 @@ def report_transistor(result):
     print("  commanded ratios:     " + " ".join(str(c) for c in result["commanded"]))
 
 
-def judge_transistor(values, result, phase_step, step_cycle=STEP_CYCLE):
+def judge_transistor(loop_model, result, phase_step, step_cycle=STEP_CYCLE):
     """model_error_pct and the error the residue leaves per full modulus, both against the
     model's loop at this corner."""
     try:
-        loop_model = lock_band_loop(values)
         error_pct = step.model_error_pct(loop_model, result["errors"], step_cycle, phase_step, result["offset"])
         residue_error = step.residue_error(loop_model, result["errors"], result["residues"], step_cycle, phase_step)
     except ModelInputError as error:
@@ -1290,7 +1289,7 @@ def main(argv=None):
     print(f"start offset: {result['offset'] / 1e3:+.1f} kHz from the tank over cycles 0 to {STEP_CYCLE - 1}")
     print(f"start_offset_khz = {abs(result['offset']) / 1e3:.1f}")
     model_started = time.process_time()
-    error_pct, residue_error = judge_transistor(values, result, phase_step)
+    error_pct, residue_error = judge_transistor(loop_model, result, phase_step)
     report_residue(residue_error, result["residues"], result["dtc_delays"])
     print(f"model_error_pct = {error_pct:.2f}")
     print(f"count_errors = {result['count_errors']}")
