@@ -11,9 +11,10 @@ vlo vdd_lo 0 {vdd}
 vps vdd_ps 0 {vdd}
 vcount vdd_count 0 {vdd}
 
-* oscillator stand-in, 0.5 V peak per side around 0.6 V behind 50 ohm
-vsp sp 0 sin(0.6 0.5 {fin} 0 0 0)
-vsn sn 0 sin(0.6 0.5 {fin} 0 0 180)
+* oscillator stand-in behind 50 ohm
+* 0.3 V peak a side, under the tank's least swing (0.33 V a side at ss, -40 C and 1.71 V).
+vsp sp 0 sin(0.6 0.3 {fin} 0 0 0)
+vsn sn 0 sin(0.6 0.3 {fin} 0 0 180)
 rsp sp inp 50
 rsn sn inn 50
 

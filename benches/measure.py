@@ -243,3 +243,141 @@ def oscillator_drift(time, tank, bounds, vtune=None, gain=None, fitted_span=2e-3
     basis = np.column_stack([np.ones_like(middles), middles, tuning])
     coefficients = np.linalg.lstsq(basis, frequencies, rcond=None)[0]
     return float(coefficients[1])
+
+
+def logic_edges(time, value, low, high, rising=True):
+    """Edges of a logic signal that swings from under low to over high (or back).
+
+    The edge time is the last crossing of the middle level before the far threshold, so a
+    signal that stalls between the thresholds gives no edge.
+    """
+    time = np.asarray(time, float)
+    value = np.asarray(value, float)
+    if time.shape != value.shape or time.size < 2:
+        raise MeasureError("time and value differ in length or are too short")
+    if not low < high:
+        raise MeasureError("the low threshold must lie under the high one")
+    level = np.where(value < low, -1, np.where(value > high, 1, 0))
+    settled = np.nonzero(level)[0]
+    if settled.size < 2:
+        return np.array([])
+    states = level[settled]
+    turn = np.nonzero(states[1:] != states[:-1])[0]
+    wanted = 1 if rising else -1
+    middle = (low + high) / 2
+    edges = []
+    for index in turn:
+        if states[index + 1] != wanted:
+            continue
+        first, last = settled[index], settled[index + 1]
+        found = crossings(time[first:last + 1], value[first:last + 1], middle, rising)
+        edges.append(found[-1])
+    return np.array(edges)
+
+
+def cycle_peaks(time, value, edges):
+    """Largest value of a waveform in each interval between consecutive edges."""
+    time = np.asarray(time, float)
+    value = np.asarray(value, float)
+    edges = np.asarray(edges, float)
+    if time.shape != value.shape or edges.size < 2:
+        raise MeasureError("the peaks need a waveform and at least two edges")
+    index = np.searchsorted(time, edges)
+    return np.array([value[start:max(stop, start + 1)].max() for start, stop in zip(index[:-1], index[1:])])
+
+
+def running_start(time, tank, share=0.9, tail=0.2):
+    """First rising zero crossing of a tank after which every cycle's peak stays above share
+    of its running peak, the median peak over the last tail of the record.
+
+    A tank whose median peak over the tail before that is still under share of it fails.
+    """
+    edges = crossings(time, tank, 0.0, rising=True)
+    if edges.size < 20:
+        raise MeasureError(f"{edges.size} tank cycles, too few to find its running swing")
+    peaks = cycle_peaks(time, tank, edges)
+    tail = int(tail * peaks.size)
+    running = np.median(peaks[-tail:])
+    if not running > 0:
+        raise MeasureError("the tank does not swing")
+    if np.median(peaks[-2 * tail:-tail]) < share * running:
+        raise MeasureError("the tank's swing is still rising at the end of the record")
+    low = np.nonzero(peaks < share * running)[0]
+    if low.size == 0:
+        return edges[0], running
+    return edges[low[-1] + 1], running
+
+
+def mean_delay(delays, period):
+    """Mean of delays taken modulo period, on the circle, so that delays either side of a
+    whole period average to it rather than to half a period."""
+    angle = np.angle(np.mean(np.exp(2j * np.pi * np.asarray(delays, float) / period)))
+    return (angle / (2 * np.pi)) % 1.0 * period
+
+
+def follower_misses(reference_edges, follower_edges, start, stop):
+    """Reference cycles from start to stop without exactly one follower edge.
+
+    Each cycle is shifted by the follower's mean delay less half a period, so the
+    follower's edge is expected in the middle of it. A follower with no edge at all in the
+    window misses every cycle.
+    """
+    reference_edges = np.sort(np.asarray(reference_edges, float))
+    follower_edges = np.sort(np.asarray(follower_edges, float))
+    inside = reference_edges[(reference_edges >= start) & (reference_edges <= stop)]
+    if inside.size < 3:
+        raise MeasureError(f"{inside.size} reference edges from {start:.4e} to {stop:.4e} s")
+    period = np.median(np.diff(inside))
+    cycles = inside.size - 1
+    seen = follower_edges[(follower_edges >= inside[0]) & (follower_edges < inside[-1])]
+    if seen.size == 0:
+        return cycles
+    before = reference_edges[np.searchsorted(reference_edges, seen, side="right") - 1]
+    delay = mean_delay(seen - before, period) - period / 2
+    counts = np.histogram(follower_edges, bins=inside + delay)[0]
+    return int(np.sum(counts != 1))
+
+
+def duty_cycles(rising, falling):
+    """High time over period of each cycle that a rising edge opens and the next one closes."""
+    rising = np.sort(np.asarray(rising, float))
+    falling = np.sort(np.asarray(falling, float))
+    if rising.size < 2 or falling.size == 0:
+        raise MeasureError("the duty cycle needs two rising edges and a falling one")
+    duties = []
+    for opening, closing in zip(rising[:-1], rising[1:]):
+        fall = falling[(falling > opening) & (falling < closing)]
+        if fall.size != 1:
+            raise MeasureError(f"{fall.size} falling edges in the cycle at {opening:.4e} s")
+        duties.append((fall[0] - opening) / (closing - opening))
+    return np.array(duties)
+
+
+def divider_errors(oscillator_edges, divider_edges, start, ratio, first_within):
+    """Divider cycles after start that count other than ratio oscillator cycles, and missing ones.
+
+    Every whole ratio of oscillator cycles after the last divider edge counts as one missing
+    cycle, and so does every whole ratio by which the first edge comes later than first_within
+    oscillator cycles after start.
+    """
+    oscillator_edges = np.sort(np.asarray(oscillator_edges, float))
+    divider_edges = np.sort(np.asarray(divider_edges, float))
+    after = oscillator_edges[oscillator_edges >= start]
+    if after.size < 2 * ratio:
+        raise MeasureError(f"{after.size} oscillator cycles after the start, fewer than two divider cycles")
+    edges = divider_edges[(divider_edges > after[0]) & (divider_edges <= after[-1])]
+    if edges.size == 0:
+        return max(after.size - 1 - first_within, 0) // ratio + 1, 0
+
+    # Count with the oscillator's edges moved half a period from the divider's, so that a
+    # divider edge near an oscillator crossing cannot move a count between its two cycles.
+    period = np.median(np.diff(after))
+    before = after[np.searchsorted(after, edges, side="right") - 1]
+    after = after + mean_delay(edges - before, period) - period / 2
+    wrong = 0
+    if edges.size >= 2:
+        wrong = count_errors(cycle_counts(after, edges), np.full(edges.size - 1, ratio))
+    leading = int(np.sum(after < edges[0]))
+    trailing = int(np.sum(after > edges[-1]))
+    missing = max(leading - first_within, 0) // ratio + trailing // ratio
+    return wrong + missing, edges.size - 1

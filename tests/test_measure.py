@@ -248,3 +248,127 @@ def test_drift_refuses_what_it_cannot_read():
         measure.oscillator_drift(time, value, BOUNDS, np.full_like(time, 0.9))
     with pytest.raises(MeasureError):
         measure.oscillator_drift(time, np.zeros_like(value), BOUNDS)
+
+
+# logic edges, swings and counts of the LO chain bench
+
+def square(time, period, duty=0.5, delay=0.0, low=0.0, high=1.8, rise=20e-12):
+    """A trapezoidal clock with the given duty cycle and levels."""
+    phase = ((time - delay) % period) / period
+    up = np.clip(phase * period / rise, 0, 1)
+    down = np.clip((phase - duty) * period / rise, 0, 1)
+    return low + (high - low) * (up - down)
+
+
+def test_logic_edges_of_a_clock():
+    time = np.linspace(0, 4e-9, 40001)
+    clock = square(time, 1e-9, duty=0.3, delay=0.1e-9)
+    rising = measure.logic_edges(time, clock, 0.36, 1.44)
+    falling = measure.logic_edges(time, clock, 0.36, 1.44, rising=False)
+    assert rising == pytest.approx(0.1e-9 + np.arange(0, 4) * 1e-9 + 10e-12, abs=1e-13)
+    assert falling == pytest.approx(0.1e-9 + np.arange(0, 4) * 1e-9 + 0.3e-9 + 10e-12, abs=1e-13)
+
+
+def test_logic_edges_ignore_a_stalled_swing():
+    time = np.linspace(0, 4e-9, 40001)
+    stalled = 1.1 + 0.3 * np.sin(2 * math.pi * 1e9 * time)
+    assert measure.logic_edges(time, stalled, 0.36, 1.44).size == 0
+
+
+def test_logic_edges_refuse_bad_input():
+    with pytest.raises(MeasureError):
+        measure.logic_edges([0, 1], [0, 1, 2], 0.2, 0.8)
+    with pytest.raises(MeasureError):
+        measure.logic_edges([0, 1, 2], [0, 1, 2], 0.8, 0.2)
+
+
+def test_running_start_of_a_growing_tank():
+    time = np.linspace(0, 40e-9, 160001)
+    envelope = np.minimum(time / 10e-9, 1.0) * 0.7
+    tank = envelope * np.sin(2 * math.pi * 2.4e9 * time)
+    start, peak = measure.running_start(time, tank)
+    assert peak == pytest.approx(0.7, rel=1e-3)
+    assert 8.6e-9 < start < 9.5e-9
+
+
+def test_running_start_refuses_a_rising_tank():
+    time = np.linspace(0, 20e-9, 80001)
+    tank = time / 20e-9 * np.sin(2 * math.pi * 2.4e9 * time)
+    with pytest.raises(MeasureError):
+        measure.running_start(time, tank)
+
+
+def test_follower_misses_counts_dropped_and_extra_edges():
+    reference = np.arange(100) * 0.4e-9
+    follower = reference + 0.13e-9
+    assert measure.follower_misses(reference, follower, 0, 40e-9) == 0
+    assert measure.follower_misses(reference, np.delete(follower, [10, 11, 50]), 0, 40e-9) == 3
+    assert measure.follower_misses(reference, np.append(follower, 20.3e-9), 0, 40e-9) == 1
+    assert measure.follower_misses(reference, follower[::2], 0, 40e-9) == 49
+    assert measure.follower_misses(reference, [], 0, 40e-9) == 99
+
+
+def test_mean_delay_wraps_round_the_period():
+    assert measure.mean_delay([0.1, 0.3], 1.0) == pytest.approx(0.2)
+    assert measure.mean_delay([0.6, 0.8], 1.0) == pytest.approx(0.7)
+    wrapped = measure.mean_delay([0.02, 0.98, 1.04, -0.04], 1.0)
+    assert min(wrapped, 1.0 - wrapped) < 1e-9
+
+
+def test_follower_misses_with_a_delay_near_a_period():
+    reference = np.arange(100) * 0.4e-9
+    follower = reference + 0.39e-9 + 0.02e-9 * np.sin(np.arange(100))
+    assert measure.follower_misses(reference, follower, 0, 40e-9) == 0
+
+
+def test_duty_cycles_both_ways():
+    time = np.linspace(0, 5e-9, 50001)
+    for duty in (0.46, 0.54):
+        clock = square(time, 1e-9, duty=duty)
+        rising = measure.logic_edges(time, clock, 0.36, 1.44)
+        falling = measure.logic_edges(time, clock, 0.36, 1.44, rising=False)
+        assert measure.duty_cycles(rising, falling) == pytest.approx(np.full(4, duty), abs=1e-4)
+
+
+def test_duty_cycles_refuse_a_missing_fall():
+    with pytest.raises(MeasureError):
+        measure.duty_cycles([0, 1e-9, 2e-9], [0.5e-9])
+
+
+def test_cycle_peaks_of_a_sine():
+    time = np.linspace(0, 5e-9, 50001)
+    wave = 0.9 + 0.8 * np.sin(2 * math.pi * 1e9 * time)
+    peaks = measure.cycle_peaks(time, wave, np.arange(5) * 1e-9)
+    lows = -measure.cycle_peaks(time, -wave, np.arange(5) * 1e-9)
+    assert peaks == pytest.approx(np.full(4, 1.7), abs=1e-6)
+    assert lows == pytest.approx(np.full(4, 0.1), abs=1e-6)
+
+
+def test_divider_errors_counts_wrong_and_missing_cycles():
+    oscillator = np.arange(400) * 0.41e-9
+    divider = oscillator[[7, 37, 67, 97, 127, 157, 187, 217, 247, 277, 307, 337, 367, 397]] + 0.3e-9
+    assert measure.divider_errors(oscillator, divider, 0.0, 30, 10) == (0, 13)
+    assert measure.divider_errors(oscillator, np.delete(divider, 5), 0.0, 30, 10)[0] == 1
+    assert measure.divider_errors(oscillator, divider[:6], 0.0, 30, 10)[0] == 8
+    assert measure.divider_errors(oscillator, divider[2:], 0.0, 30, 10) == (1, 11)
+    assert measure.divider_errors(oscillator, divider[2:], 0.0, 30, 90) == (0, 11)
+    assert measure.divider_errors(oscillator, divider, 0.0, 31, 10)[0] == 13
+
+
+def test_divider_errors_with_edges_at_the_oscillator_crossings():
+    oscillator = np.arange(400) * 0.41e-9
+    jitter = 2e-12 * np.array([1, -1, 1, -1, 1, -1, 1, -1, 1, -1, 1, -1, 1, -1])
+    divider = oscillator[[7, 37, 67, 97, 127, 157, 187, 217, 247, 277, 307, 337, 367, 397]] + jitter
+    assert measure.divider_errors(oscillator, divider, 0.0, 30, 10) == (0, 13)
+    assert measure.divider_errors(oscillator, np.delete(divider, 5), 0.0, 30, 10)[0] == 1
+
+
+def test_divider_errors_without_any_edge():
+    oscillator = np.arange(400) * 0.41e-9
+    assert measure.divider_errors(oscillator, [], 0.0, 30, 10) == (13, 0)
+    assert measure.divider_errors(oscillator[:70], [], 0.0, 30, 90) == (1, 0)
+
+
+def test_divider_errors_refuses_a_short_record():
+    with pytest.raises(MeasureError):
+        measure.divider_errors(np.arange(40) * 0.41e-9, [1e-9], 0.0, 30, 10)
