@@ -85,8 +85,10 @@ while phase < 3
   alterparam fin = $&freq
   alterparam sequence = $&pattern
   reset
+  * The counters start from their power-up state, so their first edge can come up to 2.5
+  * ratios after ck starts; the run leaves three for it.
   let period = 1 / freq
-  let tstop = (last_edge + 1) * 32 * period
+  let tstop = (last_edge + 3) * 32 * period
   let tmax = period / resolution
   tran $&tmax $&tstop 0 $&tmax
 

@@ -52,11 +52,13 @@ ikick outp outn pulse(0 1m 0.1n 20p 20p 100p 1)
 * in iextra what the running oscillator draws beyond its own operating point. iextra ends
 * with the kick, and vreg is held at that point through 10 mohm until trelease while the
 * tank swing builds up (about 4 ns).
+* The hold is a conductance that fades within about a nanosecond after trelease, smoothly and
+* with no breakpoint: an ideal switch, and a ramp that started at trelease, each stopped the
+* ss run there with too small a time step.
 iextra vreg 0 pwl(0 {iextra} 0.1n {iextra} 0.2n 0)
 vpin pin 0 dc {vpin}
-spin vreg pin pin_control 0 pin_switch
-vpin_control pin_control 0 pwl(0 0 10p 1 {trelease} 1 {trelease+1n} 0)
-.model pin_switch sw vt=0.5 vh=0.1 ron=0.01 roff=1e13
+bpin_control pin_control 0 v = (1 - exp(-time / 2p)) * 0.5 * (1 - tanh((time - {trelease} - 0.5n) / 0.15n))
+bpin vreg pin i = 100 * v(pin_control) * v(vreg, pin)
 
 * running levels of the tank, ptail and the coupled gates
 * The tank's mean falls by about 0.2 V once the pair swings, and the varactor and pfet gates

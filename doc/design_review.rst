@@ -437,3 +437,24 @@ with the state of its fix.
      - logic_power in the flow bench (1.849 mW with every flow row met, 3ea33bd), and the logic bench's
        38 cases with the LMS cases inside 0.3 % (b9a33fe).
      - Yes
+
+LO chain on the tank's swing
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 25 20 8
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Exists
+   * - M1
+     - At ss, -40 °C, 1.71 V the tank's 0.68 V swing left the LO stuck, and ck stalled in one mismatch
+       sample.
+     - Breaks lock
+     - Two AC-coupled self-biased lvt stages a side.
+     - lo_chain rows, with five mismatch samples.
+     - Yes

@@ -295,3 +295,11 @@ The transistor run's first pass puts 1 nS shunts on every node. They pulled the 
 ## Plate coupling between the DTC's bits
 
 On the extracted DTC of 03d4cae neighbouring bits' bottom plates coupled by 0.13 fF across each row boundary and 0.2 fF across each column boundary. While a bit is on, its grounded plate adds that coupling to a neighbour's floating plate, but only while the neighbour is off, so c8's weight depended on c9 and it weighed 4.1 ps more than c0 to c7 together at tt. More distance (trimmed strips, a wider pitch, a gap under the top row) took off at most a fifth of it. Every tile now has a vss shield on met3 along its top edge, across the whole tile where the bit above differs and 1.5 µm from the MIM for capm.11, and c8 starts at the left end of the top row. The c8 to c9 coupling fell from 1.45 to 0.20 fF, c8's excess to 1.6 ps, and the fractional spur to -43.6, -37.8 and -36.7 dBc at tt, ss and ff (42f5e14), so ss and ff still miss. The column boundaries cannot be shielded at the 4.6 µm pitch, because the plate strip fills the one met3 track there that keeps 1.34 µm from both MIMs. Open.
+
+## LO buffer stalled on the tank's own swing at slow and cold
+
+At ss, -40 °C and 1.71 V the tank swings 0.66 to 0.70 V peak differential, but the LO buffer's benches drove it with 1.0 V. Driven by the tank (lo_chain bench, 300 ns at band 8, vtune 0.71 V, on 67668bb's buffer) lop and lon did not switch at all with nominal devices or with any of five mismatch samples, ck missed its first cycles in every run, and in one sample ck stalled for 285 cycles and the divider lost 8. The first stage was self-biased, but the ck chain and the second stage were DC-coupled to it. A regular self-biased inverter gains only about 1.07 there at 2.4 GHz, while at DC each following inverter amplified its trip-point difference from the first stage and the shift of an inverter's mean under a large swing, which moved its output's mean beyond what its swing could cross (with a 0.33 V sine a side and nominal devices, clock_a's mean sat 0.23 V above first_p's). The cross-coupled pair on the DC-coupled second stage latched, which held the LO until a larger swing overcame it. The buffer now has two AC-coupled self-biased stages of lvt devices a side, which gain 1.5 to 2 there, and a pre-driver. Tapping ck from the pre-driver failed the divider deck's 3.5 GHz trial at ss, and a two-inverter tap from stage 2 loaded it too much, so ck comes from stage 2 through three inverters. The lo_chain rows hold the counts at tt, ss, ff, slow cold and five mismatch samples there (b35d07c).
+
+## Supply spur deck stopped at vreg's release
+
+With the new LO buffer the blocks bench failed at ss (b35d07c): the supply spur deck's ripple run stopped at 30 ns, where the ideal switch that held vreg was released, with too small a time step at a node of the bias block. The run stopped there in the same way when the hold was a conductance ramped down from a breakpoint at 30 ns, and ran through with the release at 29.6, 30.004 or 30.05 ns, and with gear integration, so the breakpoint met a state of the circuit that the solver could not leave, rather than any fault in the circuit. The hold is now a conductance that fades smoothly after 30 ns with no breakpoint. At ss the spur reads -52.6 to -52.9 dBc over those runs.

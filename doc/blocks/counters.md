@@ -58,9 +58,9 @@ With a clock source (`sweeps/counters_clock.sp`, a pulse through a kit inverter)
 
 ## Divider testbench
 
-`benches/divider.sp` runs the real chain: a differential sine at the oscillator frequency (0.5 V peak per side around 0.6 V, 50 ohm per side) into lo_buffer, its ck into the prescaler, and the prescaler output into the counters. lop and lon carry 150 fF of MIM each, and div drives a kit inv_2 plus 5 fF of wire in place of the DTC input. Two kit flip-flops clocked on the falling edge of div step p and s through kit buffers. They change about 4 ns after div rises, which is about 8 ns ahead of the next div edge at 2440 MHz.
+`benches/divider.sp` runs the real chain: a differential sine at the oscillator frequency (0.3 V peak per side around 0.6 V, under the tank's least swing, 50 ohm per side) into lo_buffer, its ck into the prescaler, and the prescaler output into the counters. lop and lon carry 150 fF of MIM each, and div drives a kit inv_2 plus 5 fF of wire in place of the DTC input. Two kit flip-flops clocked on the falling edge of div step p and s through kit buffers. They change about 4 ns after div rises, which is about 8 ns ahead of the next div edge at 2440 MHz.
 
-The first run is channel 2440 at 2440 MHz (ratios 30 and 31 alternating). For every div edge the bench compares the input periods since the previous edge with 4p + s read from the buffered inputs. The latency is taken from the rising zero crossing of the source that ends the cycle. It is found by walking back from div to the prescaler output edge, from there to the lo_buffer ck edge, and then to the last source crossing before it. The fmax search runs 30, 31 and 32 in turn at 2840 and 3500 MHz, with one bisection after the first failure.
+The first run is channel 2440 at 2440 MHz (ratios 30 and 31 alternating). For every div edge the bench compares the input periods since the previous edge with 4p + s read from the buffered inputs. The latency is taken from the rising zero crossing of the source that ends the cycle. It is found by walking back from div to the prescaler output edge, from there to the lo_buffer ck edge, and then to the last source crossing before it. The fmax search runs 30, 31 and 32 in turn at 2840 and 3500 MHz, with one bisection after the first failure. Each run lasts three ratios longer than its edges need, because the counters start from their power-up state and their first edge can come up to 2.5 ratios after ck starts (at ss and 3.5 GHz it came 24 ns after ck started).
 
 ```
 python3 benches/rundeck.py tt benches/divider.sp build/work/counters/divider_tt 5
@@ -69,26 +69,28 @@ python3 benches/rundeck.py tt benches/divider.sp build/work/counters/divider_tt 
 | Figure | tt | ss | ff |
 |---|---|---|---|
 | ratio_errors | 0 | 0 | 0 |
-| div_latency_ps_30 | 594.4 | 778.7 | 466.9 |
-| div_latency_ps_31 | 594.4 | 778.7 | 466.9 |
-| div_latency_skew_ps | 0.002 | 0.002 | 0.002 |
-| div_latency_spread_ps | 0.002 | 0.002 | 0.002 |
+| div_latency_ps_30 | 646.4 | 857.7 | 499.4 |
+| div_latency_ps_31 | 646.4 | 857.8 | 499.4 |
+| div_latency_skew_ps | 0.002 | 0.012 | 0.002 |
+| div_latency_spread_ps | 0.002 | 0.012 | 0.002 |
 | div_high_ns | 4.06 | 4.05 | 4.07 |
 | fmax_mhz | 3500 | 3500 | 3500 |
-| power_mw, counters | 0.244 | 0.220 | 0.275 |
-| chain_power_mw, with lo_buffer and prescaler | 5.24 | 4.84 | 5.45 |
-| CPU time (s) | 178 | 176 | 203 |
+| power_mw, counters | 0.247 | 0.220 | 0.281 |
+| chain_power_mw, with lo_buffer and prescaler | 5.19 | 4.61 | 5.53 |
+| CPU time (s) | 403 | 445 | 462 |
 
-The latency splits as follows, from a copy of the testbench that prints the edge of every stage.
+The figures at 2440 MHz are from b35d07c's deck and the ss fmax from the deck with its longer run (the commit after it). The CPU times are from runs beside seven other simulations on 8 cores.
+
+The latency splits as follows, from a copy of the testbench that writes the edge of every stage (b35d07c).
 
 | Share of the div latency (ps) | tt | ss | ff |
 |---|---|---|---|
-| source crossing to lo_buffer ck | 204 | 245 | 166 |
+| source crossing to lo_buffer ck | 255 | 323 | 198 |
 | lo_buffer ck to prescaler output | 94 | 125 | 72 |
 | prescaler output to div | 297 | 409 | 229 |
-| total | 594 | 779 | 467 |
+| total | 646 | 857 | 499 |
 
-In the same runs mc settles 434 ps (tt), 604 ps (ss) and 335 ps (ff) after the lo_buffer ck edge that raises the prescaler output. The prescaler samples it three input periods after that edge, which is 1056 ps at 2.84 GHz, so about 450 ps remain at ss. At 4.2 GHz only about 110 ps would remain.
+In runs with the earlier LO buffer, whose prescaler and counter shares were the same, mc settled 434 ps (tt), 604 ps (ss) and 335 ps (ff) after the lo_buffer ck edge that raises the prescaler output. The prescaler samples it three input periods after that edge, which is 1056 ps at 2.84 GHz, so about 450 ps remain at ss. At 4.2 GHz only about 110 ps would remain.
 
 div_latency_spread_ps is the largest minus the smallest latency over every measured edge of both ratios, and div_high_ns is the shortest high time. fmax_mhz is the highest trial frequency that passed, so 3500 means at least 3.5 GHz. A trial at 4.2 GHz, run before the last change to the div gate, passed at tt and ff and failed at ss.
 

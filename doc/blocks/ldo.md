@@ -102,7 +102,7 @@ With the first oscillator's -428 MHz/V (static, tt), the ripple product is 6.4 t
 
 The testbench `benches/supply_spur.sp` puts 20 mV peak-to-peak at 10 MHz on vdd (behind 0.1 ohm) and runs the bias block, the LDO, the oscillator with its coil, and the LO buffer with the loads of the vco bench. The bias block feeds the LDO's ib as the top level does, and its other outputs go into diodes like their consumers'. The deck drives band 8 and vtune 0.9 V (through a resistor equal to the filter's R3). The blocks bench runs a copy that drives the band which its vco deck finds nearest 2440 MHz at 0.9 V (8, 6 and 11 at tt, ss and ff), because band 8 runs 22 MHz below the channel at ss and its ones reach the band switches with the ripple (below). The deck uses only the oscillator's ports, so it runs unchanged on a reworked oscillator.
 
-A running oscillator draws 1.2 to 1.3 mA more than one at rest, the LDO needs microseconds to follow, and the current-biased oscillator's coupled gates recharge through their bias resistors over microseconds. The deck therefore starts every slow node at its running level, found in seven short held runs (16 ns each, vreg held through 10 mohm, no ripple, each read over 20 whole cycles). The first finds the tank's mean. The next five move the start of ptail, the pfet and varactor gates, pgate_bias, bias_a and bias_b by the gap between each node's mean and its own level (the replica gate for the pfet gates, the first operating point for the varactor biases), and ptail by the pfet gates' gap as well. The seventh measures the held vreg's current with those starts, which sets the LDO's extra load, so its operating point matches the running oscillator. The ripple run then holds vreg until 30 ns and reads from 40 to 240 ns.
+A running oscillator draws 1.2 to 1.3 mA more than one at rest, the LDO needs microseconds to follow, and the current-biased oscillator's coupled gates recharge through their bias resistors over microseconds. The deck therefore starts every slow node at its running level, found in seven short held runs (16 ns each, vreg held through 10 mohm, no ripple, each read over 20 whole cycles). The first finds the tank's mean. The next five move the start of ptail, the pfet and varactor gates, pgate_bias, bias_a and bias_b by the gap between each node's mean and its own level (the replica gate for the pfet gates, the first operating point for the varactor biases), and ptail by the pfet gates' gap as well. The seventh measures the held vreg's current with those starts, which sets the LDO's extra load, so its operating point matches the running oscillator. The ripple run then holds vreg until 30 ns, lets the hold's conductance fade smoothly over the next nanosecond, and reads from 40 to 240 ns.
 
 The deck prints how far vreg moves after the release (vreg_offset_mv, the mean from 40 to 140 ns less the start, and vreg_drift_mv, the mean from 140 to 240 ns less that from 40 to 140 ns). With the steady start vreg_drift_mv reads -0.10, -0.37 and -0.56 mV at ss, tt and ff, where the deck's earlier start from rest gave 2.9 to 4.3 mV with the current-biased oscillator (commits 115073d and e6f19d8 of the deck against bda0fd7). The oscillator still drifts by -0.27 to -0.46 MHz over 100 ns as its pfet gates' mean falls at about 18 mV/µs, with or without ripple, for a cause not found; the fit's quadratic takes it out of the spur. The script `benches/supply_spur.py` runs the deck, takes the frequency of every period from the rising zero crossings of outp - outn between 40 and 240 ns (two ripple periods), and fits a quadratic drift and a 10 MHz tone to it. The tone's amplitude is the peak deviation, and the narrow-band FM sideband is supply_spur_dbc = 20 log10(deviation / (2 x 10 MHz)). For example, 200 kHz of deviation gives -40 dBc. Run it with:
 
