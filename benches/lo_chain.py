@@ -95,9 +95,8 @@ def main(argv=None):
     args = parser.parse_args(argv)
     corner, workdir = rundeck.bench_place(args, "lo_chain")
     rundir = rundeck.prepare(workdir, corner)
-    if not args.signoff and (args.temp is not None or args.vdd is not None):
-        header = rundeck.kit_header(corner, temp=args.temp, vdd=args.vdd)
-        (rundir / "header.spice").write_text(header + f".include {rundeck.KIT_CELLS}\n")
+    if not args.signoff:
+        rundeck.crossing_header(rundir, corner, args.temp, args.vdd)
     deck = rundir / DECK.name
     deck.write_text(deck_text(args.band, args.vtune, args.stop_ns, args.steps))
 

@@ -96,6 +96,15 @@ def prepare(rundir, corner=None, behavioural=()):
     return rundir
 
 
+def crossing_header(rundir, corner, temp=None, vdd=None):
+    """Outside signoff, rewrite rundir's header for a crossing of the corner's models with
+    another temperature or supply; with neither given, leave it as it is."""
+    if temp is None and vdd is None:
+        return
+    header = kit_header(corner, temp=temp, vdd=vdd)
+    (Path(rundir) / "header.spice").write_text(header + f".include {KIT_CELLS}\n")
+
+
 def bench_arguments(parser):
     """Options that every bench script takes."""
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))

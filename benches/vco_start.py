@@ -22,9 +22,8 @@ def main(argv=None):
     args = parser.parse_args(argv)
     corner, workdir = rundeck.bench_place(args, "vco_start")
     rundir = rundeck.prepare(workdir, corner)
-    if not args.signoff and (args.temp is not None or args.vdd is not None):
-        header = rundeck.kit_header(corner, temp=args.temp, vdd=args.vdd)
-        (rundir / "header.spice").write_text(header + f".include {rundeck.KIT_CELLS}\n")
+    if not args.signoff:
+        rundeck.crossing_header(rundir, corner, args.temp, args.vdd)
 
     code, log, cpu = rundeck.run(DECK, rundir, core=args.core, prepared=True)
     text = log.read_text()
