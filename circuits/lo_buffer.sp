@@ -23,19 +23,12 @@ xr1n first_n gate_n vss sky130_fd_pr__res_high_po_0p35 l=80 $ as xr1p
 * stage 2, self-biased
 xc2p first_p gate2_p sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ 100 fF, 0.8 of stage 1's swing reaches the gate
 xc2n first_n gate2_n sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ as xc2p
-xn2p second_p gate2_p vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the pre-driver, the clock tap and the antiphase pair
+xn2p second_p gate2_p vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the pre-driver and the clock tap
 xp2p second_p gate2_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2x nfet
 xr2p second_p gate2_p vss sky130_fd_pr__res_high_po_0p35 l=80 $ as xr1p
 xn2n second_n gate2_n vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xn2p
 xp2n second_n gate2_n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xp2p
 xr2n second_n gate2_n vss sky130_fd_pr__res_high_po_0p35 l=80 $ as xr2p
-
-* antiphase pair
-* Stage 2's outputs are diode loads at DC through their own resistors, so this pair cannot latch.
-xnxp second_n second_p vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ a quarter of stage 2
-xpxp second_n second_p vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 3x nfet
-xnxn second_p second_n vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ as xnxp
-xpxn second_p second_n vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ as xpxp
 
 * pre-drivers
 xn3p third_p second_p vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ fanout about 3.5 into the driver

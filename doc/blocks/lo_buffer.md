@@ -4,7 +4,7 @@ The LO buffer turns the oscillator's sine outputs into a rail-to-rail LO into 15
 
 The gain stages use lvt devices on both sides. At ss, -40 °C and 1.71 V the tank swings only 0.66 to 0.70 V peak differential, and a self-biased stage of regular devices has so little overdrive at its trip point that it gains 0.6 at 2.4 GHz, where the lvt stage gains 1.5 to 2. The lvt pfet's minimum length is 0.35 µm, so its gate is large, and the stages are kept small. A pre-driver and a driver of regular devices follow. Each side inverts four times, so lop follows inp and lon follows inn.
 
-Two small cross-coupled inverters between the second-stage outputs pull the two sides into antiphase. The second stage's outputs are diode loads at DC through their own resistors, so the pair cannot latch. The prescaler clock (ck) is a chain of three inverters tapped from the second stage of the inn side, and a dummy inverter loads the inp side in the same way. The tap is not on the pre-driver, because its edges are too slow at ss and 3.5 GHz.
+The two sides run from the tank's two phases, which the coil holds in antiphase, and nothing couples them inside the block. A mismatch of 10 mV at a first-stage trip point moves that side's edges by about 2 ps at the tank's slope. The prescaler clock (ck) is a chain of three inverters tapped from the second stage of the inn side, and a dummy inverter loads the inp side in the same way. The tap is not on the pre-driver, because its edges are too slow at ss and 3.5 GHz.
 
 The tank's mean falls by about 0.2 V as it starts to swing. The coupling capacitors take their new charge on a time constant of about 10 ns, and meanwhile the LO's duty cycle moves by up to 5 %, but every stage switches from the first cycles.
 
@@ -25,8 +25,7 @@ The tank's mean falls by about 0.2 V as it starts to swing. The coupling capacit
 | Input coupling | 6 × 6 MIM, 75 fF | about five times the stage-1 gate |
 | Stage 1, lvt, self-biased | 1.25 / 2.5 (pfet L 0.35) | 1 µm gains too little into stage 2 at ss, 85 °C and 3.5 GHz |
 | Stage 2 coupling | 7 × 7 MIM, 100 fF | 0.8 of stage 1's swing reaches the gate |
-| Stage 2, lvt, self-biased | 2 / 4 (pfet L 0.35) | drives the pre-driver, the clock tap and the antiphase pair |
-| Antiphase pair | 0.5 / 1.5 | a quarter of stage 2 |
+| Stage 2, lvt, self-biased | 2 / 4 (pfet L 0.35) | drives the pre-driver and the clock tap |
 | Pre-driver | 2.5 / 5.5 | fanout about 3.5, pfet 2.2 times the nfet to centre the LO's duty cycle |
 | Output driver | 7 / 21 | 150 fF at 1.63 V of 1.71 V at ss, -40 °C; 8 / 24 gives 0.03 V more for 0.07 mW |
 | ck chain | 1 / 2.5, 2 / 6, 3 / 9 | light tap on stage 2, then fanout 2 |
