@@ -75,7 +75,7 @@ while phase < 3
     alterparam mode = $&run
     reset
     let period = 1 / freq
-    let tstop = 150 * period
+    let tstop = 170 * period
     let tmax = period / 60
     tran $&tmax $&tstop 0 $&tmax
 
@@ -83,17 +83,19 @@ while phase < 3
     let vhalf = vsup / 2
 
     * out periods over 20 cycles after settling
+    * The buffer's coupled stages and the flops' power-up state take the first few out edges,
+    * so the count starts at the eighth.
     let errors = 0
-    let k = 4
+    let k = 8
     let tprev = -1
     let last = -1
     let limit = 0.25 * period
-    while k <= 24
+    while k <= 28
       let tk = -1
       meas tran tk when v(out)=$&vhalf rise=$&k > /dev/null
       if tk < 0
         let errors = errors + 100
-        let k = 25
+        let k = 29
       else
         if tprev > 0
           let count = (tk - tprev) / period

@@ -171,7 +171,7 @@ At slow cold the 3210 MHz trial failed, so the prescaler's limit there lies betw
 
 Low capacitors put the top of band 0 at 2845.5 MHz on the slow process when cold, the highest of every crossing, so that copy of the divider deck ran its first trial at 2990 MHz, 1.05 times that figure rounded up. It passed, and 3245 MHz failed. The small-signal figure reads about 0.5 % high, so the running oscillator leaves about 5.6 % of margin there. Any slowing of the prescaler, or a band 0 that reaches higher, would break it there first, so a change to either should be checked at this crossing.
 
-The LO buffer has since been rebuilt with AC-coupled lvt gain stages, and the divider deck now drives it with 0.3 V a side. On b35d07c the two copies above (first trial 2920 MHz at slow cold, 2990 MHz at slow cold with low R and C) each passed their first trial and 3500 MHz, so the new buffer's clock leaves the slow, cold prescaler more margin than the old one did.
+The LO buffer has since been rebuilt with AC-coupled lvt gain stages, and the divider deck now drives it with 0.3 V a side. On b35d07c the two copies above (first trial 2920 MHz at slow cold, 2990 MHz at slow cold with low R and C) each passed their first trial and 3500 MHz, so the new buffer's clock leaves the slow, cold prescaler more margin than the old one did. Without the antiphase pair (0c9ac45) the prescaler deck at slow cold also passes 3500 MHz.
 
 ## vtune window
 

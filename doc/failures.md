@@ -298,8 +298,12 @@ On the extracted DTC of 03d4cae neighbouring bits' bottom plates coupled by 0.13
 
 ## LO buffer stalled on the tank's own swing at slow and cold
 
-At ss, -40 °C and 1.71 V the tank swings 0.66 to 0.70 V peak differential, but the LO buffer's benches drove it with 1.0 V. Driven by the tank (lo_chain bench, 300 ns at band 8, vtune 0.71 V, on 67668bb's buffer) lop and lon did not switch at all with nominal devices or with any of five mismatch samples, ck missed its first cycles in every run, and in one sample ck stalled for 285 cycles and the divider lost 8. The first stage was self-biased, but the ck chain and the second stage were DC-coupled to it. A regular self-biased inverter gains only about 1.07 there at 2.4 GHz, while at DC each following inverter amplified its trip-point difference from the first stage and the shift of an inverter's mean under a large swing, which moved its output's mean beyond what its swing could cross (with a 0.33 V sine a side and nominal devices, clock_a's mean sat 0.23 V above first_p's). The cross-coupled pair on the DC-coupled second stage latched, which held the LO until a larger swing overcame it. The buffer now has two AC-coupled self-biased stages of lvt devices a side, which gain 1.5 to 2 there, and a pre-driver. Tapping ck from the pre-driver failed the divider deck's 3.5 GHz trial at ss, and a two-inverter tap from stage 2 loaded it too much, so ck comes from stage 2 through three inverters. A cross-coupled antiphase pair on stage 2 stayed at first, but with it the loop bench's first pass at ff found no operating point (gmin and source stepping failed, and a copy without the pair, or with regular devices in the gain stages, converged), so the pair was dropped and the sides are coupled only through the tank. The lo_chain rows hold the counts at tt, ss, ff, slow cold and five mismatch samples there (b35d07c).
+At ss, -40 °C and 1.71 V the tank swings 0.66 to 0.70 V peak differential, but the LO buffer's benches drove it with 1.0 V. Driven by the tank (lo_chain bench, 300 ns at band 8, vtune 0.71 V, on 67668bb's buffer) lop and lon did not switch at all with nominal devices or with any of five mismatch samples, ck missed its first cycles in every run, and in one sample ck stalled for 285 cycles and the divider lost 8. The first stage was self-biased, but the ck chain and the second stage were DC-coupled to it. A regular self-biased inverter gains only about 1.07 there at 2.4 GHz, while at DC each following inverter amplified its trip-point difference from the first stage and the shift of an inverter's mean under a large swing, which moved its output's mean beyond what its swing could cross (with a 0.33 V sine a side and nominal devices, clock_a's mean sat 0.23 V above first_p's). The cross-coupled pair on the DC-coupled second stage latched, which held the LO until a larger swing overcame it. The buffer now has two AC-coupled self-biased stages of lvt devices a side, which gain 1.5 to 2 there, and a pre-driver. Tapping ck from the pre-driver failed the divider deck's 3.5 GHz trial at ss, and a two-inverter tap from stage 2 loaded it too much, so ck comes from stage 2 through three inverters. A cross-coupled antiphase pair on stage 2 stayed at first, but with it the loop bench's first pass at ff found no operating point (gmin and source stepping failed, and a copy without the pair, or with regular devices in the gain stages, converged), so the pair was dropped and the sides are coupled only through the tank. The lo_chain rows hold the counts at tt, ss, ff, slow cold and five mismatch samples there (0c9ac45).
 
 ## Supply spur deck stopped at vreg's release
 
 With the new LO buffer the blocks bench failed at ss (b35d07c): the supply spur deck's ripple run stopped at 30 ns, where the ideal switch that held vreg was released, with too small a time step at a node of the bias block. The run stopped there in the same way when the hold was a conductance ramped down from a breakpoint at 30 ns, and ran through with the release at 29.6, 30.004 or 30.05 ns, and with gear integration, so the breakpoint met a state of the circuit that the solver could not leave, rather than any fault in the circuit. The hold is now a conductance that fades smoothly after 30 ns with no breakpoint. At ss the spur reads -52.6 to -52.9 dBc over those runs.
+
+## Prescaler deck counted the start-up
+
+With the new LO buffer the prescaler deck's 3.2 GHz trial failed at ss on 0c9ac45's circuits, although every out period after the first few was right in all three modes (a copy that wrote the waveforms). Its ck starts about 2 ns after the sine, and the deck's count from the fourth out edge took in a start-up period. It now counts 20 periods from the eighth edge, and ss passes 3500 MHz.

@@ -69,26 +69,26 @@ python3 benches/rundeck.py tt benches/divider.sp build/work/counters/divider_tt 
 | Figure | tt | ss | ff |
 |---|---|---|---|
 | ratio_errors | 0 | 0 | 0 |
-| div_latency_ps_30 | 646.4 | 857.7 | 499.4 |
-| div_latency_ps_31 | 646.4 | 857.8 | 499.4 |
+| div_latency_ps_30 | 632.5 | 837.2 | 489.2 |
+| div_latency_ps_31 | 632.5 | 837.2 | 489.2 |
 | div_latency_skew_ps | 0.002 | 0.012 | 0.002 |
 | div_latency_spread_ps | 0.002 | 0.012 | 0.002 |
 | div_high_ns | 4.06 | 4.05 | 4.07 |
 | fmax_mhz | 3500 | 3500 | 3500 |
-| power_mw, counters | 0.247 | 0.220 | 0.281 |
-| chain_power_mw, with lo_buffer and prescaler | 5.19 | 4.61 | 5.53 |
-| CPU time (s) | 403 | 445 | 462 |
+| power_mw, counters | 0.246 | 0.218 | 0.276 |
+| chain_power_mw, with lo_buffer and prescaler | 5.05 | 4.48 | 5.38 |
+| CPU time (s) | 441 | 430 | 486 |
 
-The figures at 2440 MHz are from b35d07c's deck and the ss fmax from the deck with its longer run (the commit after it). The CPU times are from runs beside seven other simulations on 8 cores.
+The figures are from the deck with its longer runs, on 0c9ac45's circuits. The CPU times are from runs beside seven other simulations on 8 cores.
 
-The latency splits as follows, from a copy of the testbench that writes the edge of every stage (b35d07c).
+The latency splits as follows, from a copy of the testbench that writes the edge of every stage (0c9ac45).
 
 | Share of the div latency (ps) | tt | ss | ff |
 |---|---|---|---|
-| source crossing to lo_buffer ck | 255 | 323 | 198 |
+| source crossing to lo_buffer ck | 241 | 303 | 188 |
 | lo_buffer ck to prescaler output | 94 | 125 | 72 |
 | prescaler output to div | 297 | 409 | 229 |
-| total | 646 | 857 | 499 |
+| total | 632 | 837 | 489 |
 
 In runs with the earlier LO buffer, whose prescaler and counter shares were the same, mc settled 434 ps (tt), 604 ps (ss) and 335 ps (ff) after the lo_buffer ck edge that raises the prescaler output. The prescaler samples it three input periods after that edge, which is 1056 ps at 2.84 GHz, so about 450 ps remain at ss. At 4.2 GHz only about 110 ps would remain.
 

@@ -30,24 +30,25 @@ The tank's mean falls by about 0.2 V as it starts to swing. The coupling capacit
 | Output driver | 7 / 21 | 150 fF at 1.63 V of 1.71 V at ss, -40 °C; 8 / 24 gives 0.03 V more for 0.07 mW |
 | ck chain | 1 / 2.5, 2 / 6, 3 / 9 | light tap on stage 2, then fanout 2 |
 
-The input capacitance seen by the oscillator is 6.1 fF a side with 25.9 kΩ in parallel at 2.44 GHz (small signal at the trip point, tt). The wiring from the tank to the coupling capacitor is not included and should be added to the tank's capacitance budget.
+The input capacitance seen by the oscillator is 6.3 fF a side with 27.3 kΩ in parallel at 2.44 GHz (small signal at the trip point, tt). The wiring from the tank to the coupling capacitor is not included and should be added to the tank's capacitance budget.
 
 ## Results
 
-The lo_chain bench runs the oscillator and its coil into the LO buffer, prescaler and counters exactly as synth_top wires them, with vreg held at the LDO's operating point, band 8 at vtune 0.71 V (the lock point of 2400 MHz at ss, -40 °C and 1.71 V), ratio 30 through the kit buffers, 150 fF of MIM on lop and on lon and the DTC's input on div. It counts, from 2 ns after the tank first reaches 90 % of its running swing, every divider cycle against 30 tank cycles (a missing one is an error) and every tank cycle on ck, lop and lon (an edge needs a swing from under 20 % to over 80 % of vdd). Swing and duty cycle are read from 40 ns after the start, once the coupling capacitors have settled. Every figure is from the schematic with junction areas, in `signoff sim signoff/synth.toml lo_chain` on b35d07c, whose circuits are those of this page.
+The lo_chain bench runs the oscillator and its coil into the LO buffer, prescaler and counters exactly as synth_top wires them, with vreg held at the LDO's operating point, band 8 at vtune 0.71 V (the lock point of 2400 MHz at ss, -40 °C and 1.71 V), ratio 30 through the kit buffers, 150 fF of MIM on lop and on lon and the DTC's input on div. It counts, from 2 ns after the tank first reaches 90 % of its running swing, every divider cycle against 30 tank cycles (a missing one is an error) and every tank cycle on ck, lop and lon (an edge needs a swing from under 20 % to over 80 % of vdd). Swing and duty cycle are read from 40 ns after the start, once the coupling capacitors have settled. Every figure is from the schematic with junction areas, in `signoff sim signoff/synth.toml lo_chain blocks` on 0c9ac45.
 
 | Figure | tt | ss | ff | ss, -40 °C, 1.71 V | the same, 5 mismatch samples |
 |---|---|---|---|---|---|
-| Tank, peak differential (V) | 0.745 | 0.651 | 0.826 | 0.680 | 0.664 to 0.700 |
-| Divider cycles not 30, or missing | 0 of 11 | 0 of 9 | 0 of 10 | 0 of 10 | 0 in every sample |
+| Tank, peak differential (V) | 0.745 | 0.651 | 0.826 | 0.680 | 0.665 to 0.700 |
+| Divider cycles not 30, or missing | 0 of 10 | 0 of 9 | 0 of 10 | 0 of 10 | 0 in every sample |
 | Tank cycles missed on ck | 0 | 0 | 0 | 0 | 0 |
 | Tank cycles missed on lop and lon | 0 | 0 | 0 | 0 | 0 |
-| Least LO swing (V) | 1.84 | 1.63 | 1.95 | 1.64 | 1.63 to 1.64 |
-| LO duty cycle (%) | 51.3 | 50.1 to 50.2 | 50.1 | 47.8 to 47.9 | 48.0 to 49.5 |
+| Least LO swing (V) | 1.84 | 1.62 | 1.95 | 1.64 | 1.62 to 1.64 |
+| LO duty cycle (%) | 51.4 to 51.5 | 49.9 to 50.1 | 50.6 to 50.7 | 48.4 to 48.6 | 46.3 to 50.2 |
+| LO buffer power from the vco deck (mW) | 4.50 | 4.02 | 4.71 | | |
 
 The rows lo_chain_* hold these counts at 0, the swing at 1.55 V or more and the duty cycle within 45 to 55 % at each corner, at ss, -40 °C and 1.71 V, and there over five mismatch samples. Before this design the same bench at ss, -40 °C and 1.71 V read no LO cycle at all in 300 ns with nominal devices and with each of five samples, and in one sample ck stalled for 285 cycles and the divider lost 8 cycles.
 
-With a sine into the buffer (the prescaler deck, 0.3 V a side at 2.44 GHz) the duty cycle of lop is 51.2, 50.9 and 49.6 % at tt, ss and ff, and its peak-to-peak swing 1.84, 1.60 and 1.96 V. At ss, -40 °C and 1.71 V a sine of only 0.2 V a side (0.4 V peak differential, 60 % of the tank's least swing) still gives a full LO and ck with nominal devices and with each of twenty mismatch samples (sine deck outside the project). Power is dominated by the loads, which alone take 2.4 mW at 2.44 GHz. The row lo_buffer_power takes the vco deck's largest power inside the channels: 4.86 mW at ff against 5 mW, with 4.865 mW for the previous buffer in the same deck (vco deck at ff on b35d07c's buffer, outside signoff).
+With a sine into the buffer (the prescaler deck, 0.3 V a side at 2.44 GHz, on 0c9ac45's buffer) the duty cycle of lop is 50.9, 50.2 and 49.5 % at tt, ss and ff, and its peak-to-peak swing 1.84, 1.59 and 1.96 V. At ss, -40 °C and 1.71 V a sine of only 0.2 V a side (0.4 V peak differential, 60 % of the tank's least swing) still gives a full LO and ck with nominal devices and with each of twenty mismatch samples (sine deck outside the project). Power is dominated by the loads, which alone take 2.4 mW at 2.44 GHz. The row lo_buffer_power takes the vco deck's largest power inside the channels (the table's last line), against 5 mW; the previous buffer drew 4.87 mW at ff in the same deck.
 
 ## Simulation
 
@@ -59,4 +60,4 @@ taskset -c 4 ngspice -b sweeps/rfdiv_input.sp
 
 The first command runs the lo_chain bench at slow and cold, with its five mismatch samples (about 400 CPU-seconds a run). The second prints the sine-driven figures together with the prescaler's. The third writes the input capacitance against frequency to build/tables/rfdiv_input.txt.
 
-The lo_chain bench takes 50 time steps a cycle at 2.4835 GHz. One run at ss, -40 °C and 1.71 V with 100 steps (the deck of b35d07c run alone) gave the same counts, a swing 2.3 mV higher and duty cycles within 0.003 %, each under a tenth of its margin to its limit, in 588 CPU-seconds against 391.
+The lo_chain bench takes 50 time steps a cycle at 2.4835 GHz. One run at ss, -40 °C and 1.71 V with 100 steps (b35d07c's deck and buffer, run alone) gave the same counts, a swing 2.3 mV higher and duty cycles within 0.003 %, each under a tenth of its margin to its limit, in 588 CPU-seconds against 391.

@@ -44,15 +44,15 @@ We use 2 µm for the evaluate stacks and 1 µm for the output nfets, because a w
 
 ## Results
 
-The testbench (shared with the LO buffer) runs the LO buffer from a sine of 0.3 V a side, under the tank's least swing, and feeds its ck output to the prescaler. mc comes from a kit flip-flop clocked by out, held low, held high or toggled. A ratio passes when 20 consecutive out periods each equal the expected number of input periods within a quarter period, and in toggle mode when every pair of periods adds up to nine. fmax_mhz is the highest frequency at which all three modes pass, found by stepping up from 2.84 GHz in 0.4 GHz steps up to 5.6 GHz and bisecting twice.
+The testbench (shared with the LO buffer) runs the LO buffer from a sine of 0.3 V a side, under the tank's least swing, and feeds its ck output to the prescaler. mc comes from a kit flip-flop clocked by out, held low, held high or toggled. A ratio passes when 20 consecutive out periods from the eighth out edge on each equal the expected number of input periods within a quarter period (the buffer's coupled stages and the flops' power-up state take the first edges), and in toggle mode when every pair of periods adds up to nine. fmax_mhz is the highest frequency at which all three modes pass, found by stepping up from 2.84 GHz in 0.4 GHz steps up to 5.6 GHz and bisecting twice.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
 | Divides by 4, 5 and alternately at 2.44 GHz | yes | yes | yes |
-| fmax (MHz) | 4700 | 3400 | at least 5600 |
-| Power at 2.44 GHz (mW) | 0.27 | 0.25 | 0.29 |
+| fmax (MHz) | 4800 | 3500 | at least 5600 |
+| Power at 2.44 GHz (mW) | 0.27 | 0.25 | 0.28 |
 
-The figures are from b35d07c. The specification asks for correct division 5 % above the highest oscillator frequency (2.84 GHz at tt). At ff the search stops at its top step. The crossings give 3500 MHz for ss at -40 °C and 1.71 V, and 4600 MHz for ff at 85 °C and 1.71 V (the same deck with a crossing header, b35d07c), so ss at 85 °C is the worst case. It still covers any oscillator band up to 3.2 GHz.
+The figures are from the deck that counts from the eighth out edge, on 0c9ac45's circuits. The specification asks for correct division 5 % above the highest oscillator frequency (2.84 GHz at tt). At ff the search stops at its top step. The crossings give 3500 MHz for ss at -40 °C and 1.71 V, and 4900 MHz for ff at 85 °C and 1.71 V (the same deck with a crossing header), so the slow process is the worst case at either temperature. It still covers any oscillator band up to 3.3 GHz.
 
 ## Simulation
 
