@@ -13,7 +13,7 @@ RTL := $(wildcard rtl/*.sv rtl/cosim/*.sv rtl/cosim/*.cpp)
 
 export TMPDIR := /tmp
 
-.PHONY: all venv cosim tables loop loop-full vco-hold blocks model budget logic flow dtc-gds dtc-layout dtc-png test pytest signoff datasheet clean
+.PHONY: all venv cosim tables loop loop-full vco-hold blocks model budget logic flow dtc-gds dtc-implant dtc-layout dtc-png test pytest signoff datasheet clean
 
 all: venv cosim
 
@@ -75,13 +75,20 @@ logic: all
 flow: all
 	$(PYTHON) -m benches.flow
 
-# the DTC's layout: GDS, Magic's and the kit's KLayout DRC, netgen LVS, Magic's capacitance
+# the DTC's layout: GDS, Magic's and the kit's KLayout DRC with the implant rules, netgen LVS, Magic's capacitance
 dtc-gds: $(DTC_GDS)
 
 $(DTC_GDS): layout/dtc.py | $(VENV)/.installed
 	$(PYTHON) layout/dtc.py $@
 
-dtc-layout: $(DTC_GDS)
+# the implant enclosure rules psd.5a and nsd.5a, which the kit's KLayout deck leaves out
+dtc-implant: $(DTC_GDS) | $(VENV)/.installed
+	klayout -b -r layout/implant.drc -rd input=$(abspath $(DTC_GDS)) -rd top_cell=dtc \
+		-rd report=$(abspath build/layout/dtc_implant.lyrdb) > build/layout/implant.log 2>&1 \
+		|| { cat build/layout/implant.log; exit 1; }
+	$(PYTHON) layout/count_markers.py build/layout/dtc_implant.lyrdb
+
+dtc-layout: dtc-implant
 	cd build/layout && $(MAGIC) ../../layout/magic_drc.tcl dtc.gds dtc > magic_drc.log 2>&1
 	grep "^magic_drc_errors" build/layout/magic_drc.log
 	grep -q "^magic_drc_errors = 0$$" build/layout/magic_drc.log
@@ -109,7 +116,7 @@ signoff: all $(DTC_GDS)
 	PATH="$(abspath $(VENV))/bin:$$PATH" signoff run signoff/synth.toml; synth=$$?; \
 	PATH="$(abspath $(VENV))/bin:$$PATH" signoff run signoff/dtc.toml && exit $$synth
 
-test: pytest signoff
+test: pytest dtc-implant signoff
 
 # doc/datasheet.md and its plots from the signoff run that make test leaves
 datasheet: all

@@ -228,7 +228,9 @@ def draw_array(track_y):
         if row in ramp_rows(order):
             rect(MET4, 0, y + RAMP_BUS[0], RAMP_SPINE_X + 0.3, y + RAMP_BUS[1])
         rect(TAP, 0, y + TAP_Y[0], width, y + TAP_Y[1])
-        rect(PSDM, 0, y + 5.495, width, y + 6.175)
+        # the implant encloses the tap by 0.125 um at its ends too (psd.5a); it butts the
+        # switches' nsdm below
+        rect(PSDM, -0.125, y + 5.495, width + 0.125, y + 6.175)
         rect(MET1, 0, y + RAIL_Y[0], width, y + RAIL_Y[1])
         for column in range(COLUMNS):
             x = column * PITCH_X

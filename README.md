@@ -20,7 +20,7 @@ lune-synth is the local-oscillator synthesizer for a 2.4 GHz low-power sensor-no
 
 Every block is a hand-written SPICE subcircuit in `circuits/` on the kit's devices, with the reason for each size beside the device. `circuits/synth_top.sp` wires them. The logic is synthesisable SystemVerilog in `rtl/`, co-simulated with the analog blocks through ngspice's d_cosim. `model/` is the phase-domain model in Python. The benches and their scripts are in `benches/`. Block notes are in `doc/blocks/`, the model in `doc/model.md`, the benches in `doc/loop_bench.md` and `doc/logic_bench.md`, the review of the plan in `doc/design_review.rst`, and the design failures met so far in `doc/failures.md`.
 
-The project needs `signoff`, the group's sign-off tool, on the PATH. `make test` runs pytest and then `signoff run signoff/synth.toml` whole, and only a last line of `SIGNOFF PASS` from that run is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list `signoff/pending`, which CI prints before the run. After `make test`, `make datasheet` writes `doc/datasheet.md` from that run's table: the pins, the registers, the programming of each channel, every row at tt, ss and ff with its source and run, and plots of the tuning curves, the lock transient, phase noise by source and the DTC's layout.
+The project needs `signoff`, the group's sign-off tool, on the PATH. `make test` runs pytest, the DTC layout's implant enclosure rules (`make dtc-implant`, which neither the kit's KLayout deck nor signoff checks) and then `signoff run signoff/synth.toml` whole, and only a last line of `SIGNOFF PASS` from that run is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list `signoff/pending`, which CI prints before the run. After `make test`, `make datasheet` writes `doc/datasheet.md` from that run's table: the pins, the registers, the programming of each channel, every row at tt, ss and ff with its source and run, and plots of the tuning curves, the lock transient, phase noise by source and the DTC's layout.
 
 ## Results
 

@@ -307,3 +307,7 @@ With the new LO buffer the blocks bench failed at ss (b35d07c): the supply spur 
 ## Prescaler deck counted the start-up
 
 With the new LO buffer the prescaler deck's 3.2 GHz trial failed at ss on 0c9ac45's circuits, although every out period after the first few was right in all three modes (a copy that wrote the waveforms). Its ck starts about 2 ns after the sine, and the deck's count from the fourth out edge took in a start-up period. It now counts 20 periods from the eighth edge, and ss passes 3500 MHz.
+
+## DTC tap rows flush with their implant
+
+Held to the kit's rule psd.5a (psdm encloses diffusion and tap by 0.125 um), the DTC's tap rows ended flush with their psdm at 16 places, the left and right ends of each of the eight rows. The kit's KLayout deck, Magic's rules and signoff's DRC all passed the cell, because none of them checks the implant's enclosure of a tap that butts nothing. The psdm of each tap row now runs 0.125 um past both ends, and `layout/implant.drc` checks psd.5a and nsd.5a in `make test`. The extracted netlist did not change.

@@ -1,12 +1,12 @@
 # DTC layout
 
-The DTC is drawn as one flat cell by `layout/dtc.py`, a gdstk script with no router or generator library behind it. `make dtc-layout` writes `build/layout/dtc.gds` and checks it with Magic's full DRC, the kit's KLayout deck (`sky130A_mr.drc`, front end, back end and grid), netgen LVS against `circuits/dtc.sp`, and a capacitance-only Magic extraction. `make dtc-png` redraws the picture below. The configuration `signoff/dtc.toml` runs the same DRC, LVS and extraction through signoff and holds the span row. `signoff/synth.toml` names the GDS as the dtc cell's layout, so every bench that instantiates the DTC (the dtc bench with its fractional spur, the blocks, settle and loop benches) simulates the extracted netlist.
+The DTC is drawn as one flat cell by `layout/dtc.py`, a gdstk script with no router or generator library behind it. `make dtc-layout` writes `build/layout/dtc.gds` and checks it with the implant enclosure rules of `layout/implant.drc`, Magic's full DRC, the kit's KLayout deck (`sky130A_mr.drc`, front end, back end and grid), netgen LVS against `circuits/dtc.sp`, and a capacitance-only Magic extraction. `make dtc-png` redraws the picture below. The configuration `signoff/dtc.toml` runs the kit's DRC, LVS and extraction through signoff and holds the span row. Neither the kit's KLayout deck nor signoff checks how far psdm and nsdm enclose diffusion and tap (psd.5a and nsd.5a, 0.125 um except on a butting edge), and Magic's rules check it only at butted junctions, so `make dtc-implant` runs those two rules on the GDS, and `make test` runs it before signoff. `signoff/synth.toml` names the GDS as the dtc cell's layout, so every bench that instantiates the DTC (the dtc bench with its fractional spur, the blocks, settle and loop benches) simulates the extracted netlist.
 
 ![DTC layout](dtc_layout.png)
 
 ## Floorplan
 
-The capacitor bank is an array of 12 by 8 tiles at the upper left. Each tile is 4.6 um by 5.8 um and holds one 1.6 um MIM, its bit switch (0.42 um by 0.2 um) and its clear switch on one diffusion strip, and a tap row with the vss rail on met1 along its top edge. The code lines c0 to c9 and the clear line run along every row on met2 and rise to met3 spines at the left of the array, where the code pins are. A vss bus on met4 runs under each row's plates, over their met3 strip, and ends on a met4 spine at the left, which also ties every rail. A vss shield on met3 runs along the top edge of every tile and drops to the rail through a via stack. The three top rows carry a ramp bus on met4 over the switches, joined by a met4 spine at the right.
+The capacitor bank is an array of 12 by 8 tiles at the upper left. Each tile is 4.6 um by 5.8 um and holds one 1.6 um MIM, its bit switch (0.42 um by 0.2 um) and its clear switch on one diffusion strip, and a tap row with the vss rail on met1 along its top edge. The tap rows run the array's whole width, and their psdm goes 0.125 um past both ends. The code lines c0 to c9 and the clear line run along every row on met2 and rise to met3 spines at the left of the array, where the code pins are. A vss bus on met4 runs under each row's plates, over their met3 strip, and ends on a met4 spine at the left, which also ties every rail. A vss shield on met3 runs along the top edge of every tile and drops to the rail through a via stack. The three top rows carry a ramp bus on met4 over the switches, joined by a met4 spine at the right.
 
 The tile pitch is set by Magic's capm.11 rule, which keeps any met3 that is not part of a capacitor 1.34 um from its MIM. At 4.6 um the strip that joins the plates of a column just fits between two MIMs.
 
