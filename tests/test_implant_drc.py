@@ -51,11 +51,16 @@ def test_tap_enclosed_on_every_side_passes(tmp_path):
     assert "klayout_drc_markers = 0" in out
 
 
-def test_tap_flush_with_its_implant_at_one_end_is_marked(tmp_path):
-    code, out = run(tmp_path, write(tmp_path, enclosed(TAP, PSDM, 0, 0, 10.0, 0.41, left=0.0)))
+# a tap flush with its psdm at one end, and an n+ diffusion 0.06 um inside its nsdm on one side
+@pytest.mark.parametrize("active, implant, x1, y1, short, rule, other", [
+    (TAP, PSDM, 10.0, 0.41, {"left": 0.0}, "psd.5a", "nsd.5a"),
+    (DIFF, NSDM, 1.0, 0.42, {"right": 0.06}, "nsd.5a", "psd.5a"),
+])
+def test_short_side_is_marked_by_its_implant_rule(tmp_path, active, implant, x1, y1, short, rule, other):
+    code, out = run(tmp_path, write(tmp_path, enclosed(active, implant, 0, 0, x1, y1, **short)))
     assert code == 1
-    assert "rule psd.5a: 1" in out
-    assert "nsd.5a" not in out
+    assert f"rule {rule}: 1" in out
+    assert other not in out
 
 
 def test_diffusion_short_of_the_limit_is_marked(tmp_path):
@@ -66,26 +71,20 @@ def test_diffusion_short_of_the_limit_is_marked(tmp_path):
     assert code == 0 and "klayout_drc_markers = 0" in out
 
 
-def test_n_diffusion_is_held_to_nsdm(tmp_path):
-    code, out = run(tmp_path, write(tmp_path, enclosed(DIFF, NSDM, 0, 0, 1.0, 0.42, right=0.06)))
-    assert code == 1
-    assert "rule nsd.5a: 1" in out
-    assert "psd.5a" not in out
+def butted(far_side):
+    """A p+ tap butted on the right edge of an n+ diffusion, each implant stopping on the shared edge."""
+    return [(DIFF, 0, 0, 1.0, 0.42), (NSDM, -0.125, -0.125, 1.0, 0.545),
+            (TAP, 1.0, 0, 1.41, 0.42), (PSDM, 1.0, -0.125, 1.41 + far_side, 0.545)]
 
 
 def test_butted_tap_passes(tmp_path):
-    # a p+ tap butted on the right edge of an n+ diffusion, each implant stopping on the shared edge
-    shapes = [(DIFF, 0, 0, 1.0, 0.42), (NSDM, -0.125, -0.125, 1.0, 0.545),
-              (TAP, 1.0, 0, 1.41, 0.42), (PSDM, 1.0, -0.125, 1.535, 0.545)]
-    code, out = run(tmp_path, write(tmp_path, shapes))
+    code, out = run(tmp_path, write(tmp_path, butted(0.125)))
     assert code == 0
     assert "klayout_drc_markers = 0" in out
 
 
 def test_butted_tap_short_on_its_far_side_is_marked(tmp_path):
-    shapes = [(DIFF, 0, 0, 1.0, 0.42), (NSDM, -0.125, -0.125, 1.0, 0.545),
-              (TAP, 1.0, 0, 1.41, 0.42), (PSDM, 1.0, -0.125, 1.45, 0.545)]
-    code, out = run(tmp_path, write(tmp_path, shapes))
+    code, out = run(tmp_path, write(tmp_path, butted(0.04)))
     assert code == 1
     assert "rule psd.5a: 1" in out
 
