@@ -1,7 +1,7 @@
 # Implant enclosure of active area on sky130: psdm round p+ diffusion and tap, nsdm round n+
-# diffusion and tap, 0.125 um except on a butting edge (rules psd.5a and nsd.5a, with their .5b
-# for tap). The kit's KLayout deck does not check these, and Magic's rules see them only at butted
-# junctions. A butting edge is one that p+ and n+ active share, with each implant stopping on it.
+# diffusion and tap, 0.125 um except on a butting edge (rules psd.5a and nsd.5a). The kit's
+# KLayout deck does not check these, and Magic's rules see them only at butted junctions. A
+# butting edge is one that p+ and n+ active share, with each implant stopping on it.
 #
 #   klayout -b -r layout/implant.drc -rd input=GDS -rd top_cell=CELL -rd report=LYRDB
 #
