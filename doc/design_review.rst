@@ -458,3 +458,24 @@ LO chain on the tank's swing
      - Two AC-coupled self-biased lvt stages a side.
      - lo_chain rows, with five mismatch samples.
      - Yes
+
+Implant enclosure of the DTC's taps
+-----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 25 20 8
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Exists
+   * - M2
+     - The tap row of each of the DTC array's eight rows ended flush with its psdm at both ends, 16
+       markers of psd.5a, which neither the kit's KLayout deck nor signoff's DRC checks.
+     - Breaks the kit's rules
+     - psdm 0.125 um past both ends of every tap row.
+     - ``make dtc-implant`` (psd.5a and nsd.5a) in ``make test``, no marker on 9b45cbe.
+     - Yes

@@ -80,6 +80,8 @@ The table comes from the clean-clone CI run of b088209 here (`bash .ci/run` in a
 
 At ff the loop bench ran through: counts and signs 0, model_error_pct 2.91 %, start_offset 118.5 kHz against 100 kHz and drift_khz_per_us 471.2 against 20 (pending list). The settling runs read 0.051, 2.47 and 0.252 kHz at tt, ss and ff. pump_power carries three recorded attempts as out of reach, but signoff did not accept its records in that run because they were named as text rather than files; they are now files under `doc/attempts/`.
 
+The latest clean-clone CI run, of 9b45cbe, exited 0 in 43.9 minutes of wall time. The synthesizer's configuration ended SIGNOFF OPEN: 55 of 66 specification items passed, every one that failed is on the pending list, and all three planted faults were caught; the loop bench again stopped at tt and ss on its placement check, and at ff read counts and signs 0, model_error_pct 3.01 %, start_offset 120.5 kHz and drift_khz_per_us 461.6. The DTC's configuration ended SIGNOFF PASS, and `make dtc-implant` found no marker of psd.5a or nsd.5a. The table above was not written again from that run: `make datasheet` matches signoff's table rows to the configuration's rows by their description, which 14 rows share in three groups (the LO chain's six slow-cold rows, its six mismatch rows, and the two mismatch spur rows), so the datasheet it wrote shows one row of each group and lists the other 11 as not in the run, although signoff judged every one (pending list, datasheet_row_names).
+
 ### Step in both directions
 
 With the reference 100 ps early instead of late (`--step-direction early`, transistor runs outside CI, late on bda0fd7 and early on 7f196c0, the same loop bench code), counts and signs are 0 and 0 at every corner, and the corrections of a pair agree within 3.1 ps. On the first core they had differed by 11.6 to 16.9 ps, because its frequency rose as vreg sagged after release (loop bench notes, failure log).
@@ -95,7 +97,7 @@ With the reference 100 ps early instead of late (`--step-direction early`, trans
 
 ### Oscillator
 
-The oscillator is a current-biased core (nfet pair cross-coupled at DC, pfet pair with AC-coupled gates and a replica bias, a pfet tail from its own constant-gm reference) with three AC-coupled varactor groups at 0.5 vreg, vreg and 0.92 vdd (`doc/blocks/vco.md`). It replaced the first core, a voltage-biased complementary pair whose -367 to -451 MHz/V of pushing, missing start at ss, -40 °C, 1.71 V and 4.08 mA at ff, 85 °C, 1.71 V are kept in the failure log. Its transistor runs start in lock once the warm start carries the bleed code that cancels the pump's own charge at zero skew: -3.4, +40.2 and -35.8 kHz from the tank over cycles 0 to 3 at tt, ss and ff in the CI run above, with no count or sign error and model_error_pct 4.52, 3.49 and 2.85 %. With the bleed at 16 the same core had read +14.1, +143.1 and -26.0 kHz (transistor runs of 0d1f5af and 6173c2f, outside CI).
+The oscillator is a current-biased core (nfet pair cross-coupled at DC, pfet pair with AC-coupled gates and a replica bias, a pfet tail from its own constant-gm reference) with three AC-coupled varactor groups at 0.5 vreg, vreg and 0.92 vdd (`doc/blocks/vco.md`). It replaced the first core, a voltage-biased complementary pair whose -367 to -451 MHz/V of pushing, missing start at ss, -40 °C, 1.71 V and 4.08 mA at ff, 85 °C, 1.71 V are kept in the failure log. Its transistor runs start in lock once the warm start carries the bleed code that cancels the pump's own charge at zero skew: -3.4, +40.2 and -35.8 kHz from the tank over cycles 0 to 3 at tt, ss and ff in the clean-clone CI run of 4af98a6, with no count or sign error and model_error_pct 4.52, 3.49 and 2.85 %. With the bleed at 16 the same core had read +14.1, +143.1 and -26.0 kHz (transistor runs of 0d1f5af and 6173c2f, outside CI).
 
 ### Steps per oscillator cycle
 
