@@ -42,7 +42,7 @@ a a a a a a a b b b c c      bottom row
 
 ## Results
 
-The checks below ran on commit 42f5e14. `make dtc-layout` found no Magic DRC error and no KLayout marker, and netgen matched the circuits uniquely. `signoff run signoff/dtc.toml` passed every check: DRC, LVS (82 devices and 16 ports), extraction, the span row at every corner and the planted layout fault, which lvs:dtc still catches on the top row's fifth c8 tile.
+On the layout of b390e48, with the tap rows' psdm past their ends, `make dtc-layout` found no marker of the implant rules, no Magic DRC error and no marker of the kit's deck, netgen matched the circuits uniquely, and the extracted netlists, for LVS and with capacitance, are the same line for line as those of 45702e0; the clean-clone CI run of 9b45cbe (the same layout) ended SIGNOFF PASS on `signoff/dtc.toml`. The figures below, and the checks they came with, ran on commit 42f5e14. `make dtc-layout` found no Magic DRC error and no KLayout marker, and netgen matched the circuits uniquely. `signoff run signoff/dtc.toml` passed every check: DRC, LVS (82 devices and 16 ports), extraction, the span row at every corner and the planted layout fault, which lvs:dtc still catches on the top row's fifth c8 tile.
 
 | Figure | Value |
 |---|---|
