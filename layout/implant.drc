@@ -15,7 +15,7 @@ nsdm = input(93, 44)
 
 p_active = active & psdm
 n_active = active & nsdm
-if active.is_empty? || (p_active.is_empty? && n_active.is_empty?)
+if p_active.is_empty? && n_active.is_empty?
   raise "no active area under an implant in #{$top_cell}"
 end
 
